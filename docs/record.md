@@ -1,0 +1,56 @@
+# The cell record and the stage interfaces
+
+Each stage of `tcl/strand/` adds keys to one Tcl dict per cell and corner, the cell record,
+kept in `build/cells/<corner>/<netlist>/<cell>.dict` (architecture, section 2). Units inside the
+record are SI-free engineering units of the Liberty header: ns, pF, V, nW, and um for geometry.
+
+## corner (`corner.tcl`)
+`strand::corner::load NAME` returns the corner dict, read from the header of the shipped
+`sky130_fd_sc_hd__NAME.lib`; an unknown corner or kit (for example `nokit`) is an error.
+
+| key | meaning |
+|---|---|
+| `name` | `tt_025C_1v80` |
+| `section` | model section of `libs.tech/combined/sky130.lib.spice`, from the file name (`tt`) |
+| `models` | absolute path of `sky130.lib.spice` |
+| `vdd`, `temp` | from `operating_conditions` |
+| `shipped` | path of the shipped Liberty of the corner |
+| `header` | dict of the header's simple attributes, by their Liberty names (`time_unit`, `default_max_transition`, `input_threshold_pct_rise`, ... `slew_derate_from_library`, `nom_voltage`, ...) with values as written |
+| `capacitive_load_unit` | `{1 pf}` |
+| `operating_conditions` | dict: `name voltage process temperature tree_type` |
+| `voltage_map` | dict: `VPWR 1.8 VGND 0 ...` |
+
+## netlist (`netlist.tcl`)
+`strand::netlist::read CELL FILE` returns the record's first keys:
+
+| key | meaning |
+|---|---|
+| `cell` | full name, `sky130_fd_sc_hd__a2111oi_1` |
+| `ports` | ports in subckt order |
+| `pg` | dict port -> `voltage_map` name, for the supply and bias ports |
+| `signals` | the other ports, in subckt order |
+| `devices` | list of dicts `name model type(n/p) d g s b w l` (w, l in um) |
+| `text` | the `.subckt` ... `.ends` text as it stands in the file |
+
+## ccc, logic, arcs
+| key | meaning |
+|---|---|
+| `inputs`, `outputs` | signal pins, in subckt order |
+| `cccs` | list of dicts `nodes devices gates drives` |
+| `vectors` | list of input vectors; vector i gives input k the bit (i >> (n-1-k)) & 1, the first input being the most significant |
+| `truth` | dict output -> list over vectors of `0 1 Z X` |
+| `function`, `three_state` | dict output -> Liberty expression (`three_state` empty where the output never floats) |
+| `arcs` | list of dicts `related pin sense state when sdf_cond`: `sense` is `positive_unate` or `negative_unate`, `state` a dict of the side inputs' values |
+
+## leakage
+`leakage` (list of dicts `when value`, value in nW) and `cell_leakage_power` (nW, the mean).
+
+## timing
+| key | meaning |
+|---|---|
+| `pincap` | dict input -> dict `rise fall capacitance` (pF) |
+| `max_capacitance` | dict output -> pF |
+| `groups` | list of dicts `related pin sense index_1 index_2 refine` (one per related pin, output and sense) |
+| `tables` | list of dicts `related pin sense when sdf_cond index_1 index_2 cell_rise cell_fall rise_transition fall_transition`: index_1 the input transition (ns), index_2 the load (pF), each table a list of rows over index_1, each row a list over index_2, in ns. A table whose `when` is empty is the group without `when`, holding entry by entry the largest over the states of that sense |
+| `probes` | the (slew, load) points used by refinement, per group, never reused as unseen points |
+| `left_out` | arcs left out of the library, with the reason and the measured error |
