@@ -1,0 +1,363 @@
+# runner.tcl: the ngspice runner (architecture, section 4).
+#
+# Decks are templates from decks/ filled by `string map`. A deck loads the models once and loops
+# over many jobs with `alter`; each job prints one tagged line per result,
+#     R <job> <name> = <value>
+# The parser accepts only those lines, ngspice's banner and a fixed list of known notes; any other
+# line, a missing job or name, an empty value, a failed meas, 'Timestep too small' or a non-zero
+# exit fails the deck, and nothing is defaulted. Results are cached under build/cache by the
+# SHA-256 of the whole deck text, which carries comment lines with the ngspice version, a SHA-256
+# over the model files (the model file and every file it includes) and the worker's .spiceinit,
+# and names no path of the project. Only a deck that parsed completely is stored.
+package require Tcl 8.6
+
+namespace eval strand::runner {
+    # The worker's .spiceinit: one thread a run, fixed seed.
+    variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
+    # Lines ngspice prints that are known and carry no result. Anything else fails the deck.
+    variable known {
+        {^$}
+        {^\*+$}
+        {^\*\* ngspice-45 : Circuit level simulation program$}
+        {^Note: Compatibility modes selected: hs a$}
+        {^Circuit: .*$}
+        {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
+        {^Doing analysis at TEMP = [-+0-9.eE]+ and TNOM = [-+0-9.eE]+$}
+        {^Using SPARSE 1\.3 as Direct Linear Solver$}
+        {^Using KLU as Direct Linear Solver$}
+        {^No\. of Data Rows : [0-9]+$}
+        {^[A-Za-z_][A-Za-z0-9_]*\s+=\s+[-+0-9.eE]+\s+targ=\s+[-+0-9.eE]+\s+trig=\s+[-+0-9.eE]+$}
+        {^[A-Za-z_][A-Za-z0-9_]*\s+=\s+[-+0-9.eE]+(\s+at=\s+[-+0-9.eE]+)?$}
+        {^[A-Za-z_][A-Za-z0-9_]*\s+=\s+[-+0-9.eE]+\s+from=\s+[-+0-9.eE]+\s+to=\s+[-+0-9.eE]+$}
+        {^ngspice-45 done$}
+    }
+    variable version ""
+    variable filehash [dict create]
+    variable stats [dict create decks 0 cached 0 failed 0 core_seconds 0.0 jobs 0]
+    variable pool
+}
+
+# --- templates -------------------------------------------------------------------------------
+
+# The text of decks/NAME with each @KEY@ of MAP replaced. An @WORD@ left over is an error.
+proc strand::runner::template {name map} {
+    set path [file join [strand::root] decks $name]
+    if {![file readable $path]} { error "runner: no deck template $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set pairs {}
+    dict for {k v} $map { lappend pairs @$k@ $v }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} {
+        error "runner: template $name: placeholder $left not filled"
+    }
+    return $text
+}
+
+# The model card of a corner: its own text where the corner carries one (a bench under signoff
+# gets signoff's header), else the .lib line of the combined models and the section.
+proc strand::runner::modelcard {corner} {
+    if {[dict exists $corner modeltext]} { return [dict get $corner modeltext] }
+    foreach k {models section} {
+        if {![dict exists $corner $k]} { error "runner: corner has no $k" }
+    }
+    return ".lib [dict get $corner models] [dict get $corner section]"
+}
+
+# --- cache key -------------------------------------------------------------------------------
+
+proc strand::runner::sha256 {text} {
+    set f [file tempfile tmp]
+    fconfigure $f -translation binary -encoding utf-8
+    puts -nonewline $f $text
+    close $f
+    set out [exec sha256sum $tmp]
+    file delete $tmp
+    return [lindex $out 0]
+}
+
+proc strand::runner::ngspice_version {} {
+    variable version
+    if {$version eq ""} {
+        if {[catch {exec ngspice --version} out]} {
+            # ngspice --version exits 0; a failure here means no ngspice.
+            if {![string match *ngspice-* $out]} { error "runner: ngspice does not run: $out" }
+        }
+        if {![regexp {ngspice-[0-9][^\n]*} $out line]} { error "runner: no ngspice version in: $out" }
+        set version [string trim $line]
+    }
+    return $version
+}
+
+# Files named by .lib/.include lines of TEXT, each read relative to DIR, recursively.
+proc strand::runner::model_files {text dir {seen {}}} {
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.(lib|include|inc)\s+("?)([^"\s]+)\2} $line -> kind q path]} continue
+        # A .lib line inside a library file opens a section (one word); with a path it includes.
+        if {[string tolower $kind] eq "lib" && ![regexp {[/.]} $path]} continue
+        if {[file pathtype $path] ne "absolute"} { set path [file join $dir $path] }
+        set path [file normalize $path]
+        if {$path in $seen} continue
+        if {![file readable $path]} { error "runner: model file $path cannot be read" }
+        lappend seen $path
+        set f [open $path]; set body [read $f]; close $f
+        set seen [model_files $body [file dirname $path] $seen]
+    }
+    return $seen
+}
+
+# SHA-256 over the model files a deck's text names (path and content of each), so that a kit
+# updated in place misses the cache (review of the plan, case 2).
+proc strand::runner::models_hash {text} {
+    variable filehash
+    set parts {}
+    foreach path [lsort [model_files $text [pwd]]] {
+        file stat $path st
+        set stamp [list $st(mtime) $st(size)]
+        if {![dict exists $filehash $path] || [lindex [dict get $filehash $path] 0] ne $stamp} {
+            dict set filehash $path [list $stamp [lindex [exec sha256sum $path] 0]]
+        }
+        lappend parts "$path [lindex [dict get $filehash $path] 1]"
+    }
+    return [sha256 [join $parts \n]]
+}
+
+# The deck as run and cached: its title line, then the key lines, then the rest.
+proc strand::runner::keyed {text} {
+    variable spiceinit
+    set nl [string first \n $text]
+    if {$nl < 0} { error "runner: a deck needs a title line and a body" }
+    set title [string range $text 0 [expr {$nl - 1}]]
+    set body [string range $text [expr {$nl + 1}] end]
+    set lines [list $title \
+        "* ngspice: [ngspice_version]" \
+        "* models sha256: [models_hash $body]" \
+        "* spiceinit sha256: [sha256 $spiceinit]"]
+    return "[join $lines \n]\n$body"
+}
+
+# --- parser ----------------------------------------------------------------------------------
+
+# Parses ngspice's output of one deck against its expected JOBS (dict job -> names). Returns the
+# results dict job -> dict name -> value; raises an error naming the first fault.
+proc strand::runner::parse {output jobs {status 0}} {
+    variable known
+    set res [dict create]
+    set n 0
+    foreach line [split $output \n] {
+        incr n
+        set line [string trimright $line \r]
+        if {[regexp {^R (\S+) (\S+) = (.*)$} $line -> job name value]} {
+            if {![dict exists $jobs $job]} { error "line $n: result for unknown job $job" }
+            if {$name ni [dict get $jobs $job]} { error "line $n: unknown result $name of job $job" }
+            set value [string trim $value]
+            if {$value eq "" || ![string is double -strict $value]} {
+                error "line $n: job $job: $name has no value (a failed measurement): '$value'"
+            }
+            if {[dict exists $res $job $name]} { error "line $n: job $job: $name printed twice" }
+            dict set res $job $name [expr {double($value)}]
+            continue
+        }
+        if {[string match -nocase "*timestep too small*" $line]} { error "line $n: $line" }
+        set ok 0
+        foreach re $known { if {[regexp -- $re $line]} { set ok 1; break } }
+        if {!$ok} { error "line $n: unexpected output: $line" }
+    }
+    if {$status != 0} { error "ngspice exited with status $status" }
+    dict for {job names} $jobs {
+        foreach name $names {
+            if {![dict exists $res $job $name]} { error "job $job: no result $name" }
+        }
+    }
+    return $res
+}
+
+# --- cache -----------------------------------------------------------------------------------
+
+proc strand::runner::cache_dir {} {
+    if {[info exists ::env(STRAND_CACHE)] && $::env(STRAND_CACHE) ne ""} { return $::env(STRAND_CACHE) }
+    return [file join [strand::root] build cache]
+}
+
+proc strand::runner::cache_path {key} {
+    return [file join [cache_dir] [string range $key 0 1] $key]
+}
+
+proc strand::runner::cache_get {key} {
+    set p [cache_path $key]
+    if {![file exists $p]} { return "" }
+    set f [open $p]; set t [read $f]; close $f
+    return $t
+}
+
+proc strand::runner::cache_put {key res} {
+    set p [cache_path $key]
+    file mkdir [file dirname $p]
+    set lines {}
+    dict for {job names} $res { dict for {name v} $names { lappend lines "R $job $name = $v" } }
+    set tmp $p.[pid].tmp
+    set f [open $tmp w]; puts $f [join $lines \n]; close $f
+    file rename -force $tmp $p
+}
+
+# --- the pool --------------------------------------------------------------------------------
+
+proc strand::runner::jobs {} {
+    if {[info exists ::env(STRAND_JOBS)] && $::env(STRAND_JOBS) ne ""} {
+        set n $::env(STRAND_JOBS)
+        if {![string is integer -strict $n] || $n < 1} { error "runner: STRAND_JOBS must be a whole number >= 1, not '$n'" }
+        return $n
+    }
+    if {[catch {exec nproc} n]} { return 1 }
+    return $n
+}
+
+proc strand::runner::progress {} {
+    variable pool
+    set msg [format "strand: %s: decks %d/%d done, %d cached, %d failed" [dict get $pool label] \
+        [dict get $pool done] [dict get $pool total] [dict get $pool cached] [dict get $pool failed]]
+    if {[info exists ::env(STRAND_QUIET)] && $::env(STRAND_QUIET) eq "1"} return
+    puts -nonewline stderr "\r$msg"
+    flush stderr
+}
+
+# Runs DECKS (list of dicts name text jobs). Returns a list of result dicts in the same order.
+proc strand::runner::run {decks args} {
+    variable pool
+    variable stats
+    set opts [dict merge {-tolerant 0 -label ngspice} $args]
+    set n [llength $decks]
+    set results [lrepeat $n {}]
+    set todo {}
+    set keyedtexts {}
+    set cached 0
+    for {set i 0} {$i < $n} {incr i} {
+        set d [lindex $decks $i]
+        foreach k {name text jobs} { if {![dict exists $d $k]} { error "runner: deck $i has no $k" } }
+        set text [keyed [dict get $d text]]
+        set key [sha256 $text]
+        lappend keyedtexts [list $text $key]
+        set hit [cache_get $key]
+        if {$hit ne ""} {
+            if {[catch {parse $hit [dict get $d jobs]} res]} {
+                error "runner: cached result of deck [dict get $d name] ($key) does not parse: $res"
+            }
+            lset results $i $res
+            incr cached
+            dict incr stats cached
+            continue
+        }
+        lappend todo $i
+    }
+    set pool [dict create label [dict get $opts -label] total $n done $cached cached $cached failed 0 \
+        running {} queue $todo errors {}]
+    set workers [jobs]
+    set root [cache_dir]
+    set rundir [file join [strand::root] build run]
+    for {set w 0} {$w < $workers} {incr w} {
+        set wdir [file join $rundir w$w]
+        file mkdir $wdir
+        set f [open [file join $wdir .spiceinit] w]; puts -nonewline $f $strand::runner::spiceinit; close $f
+    }
+    set free {}
+    for {set w 0} {$w < $workers} {incr w} { lappend free $w }
+    variable outputs [dict create]
+    variable finished 0
+    progress
+    while {[llength [dict get $pool queue]] > 0 || [dict size [dict get $pool running]] > 0} {
+        while {[llength $free] > 0 && [llength [dict get $pool queue]] > 0} {
+            set i [lindex [dict get $pool queue] 0]
+            dict set pool queue [lrange [dict get $pool queue] 1 end]
+            set w [lindex $free 0]; set free [lrange $free 1 end]
+            set wdir [file join $rundir w$w]
+            set f [open [file join $wdir deck.sp] w]
+            puts -nonewline $f [lindex $keyedtexts $i 0]
+            close $f
+            set here [pwd]
+            cd $wdir
+            set ::env(SPICE_USERINIT_DIR) $wdir
+            set ch [open [list |ngspice -b deck.sp 2>@1] r]
+            cd $here
+            fconfigure $ch -blocking 0 -translation auto
+            dict set pool running $ch [list $i $w [clock milliseconds]]
+            dict set outputs $ch ""
+            fileevent $ch readable [list strand::runner::readable $ch]
+        }
+        vwait strand::runner::finished
+        # Collect the channels that ended.
+        foreach ch [dict keys [dict get $pool running]] {
+            if {![dict exists $pool ended $ch]} continue
+            lassign [dict get $pool running $ch] i w t0
+            set status [dict get $pool ended $ch]
+            dict unset pool ended $ch
+            dict set pool running [dict remove [dict get $pool running] $ch]
+            lappend free $w
+            set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+            dict set stats core_seconds [expr {[dict get $stats core_seconds] + $secs}]
+            dict incr stats decks
+            set d [lindex $decks $i]
+            set out [dict get $outputs $ch]
+            dict unset outputs $ch
+            if {[catch {parse $out [dict get $d jobs] $status} res]} {
+                dict incr pool failed
+                dict incr stats failed
+                set msg "deck [dict get $d name] failed: $res"
+                if {[dict get $opts -tolerant]} {
+                    set part [dict create __error__ $msg]
+                    catch {
+                        # Complete jobs of a failed deck, for a caller that reruns the others.
+                        foreach line [split $out \n] {
+                            if {[regexp {^R (\S+) (\S+) = (\S+)$} $line -> job name value] && [string is double -strict $value]} {
+                                dict set part $job $name [expr {double($value)}]
+                            }
+                        }
+                    }
+                    lset results $i $part
+                } else {
+                    dict lappend pool errors $msg
+                }
+            } else {
+                cache_put [lindex $keyedtexts $i 1] $res
+                lset results $i $res
+            }
+            dict incr pool done
+            progress
+        }
+    }
+    if {![info exists ::env(STRAND_QUIET)] || $::env(STRAND_QUIET) ne "1"} { puts stderr "" }
+    if {[llength [dict get $pool errors]] > 0} {
+        error "runner: [llength [dict get $pool errors]] deck(s) failed:\n[join [dict get $pool errors] \n]"
+    }
+    return $results
+}
+
+proc strand::runner::readable {ch} {
+    variable pool
+    variable outputs
+    variable finished
+    set data [read $ch]
+    dict append outputs $ch $data
+    if {[eof $ch]} {
+        fileevent $ch readable {}
+        fconfigure $ch -blocking 1
+        set status 0
+        if {[catch {close $ch} msg opts]} {
+            set code [dict get $opts -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                set status [lindex $code 2]
+            } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+                set status "killed by [lindex $code 2]"
+            } else {
+                # Text on stderr is merged into stdout (2>@1); any other close error is a fault.
+                set status "close: $msg"
+            }
+        }
+        dict set pool ended $ch $status
+        incr finished
+    }
+}
+
+# Counters of this process's runs: decks run, served from the cache, failed, core-seconds.
+proc strand::runner::stats {} {
+    variable stats
+    return $stats
+}
