@@ -252,7 +252,8 @@ proc strand::runner::run {decks args} {
         running {} queue $todo errors {}]
     set workers [jobs]
     set root [cache_dir]
-    set rundir [file join [strand::root] build run]
+    # One run folder a worker, under one folder a process, so that concurrent runs never share.
+    set rundir [file join [strand::root] build run [pid]]
     for {set w 0} {$w < $workers} {incr w} {
         set wdir [file join $rundir w$w]
         file mkdir $wdir
@@ -300,7 +301,13 @@ proc strand::runner::run {decks args} {
             if {[catch {parse $out [dict get $d jobs] $status} res]} {
                 dict incr pool failed
                 dict incr stats failed
-                set msg "deck [dict get $d name] failed: $res"
+                # Keep the failed deck and its output for a look: build/failed/<key>.sp and .out.
+                set keep [file join [strand::root] build failed]
+                file mkdir $keep
+                set key [lindex $keyedtexts $i 1]
+                set f [open $keep/$key.sp w]; puts -nonewline $f [lindex $keyedtexts $i 0]; close $f
+                set f [open $keep/$key.out w]; puts -nonewline $f $out; close $f
+                set msg "deck [dict get $d name] failed ([file join build failed $key].sp): $res"
                 if {[dict get $opts -tolerant]} {
                     set part [dict create __error__ $msg]
                     catch {
@@ -324,6 +331,7 @@ proc strand::runner::run {decks args} {
         }
     }
     if {![info exists ::env(STRAND_QUIET)] || $::env(STRAND_QUIET) ne "1"} { puts stderr "" }
+    file delete -force $rundir
     if {[llength [dict get $pool errors]] > 0} {
         error "runner: [llength [dict get $pool errors]] deck(s) failed:\n[join [dict get $pool errors] \n]"
     }

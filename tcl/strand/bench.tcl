@@ -1,0 +1,219 @@
+# bench.tcl: the project's own benches, printing figures as "name = value" for signoff's
+# [[spec]] rows (architecture, section 6).
+#
+# unseen: every written table against direct ngspice runs at 3 points a table that neither the
+# grid nor its refinement used, drawn with a fixed seed, off the grid in both axes, one in the
+# last interval of each axis; the figure is the worst error as a share of max(5%, 2 ps).
+namespace eval strand::bench {
+    variable seed 20261219
+    # Unseen points keep this far (as a share of their interval) from the interval's ends and
+    # from its midpoint, where the grid and the refinement probes lie.
+    variable keep_off 0.05
+}
+
+proc strand::bench::lib_path {corner} {
+    return [file join [strand::root] liberty plain [dict get $corner name] strand_hd.lib]
+}
+
+# Reads a Liberty file into statements (the format of strand::corner::parse_header).
+proc strand::bench::read_liberty {file} {
+    if {![file readable $file]} { error "bench: no Liberty file $file" }
+    set f [open $file]; set text [read $f]; close $f
+    return [strand::corner::parse_header $text $file]
+}
+
+proc strand::bench::items {body kind {name ""}} {
+    set out {}
+    foreach it $body {
+        if {[lindex $it 0] ne $kind} continue
+        if {$name ne "" && [lindex $it 1] ne $name} continue
+        lappend out $it
+    }
+    return $out
+}
+
+proc strand::bench::simple {body name} {
+    foreach it [items $body simple $name] { return [lindex $it 2] }
+    return ""
+}
+
+proc strand::bench::numbers {text} {
+    set out {}
+    foreach v [split [string map {" " ""} $text] ,] {
+        if {![string is double -strict $v]} { error "bench: '$v' is not a number" }
+        lappend out [expr {double($v)}]
+    }
+    return $out
+}
+
+# The timing groups of a library: list of dicts cell pin related sense when index_1 index_2 and
+# the four tables.
+proc strand::bench::timing_groups {lib} {
+    set out {}
+    set libbody [lindex $lib 0]
+    foreach cell [items $lib group cell] {
+        set cname [lindex $cell 2 0]
+        foreach pin [items [lindex $cell 3] group pin] {
+            set pname [lindex $pin 2 0]
+            foreach t [items [lindex $pin 3] group timing] {
+                set b [lindex $t 3]
+                set g [dict create cell $cname pin $pname related [simple $b related_pin] \
+                    sense [simple $b timing_sense] when [simple $b when]]
+                foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                    set tab [items $b group $k]
+                    if {[llength $tab] != 1} { error "bench: $cname $pname timing from [simple $b related_pin] \"[simple $b when]\" has [llength $tab] $k tables" }
+                    set tb [lindex $tab 0 3]
+                    set i1 [numbers [lindex [items $tb complex index_1] 0 2 0]]
+                    set i2 [numbers [lindex [items $tb complex index_2] 0 2 0]]
+                    set rows [lmap r [lindex [items $tb complex values] 0 2] {numbers $r}]
+                    dict set g index_1 $i1
+                    dict set g index_2 $i2
+                    dict set g $k $rows
+                }
+                lappend out $g
+            }
+        }
+    }
+    return $out
+}
+
+# A `when` string of ours (a product of literals) as a dict pin -> value.
+proc strand::bench::state_of {when} {
+    set s [dict create]
+    foreach lit [split [string map {" " "" ( "" ) ""} $when] &] {
+        if {$lit eq ""} continue
+        if {[string index $lit 0] eq "!"} { dict set s [string range $lit 1 end] 0 } else { dict set s $lit 1 }
+    }
+    return $s
+}
+
+# A number from a fixed-seed generator (a linear congruential one, so that the draw is the same
+# on every machine and Tcl version).
+proc strand::bench::rand {} {
+    variable state
+    set state [expr {($state * 6364136223846793005 + 1442695040888963407) % (1 << 64)}]
+    return [expr {($state >> 11) / double(1 << 53)}]
+}
+
+# A share of an interval away from its ends and its midpoint.
+proc strand::bench::offgrid {} {
+    variable keep_off
+    while 1 {
+        set u [expr {$keep_off + (1 - 2 * $keep_off) * [rand]}]
+        if {abs($u - 0.5) >= $keep_off} { return $u }
+    }
+}
+
+proc strand::bench::point {index i u} {
+    return [expr {[lindex $index $i] + $u * ([lindex $index [expr {$i + 1}]] - [lindex $index $i])}]
+}
+
+# Three unseen points of a table: one in the last interval of axis 1, one in the last interval
+# of axis 2, one anywhere; each off the grid in both axes.
+proc strand::bench::unseen_points {i1 i2} {
+    set n1 [expr {[llength $i1] - 1}]; set n2 [expr {[llength $i2] - 1}]
+    set pts {}
+    set a [expr {int([rand] * $n2)}]
+    lappend pts [list [point $i1 [expr {$n1 - 1}] [offgrid]] [point $i2 $a [offgrid]]]
+    set b [expr {int([rand] * $n1)}]
+    lappend pts [list [point $i1 $b [offgrid]] [point $i2 [expr {$n2 - 1}] [offgrid]]]
+    set a [expr {int([rand] * $n1)}]; set b [expr {int([rand] * $n2)}]
+    lappend pts [list [point $i1 $a [offgrid]] [point $i2 $b [offgrid]]]
+    return $pts
+}
+
+# The cell records the bench simulates: the logic of each cell (from build/cells where the
+# stages wrote it, else run now), with the netlist text from NETFILE when one is given.
+proc strand::bench::records {cells corner netfile} {
+    set recs [dict create]
+    foreach cell $cells {
+        if {[catch {strand::flow::load $corner $cell} rec]} {
+            set rec [lindex [strand::flow::logic [list $cell] $corner] 0]
+        }
+        if {$netfile ne ""} {
+            set fresh [strand::netlist::read $cell $netfile]
+            dict set rec text [dict get $fresh text]
+        }
+        dict set recs $cell $rec
+    }
+    return $recs
+}
+
+proc strand::bench::unseen {corner libfile netfile} {
+    variable seed
+    variable state $seed
+    set groups [timing_groups [read_liberty $libfile]]
+    if {[llength $groups] == 0} { error "bench: $libfile has no timing group" }
+    set cells [lsort -unique [lmap g $groups {dict get $g cell}]]
+    set recs [records $cells $corner $netfile]
+    # Points: each group's three points; a group without `when` is the largest over the states
+    # of its sense, so each of those states is simulated there.
+    set pts {}; set owner {}; set drawn {}
+    for {set gi 0} {$gi < [llength $groups]} {incr gi} {
+        set g [lindex $groups $gi]
+        set rec [dict get $recs [dict get $g cell]]
+        set arcs {}
+        foreach a [dict get $rec arcs] {
+            if {[dict get $a related] ne [dict get $g related] || [dict get $a pin] ne [dict get $g pin] || [dict get $a sense] ne [dict get $g sense]} continue
+            if {[dict get $g when] ne "" && [state_of [dict get $a when]] ne [state_of [dict get $g when]]} continue
+            lappend arcs $a
+        }
+        if {[llength $arcs] == 0} { error "bench: [dict get $g cell] [dict get $g related]->[dict get $g pin] \"[dict get $g when]\": no arc of the cell's logic has this state and sense" }
+        set k 0
+        lappend drawn [unseen_points [dict get $g index_1] [dict get $g index_2]]
+        foreach p [lindex $drawn end] {
+            foreach a $arcs {
+                lappend pts [dict create rec $rec arc $a slew [lindex $p 0] load [lindex $p 1]]
+                lappend owner [list $gi $k]
+            }
+            incr k
+        }
+    }
+    set res [strand::timing::simulate $corner $pts unseen]
+    # The largest over states at each point of each group.
+    set sim [dict create]
+    foreach o $owner r $res {
+        dict for {kind v} $r {
+            if {![dict exists $sim $o $kind] || [dict get $sim $o $kind] < $v} { dict set sim $o $kind $v }
+        }
+    }
+    set worst 0.0; set where ""
+    for {set gi 0} {$gi < [llength $groups]} {incr gi} {
+        set g [lindex $groups $gi]
+        set k 0
+        foreach p [lindex $drawn $gi] {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                set y [dict get $sim [list $gi $k] $kind]
+                set t [strand::grid::bilinear [dict get $g index_1] [dict get $g index_2] [dict get $g $kind] {*}$p]
+                set share [expr {abs($t - $y) / [strand::grid::bound $y]}]
+                puts [format "unseen %s %s->%s \"%s\" %s at slew %.5g ns, load %.5g pF: table %.5g ns, ngspice %.5g ns, %.3f of the bound" \
+                    [dict get $g cell] [dict get $g related] [dict get $g pin] [dict get $g when] $kind {*}$p $t $y $share]
+                if {$share > $worst} { set worst $share; set where "[dict get $g cell] [dict get $g related]->[dict get $g pin] \"[dict get $g when]\" $kind at $p" }
+            }
+            incr k
+        }
+    }
+    puts "worst at: $where"
+    puts [format "worst_share = %.4f" $worst]
+    return $worst
+}
+
+proc strand::bench::run {name o} {
+    set corner [strand::corner::load [dict get $o -corner]]
+    set netfile [dict get $o -netlist]
+    # Under signoff: the cells' netlists and the model header it gives.
+    if {$netfile eq "" && [info exists ::env(SIGNOFF_NETLIST)]} { set netfile $::env(SIGNOFF_NETLIST) }
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set f [open $::env(SIGNOFF_HEADER)]; dict set corner modeltext [string trim [read $f]]; close $f
+    }
+    set lib [dict get $o -lib]
+    if {$lib eq ""} { set lib [lib_path $corner] }
+    switch -- $name {
+        unseen { unseen $corner $lib $netfile }
+        paths {
+            if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
+            strand::paths::run $lib $corner $netfile
+        }
+        default { error "bench: no bench $name" }
+    }
+}

@@ -1,0 +1,601 @@
+# timing.tcl: NLDM tables, pin capacitance and max_capacitance (architecture, sections 2 and 3).
+#
+# Every figure is measured by the header of the corner's shipped Liberty: input and output
+# thresholds for delays, slew thresholds and slew_derate_from_library for transitions. The input
+# edge is a straight ramp whose time between the slew thresholds is the index value, preceded by
+# a settled state. One transient carries both edges of the switching input.
+namespace eval strand::timing {
+    # The transient step, as a share of a job's expected edge E (input ramp + delay bound):
+    # chosen by the convergence test `strand-scout step` (halving it moves no delay or
+    # transition by more than 0.5%); reports/characterisation.md gives the run.
+    variable step_share 0.005
+    # Expected edge of a job: ramp + delay_floor + drive * load; the window after each edge is
+    # window * E, doubled at most twice where a measurement did not trigger or settle.
+    variable delay_floor 50e-12
+    variable drive 25e3
+    variable window 3.0
+    variable extensions 2
+    # Index grids: geometric, from the least slew to default_max_transition and from the least
+    # load to the pin's max_capacitance.
+    variable points 7
+    variable min_slew 0.010
+    variable min_load 0.0005
+    # max_capacitance bisection: bracket (pF) and steps.
+    variable cap_lo 0.0005
+    variable cap_hi 1.0
+    variable cap_steps 8
+    # Pin capacitance: the input slew of the charge measurement (ns).
+    variable pincap_slew 0.05
+    # Decks: at most this many transients each.
+    variable deck_max 300
+    # A settled output lies within this share of VDD of its rail.
+    variable settled 0.02
+}
+
+# Threshold fractions of the corner's header.
+proc strand::timing::thresholds {corner} {
+    set h [dict get $corner header]
+    set out [dict create]
+    foreach {k name} {in_rise input_threshold_pct_rise in_fall input_threshold_pct_fall
+                      out_rise output_threshold_pct_rise out_fall output_threshold_pct_fall
+                      lo_rise slew_lower_threshold_pct_rise hi_rise slew_upper_threshold_pct_rise
+                      lo_fall slew_lower_threshold_pct_fall hi_fall slew_upper_threshold_pct_fall} {
+        if {![dict exists $h $name]} { error "timing: the corner's header has no $name" }
+        dict set out $k [expr {[dict get $h $name] / 100.0}]
+    }
+    if {![dict exists $h slew_derate_from_library]} { error "timing: the corner's header has no slew_derate_from_library" }
+    dict set out derate [expr {double([dict get $h slew_derate_from_library])}]
+    return $out
+}
+
+# Full-swing time (s) of the ramp whose index value is SLEW (ns).
+proc strand::timing::ramp {corner slew} {
+    set th [thresholds $corner]
+    set share [expr {[dict get $th hi_rise] - [dict get $th lo_rise]}]
+    return [expr {$slew * 1e-9 * [dict get $th derate] / $share}]
+}
+
+proc strand::timing::node {port} { return [string tolower $port] }
+
+# Source lines for the supply and bias ports, at their voltage_map values.
+proc strand::timing::supplies {rec corner} {
+    set vm [dict get $corner voltage_map]
+    set lines {}
+    dict for {port name} [dict get $rec pg] {
+        if {![dict exists $vm $name]} { error "timing: voltage_map has no $name" }
+        lappend lines "VS_[node $port] [node $port] 0 [dict get $vm $name]"
+    }
+    return [join $lines \n]
+}
+
+proc strand::timing::input_sources {rec} {
+    set lines {}
+    foreach pin [dict get $rec inputs] { lappend lines "VI_[node $pin] [node $pin] 0 PWL(0 0 1 0)" }
+    return [join $lines \n]
+}
+
+proc strand::timing::portnodes {rec} {
+    set out {}
+    foreach p [dict get $rec ports] { lappend out [node $p] }
+    return [join $out " "]
+}
+
+proc strand::timing::num {x} { return [format %.6g $x] }
+
+# The value an output takes with input X at V and the side STATE (from the truth table).
+proc strand::timing::outval {rec out state x v} {
+    set ins [dict get $rec inputs]
+    set n [llength $ins]
+    set idx 0
+    foreach pin $ins {
+        set b [expr {$pin eq $x ? $v : [dict get $state $pin]}]
+        set idx [expr {($idx << 1) | $b}]
+    }
+    return [lindex [dict get $rec truth $out] $idx]
+}
+
+# alter lines holding the side inputs of STATE at their levels (the switching input excluded).
+proc strand::timing::side_alters {rec corner state x} {
+    set vdd [dict get $corner vdd]
+    set lines {}
+    foreach pin [dict get $rec inputs] {
+        if {$pin eq $x} continue
+        set v [expr {[dict get $state $pin] ? $vdd : 0}]
+        lappend lines "alter @vi_[node $pin]\[pwl\] = \[ 0 $v 1 $v \]"
+    }
+    return $lines
+}
+
+# The control lines of one arc job: both edges of the related pin, measured at the output.
+# Returns {lines names} where names are the results it prints.
+proc strand::timing::arc_job {rec corner job arc slew load ext} {
+    variable step_share; variable delay_floor; variable drive; variable window
+    set th [thresholds $corner]
+    set vdd [dict get $corner vdd]
+    set x [dict get $arc related]; set o [dict get $arc pin]
+    set R [ramp $corner $slew]
+    set C [expr {$load * 1e-12}]
+    set E [expr {$R + $delay_floor + $drive * $C}]
+    set W [expr {$window * $E * pow(2, $ext)}]
+    set t0 20e-12
+    set t1 [expr {$t0 + $R}]; set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $R}]
+    set stop [expr {$t3 + $W}]
+    set h [expr {$step_share * $E}]
+    # Edge 1: the input rises; the output goes to its value with x = 1.
+    set first [outval $rec $o [dict get $arc state] $x 1]
+    set xi [node $x]; set on [node $o]
+    set lines [side_alters $rec $corner [dict get $arc state] $x]
+    lappend lines "alter @vi_$xi\[pwl\] = \[ 0 0 [num $t0] 0 [num $t1] $vdd [num $t2] $vdd [num $t3] 0 \]"
+    lappend lines "alter cload = [num $C]"
+    lappend lines "tran [num $h] [num $stop] 0 [num $h]"
+    set vin_r [expr {[dict get $th in_rise] * $vdd}]; set vin_f [expr {[dict get $th in_fall] * $vdd}]
+    set vout_r [expr {[dict get $th out_rise] * $vdd}]; set vout_f [expr {[dict get $th out_fall] * $vdd}]
+    set dir1 [expr {$first ? "rise" : "fall"}]
+    set dir2 [expr {$first ? "fall" : "rise"}]
+    set d1 [expr {$first ? "cr" : "cf"}]; set d2 [expr {$first ? "cf" : "cr"}]
+    set vo1 [expr {$first ? $vout_r : $vout_f}]; set vo2 [expr {$first ? $vout_f : $vout_r}]
+    lappend lines "meas tran $d1 trig v($xi) val=[num $vin_r] rise=1 targ v($on) val=[num $vo1] $dir1=1"
+    lappend lines "meas tran $d2 trig v($xi) val=[num $vin_f] fall=1 targ v($on) val=[num $vo2] $dir2=1"
+    lappend lines "meas tran tf trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
+    lappend lines "meas tran tr trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
+    lappend lines "meas tran v1 find v($on) at=[num [expr {$t2 - 0.01 * $W}]]"
+    lappend lines "meas tran v2 find v($on) at=[num [expr {$t3 + 0.99 * $W}]]"
+    set names {cr cf tr tf v1 v2}
+    foreach n $names { lappend lines "echo \"R $job $n = \$&$n\"" }
+    lappend lines "destroy all"
+    return [list $lines $names]
+}
+
+# The deck text of one cell's jobs from the arc_tran template.
+proc strand::timing::arc_deck {rec corner label saves joblines} {
+    return [strand::runner::template arc_tran.sp [dict create \
+        CELL [dict get $rec cell] LABEL $label MODELCARD [strand::runner::modelcard $corner] \
+        NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] \
+        SUPPLIES [supplies $rec $corner] INPUTS [input_sources $rec] \
+        PORTNODES [portnodes $rec] OUT [node [lindex $saves end]] \
+        SAVES [join [lmap s $saves {format "v(%s)" [node $s]}] " "] \
+        JOBS [join $joblines \n]]]
+}
+
+# Splits N items into decks: at least STRAND_JOBS decks (so all cores run), at most deck_max
+# transients each, never more decks than items.
+proc strand::timing::chunks {items} {
+    variable deck_max
+    set n [llength $items]
+    if {$n == 0} { return {} }
+    set k [expr {max([strand::runner::jobs], ($n + $deck_max - 1) / $deck_max)}]
+    if {$k > $n} { set k $n }
+    set size [expr {($n + $k - 1) / $k}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i $size} { lappend out [lrange $items $i [expr {$i + $size - 1}]] }
+    return $out
+}
+
+# Simulates POINTS (list of dicts: rec arc slew load) and returns, per point, a dict
+# cell_rise cell_fall rise_transition fall_transition (ns). A job whose measurement did not
+# trigger or whose output did not settle is run again with its windows doubled, at most twice;
+# then the run fails.
+proc strand::timing::simulate {corner points {label arcs}} {
+    variable extensions
+    variable settled
+    set th [thresholds $corner]
+    set vdd [dict get $corner vdd]
+    set out [lrepeat [llength $points] {}]
+    set pending {}
+    for {set i 0} {$i < [llength $points]} {incr i} { lappend pending $i }
+    for {set ext 0} {[llength $pending] > 0} {incr ext} {
+        if {$ext > $extensions} {
+            set p [lindex $points [lindex $pending 0]]
+            error "timing: [llength $pending] transients did not trigger or settle after $extensions extensions, e.g. [dict get $p rec cell] [dict get $p arc related]->[dict get $p arc pin] [dict get $p arc when] at slew [dict get $p slew] ns, load [dict get $p load] pF: [dict get $p why]"
+        }
+        # Group by cell and output: one netlist and one load a deck.
+        set groups [dict create]
+        foreach i $pending {
+            set p [lindex $points $i]
+            dict lappend groups [list [dict get $p rec cell] [dict get $p arc pin]] $i
+        }
+        set decks {}
+        set deckitems {}
+        set nall [llength $pending]
+        dict for {g idxs} $groups {
+            set rec [dict get [lindex $points [lindex $idxs 0]] rec]
+            set pin [lindex $g 1]
+            foreach chunk [chunks $idxs] {
+                set joblines {}
+                set jobs [dict create]
+                foreach i $chunk {
+                    set p [lindex $points $i]
+                    lassign [arc_job $rec $corner j$i [dict get $p arc] [dict get $p slew] [dict get $p load] $ext] lines names
+                    lappend joblines {*}$lines
+                    dict set jobs j$i $names
+                }
+                set saves [concat [dict get $rec inputs] [list $pin]]
+                lappend decks [dict create name "[dict get $rec cell] $pin $label ([llength $chunk] jobs, extension $ext)" \
+                    text [arc_deck $rec $corner "$label, extension $ext" $saves $joblines] jobs $jobs]
+                lappend deckitems $chunk
+            }
+        }
+        set res [strand::runner::run $decks -tolerant 1 -label "$label[expr {$ext ? " (extension $ext)" : ""}]"]
+        set next {}
+        foreach chunk $deckitems r $res {
+            foreach i $chunk {
+                set p [lindex $points $i]
+                set why ""
+                if {![dict exists $r j$i]} {
+                    set why "no result"
+                } else {
+                    set m [dict get $r j$i]
+                    foreach n {cr cf tr tf v1 v2} { if {![dict exists $m $n]} { set why "no $n" } }
+                    if {$why eq ""} {
+                        set first [outval [dict get $p rec] [dict get $p arc pin] [dict get $p arc state] [dict get $p arc related] 1]
+                        set v1want [expr {$first ? $vdd : 0.0}]
+                        set v2want [expr {$first ? 0.0 : $vdd}]
+                        if {abs([dict get $m v1] - $v1want) > $settled * $vdd} { set why "output at [dict get $m v1] V before the second edge" }
+                        if {abs([dict get $m v2] - $v2want) > $settled * $vdd} { set why "output at [dict get $m v2] V at the end" }
+                    }
+                }
+                if {$why ne ""} {
+                    if {[dict exists $r __error__] && $why eq "no result"} { set why [dict get $r __error__] }
+                    lset points $i [dict replace $p why $why]
+                    lappend next $i
+                    continue
+                }
+                set d [expr {[dict get $th derate]}]
+                lset out $i [dict create \
+                    cell_rise [expr {[dict get $m cr] * 1e9}] cell_fall [expr {[dict get $m cf] * 1e9}] \
+                    rise_transition [expr {[dict get $m tr] * 1e9 / $d}] fall_transition [expr {[dict get $m tf] * 1e9 / $d}]]
+            }
+        }
+        set pending $next
+    }
+    return $out
+}
+
+# --- max_capacitance -------------------------------------------------------------------------
+
+# Control lines of one bisection job: the load at which the arc's output transition reaches
+# default_max_transition at the least input slew, 8 steps on a log scale; the job prints the
+# bracket and the transitions at its ends.
+proc strand::timing::maxcap_job {rec corner job arc} {
+    variable step_share; variable delay_floor; variable drive; variable window
+    variable cap_lo; variable cap_hi; variable cap_steps; variable min_slew
+    set th [thresholds $corner]
+    set vdd [dict get $corner vdd]
+    set x [dict get $arc related]; set o [dict get $arc pin]
+    set xi [node $x]; set on [node $o]
+    set R [ramp $corner $min_slew]
+    set target [expr {[dict get $corner header default_max_transition] * 1e-9 * [dict get $th derate]}]
+    set lines [side_alters $rec $corner [dict get $arc state] $x]
+    lappend lines "let lo = ln([num [expr {$cap_lo * 1e-12}]])" "let hi = ln([num [expr {$cap_hi * 1e-12}]])" \
+        "let tlo = 0" "let thi = 0" "let k = 0" \
+        "while k < $cap_steps" \
+        "  let cm = exp((lo + hi) / 2)" \
+        "  let w = [num $window] * ([num $R] + [num $delay_floor] + [num $drive] * cm)" \
+        "  let t1 = 20e-12 + [num $R]" "  let t2 = t1 + w" "  let t3 = t2 + [num $R]" "  let tstop = t3 + w" \
+        "  let h = [num $step_share] * ([num $R] + [num $delay_floor] + [num $drive] * cm)" \
+        "  alter cload = \$&cm" \
+        "  alter @vi_$xi\[pwl\] = \[ 0 0 20e-12 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]" \
+        "  tran \$&h \$&tstop 0 \$&h" \
+        "  meas tran sf trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1" \
+        "  meas tran sr trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1" \
+        "  set sv = \"\$&sf\"" \
+        "  if sr > sf" "    set sv = \"\$&sr\"" "  end" \
+        "  destroy all" \
+        "  let s = \$sv" \
+        "  if s > [num $target]" "    let hi = (lo + hi) / 2" "    let thi = s" \
+        "  else" "    let lo = (lo + hi) / 2" "    let tlo = s" "  end" \
+        "  let k = k + 1" \
+        "end" \
+        "let clo = exp(lo)" "let chi = exp(hi)"
+    set names {clo chi tlo thi}
+    foreach n $names { lappend lines "echo \"R $job $n = \$&$n\"" }
+    return [list $lines $names]
+}
+
+# max_capacitance of each output: the least over its arcs' states of the bisected load,
+# interpolated inside the last bracket. Returns dict output -> pF and, per arc index, the load.
+proc strand::timing::max_capacitance {recs corner} {
+    set decks {}; set items {}
+    set target [expr {[dict get $corner header default_max_transition] * [dict get [thresholds $corner] derate] * 1e-9}]
+    foreach rec $recs {
+        set arcs [dict get $rec arcs]
+        set byout [dict create]
+        for {set a 0} {$a < [llength $arcs]} {incr a} { dict lappend byout [dict get [lindex $arcs $a] pin] $a }
+        dict for {pin idxs} $byout {
+            foreach chunk [chunks $idxs] {
+                set joblines {}; set jobs [dict create]
+                foreach a $chunk {
+                    lassign [maxcap_job $rec $corner a$a [lindex $arcs $a]] lines names
+                    lappend joblines {*}$lines
+                    dict set jobs a$a $names
+                }
+                lappend decks [dict create name "[dict get $rec cell] $pin max_capacitance" jobs $jobs \
+                    text [arc_deck $rec $corner "max_capacitance bisection" [concat [dict get $rec inputs] [list $pin]] $joblines]]
+                lappend items [list [dict get $rec cell] $chunk]
+            }
+        }
+    }
+    set res [strand::runner::run $decks -label max_capacitance]
+    set out [dict create]
+    foreach item $items r $res {
+        lassign $item cell chunk
+        foreach a $chunk {
+            set m [dict get $r a$a]
+            set tlo [dict get $m tlo]; set thi [dict get $m thi]
+            if {$thi == 0} { error "timing: $cell arc $a: the output transition stays below default_max_transition up to the bracket's top load" }
+            if {$tlo == 0} { error "timing: $cell arc $a: the output transition exceeds default_max_transition at the bracket's least load" }
+            set clo [dict get $m clo]; set chi [dict get $m chi]
+            set c [expr {$clo + ($chi - $clo) * ($target - $tlo) / ($thi - $tlo)}]
+            dict set out $cell $a [expr {$c * 1e12}]
+        }
+    }
+    return $out
+}
+
+# --- pin capacitance -------------------------------------------------------------------------
+
+# Charge over swing of each input in each side state (all vectors of the other inputs), rise and
+# fall apart. Returns dict cell -> input -> dict rise fall capacitance (pF).
+proc strand::timing::pincap {recs corner} {
+    variable pincap_slew; variable step_share; variable delay_floor; variable window
+    set vdd [dict get $corner vdd]
+    set decks {}; set names {}
+    foreach rec $recs {
+        set joblines {}; set jobs [dict create]
+        set ins [dict get $rec inputs]
+        set R [ramp $corner $pincap_slew]
+        set E [expr {$R + $delay_floor}]
+        set W [expr {$window * $E * 4}]
+        set t0 20e-12; set t1 [expr {$t0 + $R}]; set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $R}]
+        set stop [expr {$t3 + $W}]
+        set h [expr {$step_share * $E}]
+        set k 0
+        foreach x $ins {
+            set others [lsearch -all -inline -not -exact $ins $x]
+            set n [llength $others]
+            for {set v 0} {$v < (1 << $n)} {incr v} {
+                set state [dict create]
+                for {set b 0} {$b < $n} {incr b} { dict set state [lindex $others $b] [expr {($v >> ($n - 1 - $b)) & 1}] }
+                set job p$k
+                set xi [node $x]
+                lappend joblines {*}[side_alters $rec $corner $state $x]
+                lappend joblines "alter @vi_$xi\[pwl\] = \[ 0 0 [num $t0] 0 [num $t1] $vdd [num $t2] $vdd [num $t3] 0 \]" \
+                    "tran [num $h] [num $stop] 0 [num $h]" \
+                    "meas tran qr integ i(vi_$xi) from=0 to=[num $t2]" \
+                    "meas tran qf integ i(vi_$xi) from=[num $t2] to=[num $stop]" \
+                    "echo \"R $job qr = \$&qr\"" "echo \"R $job qf = \$&qf\"" "destroy all"
+                dict set jobs $job {qr qf}
+                lappend names [list [dict get $rec cell] $x $job]
+                incr k
+            }
+        }
+        set saves [concat [dict get $rec inputs] [lmap x [dict get $rec inputs] {format "i(vi_%s)" [node $x]}]]
+        set text [strand::runner::template pincap_tran.sp [dict create \
+            CELL [dict get $rec cell] LABEL "charge over swing" MODELCARD [strand::runner::modelcard $corner] \
+            NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] \
+            SUPPLIES [supplies $rec $corner] INPUTS [input_sources $rec] PORTNODES [portnodes $rec] \
+            SAVES [join [lmap s $saves {expr {[string match i(* $s] ? $s : "v([node $s])"}}] " "] \
+            JOBS [join $joblines \n]]]
+        lappend decks [dict create name "[dict get $rec cell] pin capacitance" text $text jobs $jobs]
+    }
+    set res [strand::runner::run $decks -label "pin capacitance"]
+    set out [dict create]
+    set all [dict create]
+    foreach r $res { set all [dict merge $all $r] }
+    foreach item $names {
+        lassign $item cell x job
+        # ngspice's source current flows into the + node from the circuit: the charge the
+        # source delivers on the rising edge is -integ i, on the falling edge +integ i.
+        set qr [expr {-[dict get $all $job qr]}]
+        set qf [expr {[dict get $all $job qf]}]
+        if {$qr <= 0 || $qf <= 0} { error "timing: $cell $x: the input source delivers no charge (rise $qr C, fall $qf C)" }
+        set cr [expr {$qr / $vdd * 1e12}]; set cf [expr {$qf / $vdd * 1e12}]
+        foreach {k v} [list rise $cr fall $cf] {
+            if {![dict exists $out $cell $x $k] || [dict get $out $cell $x $k] < $v} { dict set out $cell $x $k $v }
+        }
+    }
+    dict for {cell pins} $out {
+        dict for {x d} $pins {
+            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
+        }
+    }
+    return $out
+}
+
+# --- the tables ------------------------------------------------------------------------------
+
+proc strand::timing::key {x1 x2} { return [format "%.9g %.9g" $x1 $x2] }
+
+# Entry-by-entry largest of several tables of one shape.
+proc strand::timing::largest {tables} {
+    if {[llength $tables] == 0} { error "timing: no table to take the largest of" }
+    set out [lindex $tables 0]
+    foreach t [lrange $tables 1 end] {
+        if {[llength $t] != [llength $out]} { error "timing: tables of different shapes" }
+        set new {}
+        foreach ra $out rb $t {
+            if {[llength $ra] != [llength $rb]} { error "timing: tables of different shapes" }
+            lappend new [lmap a $ra b $rb {expr {max($a, $b)}}]
+        }
+        set out $new
+    }
+    return $out
+}
+
+# Characterises the tables of RECS (records with arcs and truth). Returns the records with
+# pincap, max_capacitance, groups, tables, probes and left_out added.
+proc strand::timing::run {recs corner} {
+    variable points; variable min_slew; variable min_load
+    set kinds {cell_rise cell_fall rise_transition fall_transition}
+    set maxtr [dict get $corner header default_max_transition]
+    # Round 1: pin capacitance and max_capacitance.
+    set pc [pincap $recs $corner]
+    set mc [max_capacitance $recs $corner]
+    # Groups: one per cell, related pin, output and sense; the slowest state is the one whose
+    # transition reaches default_max_transition at the least load.
+    set G {}
+    foreach rec $recs {
+        set cell [dict get $rec cell]
+        set arcs [dict get $rec arcs]
+        set outcap [dict create]
+        for {set a 0} {$a < [llength $arcs]} {incr a} {
+            set pin [dict get [lindex $arcs $a] pin]
+            set c [dict get $mc $cell $a]
+            if {![dict exists $outcap $pin] || $c < [dict get $outcap $pin]} { dict set outcap $pin $c }
+        }
+        set byg [dict create]
+        for {set a 0} {$a < [llength $arcs]} {incr a} {
+            set arc [lindex $arcs $a]
+            dict lappend byg [list [dict get $arc related] [dict get $arc pin] [dict get $arc sense]] $a
+        }
+        dict for {g idxs} $byg {
+            set slow [lindex $idxs 0]
+            foreach a $idxs { if {[dict get $mc $cell $a] < [dict get $mc $cell $slow]} { set slow $a } }
+            set cap [dict get $outcap [lindex $g 1]]
+            lappend G [dict create rec $rec cell $cell related [lindex $g 0] pin [lindex $g 1] sense [lindex $g 2] \
+                arcs $idxs slow $slow index_1 [strand::grid::geometric $min_slew $maxtr $points] \
+                index_2 [strand::grid::geometric $min_load $cap $points] done 0 worst 0.0 full 0 probes {}]
+        }
+        dict set recs_out $cell [dict merge $rec [dict create pincap [dict get $pc $cell] max_capacitance $outcap]]
+    }
+    # Results so far: dict cell,arc -> key -> values.
+    set have [dict create]
+    # Round 2 on: the slowest state's grid and probes, until nothing misses or an axis is full;
+    # the first round also simulates every other state on the starting grid.
+    set first 1
+    while 1 {
+        set pts {}; set tags {}
+        for {set g 0} {$g < [llength $G]} {incr g} {
+            set gr [lindex $G $g]
+            set rec [dict get $gr rec]; set cell [dict get $gr cell]
+            set arcs [dict get $rec arcs]
+            set states [expr {$first ? [dict get $gr arcs] : [list [dict get $gr slow]]}]
+            foreach a $states {
+                foreach x1 [dict get $gr index_1] {
+                    foreach x2 [dict get $gr index_2] {
+                        if {[dict exists $have "$cell,$a" [key $x1 $x2]]} continue
+                        lappend pts [dict create rec $rec arc [lindex $arcs $a] slew $x1 load $x2]
+                        lappend tags [list $cell $a $x1 $x2]
+                    }
+                }
+            }
+            if {[dict get $gr done]} continue
+            set probes [strand::grid::probes [dict get $gr index_1] [dict get $gr index_2]]
+            set a [dict get $gr slow]
+            foreach p $probes {
+                if {[dict exists $have "$cell,$a" [key [dict get $p x1] [dict get $p x2]]]} continue
+                lappend pts [dict create rec $rec arc [lindex $arcs $a] slew [dict get $p x1] load [dict get $p x2]]
+                lappend tags [list $cell $a [dict get $p x1] [dict get $p x2]]
+            }
+        }
+        if {[llength $pts] > 0} {
+            set res [simulate $corner $pts [expr {$first ? "grid and probes" : "refinement"}]]
+            foreach t $tags r $res {
+                lassign $t cell a x1 x2
+                dict set have "$cell,$a" [key $x1 $x2] $r
+            }
+        }
+        set first 0
+        # Judge each open group's probes on its slowest state.
+        set open 0
+        for {set g 0} {$g < [llength $G]} {incr g} {
+            set gr [lindex $G $g]
+            if {[dict get $gr done]} continue
+            set cell [dict get $gr cell]; set a [dict get $gr slow]
+            set i1 [dict get $gr index_1]; set i2 [dict get $gr index_2]
+            set tables [dict create]
+            foreach k $kinds {
+                dict set tables $k [lmap x1 $i1 {lmap x2 $i2 {dict get $have "$cell,$a" [key $x1 $x2] $k}}]
+            }
+            set probes [strand::grid::probes $i1 $i2]
+            set meas [lmap p $probes {dict get $have "$cell,$a" [key [dict get $p x1] [dict get $p x2]]}]
+            set j [strand::grid::judge $i1 $i2 $tables $probes $meas]
+            variable trace
+            lappend trace [list $cell [dict get $gr related] $i1 $i2 $j]
+            dict lappend gr probes {*}[lmap p $probes {list [dict get $p x1] [dict get $p x2]}]
+            set s1 [dict get $j split1]; set s2 [dict get $j split2]
+            if {[dict size $s1] == 0 && [dict size $s2] == 0} {
+                dict set gr done 1
+                dict set gr worst [dict get $j worst]
+                lset G $g $gr
+                continue
+            }
+            lassign [strand::grid::split $i1 $s1] n1 new1 full1
+            lassign [strand::grid::split $i2 $s2] n2 new2 full2
+            if {[llength $n1] == [llength $i1] && [llength $n2] == [llength $i2]} {
+                # Both axes that miss are full: refinement ends here. The group stays in the
+                # library while its probes are within the accuracy bound itself (section 8 leaves
+                # out what misses an accuracy bound); the residual is reported.
+                dict set gr done 1
+                dict set gr full 1
+                dict set gr worst [dict get $j worst]
+                lset G $g $gr
+                continue
+            }
+            dict set gr index_1 $n1; dict set gr index_2 $n2
+            lset G $g $gr
+            incr open
+        }
+        if {$open == 0} break
+    }
+    # Final round: every other state at the refined index.
+    set pts {}; set tags {}
+    foreach gr $G {
+        set rec [dict get $gr rec]; set cell [dict get $gr cell]; set arcs [dict get $rec arcs]
+        foreach a [dict get $gr arcs] {
+            foreach x1 [dict get $gr index_1] {
+                foreach x2 [dict get $gr index_2] {
+                    if {[dict exists $have "$cell,$a" [key $x1 $x2]]} continue
+                    lappend pts [dict create rec $rec arc [lindex $arcs $a] slew $x1 load $x2]
+                    lappend tags [list $cell $a $x1 $x2]
+                }
+            }
+        }
+    }
+    if {[llength $pts] > 0} {
+        set res [simulate $corner $pts "refined grid"]
+        foreach t $tags r $res { lassign $t cell a x1 x2; dict set have "$cell,$a" [key $x1 $x2] $r }
+    }
+    # Tables: one per state with its when, and one per group without when (the largest entries).
+    set out {}
+    foreach rec $recs {
+        set cell [dict get $rec cell]
+        set r [dict get $recs_out $cell]
+        set tables {}; set groups {}; set probes {}; set left {}
+        foreach gr $G {
+            if {[dict get $gr cell] ne $cell} continue
+            set i1 [dict get $gr index_1]; set i2 [dict get $gr index_2]
+            set gname "[dict get $gr related]->[dict get $gr pin] [dict get $gr sense]"
+            lappend groups [dict create related [dict get $gr related] pin [dict get $gr pin] sense [dict get $gr sense] \
+                index_1 $i1 index_2 $i2 slowest [dict get [lindex [dict get $rec arcs] [dict get $gr slow]] when] \
+                refine_worst_share [dict get $gr worst] full [dict get $gr full]]
+            lappend probes [dict create related [dict get $gr related] pin [dict get $gr pin] sense [dict get $gr sense] points [lsort -unique [dict get $gr probes]]]
+            if {[dict get $gr full] && [dict get $gr worst] > 1.0} {
+                lappend left [dict create what "arc $gname" reason [format "refinement: the axes hold %d x %d points and a probe still misses by %.2f of the bound max(5%%, 2 ps)" [llength $i1] [llength $i2] [dict get $gr worst]]]
+                continue
+            }
+            set per [dict create]
+            foreach a [dict get $gr arcs] {
+                set arc [lindex [dict get $rec arcs] $a]
+                set t [dict create related [dict get $arc related] pin [dict get $arc pin] sense [dict get $arc sense] \
+                    when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $i1 index_2 $i2]
+                foreach k $kinds {
+                    set tab [lmap x1 $i1 {lmap x2 $i2 {dict get $have "$cell,$a" [key $x1 $x2] $k}}]
+                    dict set t $k $tab
+                    dict lappend per $k $tab
+                }
+                lappend tables $t
+            }
+            set t [dict create related [dict get $gr related] pin [dict get $gr pin] sense [dict get $gr sense] \
+                when "" sdf_cond "" index_1 $i1 index_2 $i2]
+            foreach k $kinds { dict set t $k [largest [dict get $per $k]] }
+            lappend tables $t
+        }
+        dict set r groups $groups
+        dict set r tables $tables
+        dict set r probes $probes
+        dict set r left_out $left
+        lappend out $r
+    }
+    return $out
+}
