@@ -1,6 +1,7 @@
 * strand-scout arc transients: @CELL@, @LABEL@
-* One transient a job carries both edges of the switching input (rise, settle, fall, settle);
-* the side inputs hold the job's state. Jobs change sources and the load by alter only.
+* Each edge of the switching input has its own transient from the DC operating point of the
+* state before it; the side inputs hold the job's state. Jobs change sources and the load by
+* alter only.
 @MODELCARD@
 @NETLIST@
 .temp @TEMP@

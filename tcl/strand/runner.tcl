@@ -275,8 +275,8 @@ proc strand::runner::run {decks args} {
             close $f
             set here [pwd]
             cd $wdir
-            set ::env(SPICE_USERINIT_DIR) $wdir
-            set ch [open [list |ngspice -b deck.sp 2>@1] r]
+            # ngspice reads the worker's .spiceinit (SPICE_USERINIT_DIR), never a caller's.
+            set ch [open [list |env SPICE_USERINIT_DIR=$wdir ngspice -b deck.sp 2>@1] r]
             cd $here
             fconfigure $ch -blocking 0 -translation auto
             dict set pool running $ch [list $i $w [clock milliseconds]]

@@ -3,7 +3,8 @@
 # Every figure is measured by the header of the corner's shipped Liberty: input and output
 # thresholds for delays, slew thresholds and slew_derate_from_library for transitions. The input
 # edge is a straight ramp whose time between the slew thresholds is the index value, preceded by
-# a settled state. One transient carries both edges of the switching input.
+# a settled state: each edge of the switching input has its own transient, from the DC operating
+# point of the state before it.
 namespace eval strand::timing {
     # The transient step, as a share of a job's expected edge E (input ramp + delay bound):
     # chosen by the convergence test `strand-scout step` (halving it moves no delay or
@@ -106,7 +107,11 @@ proc strand::timing::side_alters {rec corner state x} {
     return $lines
 }
 
-# The control lines of one arc job: both edges of the related pin, measured at the output.
+# The control lines of one arc job: each edge of the related pin in its own transient, from the
+# DC operating point of the state before it (section 3: an edge is preceded by a settled state).
+# One transient carrying both edges was tried first: the second edge then follows a hold of a few
+# edges, and a2111oi_1's PMOS stack nodes, which settle only by leakage, made its A1-fall Y-rise
+# delay up to 13% shorter than from the settled state (docs/review.md, DR-17).
 # Returns {lines names} where names are the results it prints.
 proc strand::timing::arc_job {rec corner job arc slew load ext} {
     variable step_share; variable delay_floor; variable drive; variable window
@@ -118,32 +123,37 @@ proc strand::timing::arc_job {rec corner job arc slew load ext} {
     set E [expr {$R + $delay_floor + $drive * $C}]
     set W [expr {$window * $E * pow(2, $ext)}]
     set t0 20e-12
-    set t1 [expr {$t0 + $R}]; set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $R}]
-    set stop [expr {$t3 + $W}]
+    set t1 [expr {$t0 + $R}]
+    set stop [expr {$t1 + $W}]
     set h [expr {$step_share * $E}]
-    # Edge 1: the input rises; the output goes to its value with x = 1.
+    # The output's value once the input has risen.
     set first [outval $rec $o [dict get $arc state] $x 1]
     set xi [node $x]; set on [node $o]
-    set lines [side_alters $rec $corner [dict get $arc state] $x]
-    lappend lines "alter @vi_$xi\[pwl\] = \[ 0 0 [num $t0] 0 [num $t1] $vdd [num $t2] $vdd [num $t3] 0 \]"
-    lappend lines "alter cload = [num $C]"
-    lappend lines "tran [num $h] [num $stop] 0 [num $h]"
     set vin_r [expr {[dict get $th in_rise] * $vdd}]; set vin_f [expr {[dict get $th in_fall] * $vdd}]
     set vout_r [expr {[dict get $th out_rise] * $vdd}]; set vout_f [expr {[dict get $th out_fall] * $vdd}]
-    set dir1 [expr {$first ? "rise" : "fall"}]
-    set dir2 [expr {$first ? "fall" : "rise"}]
-    set d1 [expr {$first ? "cr" : "cf"}]; set d2 [expr {$first ? "cf" : "cr"}]
-    set vo1 [expr {$first ? $vout_r : $vout_f}]; set vo2 [expr {$first ? $vout_f : $vout_r}]
-    lappend lines "meas tran $d1 trig v($xi) val=[num $vin_r] rise=1 targ v($on) val=[num $vo1] $dir1=1"
-    lappend lines "meas tran $d2 trig v($xi) val=[num $vin_f] fall=1 targ v($on) val=[num $vo2] $dir2=1"
-    lappend lines "meas tran tf trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
-    lappend lines "meas tran tr trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
-    lappend lines "meas tran v1 find v($on) at=[num [expr {$t2 - 0.01 * $W}]]"
-    lappend lines "meas tran v2 find v($on) at=[num [expr {$t3 + 0.99 * $W}]]"
-    set names {cr cf tr tf v1 v2}
-    foreach n $names { lappend lines "echo \"R $job $n = \$&$n\"" }
-    lappend lines "destroy all"
-    return [list $lines $names]
+    set lines [side_alters $rec $corner [dict get $arc state] $x]
+    lappend lines "alter cload = [num $C]"
+    foreach edge {rise fall} {
+        set outdir [expr {($edge eq "rise") == $first ? "rise" : "fall"}]
+        set d [expr {$outdir eq "rise" ? "cr" : "cf"}]
+        set t [expr {$outdir eq "rise" ? "tr" : "tf"}]
+        set v [expr {$edge eq "rise" ? "v1" : "v2"}]
+        set from [expr {$edge eq "rise" ? 0 : $vdd}]; set to [expr {$edge eq "rise" ? $vdd : 0}]
+        set vin [expr {$edge eq "rise" ? $vin_r : $vin_f}]
+        set vout [expr {$outdir eq "rise" ? $vout_r : $vout_f}]
+        lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [num $t0] $from [num $t1] $to \]"
+        lappend lines "tran [num $h] [num $stop] 0 [num $h]"
+        lappend lines "meas tran $d trig v($xi) val=[num $vin] $edge=1 targ v($on) val=[num $vout] $outdir=1"
+        if {$outdir eq "fall"} {
+            lappend lines "meas tran tf trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
+        } else {
+            lappend lines "meas tran tr trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
+        }
+        lappend lines "meas tran $v find v($on) at=[num [expr {$t1 + 0.99 * $W}]]"
+        foreach n [list $d $t $v] { lappend lines "echo \"R $job $n = \$&$n\"" }
+        lappend lines "destroy all"
+    }
+    return [list $lines {cr cf tr tf v1 v2}]
 }
 
 # The deck text of one cell's jobs from the arc_tran template.
@@ -230,8 +240,8 @@ proc strand::timing::simulate {corner points {label arcs}} {
                         set first [outval [dict get $p rec] [dict get $p arc pin] [dict get $p arc state] [dict get $p arc related] 1]
                         set v1want [expr {$first ? $vdd : 0.0}]
                         set v2want [expr {$first ? 0.0 : $vdd}]
-                        if {abs([dict get $m v1] - $v1want) > $settled * $vdd} { set why "output at [dict get $m v1] V before the second edge" }
-                        if {abs([dict get $m v2] - $v2want) > $settled * $vdd} { set why "output at [dict get $m v2] V at the end" }
+                        if {abs([dict get $m v1] - $v1want) > $settled * $vdd} { set why "output at [dict get $m v1] V at the end of the rising input's transient" }
+                        if {abs([dict get $m v2] - $v2want) > $settled * $vdd} { set why "output at [dict get $m v2] V at the end of the falling input's transient" }
                     }
                 }
                 if {$why ne ""} {
@@ -254,8 +264,9 @@ proc strand::timing::simulate {corner points {label arcs}} {
 # --- max_capacitance -------------------------------------------------------------------------
 
 # Control lines of one bisection job: the load at which the arc's output transition reaches
-# default_max_transition at the least input slew, 8 steps on a log scale; the job prints the
-# bracket and the transitions at its ends.
+# default_max_transition at the least input slew, 8 steps on a log scale; each step runs both
+# edges of the input, each from the DC operating point, and judges the slower transition. The
+# job prints the bracket and the transitions at its ends.
 proc strand::timing::maxcap_job {rec corner job arc} {
     variable step_share; variable delay_floor; variable drive; variable window
     variable cap_lo; variable cap_hi; variable cap_steps; variable min_slew
@@ -265,23 +276,27 @@ proc strand::timing::maxcap_job {rec corner job arc} {
     set xi [node $x]; set on [node $o]
     set R [ramp $corner $min_slew]
     set target [expr {[dict get $corner header default_max_transition] * 1e-9 * [dict get $th derate]}]
+    set first [outval $rec $o [dict get $arc state] $x 1]
+    set fall "trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
+    set rise "trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
     set lines [side_alters $rec $corner [dict get $arc state] $x]
     lappend lines "let lo = ln([num [expr {$cap_lo * 1e-12}]])" "let hi = ln([num [expr {$cap_hi * 1e-12}]])" \
         "let tlo = 0" "let thi = 0" "let k = 0" \
         "while k < $cap_steps" \
         "  let cm = exp((lo + hi) / 2)" \
         "  let w = [num $window] * ([num $R] + [num $delay_floor] + [num $drive] * cm)" \
-        "  let t1 = 20e-12 + [num $R]" "  let t2 = t1 + w" "  let t3 = t2 + [num $R]" "  let tstop = t3 + w" \
+        "  let t1 = 20e-12 + [num $R]" "  let tstop = t1 + w" \
         "  let h = [num $step_share] * ([num $R] + [num $delay_floor] + [num $drive] * cm)" \
-        "  alter cload = \$&cm" \
-        "  alter @vi_$xi\[pwl\] = \[ 0 0 20e-12 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]" \
-        "  tran \$&h \$&tstop 0 \$&h" \
-        "  meas tran sf trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1" \
-        "  meas tran sr trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1" \
-        "  set sv = \"\$&sf\"" \
-        "  if sr > sf" "    set sv = \"\$&sr\"" "  end" \
-        "  destroy all" \
-        "  let s = \$sv" \
+        "  alter cload = \$&cm"
+    foreach {from to m} [list 0 $vdd [expr {$first ? $rise : $fall}] $vdd 0 [expr {$first ? $fall : $rise}]] {
+        lappend lines "  alter @vi_$xi\[pwl\] = \[ 0 $from 20e-12 $from \$&t1 $to \]" \
+            "  tran \$&h \$&tstop 0 \$&h" \
+            "  meas tran s1 $m" \
+            "  set s[expr {$from == 0 ? 1 : 2}] = \"\$&s1\"" \
+            "  destroy all"
+    }
+    lappend lines \
+        "  let s = \$s1" "  if \$s2 > s" "    let s = \$s2" "  end" \
         "  if s > [num $target]" "    let hi = (lo + hi) / 2" "    let thi = s" \
         "  else" "    let lo = (lo + hi) / 2" "    let tlo = s" "  end" \
         "  let k = k + 1" \
@@ -335,7 +350,7 @@ proc strand::timing::max_capacitance {recs corner} {
 # --- pin capacitance -------------------------------------------------------------------------
 
 # Charge over swing of each input in each side state (all vectors of the other inputs), rise and
-# fall apart. Returns dict cell -> input -> dict rise fall capacitance (pF).
+# fall apart, each edge in its own transient from the DC operating point. Returns dict cell -> input -> dict rise fall capacitance (pF).
 proc strand::timing::pincap {recs corner} {
     variable pincap_slew; variable step_share; variable delay_floor; variable window
     set vdd [dict get $corner vdd]
@@ -346,8 +361,8 @@ proc strand::timing::pincap {recs corner} {
         set R [ramp $corner $pincap_slew]
         set E [expr {$R + $delay_floor}]
         set W [expr {$window * $E * 4}]
-        set t0 20e-12; set t1 [expr {$t0 + $R}]; set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $R}]
-        set stop [expr {$t3 + $W}]
+        set t0 20e-12; set t1 [expr {$t0 + $R}]
+        set stop [expr {$t1 + $W}]
         set h [expr {$step_share * $E}]
         set k 0
         foreach x $ins {
@@ -359,11 +374,13 @@ proc strand::timing::pincap {recs corner} {
                 set job p$k
                 set xi [node $x]
                 lappend joblines {*}[side_alters $rec $corner $state $x]
-                lappend joblines "alter @vi_$xi\[pwl\] = \[ 0 0 [num $t0] 0 [num $t1] $vdd [num $t2] $vdd [num $t3] 0 \]" \
-                    "tran [num $h] [num $stop] 0 [num $h]" \
-                    "meas tran qr integ i(vi_$xi) from=0 to=[num $t2]" \
-                    "meas tran qf integ i(vi_$xi) from=[num $t2] to=[num $stop]" \
-                    "echo \"R $job qr = \$&qr\"" "echo \"R $job qf = \$&qf\"" "destroy all"
+                # Each edge from the DC operating point, as the arcs are measured.
+                foreach {from to q} [list 0 $vdd qr $vdd 0 qf] {
+                    lappend joblines "alter @vi_$xi\[pwl\] = \[ 0 $from [num $t0] $from [num $t1] $to \]" \
+                        "tran [num $h] [num $stop] 0 [num $h]" \
+                        "meas tran $q integ i(vi_$xi) from=0 to=[num $stop]" \
+                        "echo \"R $job $q = \$&$q\"" "destroy all"
+                }
                 dict set jobs $job {qr qf}
                 lappend names [list [dict get $rec cell] $x $job]
                 incr k
