@@ -1,0 +1,22 @@
+// The timed-path chain of strand-scout's `paths` bench (architecture, section 6):
+// chain_in -> inv_1 -> a2111oi_1 (through A1) -> inv_1 -> chain_out.
+// The bench builds its ngspice chain from this file too, so both sides time the same chain.
+//
+// The side inputs of a2111oi_1 are the constants 1'b1 and 1'b0 (A2 = 1, B1 = C1 = D1 = 0:
+// Y = !A1), not ports held by set_case_analysis. OpenSTA 3.1 handles both for the `when`
+// choice (the A1 group whose `when` is true under the constants is used, the group without
+// `when` is "Disabled by constant"), but with ports under set_case_analysis it still
+// delay-calculates the arcs from A2, B1, C1 and D1 (each "Disabled by constant") at the ports'
+// zero slew and takes the largest slew into Y over all arcs: on a scratch library the slew at
+// Y rose from 0.256 ns (A1's arc) to 0.296 ns (B1's) at 150 ps and 20 fF, and the path delay
+// by 2%. (OpenSTA's issue tracker has this leak fixed after 3.1: The-OpenROAD-Project/OpenSTA
+// pull request 401, "dcalc: no slew merge for constant disabled arcs".) A constant net has no
+// driver and no slew, so there only the A1 arcs set it.
+module chain (chain_in, chain_out);
+  input chain_in;
+  output chain_out;
+  wire n1, n2;
+  sky130_fd_sc_hd__inv_1 u1 (.A(chain_in), .Y(n1));
+  sky130_fd_sc_hd__a2111oi_1 u2 (.A1(n1), .A2(1'b1), .B1(1'b0), .C1(1'b0), .D1(1'b0), .Y(n2));
+  sky130_fd_sc_hd__inv_1 u3 (.A(n2), .Y(chain_out));
+endmodule

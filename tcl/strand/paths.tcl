@@ -1,0 +1,443 @@
+# paths.tcl: the `paths` bench (architecture, section 6, "timed paths"; spec row
+# paths.worst_error_pct). OpenSTA times a chain of the library's cells (sta/chain.v) on the
+# Liberty with no wires; ngspice runs the same chain built from the cells' transistor netlists;
+# the figure is the worst |STA - ngspice| / ngspice, in percent, over every input slew, output
+# load and edge of the chain input. Delays run from the chain input to the chain output at the
+# thresholds of the corner's header; the input is a straight ramp whose time between the slew
+# thresholds is the slew (times slew_derate_from_library), as the Liberty's index means it.
+#
+#   strand::paths::run LIBFILE CORNER NETFILE ?-chain FILE? ?-slews LIST? ?-loads LIST?
+#
+# CORNER is a corner dict (docs/record.md); NETFILE holds the cells' .subckt's (the kit's
+# sky130_fd_sc_hd.spice, or signoff's netlist). Prints one line a point and
+# `worst_error_pct = X`, and returns X. Any failed run, missing figure or unparsed line is an
+# error; nothing is defaulted.
+namespace eval strand::paths {
+    # Input slews (ns, between the header's slew thresholds) and loads on the chain output (pF).
+    variable slews {0.02 0.15 0.6}
+    variable loads {0.002 0.02}
+    # Transient step (ns), chosen by the architecture's convergence rule: on a scratch run
+    # halving it to 1 ps moved no delay of the chain by more than 0.03% (10 ps to 5 ps: 0.25%).
+    variable step 0.002
+    # The input rises this long after the start (ns), from the settled operating point.
+    variable lead 0.1
+    # Delay bound of the whole chain (ns): after each input edge the input holds for its ramp
+    # time plus this bound, and the output must then have settled. The rise of the input
+    # leaves the DC operating point; its fall follows the hold.
+    variable bound 2.0
+    # Settled: the output within this share of VDD of its rail at the end of each hold.
+    variable settled_pct 2.0
+    # Node names the deck uses for the rails and the constants; no chain net may take them.
+    variable tie {1 tie_hi 0 tie_lo}
+}
+
+# --- the chain --------------------------------------------------------------------------------
+
+# Reads the chain's structural Verilog FILE: one module, one input and one output port, wires,
+# and cell instances with named connections to nets or to the constants 1'b0 and 1'b1.
+# Returns a dict: top, in, out, instances (list of dicts cell inst conns; conns: pin -> net or
+# 1'b0 / 1'b1). Anything outside that subset fails.
+proc strand::paths::read_chain {file} {
+    if {![file isfile $file]} { error "paths: no chain Verilog $file" }
+    set f [open $file]; set text [read $f]; close $f
+    set text [regsub -all {/\*.*?\*/} $text " "]
+    set text [regsub -all {//[^\n]*} $text " "]
+    set id {[A-Za-z_][A-Za-z0-9_$]*}
+    if {![regexp -- "^\\s*module\\s+($id)\\s*\\((\[^)\]*)\\)\\s*;(.*)\\mendmodule\\s*\$" $text -> top portlist body]} {
+        error "paths: $file: not one module ... endmodule"
+    }
+    set ports {}
+    foreach p [split $portlist ,] {
+        set p [string trim $p]
+        if {![regexp -- "^$id\$" $p]} { error "paths: $file: port `$p` is not a name" }
+        lappend ports $p
+    }
+    set inputs {}; set outputs {}; set wires {}; set instances {}
+    foreach stmt [lrange [split $body ";"] 0 end-1] {
+        set stmt [string trim [regsub -all {\s+} $stmt " "]]
+        if {[regexp -- {^(input|output|wire) (.*)$} $stmt -> kind names]} {
+            foreach n [split $names ,] {
+                set n [string trim $n]
+                if {![regexp -- "^$id\$" $n]} { error "paths: $file: `$n` in `$stmt` is not a name" }
+                lappend ${kind}s $n
+            }
+            continue
+        }
+        if {![regexp -- "^($id) ($id) ?\\((.*)\\)\$" $stmt -> cell inst conntext]} {
+            error "paths: $file: cannot read `$stmt`"
+        }
+        set conns [dict create]
+        foreach c [split $conntext ,] {
+            set c [string trim $c]
+            if {![regexp -- "^\\.($id) ?\\( ?($id|1'b\[01\]) ?\\)\$" $c -> pin net]} {
+                error "paths: $file: instance $inst: `$c` is not a named connection"
+            }
+            if {[dict exists $conns $pin]} { error "paths: $file: instance $inst: pin $pin twice" }
+            dict set conns $pin $net
+        }
+        lappend instances [dict create cell $cell inst $inst conns $conns]
+    }
+    if {[string trim [lindex [split $body ";"] end]] ne ""} {
+        error "paths: $file: text after the last `;`"
+    }
+    if {[llength $inputs] != 1 || [llength $outputs] != 1} {
+        error "paths: $file: the chain needs one input and one output port"
+    }
+    if {[lsort $ports] ne [lsort [concat $inputs $outputs]]} {
+        error "paths: $file: the module's ports and its input/output declarations differ"
+    }
+    if {[llength $instances] == 0} { error "paths: $file: no instance" }
+    set known [concat $inputs $outputs $wires]
+    dict for {k v} $strand::paths::tie {
+        if {$v in $known} { error "paths: $file: net name $v is kept for the constants" }
+    }
+    foreach i $instances {
+        dict for {pin net} [dict get $i conns] {
+            if {![string match "1'b?" $net] && $net ni $known} {
+                error "paths: $file: instance [dict get $i inst]: net $net is not declared"
+            }
+            if {[string match rail_* $net]} { error "paths: $file: net name $net is kept for the rails" }
+        }
+    }
+    return [dict create top $top in [lindex $inputs 0] out [lindex $outputs 0] instances $instances]
+}
+
+# The `.subckt CELL ... .ends` text of CELL in the netlist file text NET, and its ports.
+proc strand::paths::subckt {net cell} {
+    set lines [split $net \n]
+    set n [llength $lines]
+    for {set k 0} {$k < $n} {incr k} {
+        if {![regexp -nocase {^\s*\.subckt\s+(\S+)} [lindex $lines $k] -> name] || $name ne $cell} continue
+        set head [lindex $lines $k]
+        set body [list $head]
+        # Continuation lines of the header.
+        while {$k + 1 < $n && [regexp {^\s*\+} [lindex $lines [expr {$k + 1}]]]} {
+            incr k
+            lappend body [lindex $lines $k]
+            append head " " [regsub {^\s*\+} [lindex $lines $k] ""]
+        }
+        for {incr k} {$k < $n} {incr k} {
+            lappend body [lindex $lines $k]
+            if {[regexp -nocase {^\s*\.ends\M} [lindex $lines $k]]} {
+                set ports {}
+                foreach w [lrange [regexp -all -inline {\S+} $head] 2 end] {
+                    if {[string first = $w] >= 0} break
+                    lappend ports $w
+                }
+                return [list [join $body \n] $ports]
+            }
+        }
+        error "paths: the .subckt of $cell has no .ends"
+    }
+    error "paths: the netlist holds no .subckt $cell"
+}
+
+# --- the STA side -----------------------------------------------------------------------------
+
+# Runs OpenSTA on sta/paths.tcl for the chain. Returns the parsed delays (see parse_sta).
+proc strand::paths::sta_delays {libfile chainfile chain slews loads} {
+    set exe [auto_execok sta]
+    if {$exe eq ""} { error "paths: no sta (OpenSTA) on the PATH" }
+    set script [file join [strand::root] sta paths.tcl]
+    if {![file isfile $script]} { error "paths: no $script" }
+    set text ""
+    foreach {var value} [list lib [file normalize $libfile] verilog [file normalize $chainfile] \
+            top [dict get $chain top] in [dict get $chain in] out [dict get $chain out] \
+            slews $slews loads $loads] {
+        append text [list set $var $value] \n
+    }
+    append text [list source $script] \n
+    set f [file tempfile tmp /tmp/strand_paths_sta.tcl]
+    puts -nonewline $f $text
+    close $f
+    try {
+        set status [catch {exec {*}$exe -no_init -no_splash -exit $tmp 2>@1} out opts]
+    } finally {
+        file delete $tmp
+    }
+    if {$status} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "paths: sta exited with status [lindex $code 2]:\n$out"
+        }
+        error "paths: sta failed: $out"
+    }
+    return [parse_sta $out $slews $loads]
+}
+
+# Parses the report of sta/paths.tcl. Returns a dict {slew-index load-index edge} -> dict
+# delay (ns) oedge (rise|fall). Every line must be a PATH line of a requested point or the
+# closing `PATHS DONE`; every point and edge must be there once.
+proc strand::paths::parse_sta {out slews loads} {
+    set res [dict create]
+    set done 0
+    set num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set n 0
+    foreach line [split [string trimright $out \n] \n] {
+        incr n
+        if {$done} { error "paths: sta report line $n after PATHS DONE: $line" }
+        if {$line eq "PATHS DONE"} { set done 1; continue }
+        if {![regexp -- "^PATH (\[0-9\]+) (\[0-9\]+) ($num) ($num) (rise|fall) (rise|fall) ($num)\$" \
+                  $line -> i j slew load edge oedge delay]} {
+            error "paths: sta report line $n not understood: $line"
+        }
+        if {$i >= [llength $slews] || $j >= [llength $loads]} {
+            error "paths: sta report line $n: point $i $j was not asked for"
+        }
+        foreach {got want what} [list $slew [lindex $slews $i] slew $load [lindex $loads $j] load] {
+            if {abs($got - $want) > 1e-8 * abs($want)} {
+                error "paths: sta report line $n: $what $got, asked for $want"
+            }
+        }
+        if {$delay <= 0} { error "paths: sta report line $n: delay $delay is not positive" }
+        if {[dict exists $res [list $i $j $edge]]} { error "paths: sta report line $n: point given twice" }
+        dict set res [list $i $j $edge] [dict create delay [expr {double($delay)}] oedge $oedge]
+    }
+    if {!$done} { error "paths: sta report has no PATHS DONE (cut short)" }
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            foreach edge {rise fall} {
+                if {![dict exists $res [list $i $j $edge]]} {
+                    error "paths: sta report has no $edge path at slew [lindex $slews $i], load [lindex $loads $j]"
+                }
+            }
+            if {[dict get $res [list $i $j rise] oedge] eq [dict get $res [list $i $j fall] oedge]} {
+                error "paths: the chain is not unate: both input edges give an output [dict get $res [list $i $j rise] oedge]"
+            }
+        }
+    }
+    return $res
+}
+
+# --- the ngspice side -------------------------------------------------------------------------
+
+# Threshold of the header attribute ATTR in volts.
+proc strand::paths::threshold {corner attr} {
+    set h [dict get $corner header]
+    if {![dict exists $h $attr]} { error "paths: the corner's header has no $attr" }
+    return [expr {[dict get $corner vdd] * [dict get $h $attr] / 100.0}]
+}
+
+# Ramp time (0 to 100%, ns) of an input EDGE whose slew is SLEW (ns).
+proc strand::paths::ramp {corner slew edge} {
+    set h [dict get $corner header]
+    foreach a [list slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge slew_derate_from_library] {
+        if {![dict exists $h $a]} { error "paths: the corner's header has no $a" }
+    }
+    set span [expr {([dict get $h slew_upper_threshold_pct_$edge] - [dict get $h slew_lower_threshold_pct_$edge]) / 100.0}]
+    return [expr {$slew * [dict get $h slew_derate_from_library] / $span}]
+}
+
+# The deck of the chain: the netlist, supplies and instances for the template.
+proc strand::paths::deck {corner netfile chain chainname sta slews loads} {
+    variable tie
+    variable step
+    variable lead
+    variable bound
+    if {![file isfile $netfile]} { error "paths: no netlist file $netfile" }
+    set f [open $netfile]; set net [read $f]; close $f
+    set vdd [dict get $corner vdd]
+    set vmap [dict get $corner voltage_map]
+    set cells {}
+    set texts {}
+    set rails {}
+    set inst {}
+    foreach i [dict get $chain instances] {
+        set cell [dict get $i cell]
+        lassign [subckt $net $cell] text ports
+        if {$cell ni $cells} { lappend cells $cell; lappend texts $text }
+        set conns [dict get $i conns]
+        foreach pin [dict keys $conns] {
+            if {$pin ni $ports} { error "paths: instance [dict get $i inst]: $cell has no pin $pin" }
+        }
+        set nodes {}
+        foreach p $ports {
+            if {[dict exists $conns $p]} {
+                set v [dict get $conns $p]
+                switch -- $v {
+                    1'b1 { lappend nodes [dict get $tie 1] }
+                    1'b0 { lappend nodes [dict get $tie 0] }
+                    default { lappend nodes $v }
+                }
+            } elseif {[dict exists $vmap $p]} {
+                lappend nodes rail_$p
+                if {$p ni $rails} { lappend rails $p }
+            } else {
+                error "paths: instance [dict get $i inst]: pin $p of $cell is not connected"
+            }
+        }
+        lappend inst "X[dict get $i inst] [join $nodes] $cell"
+    }
+    set supplies {}
+    foreach p $rails { lappend supplies "V$p rail_$p 0 [dict get $vmap $p]" }
+    lappend supplies "VTIEHI [dict get $tie 1] 0 $vdd" "VTIELO [dict get $tie 0] 0 0"
+
+    set in [dict get $chain in]
+    set out [dict get $chain out]
+    set jobs {}
+    set names {}
+    set plan {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set slew [lindex $slews $i]
+        set tr [ramp $corner $slew rise]
+        set tf [ramp $corner $slew fall]
+        set hold [expr {max($tr, $tf) + $bound}]
+        set td $lead
+        set tmid [expr {$td + $tr + $hold}]
+        set stop [expr {$tmid + $tf + $hold}]
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set load [lindex $loads $j]
+            set job s${i}l$j
+            set orise [dict get $sta [list $i $j rise] oedge]
+            set ofall [dict get $sta [list $i $j fall] oedge]
+            set pulse [format {0 %.6g %.6gn %.6gn %.6gn %.6gn %.6gn} $vdd $td $tr $tf $hold [expr {$stop + 1}]]
+            lappend jobs "* job $job: slew $slew ns, load $load pF" \
+                "alter @vin\[pulse\] = \[ $pulse \]" \
+                [format {alter cload = %.6gp} $load] \
+                [format {tran %.6gn %.6gn} $step $stop] \
+                [format {meas tran d_rise trig v(%s) val=%.6g rise=1 targ v(%s) val=%.6g %s=1} \
+                     $in [threshold $corner input_threshold_pct_rise] $out \
+                     [threshold $corner output_threshold_pct_$orise] $orise] \
+                [format {meas tran d_fall trig v(%s) val=%.6g fall=1 targ v(%s) val=%.6g %s=1} \
+                     $in [threshold $corner input_threshold_pct_fall] $out \
+                     [threshold $corner output_threshold_pct_$ofall] $ofall] \
+                [format {meas tran v_start find v(%s) at=%.6gn} $out $td] \
+                [format {meas tran v_mid find v(%s) at=%.6gn} $out $tmid] \
+                [format {meas tran v_end find v(%s) at=%.6gn} $out $stop]
+            foreach name {d_rise d_fall v_start v_mid v_end} {
+                lappend jobs "echo \"R $job $name = \$&$name\""
+            }
+            lappend jobs "destroy all"
+            dict set names $job {d_rise d_fall v_start v_mid v_end}
+            dict set plan $job [list $i $j $orise]
+        }
+    }
+    set map [dict create CHAIN $chainname LABEL [dict get $corner name] \
+        MODELCARD [strand::runner::modelcard $corner] NETLIST [join $texts \n] \
+        TEMP [dict get $corner temp] SUPPLIES [join $supplies \n] IN $in OUT $out VDD $vdd \
+        INSTANCES [join $inst \n] JOBS [join $jobs \n]]
+    set text [strand::runner::template chain_tran.sp $map]
+    return [list [dict create name paths_$chainname text $text jobs $names] $plan]
+}
+
+# Checks that the output of job JOB sat at the levels the sense of the chain (ORISE: the
+# output edge when the input rises) gives, before, between and after the edges.
+proc strand::paths::check_levels {job res vdd orise} {
+    set s [expr {$strand::paths::settled_pct / 100.0 * $vdd}]
+    set hi [expr {$orise eq "rise" ? {v_mid} : {v_start v_end}}]
+    set lo [expr {$orise eq "rise" ? {v_start v_end} : {v_mid}}]
+    foreach name $hi {
+        if {[dict get $res $name] < $vdd - $s} {
+            error "paths: job $job: output at [dict get $res $name] V for $name, not settled high"
+        }
+    }
+    foreach name $lo {
+        if {[dict get $res $name] > $s} {
+            error "paths: job $job: output at [dict get $res $name] V for $name, not settled low"
+        }
+    }
+}
+
+# The library's delay and slew thresholds must be the corner's, which the ngspice side measures
+# at: each attribute present in both headers and equal in value.
+proc strand::paths::same_thresholds {libfile corner} {
+    set items [strand::corner::parse_header [strand::corner::read_header $libfile] $libfile]
+    set lib [dict create]
+    foreach item $items {
+        if {[lindex $item 0] eq "simple"} { dict set lib [lindex $item 1] [lindex $item 2] }
+    }
+    set h [dict get $corner header]
+    foreach edge {rise fall} {
+        foreach a [list input_threshold_pct_$edge output_threshold_pct_$edge \
+                       slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge] {
+            lappend attrs $a
+        }
+    }
+    lappend attrs slew_derate_from_library
+    foreach a $attrs {
+        if {![dict exists $lib $a]} { error "paths: the library $libfile has no $a" }
+        if {![dict exists $h $a]} { error "paths: the corner's header has no $a" }
+        set x [dict get $lib $a]; set y [dict get $h $a]
+        if {![string is double -strict $x] || abs($x - $y) > 1e-9} {
+            error "paths: the library's $a is $x, the corner's $y"
+        }
+    }
+}
+
+# --- the bench --------------------------------------------------------------------------------
+
+proc strand::paths::run {libfile corner netfile args} {
+    variable slews
+    variable loads
+    set opts [dict create -chain [file join [strand::root] sta chain.v] -slews $slews -loads $loads]
+    if {[llength $args] % 2} { error "paths: options come in pairs: $args" }
+    foreach {k v} $args {
+        if {![dict exists $opts $k]} { error "paths: unknown option $k (-chain, -slews, -loads)" }
+        dict set opts $k $v
+    }
+    set sl [dict get $opts -slews]
+    set ld [dict get $opts -loads]
+    foreach {what list} [list slews $sl loads $ld] {
+        if {[llength $list] == 0} { error "paths: no $what" }
+        foreach v $list {
+            if {![string is double -strict $v] || $v <= 0} { error "paths: $what: $v is not a positive number" }
+        }
+    }
+    if {![file isfile $libfile]} { error "paths: no Liberty file $libfile" }
+    foreach k {name vdd temp header voltage_map} {
+        if {![dict exists $corner $k]} { error "paths: the corner has no $k" }
+    }
+    same_thresholds $libfile $corner
+    set chainfile [dict get $opts -chain]
+    set chain [read_chain $chainfile]
+
+    set sta [sta_delays $libfile $chainfile $chain $sl $ld]
+    lassign [deck $corner $netfile $chain [dict get $chain top] $sta $sl $ld] deck plan
+    set res [lindex [strand::runner::run [list $deck] -label paths] 0]
+
+    set points [figure $sta $res $plan $sl $ld [dict get $corner vdd]]
+    foreach p $points {
+        puts [format "paths: input %s, slew %.4g ns, load %.4g pF: sta %.5f ns, ngspice %.5f ns, error %.2f%%" \
+                  {*}[lmap k {edge slew load sta spice error} {dict get $p $k}]]
+    }
+    set worst [worst $points]
+    puts [format "worst_error_pct = %.4f" $worst]
+    return $worst
+}
+
+# The points of the bench from the STA delays STA (see parse_sta), ngspice's results RES (job ->
+# d_rise d_fall v_start v_mid v_end, in s and V) and the PLAN of the jobs (job -> slew index,
+# load index, output edge at the input's rise). Each point: dict edge slew load sta spice error
+# (ns, ns, %). A job that is missing, a level not settled or a delay not positive fails.
+proc strand::paths::figure {sta res plan slews loads vdd} {
+    set points {}
+    dict for {job where} $plan {
+        lassign $where i j orise
+        if {![dict exists $res $job]} { error "paths: ngspice gave no job $job" }
+        set r [dict get $res $job]
+        check_levels $job $r $vdd $orise
+        foreach edge {rise fall} {
+            if {![dict exists $r d_$edge]} { error "paths: job $job has no d_$edge" }
+            set spice [expr {[dict get $r d_$edge] * 1e9}]
+            if {$spice <= 0} { error "paths: job $job: ngspice delay $spice ns of the $edge is not positive" }
+            if {![dict exists $sta [list $i $j $edge]]} { error "paths: no sta delay for job $job, $edge" }
+            set st [dict get $sta [list $i $j $edge] delay]
+            set err [expr {abs($st - $spice) / $spice * 100.0}]
+            lappend points [dict create edge $edge slew [lindex $slews $i] load [lindex $loads $j] \
+                sta $st spice $spice error $err]
+        }
+    }
+    if {[llength $points] == 0} { error "paths: no point was timed" }
+    return $points
+}
+
+# The worst error (%) over POINTS.
+proc strand::paths::worst {points} {
+    if {[llength $points] == 0} { error "paths: no point, so no worst error" }
+    set w ""
+    foreach p $points {
+        set e [dict get $p error]
+        if {$w eq "" || $e > $w} { set w $e }
+    }
+    return $w
+}

@@ -1,0 +1,322 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require strand
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set hand [file join $cases paths_hand.lib]
+set chainv [file join [strand::root] sta chain.v]
+set chain [strand::paths::read_chain $chainv]
+
+# Writes TEXT to a fresh temporary file and returns its path.
+proc paths_tmp {text {name strand_paths.tmp}} {
+    set f [file tempfile path $name]
+    puts -nonewline $f $text
+    close $f
+    lappend ::paths_tmps $path
+    return $path
+}
+
+# The tables of tests/cases/paths_hand.lib, as written there (index_1 slew, index_2 load).
+set ix1 {0.01 0.8}
+set ix2 {0.001 0.04}
+set inv {
+    cell_rise {{0.030 0.220} {0.110 0.330}}  cell_fall {{0.020 0.140} {0.070 0.230}}
+    rise_transition {{0.030 0.400} {0.120 0.450}}  fall_transition {{0.020 0.250} {0.090 0.290}}
+}
+set a1when {
+    cell_rise {{0.060 0.700} {0.150 0.820}}  cell_fall {{0.030 0.160} {0.060 0.230}}
+    rise_transition {{0.070 1.100} {0.160 1.150}}  fall_transition {{0.020 0.220} {0.080 0.260}}
+}
+set a1all {
+    cell_rise {{0.090 0.900} {0.200 1.000}}  cell_fall {{0.045 0.200} {0.085 0.280}}
+    rise_transition {{0.100 1.300} {0.210 1.350}}  fall_transition {{0.030 0.270} {0.100 0.310}}
+}
+# Pin capacitances: inv_1 A, a2111oi_1 A1 (rise, fall).
+set cap_inv_a {rise 0.0024 fall 0.0022}
+set cap_a1 {rise 0.0025 fall 0.0021}
+
+proc look {tables kind slew load} {
+    strand::grid::bilinear $::ix1 $::ix2 [dict get $tables $kind] $slew $load
+}
+proc other {edge} { expr {$edge eq "rise" ? "fall" : "rise"} }
+
+# The path delay by hand: each stage's bilinear lookup at its input slew and its load (the next
+# pin's capacitance for the edge that net makes), the slew carried stage to stage. DELAYS names
+# the a2111oi_1 group the delay is read from; its output slew is the larger of the two A1
+# groups' (OpenSTA's slew into Y is the largest over the arcs into it).
+proc hand_path {edge slew load delays} {
+    set e1 [other $edge]
+    # u1: inv_1, output edge e1, load a2111oi_1 A1.
+    set c1 [dict get $::cap_a1 $e1]
+    set d [look $::inv cell_$e1 $slew $c1]
+    set s [look $::inv ${e1}_transition $slew $c1]
+    # u2: a2111oi_1 A1 -> Y, negative: output edge = edge, load inv_1 A.
+    set c2 [dict get $::cap_inv_a $edge]
+    set d [expr {$d + [look $delays cell_$edge $s $c2]}]
+    set s [expr {max([look $::a1when ${edge}_transition $s $c2], [look $::a1all ${edge}_transition $s $c2])}]
+    # u3: inv_1, output edge e1, the set load.
+    return [expr {$d + [look $::inv cell_$e1 $s $load]}]
+}
+
+# A corner dict by hand (no kit needed) for the deck and ramp tests.
+set hcorner [dict create name hand_corner vdd 1.8 temp 25 models /models/none.lib section tt \
+    voltage_map {VPWR 1.8 VGND 0 VPB 1.8 VNB 0} header {
+        input_threshold_pct_rise 50 input_threshold_pct_fall 40
+        output_threshold_pct_rise 60 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90
+        slew_derate_from_library 0.5}]
+
+# --- the timed-path sum against a hand calculation ------------------------------------------------
+
+test paths-sum-1.1 {OpenSTA's path delay is the sum of the stages' lookups, both edges} -constraints {} -body {
+    set sta [strand::paths::sta_delays $hand $chainv $chain {0.2} {0.015}]
+    set out {}
+    foreach edge {rise fall} {
+        set got [dict get $sta [list 0 0 $edge] delay]
+        set want [hand_path $edge 0.2 0.015 $a1when]
+        lappend out $edge [dict get $sta [list 0 0 $edge] oedge] [expr {abs($got - $want) <= 1e-4 ? "ok" : "$got != $want"}]
+    }
+    set out
+} -result {rise fall ok fall rise ok}
+
+test paths-sum-1.2 {the sum tells the groups apart: the delay is the when group's, not the other's} -body {
+    set sta [strand::paths::sta_delays $hand $chainv $chain {0.2} {0.015}]
+    set out {}
+    foreach edge {rise fall} {
+        set got [dict get $sta [list 0 0 $edge] delay]
+        set wrong [hand_path $edge 0.2 0.015 $a1all]
+        lappend out [expr {abs($got - $wrong) > 0.01}]
+    }
+    set out
+} -result {1 1}
+
+test paths-sum-1.3 {a second point, in another interval of slew and load} -body {
+    set sta [strand::paths::sta_delays $hand $chainv $chain {0.05 0.6} {0.03 0.002}]
+    set out {}
+    foreach {i slew} {0 0.05 1 0.6} {
+        foreach {j load} {0 0.03 1 0.002} {
+            foreach edge {rise fall} {
+                set got [dict get $sta [list $i $j $edge] delay]
+                set want [hand_path $edge $slew $load $a1when]
+                if {abs($got - $want) > 1e-4} { lappend out "$slew $load $edge: $got != $want" }
+            }
+        }
+    }
+    set out
+} -result {}
+
+# --- the STA run fails where it must --------------------------------------------------------------
+
+test paths-sta-2.1 {a missing library fails the STA run} -body {
+    strand::paths::sta_delays /nonexistent/nokit.lib $chainv $chain {0.2} {0.015}
+} -returnCodes error -match glob -result {paths: sta exited with status 1*cannot read*}
+
+test paths-sta-2.2 {a missing library fails the bench before anything runs} -body {
+    strand::paths::run /nonexistent/nokit.lib $hcorner /nonexistent/cells.spice
+} -returnCodes error -result {paths: no Liberty file /nonexistent/nokit.lib}
+
+test paths-sta-2.3 {a library without a cell of the chain fails (the link)} -body {
+    set f [open $hand]; set text [read $f]; close $f
+    set cut [string first {cell ("sky130_fd_sc_hd__a2111oi_1")} $text]
+    set lib [paths_tmp "[string range $text 0 [expr {$cut - 1}]]\n\}\n" strand_paths.lib]
+    strand::paths::sta_delays $lib $chainv $chain {0.2} {0.015}
+} -returnCodes error -match glob -result {paths: sta exited with status 1*}
+
+# --- the parser of the STA report -----------------------------------------------------------------
+
+set good "PATH 0 0 0.2 0.015 rise fall 0.196757\nPATH 0 0 0.2 0.015 fall rise 0.151\nPATHS DONE\n"
+
+test paths-parse-3.1 {a whole report parses} -body {
+    set r [strand::paths::parse_sta $good {0.2} {0.015}]
+    list [dict get $r {0 0 rise}] [dict get $r {0 0 fall}]
+} -result {{delay 0.196757 oedge fall} {delay 0.151 oedge rise}}
+
+test paths-parse-3.2 {a garbled line fails} -body {
+    strand::paths::parse_sta "PATH 0 0 0.2 0.015 rise fall 0.19x\nPATH 0 0 0.2 0.015 fall rise 0.151\nPATHS DONE\n" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 1 not understood: PATH 0 0 0.2 0.015 rise fall 0.19x}
+
+test paths-parse-3.3 {a warning line fails} -body {
+    strand::paths::parse_sta "Warning: something\n$good" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 1 not understood: Warning: something}
+
+test paths-parse-3.4 {a missing figure fails} -body {
+    strand::paths::parse_sta "PATH 0 0 0.2 0.015 rise fall 0.196757\nPATHS DONE\n" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report has no fall path at slew 0.2, load 0.015}
+
+test paths-parse-3.5 {a report cut short fails} -body {
+    strand::paths::parse_sta "PATH 0 0 0.2 0.015 rise fall 0.196757\nPATH 0 0 0.2 0.015 fall rise 0.151\n" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report has no PATHS DONE (cut short)}
+
+test paths-parse-3.6 {an empty report fails} -body {
+    strand::paths::parse_sta "" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report has no PATHS DONE (cut short)}
+
+test paths-parse-3.7 {a point given twice fails} -body {
+    strand::paths::parse_sta "PATH 0 0 0.2 0.015 rise fall 0.19\n$good" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 2: point given twice}
+
+test paths-parse-3.8 {a slew other than the one asked for fails} -body {
+    strand::paths::parse_sta [string map {"0 0 0.2 0.015 fall" "0 0 0.21 0.015 fall"} $good] {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 2: slew 0.21, asked for 0.2}
+
+test paths-parse-3.9 {a point not asked for fails} -body {
+    strand::paths::parse_sta "PATH 1 0 0.2 0.015 rise fall 0.19\n$good" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 1: point 1 0 was not asked for}
+
+test paths-parse-3.10 {a delay that is not positive fails} -body {
+    strand::paths::parse_sta [string map {0.151 0} $good] {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 2: delay 0 is not positive}
+
+test paths-parse-3.11 {a line after PATHS DONE fails} -body {
+    strand::paths::parse_sta "${good}PATH 0 0 0.2 0.015 rise fall 0.19\n" {0.2} {0.015}
+} -returnCodes error -result {paths: sta report line 4 after PATHS DONE: PATH 0 0 0.2 0.015 rise fall 0.19}
+
+test paths-parse-3.12 {a chain that is not unate fails} -body {
+    strand::paths::parse_sta [string map {"fall rise" "fall fall"} $good] {0.2} {0.015}
+} -returnCodes error -result {paths: the chain is not unate: both input edges give an output fall}
+
+# --- the chain Verilog ----------------------------------------------------------------------------
+
+test paths-chain-4.1 {sta/chain.v reads as the chain, constants on the side inputs} -body {
+    list [dict get $chain top] [dict get $chain in] [dict get $chain out] \
+        [lmap i [dict get $chain instances] {list [dict get $i cell] [dict get $i inst]}] \
+        [dict get [lindex [dict get $chain instances] 1] conns]
+} -result {chain chain_in chain_out {{sky130_fd_sc_hd__inv_1 u1} {sky130_fd_sc_hd__a2111oi_1 u2} {sky130_fd_sc_hd__inv_1 u3}} {A1 n1 A2 1'b1 B1 1'b0 C1 1'b0 D1 1'b0 Y n2}}
+
+test paths-chain-4.2 {a positional connection fails} -body {
+    strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_1 u1 (a, y);\nendmodule\n"]
+} -returnCodes error -match glob -result {paths: *: instance u1: `a` is not a named connection}
+
+test paths-chain-4.3 {an undeclared net fails} -body {
+    strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(z));\nendmodule\n"]
+} -returnCodes error -match glob -result {paths: *: instance u1: net z is not declared}
+
+test paths-chain-4.4 {two inputs fail} -body {
+    strand::paths::read_chain [paths_tmp "module c (a, b, y);\ninput a, b;\noutput y;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(y));\nendmodule\n"]
+} -returnCodes error -match glob -result {paths: *: the chain needs one input and one output port}
+
+test paths-chain-4.5 {a missing chain file fails} -body {
+    strand::paths::read_chain /nonexistent/chain.v
+} -returnCodes error -result {paths: no chain Verilog /nonexistent/chain.v}
+
+# --- the deck -------------------------------------------------------------------------------------
+
+set netlist [paths_tmp [join {
+    ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+    "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    ".ends"
+    ".subckt sky130_fd_sc_hd__a2111oi_1 A1 A2 B1"
+    "+ C1 D1 VGND VNB VPB VPWR Y"
+    "X3 Y A1 a_568_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    ".ends"} \n] strand_paths.spice]
+set sta1 [dict create {0 0 rise} {delay 0.2 oedge fall} {0 0 fall} {delay 0.15 oedge rise}]
+
+test paths-deck-5.1 {ramps from the slew thresholds and the derate, per edge} -body {
+    list [format %.6g [strand::paths::ramp $hcorner 0.3 rise]] [format %.6g [strand::paths::ramp $hcorner 0.3 fall]]
+} -result {0.25 0.1875}
+
+test paths-deck-5.2 {the deck: instances with constants, thresholds per edge, one job} -body {
+    lassign [strand::paths::deck $hcorner $netlist $chain chain $sta1 {0.3} {0.01}] d plan
+    set t [dict get $d text]
+    list [regexp -line -inline {^Xu2 .*$} $t] [regexp -all -line -inline {^meas tran d_.*$} $t] \
+        [regexp -line -inline {^alter @vin.*$} $t] [regexp -line -inline {^alter cload.*$} $t] \
+        [dict get $d jobs] $plan
+} -result {{{Xu2 n1 tie_hi tie_lo tie_lo tie_lo rail_VGND rail_VNB rail_VPB rail_VPWR n2 sky130_fd_sc_hd__a2111oi_1}} {{meas tran d_rise trig v(chain_in) val=0.9 rise=1 targ v(chain_out) val=0.9 fall=1} {meas tran d_fall trig v(chain_in) val=0.72 fall=1 targ v(chain_out) val=1.08 rise=1}} {{alter @vin[pulse] = [ 0 1.8 0.1n 0.25n 0.1875n 2.25n 6.0375n ]}} {{alter cload = 0.01p}} {s0l0 {d_rise d_fall v_start v_mid v_end}} {s0l0 {0 0 fall}}}
+
+test paths-deck-5.3 {a netlist without a cell of the chain fails} -body {
+    strand::paths::deck $hcorner [paths_tmp ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"] $chain chain $sta1 {0.3} {0.01}
+} -returnCodes error -result {paths: the netlist holds no .subckt sky130_fd_sc_hd__a2111oi_1}
+
+test paths-deck-5.4 {a missing netlist file fails} -body {
+    strand::paths::deck $hcorner /nonexistent/cells.spice $chain chain $sta1 {0.3} {0.01}
+} -returnCodes error -result {paths: no netlist file /nonexistent/cells.spice}
+
+# --- levels, points and the worst -----------------------------------------------------------------
+
+# Output levels of a job whose output falls when the input rises: high, low, high.
+proc lv {start mid end} { dict create v_start $start v_mid $mid v_end $end }
+
+test paths-levels-6.1 {settled levels pass, either sense} -body {
+    strand::paths::check_levels j [lv 1.7641 0.0359 1.7641] 1.8 fall
+    strand::paths::check_levels j [lv 0.0359 1.7641 0.0359] 1.8 rise
+} -result {}
+
+test paths-levels-6.2 {a high level just short of settled fails} -body {
+    strand::paths::check_levels j [lv 1.7639 0.0 1.8] 1.8 fall
+} -returnCodes error -result {paths: job j: output at 1.7639 V for v_start, not settled high}
+
+test paths-levels-6.3 {a low level just short of settled fails} -body {
+    strand::paths::check_levels j [lv 1.8 0.0361 1.8] 1.8 fall
+} -returnCodes error -result {paths: job j: output at 0.0361 V for v_mid, not settled low}
+
+test paths-levels-6.4 {levels of the other sense than STA's fail} -body {
+    strand::paths::check_levels j [lv 0.0 1.8 0.0] 1.8 fall
+} -returnCodes error -result {paths: job j: output at 0.0 V for v_start, not settled high}
+
+set plan2 {s0l0 {0 0 fall} s0l1 {0 1 fall}}
+set sta2 [dict create {0 0 rise} {delay 0.2 oedge fall} {0 0 fall} {delay 0.15 oedge rise} \
+    {0 1 rise} {delay 0.3 oedge fall} {0 1 fall} {delay 0.25 oedge rise}]
+proc job {dr df} { dict merge [lv 1.8 0 1.8] [dict create d_rise $dr d_fall $df] }
+
+test paths-figure-7.1 {errors per point and the worst, worst first} -body {
+    set p [strand::paths::figure $sta2 [dict create s0l0 [job 0.1e-9 0.15e-9] s0l1 [job 0.3e-9 0.25e-9]] $plan2 {0.1} {0.002 0.02} 1.8]
+    list [lmap x $p {format %.4g [dict get $x error]}] [format %.4g [strand::paths::worst $p]]
+} -result {{100 0 0 0} 100}
+
+test paths-figure-7.2 {errors per point and the worst, worst last} -body {
+    set p [strand::paths::figure $sta2 [dict create s0l0 [job 0.2e-9 0.15e-9] s0l1 [job 0.3e-9 0.2e-9]] $plan2 {0.1} {0.002 0.02} 1.8]
+    list [lmap x $p {format %.4g [dict get $x error]}] [format %.4g [strand::paths::worst $p]]
+} -result {{0 0 0 25} 25}
+
+test paths-figure-7.3 {a job missing from ngspice's results fails} -body {
+    strand::paths::figure $sta2 [dict create s0l0 [job 0.2e-9 0.15e-9]] $plan2 {0.1} {0.002 0.02} 1.8
+} -returnCodes error -result {paths: ngspice gave no job s0l1}
+
+test paths-figure-7.4 {an ngspice delay that is not positive fails} -body {
+    strand::paths::figure $sta2 [dict create s0l0 [job 0.2e-9 0.15e-9] s0l1 [job -1e-12 0.2e-9]] $plan2 {0.1} {0.002 0.02} 1.8
+} -returnCodes error -match glob -result {paths: job s0l1: ngspice delay -0.001* ns of the rise is not positive}
+
+test paths-figure-7.5 {no point gives no worst} -body {
+    strand::paths::worst {}
+} -returnCodes error -result {paths: no point, so no worst error}
+
+# --- the whole bench, once (one ngspice deck of one job) -------------------------------------------
+
+test paths-run-8.1 {the bench runs both sides and prints its points and the figure} -body {
+    set corner [strand::corner::load tt_025C_1v80]
+    set spice [dict get [strand::corner::kit] spice]
+    set w [strand::paths::run $hand $corner $spice -slews {0.15} -loads {0.005}]
+    string is double -strict $w
+} -match glob -output {paths: input rise, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
+paths: input fall, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
+worst_error_pct = *
+} -result 1
+
+test paths-run-8.4 {a library whose thresholds are not the corner's fails} -body {
+    strand::paths::run $hand $hcorner /nonexistent/cells.spice
+} -returnCodes error -result {paths: the library's output_threshold_pct_rise is 50, the corner's 60}
+
+test paths-run-8.5 {a library without a threshold fails} -body {
+    set f [open $hand]; set text [read $f]; close $f
+    set lib [paths_tmp [string map {"slew_derate_from_library : 1;" ""} $text] strand_paths.lib]
+    set c [dict replace $hcorner header {
+        input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
+        slew_derate_from_library 1}]
+    strand::paths::run $lib $c /nonexistent/cells.spice
+} -returnCodes error -match glob -result {paths: the library * has no slew_derate_from_library}
+
+test paths-run-8.2 {an unknown option fails} -body {
+    strand::paths::run $hand $hcorner /nonexistent/cells.spice -slew {0.1}
+} -returnCodes error -result {paths: unknown option -slew (-chain, -slews, -loads)}
+
+test paths-run-8.3 {a slew that is not a positive number fails} -body {
+    strand::paths::run $hand $hcorner /nonexistent/cells.spice -slews {0.1 0}
+} -returnCodes error -result {paths: slews: 0 is not a positive number}
+
+foreach f [lsort -unique [set ::paths_tmps]] { file delete $f }
+cleanupTests

@@ -15,6 +15,7 @@ record are SI-free engineering units of the Liberty header: ns, pF, V, nW, and u
 | `models` | absolute path of `sky130.lib.spice` |
 | `vdd`, `temp` | from `operating_conditions` |
 | `shipped` | path of the shipped Liberty of the corner |
+| `kit` | the standard-cell library of the kit, `sky130_fd_sc_hd` (`load NAME ?KIT?`); the Liberty writer finds the LEF by it and names the library `strand_hd__<name>` |
 | `header` | dict of the header's simple attributes, by their Liberty names (`time_unit`, `default_max_transition`, `input_threshold_pct_rise`, ... `slew_derate_from_library`, `nom_voltage`, ...) with values as written |
 | `capacitive_load_unit` | `{1 pf}` |
 | `operating_conditions` | dict: `name voltage process temperature tree_type` |
