@@ -2,11 +2,11 @@
 # in tests/misses (a failing case kept in as a listed miss, with its reason) is reported as a
 # miss and does not fail the run; every other failure does (exit 1).
 package require tcltest 2.5
-set dir [file dirname [file normalize [info script]]]
-::tcltest::configure -testdir $dir -singleproc 1 {*}$argv
+namespace eval ::strand_alltests { variable dir [file dirname [file normalize [info script]]] }
+::tcltest::configure -testdir $::strand_alltests::dir -singleproc 1 {*}$argv
 set misses [dict create]
-if {[file readable [file join $dir misses]]} {
-    set f [open [file join $dir misses]]
+if {[file readable [file join $::strand_alltests::dir misses]]} {
+    set f [open [file join $::strand_alltests::dir misses]]
     foreach line [split [read $f] \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
         if {![regexp {^(\S+)\s+(.+)$} $line -> name why]} { error "tests/misses: cannot read: $line" }
@@ -39,7 +39,7 @@ foreach n $failed_names {
 dict for {n why} $misses {
     if {$n ni $failed_names} { puts "listed miss that passed or did not run (remove it from tests/misses): $n" }
 }
-set f [open [file join $dir .. build tests.summary] w]
+set f [open [file join $::strand_alltests::dir .. build tests.summary] w]
 puts $f "failed $total_failed listed_misses $listed"
 close $f
 exit [expr {$total_failed > 0}]

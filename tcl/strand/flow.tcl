@@ -24,26 +24,35 @@ proc strand::flow::load {corner cell} {
     return $rec
 }
 
-# Netlist, CCC, logic and arcs of each cell.
+# Netlist, CCC, logic and arcs of each cell; the logic decks of all cells run at once.
 proc strand::flow::logic {cells corner} {
     set kit [strand::corner::kit]
     set netfile [dict get $kit spice]
     set recs {}
     foreach cell $cells {
         set rec [strand::netlist::read $cell $netfile]
-        set rec [strand::ccc::build $rec]
-        set rec [strand::logic::run $rec $corner]
+        lappend recs [strand::ccc::build $rec]
+    }
+    set res [strand::runner::run [lmap rec $recs {strand::logic::deck $rec $corner}] -label logic]
+    set out {}
+    foreach rec $recs r $res {
+        set rec [strand::logic::apply $rec $corner $r]
         set rec [strand::arcs::find $rec]
         save $corner $rec
-        lappend recs $rec
+        lappend out $rec
     }
-    return $recs
+    return $out
 }
 
 proc strand::flow::leakage {recs corner} {
+    set decks [lmap rec $recs {strand::leakage::deck $rec $corner}]
+    return [leakage_collect $recs $corner $decks [strand::runner::run $decks -label leakage]]
+}
+
+proc strand::flow::leakage_collect {recs corner decks res} {
     set out {}
-    foreach rec $recs {
-        set rec [strand::leakage::run $rec $corner]
+    foreach rec $recs d $decks r $res {
+        set rec [strand::leakage::collect $rec $corner $d $r]
         save $corner $rec
         lappend out $rec
     }
@@ -60,8 +69,10 @@ proc strand::flow::timing {recs corner} {
 proc strand::flow::lib {cells corner file} {
     set t0 [clock milliseconds]
     set recs [logic $cells $corner]
-    set recs [leakage $recs $corner]
-    set recs [timing $recs $corner]
+    # Leakage runs in the first round of timing, sharing its workers.
+    set ldecks [lmap rec $recs {strand::leakage::deck $rec $corner}]
+    lassign [strand::timing::run_with $recs $corner $ldecks] recs lres
+    set recs [leakage_collect $recs $corner $ldecks $lres]
     file mkdir [file dirname $file]
     strand::liberty::write $corner $recs $file -generator "bin/strand-scout lib (make lib), corner [dict get $corner name]"
     return [dict create recs $recs seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]

@@ -296,6 +296,12 @@ proc strand::runner::run {decks args} {
             dict set stats core_seconds [expr {[dict get $stats core_seconds] + $secs}]
             dict incr stats decks
             set d [lindex $decks $i]
+            dict incr stats jobs [dict size [dict get $d jobs]]
+            # Decks, jobs and core-seconds by the caller's label, for the reports.
+            set lab [dict get $opts -label]
+            set nj [dict size [dict get $d jobs]]
+            set prev [expr {[dict exists $stats by_label $lab] ? [dict get $stats by_label $lab] : {0 0 0.0}}]
+            dict set stats by_label $lab [list [expr {[lindex $prev 0] + 1}] [expr {[lindex $prev 1] + $nj}] [expr {[lindex $prev 2] + $secs}]]
             set out [dict get $outputs $ch]
             dict unset outputs $ch
             if {[catch {parse $out [dict get $d jobs] $status} res]} {

@@ -32,6 +32,9 @@ proc strand::step::compare {a b} {
 proc strand::step::run {cell corner} {
     variable candidates; variable limit_pct; variable slews; variable loads
     set rec [lindex [strand::flow::logic [list $cell] $corner] 0]
+    # The outputs' drives from max_capacitance, as the characterisation uses them.
+    set mc [strand::timing::max_capacitance [list $rec] $corner]
+    dict set rec drive [strand::timing::drives $corner [strand::timing::outcaps $rec $mc]]
     set pts {}
     foreach arc [dict get $rec arcs] {
         foreach s $slews { foreach c $loads { lappend pts [dict create rec $rec arc $arc slew $s load $c] } }

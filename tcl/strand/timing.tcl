@@ -9,12 +9,18 @@ namespace eval strand::timing {
     # The transient step, as a share of a job's expected edge E (input ramp + delay bound):
     # chosen by the convergence test `strand-scout step` (halving it moves no delay or
     # transition by more than 0.5%); reports/characterisation.md gives the run.
-    variable step_share 0.005
-    # Expected edge of a job: ramp + delay_floor + drive * load; the window after each edge is
-    # window * E, doubled at most twice where a measurement did not trigger or settle.
+    variable step_share 0.01
+    # Expected edge of a job: ramp + delay_floor + drive * load, where drive is the output's
+    # time constant per load at max_capacitance (default_max_transition / ln(4) / max_capacitance
+    # for 20-80% thresholds) once that is measured, else the value below; the window after the
+    # edge is window * E (an output settles within 2% of its rail after 3.9 time constants),
+    # doubled at most twice where a measurement did not trigger or settle.
     variable delay_floor 50e-12
     variable drive 25e3
-    variable window 3.0
+    variable window 5.0
+    # An output edge is no faster than its input ramp divided by this gain: the step follows the
+    # output's own speed, not the input's.
+    variable gain 10.0
     variable extensions 2
     # Index grids: geometric, from the least slew to default_max_transition and from the least
     # load to the pin's max_capacitance.
@@ -31,6 +37,42 @@ namespace eval strand::timing {
     variable deck_max 300
     # A settled output lies within this share of VDD of its rail.
     variable settled 0.02
+}
+
+# The step H and the window W after the input ramp of a job (s): the output's time scale is
+# T = delay_floor + drive * C; its edge lasts at least T and at least the ramp R over gain; the
+# step is step_share of the edge, the window (after the ramp ends) window * T, doubled EXT times.
+proc strand::timing::edge_times {R rd C ext} {
+    variable step_share; variable delay_floor; variable window; variable gain
+    set T [expr {$delay_floor + $rd * $C}]
+    set h [expr {$step_share * ($T + $R / $gain)}]
+    set W [expr {$window * $T * pow(2, $ext)}]
+    return [list $h $W]
+}
+
+# Each output's drive (ohm): its time constant per load at max_capacitance, where the transition
+# between the slew thresholds is default_max_transition: T / ln((1-lo)/(1-hi)) / C.
+proc strand::timing::drives {corner outcap} {
+    set th [thresholds $corner]
+    set lnr [expr {log((1.0 - [dict get $th lo_rise]) / (1.0 - [dict get $th hi_rise]))}]
+    set maxtr [dict get $corner header default_max_transition]
+    set drive [dict create]
+    dict for {pin c} $outcap {
+        dict set drive $pin [expr {$maxtr * 1e-9 * [dict get $th derate] / $lnr / ($c * 1e-12)}]
+    }
+    return $drive
+}
+
+# The least max_capacitance over each output's arcs of REC, from MC (max_capacitance's result).
+proc strand::timing::outcaps {rec mc} {
+    set outcap [dict create]
+    set arcs [dict get $rec arcs]
+    for {set a 0} {$a < [llength $arcs]} {incr a} {
+        set pin [dict get [lindex $arcs $a] pin]
+        set c [dict get $mc [dict get $rec cell] $a]
+        if {![dict exists $outcap $pin] || $c < [dict get $outcap $pin]} { dict set outcap $pin $c }
+    }
+    return $outcap
 }
 
 # Threshold fractions of the corner's header.
@@ -120,12 +162,13 @@ proc strand::timing::arc_job {rec corner job arc slew load ext} {
     set x [dict get $arc related]; set o [dict get $arc pin]
     set R [ramp $corner $slew]
     set C [expr {$load * 1e-12}]
-    set E [expr {$R + $delay_floor + $drive * $C}]
-    set W [expr {$window * $E * pow(2, $ext)}]
+    # The output's own drive, where max_capacitance has measured it.
+    set rd $drive
+    if {[dict exists $rec drive $o]} { set rd [dict get $rec drive $o] }
+    lassign [edge_times $R $rd $C $ext] h W
     set t0 20e-12
     set t1 [expr {$t0 + $R}]
     set stop [expr {$t1 + $W}]
-    set h [expr {$step_share * $E}]
     # The output's value once the input has risen.
     set first [outval $rec $o [dict get $arc state] $x 1]
     set xi [node $x]; set on [node $o]
@@ -167,17 +210,23 @@ proc strand::timing::arc_deck {rec corner label saves joblines} {
         JOBS [join $joblines \n]]]
 }
 
-# Splits N items into decks: at least STRAND_JOBS decks (so all cores run), at most deck_max
-# transients each, never more decks than items.
-proc strand::timing::chunks {items} {
+# Splits the items of several groups (dict group -> items; one deck holds one group) into decks:
+# at least STRAND_JOBS decks in all, so all cores run, at most deck_max transients each, shared
+# among the groups by their sizes. Returns a list of {group items}.
+proc strand::timing::chunks {groups} {
     variable deck_max
-    set n [llength $items]
+    set n 0
+    dict for {g items} $groups { incr n [llength $items] }
     if {$n == 0} { return {} }
     set k [expr {max([strand::runner::jobs], ($n + $deck_max - 1) / $deck_max)}]
-    if {$k > $n} { set k $n }
-    set size [expr {($n + $k - 1) / $k}]
     set out {}
-    for {set i 0} {$i < $n} {incr i $size} { lappend out [lrange $items $i [expr {$i + $size - 1}]] }
+    dict for {g items} $groups {
+        set m [llength $items]
+        set kg [expr {max(1, min($m, int(round(double($k) * $m / $n))))}]
+        set kg [expr {max($kg, ($m + $deck_max - 1) / $deck_max)}]
+        set size [expr {($m + $kg - 1) / $kg}]
+        for {set i 0} {$i < $m} {incr i $size} { lappend out [list $g [lrange $items $i [expr {$i + $size - 1}]]] }
+    }
     return $out
 }
 
@@ -206,24 +255,22 @@ proc strand::timing::simulate {corner points {label arcs}} {
         }
         set decks {}
         set deckitems {}
-        set nall [llength $pending]
-        dict for {g idxs} $groups {
-            set rec [dict get [lindex $points [lindex $idxs 0]] rec]
+        foreach gc [chunks $groups] {
+            lassign $gc g chunk
+            set rec [dict get [lindex $points [lindex $chunk 0]] rec]
             set pin [lindex $g 1]
-            foreach chunk [chunks $idxs] {
-                set joblines {}
-                set jobs [dict create]
-                foreach i $chunk {
-                    set p [lindex $points $i]
-                    lassign [arc_job $rec $corner j$i [dict get $p arc] [dict get $p slew] [dict get $p load] $ext] lines names
-                    lappend joblines {*}$lines
-                    dict set jobs j$i $names
-                }
-                set saves [concat [dict get $rec inputs] [list $pin]]
-                lappend decks [dict create name "[dict get $rec cell] $pin $label ([llength $chunk] jobs, extension $ext)" \
-                    text [arc_deck $rec $corner "$label, extension $ext" $saves $joblines] jobs $jobs]
-                lappend deckitems $chunk
+            set joblines {}
+            set jobs [dict create]
+            foreach i $chunk {
+                set p [lindex $points $i]
+                lassign [arc_job $rec $corner j$i [dict get $p arc] [dict get $p slew] [dict get $p load] $ext] lines names
+                lappend joblines {*}$lines
+                dict set jobs j$i $names
             }
+            set saves [concat [dict get $rec inputs] [list $pin]]
+            lappend decks [dict create name "[dict get $rec cell] $pin $label ([llength $chunk] jobs, extension $ext)" \
+                text [arc_deck $rec $corner "$label, extension $ext" $saves $joblines] jobs $jobs]
+            lappend deckitems $chunk
         }
         set res [strand::runner::run $decks -tolerant 1 -label "$label[expr {$ext ? " (extension $ext)" : ""}]"]
         set next {}
@@ -268,7 +315,7 @@ proc strand::timing::simulate {corner points {label arcs}} {
 # edges of the input, each from the DC operating point, and judges the slower transition. The
 # job prints the bracket and the transitions at its ends.
 proc strand::timing::maxcap_job {rec corner job arc} {
-    variable step_share; variable delay_floor; variable drive; variable window
+    variable step_share; variable delay_floor; variable drive; variable window; variable gain
     variable cap_lo; variable cap_hi; variable cap_steps; variable min_slew
     set th [thresholds $corner]
     set vdd [dict get $corner vdd]
@@ -284,9 +331,9 @@ proc strand::timing::maxcap_job {rec corner job arc} {
         "let tlo = 0" "let thi = 0" "let k = 0" \
         "while k < $cap_steps" \
         "  let cm = exp((lo + hi) / 2)" \
-        "  let w = [num $window] * ([num $R] + [num $delay_floor] + [num $drive] * cm)" \
+        "  let w = [num $window] * ([num $delay_floor] + [num $drive] * cm)" \
         "  let t1 = 20e-12 + [num $R]" "  let tstop = t1 + w" \
-        "  let h = [num $step_share] * ([num $R] + [num $delay_floor] + [num $drive] * cm)" \
+        "  let h = [num $step_share] * ([num $delay_floor] + [num $drive] * cm + [num [expr {$R / $gain}]])" \
         "  alter cload = \$&cm"
     foreach {from to m} [list 0 $vdd [expr {$first ? $rise : $fall}] $vdd 0 [expr {$first ? $fall : $rise}]] {
         lappend lines "  alter @vi_$xi\[pwl\] = \[ 0 $from 20e-12 $from \$&t1 $to \]" \
@@ -310,27 +357,41 @@ proc strand::timing::maxcap_job {rec corner job arc} {
 # max_capacitance of each output: the least over its arcs' states of the bisected load,
 # interpolated inside the last bracket. Returns dict output -> pF and, per arc index, the load.
 proc strand::timing::max_capacitance {recs corner} {
+    set built [maxcap_decks $recs $corner]
+    return [maxcap_collect $corner $built [strand::runner::run [lindex $built 0] -label max_capacitance]]
+}
+
+proc strand::timing::maxcap_decks {recs corner} {
     set decks {}; set items {}
     set target [expr {[dict get $corner header default_max_transition] * [dict get [thresholds $corner] derate] * 1e-9}]
+    set byout [dict create]
+    set recof [dict create]
     foreach rec $recs {
+        dict set recof [dict get $rec cell] $rec
         set arcs [dict get $rec arcs]
-        set byout [dict create]
-        for {set a 0} {$a < [llength $arcs]} {incr a} { dict lappend byout [dict get [lindex $arcs $a] pin] $a }
-        dict for {pin idxs} $byout {
-            foreach chunk [chunks $idxs] {
-                set joblines {}; set jobs [dict create]
-                foreach a $chunk {
-                    lassign [maxcap_job $rec $corner a$a [lindex $arcs $a]] lines names
-                    lappend joblines {*}$lines
-                    dict set jobs a$a $names
-                }
-                lappend decks [dict create name "[dict get $rec cell] $pin max_capacitance" jobs $jobs \
-                    text [arc_deck $rec $corner "max_capacitance bisection" [concat [dict get $rec inputs] [list $pin]] $joblines]]
-                lappend items [list [dict get $rec cell] $chunk]
-            }
-        }
+        for {set a 0} {$a < [llength $arcs]} {incr a} { dict lappend byout [list [dict get $rec cell] [dict get [lindex $arcs $a] pin]] $a }
     }
-    set res [strand::runner::run $decks -label max_capacitance]
+    foreach gc [chunks $byout] {
+        lassign $gc g chunk
+        set rec [dict get $recof [lindex $g 0]]
+        set arcs [dict get $rec arcs]
+        set pin [lindex $g 1]
+        set joblines {}; set jobs [dict create]
+        foreach a $chunk {
+            lassign [maxcap_job $rec $corner a$a [lindex $arcs $a]] lines names
+            lappend joblines {*}$lines
+            dict set jobs a$a $names
+        }
+        lappend decks [dict create name "[dict get $rec cell] $pin max_capacitance" jobs $jobs \
+            text [arc_deck $rec $corner "max_capacitance bisection" [concat [dict get $rec inputs] [list $pin]] $joblines]]
+        lappend items [list [dict get $rec cell] $chunk]
+    }
+    return [list $decks $items]
+}
+
+proc strand::timing::maxcap_collect {corner built res} {
+    lassign $built decks items
+    set target [expr {[dict get $corner header default_max_transition] * [dict get [thresholds $corner] derate] * 1e-9}]
     set out [dict create]
     foreach item $items r $res {
         lassign $item cell chunk
@@ -352,18 +413,23 @@ proc strand::timing::max_capacitance {recs corner} {
 # Charge over swing of each input in each side state (all vectors of the other inputs), rise and
 # fall apart, each edge in its own transient from the DC operating point. Returns dict cell -> input -> dict rise fall capacitance (pF).
 proc strand::timing::pincap {recs corner} {
-    variable pincap_slew; variable step_share; variable delay_floor; variable window
+    set built [pincap_decks $recs $corner]
+    return [pincap_collect $corner $built [strand::runner::run [lindex $built 0] -label "pin capacitance"]]
+}
+
+proc strand::timing::pincap_decks {recs corner} {
+    variable pincap_slew
     set vdd [dict get $corner vdd]
     set decks {}; set names {}
     foreach rec $recs {
         set joblines {}; set jobs [dict create]
         set ins [dict get $rec inputs]
         set R [ramp $corner $pincap_slew]
-        set E [expr {$R + $delay_floor}]
-        set W [expr {$window * $E * 4}]
+        # Outputs unloaded: the window of an unloaded output, doubled once for the charge of the
+        # internal nodes.
+        lassign [edge_times $R $strand::timing::drive 0.0 1] h W
         set t0 20e-12; set t1 [expr {$t0 + $R}]
         set stop [expr {$t1 + $W}]
-        set h [expr {$step_share * $E}]
         set k 0
         foreach x $ins {
             set others [lsearch -all -inline -not -exact $ins $x]
@@ -395,7 +461,12 @@ proc strand::timing::pincap {recs corner} {
             JOBS [join $joblines \n]]]
         lappend decks [dict create name "[dict get $rec cell] pin capacitance" text $text jobs $jobs]
     }
-    set res [strand::runner::run $decks -label "pin capacitance"]
+    return [list $decks $names]
+}
+
+proc strand::timing::pincap_collect {corner built res} {
+    lassign $built decks names
+    set vdd [dict get $corner vdd]
     set out [dict create]
     set all [dict create]
     foreach r $res { set all [dict merge $all $r] }
@@ -440,26 +511,36 @@ proc strand::timing::largest {tables} {
 }
 
 # Characterises the tables of RECS (records with arcs and truth). Returns the records with
-# pincap, max_capacitance, groups, tables, probes and left_out added.
+# pincap, max_capacitance, drive, groups, tables, probes and left_out added.
 proc strand::timing::run {recs corner} {
+    return [lindex [run_with $recs $corner {}] 0]
+}
+
+# The same, with EXTRA decks (another stage's, such as leakage) run in the first round so that
+# their model loads share its workers. Returns {records extra_results}.
+proc strand::timing::run_with {recs corner extra} {
     variable points; variable min_slew; variable min_load
     set kinds {cell_rise cell_fall rise_transition fall_transition}
     set maxtr [dict get $corner header default_max_transition]
-    # Round 1: pin capacitance and max_capacitance.
-    set pc [pincap $recs $corner]
-    set mc [max_capacitance $recs $corner]
+    # Round 1: pin capacitance and max_capacitance, in one set of decks.
+    set bp [pincap_decks $recs $corner]
+    set bm [maxcap_decks $recs $corner]
+    set res [strand::runner::run [concat [lindex $bp 0] [lindex $bm 0] $extra] -label "pin capacitance and max_capacitance"]
+    set np [llength [lindex $bp 0]]
+    set nm [llength [lindex $bm 0]]
+    set extra_results [lrange $res [expr {$np + $nm}] end]
+    set res [lrange $res 0 [expr {$np + $nm - 1}]]
+    set pc [pincap_collect $corner $bp [lrange $res 0 [expr {$np - 1}]]]
+    set mc [maxcap_collect $corner $bm [lrange $res $np end]]
     # Groups: one per cell, related pin, output and sense; the slowest state is the one whose
     # transition reaches default_max_transition at the least load.
     set G {}
     foreach rec $recs {
         set cell [dict get $rec cell]
         set arcs [dict get $rec arcs]
-        set outcap [dict create]
-        for {set a 0} {$a < [llength $arcs]} {incr a} {
-            set pin [dict get [lindex $arcs $a] pin]
-            set c [dict get $mc $cell $a]
-            if {![dict exists $outcap $pin] || $c < [dict get $outcap $pin]} { dict set outcap $pin $c }
-        }
+        set outcap [outcaps $rec $mc]
+        set rec [dict merge $rec [dict create pincap [dict get $pc $cell] max_capacitance $outcap drive [drives $corner $outcap]]]
+        dict set recs_out $cell $rec
         set byg [dict create]
         for {set a 0} {$a < [llength $arcs]} {incr a} {
             set arc [lindex $arcs $a]
@@ -473,7 +554,6 @@ proc strand::timing::run {recs corner} {
                 arcs $idxs slow $slow index_1 [strand::grid::geometric $min_slew $maxtr $points] \
                 index_2 [strand::grid::geometric $min_load $cap $points] done 0 worst 0.0 full 0 probes {}]
         }
-        dict set recs_out $cell [dict merge $rec [dict create pincap [dict get $pc $cell] max_capacitance $outcap]]
     }
     # Results so far: dict cell,arc -> key -> values.
     set have [dict create]
@@ -594,6 +674,7 @@ proc strand::timing::run {recs corner} {
             set per [dict create]
             foreach a [dict get $gr arcs] {
                 set arc [lindex [dict get $rec arcs] $a]
+                set tab_of_state [expr {[dict get $arc when] ne ""}]
                 set t [dict create related [dict get $arc related] pin [dict get $arc pin] sense [dict get $arc sense] \
                     when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] index_1 $i1 index_2 $i2]
                 foreach k $kinds {
@@ -601,7 +682,9 @@ proc strand::timing::run {recs corner} {
                     dict set t $k $tab
                     dict lappend per $k $tab
                 }
-                lappend tables $t
+                # A pin with no side inputs (an inverter) has one state and no when: its group
+                # without when is its only table.
+                if {$tab_of_state} { lappend tables $t }
             }
             set t [dict create related [dict get $gr related] pin [dict get $gr pin] sense [dict get $gr sense] \
                 when "" sdf_cond "" index_1 $i1 index_2 $i2]
@@ -614,5 +697,5 @@ proc strand::timing::run {recs corner} {
         dict set r left_out $left
         lappend out $r
     }
-    return $out
+    return [list $out $extra_results]
 }

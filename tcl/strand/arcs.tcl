@@ -1,0 +1,144 @@
+# arcs.tcl: timing arcs, their side states and senses (architecture, section 2; DR-6).
+#
+# For output o and input x, a side state s (values of the other inputs) sensitises x -> o when
+# o(x=0,s) and o(x=1,s) are both driven (0 or 1) and differ: a combinational arc, positive_unate
+# when o(x=1,s) = 1. Where one of them is Z and the other driven, x enables and disables o in s:
+# a three_state_enable arc (Z to driven, its sense the direction x moves to enable: positive
+# when x rises) and a three_state_disable arc (driven to Z, positive when x rises to disable).
+#
+# Sense cross-check (DR-6): where every CCC path from x to o has one parity (number of static
+# CMOS stages, each inverting, mod 2), each combinational arc's sense must be that parity's
+# (odd: negative_unate); a disagreement stops the run. Inputs that reach o by paths of both
+# parities are not cross-checked this way.
+package require Tcl 8.6
+
+namespace eval strand::arcs {}
+
+# Liberty `when` of a side state (dict input -> 0/1, in port order): A2&!B1&!C1&!D1.
+proc strand::arcs::when {state} {
+    set lits {}
+    dict for {name v} $state { lappend lits [expr {$v ? $name : "!$name"}] }
+    return [join $lits &]
+}
+
+# SDF condition of a side state, in the form the kit's Liberty files write sdf_cond
+# (sky130_fd_io: "OE_N==1'b0 & DM[2]==1'b1"): A2==1'b1 & B1==1'b0 & C1==1'b0 & D1==1'b0.
+proc strand::arcs::sdf_cond {state} {
+    set terms {}
+    dict for {name v} $state { lappend terms "$name==1'b$v" }
+    return [join $terms " & "]
+}
+
+# Adds arcs (the combinational arcs) and three_state_arcs (enable and disable arcs) to REC
+# (docs/record.md), each a dict related pin sense type state when sdf_cond, and cross-checks
+# the combinational senses against the CCC graph.
+proc strand::arcs::find {rec} {
+    foreach k {inputs outputs truth cccs} {
+        if {![dict exists $rec $k]} { error "arcs: the record has no $k (run ccc and logic first)" }
+    }
+    set inputs [dict get $rec inputs]
+    set n [llength $inputs]
+    set arcs {}
+    set tristate {}
+    foreach o [dict get $rec outputs] {
+        set truth [dict get $rec truth $o]
+        if {[llength $truth] != (1 << $n)} {
+            error "arcs: truth table of $o has [llength $truth] entries, not [expr {1 << $n}]"
+        }
+        for {set k 0} {$k < $n} {incr k} {
+            set x [lindex $inputs $k]
+            set side [lreplace $inputs $k $k]
+            set xbit [expr {1 << ($n - 1 - $k)}]
+            for {set s 0} {$s < (1 << ($n - 1))} {incr s} {
+                # Spread the side bits around x's bit.
+                set state [dict create]
+                set i0 0
+                set j 0
+                foreach name $side {
+                    set v [expr {($s >> ($n - 2 - $j)) & 1}]
+                    dict set state $name $v
+                    set pos [lsearch -exact $inputs $name]
+                    if {$v} { set i0 [expr {$i0 | (1 << ($n - 1 - $pos))}] }
+                    incr j
+                }
+                set i1 [expr {$i0 | $xbit}]
+                set v0 [lindex $truth $i0]
+                set v1 [lindex $truth $i1]
+                foreach v [list $v0 $v1] {
+                    if {$v ni {0 1 Z}} {
+                        error "arcs: $o is '$v' at vector [expr {$v eq $v0 ? $i0 : $i1}]: no arcs from an X level"
+                    }
+                }
+                set base [dict create related $x pin $o state $state \
+                    when [when $state] sdf_cond [sdf_cond $state]]
+                if {$v0 in {0 1} && $v1 in {0 1}} {
+                    if {$v0 == $v1} continue
+                    lappend arcs [dict merge $base [dict create type combinational \
+                        sense [expr {$v1 == 1 ? "positive_unate" : "negative_unate"}]]]
+                } elseif {$v0 eq "Z" && $v1 ne "Z"} {
+                    # Enabled by x rising, disabled by x falling.
+                    lappend tristate [dict merge $base {type three_state_enable sense positive_unate}]
+                    lappend tristate [dict merge $base {type three_state_disable sense negative_unate}]
+                } elseif {$v1 eq "Z" && $v0 ne "Z"} {
+                    lappend tristate [dict merge $base {type three_state_enable sense negative_unate}]
+                    lappend tristate [dict merge $base {type three_state_disable sense positive_unate}]
+                }
+            }
+        }
+    }
+    crosscheck $rec $arcs
+    dict set rec arcs $arcs
+    dict set rec three_state_arcs $tristate
+    return $rec
+}
+
+# The sense cross-check of ARCS against REC's CCC graph (DR-6). Returns the list of
+# {related pin parities} it used; an arc whose sense disagrees with a single parity, or a
+# combinational arc with no CCC path at all, is an error.
+proc strand::arcs::crosscheck {rec arcs} {
+    set cell [dict get $rec cell]
+    set seen [dict create]
+    set bad {}
+    foreach a $arcs {
+        if {[dict get $a type] ne "combinational"} continue
+        set x [dict get $a related]
+        set o [dict get $a pin]
+        if {![dict exists $seen "$x $o"]} {
+            dict set seen "$x $o" [strand::ccc::parities $rec $x $o]
+        }
+        set par [dict get $seen "$x $o"]
+        if {[llength $par] == 0} {
+            lappend bad "$x -> $o ([dict get $a when]): the truth table has an arc but no CCC path joins $x to $o"
+            continue
+        }
+        if {[llength $par] > 1} continue
+        set want [expr {$par == 1 ? "negative_unate" : "positive_unate"}]
+        if {[dict get $a sense] ne $want} {
+            lappend bad "$x -> $o when \"[dict get $a when]\": the truth table gives [dict get $a sense], but every CCC path from $x to $o has [expr {$par ? {odd} : {even}}] parity ($want)"
+        }
+    }
+    if {[llength $bad] > 0} {
+        error "arcs: sense cross-check failed for cell $cell:\n[join $bad \n]"
+    }
+    set out {}
+    dict for {k par} $seen { lappend out [list {*}$k $par] }
+    return $out
+}
+
+# The groups of ARCS: one dict per (related, pin, type, sense), in order of first appearance,
+# with keys related pin type sense states (list of state dicts) whens (list of when texts).
+proc strand::arcs::groups {arcs} {
+    set g [dict create]
+    foreach a $arcs {
+        set key [list [dict get $a related] [dict get $a pin] [dict get $a type] [dict get $a sense]]
+        if {![dict exists $g $key]} {
+            lassign $key r p t s
+            dict set g $key [dict create related $r pin $p type $t sense $s states {} whens {}]
+        }
+        set e [dict get $g $key]
+        dict lappend e states [dict get $a state]
+        dict lappend e whens [dict get $a when]
+        dict set g $key $e
+    }
+    return [dict values $g]
+}

@@ -30,7 +30,7 @@ record are SI-free engineering units of the Liberty header: ns, pF, V, nW, and u
 | `ports` | ports in subckt order |
 | `pg` | dict port -> `voltage_map` name, for the supply and bias ports |
 | `signals` | the other ports, in subckt order |
-| `devices` | list of dicts `name model type(n/p) d g s b w l` (w, l in um) |
+| `devices` | list of dicts `name model type(n/p) d g s b w l` (w, l in um); a device line's other parameters, when it has any, as a dict `params` (name -> value as written) |
 | `text` | the `.subckt` ... `.ends` text as it stands in the file |
 
 ## ccc, logic, arcs
@@ -38,10 +38,13 @@ record are SI-free engineering units of the Liberty header: ns, pF, V, nW, and u
 |---|---|
 | `inputs`, `outputs` | signal pins, in subckt order |
 | `cccs` | list of dicts `nodes devices gates drives` |
+| `order` | stage order: CCC indices (into `cccs`), each after every CCC that drives one of its gates |
 | `vectors` | list of input vectors; vector i gives input k the bit (i >> (n-1-k)) & 1, the first input being the most significant |
+| `levels` | list over vectors of dicts node -> `0 1 Z` at the level nodes only (the CCCs' `drives`: gates and output pins; DR-1) |
 | `truth` | dict output -> list over vectors of `0 1 Z X` |
 | `function`, `three_state` | dict output -> Liberty expression (`three_state` empty where the output never floats) |
-| `arcs` | list of dicts `related pin sense state when sdf_cond`: `sense` is `positive_unate` or `negative_unate`, `state` a dict of the side inputs' values |
+| `arcs` | list of dicts `related pin sense type state when sdf_cond`: `sense` is `positive_unate` or `negative_unate`, `type` is `combinational`, `state` a dict of the side inputs' values (port order), `sdf_cond` as the kit's Liberty files write it (`A2==1'b1 & B1==1'b0`) |
+| `three_state_arcs` | the same dicts for the enable input of a three-state output, `type` `three_state_enable` (Z to driven; sense positive when the input rises to enable) or `three_state_disable` (driven to Z; positive when it rises to disable), one of each per side state where the output is Z for one value of the input and driven for the other |
 
 ## leakage
 `leakage` (list of dicts `when value`, value in nW) and `cell_leakage_power` (nW, the mean).
