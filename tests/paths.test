@@ -217,74 +217,162 @@ test paths-deck-5.1 {ramps from the slew thresholds and the derate, per edge} -b
     list [format %.6g [strand::paths::ramp $hcorner 0.3 rise]] [format %.6g [strand::paths::ramp $hcorner 0.3 fall]]
 } -result {0.25 0.1875}
 
-test paths-deck-5.2 {the deck: instances with constants, thresholds per edge, one job} -body {
-    lassign [strand::paths::deck $hcorner $netlist $chain chain $sta1 {0.3} {0.01}] d plan
+test paths-deck-5.2 {the deck: instances with constants, one transient an edge from the other rail, thresholds per edge} -body {
+    set plan [strand::paths::plan $sta1 {0.3} {0.01}]
+    set d [strand::paths::deck $hcorner [strand::paths::circuit $hcorner $netlist $chain] $chain $plan {0.3} {0.01} 0]
     set t [dict get $d text]
-    list [regexp -line -inline {^Xu2 .*$} $t] [regexp -all -line -inline {^meas tran d_.*$} $t] \
-        [regexp -line -inline {^alter @vin.*$} $t] [regexp -line -inline {^alter cload.*$} $t] \
-        [dict get $d jobs] $plan
-} -result {{{Xu2 n1 tie_hi tie_lo tie_lo tie_lo rail_VGND rail_VNB rail_VPB rail_VPWR n2 sky130_fd_sc_hd__a2111oi_1}} {{meas tran d_rise trig v(chain_in) val=0.9 rise=1 targ v(chain_out) val=0.9 fall=1} {meas tran d_fall trig v(chain_in) val=0.72 fall=1 targ v(chain_out) val=1.08 rise=1}} {{alter @vin[pulse] = [ 0 1.8 0.1n 0.25n 0.1875n 2.25n 6.0375n ]}} {{alter cload = 0.01p}} {s0l0 {d_rise d_fall v_start v_mid v_end}} {s0l0 {0 0 fall}}}
+    list $plan [regexp -line -inline {^Xu2 .*$} $t] [regexp -line -inline {^VIN .*$} $t] \
+        [regexp -all -line -inline {^(?:alter|tran|meas) .*$} $t] [dict get $d jobs] \
+        [regexp -all -line {^destroy all$} $t]
+} -result {{s0l0r {0 0 rise fall} s0l0f {0 0 fall rise}} {{Xu2 n1 tie_hi tie_lo tie_lo tie_lo rail_VGND rail_VNB rail_VPB rail_VPWR n2 sky130_fd_sc_hd__a2111oi_1}} {{VIN chain_in 0 PWL(0 0 1 0)}} {{alter @vin[pwl] = [ 0 0 0.1n 0 0.35n 1.8 ]} {alter cload = 0.01p} {tran 0.002n 2.6n} {meas tran d trig v(chain_in) val=0.9 rise=1 targ v(chain_out) val=0.9 fall=1} {meas tran v_start find v(chain_out) at=0.1n} {meas tran v_end find v(chain_out) at=2.6n} {alter @vin[pwl] = [ 0 1.8 0.1n 1.8 0.2875n 0 ]} {alter cload = 0.01p} {tran 0.002n 2.475n} {meas tran d trig v(chain_in) val=0.72 fall=1 targ v(chain_out) val=1.08 rise=1} {meas tran v_start find v(chain_out) at=0.1n} {meas tran v_end find v(chain_out) at=2.475n}} {s0l0r {d v_start v_end} s0l0f {d v_start v_end}} 2}
 
 test paths-deck-5.3 {a netlist without a cell of the chain fails} -body {
-    strand::paths::deck $hcorner [paths_tmp ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"] $chain chain $sta1 {0.3} {0.01}
-} -returnCodes error -result {paths: the netlist holds no .subckt sky130_fd_sc_hd__a2111oi_1}
+    strand::paths::circuit $hcorner [paths_tmp ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"] $chain
+} -returnCodes error -match glob -result {netlist: *: no .subckt sky130_fd_sc_hd__a2111oi_1 in the file}
 
 test paths-deck-5.4 {a missing netlist file fails} -body {
-    strand::paths::deck $hcorner /nonexistent/cells.spice $chain chain $sta1 {0.3} {0.01}
+    strand::paths::circuit $hcorner /nonexistent/cells.spice $chain
 } -returnCodes error -result {paths: no netlist file /nonexistent/cells.spice}
 
-# --- levels, points and the worst -----------------------------------------------------------------
+test paths-deck-5.5 {a garbled .subckt (no .ends) fails} -body {
+    strand::paths::circuit $hcorner [paths_tmp ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"] $chain
+} -returnCodes error -match glob -result {netlist: *: cell sky130_fd_sc_hd__inv_1: no .ends}
 
-# Output levels of a job whose output falls when the input rises: high, low, high.
-proc lv {start mid end} { dict create v_start $start v_mid $mid v_end $end }
+test paths-deck-5.6 {a chain pin the cell does not have fails} -body {
+    set c [paths_tmp "module c (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_1 u1 (.B(a), .Y(y));\nendmodule\n"]
+    strand::paths::circuit $hcorner $netlist [strand::paths::read_chain $c]
+} -returnCodes error -result {paths: instance u1: sky130_fd_sc_hd__inv_1 has no pin B}
 
-test paths-levels-6.1 {settled levels pass, either sense} -body {
-    strand::paths::check_levels j [lv 1.7641 0.0359 1.7641] 1.8 fall
-    strand::paths::check_levels j [lv 0.0359 1.7641 0.0359] 1.8 rise
-} -result {}
+test paths-deck-5.7 {the hold doubles with each extension} -body {
+    lmap e {0 1 2} { format %.6g [strand::paths::hold 0.25 $e] }
+} -result {2.25 4.5 9}
 
-test paths-levels-6.2 {a high level just short of settled fails} -body {
-    strand::paths::check_levels j [lv 1.7639 0.0 1.8] 1.8 fall
-} -returnCodes error -result {paths: job j: output at 1.7639 V for v_start, not settled high}
+# --- judging a job: levels, triggers ----------------------------------------------------------------
 
-test paths-levels-6.3 {a low level just short of settled fails} -body {
-    strand::paths::check_levels j [lv 1.8 0.0361 1.8] 1.8 fall
-} -returnCodes error -result {paths: job j: output at 0.0361 V for v_mid, not settled low}
+# Results of a job whose output falls: starts high, ends low.
+proc lv {start end {d 1e-10}} { dict create d $d v_start $start v_end $end }
 
-test paths-levels-6.4 {levels of the other sense than STA's fail} -body {
-    strand::paths::check_levels j [lv 0.0 1.8 0.0] 1.8 fall
-} -returnCodes error -result {paths: job j: output at 0.0 V for v_start, not settled high}
+test paths-judge-6.1 {settled levels pass, either sense} -body {
+    list [strand::paths::judge j [lv 1.7641 0.0359] 1.8 fall] [strand::paths::judge j [lv 0.0359 1.7641] 1.8 rise]
+} -result {{} {}}
 
-set plan2 {s0l0 {0 0 fall} s0l1 {0 1 fall}}
+test paths-judge-6.2 {an end level just short of settled high asks for a longer hold} -body {
+    strand::paths::judge j [lv 0.0 1.7639] 1.8 rise
+} -result {output at 1.7639 V at the end of the transient, not settled high}
+
+test paths-judge-6.3 {an end level just short of settled low asks for a longer hold} -body {
+    strand::paths::judge j [lv 1.8 0.0361] 1.8 fall
+} -result {output at 0.0361 V at the end of the transient, not settled low}
+
+test paths-judge-6.4 {a start level just short of settled high fails at once} -body {
+    strand::paths::judge j [lv 1.7639 0.0] 1.8 fall
+} -returnCodes error -result {paths: job j: output at 1.7639 V before the input edge, not settled high}
+
+test paths-judge-6.5 {a start level of the other sense than STA's fails at once} -body {
+    strand::paths::judge j [lv 1.8 0.0] 1.8 rise
+} -returnCodes error -result {paths: job j: output at 1.8 V before the input edge, not settled low}
+
+test paths-judge-6.6 {a delay that did not trigger asks for a longer hold} -body {
+    strand::paths::judge j [dict create v_start 1.8 v_end 0.0] 1.8 fall
+} -result {no delay (the measurement did not trigger)}
+
+test paths-judge-6.7 {a job with no results asks for a longer hold} -body {
+    strand::paths::judge j {} 1.8 fall
+} -result {no delay (the measurement did not trigger)}
+
+# --- the extensions, on a stand-in for the runner (no ngspice) ---------------------------------------
+
+# A stand-in for strand::runner::run: job J fails to settle while fake_bad(J) > 0 (decremented
+# each run) and gives no results at all while fake_dead(J) > 0; every deck is kept in fake_log as
+# {extension {job stop ...}}. FAKE_ERR, when set, is the deck's __error__.
+proc fake_run {decks args} {
+    set out {}
+    foreach d $decks {
+        regexp {extension ([0-9]+)\)} [dict get $d name] -> ext
+        set stops {}
+        set r [dict create]
+        if {[info exists ::fake_err]} { dict set r __error__ $::fake_err }
+        dict for {job names} [dict get $d jobs] {
+            regexp "\\* job $job:\[^\\n\]*\\n\[^\\n\]*\\n\[^\\n\]*\\ntran \\S+ (\\S+)n" [dict get $d text] -> stop
+            lappend stops $job $stop
+            if {[dict exists $::fake_dead $job] && [dict get $::fake_dead $job] > 0} {
+                dict incr ::fake_dead $job -1
+                continue
+            }
+            set fall [string match *r $job]
+            set vend [expr {$fall ? 0.0 : 1.8}]
+            if {[dict exists $::fake_bad $job] && [dict get $::fake_bad $job] > 0} {
+                dict incr ::fake_bad $job -1
+                set vend 0.9
+            }
+            dict set r $job [dict create d 2e-10 v_start [expr {$fall ? 1.8 : 0.0}] v_end $vend]
+        }
+        lappend ::fake_log [list $ext $stops]
+        lappend out $r
+    }
+    return $out
+}
 set sta2 [dict create {0 0 rise} {delay 0.2 oedge fall} {0 0 fall} {delay 0.15 oedge rise} \
     {0 1 rise} {delay 0.3 oedge fall} {0 1 fall} {delay 0.25 oedge rise}]
-proc job {dr df} { dict merge [lv 1.8 0 1.8] [dict create d_rise $dr d_fall $df] }
+set plan2 [strand::paths::plan $sta2 {0.3} {0.002 0.02}]
+proc fake_sim {bad dead} {
+    set ::fake_bad $bad; set ::fake_dead $dead; set ::fake_log {}
+    strand::paths::simulate $::hcorner $::netlist $::chain $::plan2 {0.3} {0.002 0.02} fake_run
+}
 
-test paths-figure-7.1 {errors per point and the worst, worst first} -body {
-    set p [strand::paths::figure $sta2 [dict create s0l0 [job 0.1e-9 0.15e-9] s0l1 [job 0.3e-9 0.25e-9]] $plan2 {0.1} {0.002 0.02} 1.8]
+test paths-ext-7.1 {all settled: one run} -body {
+    set r [fake_sim {} {}]
+    list [dict keys $r] $fake_log
+} -result {{s0l0r s0l0f s0l1r s0l1f} {{0 {s0l0r 2.6 s0l0f 2.475 s0l1r 2.6 s0l1f 2.475}}}}
+
+test paths-ext-7.2 {a job unsettled twice runs again with its hold doubled twice, then passes} -body {
+    set r [fake_sim {s0l1f 2} {}]
+    list [dict get $r s0l1f v_end] $fake_log
+} -result {1.8 {{0 {s0l0r 2.6 s0l0f 2.475 s0l1r 2.6 s0l1f 2.475}} {1 {s0l1f 4.6625}} {2 {s0l1f 9.0375}}}}
+
+test paths-ext-7.3 {a job unsettled three times fails the bench} -body {
+    fake_sim {s0l1f 3} {}
+} -returnCodes error -result {paths: 1 transient(s) did not trigger or settle after 2 extensions, e.g. job s0l1f: output at 0.9 V at the end of the transient, not settled high}
+
+test paths-ext-7.4 {a job without results twice (a failed deck) runs again, then passes} -body {
+    set r [fake_sim {} {s0l0r 2}]
+    list [dict get $r s0l0r d] [lmap x $fake_log {lindex $x 0}]
+} -result {2e-10 {0 1 2}}
+
+test paths-ext-7.5 {a failed deck's error is named when its jobs never complete} -body {
+    set ::fake_err "deck paths_chain failed: line 7: unexpected output: garbled"
+    try { fake_sim {} {s0l0r 3} } finally { unset ::fake_err }
+} -returnCodes error -result {paths: 1 transient(s) did not trigger or settle after 2 extensions, e.g. job s0l0r: no delay (the measurement did not trigger) (deck paths_chain failed: line 7: unexpected output: garbled)}
+
+# --- points and the worst -----------------------------------------------------------------------
+
+proc job {d} { dict create d $d v_start 1.8 v_end 0 }
+
+test paths-figure-8.1 {errors per point and the worst, worst first} -body {
+    set p [strand::paths::figure $sta2 [dict create s0l0r [job 0.1e-9] s0l0f [job 0.15e-9] s0l1r [job 0.3e-9] s0l1f [job 0.25e-9]] $plan2 {0.1} {0.002 0.02}]
     list [lmap x $p {format %.4g [dict get $x error]}] [format %.4g [strand::paths::worst $p]]
 } -result {{100 0 0 0} 100}
 
-test paths-figure-7.2 {errors per point and the worst, worst last} -body {
-    set p [strand::paths::figure $sta2 [dict create s0l0 [job 0.2e-9 0.15e-9] s0l1 [job 0.3e-9 0.2e-9]] $plan2 {0.1} {0.002 0.02} 1.8]
+test paths-figure-8.2 {errors per point and the worst, worst last} -body {
+    set p [strand::paths::figure $sta2 [dict create s0l0r [job 0.2e-9] s0l0f [job 0.15e-9] s0l1r [job 0.3e-9] s0l1f [job 0.2e-9]] $plan2 {0.1} {0.002 0.02}]
     list [lmap x $p {format %.4g [dict get $x error]}] [format %.4g [strand::paths::worst $p]]
 } -result {{0 0 0 25} 25}
 
-test paths-figure-7.3 {a job missing from ngspice's results fails} -body {
-    strand::paths::figure $sta2 [dict create s0l0 [job 0.2e-9 0.15e-9]] $plan2 {0.1} {0.002 0.02} 1.8
-} -returnCodes error -result {paths: ngspice gave no job s0l1}
+test paths-figure-8.3 {a job missing from ngspice's results fails} -body {
+    strand::paths::figure $sta2 [dict create s0l0r [job 0.2e-9] s0l0f [job 0.15e-9] s0l1r [job 0.3e-9]] $plan2 {0.1} {0.002 0.02}
+} -returnCodes error -result {paths: ngspice gave no job s0l1f}
 
-test paths-figure-7.4 {an ngspice delay that is not positive fails} -body {
-    strand::paths::figure $sta2 [dict create s0l0 [job 0.2e-9 0.15e-9] s0l1 [job -1e-12 0.2e-9]] $plan2 {0.1} {0.002 0.02} 1.8
-} -returnCodes error -match glob -result {paths: job s0l1: ngspice delay -0.001* ns of the rise is not positive}
+test paths-figure-8.4 {an ngspice delay that is not positive fails} -body {
+    strand::paths::figure $sta2 [dict create s0l0r [job 0.2e-9] s0l0f [job 0.15e-9] s0l1r [job -1e-12] s0l1f [job 0.2e-9]] $plan2 {0.1} {0.002 0.02}
+} -returnCodes error -match glob -result {paths: job s0l1r: ngspice delay -0.001* ns of the rise is not positive}
 
-test paths-figure-7.5 {no point gives no worst} -body {
+test paths-figure-8.5 {no point gives no worst} -body {
     strand::paths::worst {}
 } -returnCodes error -result {paths: no point, so no worst error}
 
 # --- the whole bench, once (one ngspice deck of one job) -------------------------------------------
 
-test paths-run-8.1 {the bench runs both sides and prints its points and the figure} -body {
+test paths-run-9.1 {the bench runs both sides and prints its points and the figure} -body {
     set corner [strand::corner::load tt_025C_1v80]
     set spice [dict get [strand::corner::kit] spice]
     set w [strand::paths::run $hand $corner $spice -slews {0.15} -loads {0.005}]
@@ -294,11 +382,25 @@ paths: input fall, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, erro
 worst_error_pct = *
 } -result 1
 
-test paths-run-8.4 {a library whose thresholds are not the corner's fails} -body {
+test paths-run-9.6 {an ngspice transient too short for the output to cross fails, never defaulted} -body {
+    set corner [strand::corner::load tt_025C_1v80]
+    set spice [dict get [strand::corner::kit] spice]
+    set keep [list $strand::paths::bound $strand::paths::extensions]
+    # A hold of 1 ps after a 33 ps ramp: the chain's output has not moved when the run stops.
+    set strand::paths::bound 0.001
+    set strand::paths::extensions 0
+    try {
+        strand::paths::simulate $corner $spice $chain [strand::paths::plan $sta1 {0.02} {0.002}] {0.02} {0.002}
+    } finally {
+        lassign $keep strand::paths::bound strand::paths::extensions
+    }
+} -returnCodes error -match glob -result {paths: 2 transient(s) did not trigger or settle after 0 extensions, e.g. job s0l0r: no delay (the measurement did not trigger) (deck paths_chain (2 jobs, extension 0) failed*}
+
+test paths-run-9.4 {a library whose thresholds are not the corner's fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice
 } -returnCodes error -result {paths: the library's output_threshold_pct_rise is 50, the corner's 60}
 
-test paths-run-8.5 {a library without a threshold fails} -body {
+test paths-run-9.5 {a library without a threshold fails} -body {
     set f [open $hand]; set text [read $f]; close $f
     set lib [paths_tmp [string map {"slew_derate_from_library : 1;" ""} $text] strand_paths.lib]
     set c [dict replace $hcorner header {
@@ -310,11 +412,11 @@ test paths-run-8.5 {a library without a threshold fails} -body {
     strand::paths::run $lib $c /nonexistent/cells.spice
 } -returnCodes error -match glob -result {paths: the library * has no slew_derate_from_library}
 
-test paths-run-8.2 {an unknown option fails} -body {
+test paths-run-9.2 {an unknown option fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice -slew {0.1}
 } -returnCodes error -result {paths: unknown option -slew (-chain, -slews, -loads)}
 
-test paths-run-8.3 {a slew that is not a positive number fails} -body {
+test paths-run-9.3 {a slew that is not a positive number fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice -slews {0.1 0}
 } -returnCodes error -result {paths: slews: 0 is not a positive number}
 

@@ -5,13 +5,17 @@
 # load and edge of the chain input. Delays run from the chain input to the chain output at the
 # thresholds of the corner's header; the input is a straight ramp whose time between the slew
 # thresholds is the slew (times slew_derate_from_library), as the Liberty's index means it.
+# Each edge of the chain input has its own transient from the DC operating point of the state
+# before it, as the timing stage measures the tables (strand::timing::arc_job): an edge that
+# followed a hold after the other edge would meet a2111oi_1's PMOS stack nodes unsettled.
 #
 #   strand::paths::run LIBFILE CORNER NETFILE ?-chain FILE? ?-slews LIST? ?-loads LIST?
 #
 # CORNER is a corner dict (docs/record.md); NETFILE holds the cells' .subckt's (the kit's
-# sky130_fd_sc_hd.spice, or signoff's netlist). Prints one line a point and
-# `worst_error_pct = X`, and returns X. Any failed run, missing figure or unparsed line is an
-# error; nothing is defaulted.
+# sky130_fd_sc_hd.spice, or signoff's netlist; read by strand::netlist::read). Prints one line
+# a point and `worst_error_pct = X`, and returns X. A transient whose delay did not trigger or
+# whose output did not settle runs again with a longer hold, a bounded number of times; any
+# other failed run, missing figure or unparsed line is an error; nothing is defaulted.
 namespace eval strand::paths {
     # Input slews (ns, between the header's slew thresholds) and loads on the chain output (pF).
     variable slews {0.02 0.15 0.6}
@@ -19,13 +23,15 @@ namespace eval strand::paths {
     # Transient step (ns), chosen by the architecture's convergence rule: on a scratch run
     # halving it to 1 ps moved no delay of the chain by more than 0.03% (10 ps to 5 ps: 0.25%).
     variable step 0.002
-    # The input rises this long after the start (ns), from the settled operating point.
+    # The input leaves the DC operating point this long after the start (ns).
     variable lead 0.1
-    # Delay bound of the whole chain (ns): after each input edge the input holds for its ramp
-    # time plus this bound, and the output must then have settled. The rise of the input
-    # leaves the DC operating point; its fall follows the hold.
+    # Delay bound of the whole chain (ns): after its ramp the input holds for the ramp time
+    # plus this bound, and the output must then have settled. A job whose delay did not trigger
+    # or whose output did not settle runs again with its hold doubled, at most `extensions`
+    # times; then the bench fails.
     variable bound 2.0
-    # Settled: the output within this share of VDD of its rail at the end of each hold.
+    variable extensions 2
+    # Settled: the output within this share of VDD of its rail at the end of each transient.
     variable settled_pct 2.0
     # Node names the deck uses for the rails and the constants; no chain net may take them.
     variable tie {1 tie_hi 0 tie_lo}
@@ -100,36 +106,6 @@ proc strand::paths::read_chain {file} {
         }
     }
     return [dict create top $top in [lindex $inputs 0] out [lindex $outputs 0] instances $instances]
-}
-
-# The `.subckt CELL ... .ends` text of CELL in the netlist file text NET, and its ports.
-proc strand::paths::subckt {net cell} {
-    set lines [split $net \n]
-    set n [llength $lines]
-    for {set k 0} {$k < $n} {incr k} {
-        if {![regexp -nocase {^\s*\.subckt\s+(\S+)} [lindex $lines $k] -> name] || $name ne $cell} continue
-        set head [lindex $lines $k]
-        set body [list $head]
-        # Continuation lines of the header.
-        while {$k + 1 < $n && [regexp {^\s*\+} [lindex $lines [expr {$k + 1}]]]} {
-            incr k
-            lappend body [lindex $lines $k]
-            append head " " [regsub {^\s*\+} [lindex $lines $k] ""]
-        }
-        for {incr k} {$k < $n} {incr k} {
-            lappend body [lindex $lines $k]
-            if {[regexp -nocase {^\s*\.ends\M} [lindex $lines $k]]} {
-                set ports {}
-                foreach w [lrange [regexp -all -inline {\S+} $head] 2 end] {
-                    if {[string first = $w] >= 0} break
-                    lappend ports $w
-                }
-                return [list [join $body \n] $ports]
-            }
-        }
-        error "paths: the .subckt of $cell has no .ends"
-    }
-    error "paths: the netlist holds no .subckt $cell"
 }
 
 # --- the STA side -----------------------------------------------------------------------------
@@ -228,24 +204,23 @@ proc strand::paths::ramp {corner slew edge} {
     return [expr {$slew * [dict get $h slew_derate_from_library] / $span}]
 }
 
-# The deck of the chain: the netlist, supplies and instances for the template.
-proc strand::paths::deck {corner netfile chain chainname sta slews loads} {
+# The parts of the chain's deck: the cells' .subckt texts (read by strand::netlist::read from
+# NETFILE), the instance lines and the supply lines. Returns a dict netlist instances supplies.
+proc strand::paths::circuit {corner netfile chain} {
     variable tie
-    variable step
-    variable lead
-    variable bound
     if {![file isfile $netfile]} { error "paths: no netlist file $netfile" }
-    set f [open $netfile]; set net [read $f]; close $f
     set vdd [dict get $corner vdd]
     set vmap [dict get $corner voltage_map]
-    set cells {}
-    set texts {}
+    set recs [dict create]
     set rails {}
     set inst {}
     foreach i [dict get $chain instances] {
         set cell [dict get $i cell]
-        lassign [subckt $net $cell] text ports
-        if {$cell ni $cells} { lappend cells $cell; lappend texts $text }
+        if {![dict exists $recs $cell]} {
+            dict set recs $cell [strand::netlist::read $cell $netfile [dict keys $vmap]]
+        }
+        set rec [dict get $recs $cell]
+        set ports [dict get $rec ports]
         set conns [dict get $i conns]
         foreach pin [dict keys $conns] {
             if {$pin ni $ports} { error "paths: instance [dict get $i inst]: $cell has no pin $pin" }
@@ -266,76 +241,145 @@ proc strand::paths::deck {corner netfile chain chainname sta slews loads} {
                 error "paths: instance [dict get $i inst]: pin $p of $cell is not connected"
             }
         }
-        lappend inst "X[dict get $i inst] [join $nodes] $cell"
+        lappend inst "X[dict get $i inst] [join $nodes] [dict get $rec cell]"
     }
     set supplies {}
     foreach p $rails { lappend supplies "V$p rail_$p 0 [dict get $vmap $p]" }
     lappend supplies "VTIEHI [dict get $tie 1] 0 $vdd" "VTIELO [dict get $tie 0] 0 0"
-
-    set in [dict get $chain in]
-    set out [dict get $chain out]
-    set jobs {}
-    set names {}
-    set plan {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        set slew [lindex $slews $i]
-        set tr [ramp $corner $slew rise]
-        set tf [ramp $corner $slew fall]
-        set hold [expr {max($tr, $tf) + $bound}]
-        set td $lead
-        set tmid [expr {$td + $tr + $hold}]
-        set stop [expr {$tmid + $tf + $hold}]
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            set load [lindex $loads $j]
-            set job s${i}l$j
-            set orise [dict get $sta [list $i $j rise] oedge]
-            set ofall [dict get $sta [list $i $j fall] oedge]
-            set pulse [format {0 %.6g %.6gn %.6gn %.6gn %.6gn %.6gn} $vdd $td $tr $tf $hold [expr {$stop + 1}]]
-            lappend jobs "* job $job: slew $slew ns, load $load pF" \
-                "alter @vin\[pulse\] = \[ $pulse \]" \
-                [format {alter cload = %.6gp} $load] \
-                [format {tran %.6gn %.6gn} $step $stop] \
-                [format {meas tran d_rise trig v(%s) val=%.6g rise=1 targ v(%s) val=%.6g %s=1} \
-                     $in [threshold $corner input_threshold_pct_rise] $out \
-                     [threshold $corner output_threshold_pct_$orise] $orise] \
-                [format {meas tran d_fall trig v(%s) val=%.6g fall=1 targ v(%s) val=%.6g %s=1} \
-                     $in [threshold $corner input_threshold_pct_fall] $out \
-                     [threshold $corner output_threshold_pct_$ofall] $ofall] \
-                [format {meas tran v_start find v(%s) at=%.6gn} $out $td] \
-                [format {meas tran v_mid find v(%s) at=%.6gn} $out $tmid] \
-                [format {meas tran v_end find v(%s) at=%.6gn} $out $stop]
-            foreach name {d_rise d_fall v_start v_mid v_end} {
-                lappend jobs "echo \"R $job $name = \$&$name\""
-            }
-            lappend jobs "destroy all"
-            dict set names $job {d_rise d_fall v_start v_mid v_end}
-            dict set plan $job [list $i $j $orise]
-        }
-    }
-    set map [dict create CHAIN $chainname LABEL [dict get $corner name] \
-        MODELCARD [strand::runner::modelcard $corner] NETLIST [join $texts \n] \
-        TEMP [dict get $corner temp] SUPPLIES [join $supplies \n] IN $in OUT $out VDD $vdd \
-        INSTANCES [join $inst \n] JOBS [join $jobs \n]]
-    set text [strand::runner::template chain_tran.sp $map]
-    return [list [dict create name paths_$chainname text $text jobs $names] $plan]
+    set texts [lmap r [dict values $recs] {string trim [dict get $r text]}]
+    return [dict create netlist [join $texts \n] instances [join $inst \n] supplies [join $supplies \n]]
 }
 
-# Checks that the output of job JOB sat at the levels the sense of the chain (ORISE: the
-# output edge when the input rises) gives, before, between and after the edges.
-proc strand::paths::check_levels {job res vdd orise} {
-    set s [expr {$strand::paths::settled_pct / 100.0 * $vdd}]
-    set hi [expr {$orise eq "rise" ? {v_mid} : {v_start v_end}}]
-    set lo [expr {$orise eq "rise" ? {v_start v_end} : {v_mid}}]
-    foreach name $hi {
-        if {[dict get $res $name] < $vdd - $s} {
-            error "paths: job $job: output at [dict get $res $name] V for $name, not settled high"
+# The jobs of the bench, from the STA delays STA (see parse_sta): one a slew, load and edge of
+# the chain input. Returns a dict job -> list {slew-index load-index edge oedge}.
+proc strand::paths::plan {sta slews loads} {
+    set plan [dict create]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            foreach edge {rise fall} {
+                set oedge [dict get $sta [list $i $j $edge] oedge]
+                dict set plan s${i}l$j[string index $edge 0] [list $i $j $edge $oedge]
+            }
         }
     }
-    foreach name $lo {
-        if {[dict get $res $name] > $s} {
-            error "paths: job $job: output at [dict get $res $name] V for $name, not settled low"
+    return $plan
+}
+
+# The hold after the input ramp R (ns) of a job in its EXT-th extension (ns).
+proc strand::paths::hold {R ext} {
+    variable bound
+    return [expr {($R + $bound) * pow(2, $ext)}]
+}
+
+# The control lines of job JOB: one edge of the chain input (EDGE, the output's OEDGE) at slew
+# SLEW (ns) and load LOAD (pF), in its own transient from the DC operating point of the state
+# before it: the input sits at the other rail, ramps after `lead` and holds for `hold`.
+# It prints d (the delay, s), v_start (the output as the input starts to move) and v_end (the
+# output at the end of the transient, V).
+proc strand::paths::edge_job {corner chain job edge oedge slew load ext} {
+    variable step
+    variable lead
+    set vdd [dict get $corner vdd]
+    set in [dict get $chain in]
+    set out [dict get $chain out]
+    set R [ramp $corner $slew $edge]
+    set t1 [expr {$lead + $R}]
+    set stop [expr {$t1 + [hold $R $ext]}]
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set to [expr {$edge eq "rise" ? $vdd : 0}]
+    set lines [list "* job $job: input $edge, slew $slew ns, load $load pF, extension $ext" \
+        [format {alter @vin[pwl] = [ 0 %.6g %.6gn %.6g %.6gn %.6g ]} $from $lead $from $t1 $to] \
+        [format {alter cload = %.6gp} $load] \
+        [format {tran %.6gn %.6gn} $step $stop] \
+        [format {meas tran d trig v(%s) val=%.6g %s=1 targ v(%s) val=%.6g %s=1} \
+             $in [threshold $corner input_threshold_pct_$edge] $edge \
+             $out [threshold $corner output_threshold_pct_$oedge] $oedge] \
+        [format {meas tran v_start find v(%s) at=%.6gn} $out $lead] \
+        [format {meas tran v_end find v(%s) at=%.6gn} $out $stop]]
+    foreach name {d v_start v_end} {
+        lappend lines "echo \"R $job $name = \$&$name\""
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# The deck of the jobs of PLAN (see plan) in their EXT-th extension; CIRCUIT from circuit.
+proc strand::paths::deck {corner circuit chain plan slews loads ext} {
+    set lines {}
+    set names [dict create]
+    dict for {job where} $plan {
+        lassign $where i j edge oedge
+        lappend lines {*}[edge_job $corner $chain $job $edge $oedge [lindex $slews $i] [lindex $loads $j] $ext]
+        dict set names $job {d v_start v_end}
+    }
+    set top [dict get $chain top]
+    set map [dict create CHAIN $top LABEL "[dict get $corner name], extension $ext" \
+        MODELCARD [strand::runner::modelcard $corner] NETLIST [dict get $circuit netlist] \
+        TEMP [dict get $corner temp] SUPPLIES [dict get $circuit supplies] \
+        IN [dict get $chain in] OUT [dict get $chain out] \
+        INSTANCES [dict get $circuit instances] JOBS [join $lines \n]]
+    set text [strand::runner::template chain_tran.sp $map]
+    return [dict create name "paths_$top ([dict size $plan] jobs, extension $ext)" text $text jobs $names]
+}
+
+# Judges the results R of job JOB (output edge OEDGE): returns "" when the delay was measured
+# and the output settled within settled_pct of VDD of its rail at the end, else the reason (a
+# longer hold may help). An output that did not start at the other rail (the DC operating point)
+# is an error: the chain's sense is not STA's, or the state before the edge is not settled.
+proc strand::paths::judge {job r vdd oedge} {
+    variable settled_pct
+    set s [expr {$settled_pct / 100.0 * $vdd}]
+    set start [expr {$oedge eq "rise" ? 0.0 : double($vdd)}]
+    set end [expr {$oedge eq "rise" ? double($vdd) : 0.0}]
+    set sense [expr {$oedge eq "rise" ? "low" : "high"}]
+    if {[dict exists $r v_start] && abs([dict get $r v_start] - $start) > $s} {
+        error "paths: job $job: output at [dict get $r v_start] V before the input edge, not settled $sense"
+    }
+    foreach name {d v_start v_end} {
+        if {![dict exists $r $name]} {
+            return [expr {$name eq "d" ? "no delay (the measurement did not trigger)" : "no $name"}]
         }
     }
+    if {abs([dict get $r v_end] - $end) > $s} {
+        return "output at [dict get $r v_end] V at the end of the transient, not settled [expr {$oedge eq "rise" ? "high" : "low"}]"
+    }
+    return ""
+}
+
+# Runs the jobs of PLAN on ngspice (RUNNER: the command that runs a list of decks tolerantly,
+# strand::runner::run's interface). A job whose delay did not trigger or whose output did not
+# settle runs again with its hold doubled, at most `extensions` times; then the bench fails.
+# Returns dict job -> dict d v_start v_end (s, V).
+proc strand::paths::simulate {corner netfile chain plan slews loads {runner strand::runner::run}} {
+    variable extensions
+    set circuit [circuit $corner $netfile $chain]
+    set vdd [dict get $corner vdd]
+    set out [dict create]
+    set pending $plan
+    set why [dict create]
+    for {set ext 0} {[dict size $pending] > 0} {incr ext} {
+        if {$ext > $extensions} {
+            set job [lindex [dict keys $pending] 0]
+            error "paths: [dict size $pending] transient(s) did not trigger or settle after $extensions extensions, e.g. job $job: [dict get $why $job]"
+        }
+        set d [deck $corner $circuit $chain $pending $slews $loads $ext]
+        set label [expr {$ext ? "paths (extension $ext)" : "paths"}]
+        set res [lindex [{*}$runner [list $d] -tolerant 1 -label $label] 0]
+        set next [dict create]
+        dict for {job where} $pending {
+            set r [expr {[dict exists $res $job] ? [dict get $res $job] : {}}]
+            set w [judge $job $r $vdd [lindex $where 3]]
+            if {$w ne ""} {
+                if {[dict exists $res __error__]} { append w " ([dict get $res __error__])" }
+                dict set why $job $w
+                dict set next $job $where
+                continue
+            }
+            dict set out $job $r
+        }
+        set pending $next
+    }
+    return $out
 }
 
 # The library's delay and slew thresholds must be the corner's, which the ngspice side measures
@@ -392,10 +436,10 @@ proc strand::paths::run {libfile corner netfile args} {
     set chain [read_chain $chainfile]
 
     set sta [sta_delays $libfile $chainfile $chain $sl $ld]
-    lassign [deck $corner $netfile $chain [dict get $chain top] $sta $sl $ld] deck plan
-    set res [lindex [strand::runner::run [list $deck] -label paths] 0]
+    set plan [plan $sta $sl $ld]
+    set res [simulate $corner $netfile $chain $plan $sl $ld]
 
-    set points [figure $sta $res $plan $sl $ld [dict get $corner vdd]]
+    set points [figure $sta $res $plan $sl $ld]
     foreach p $points {
         puts [format "paths: input %s, slew %.4g ns, load %.4g pF: sta %.5f ns, ngspice %.5f ns, error %.2f%%" \
                   {*}[lmap k {edge slew load sta spice error} {dict get $p $k}]]
@@ -405,27 +449,23 @@ proc strand::paths::run {libfile corner netfile args} {
     return $worst
 }
 
-# The points of the bench from the STA delays STA (see parse_sta), ngspice's results RES (job ->
-# d_rise d_fall v_start v_mid v_end, in s and V) and the PLAN of the jobs (job -> slew index,
-# load index, output edge at the input's rise). Each point: dict edge slew load sta spice error
-# (ns, ns, %). A job that is missing, a level not settled or a delay not positive fails.
-proc strand::paths::figure {sta res plan slews loads vdd} {
+# The points of the bench from the STA delays STA (see parse_sta), ngspice's judged results RES
+# (see simulate: job -> d in s) and the PLAN of the jobs (see plan). Each point: dict edge slew
+# load sta spice error (ns, ns, %). A job that is missing or a delay not positive fails.
+proc strand::paths::figure {sta res plan slews loads} {
     set points {}
     dict for {job where} $plan {
-        lassign $where i j orise
+        lassign $where i j edge
         if {![dict exists $res $job]} { error "paths: ngspice gave no job $job" }
         set r [dict get $res $job]
-        check_levels $job $r $vdd $orise
-        foreach edge {rise fall} {
-            if {![dict exists $r d_$edge]} { error "paths: job $job has no d_$edge" }
-            set spice [expr {[dict get $r d_$edge] * 1e9}]
-            if {$spice <= 0} { error "paths: job $job: ngspice delay $spice ns of the $edge is not positive" }
-            if {![dict exists $sta [list $i $j $edge]]} { error "paths: no sta delay for job $job, $edge" }
-            set st [dict get $sta [list $i $j $edge] delay]
-            set err [expr {abs($st - $spice) / $spice * 100.0}]
-            lappend points [dict create edge $edge slew [lindex $slews $i] load [lindex $loads $j] \
-                sta $st spice $spice error $err]
-        }
+        if {![dict exists $r d]} { error "paths: job $job has no delay" }
+        set spice [expr {[dict get $r d] * 1e9}]
+        if {$spice <= 0} { error "paths: job $job: ngspice delay $spice ns of the $edge is not positive" }
+        if {![dict exists $sta [list $i $j $edge]]} { error "paths: no sta delay for job $job" }
+        set st [dict get $sta [list $i $j $edge] delay]
+        set err [expr {abs($st - $spice) / $spice * 100.0}]
+        lappend points [dict create edge $edge slew [lindex $slews $i] load [lindex $loads $j] \
+            sta $st spice $spice error $err]
     }
     if {[llength $points] == 0} { error "paths: no point was timed" }
     return $points

@@ -16,6 +16,7 @@ namespace eval strand::timing {
     # edge is window * E (an output settles within 2% of its rail after 3.9 time constants),
     # doubled at most twice where a measurement did not trigger or settle.
     variable delay_floor 50e-12
+    variable settle_floor 150e-12
     variable drive 25e3
     variable window 5.0
     # An output edge is no faster than its input ramp divided by this gain: the step follows the
@@ -31,8 +32,9 @@ namespace eval strand::timing {
     variable cap_lo 0.0005
     variable cap_hi 1.0
     variable cap_steps 8
-    # Pin capacitance: the input slew of the charge measurement (ns).
+    # Pin capacitance: the input slew of the charge measurement (ns), and side states a deck.
     variable pincap_slew 0.05
+    variable pincap_jobs 24
     # Decks: at most this many transients each.
     variable deck_max 300
     # A settled output lies within this share of VDD of its rail.
@@ -41,12 +43,14 @@ namespace eval strand::timing {
 
 # The step H and the window W after the input ramp of a job (s): the output's time scale is
 # T = delay_floor + drive * C; its edge lasts at least T and at least the ramp R over gain; the
-# step is step_share of the edge, the window (after the ramp ends) window * T, doubled EXT times.
+# step is step_share of the edge. The window after the ramp ends is window * (settle_floor +
+# drive * C), doubled EXT times: a stack of series devices (a2111oi_1's four PMOS) brings an
+# unloaded output within 2% of its rail only after a few hundred picoseconds.
 proc strand::timing::edge_times {R rd C ext} {
-    variable step_share; variable delay_floor; variable window; variable gain
+    variable step_share; variable delay_floor; variable settle_floor; variable window; variable gain
     set T [expr {$delay_floor + $rd * $C}]
     set h [expr {$step_share * ($T + $R / $gain)}]
-    set W [expr {$window * $T * pow(2, $ext)}]
+    set W [expr {$window * ($settle_floor + $rd * $C) * pow(2, $ext)}]
     return [list $h $W]
 }
 
@@ -315,7 +319,7 @@ proc strand::timing::simulate {corner points {label arcs}} {
 # edges of the input, each from the DC operating point, and judges the slower transition. The
 # job prints the bracket and the transitions at its ends.
 proc strand::timing::maxcap_job {rec corner job arc} {
-    variable step_share; variable delay_floor; variable drive; variable window; variable gain
+    variable step_share; variable delay_floor; variable settle_floor; variable drive; variable window; variable gain
     variable cap_lo; variable cap_hi; variable cap_steps; variable min_slew
     set th [thresholds $corner]
     set vdd [dict get $corner vdd]
@@ -331,7 +335,7 @@ proc strand::timing::maxcap_job {rec corner job arc} {
         "let tlo = 0" "let thi = 0" "let k = 0" \
         "while k < $cap_steps" \
         "  let cm = exp((lo + hi) / 2)" \
-        "  let w = [num $window] * ([num $delay_floor] + [num $drive] * cm)" \
+        "  let w = [num $window] * ([num $settle_floor] + [num $drive] * cm)" \
         "  let t1 = 20e-12 + [num $R]" "  let tstop = t1 + w" \
         "  let h = [num $step_share] * ([num $delay_floor] + [num $drive] * cm + [num [expr {$R / $gain}]])" \
         "  alter cload = \$&cm"
@@ -419,15 +423,17 @@ proc strand::timing::pincap {recs corner} {
 
 proc strand::timing::pincap_decks {recs corner} {
     variable pincap_slew
+    variable pincap_jobs
     set vdd [dict get $corner vdd]
     set decks {}; set names {}
+    set ci 0
     foreach rec $recs {
-        set joblines {}; set jobs [dict create]
+        incr ci
+        set blocks {}
         set ins [dict get $rec inputs]
         set R [ramp $corner $pincap_slew]
-        # Outputs unloaded: the window of an unloaded output, doubled once for the charge of the
-        # internal nodes.
-        lassign [edge_times $R $strand::timing::drive 0.0 1] h W
+        # Outputs unloaded: the window of an unloaded output.
+        lassign [edge_times $R $strand::timing::drive 0.0 0] h W
         set t0 20e-12; set t1 [expr {$t0 + $R}]
         set stop [expr {$t1 + $W}]
         set k 0
@@ -437,29 +443,38 @@ proc strand::timing::pincap_decks {recs corner} {
             for {set v 0} {$v < (1 << $n)} {incr v} {
                 set state [dict create]
                 for {set b 0} {$b < $n} {incr b} { dict set state [lindex $others $b] [expr {($v >> ($n - 1 - $b)) & 1}] }
-                set job p$k
+                # Job names are unique over all cells: the results of all decks are merged.
+                set job c${ci}p$k
                 set xi [node $x]
-                lappend joblines {*}[side_alters $rec $corner $state $x]
+                set lines [side_alters $rec $corner $state $x]
                 # Each edge from the DC operating point, as the arcs are measured.
                 foreach {from to q} [list 0 $vdd qr $vdd 0 qf] {
-                    lappend joblines "alter @vi_$xi\[pwl\] = \[ 0 $from [num $t0] $from [num $t1] $to \]" \
+                    lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [num $t0] $from [num $t1] $to \]" \
                         "tran [num $h] [num $stop] 0 [num $h]" \
                         "meas tran $q integ i(vi_$xi) from=0 to=[num $stop]" \
                         "echo \"R $job $q = \$&$q\"" "destroy all"
                 }
-                dict set jobs $job {qr qf}
+                lappend blocks [list $job $lines]
                 lappend names [list [dict get $rec cell] $x $job]
                 incr k
             }
         }
         set saves [concat [dict get $rec inputs] [lmap x [dict get $rec inputs] {format "i(vi_%s)" [node $x]}]]
-        set text [strand::runner::template pincap_tran.sp [dict create \
-            CELL [dict get $rec cell] LABEL "charge over swing" MODELCARD [strand::runner::modelcard $corner] \
-            NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] \
-            SUPPLIES [supplies $rec $corner] INPUTS [input_sources $rec] PORTNODES [portnodes $rec] \
-            SAVES [join [lmap s $saves {expr {[string match i(* $s] ? $s : "v([node $s])"}}] " "] \
-            JOBS [join $joblines \n]]]
-        lappend decks [dict create name "[dict get $rec cell] pin capacitance" text $text jobs $jobs]
+        for {set i 0} {$i < [llength $blocks]} {incr i $pincap_jobs} {
+            set joblines {}; set jobs [dict create]
+            foreach bl [lrange $blocks $i [expr {$i + $pincap_jobs - 1}]] {
+                lassign $bl job lines
+                lappend joblines {*}$lines
+                dict set jobs $job {qr qf}
+            }
+            set text [strand::runner::template pincap_tran.sp [dict create \
+                CELL [dict get $rec cell] LABEL "charge over swing" MODELCARD [strand::runner::modelcard $corner] \
+                NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] \
+                SUPPLIES [supplies $rec $corner] INPUTS [input_sources $rec] PORTNODES [portnodes $rec] \
+                SAVES [join [lmap s $saves {expr {[string match i(* $s] ? $s : "v([node $s])"}}] " "] \
+                JOBS [join $joblines \n]]]
+            lappend decks [dict create name "[dict get $rec cell] pin capacitance, jobs from $i" text $text jobs $jobs]
+        }
     }
     return [list $decks $names]
 }
