@@ -33,25 +33,25 @@ test level-4 {states from the two pulls: driven, Z on an output, X} -body {
 
 # The four records and their deck results, made once.
 proc results {} {
-    global kit here corner recs res
-    if {[info exists res]} return
-    set recs [dict create]
+    global kit here corner logic_recs logic_res
+    if {[info exists logic_res]} return
+    set logic_recs [dict create]
     foreach {key cell file} [list \
             a2111oi sky130_fd_sc_hd__a2111oi_1 $kit \
             inv sky130_fd_sc_hd__inv_1 $kit \
             fight logic_fight [file join $here cases logic_fight.spice] \
             floating logic_floating [file join $here cases logic_floating.spice]] {
-        dict set recs $key [strand::ccc::build [strand::netlist::read $cell $file]]
+        dict set logic_recs $key [strand::ccc::build [strand::netlist::read $cell $file]]
     }
-    set decks [lmap key [dict keys $recs] {strand::logic::deck [dict get $recs $key] $corner}]
+    set decks [lmap key [dict keys $logic_recs] {strand::logic::deck [dict get $logic_recs $key] $corner}]
     set out [strand::runner::run $decks -label "logic.test"]
-    set res [dict create]
-    foreach key [dict keys $recs] r $out { dict set res $key $r }
+    set logic_res [dict create]
+    foreach key [dict keys $logic_recs] r $out { dict set logic_res $key $r }
 }
 
 test logic-1 {a2111oi_1: the function means what the shipped one means} -body {
     results
-    set r [strand::logic::apply [dict get $recs a2111oi] $corner [dict get $res a2111oi]]
+    set r [strand::logic::apply [dict get $logic_recs a2111oi] $corner [dict get $logic_res a2111oi]]
     set inputs [dict get $r inputs]
     list [dict get $r function Y] [dict get $r three_state Y] \
         [expr {[strand::function::table [dict get $r function Y] $inputs] eq \
@@ -62,9 +62,9 @@ test logic-1 {a2111oi_1: the function means what the shipped one means} -body {
 
 test logic-2 {a2111oi_1, A1=A2=1: Y is 0, the stack nodes sit between the levels and are not read (DR-1)} -body {
     results
-    set r [strand::logic::apply [dict get $recs a2111oi] $corner [dict get $res a2111oi]]
+    set r [strand::logic::apply [dict get $logic_recs a2111oi] $corner [dict get $logic_res a2111oi]]
     # Vector 24: A1=1 A2=1 B1=0 C1=0 D1=0.
-    set v [strand::logic::voltages $r [dict get $res a2111oi]]
+    set v [strand::logic::voltages $r [dict get $logic_res a2111oi]]
     set stack {}
     foreach node {a_217_297# a_316_297# a_420_297#} {
         lappend stack [strand::logic::level [dict get $v 24 u $node] 1.8]
@@ -74,38 +74,38 @@ test logic-2 {a2111oi_1, A1=A2=1: Y is 0, the stack nodes sit between the levels
 
 test logic-3 {inv_1 gets !A} -body {
     results
-    set r [strand::logic::apply [dict get $recs inv] $corner [dict get $res inv]]
+    set r [strand::logic::apply [dict get $logic_recs inv] $corner [dict get $logic_res inv]]
     list [dict get $r function] [dict get $r three_state] [dict get $r truth]
 } -result {{Y !A} {Y {}} {Y {1 0}}}
 
 test logic-4 {two inverters fighting on Y: Y is X, an error naming the node and both paths} -body {
     results
-    strand::logic::apply [dict get $recs fight] $corner [dict get $res fight]
+    strand::logic::apply [dict get $logic_recs fight] $corner [dict get $logic_res fight]
 } -returnCodes error -match regexp -result {^logic: cell logic_fight \(combinational\): 2 X level\(s\), no function:
 node Y is X at A=0 B=1 \([0-9.]+ V pulled up, [0-9.]+ V pulled down; levels below 0.18 V and above 1.62 V\): contention, conducting to the supply by Y -X1- VPWR and to ground by Y -X2- VGND
 node Y is X at A=1 B=0 .*: contention, conducting to the supply by Y -X3- VPWR and to ground by Y -X0- VGND$}
 
 test logic-5 {the fight's voltages classify as X in the pure proc too} -body {
     results
-    set v [strand::logic::voltages [dict get $recs fight] [dict get $res fight]]
+    set v [strand::logic::voltages [dict get $logic_recs fight] [dict get $logic_res fight]]
     lmap i {0 1 2 3} { strand::logic::state [dict get $v $i u Y] [dict get $v $i d Y] 1.8 1 }
 } -result {1 X X 0}
 
 test logic-6 {an output floating in every state fails as no function} -body {
     results
-    strand::logic::apply [dict get $recs floating] $corner [dict get $res floating]
+    strand::logic::apply [dict get $logic_recs floating] $corner [dict get $logic_res floating]
 } -returnCodes error -match glob -result {function: cell logic_floating output Y: the output floats (Z) in every input vector: no function}
 
 test logic-7 {the deck carries the netlist inline and one job per vector and pull} -body {
     results
-    set d [strand::logic::deck [dict get $recs inv] $corner]
+    set d [strand::logic::deck [dict get $logic_recs inv] $corner]
     list [lsort [dict keys [dict get $d jobs]]] [string match {*.subckt sky130_fd_sc_hd__inv_1 *} [dict get $d text]] \
         [regexp -all {\nop\n} [dict get $d text]]
 } -result {{v0d v0u v1d v1u} 1 4}
 
 test logic-8 {a result missing a job fails} -body {
     results
-    strand::logic::apply [dict get $recs inv] $corner [dict remove [dict get $res inv] v1d]
+    strand::logic::apply [dict get $logic_recs inv] $corner [dict remove [dict get $logic_res inv] v1d]
 } -returnCodes error -match glob -result {logic: result has no job v1d}
 
 cleanupTests

@@ -131,4 +131,5 @@ test runner-memory-1 {300 transients with save and destroy all stay under 300 MB
     file delete -force $cache; unset env(STRAND_CACHE)
 } -result 300
 
+unset -nocomplain env(STRAND_QUIET)
 cleanupTests

@@ -54,4 +54,5 @@ test timing-pincap-1 {inv_1's pin capacitance (charge over swing) against an AC 
     list [expr {$ctr > 0}] [expr {[dict get $pc rise] > 0 && [dict get $pc fall] > 0}]
 } -result {1 1}
 
+unset -nocomplain env(STRAND_QUIET)
 cleanupTests

@@ -65,14 +65,31 @@ proc strand::flow::timing {recs corner} {
     return $out
 }
 
-# The whole library of CELLS at CORNER, written to FILE. Returns a summary dict.
+# The whole library of CELLS at CORNER, written to FILE. Returns a summary dict. The logic,
+# leakage and pin capacitance decks need only the netlist and its CCCs, so they run in one round;
+# the timing rounds follow.
 proc strand::flow::lib {cells corner file} {
     set t0 [clock milliseconds]
-    set recs [logic $cells $corner]
-    # Leakage runs in the first round of timing, sharing its workers.
+    set kit [strand::corner::kit]
+    set recs {}
+    foreach cell $cells {
+        lappend recs [strand::ccc::build [strand::netlist::read $cell [dict get $kit spice]]]
+    }
+    set gdecks [lmap rec $recs {strand::logic::deck $rec $corner}]
     set ldecks [lmap rec $recs {strand::leakage::deck $rec $corner}]
-    lassign [strand::timing::run_with $recs $corner $ldecks] recs lres
-    set recs [leakage_collect $recs $corner $ldecks $lres]
+    set pbuilt [strand::timing::pincap_decks $recs $corner]
+    set n [llength $recs]
+    set res [strand::runner::run [concat $gdecks $ldecks [lindex $pbuilt 0]] -label "logic, leakage and pin capacitance"]
+    set pc [strand::timing::pincap_collect $corner $pbuilt [lrange $res [expr {2 * $n}] end]]
+    set out {}
+    foreach rec $recs r [lrange $res 0 [expr {$n - 1}]] {
+        set rec [strand::logic::apply $rec $corner $r]
+        set rec [strand::arcs::find $rec]
+        dict set rec pincap [dict get $pc [dict get $rec cell]]
+        lappend out $rec
+    }
+    set recs [leakage_collect $out $corner $ldecks [lrange $res $n [expr {2 * $n - 1}]]]
+    set recs [timing $recs $corner]
     file mkdir [file dirname $file]
     strand::liberty::write $corner $recs $file -generator "bin/strand-scout lib (make lib), corner [dict get $corner name]"
     return [dict create recs $recs seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]

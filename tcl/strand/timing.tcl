@@ -537,15 +537,23 @@ proc strand::timing::run_with {recs corner extra} {
     variable points; variable min_slew; variable min_load
     set kinds {cell_rise cell_fall rise_transition fall_transition}
     set maxtr [dict get $corner header default_max_transition]
-    # Round 1: pin capacitance and max_capacitance, in one set of decks.
-    set bp [pincap_decks $recs $corner]
+    # Round 1: pin capacitance (unless every record has it already) and max_capacitance, in one
+    # set of decks.
+    set have_pc 1
+    foreach rec $recs { if {![dict exists $rec pincap]} { set have_pc 0 } }
+    set bp [expr {$have_pc ? [list {} {}] : [pincap_decks $recs $corner]}]
     set bm [maxcap_decks $recs $corner]
-    set res [strand::runner::run [concat [lindex $bp 0] [lindex $bm 0] $extra] -label "pin capacitance and max_capacitance"]
+    set res [strand::runner::run [concat [lindex $bp 0] [lindex $bm 0] $extra] -label [expr {$have_pc ? "max_capacitance" : "pin capacitance and max_capacitance"}]]
     set np [llength [lindex $bp 0]]
     set nm [llength [lindex $bm 0]]
     set extra_results [lrange $res [expr {$np + $nm}] end]
     set res [lrange $res 0 [expr {$np + $nm - 1}]]
-    set pc [pincap_collect $corner $bp [lrange $res 0 [expr {$np - 1}]]]
+    if {$have_pc} {
+        set pc [dict create]
+        foreach rec $recs { dict set pc [dict get $rec cell] [dict get $rec pincap] }
+    } else {
+        set pc [pincap_collect $corner $bp [lrange $res 0 [expr {$np - 1}]]]
+    }
     set mc [maxcap_collect $corner $bm [lrange $res $np end]]
     # Groups: one per cell, related pin, output and sense; the slowest state is the one whose
     # transition reaches default_max_transition at the least load.
@@ -572,8 +580,8 @@ proc strand::timing::run_with {recs corner extra} {
     }
     # Results so far: dict cell,arc -> key -> values.
     set have [dict create]
-    # Round 2 on: the slowest state's grid and probes, until nothing misses or an axis is full;
-    # the first round also simulates every other state on the starting grid.
+    # Round 2 on: every state's grid and the slowest state's probes, until nothing misses or the
+    # axes that miss are full.
     set first 1
     while 1 {
         set pts {}; set tags {}
@@ -581,7 +589,10 @@ proc strand::timing::run_with {recs corner extra} {
             set gr [lindex $G $g]
             set rec [dict get $gr rec]; set cell [dict get $gr cell]
             set arcs [dict get $rec arcs]
-            set states [expr {$first ? [dict get $gr arcs] : [list [dict get $gr slow]]}]
+            # Every state at every index point: points that refinement adds stay in the index,
+            # so they are simulated for all states in the round that probes the new intervals,
+            # and no round is left to fill them in after the last.
+            set states [dict get $gr arcs]
             foreach a $states {
                 foreach x1 [dict get $gr index_1] {
                     foreach x2 [dict get $gr index_2] {
