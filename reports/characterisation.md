@@ -10,7 +10,7 @@ netlists, models `libs.tech/combined/sky130.lib.spice` section `tt`, ngspice 45,
 |---|---|---|---|
 | cold | `rm -rf build/cache build/cells; /usr/bin/time -v tclsh bin/strand-scout lib` | 0d12491 | this 8-core machine, `STRAND_JOBS` unset (8 workers), nothing else running |
 | warm | the same again, cache kept | 0d12491 | the same |
-| step | `tclsh bin/strand-scout step` (a2111oi_1) | @STEPCOMMIT@ | the same |
+| step | `tclsh bin/strand-scout step` (a2111oi_1) | c10f7dc | the same |
 | signoff | `signoff run signoff/hd_plain.toml -v` | 79319db (its library is byte-identical to 0d12491's, by `cmp`) | the same |
 
 ## Cells, arcs and grids
@@ -75,7 +75,15 @@ section 3 of the architecture: 11 arcs of a2111oi_1 at 9 points each (input tran
 100 ps, 1.5 ns; load 0.5 fF, 10 fF, 50 fF), simulated at a share and at half of it; the largest
 share whose halving moves no delay or transition of 5 ps or more by more than 0.5% is taken.
 
-@STEPTABLE@
+| share of the edge time | halving it moves delays and transitions of 5 ps or more by at most |
+|---|---|
+| 0.02 | 0.665% |
+| 0.01 | 0.212% |
+| 0.005 | 0.145% |
+| 0.0025 | 0.105% |
+
+Chosen: 0.01 (`timing.tcl`, `step_share`); 0.02 misses 0.5%. None of the 99 points had a value
+under 5 ps. The run took 89.5 s.
 
 ## Figures of signoff's run
 
