@@ -5,7 +5,7 @@
 @MODELCARD@
 @NETLIST@
 .temp @TEMP@
-.option noinit
+.option noinit @OPTIONS@
 @SUPPLIES@
 @INPUTS@
 XDUT @PORTNODES@ @CELL@

@@ -37,6 +37,23 @@ test runner-parse-8 {a result for an unknown job fails} -body {
     strand::runner::parse "R j9 tpf = 1e-11\n" {j1 tpf}
 } -returnCodes error -match glob -result {*unknown job j9*}
 
+test runner-partial-1 {a deck failed by one job's measurement keeps its other complete jobs} -body {
+    set out "R j1 tpf = 1e-11\nError: measure  tpx  trig(TRIG) : out of interval\n meas tran tpx trig v(a) val=0.9 rise=3 targ v(y) val=0.9 fall=1 failed!\nError: &tpx: no such variable.\nR j2 tpx = \n"
+    strand::runner::partial $out {j1 tpf j2 tpx} 0
+} -result {j1 {tpf 1e-11}}
+test runner-partial-2 {a deck with an unknown line keeps no job} -body {
+    strand::runner::partial "R j1 tpf = 1e-11\nWarning: something new\n" {j1 tpf} 0
+} -result {}
+test runner-partial-3 {a deck that exited non-zero keeps no job} -body {
+    strand::runner::partial "R j1 tpf = 1e-11\n" {j1 tpf} 1
+} -result {}
+test runner-partial-4 {a deck with Timestep too small keeps no job} -body {
+    strand::runner::partial "R j1 tpf = 1e-11\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n" {j1 tpf} 0
+} -result {}
+test runner-parse-9 {the stop breakpoint's notes parse, numbered below and above 10} -body {
+    strand::runner::parse "5 : condition met: stop  when v(cout) > 1.782\n11: condition met: stop  when v(cout) < 0.018\ndoAnalyses: pause requested\ntran simulation interrupted\nR j1 tpf = 1e-11\n" {j1 tpf}
+} -result {j1 {tpf 1e-11}}
+
 # --- templates ---------------------------------------------------------------------------------
 test runner-template-1 {a placeholder left unfilled fails} -body {
     strand::runner::template arc_tran.sp {CELL x}

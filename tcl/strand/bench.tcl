@@ -214,6 +214,9 @@ proc strand::bench::run {name o} {
             if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
             strand::paths::run $lib $corner $netfile
         }
+        function { strand::proof::bench [list $lib] [dict get $corner shipped] }
+        arcs { strand::arcdiff::bench $lib [dict get $corner shipped] }
+        mapping { strand::mapping::bench $lib }
         default { error "bench: no bench $name" }
     }
 }

@@ -1,8 +1,12 @@
 # flow.tcl: one corner's cells through the stages (architecture, section 2), with the cell
 # records written to build/cells/<corner>/<netlist>/<cell>.dict so that a stage can be rerun.
 namespace eval strand::flow {
-    # The default cells of the plain library (Release 1, first cells).
-    variable cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1}
+    # The default cells of the plain library: the combinational cells of Release 1 and the
+    # support cells inv_1, nand2_1 and buf_1 (Yosys's abc maps nothing to a library without an
+    # inverter, DR-9, and its mapper crashes on one without a buffer, DR-19).
+    variable cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2
+        sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o2bb2ai_4
+        sky130_fd_sc_hd__buf_1}
     variable corner tt_025C_1v80
 }
 
@@ -65,6 +69,12 @@ proc strand::flow::timing {recs corner} {
     return $out
 }
 
+# The Liberty writer on finished records.
+proc strand::flow::write {corner recs file} {
+    file mkdir [file dirname $file]
+    strand::liberty::write $corner $recs $file -generator "bin/strand-scout lib (make lib), corner [dict get $corner name]"
+}
+
 # The whole library of CELLS at CORNER, written to FILE. Returns a summary dict. The logic,
 # leakage and pin capacitance decks need only the netlist and its CCCs, so they run in one round;
 # the timing rounds follow.
@@ -90,7 +100,6 @@ proc strand::flow::lib {cells corner file} {
     }
     set recs [leakage_collect $out $corner $ldecks [lrange $res $n [expr {2 * $n - 1}]]]
     set recs [timing $recs $corner]
-    file mkdir [file dirname $file]
-    strand::liberty::write $corner $recs $file -generator "bin/strand-scout lib (make lib), corner [dict get $corner name]"
+    write $corner $recs $file
     return [dict create recs $recs seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
 }

@@ -30,6 +30,9 @@ namespace eval strand::runner {
         {^[A-Za-z_][A-Za-z0-9_]*\s+=\s+[-+0-9.eE]+(\s+at=\s+[-+0-9.eE]+)?$}
         {^[A-Za-z_][A-Za-z0-9_]*\s+=\s+[-+0-9.eE]+\s+from=\s+[-+0-9.eE]+\s+to=\s+[-+0-9.eE]+$}
         {^ngspice-45 done$}
+        {^[0-9]+ ?: condition met: stop  when v\([a-z0-9_]+\) [<>] [-+0-9.eE]+$}
+        {^doAnalyses: pause requested$}
+        {^tran simulation interrupted$}
     }
     variable version ""
     variable filehash [dict create]
@@ -169,6 +172,43 @@ proc strand::runner::parse {output jobs {status 0}} {
         }
     }
     return $res
+}
+
+# Lines ngspice prints when a `meas` of a job fails: they belong to that job.
+variable strand::runner::measfail {
+    {^Error: measure  (\S+)  (trig|targ)\((TRIG|TARG)\) : out of interval$}
+    {^ meas tran (\S+) .* failed!$}
+    {^Error: &(\S+): no such variable\.$}
+    {^Warning: from checkvalid: vector .* is not available or has zero length\.$}
+}
+
+# The jobs of a failed deck whose every result parsed, where the deck's only faults are failed
+# measurements (the lines above and empty values); an empty dict where anything else went wrong
+# (an unknown line, Timestep too small, a non-zero exit), since then no result can be trusted.
+proc strand::runner::partial {output jobs status} {
+    variable known
+    variable measfail
+    if {$status != 0} { return {} }
+    set res [dict create]
+    foreach line [split $output \n] {
+        set line [string trimright $line \r]
+        if {[regexp {^R (\S+) (\S+) = (.*)$} $line -> job name value]} {
+            if {![dict exists $jobs $job] || $name ni [dict get $jobs $job]} { return {} }
+            set value [string trim $value]
+            if {[string is double -strict $value]} { dict set res $job $name [expr {double($value)}] }
+            continue
+        }
+        set ok 0
+        foreach re [concat $known $measfail] { if {[regexp -- $re $line]} { set ok 1; break } }
+        if {!$ok} { return {} }
+    }
+    set out [dict create]
+    dict for {job names} $jobs {
+        set complete 1
+        foreach name $names { if {![dict exists $res $job $name]} { set complete 0 } }
+        if {$complete} { dict set out $job [dict get $res $job] }
+    }
+    return $out
 }
 
 # --- cache -----------------------------------------------------------------------------------
@@ -315,15 +355,10 @@ proc strand::runner::run {decks args} {
                 set f [open $keep/$key.out w]; puts -nonewline $f $out; close $f
                 set msg "deck [dict get $d name] failed ([file join build failed $key].sp): $res"
                 if {[dict get $opts -tolerant]} {
+                    # The complete jobs of a deck that failed only by its own measurements, for a
+                    # caller that reruns the others; none of a deck that failed otherwise.
                     set part [dict create __error__ $msg]
-                    catch {
-                        # Complete jobs of a failed deck, for a caller that reruns the others.
-                        foreach line [split $out \n] {
-                            if {[regexp {^R (\S+) (\S+) = (\S+)$} $line -> job name value] && [string is double -strict $value]} {
-                                dict set part $job $name [expr {double($value)}]
-                            }
-                        }
-                    }
+                    dict for {job vals} [partial $out [dict get $d jobs] $status] { dict set part $job $vals }
                     lset results $i $part
                 } else {
                     dict lappend pool errors $msg

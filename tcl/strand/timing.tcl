@@ -22,6 +22,10 @@ namespace eval strand::timing {
     # An output edge is no faster than its input ramp divided by this gain: the step follows the
     # output's own speed, not the input's.
     variable gain 10.0
+    # The largest step ngspice may take, as a multiple of the step (1: the step is fixed), and
+    # the simulator options of the arc decks.
+    variable tmax_factor 1
+    variable options ""
     variable extensions 2
     # Index grids: geometric, from the least slew to default_max_transition and from the least
     # load to the pin's max_capacitance.
@@ -188,16 +192,24 @@ proc strand::timing::arc_job {rec corner job arc slew load ext} {
         set from [expr {$edge eq "rise" ? 0 : $vdd}]; set to [expr {$edge eq "rise" ? $vdd : 0}]
         set vin [expr {$edge eq "rise" ? $vin_r : $vin_f}]
         set vout [expr {$outdir eq "rise" ? $vout_r : $vout_f}]
+        # The transient stops once the output is within 1% of VDD of its rail (ngspice's stop
+        # breakpoint), so the window is only a bound. `delete all` clears the breakpoint and the
+        # saves with it, so each transient saves its own vectors.
+        set near [expr {$outdir eq "rise" ? "> [num [expr {0.99 * $vdd}]]" : "< [num [expr {0.01 * $vdd}]]"}]
         lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [num $t0] $from [num $t1] $to \]"
-        lappend lines "tran [num $h] [num $stop] 0 [num $h]"
+        lappend lines "save v($xi) v($on)"
+        lappend lines "stop when v($on) $near"
+        lappend lines "tran [num $h] [num $stop] 0 [num [expr {$h * $strand::timing::tmax_factor}]]"
         lappend lines "meas tran $d trig v($xi) val=[num $vin] $edge=1 targ v($on) val=[num $vout] $outdir=1"
         if {$outdir eq "fall"} {
             lappend lines "meas tran tf trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
         } else {
             lappend lines "meas tran tr trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
         }
-        lappend lines "meas tran $v find v($on) at=[num [expr {$t1 + 0.99 * $W}]]"
+        # The output's last value: at the stop, or at the end of the window if it never came near.
+        lappend lines "let $v = v($on)\[length(v($on)) - 1\]"
         foreach n [list $d $t $v] { lappend lines "echo \"R $job $n = \$&$n\"" }
+        lappend lines "delete all"
         lappend lines "destroy all"
     }
     return [list $lines {cr cf tr tf v1 v2}]
@@ -207,7 +219,7 @@ proc strand::timing::arc_job {rec corner job arc slew load ext} {
 proc strand::timing::arc_deck {rec corner label saves joblines} {
     return [strand::runner::template arc_tran.sp [dict create \
         CELL [dict get $rec cell] LABEL $label MODELCARD [strand::runner::modelcard $corner] \
-        NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] \
+        NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] OPTIONS $strand::timing::options \
         SUPPLIES [supplies $rec $corner] INPUTS [input_sources $rec] \
         PORTNODES [portnodes $rec] OUT [node [lindex $saves end]] \
         SAVES [join [lmap s $saves {format "v(%s)" [node $s]}] " "] \
@@ -215,23 +227,38 @@ proc strand::timing::arc_deck {rec corner label saves joblines} {
 }
 
 # Splits the items of several groups (dict group -> items; one deck holds one group) into decks:
-# at least STRAND_JOBS decks in all, so all cores run, at most deck_max transients each, shared
-# among the groups by their sizes. Returns a list of {group items}.
-proc strand::timing::chunks {groups} {
+# at least STRAND_JOBS decks in all, so all cores run, at most deck_max weighted jobs each, shared
+# among the groups by their weighted sizes; WEIGHTS (dict group -> cost of one item, default 1)
+# weighs a job by its cell (the cell's device count over 10: a job of fa_1 costs about three of
+# a2111oi_1). Returns a list of {group items}, the costliest decks first, so that the pool
+# starts them first.
+proc strand::timing::chunks {groups {weights {}}} {
     variable deck_max
-    set n 0
-    dict for {g items} $groups { incr n [llength $items] }
+    set n 0.0
+    dict for {g items} $groups {
+        set w [expr {[dict exists $weights $g] ? [dict get $weights $g] : 1.0}]
+        set n [expr {$n + $w * [llength $items]}]
+    }
     if {$n == 0} { return {} }
-    set k [expr {max([strand::runner::jobs], ($n + $deck_max - 1) / $deck_max)}]
+    set k [expr {max([strand::runner::jobs], int(ceil($n / $deck_max)))}]
     set out {}
     dict for {g items} $groups {
+        set w [expr {[dict exists $weights $g] ? [dict get $weights $g] : 1.0}]
         set m [llength $items]
-        set kg [expr {max(1, min($m, int(round(double($k) * $m / $n))))}]
-        set kg [expr {max($kg, ($m + $deck_max - 1) / $deck_max)}]
+        set kg [expr {max(1, min($m, int(round($k * $w * $m / $n))))}]
+        set kg [expr {max($kg, int(ceil($w * $m / $deck_max)))}]
         set size [expr {($m + $kg - 1) / $kg}]
-        for {set i 0} {$i < $m} {incr i $size} { lappend out [list $g [lrange $items $i [expr {$i + $size - 1}]]] }
+        for {set i 0} {$i < $m} {incr i $size} {
+            set chunk [lrange $items $i [expr {$i + $size - 1}]]
+            lappend out [list [expr {$w * [llength $chunk]}] $g $chunk]
+        }
     }
-    return $out
+    return [lmap c [lsort -real -decreasing -index 0 $out] {lrange $c 1 2}]
+}
+
+# The cost weight of one job of a cell: its device count over 10.
+proc strand::timing::weight {rec} {
+    return [expr {max(0.2, [llength [dict get $rec devices]] / 10.0)}]
 }
 
 # Simulates POINTS (list of dicts: rec arc slew load) and returns, per point, a dict
@@ -253,13 +280,16 @@ proc strand::timing::simulate {corner points {label arcs}} {
         }
         # Group by cell and output: one netlist and one load a deck.
         set groups [dict create]
+        set weights [dict create]
         foreach i $pending {
             set p [lindex $points $i]
-            dict lappend groups [list [dict get $p rec cell] [dict get $p arc pin]] $i
+            set g [list [dict get $p rec cell] [dict get $p arc pin]]
+            dict lappend groups $g $i
+            dict set weights $g [weight [dict get $p rec]]
         }
         set decks {}
         set deckitems {}
-        foreach gc [chunks $groups] {
+        foreach gc [chunks $groups $weights] {
             lassign $gc g chunk
             set rec [dict get [lindex $points [lindex $chunk 0]] rec]
             set pin [lindex $g 1]
@@ -370,12 +400,17 @@ proc strand::timing::maxcap_decks {recs corner} {
     set target [expr {[dict get $corner header default_max_transition] * [dict get [thresholds $corner] derate] * 1e-9}]
     set byout [dict create]
     set recof [dict create]
+    set weights [dict create]
     foreach rec $recs {
         dict set recof [dict get $rec cell] $rec
         set arcs [dict get $rec arcs]
-        for {set a 0} {$a < [llength $arcs]} {incr a} { dict lappend byout [list [dict get $rec cell] [dict get [lindex $arcs $a] pin]] $a }
+        for {set a 0} {$a < [llength $arcs]} {incr a} {
+            set g [list [dict get $rec cell] [dict get [lindex $arcs $a] pin]]
+            dict lappend byout $g $a
+            dict set weights $g [weight $rec]
+        }
     }
-    foreach gc [chunks $byout] {
+    foreach gc [chunks $byout $weights] {
         lassign $gc g chunk
         set rec [dict get $recof [lindex $g 0]]
         set arcs [dict get $rec arcs]

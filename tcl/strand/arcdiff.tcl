@@ -1,0 +1,290 @@
+# arcdiff.tcl: the `arcs` bench (architecture, section 6, "arc set and senses against the
+# shipped library, each difference printed"; spec row arcs.shipped_differences, bound 0; DR-11).
+#
+#   strand::arcdiff::bench LIBFILE SHIPPED   prints each difference and `shipped_differences = N`,
+#                                            returns N
+#   strand::arcdiff::diff OURS SHIPPED       the differences of two lists of arc tuples
+#
+# An arc tuple is {related_pin pin timing_type timing_sense}, without `when`: our library writes
+# one timing group per sensitising state and one per sense without `when`, the shipped one
+# mostly one group per sense, so each side is collapsed to its distinct tuples. Every cell of
+# LIBFILE is judged (the cells come from the file, not from a list); a cell that SHIPPED lacks
+# makes the bench fail.
+#
+# The arcs are read by OpenSTA (sta/arcs.tcl, one run reading both files; the shipped file,
+# 12 MB, takes about 0.7 s) through its own Tcl API rather than by a parser of ours, so the
+# arcs compared are those the timer builds. OpenSTA 3.1's API gives an arc set's from and to
+# ports, its role and its arcs' edges, but no sense and no Liberty timing_type; both are
+# recovered here from the role and the edges (see `tuple`), the way OpenSTA's LibertyBuilder
+# made the edges from them.
+namespace eval strand::arcdiff {
+    variable senses {positive_unate negative_unate non_unate -}
+    # OpenSTA role -> Liberty timing_type stem of the constraint arcs; `_rising` or `_falling`
+    # is added from the edge of the related (clock) pin. Their groups carry no timing_sense,
+    # so their tuples' sense is `-`.
+    variable constraints {
+        setup setup hold hold recovery recovery removal removal skew skew
+        {non-sequential setup} non_seq_setup {non-sequential hold} non_seq_hold
+    }
+}
+
+# The timing sense of a list of {from_edge to_edge} pairs: positive_unate if every arc keeps its
+# edge, negative_unate if every arc inverts it, non_unate if there are both.
+proc strand::arcdiff::pair_sense {edges} {
+    set same 0; set opposite 0
+    foreach e $edges {
+        if {[llength $e] != 2 || [lindex $e 0] ni {rise fall} || [lindex $e 1] ni {rise fall}} {
+            error "arcdiff: edge pair \"$e\" is not {rise|fall rise|fall}"
+        }
+        if {[lindex $e 0] eq [lindex $e 1]} { incr same } else { incr opposite }
+    }
+    if {$same + $opposite == 0} { error "arcdiff: an arc set without arcs has no sense" }
+    if {$opposite == 0} { return positive_unate }
+    if {$same == 0} { return negative_unate }
+    return non_unate
+}
+
+# The distinct values of element I of the pairs EDGES.
+proc strand::arcdiff::edge_set {edges i} {
+    return [lsort -unique [lmap e $edges {lindex $e $i}]]
+}
+
+# The Liberty tuple {related_pin pin timing_type timing_sense} of one OpenSTA arc set: FROM, TO
+# ports, ROLE (OpenSTA's name) and EDGES ({from_edge to_edge} pairs).
+#   combinational, Latch D to Q   -> combinational, sense from the pairs (a latch's D -> Q is
+#                                    written as a combinational group)
+#   tristate enable / disable     -> three_state_enable / three_state_disable, sense from the
+#                                    edge of the related pin alone (LibertyBuilder makes a
+#                                    positive_unate set from rise, a negative_unate one from
+#                                    fall, a non_unate one from both)
+#   Reg Clk to Q, Latch En to Q   -> rising_edge / falling_edge by the clock edge, sense from
+#                                    the pairs
+#   Reg Set/Clr                   -> preset / clear by the output edge, sense from the pairs
+#   setup, hold, recovery, removal, skew, non-sequential setup / hold
+#                                 -> <type>_rising / _falling by the clock edge, sense `-`
+#   width                         -> min_pulse_width, sense `-`
+# Any other role, or edges that fit none of these, fails.
+proc strand::arcdiff::tuple {from to role edges} {
+    variable constraints
+    if {[llength $edges] == 0} { error "arcdiff: $from -> $to ($role) has no timing arcs" }
+    set fromedges [edge_set $edges 0]
+    set toedges [edge_set $edges 1]
+    switch -- $role {
+        combinational - {Latch D to Q} {
+            return [list $from $to combinational [pair_sense $edges]]
+        }
+        {tristate enable} - {tristate disable} {
+            set type [expr {$role eq "tristate enable" ? "three_state_enable" : "three_state_disable"}]
+            pair_sense $edges
+            switch -- $fromedges {
+                rise { set sense positive_unate }
+                fall { set sense negative_unate }
+                default { set sense non_unate }
+            }
+            return [list $from $to $type $sense]
+        }
+        {Reg Clk to Q} - {Latch En to Q} {
+            switch -- $fromedges {
+                rise { set type rising_edge }
+                fall { set type falling_edge }
+                default { error "arcdiff: $from -> $to ($role) has arcs from both clock edges" }
+            }
+            return [list $from $to $type [pair_sense $edges]]
+        }
+        {Reg Set/Clr} {
+            switch -- $toedges {
+                rise { set type preset }
+                fall { set type clear }
+                default { error "arcdiff: $from -> $to ($role) has arcs to both output edges" }
+            }
+            return [list $from $to $type [pair_sense $edges]]
+        }
+        width {
+            pair_sense $edges
+            return [list $from $to min_pulse_width -]
+        }
+        default {
+            if {![dict exists $constraints $role]} {
+                error "arcdiff: OpenSTA role \"$role\" ($from -> $to) has no Liberty timing_type here"
+            }
+            pair_sense $edges
+            switch -- $fromedges {
+                rise { set edge rising }
+                fall { set edge falling }
+                default { error "arcdiff: $from -> $to ($role) has arcs from both clock edges" }
+            }
+            return [list $from $to [dict get $constraints $role]_$edge -]
+        }
+    }
+}
+
+proc strand::arcdiff::check_tuples {tuples side} {
+    variable senses
+    foreach t $tuples {
+        if {[llength $t] != 4} { error "arcdiff: $side tuple \"$t\" is not {related_pin pin timing_type timing_sense}" }
+        foreach v [lrange $t 0 2] {
+            if {$v eq ""} { error "arcdiff: $side tuple \"$t\" has an empty field" }
+        }
+        if {[lindex $t 3] ni $senses} { error "arcdiff: $side tuple \"$t\": \"[lindex $t 3]\" is not a timing sense" }
+    }
+}
+
+# The differences between two lists of arc tuples (duplicates collapse). Returns a sorted list of
+# dicts, one a difference:
+#   kind ours    tuple T           T only in OURS
+#   kind shipped tuple T           T only in SHIPPED
+#   kind sense   ours T1 shipped T2
+#       the same related_pin, pin and timing_type with opposite unate senses, one side
+#       positive_unate and the other negative_unate (each only on its side): a swapped sense
+#       counts as ONE difference, not one missing and one extra tuple.
+# Any other disagreement counts tuple by tuple: {non_unate} against {positive_unate,
+# negative_unate} is three differences, {positive_unate} against {non_unate} two.
+proc strand::arcdiff::diff {ours shipped} {
+    check_tuples $ours ours
+    check_tuples $shipped shipped
+    set o [lsort -unique $ours]
+    set s [lsort -unique $shipped]
+    set onlyo {}; set onlys {}
+    foreach t $o { if {$t ni $s} { lappend onlyo $t } }
+    foreach t $s { if {$t ni $o} { lappend onlys $t } }
+    set opposite {positive_unate negative_unate negative_unate positive_unate}
+    set out {}
+    set paired {}
+    foreach t $onlyo {
+        set sense [lindex $t 3]
+        if {[dict exists $opposite $sense]} {
+            set u [lreplace $t 3 3 [dict get $opposite $sense]]
+            if {$u in $onlys} {
+                lappend out [list [lrange $t 0 2] 1 [dict create kind sense ours $t shipped $u]]
+                lappend paired $u
+                continue
+            }
+        }
+        lappend out [list [lrange $t 0 2] 0 [dict create kind ours tuple $t]]
+    }
+    foreach t $onlys {
+        if {$t in $paired} continue
+        lappend out [list [lrange $t 0 2] 2 [dict create kind shipped tuple $t]]
+    }
+    # By related_pin, pin and timing_type; within those, ours, sense, shipped (lsort is stable).
+    return [lmap d [lsort -index 0 [lsort -index 1 -integer $out]] {lindex $d 2}]
+}
+
+# One line describing difference D of CELL.
+proc strand::arcdiff::describe {cell d} {
+    switch -- [dict get $d kind] {
+        ours - shipped {
+            lassign [dict get $d tuple] rel pin type sense
+            set where [expr {[dict get $d kind] eq "ours" ? "only in ours" : "only in shipped"}]
+            return "arcs $cell $rel->$pin $type $sense: $where"
+        }
+        sense {
+            lassign [dict get $d ours] rel pin type sense
+            return "arcs $cell $rel->$pin $type: sense swapped, ours $sense, shipped [lindex [dict get $d shipped] 3]"
+        }
+    }
+    error "arcdiff: unknown difference kind [dict get $d kind]"
+}
+
+# Runs OpenSTA (sta/arcs.tcl) on LIBFILE and SHIPPED; returns its output.
+proc strand::arcdiff::run_sta {libfile shipped} {
+    set exe [auto_execok sta]
+    if {$exe eq ""} { error "arcdiff: no sta (OpenSTA) on the PATH" }
+    set script [file join [strand::root] sta arcs.tcl]
+    if {![file isfile $script]} { error "arcdiff: no $script" }
+    set text ""
+    append text [list set arcs_lib [file normalize $libfile]] \n
+    append text [list set arcs_ref [file normalize $shipped]] \n
+    append text [list source $script] \n
+    set f [file tempfile tmp /tmp/strand_arcs_sta.tcl]
+    puts -nonewline $f $text
+    close $f
+    try {
+        set status [catch {exec {*}$exe -no_init -no_splash -exit $tmp 2>@1} out opts]
+    } finally {
+        file delete $tmp
+    }
+    if {$status} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "arcdiff: sta exited with status [lindex $code 2]:\n$out"
+        }
+        error "arcdiff: sta failed: $out"
+    }
+    return $out
+}
+
+# Parses the output of sta/arcs.tcl. Returns a dict: lib NAME, ref NAME, cells (list, in the
+# order listed), tuples (dict cell -> dict lib|ref -> list of tuples). Every line must be one of
+# the forms sta/arcs.tcl prints and end with ARCS DONE; a cell of the library that the reference
+# lacks fails.
+proc strand::arcdiff::parse {out} {
+    set res [dict create cells {} tuples {}]
+    set done 0; set n 0
+    set lines [split [string trimright $out \n] \n]
+    foreach line $lines {
+        incr n
+        if {$done} { error "arcdiff: sta line $n after ARCS DONE: $line" }
+        if {$line eq "ARCS DONE"} { set done 1; continue }
+        if {[catch {llength $line} len] || $len == 0} { error "arcdiff: sta line $n not understood: $line" }
+        set side [lindex $line 1]
+        switch -- [lindex $line 0] {
+            LIB {
+                if {$len != 3 || $side ni {lib ref} || [dict exists $res $side]} { error "arcdiff: sta line $n not understood: $line" }
+                dict set res $side [lindex $line 2]
+            }
+            CELL {
+                if {$len != 3 || $side ni {lib ref} || ![dict exists $res $side]} { error "arcdiff: sta line $n not understood: $line" }
+                set cell [lindex $line 2]
+                if {[dict exists $res tuples $cell $side]} { error "arcdiff: sta line $n: cell $cell listed twice" }
+                if {$side eq "lib"} {
+                    dict lappend res cells $cell
+                } elseif {![dict exists $res tuples $cell lib]} {
+                    error "arcdiff: sta line $n: reference cell $cell is not a cell of the library"
+                }
+                dict set res tuples $cell $side {}
+            }
+            NOCELL {
+                if {$len != 3 || $side ne "ref"} { error "arcdiff: sta line $n not understood: $line" }
+                error "arcdiff: cell [lindex $line 2] of the library is not in the shipped library"
+            }
+            ARC {
+                if {$len != 7 || $side ni {lib ref}} { error "arcdiff: sta line $n not understood: $line" }
+                lassign $line - - cell from to role edges
+                if {![dict exists $res tuples $cell $side]} { error "arcdiff: sta line $n: arc of a cell not listed: $line" }
+                set t [tuple $from $to $role $edges]
+                dict set res tuples $cell $side [linsert [dict get $res tuples $cell $side] end $t]
+            }
+            default { error "arcdiff: sta line $n not understood: $line" }
+        }
+    }
+    if {!$done} { error "arcdiff: sta output has no ARCS DONE (cut short)" }
+    foreach side {lib ref} {
+        if {![dict exists $res $side]} { error "arcdiff: sta output names no $side library" }
+    }
+    if {[llength [dict get $res cells]] == 0} { error "arcdiff: the library has no cell" }
+    foreach cell [dict get $res cells] {
+        if {![dict exists $res tuples $cell ref]} { error "arcdiff: sta output has no reference cell $cell" }
+    }
+    return $res
+}
+
+# The bench: every cell of LIBFILE against the same cell of SHIPPED.
+proc strand::arcdiff::bench {libfile shipped} {
+    foreach {what f} [list library $libfile "shipped library" $shipped] {
+        if {![file isfile $f] || ![file readable $f]} { error "arcdiff: no $what file $f" }
+    }
+    set res [parse [run_sta $libfile $shipped]]
+    puts "arcs: library [dict get $res lib] ($libfile) against [dict get $res ref] ($shipped)"
+    set total 0
+    foreach cell [dict get $res cells] {
+        set ours [lsort -unique [dict get $res tuples $cell lib]]
+        set theirs [lsort -unique [dict get $res tuples $cell ref]]
+        set ds [diff $ours $theirs]
+        puts "arcs $cell: [llength $ours] tuples ours, [llength $theirs] shipped, [llength $ds] differences"
+        foreach d $ds { puts [describe $cell $d] }
+        incr total [llength $ds]
+    }
+    puts "shipped_differences = $total"
+    return $total
+}

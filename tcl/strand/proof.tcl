@@ -1,0 +1,361 @@
+# proof.tcl: the function bench (architecture, section 6; design review DR-2). For every cell of
+# the judged libraries and each output pin, Yosys proves our `function` equal to the shipped
+# Liberty's `function` of the same cell and pin, and, where either side has `three_state`, our
+# `three_state` equal to the shipped one. The figure is `unproved`, the count of cells with any
+# output not proved equal.
+#
+# How the proof is built. Each expression is parsed by strand::function::compile (the package's
+# recursive-descent parser of Liberty expressions: `!`, postfix `'`, `^`, `&`, `*`, space, `|`,
+# `+`, parentheses, 0 and 1) and written as a Verilog continuous assignment; the two sides become
+# the modules gold (shipped) and gate (ours) of yosys/proof_pair.v, each with one plain
+# combinational output over the same inputs, and yosys/proof_sat.ys proves their miter with SAT.
+# The expressions are not taken from Yosys's `read_liberty`: without -lib it turns a pin with
+# `three_state` into a `$tribuf`, which has no SAT model (a proof through it is undecided, DR-2),
+# and it would join `function` and `three_state` in one cell, where they are to be proved apart.
+# Writing each expression as its own module keeps both plain logic and names what failed.
+#
+# `function` is proved equal on every input vector, including those where `three_state` holds
+# and the output floats: the two libraries' expressions are compared as written.
+#
+# A cell is unproved if any output's function or three_state is not proved equal, if the shipped
+# library lacks the cell or one of its pins, if the two sides' input or output pins differ, if
+# one side has three_state and the other not, if an expression does not parse or reads a name
+# that is not an input pin, or if Yosys fails or gives no verdict. A bench that cannot run at
+# all (no yosys, a missing or garbled file, a library without cells) is an error.
+package require Tcl 8.6
+
+namespace eval strand::proof {
+    # The Yosys command (a command prefix; tests put a stand-in here).
+    variable yosys yosys
+    # The shipped libraries' cell index, by path, size and modification time.
+    variable shipped_index [dict create]
+}
+
+# --- reading Liberty -------------------------------------------------------------------------
+
+proc strand::proof::read_text {file} {
+    if {![file isfile $file] || ![file readable $file]} { error "proof: no Liberty file $file" }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The cells of a parsed library (statements of strand::corner::parse_header) as a dict
+# name -> body. A cell named twice is an error.
+proc strand::proof::cell_bodies {items where} {
+    set out [dict create]
+    foreach it $items {
+        if {[lindex $it 0] ne "group" || [lindex $it 1] ne "cell"} continue
+        if {[llength [lindex $it 2]] != 1} { error "$where: cell ([join [lindex $it 2] ,]) does not name one cell" }
+        set name [lindex $it 2 0]
+        if {[dict exists $out $name]} { error "$where: cell $name appears twice" }
+        dict set out $name [lindex $it 3]
+    }
+    return $out
+}
+
+# Our library: read and parsed whole, so that a garbled file fails. Returns name -> body.
+proc strand::proof::read_ours {file} {
+    set text [read_text $file]
+    set items [strand::corner::parse_header $text $file]
+    # The parser leaves a header's library group open; a whole library must close it, so its
+    # braces (outside comments and strings) must pair.
+    set bare [regsub -all {"(?:[^"\\]|\\.)*"} [regsub -all {/\*.*?\*/} $text " "] " "]
+    if {[llength [split $bare "\{"]] != [llength [split $bare "\}"]]} { error "$file: the library group does not close" }
+    set cells [cell_bodies $items $file]
+    if {[dict size $cells] == 0} { error "proof: $file holds no cell" }
+    return $cells
+}
+
+# The shipped library is 12 MB, of which a bench needs a few cells: its text is cut at each
+# `cell (` that starts a word, and only the pieces of the cells asked for are parsed, each from
+# its `cell (` up to the next one (or the end of the file), behind a `library (...) {` line;
+# the parser then fails on a piece whose braces do not close. Returns a dict name -> body of
+# the NAMES that the file holds.
+proc strand::proof::read_shipped {file names} {
+    variable shipped_index
+    set text [read_text $file]
+    set key [list [file normalize $file] [file size $file] [file mtime $file]]
+    if {![dict exists $shipped_index $key]} {
+        set starts [regexp -all -indices -inline {\mcell\s*\(} $text]
+        if {[llength $starts] == 0} { error "proof: $file holds no cell" }
+        set index [dict create]
+        for {set i 0} {$i < [llength $starts]} {incr i} {
+            set a [lindex $starts $i 0]
+            set b [expr {$i + 1 < [llength $starts] ? [lindex $starts [expr {$i + 1}] 0] - 1 : [string length $text] - 1}]
+            if {![regexp -start $a {\Acell\s*\(\s*"?([^"()\s,]+)"?\s*\)} $text -> name]} {
+                error "$file: a cell group at character $a has no readable name"
+            }
+            if {[dict exists $index $name]} { error "$file: cell $name appears twice" }
+            dict set index $name [list $a $b]
+        }
+        set shipped_index [dict create $key $index]
+    }
+    set index [dict get $shipped_index $key]
+    set out [dict create]
+    foreach name $names {
+        if {![dict exists $index $name]} continue
+        lassign [dict get $index $name] a b
+        set piece "library (shipped) \{\n[string range $text $a $b]"
+        set body [cell_bodies [strand::corner::parse_header $piece "$file, cell $name"] "$file, cell $name"]
+        if {[dict keys $body] ne [list $name]} { error "$file: the piece of cell $name does not hold that cell alone" }
+        dict set out $name [dict get $body $name]
+    }
+    return $out
+}
+
+# The signal pins of a cell body: dict pin -> dict direction function three_state (an attribute
+# the pin lacks is absent from its dict). A bus or bundle, a pin direction other than input or
+# output, or a pin named twice is an error.
+proc strand::proof::pins {body where} {
+    set out [dict create]
+    foreach it $body {
+        if {[lindex $it 0] ne "group"} continue
+        set kind [lindex $it 1]
+        if {$kind in {bus bundle}} { error "$where: $kind groups are not handled" }
+        if {$kind ne "pin"} continue
+        set d [dict create]
+        foreach st [lindex $it 3] {
+            if {[lindex $st 0] eq "simple" && [lindex $st 1] in {direction function three_state}} {
+                dict set d [lindex $st 1] [lindex $st 2]
+            }
+        }
+        if {![dict exists $d direction] || [dict get $d direction] ni {input output}} {
+            error "$where: pin [join [lindex $it 2] ,] has direction \"[expr {[dict exists $d direction] ? [dict get $d direction] : {}}]\", not input or output"
+        }
+        foreach name [lindex $it 2] {
+            if {[dict exists $out $name]} { error "$where: pin $name appears twice" }
+            dict set out $name $d
+        }
+    }
+    return $out
+}
+
+proc strand::proof::pins_of {pins direction} {
+    set out {}
+    dict for {name d} $pins {
+        if {[dict get $d direction] eq $direction} { lappend out $name }
+    }
+    return $out
+}
+
+# --- Verilog from Liberty expressions --------------------------------------------------------
+
+# A Verilog name for a Liberty pin: an escaped identifier, which takes any pin name.
+proc strand::proof::vname {name} {
+    if {[regexp {\s} $name]} { error "proof: pin name '$name' holds a space" }
+    return "\\$name "
+}
+
+# The Verilog expression of Liberty expression TEXT, over the names in INPUTS; a name that is
+# not an input is an error. The parser's output (a fully parenthesised Tcl expression of
+# `||`, `&&`, `!`, `^`, 0, 1 and $v(k), the k-th name read) is rewritten token by token into
+# the same operators of Verilog, on one-bit values; any other token is an error.
+proc strand::proof::verilog {text inputs} {
+    lassign [strand::function::compile $text] code names
+    foreach n $names {
+        if {$n ni $inputs} { error "\"$text\" reads $n, which is not an input pin" }
+    }
+    set out ""
+    set rest $code
+    while {$rest ne ""} {
+        if {[regexp {\A\s+(.*)\Z} $rest -> rest]} continue
+        if {[regexp {\A\$v\((\d+)\)(.*)\Z} $rest -> k rest]} {
+            append out [vname [lindex $names $k]]
+        } elseif {[regexp {\A(\|\||&&|[!^()])(.*)\Z} $rest -> op rest]} {
+            append out [dict get {|| " | " && " & " ! ~ ^ " ^ " ( ( ) )} $op]
+        } elseif {[regexp {\A([01])(?![0-9])(.*)\Z} $rest -> c rest]} {
+            append out "1'b$c"
+        } else {
+            error "proof: cannot write \"$text\" in Verilog at '[string range $rest 0 20]'"
+        }
+    }
+    return $out
+}
+
+# --- one proof -------------------------------------------------------------------------------
+
+proc strand::proof::yosys_ok {} {
+    variable yosys
+    return [expr {[auto_execok [lindex $yosys 0]] ne ""}]
+}
+
+proc strand::proof::fill {name map} {
+    set path [file join [strand::root] yosys $name]
+    if {![file readable $path]} { error "proof: no Yosys template $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set pairs {}
+    dict for {k v} $map { lappend pairs @$k@ $v }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} { error "proof: template $name: placeholder $left not filled" }
+    return $text
+}
+
+# A tool's words in a bench line, with no `=` (signoff reads "name = number" as a figure).
+proc strand::proof::quiet {text} {
+    return [string map {= : \n " "} [string trim $text]]
+}
+
+# Proves Liberty expressions GOLD (shipped) and GATE (ours) equal over INPUTS with Yosys.
+# Returns a dict: `verdict` proved | differs | unreadable | failed, and `detail` (for differs, a
+# vector where they differ, in Liberty syntax; for unreadable, why an expression cannot be
+# written; for failed, what went wrong in Yosys). Only a run that exits 0
+# and prints SAT's success line, and no failure line, is proved.
+proc strand::proof::prove {gold gate inputs {what ""}} {
+    variable yosys
+    if {"proof_out" in $inputs} { return [dict create verdict failed detail "an input pin is named proof_out"] }
+    if {[catch {
+        set vgold [verilog $gold $inputs]
+        set vgate [verilog $gate $inputs]
+    } msg]} {
+        return [dict create verdict unreadable detail [quiet $msg]]
+    }
+    set ports [join [concat [lmap i $inputs {vname $i}] proof_out] ", "]
+    set decls [join [concat [lmap i $inputs {format "  input %s;" [vname $i]}] {{  output proof_out;}}] \n]
+    set dir [file join [expr {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        strand_proof_[pid]_[clock clicks]]
+    file mkdir $dir
+    try {
+        set v [file join $dir pair.v]
+        set ys [file join $dir proof.ys]
+        set f [open $v w]
+        puts -nonewline $f [fill proof_pair.v [dict create WHAT [quiet $what] PORTS $ports DECLS $decls GOLD $vgold GATE $vgate]]
+        close $f
+        set f [open $ys w]
+        puts -nonewline $f [fill proof_sat.ys [dict create VERILOG $v]]
+        close $f
+        set status 0
+        if {[catch {exec {*}$yosys -s $ys 2>@1} out opts]} {
+            set ec [dict get $opts -errorcode]
+            if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+        }
+    } finally {
+        file delete -force $dir
+    }
+    set lines [split $out \n]
+    set success [llength [lsearch -all -regexp $lines {^SAT proof finished - no model found: SUCCESS!$}]]
+    set fail [llength [lsearch -all -regexp $lines {^SAT proof finished - model found: FAIL!$}]]
+    if {$status == 0 && $success == 1 && $fail == 0} {
+        return [dict create verdict proved detail ""]
+    }
+    if {$fail == 1 && $success == 0} {
+        # The vector SAT found, from -show-inputs: `\in_NAME  dec hex bin`.
+        set lits {}
+        foreach l $lines {
+            if {[regexp {^\s*\\in_(\S+)\s+(\d+)\s+\S+\s+[01]+\s*$} $l -> name val]} {
+                lappend lits [expr {$val ? $name : "!$name"}]
+            }
+        }
+        if {[llength $lits] == [llength $inputs]} {
+            return [dict create verdict differs detail [join $lits &]]
+        }
+        return [dict create verdict differs detail "a vector that Yosys did not show whole"]
+    }
+    set err [lsearch -inline -regexp $lines {^ERROR:}]
+    if {$err eq ""} {
+        if {$status == -1} { set err [lindex [split $out \n] 0] } else { set err "no verdict from Yosys (exit status $status)" }
+    }
+    return [dict create verdict failed detail [quiet $err]]
+}
+
+# --- a cell ----------------------------------------------------------------------------------
+
+# Judges our cell NAME (body OURS) against the shipped body SHIPPED ("" when the shipped
+# library lacks the cell). Returns a dict `proved` (0/1) and `lines` (what the bench prints).
+proc strand::proof::cell {name ours shipped} {
+    set lines {}
+    set ok 1
+    if {$shipped eq ""} {
+        return [dict create proved 0 lines [list "$name: the shipped library has no such cell"]]
+    }
+    if {[catch {
+        set op [pins $ours "ours, cell $name"]
+        set sp [pins $shipped "shipped, cell $name"]
+    } msg]} {
+        return [dict create proved 0 lines [list "$name: [quiet $msg]"]]
+    }
+    set oin [pins_of $op input]; set sin [pins_of $sp input]
+    if {[lsort $oin] ne [lsort $sin]} {
+        lappend lines "$name: input pins differ: ours {$oin}, shipped {$sin}"
+        set ok 0
+    }
+    set oout [pins_of $op output]; set sout [pins_of $sp output]
+    foreach p $sout {
+        if {$p ni $oout} { lappend lines "$name $p: a shipped output that our cell lacks"; set ok 0 }
+    }
+    if {[llength $oout] == 0} { lappend lines "$name: our cell has no output pin"; set ok 0 }
+    # The proof's inputs: ours, then any the shipped cell adds.
+    set inputs $oin
+    foreach p $sin { if {$p ni $inputs} { lappend inputs $p } }
+    foreach p $oout {
+        if {![dict exists $sp $p] || [dict get $sp $p direction] ne "output"} {
+            lappend lines "$name $p: the shipped cell has no output pin $p"
+            set ok 0
+            continue
+        }
+        set o [dict get $op $p]; set s [dict get $sp $p]
+        foreach attr {function three_state} {
+            set has_o [dict exists $o $attr]; set has_s [dict exists $s $attr]
+            if {!$has_o && !$has_s} {
+                if {$attr eq "function"} { lappend lines "$name $p function: absent on both sides"; set ok 0 }
+                continue
+            }
+            if {$has_o != $has_s} {
+                set side [expr {$has_o ? "ours" : "the shipped"}]
+                set text [dict get [expr {$has_o ? $o : $s}] $attr]
+                lappend lines "$name $p $attr: only $side has one (\"$text\")"
+                set ok 0
+                continue
+            }
+            set r [prove [dict get $s $attr] [dict get $o $attr] $inputs "$name $p $attr"]
+            set pair "ours \"[dict get $o $attr]\", shipped \"[dict get $s $attr]\""
+            switch -- [dict get $r verdict] {
+                proved { lappend lines "$name $p $attr: proved equal ($pair)" }
+                differs {
+                    lappend lines "$name $p $attr: NOT equal ($pair), they differ at [dict get $r detail]"
+                    set ok 0
+                }
+                unreadable {
+                    lappend lines "$name $p $attr: NOT proved ($pair): [dict get $r detail]"
+                    set ok 0
+                }
+                default {
+                    lappend lines "$name $p $attr: undecided, Yosys gave no verdict ($pair): [dict get $r detail]"
+                    set ok 0
+                }
+            }
+        }
+    }
+    lappend lines "$name: [expr {$ok ? {proved} : {UNPROVED}}]"
+    return [dict create proved $ok lines $lines]
+}
+
+# --- the bench -------------------------------------------------------------------------------
+
+# Judges every cell of each of LIBFILES against the shipped Liberty SHIPPED; prints one line per
+# cell and output and `unproved = N`, and returns N.
+proc strand::proof::bench {libfiles shipped} {
+    variable yosys
+    if {![yosys_ok]} { error "proof: no Yosys ([lindex $yosys 0]) on this machine" }
+    if {[llength $libfiles] == 0} { error "proof: no library to judge" }
+    set libs {}
+    set wanted {}
+    foreach file $libfiles {
+        set cells [read_ours $file]
+        lappend libs $file $cells
+        lappend wanted {*}[dict keys $cells]
+    }
+    set sc [read_shipped $shipped [lsort -unique $wanted]]
+    set unproved 0
+    foreach {file cells} $libs {
+        puts "library $file"
+        dict for {name body} $cells {
+            set r [cell $name $body [expr {[dict exists $sc $name] ? [dict get $sc $name] : ""}]]
+            foreach l [dict get $r lines] { puts $l }
+            if {![dict get $r proved]} { incr unproved }
+        }
+    }
+    puts "unproved = $unproved"
+    return $unproved
+}
