@@ -281,7 +281,7 @@ proc strand::arcdiff::bench {libfile shipped} {
         set ours [lsort -unique [dict get $res tuples $cell lib]]
         set theirs [lsort -unique [dict get $res tuples $cell ref]]
         set ds [diff $ours $theirs]
-        puts "arcs $cell: [llength $ours] tuples ours, [llength $theirs] shipped, [llength $ds] differences"
+        puts "arcs $cell: tuples ours [llength $ours], shipped [llength $theirs]; differences [llength $ds]"
         foreach d $ds { puts [describe $cell $d] }
         incr total [llength $ds]
     }

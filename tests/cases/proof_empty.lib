@@ -1,0 +1,4 @@
+/* tests/proof.test: a library without a cell. */
+library (proof_empty) {
+    delay_model : table_lookup;
+}
