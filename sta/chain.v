@@ -6,6 +6,9 @@
 //   -> fa_1 (A to SUM; B = 0, CIN = 0: SUM = A, a state of SUM's positive group)
 //   -> buf_1 -> inv_1 -> chain_out.
 // The bench builds its ngspice chain from this file too, so both sides time the same chain.
+// fa_1's COUT is left unconnected: OpenSTA leaves it unloaded and the ngspice chain gives it a
+// node of its own (open_u6_COUT). fa_1's A -> SUM is not unate; OpenSTA takes its sense from
+// the constants (see sta/paths.tcl).
 //
 // The side inputs of a2111oi_1 are the constants 1'b1 and 1'b0 (A2 = 1, B1 = C1 = D1 = 0:
 // Y = !A1), not ports held by set_case_analysis. OpenSTA 3.1 handles both for the `when`

@@ -19,6 +19,18 @@
 # into Y, the disabled group included (seen on scratch libraries whose two groups differ by a
 # factor of 2 either way, and pinned by tests/paths.test). For A1 the sensitising state is
 # unique, so the two groups hold the same tables.
+#
+# A pin not unate (fa_1's A -> SUM, with positive and negative groups): OpenSTA evaluates the
+# cell's function under the constants and disables the arcs of the other sense, and as above
+# the groups whose `when` is false and the group without `when`: with B = CIN = 0
+# `report_edges -from u6/A -to u6/SUM` shows the positive group `when` !B&!CIN enabled and
+# every other A -> SUM group "Disabled by constant" (on a library whose groups carry no `when`
+# the sense alone picks the group, tests/paths.test). The slew into SUM
+# is again the largest over every arc from A, the disabled ones of the other sense included
+# (seen on a seven-cell plain library of this project at 0.6 ns and 0.02 pF: SUM rises with a
+# slew of 34.0 ps from the negative groups' A fall -> SUM rise against 29.6 ps from the !B&!CIN
+# group whose delay is used). A chain that stays not unate has more than one path from an
+# input edge, and this script fails.
 
 # Command units fixed, whatever the library's units: ns and pF.
 set_cmd_units -time ns -capacitance pF

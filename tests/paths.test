@@ -5,8 +5,11 @@ namespace import ::tcltest::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set hand [file join $cases paths_hand.lib]
-set chainv [file join [strand::root] sta chain.v]
+# The three-stage chain the hand library and the hand sums are written for; the production
+# chain, sta/chain.v, has its own tests (paths-chain-4.7, 4.8 and paths-run-9.7).
+set chainv [file join $cases paths_chain3.v]
 set chain [strand::paths::read_chain $chainv]
+set prodv [file join [strand::root] sta chain.v]
 
 # Writes TEXT to a fresh temporary file and returns its path.
 proc paths_tmp {text {name strand_paths.tmp}} {
@@ -124,6 +127,34 @@ test paths-sta-2.3 {a library without a cell of the chain fails (the link)} -bod
     strand::paths::sta_delays $lib $chainv $chain {0.2} {0.015}
 } -returnCodes error -match glob -result {paths: sta exited with status 1*}
 
+# A chain inv_1 -> fa_1 (A to SUM, COUT unconnected) -> inv_1 with fa_1's B and CIN on B and CIN
+# (constants or nets), for tests/cases/paths_fa.lib.
+proc fa_chain {b cin} {
+    paths_tmp [join [list "module chain (chain_in, chain_out);" "input chain_in;" "output chain_out;" \
+        "wire n1, n2;" "sky130_fd_sc_hd__inv_1 u1 (.A(chain_in), .Y(n1));" \
+        "sky130_fd_sc_hd__fa_1 u2 (.A(n1), .B($b), .CIN($cin), .SUM(n2));" \
+        "sky130_fd_sc_hd__inv_1 u3 (.A(n2), .Y(chain_out));" "endmodule" ""] \n] strand_paths.v
+}
+# OpenSTA's delays (rounded) and output edges for both input edges of chain file V on paths_fa.lib.
+proc fa_sta {v} {
+    set sta [strand::paths::sta_delays [file join $::cases paths_fa.lib] $v [strand::paths::read_chain $v] {0.2} {0.015}]
+    lmap edge {rise fall} {list $edge [dict get $sta [list 0 0 $edge] oedge] [format %.4f [dict get $sta [list 0 0 $edge] delay]]}
+}
+
+test paths-sta-2.4 {a pin not unate (fa_1 A to SUM) made positive by its constants: the positive group's delays, COUT left open} -body {
+    # inv_1 fall 0.020 + fa_1 positive fall 0.120 + inv_1 rise 0.030; inv_1 rise 0.030 + positive rise 0.100 + inv_1 fall 0.020.
+    fa_sta [fa_chain 1'b0 1'b0]
+} -result {{rise rise 0.1700} {fall fall 0.1500}}
+
+test paths-sta-2.5 {the same pin made negative by other constants: the negative group's delays} -body {
+    # B = 1, CIN = 0: SUM = !A. inv_1 fall 0.020 + negative rise 0.300 + inv_1 fall 0.020; 0.030 + 0.350 + 0.030.
+    fa_sta [fa_chain 1'b1 1'b0]
+} -result {{rise fall 0.3400} {fall rise 0.4100}}
+
+test paths-sta-2.6 {a chain still not unate end to end (fa_1's B on the chain too) fails} -body {
+    fa_sta [fa_chain chain_in 1'b0]
+} -returnCodes error -match glob -result {paths: sta exited with status 1*: 4 paths from the rise of chain_in to chain_out, not one*}
+
 # --- the parser of the STA report -----------------------------------------------------------------
 
 set good "PATH 0 0 0.2 0.015 rise fall 0.196757\nPATH 0 0 0.2 0.015 fall rise 0.151\nPATHS DONE\n"
@@ -179,7 +210,7 @@ test paths-parse-3.12 {a chain that is not unate fails} -body {
 
 # --- the chain Verilog ----------------------------------------------------------------------------
 
-test paths-chain-4.1 {sta/chain.v reads as the chain, constants on the side inputs} -body {
+test paths-chain-4.1 {the three-stage test chain reads as the chain, constants on the side inputs} -body {
     list [dict get $chain top] [dict get $chain in] [dict get $chain out] \
         [lmap i [dict get $chain instances] {list [dict get $i cell] [dict get $i inst]}] \
         [dict get [lindex [dict get $chain instances] 1] conns]
@@ -201,6 +232,86 @@ test paths-chain-4.5 {a missing chain file fails} -body {
     strand::paths::read_chain /nonexistent/chain.v
 } -returnCodes error -result {paths: no chain Verilog /nonexistent/chain.v}
 
+test paths-chain-4.6 {a net named as an open output's node fails} -body {
+    strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire open_u1_Y;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(open_u1_Y));\nsky130_fd_sc_hd__inv_1 u2 (.A(open_u1_Y), .Y(y));\nendmodule\n"]
+} -returnCodes error -match glob -result {paths: *: net name open_u1_Y is kept for open outputs}
+
+# The cells of signoff/hd_plain.toml's [library] table (its `cells` list).
+proc toml_cells {} {
+    set file [file join [strand::root] signoff hd_plain.toml]
+    set f [open $file]; set text [read $f]; close $f
+    set table ""
+    set cells {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} { set table [string trim $line]; continue }
+        if {$table eq "\[library\]" && [regexp {^\s*cells\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+            set cells [lmap {- c} [regexp -all -inline {"([^"]+)"} $list] {set c}]
+        }
+    }
+    if {[llength $cells] == 0} { error "no cells list in the \[library\] table of $file" }
+    return $cells
+}
+
+# The faults of CHAIN as a chain of stages, in its file's order, each pin an input or an output
+# as the netlist stages read the kit netlists (strand::ccc::build): a stage has one input on a
+# net, the chain input or the last stage's output, and every other input on a constant; one
+# output on a net, which the next stage (or the chain output) takes, and every other output
+# unconnected. Returns a list of faults and the cells the chain crosses.
+proc chain_faults {chain} {
+    set spice [dict get [strand::corner::kit] spice]
+    set faults {}
+    set cells {}
+    set net [dict get $chain in]
+    foreach i [dict get $chain instances] {
+        set inst [dict get $i inst]
+        set cell [dict get $i cell]
+        lappend cells $cell
+        set rec [strand::ccc::build [strand::netlist::read $cell $spice]]
+        set conns [dict get $i conns]
+        foreach pin [dict keys $conns] {
+            if {$pin ni [concat [dict get $rec inputs] [dict get $rec outputs]]} { lappend faults "$inst: $pin is no signal pin" }
+        }
+        set on {}
+        foreach pin [dict get $rec inputs] {
+            if {![dict exists $conns $pin]} { lappend faults "$inst: input $pin unconnected"; continue }
+            set n [dict get $conns $pin]
+            if {$n ni {1'b0 1'b1}} { lappend on $pin $n }
+        }
+        if {$on ne [list [lindex $on 0] $net]} { lappend faults "$inst: inputs on nets $on, not one on $net" }
+        set out {}
+        foreach pin [dict get $rec outputs] {
+            if {[dict exists $conns $pin]} { lappend out $pin [dict get $conns $pin] }
+        }
+        if {[llength $out] != 2 || [string match 1'b? [lindex $out 1]]} { lappend faults "$inst: outputs on $out, not one on a net"; continue }
+        set net [lindex $out 1]
+    }
+    if {$net ne [dict get $chain out]} { lappend faults "the last stage drives $net, not [dict get $chain out]" }
+    return [list $faults $cells]
+}
+
+test paths-chain-4.7 {sta/chain.v is a chain through every cell of the library's list, each side input on a constant} -body {
+    lassign [chain_faults [strand::paths::read_chain $prodv]] faults cells
+    set lib [toml_cells]
+    foreach c $lib { if {$c ni $cells} { lappend faults "$c of the library not crossed" } }
+    foreach c $cells { if {$c ni $lib} { lappend faults "$c not in the library" } }
+    set faults
+} -result {}
+
+# The sense end to end from the cells' functions under the constants, evaluated by OpenSTA on
+# the kit's Liberty (whose fa_1 A -> SUM groups carry no `when`, so only the functions decide),
+# apart from any library of this project: five stages invert (inv_1 twice, a2111oi_1, mux2i_2,
+# nand2_1), three do not (o2bb2ai_4 through A1_N, fa_1 A to SUM, buf_1).
+test paths-chain-4.8 {sta/chain.v is unate end to end: OpenSTA on the kit's Liberty finds one path an input edge, negative} -body {
+    set shipped [dict get [strand::corner::load tt_025C_1v80] shipped]
+    set sta [strand::paths::sta_delays $shipped $prodv [strand::paths::read_chain $prodv] {0.15} {0.005}]
+    list [dict get $sta {0 0 rise} oedge] [dict get $sta {0 0 fall} oedge]
+} -result {fall rise}
+
+test paths-chain-4.9 {the test of the chain's stages finds an input left floating and a side input on a net} -body {
+    set c [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire n1;\nsky130_fd_sc_hd__nand2_1 u1 (.A(a), .Y(n1));\nsky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(a), .Y(y));\nendmodule\n"]
+    lindex [chain_faults [strand::paths::read_chain $c]] 0
+} -result {{u1: input B unconnected} {u2: inputs on nets A n1 B a, not one on n1}}
+
 # --- the deck -------------------------------------------------------------------------------------
 
 set netlist [paths_tmp [join {
@@ -210,6 +321,16 @@ set netlist [paths_tmp [join {
     ".subckt sky130_fd_sc_hd__a2111oi_1 A1 A2 B1"
     "+ C1 D1 VGND VNB VPB VPWR Y"
     "X3 Y A1 a_568_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X4 a_568_47# A2 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X5 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X6 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X7 Y D1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    ".ends"
+    ".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM"
+    "X0 COUT A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X1 SUM A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X2 SUM B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    "X3 SUM CIN VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
     ".ends"} \n] strand_paths.spice]
 set sta1 [dict create {0 0 rise} {delay 0.2 oedge fall} {0 0 fall} {delay 0.15 oedge rise}]
 
@@ -217,14 +338,14 @@ test paths-deck-5.1 {ramps from the slew thresholds and the derate, per edge} -b
     list [format %.6g [strand::paths::ramp $hcorner 0.3 rise]] [format %.6g [strand::paths::ramp $hcorner 0.3 fall]]
 } -result {0.25 0.1875}
 
-test paths-deck-5.2 {the deck: instances with constants, one transient an edge from the other rail, thresholds per edge} -body {
+test paths-deck-5.2 {the deck: instances with constants, one transient an edge from the other rail, thresholds per edge, the output's last value} -body {
     set plan [strand::paths::plan $sta1 {0.3} {0.01}]
     set d [strand::paths::deck $hcorner [strand::paths::circuit $hcorner $netlist $chain] $chain $plan {0.3} {0.01} 0]
     set t [dict get $d text]
     list $plan [regexp -line -inline {^Xu2 .*$} $t] [regexp -line -inline {^VIN .*$} $t] \
-        [regexp -all -line -inline {^(?:alter|tran|meas) .*$} $t] [dict get $d jobs] \
+        [regexp -all -line -inline {^(?:alter|tran|meas|let) .*$} $t] [dict get $d jobs] \
         [regexp -all -line {^destroy all$} $t]
-} -result {{s0l0r {0 0 rise fall} s0l0f {0 0 fall rise}} {{Xu2 n1 tie_hi tie_lo tie_lo tie_lo rail_VGND rail_VNB rail_VPB rail_VPWR n2 sky130_fd_sc_hd__a2111oi_1}} {{VIN chain_in 0 PWL(0 0 1 0)}} {{alter @vin[pwl] = [ 0 0 0.1n 0 0.35n 1.8 ]} {alter cload = 0.01p} {tran 0.002n 2.6n} {meas tran d trig v(chain_in) val=0.9 rise=1 targ v(chain_out) val=0.9 fall=1} {meas tran v_start find v(chain_out) at=0.1n} {meas tran v_end find v(chain_out) at=2.6n} {alter @vin[pwl] = [ 0 1.8 0.1n 1.8 0.2875n 0 ]} {alter cload = 0.01p} {tran 0.002n 2.475n} {meas tran d trig v(chain_in) val=0.72 fall=1 targ v(chain_out) val=1.08 rise=1} {meas tran v_start find v(chain_out) at=0.1n} {meas tran v_end find v(chain_out) at=2.475n}} {s0l0r {d v_start v_end} s0l0f {d v_start v_end}} 2}
+} -result {{s0l0r {0 0 rise fall} s0l0f {0 0 fall rise}} {{Xu2 n1 tie_hi tie_lo tie_lo tie_lo rail_VGND rail_VNB rail_VPB rail_VPWR n2 sky130_fd_sc_hd__a2111oi_1}} {{VIN chain_in 0 PWL(0 0 1 0)}} {{alter @vin[pwl] = [ 0 0 0.1n 0 0.35n 1.8 ]} {alter cload = 0.01p} {tran 0.002n 1.8n} {meas tran d trig v(chain_in) val=0.9 rise=1 targ v(chain_out) val=0.9 fall=1} {meas tran v_start find v(chain_out) at=0.1n} {let v_end = v(chain_out)[length(v(chain_out)) - 1]} {alter @vin[pwl] = [ 0 1.8 0.1n 1.8 0.2875n 0 ]} {alter cload = 0.01p} {tran 0.002n 1.675n} {meas tran d trig v(chain_in) val=0.72 fall=1 targ v(chain_out) val=1.08 rise=1} {meas tran v_start find v(chain_out) at=0.1n} {let v_end = v(chain_out)[length(v(chain_out)) - 1]}} {s0l0r {d v_start v_end} s0l0f {d v_start v_end}} 2}
 
 test paths-deck-5.3 {a netlist without a cell of the chain fails} -body {
     strand::paths::circuit $hcorner [paths_tmp ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"] $chain
@@ -244,8 +365,30 @@ test paths-deck-5.6 {a chain pin the cell does not have fails} -body {
 } -returnCodes error -result {paths: instance u1: sky130_fd_sc_hd__inv_1 has no pin B}
 
 test paths-deck-5.7 {the hold doubles with each extension} -body {
-    lmap e {0 1 2} { format %.6g [strand::paths::hold 0.25 $e] }
-} -result {2.25 4.5 9}
+    lmap e {0 1 2} { format %.6g [strand::paths::hold 0.25 3 $e] }
+} -result {1.45 2.9 5.8}
+
+test paths-deck-5.8 {the hold grows with the chain's stage count} -body {
+    list [format %.6g [strand::paths::hold 0.25 1 0]] [format %.6g [strand::paths::hold 0.25 8 0]]
+} -result {0.65 3.45}
+
+test paths-deck-5.9 {a chain of no stage has no hold} -body {
+    strand::paths::hold 0.25 0 0
+} -returnCodes error -result {paths: 0 stages is not a chain}
+
+# inv_1 -> fa_1 (A to SUM): fa_1's CIN on CIN (a constant, or left out when CIN is "").
+proc fa_deck_chain {cin} {
+    set c [expr {$cin eq "" ? "" : ", .CIN($cin)"}]
+    strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire n1;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));\nsky130_fd_sc_hd__fa_1 u2 (.A(n1), .B(1'b0)$c, .SUM(y));\nendmodule\n"]
+}
+
+test paths-deck-5.10 {an output the chain leaves unconnected (fa_1's COUT) gets a node of its own} -body {
+    regexp -line -inline {^Xu2 .*$} [dict get [strand::paths::circuit $hcorner $netlist [fa_deck_chain 1'b0]] instances]
+} -result {{Xu2 n1 tie_lo tie_lo rail_VGND rail_VNB rail_VPB rail_VPWR open_u2_COUT y sky130_fd_sc_hd__fa_1}}
+
+test paths-deck-5.11 {an input the chain leaves unconnected fails} -body {
+    strand::paths::circuit $hcorner $netlist [fa_deck_chain ""]
+} -returnCodes error -result {paths: instance u2: input CIN of sky130_fd_sc_hd__fa_1 is not connected}
 
 # --- judging a job: levels, triggers ----------------------------------------------------------------
 
@@ -323,12 +466,12 @@ proc fake_sim {bad dead} {
 test paths-ext-7.1 {all settled: one run} -body {
     set r [fake_sim {} {}]
     list [dict keys $r] $fake_log
-} -result {{s0l0r s0l0f s0l1r s0l1f} {{0 {s0l0r 2.6 s0l0f 2.475 s0l1r 2.6 s0l1f 2.475}}}}
+} -result {{s0l0r s0l0f s0l1r s0l1f} {{0 {s0l0r 1.8 s0l0f 1.675 s0l1r 1.8 s0l1f 1.675}}}}
 
 test paths-ext-7.2 {a job unsettled twice runs again with its hold doubled twice, then passes} -body {
     set r [fake_sim {s0l1f 2} {}]
     list [dict get $r s0l1f v_end] $fake_log
-} -result {1.8 {{0 {s0l0r 2.6 s0l0f 2.475 s0l1r 2.6 s0l1f 2.475}} {1 {s0l1f 4.6625}} {2 {s0l1f 9.0375}}}}
+} -result {1.8 {{0 {s0l0r 1.8 s0l0f 1.675 s0l1r 1.8 s0l1f 1.675}} {1 {s0l1f 3.0625}} {2 {s0l1f 5.8375}}}}
 
 test paths-ext-7.3 {a job unsettled three times fails the bench} -body {
     fake_sim {s0l1f 3} {}
@@ -375,7 +518,7 @@ test paths-figure-8.5 {no point gives no worst} -body {
 test paths-run-9.1 {the bench runs both sides and prints its points and the figure} -body {
     set corner [strand::corner::load tt_025C_1v80]
     set spice [dict get [strand::corner::kit] spice]
-    set w [strand::paths::run $hand $corner $spice -slews {0.15} -loads {0.005}]
+    set w [strand::paths::run $hand $corner $spice -chain $chainv -slews {0.15} -loads {0.005}]
     string is double -strict $w
 } -match glob -output {paths: input rise, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
 paths: input fall, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
@@ -385,16 +528,28 @@ worst_error_pct = *
 test paths-run-9.6 {an ngspice transient too short for the output to cross fails, never defaulted} -body {
     set corner [strand::corner::load tt_025C_1v80]
     set spice [dict get [strand::corner::kit] spice]
-    set keep [list $strand::paths::bound $strand::paths::extensions]
-    # A hold of 1 ps after a 33 ps ramp: the chain's output has not moved when the run stops.
-    set strand::paths::bound 0.001
+    set keep [list $strand::paths::stage_bound $strand::paths::extensions]
+    # A hold of 1.5 ps after a 33 ps ramp: the chain's output has not moved when the run stops.
+    set strand::paths::stage_bound 0.0005
     set strand::paths::extensions 0
     try {
         strand::paths::simulate $corner $spice $chain [strand::paths::plan $sta1 {0.02} {0.002}] {0.02} {0.002}
     } finally {
-        lassign $keep strand::paths::bound strand::paths::extensions
+        lassign $keep strand::paths::stage_bound strand::paths::extensions
     }
 } -returnCodes error -match glob -result {paths: 2 transient(s) did not trigger or settle after 0 extensions, e.g. job s0l0r: no delay (the measurement did not trigger) (deck paths_chain (2 jobs, extension 0) failed*}
+
+test paths-run-9.7 {sta/chain.v runs on the kit netlists: fa_1's COUT on its own node, both edges settle from the sense OpenSTA gives} -body {
+    set corner [strand::corner::load tt_025C_1v80]
+    set spice [dict get [strand::corner::kit] spice]
+    set r [strand::paths::simulate $corner $spice [strand::paths::read_chain $prodv] [strand::paths::plan $sta1 {0.15} {0.005}] {0.15} {0.005}]
+    lmap job {s0l0r s0l0f} {expr {[dict get $r $job d] > 0}}
+} -result {1 1}
+
+test paths-run-9.8 {a library with a cell the chain does not cross fails} -body {
+    set c [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire n1;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));\nsky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y));\nendmodule\n"]
+    strand::paths::run $hand [strand::corner::load tt_025C_1v80] /nonexistent/cells.spice -chain $c
+} -returnCodes error -match glob -result {paths: the chain * crosses no sky130_fd_sc_hd__a2111oi_1 of the library */paths_hand.lib}
 
 test paths-run-9.4 {a library whose thresholds are not the corner's fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice

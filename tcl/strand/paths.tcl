@@ -8,6 +8,12 @@
 # Each edge of the chain input has its own transient from the DC operating point of the state
 # before it, as the timing stage measures the tables (strand::timing::arc_job): an edge that
 # followed a hold after the other edge would meet a2111oi_1's PMOS stack nodes unsettled.
+# The side inputs of each stage sit on constants, so a cell whose pin is not unate (fa_1's A to
+# SUM) is unate in the chain; OpenSTA gives the sense, evaluating the cells' functions under
+# the constants (its "Disabled by constant" arcs), and a chain it still finds not unate end to
+# end (more than one path from an input edge, or one output edge for both) fails. An output
+# the chain leaves unconnected (fa_1's COUT) is unloaded on both sides. The chain must cross
+# every cell of the library judged.
 #
 #   strand::paths::run LIBFILE CORNER NETFILE ?-chain FILE? ?-slews LIST? ?-loads LIST?
 #
@@ -25,11 +31,13 @@ namespace eval strand::paths {
     variable step 0.002
     # The input leaves the DC operating point this long after the start (ns).
     variable lead 0.1
-    # Delay bound of the whole chain (ns): after its ramp the input holds for the ramp time
-    # plus this bound, and the output must then have settled. A job whose delay did not trigger
-    # or whose output did not settle runs again with its hold doubled, at most `extensions`
-    # times; then the bench fails.
-    variable bound 2.0
+    # Delay bound of one stage of the chain (ns): after its ramp the input holds for the ramp
+    # time plus this bound times the chain's stage count, and the output must then have
+    # settled. (On the kit netlists the eight-stage chain of sta/chain.v took at most 1.07 ns
+    # from input to output, at 0.6 ns and 0.02 pF; its bound is 3.2 ns.) A job whose delay did
+    # not trigger or whose output did not settle runs again with its hold doubled, at most
+    # `extensions` times; then the bench fails.
+    variable stage_bound 0.4
     variable extensions 2
     # Settled: the output within this share of VDD of its rail at the end of each transient.
     variable settled_pct 2.0
@@ -103,6 +111,7 @@ proc strand::paths::read_chain {file} {
                 error "paths: $file: instance [dict get $i inst]: net $net is not declared"
             }
             if {[string match rail_* $net]} { error "paths: $file: net name $net is kept for the rails" }
+            if {[string match open_* $net]} { error "paths: $file: net name $net is kept for open outputs" }
         }
     }
     return [dict create top $top in [lindex $inputs 0] out [lindex $outputs 0] instances $instances]
@@ -206,6 +215,10 @@ proc strand::paths::ramp {corner slew edge} {
 
 # The parts of the chain's deck: the cells' .subckt texts (read by strand::netlist::read from
 # NETFILE), the instance lines and the supply lines. Returns a dict netlist instances supplies.
+# A pin is an input or an output as the netlist stages read it (strand::ccc::build: a signal
+# port seen only at gates is an input, one on a drain or source an output). An output the chain
+# leaves unconnected (fa_1's COUT) gets a node of its own, open_<instance>_<pin>, as OpenSTA
+# leaves it unloaded; an input left unconnected would float a gate, and fails.
 proc strand::paths::circuit {corner netfile chain} {
     variable tie
     if {![file isfile $netfile]} { error "paths: no netlist file $netfile" }
@@ -217,7 +230,7 @@ proc strand::paths::circuit {corner netfile chain} {
     foreach i [dict get $chain instances] {
         set cell [dict get $i cell]
         if {![dict exists $recs $cell]} {
-            dict set recs $cell [strand::netlist::read $cell $netfile [dict keys $vmap]]
+            dict set recs $cell [strand::ccc::build [strand::netlist::read $cell $netfile [dict keys $vmap]]]
         }
         set rec [dict get $recs $cell]
         set ports [dict get $rec ports]
@@ -237,8 +250,10 @@ proc strand::paths::circuit {corner netfile chain} {
             } elseif {[dict exists $vmap $p]} {
                 lappend nodes rail_$p
                 if {$p ni $rails} { lappend rails $p }
+            } elseif {$p in [dict get $rec outputs]} {
+                lappend nodes open_[dict get $i inst]_$p
             } else {
-                error "paths: instance [dict get $i inst]: pin $p of $cell is not connected"
+                error "paths: instance [dict get $i inst]: input $p of $cell is not connected"
             }
         }
         lappend inst "X[dict get $i inst] [join $nodes] [dict get $rec cell]"
@@ -265,17 +280,20 @@ proc strand::paths::plan {sta slews loads} {
     return $plan
 }
 
-# The hold after the input ramp R (ns) of a job in its EXT-th extension (ns).
-proc strand::paths::hold {R ext} {
-    variable bound
-    return [expr {($R + $bound) * pow(2, $ext)}]
+# The hold after the input ramp R (ns) of a job on a chain of STAGES stages in its EXT-th
+# extension (ns).
+proc strand::paths::hold {R stages ext} {
+    variable stage_bound
+    if {![string is integer -strict $stages] || $stages < 1} { error "paths: $stages stages is not a chain" }
+    return [expr {($R + $stage_bound * $stages) * pow(2, $ext)}]
 }
 
 # The control lines of job JOB: one edge of the chain input (EDGE, the output's OEDGE) at slew
 # SLEW (ns) and load LOAD (pF), in its own transient from the DC operating point of the state
 # before it: the input sits at the other rail, ramps after `lead` and holds for `hold`.
 # It prints d (the delay, s), v_start (the output as the input starts to move) and v_end (the
-# output at the end of the transient, V).
+# output at the transient's last time point, V: a `meas ... find at=` the stop time can fall
+# outside the computed interval by rounding and fail).
 proc strand::paths::edge_job {corner chain job edge oedge slew load ext} {
     variable step
     variable lead
@@ -284,7 +302,7 @@ proc strand::paths::edge_job {corner chain job edge oedge slew load ext} {
     set out [dict get $chain out]
     set R [ramp $corner $slew $edge]
     set t1 [expr {$lead + $R}]
-    set stop [expr {$t1 + [hold $R $ext]}]
+    set stop [expr {$t1 + [hold $R [llength [dict get $chain instances]] $ext]}]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$edge eq "rise" ? $vdd : 0}]
     set lines [list "* job $job: input $edge, slew $slew ns, load $load pF, extension $ext" \
@@ -295,7 +313,7 @@ proc strand::paths::edge_job {corner chain job edge oedge slew load ext} {
              $in [threshold $corner input_threshold_pct_$edge] $edge \
              $out [threshold $corner output_threshold_pct_$oedge] $oedge] \
         [format {meas tran v_start find v(%s) at=%.6gn} $out $lead] \
-        [format {meas tran v_end find v(%s) at=%.6gn} $out $stop]]
+        "let v_end = v($out)\[length(v($out)) - 1\]"]
     foreach name {d v_start v_end} {
         lappend lines "echo \"R $job $name = \$&$name\""
     }
@@ -410,6 +428,20 @@ proc strand::paths::same_thresholds {libfile corner} {
 
 # --- the bench --------------------------------------------------------------------------------
 
+# The bench times every cell of the library it judges: each cell of LIBFILE (every cell group
+# it holds) must have an instance in CHAIN (read from CHAINFILE), else an error naming the cells
+# the chain misses.
+proc strand::paths::crosses_all {libfile chainfile chain} {
+    set used [lmap i [dict get $chain instances] {dict get $i cell}]
+    set missing {}
+    foreach cell [strand::mapping::lib_cells $libfile] {
+        if {$cell ni $used} { lappend missing $cell }
+    }
+    if {[llength $missing]} {
+        error "paths: the chain $chainfile crosses no [join $missing {, }] of the library $libfile"
+    }
+}
+
 proc strand::paths::run {libfile corner netfile args} {
     variable slews
     variable loads
@@ -434,6 +466,7 @@ proc strand::paths::run {libfile corner netfile args} {
     same_thresholds $libfile $corner
     set chainfile [dict get $opts -chain]
     set chain [read_chain $chainfile]
+    crosses_all $libfile $chainfile $chain
 
     set sta [sta_delays $libfile $chainfile $chain $sl $ld]
     set plan [plan $sta $sl $ld]

@@ -1,6 +1,6 @@
-/* Hand-made Liberty for tests/paths.test: the two cells of sta/chain.v (inv_1 twice, a2111oi_1
-   through A1) with 2 x 2 tables whose four corners all differ. Written by hand for the test,
-   not characterised. a2111oi_1's A1 -> Y has a group with `when` (the state the chain ties) and
+/* Hand-made Liberty for tests/paths.test: the two cells of tests/cases/paths_chain3.v (inv_1
+   twice, a2111oi_1 through A1) with 2 x 2 tables whose four corners all differ. Written by hand
+   for the test, not characterised. a2111oi_1's A1 -> Y has a group with `when` (the state the chain ties) and
    a group without `when` whose entries are all larger, as a worst-over-states group is, so the
    test can tell which one OpenSTA uses. The library names a default_wire_load with large wire
    capacitance, so the hand sum (pin capacitance only) shows that no wire is added. */
