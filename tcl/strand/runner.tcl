@@ -36,6 +36,7 @@ namespace eval strand::runner {
     }
     variable version ""
     variable filehash [dict create]
+    variable fileincludes
     variable stats [dict create decks 0 cached 0 failed 0 core_seconds 0.0 jobs 0]
     variable pool
 }
@@ -91,19 +92,36 @@ proc strand::runner::ngspice_version {} {
     return $version
 }
 
-# Files named by .lib/.include lines of TEXT, each read relative to DIR, recursively.
-proc strand::runner::model_files {text dir {seen {}}} {
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.(lib|include|inc)\s+("?)([^"\s]+)\2} $line -> kind q path]} continue
+# The paths named by .lib/.include lines of TEXT, each taken relative to DIR.
+proc strand::runner::includes {text dir} {
+    set out {}
+    foreach {line kind q path} [regexp -all -inline -line -nocase {^\s*\.(lib|include|inc)\s+("?)([^"\s]+)\2} $text] {
         # A .lib line inside a library file opens a section (one word); with a path it includes.
         if {[string tolower $kind] eq "lib" && ![regexp {[/.]} $path]} continue
         if {[file pathtype $path] ne "absolute"} { set path [file join $dir $path] }
-        set path [file normalize $path]
+        lappend out [file normalize $path]
+    }
+    return $out
+}
+
+# Files named by .lib/.include lines of TEXT, each read relative to DIR, recursively. A file's own
+# includes are read once a process and again only when its modification time or size changes.
+proc strand::runner::model_files {text dir {seen {}}} {
+    variable fileincludes
+    foreach path [includes $text $dir] {
         if {$path in $seen} continue
         if {![file readable $path]} { error "runner: model file $path cannot be read" }
         lappend seen $path
-        set f [open $path]; set body [read $f]; close $f
-        set seen [model_files $body [file dirname $path] $seen]
+        file stat $path st
+        set stamp [list $st(mtime) $st(size)]
+        if {![info exists fileincludes($path)] || [lindex $fileincludes($path) 0] ne $stamp} {
+            set f [open $path]; set body [read $f]; close $f
+            set fileincludes($path) [list $stamp [includes $body [file dirname $path]]]
+        }
+        foreach inc [lindex $fileincludes($path) 1] {
+            if {$inc in $seen} continue
+            set seen [model_files ".include $inc" [file dirname $path] $seen]
+        }
     }
     return $seen
 }
