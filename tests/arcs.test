@@ -112,4 +112,12 @@ test arcs-12 {an arc with no CCC path from its input to its output fails the cro
     strand::arcs::find $r
 } -returnCodes error -match glob -result {*A -> Y (): the truth table has an arc but no CCC path joins A to Y}
 
+test arcs-13 {fa_1 from a hand truth table: SUM non-unate in every input, COUT positive} -body {
+    set fa [cell fa_1 {COUT {($A && $B) || ($CIN && ($A || $B))} SUM {$A ^ $B ^ $CIN}}]
+    set arcs [dict get [strand::arcs::find $fa] arcs]
+    list [lmap a [lsearch -all -inline -index 3 $arcs COUT] {list [dict get $a related] [dict get $a sense] [dict get $a when]}] \
+         [lmap a [lsearch -all -inline -exact -index 1 [lsearch -all -inline -index 3 $arcs SUM] A] {list [dict get $a sense] [dict get $a when]}] \
+         [lmap g [strand::arcs::groups $arcs] {list [dict get $g related] [dict get $g pin] [dict get $g sense] [llength [dict get $g states]]}]
+} -result {{{A positive_unate !B&CIN} {A positive_unate B&!CIN} {B positive_unate !A&CIN} {B positive_unate A&!CIN} {CIN positive_unate !A&B} {CIN positive_unate A&!B}} {{positive_unate !B&!CIN} {negative_unate !B&CIN} {negative_unate B&!CIN} {positive_unate B&CIN}} {{A COUT positive_unate 2} {B COUT positive_unate 2} {CIN COUT positive_unate 2} {A SUM positive_unate 2} {A SUM negative_unate 2} {B SUM positive_unate 2} {B SUM negative_unate 2} {CIN SUM positive_unate 2} {CIN SUM negative_unate 2}}}
+
 cleanupTests
