@@ -199,7 +199,11 @@ proc strand::bench::unseen {corner libfile netfile} {
 }
 
 proc strand::bench::run {name o} {
-    set corner [strand::corner::load [dict get $o -corner]]
+    # Under signoff, the corner it runs the bench at (SIGNOFF_CORNER), unless -corner names one.
+    set cname [dict get $o -corner]
+    if {$cname eq "" && [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} { set cname $::env(SIGNOFF_CORNER) }
+    if {$cname eq ""} { set cname $strand::flow::corner }
+    set corner [strand::corner::load $cname]
     set netfile [dict get $o -netlist]
     # Under signoff: the cells' netlists and the model header it gives.
     if {$netfile eq "" && [info exists ::env(SIGNOFF_NETLIST)]} { set netfile $::env(SIGNOFF_NETLIST) }
