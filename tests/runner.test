@@ -122,6 +122,16 @@ test runner-run-2 {a failed deck raises an error naming it} -setup {
     strand::runner::run [list [dict create name bad text [inv_deck [dict get $inv text] 7f "tran 1p 2.2n\nstop_here_unknown_command"] jobs {j1 tpf}]]
 } -cleanup { file delete -force $cache; unset env(STRAND_CACHE) } -returnCodes error -match glob -result {*deck bad failed*}
 
+test runner-run-3 {-nocache runs the deck again and stores nothing} -setup {
+    set cache [file join [file dirname [strand::root]] strand_cache_[pid]]
+    set env(STRAND_CACHE) $cache
+} -body {
+    set good [dict create name good text [inv_deck [dict get $inv text] 6f] jobs {j1 tpf}]
+    set before [dict get [strand::runner::stats] decks]
+    strand::runner::run [list $good] -nocache 1
+    list [expr {[dict get [strand::runner::stats] decks] - $before}] [llength [glob -nocomplain -directory $cache */*]]
+} -cleanup { file delete -force $cache; unset env(STRAND_CACHE) } -result {1 0}
+
 # --- DR-16: one large deck under a memory limit ------------------------------------------------
 test runner-memory-1 {300 transients with save and destroy all stay under 300 MB of address space} -setup {
     set cache [file join [file dirname [strand::root]] strand_cache_[pid]]

@@ -279,10 +279,13 @@ proc strand::runner::progress {} {
 }
 
 # Runs DECKS (list of dicts name text jobs). Returns a list of result dicts in the same order.
+# Options: -tolerant 0|1, -label TEXT, -nocache 0|1.
 proc strand::runner::run {decks args} {
     variable pool
     variable stats
-    set opts [dict merge {-tolerant 0 -label ngspice} $args]
+    # -nocache 1: a fresh run, neither served from the cache nor stored in it (a bench that must
+    # judge against a separate ngspice session).
+    set opts [dict merge {-tolerant 0 -label ngspice -nocache 0} $args]
     set n [llength $decks]
     set results [lrepeat $n {}]
     set todo {}
@@ -294,7 +297,7 @@ proc strand::runner::run {decks args} {
         set text [keyed [dict get $d text]]
         set key [sha256 $text]
         lappend keyedtexts [list $text $key]
-        set hit [cache_get $key]
+        set hit [expr {[dict get $opts -nocache] ? "" : [cache_get $key]}]
         if {$hit ne ""} {
             if {[catch {parse $hit [dict get $d jobs]} res]} {
                 error "runner: cached result of deck [dict get $d name] ($key) does not parse: $res"
@@ -382,7 +385,7 @@ proc strand::runner::run {decks args} {
                     dict lappend pool errors $msg
                 }
             } else {
-                cache_put [lindex $keyedtexts $i 1] $res
+                if {![dict get $opts -nocache]} { cache_put [lindex $keyedtexts $i 1] $res }
                 lset results $i $res
             }
             dict incr pool done
