@@ -18,8 +18,8 @@ or run that covers it, or `not built yet` and where it will be. Test names are t
 | DR-9 | mapping needs an inverter | inv_1 and nand2_1 are in the library; the `mapping` bench maps a 4-bit adder, a 4-to-1 multiplexer and a 4-bit comparator with `abc -liberty` to the library alone and proves each equal to its RTL (`mapping.test`; a library without an inverter fails) |
 | DR-10 | cache keys miss the included files | `runner-key-1` (one value of the inlined netlist changes the key), `runner-key-2` (a copy of the project gives the same key; the keyed deck names no project path) |
 | DR-11 | a sense fault planted before the cross-check stops the build | `tests/cases/faults/sense_invert.patch` in the Liberty writer; `[[fault]]` entries `sense_invert_liberty` (fails `liberty`) and `sense_invert_shipped` (fails `spec:arcs_shipped`), whose build reruns only the writer from the records (`bin/strand-scout liberty`); signoff's `faults` check in `make check` |
-| DR-12 | plain characterisation took four times its budget | `bin/strand-scout lib` cold, timed in reports/characterisation.md with its transient count; refinement once per related pin, output and sense on the slowest state (`timing::run`) |
-| DR-13 | CI on two cores would take hours | `.ci/run` prints its stage times (`make check` stamps each target); CI rebuilds only the plain tt_025C_1v80 library |
+| DR-12 | plain characterisation took four times its budget | refinement once per related pin, output and sense on the slowest state, sharing its index (`timing::run`); `alter` only; decks of at most 300 weighted jobs, at least one a worker. Run: the cold seven-cell run in reports/characterisation.md (623 s, 4,084 core-seconds, 14,278 jobs of two transients): it still misses the 8-minute budget, and the report says why |
+| DR-13 | CI on two cores would take hours | CI rebuilds only the plain tt_025C_1v80 library; `make check` stamps each target and `.ci/run` prints its stage times. Run: reports/characterisation.md, "CI's stage times" (1,075 s on 8 cores); not run on a 2-core machine |
 | DR-14 | CharLib as a peer exhausts time and memory | not built yet (`strand:r1:charlib`) |
 | DR-15 | fault copies cannot rebuild | not built yet (the faults); the path-free cache key it needs: `runner-key-2` |
 | DR-16 | ngspice keeps every transient's vectors | `runner-memory-1` (300 transients with `save` and `destroy all` under a 300 MB address-space limit) |

@@ -161,3 +161,12 @@ under 5 ps. The run took 89.5 s.
 - `max_capacitance`: a2111oi_1 0.03327 pF here against 0.03114 pF shipped.
 - Pin capacitance: a2111oi_1 A1 2.025 fF here (the mean of the largest rise and fall over the
   side states) against 2.289 fF shipped.
+
+## CI's stage times (DR-13)
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 5e6a2c8 with a copy of the
+shared folder beside it, on this 8-core machine while the tt_100C_1v80 library was characterised
+beside it from its eleventh minute on: install 5 s; tests 121 s (336 passed); `make lib`, the
+seven-cell library afresh, 788 s (146 decks, 5,405 core-seconds, 3 decks served from the cache
+the tests had filled); signoff 161 s (`SIGNOFF OPEN`, only the not-built leakage rows open;
+`rebuilt` holds the committed library to the fresh one); in all 1,075 s, within 30 minutes.
