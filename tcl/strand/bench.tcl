@@ -218,9 +218,30 @@ proc strand::bench::run {name o} {
             if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
             strand::paths::run $lib $corner $netfile
         }
-        function { strand::proof::bench [list $lib] [dict get $corner shipped] }
-        arcs { strand::arcdiff::bench $lib [dict get $corner shipped] }
-        mapping { strand::mapping::bench $lib }
+        function - arcs - mapping {
+            # These benches simulate nothing, so signoff runs them once, with no corner: they
+            # judge every committed plain library then, each against its own corner's shipped
+            # Liberty, and print their figure once a library (signoff judges every value).
+            set pairs {}
+            if {[dict get $o -lib] ne "" || [info exists ::env(SIGNOFF_CORNER)]} {
+                lappend pairs $lib $corner
+            } else {
+                foreach dir [lsort [glob -nocomplain -type d -directory [file join [strand::root] liberty plain] *]] {
+                    set f [file join $dir strand_hd.lib]
+                    if {![file exists $f]} { error "bench: $dir holds no strand_hd.lib" }
+                    lappend pairs $f [strand::corner::load [file tail $dir]]
+                }
+                if {[llength $pairs] == 0} { error "bench: no committed library under liberty/plain" }
+            }
+            foreach {f c} $pairs {
+                puts "library [file tail [file dirname $f]]: $f"
+                switch -- $name {
+                    function { strand::proof::bench [list $f] [dict get $c shipped] }
+                    arcs { strand::arcdiff::bench $f [dict get $c shipped] }
+                    mapping { strand::mapping::bench $f }
+                }
+            }
+        }
         default { error "bench: no bench $name" }
     }
 }

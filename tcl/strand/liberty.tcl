@@ -2,7 +2,9 @@
 # sections 2, 6 and 8). Header attributes come from the corner dict (the shipped library's
 # header); every figure of a cell comes from its record; `area` is the LEF SIZE of the cell's
 # own macro in the kit. No internal_power (Release 1) and no normalized_driver_waveform: the
-# input edges are straight ramps, Liberty's default.
+# input edges are straight ramps, Liberty's default. A three-state output gets `three_state`, its
+# `capacitance` with the driver off (zcap) and its three_state_enable and three_state_disable
+# groups (tristate_tables; disable transitions on the `scalar` template).
 namespace eval strand::liberty {
     # pg_type by voltage_map name, as the shipped sky130_fd_sc_hd library writes them.
     variable pg_types {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
@@ -311,8 +313,9 @@ proc strand::liberty::cell {rec leffile tvar} {
         lappend out "        \}"
     }
 
-    # Timing tables, checked against the arcs.
+    # Timing tables, checked against the arcs; the three-state tables against the three-state arcs.
     set tables [check_tables $rec]
+    set tristate [check_tristate $rec]
     set leftout [left_out_entries $rec]
     foreach o $outputs {
         foreach key {function three_state max_capacitance} {
@@ -325,37 +328,68 @@ proc strand::liberty::cell {rec leffile tvar} {
         lappend out "            function : [quote $fn];"
         set ts [dict get $rec three_state $o]
         if {$ts ne ""} { lappend out "            three_state : [quote $ts];" }
+        # A three-state output's capacitance with its driver off, where the record gives it (zcap).
+        if {[dict exists $rec zcap $o]} {
+            if {$ts eq ""} { error "$where: output $o has a zcap but no three_state" }
+            if {![dict exists $rec zcap $o capacitance]} { error "$where: output $o: zcap has no capacitance" }
+            set zc [dict get $rec zcap $o capacitance]
+            check_number $zc "$where: output $o: zcap" positive
+            lappend out "            capacitance : [num $zc];"
+        }
         set mc [dict get $rec max_capacitance $o]
         check_number $mc "$where: output $o: max_capacitance" positive
         lappend out "            max_capacitance : [num $mc];"
         foreach r $related { lappend out "            $r" }
         foreach t $tables {
             if {[dict get $t pin] ne $o || [table_left_out $leftout $t]} continue
-            set key [list [dict get $t index_1] [dict get $t index_2]]
-            if {![dict exists $templates $key]} {
-                dict set templates $key strand_[llength [dict get $t index_1]]x[llength [dict get $t index_2]]_[dict size $templates]
-            }
-            set tname [dict get $templates $key]
-            lappend out "            timing () \{"
-            lappend out "                related_pin : [quote [dict get $t related]];"
-            lappend out "                timing_sense : [dict get $t sense];"
-            lappend out "                timing_type : combinational;"
-            if {[dict get $t when] ne ""} { lappend out "                when : [quote [dict get $t when]];" }
-            if {[dict get $t sdf_cond] ne ""} { lappend out "                sdf_cond : [quote [dict get $t sdf_cond]];" }
-            foreach kind $table_kinds {
-                lappend out "                $kind ($tname) \{"
-                lappend out "                    index_1 ([numlist [dict get $t index_1]]);"
-                lappend out "                    index_2 ([numlist [dict get $t index_2]]);"
-                set rows [lmap row [dict get $t $kind] {numlist $row}]
-                lappend out "                    values ([join $rows ", \\\n                        "]);"
-                lappend out "                \}"
-            }
-            lappend out "            \}"
+            lappend out {*}[timing_group $t combinational templates]
+        }
+        foreach t $tristate {
+            if {[dict get $t pin] ne $o} continue
+            lappend out {*}[timing_group $t [dict get $t type] templates]
         }
         lappend out "        \}"
     }
     lappend out "    \}"
     return [join $out \n]
+}
+
+# The lines of one timing group of table T (a dict of the record's tables or tristate_tables) of
+# timing_type TYPE. TVAR names the dict of lu_table_templates (index pair -> name). A table kind
+# T lacks is not written (a three-state group of one state holds the kinds of its one direction);
+# a kind whose value is one number is written on the `scalar` template (disable transitions).
+proc strand::liberty::timing_group {t type tvar} {
+    upvar 1 $tvar templates
+    variable table_kinds
+    set key [list [dict get $t index_1] [dict get $t index_2]]
+    if {![dict exists $templates $key]} {
+        dict set templates $key strand_[llength [dict get $t index_1]]x[llength [dict get $t index_2]]_[dict size $templates]
+    }
+    set tname [dict get $templates $key]
+    set out {}
+    lappend out "            timing () \{"
+    lappend out "                related_pin : [quote [dict get $t related]];"
+    lappend out "                timing_sense : [dict get $t sense];"
+    lappend out "                timing_type : $type;"
+    if {[dict get $t when] ne ""} { lappend out "                when : [quote [dict get $t when]];" }
+    if {[dict get $t sdf_cond] ne ""} { lappend out "                sdf_cond : [quote [dict get $t sdf_cond]];" }
+    foreach kind $table_kinds {
+        if {![dict exists $t $kind]} continue
+        if {[llength [dict get $t $kind]] == 1 && [llength [lindex [dict get $t $kind] 0]] == 1} {
+            lappend out "                $kind (scalar) \{"
+            lappend out "                    values (\"[num [dict get $t $kind]]\");"
+            lappend out "                \}"
+            continue
+        }
+        lappend out "                $kind ($tname) \{"
+        lappend out "                    index_1 ([numlist [dict get $t index_1]]);"
+        lappend out "                    index_2 ([numlist [dict get $t index_2]]);"
+        set rows [lmap row [dict get $t $kind] {numlist $row}]
+        lappend out "                    values ([join $rows ", \\\n                        "]);"
+        lappend out "                \}"
+    }
+    lappend out "            \}"
+    return $out
 }
 
 # The tables of REC, checked: each complete and well formed, each for an arc of REC's arcs (or
@@ -425,6 +459,95 @@ proc strand::liberty::check_tables {rec} {
         error "$where: no table for arc $related -> $pin $sense[expr {$when ne {} ? " when $when" : " (the group without when)"}]"
     }
     return $out
+}
+
+# The three-state tables of REC (docs/record.md, tristate_tables), checked: each for an arc of
+# three_state_arcs (related pin type sense when) or the group without when of one, no two for the
+# same, every arc and group with its table; each holds a delay (cell_rise or cell_fall) and, for
+# each delay, the transition of its direction: a table on the index for an enable arc, a scalar
+# of at least 0 for a disable arc. A record without three-state arcs needs none; arc entries of
+# left_out do not apply to them (a left-out cell is not written at all). Returns the tables.
+proc strand::liberty::check_tristate {rec} {
+    variable senses
+    set where "liberty: [dict get $rec cell]"
+    if {![dict exists $rec three_state_arcs] || [llength [dict get $rec three_state_arcs]] == 0} {
+        if {[dict exists $rec tristate_tables] && [llength [dict get $rec tristate_tables]] > 0} {
+            error "$where: the record has tristate_tables but no three_state_arcs"
+        }
+        return {}
+    }
+    if {![dict exists $rec tristate_tables]} { error "$where: record has three_state_arcs but no tristate_tables (run the tristate stage)" }
+    set inputs [dict get $rec inputs]
+    set outputs [dict get $rec outputs]
+    set arcs [dict create]
+    set groups [dict create]
+    foreach a [dict get $rec three_state_arcs] {
+        foreach key {related pin type sense when} {
+            if {![dict exists $a $key]} { error "$where: a three-state arc has no $key" }
+        }
+        dict set arcs [list [dict get $a related] [dict get $a pin] [dict get $a type] [dict get $a sense] [dict get $a when]] 1
+        dict set groups [list [dict get $a related] [dict get $a pin] [dict get $a type] [dict get $a sense] ""] 1
+    }
+    set seen [dict create]
+    set out {}
+    foreach t [dict get $rec tristate_tables] {
+        foreach key {related pin type sense when sdf_cond index_1 index_2} {
+            if {![dict exists $t $key]} {
+                error "$where: a three-state table has no $key ([dict filter $t key related pin type sense when])"
+            }
+        }
+        set type [dict get $t type]
+        set id [list [dict get $t related] [dict get $t pin] $type [dict get $t sense] [dict get $t when]]
+        set label "[dict get $t related] -> [dict get $t pin] $type [dict get $t sense][expr {[dict get $t when] ne {} ? " when [dict get $t when]" : {}}]"
+        if {$type ni {three_state_enable three_state_disable}} { error "$where: table $label: timing_type $type is not a three-state type" }
+        if {[dict get $t related] ni $inputs} { error "$where: table $label: related pin is not an input" }
+        if {[dict get $t pin] ni $outputs} { error "$where: table $label: pin is not an output" }
+        if {[dict get $rec three_state [dict get $t pin]] eq ""} { error "$where: table $label: [dict get $t pin] has no three_state" }
+        if {[dict get $t sense] ni $senses} { error "$where: table $label: timing_sense [dict get $t sense] is not one of $senses" }
+        if {[dict exists $seen $id]} { error "$where: table $label given twice" }
+        dict set seen $id 1
+        if {![dict exists $arcs $id] && ![dict exists $groups $id]} { error "$where: table $label is for no three-state arc of the record" }
+        check_index [dict get $t index_1] "$where: table $label: index_1"
+        check_index [dict get $t index_2] "$where: table $label: index_2"
+        set n1 [llength [dict get $t index_1]]
+        set n2 [llength [dict get $t index_2]]
+        set delays 0
+        foreach dir {rise fall} {
+            set tr ${dir}_transition
+            if {![dict exists $t cell_$dir]} {
+                if {[dict exists $t $tr]} { error "$where: table $label: $tr without cell_$dir" }
+                continue
+            }
+            incr delays
+            if {![dict exists $t $tr]} { error "$where: table $label: cell_$dir without $tr" }
+            check_rows [dict get $t cell_$dir] $n1 $n2 "$where: table $label: cell_$dir" any
+            if {$type eq "three_state_disable"} {
+                if {[llength [dict get $t $tr]] != 1 || [llength [lindex [dict get $t $tr] 0]] != 1} {
+                    error "$where: table $label: $tr of a disable arc is not a scalar"
+                }
+                check_number [dict get $t $tr] "$where: table $label: $tr" nonnegative
+            } else {
+                check_rows [dict get $t $tr] $n1 $n2 "$where: table $label: $tr" positive
+            }
+        }
+        if {$delays == 0} { error "$where: table $label has neither cell_rise nor cell_fall" }
+        lappend out $t
+    }
+    foreach id [concat [dict keys $arcs] [dict keys $groups]] {
+        if {[dict exists $seen $id]} continue
+        lassign $id related pin type sense when
+        error "$where: no three-state table for $related -> $pin $type $sense[expr {$when ne {} ? " when $when" : " (the group without when)"}]"
+    }
+    return $out
+}
+
+# ROWS must be N1 rows of N2 numbers each (MODE of check_number).
+proc strand::liberty::check_rows {rows n1 n2 what mode} {
+    if {[llength $rows] != $n1} { error "$what has [llength $rows] rows, index_1 $n1 points" }
+    foreach row $rows {
+        if {[llength $row] != $n2} { error "$what has a row of [llength $row] values, index_2 $n2 points" }
+        foreach v $row { check_number $v $what $mode }
+    }
 }
 
 # An index: at least two finite numbers, strictly increasing, all positive.

@@ -32,8 +32,8 @@ namespace eval strand::tristate {
     variable ghold 1e-3
     variable rjoin 1e-3
     variable rapart 1e12
-    # A driven output under the disable pull lies within this share of VDD of its rail, so that
-    # its 10% move ends on its own side of VDD/2, where the transient stops.
+    # A driven output under the disable pull lies within this share of VDD of its rail (its 10%
+    # move then ends short of VDD/2): further off, the output is not driven.
     variable driven_band 0.35
     # Points of each axis of the own grid, where the record has no index for the output.
     variable points 7
@@ -239,7 +239,7 @@ proc strand::tristate::enable_job {rec corner job arc slew load ext} {
 
 # Control lines of a disable job (ARC a three_state_disable item): the load and the 10 kOhm pull
 # to the rail opposite the driven level; the related input moves from its enabling to its
-# disabling value. The transient stops once the output passes VDD/2. Returns {lines names}: dd
+# disabling value. Returns {lines names}: dd
 # (delay), v0 (the driven level under the pull) and ve (the last value).
 proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     variable rpull; variable rapart; variable move
@@ -261,12 +261,17 @@ proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     set g [expr {1.0 / $rpull}]
     set lines [strand::timing::side_alters $rec $corner [dict get $arc state] $x]
     lappend lines {*}[harness $C [list 0 $g 1 $g] $other $rapart {0 0 1 0}]
-    set half [$n [expr {0.5 * $vdd}]]
+    # The transient stops once the output is within 1% of VDD of the pulled rail, as the arc jobs
+    # stop at their rail: the driver is then off (its resistance above 99 x the pull's), which at
+    # the least load comes about 4.6 x 10 kOhm x the output's own capacitance after the 10% move.
+    # A stop at VDD/2 came before the input's threshold at ebufn_4's slowest ramps: driving 1, its
+    # output sags through VDD/2 while TE_B still rises (its delay is negative there).
+    set near [expr {$d ? "< [$n [expr {0.01 * $vdd}]]" : "> [$n [expr {0.99 * $vdd}]]"}]
     # The target: the driven level at the start moved by move x VDD (strand::tristate::target).
     set step [$n [expr {$d ? -$move * $vdd : $move * $vdd}]]
     lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [$n $t0] $from [$n $t1] $to \]" \
         "save v($xi) v($on)" \
-        "stop when v($on) [expr {$d ? "<" : ">"}] $half" \
+        "stop when v($on) $near" \
         "tran [$n $h] [$n $stop] 0 [$n [expr {$h * $strand::timing::tmax_factor}]]" \
         "let v0 = v($on)\[0\]" \
         "let vt = v0 + $step" \
@@ -620,6 +625,33 @@ proc strand::tristate::current_stop {rec corner slews} {
     foreach it $items r $res {
         lappend out [dict create arc [dict get $it arc] slew [dict get $it slew] ds [expr {[dict get $r ds] * 1e9}] \
             v0 [dict get $r v0] ic0 [dict get $r ic0] ith [dict get $r ith]]
+    }
+    return $out
+}
+
+# The check of the disable delays of REC (through run) at SLEWS (ns, on the index or not): each
+# state's disable delay at the index's least load, interpolated bilinearly at the slew, against
+# the current-stop time of the second deck (no load). Returns a list of dicts when slew delay
+# current bound share (ns; share = |delay - current| / max(5% of current, 2 ps); the check
+# holds where every share is at most 1).
+proc strand::tristate::disable_check {rec corner slews} {
+    if {![dict exists $rec tristate_tables]} { error "tristate: [dict get $rec cell] has no tristate_tables (run the stage first)" }
+    set out {}
+    foreach c [current_stop $rec $corner $slews] {
+        set a [dict get $c arc]
+        set dz [expr {[dict get $a driven] ? "cell_fall" : "cell_rise"}]
+        set t ""
+        foreach tt [dict get $rec tristate_tables] {
+            if {[dict get $tt type] eq "three_state_disable" && [dict get $tt related] eq [dict get $a related] \
+                    && [dict get $tt pin] eq [dict get $a pin] && [dict get $tt when] eq [dict get $a when]} { set t $tt }
+        }
+        if {$t eq "" || ![dict exists $t $dz]} { error "tristate: [dict get $rec cell]: no disable table for [dict get $a when]" }
+        set i2 [dict get $t index_2]
+        set delay [strand::grid::bilinear [dict get $t index_1] $i2 [dict get $t $dz] [dict get $c slew] [lindex $i2 0]]
+        set cur [dict get $c ds]
+        set b [strand::grid::bound $cur]
+        lappend out [dict create when [dict get $a when] slew [dict get $c slew] load [lindex $i2 0] \
+            delay $delay current $cur bound $b share [expr {abs($delay - $cur) / $b}]]
     }
     return $out
 }
