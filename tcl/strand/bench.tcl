@@ -219,11 +219,11 @@ proc strand::bench::run {name o} {
             strand::paths::run $lib $corner $netfile
         }
         function - arcs - mapping {
-            # These benches simulate nothing, so signoff runs them once, with no corner: they
-            # judge every committed plain library then, each against its own corner's shipped
+            # These benches simulate nothing, so signoff runs them once (no_corners); with -all
+            # they judge every committed plain library, each against its own corner's shipped
             # Liberty, and print their figure once a library (signoff judges every value).
             set pairs {}
-            if {[dict get $o -lib] ne "" || [info exists ::env(SIGNOFF_CORNER)]} {
+            if {![dict get $o -all]} {
                 lappend pairs $lib $corner
             } else {
                 foreach dir [lsort [glob -nocomplain -type d -directory [file join [strand::root] liberty plain] *]] {
