@@ -218,6 +218,7 @@ proc strand::bench::run {name o} {
             if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
             strand::paths::run $lib $corner $netfile
         }
+        leakage { strand::leakbench::bench $corner $lib $netfile }
         function - arcs - mapping {
             # These benches simulate nothing, so signoff runs them once (no_corners); with -all
             # they judge every committed plain library, each against its own corner's shipped

@@ -418,6 +418,16 @@ proc strand::leakbench::median_against {rows values} {
     }]]
 }
 
+# PATH as the report names it: under the project's root relative to it, under $PDK_ROOT by it.
+proc strand::leakbench::shown {path} {
+    set root [strand::root]/
+    if {[string first $root $path] == 0} { return [string range $path [string length $root] end] }
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" && [string first $::env(PDK_ROOT)/ $path] == 0} {
+        return "\$PDK_ROOT/[string range $path [string length $::env(PDK_ROOT)/] end]"
+    }
+    return $path
+}
+
 proc strand::leakbench::short {cell} { return [regsub {^sky130_fd_sc_hd__} $cell ""] }
 
 proc strand::leakbench::pw {nw} { return [format %.4g [expr {$nw * 1e3}]] }
@@ -469,7 +479,7 @@ proc strand::leakbench::section {corner m signoff maxpct} {
     set w [dict get $m worst]
     set L {}
     lappend L "## $cname" ""
-    lappend L "Bench run: `strand::leakbench::bench` at $cname on `[file tail [file dirname [dict get $m libfile]]]/[file tail [dict get $m libfile]]` (the committed library, sha256 [string range [dict get $m libsha] 0 11]...), netlists `[dict get $m netfile]`, [dict get $m date] UTC, [dict get $m ngspice], [dict get $m workers] workers: [dict get $m decks] fresh decks (one `.op` each, uncached) in [format %.0f [dict get $m wall]] s wall, [format %.0f [dict get $m core_seconds]] ngspice core-seconds ([format %.1f [expr {[dict get $m core_seconds] / max(1, [dict get $m decks])}]] s a deck, nearly all of it the model load)." ""
+    lappend L "Bench run: `strand::leakbench::bench` at $cname on `[shown [dict get $m libfile]]` (sha256 [string range [dict get $m libsha] 0 11]...), netlists `[shown [dict get $m netfile]]`, shipped `[shown [dict get $m shipped]]`, [dict get $m date] UTC, [dict get $m ngspice], [dict get $m workers] workers: [dict get $m decks] fresh decks (one `.op` each, uncached) in [format %.0f [dict get $m wall]] s wall, [format %.0f [dict get $m core_seconds]] ngspice core-seconds ([format %.1f [expr {[dict get $m core_seconds] / max(1, [dict get $m decks])}]] s a deck, nearly all of it the model load)." ""
     lappend L "| figure | value | bound |" "|---|---|---|"
     lappend L [format "| leakage.fresh_worst_share | %.2g (worst: %s \"%s\", written %s pW, fresh %s pW) | 1 |" \
         [dict get $m fresh_worst_share] [short [dict get $w cell]] [dict get $w when] [pw [dict get $w written]] [pw [dict get $w fresh]]]
@@ -512,9 +522,9 @@ proc strand::leakbench::section {corner m signoff maxpct} {
     if {$signoff ne "" && [file readable $signoff]} {
         set items [signoff_items $signoff $cname]
         if {[llength $items] == 0} {
-            lappend L "`$signoff` holds no leakage item of $cname." ""
+            lappend L "`[shown $signoff]` holds no leakage item of $cname." ""
         } else {
-            lappend L "signoff judges three states a cell at its configured gmin and at 1e-15 and passes a value that matches either (its `arcs` check, factor 1.35). From `$signoff`:" ""
+            lappend L "signoff judges three states a cell at its configured gmin and at 1e-15 and passes a value that matches either (its `arcs` check, factor 1.35). From `[shown $signoff]`:" ""
             lappend L "| signoff item | signoff's text | this bench: written, fresh (pW) |" "|---|---|---|"
             foreach it $items {
                 lassign [split [dict get $it name] /] icell - - iwhen
@@ -532,9 +542,15 @@ proc strand::leakbench::section {corner m signoff maxpct} {
                 lappend L "| [short $icell] $iwhen | [dict get $it text] | $mine |"
             }
             lappend L ""
+            # One state's three figures: inv_1's A where signoff lists it, else its first item.
+            set pick [lindex $sitems 0]
+            foreach it $sitems { if {[short [dict get $it cell]] eq "inv_1" && [lindex [split [dict get $it name] /] end] eq "A"} { set pick $it } }
+            if {[regexp {Liberty gives ([0-9.eE+-]+) pW; all sources in ngspice give ([0-9.eE+-]+) pW at the configured gmin and ([0-9.eE+-]+) pW at 1e-15} [dict get $pick text] -> lw lc lf]} {
+                lappend L "One state's three figures, [short [dict get $pick cell]] [lindex [split [dict get $pick name] /] end]: written $lw pW; signoff's ngspice $lc pW at its configured gmin and $lf pW at 1e-15. The written value matches the 1e-15 figure, which signoff accepts." ""
+            }
         }
     } else {
-        lappend L "No signoff report at `$signoff` for this corner." ""
+        lappend L "No signoff report at `[shown $signoff]` for this corner." ""
     }
     # Studies where the median misses its bound.
     if {$med > $maxpct} {
@@ -564,35 +580,46 @@ proc strand::leakbench::studies {corner m maxpct sitems} {
     lappend L "### Why the median misses $maxpct%" ""
     lappend L "Measured, with no bound or definition changed. Each line is the median over the same [llength $rows] states of |value - shipped| / shipped."
     lappend L ""
-    lappend L "| variant | median |" "|---|---|"
-    lappend L [format "| as judged: all sources, gmin 1e-15, %g C | %.1f%% |" [dict get $corner temp] [dict get $m kit_median_error_pct]]
+    set variants {}
+    lappend variants [format "as judged: all sources, gmin 1e-15, %g C" [dict get $corner temp]] [dict get $m kit_median_error_pct]
     # Sources: the fresh runs' own per-source powers.
     set vpwr [lmap r $rows {expr {100.0 * abs([dict get $r sources VPWR] - [dict get $r shipped]) / [dict get $r shipped]}}]
-    lappend L [format "| VPWR's power alone (the wells, VGND and inputs left out), same runs | %.1f%% |" [median $vpwr]]
+    lappend variants "VPWR's power alone (the wells, VGND and inputs left out), same runs" [median $vpwr]
     set nowell [lmap r $rows {
         set s 0.0
         dict for {port v} [dict get $r sources] { if {$port ni {VPB VNB}} { set s [expr {$s + $v}] } }
         expr {100.0 * abs($s - [dict get $r shipped]) / [dict get $r shipped]}
     }]
-    lappend L [format "| all sources but the wells VPB and VNB, same runs | %.1f%% |" [median $nowell]]
+    lappend variants "all sources but the wells VPB and VNB, same runs" [median $nowell]
     set g12 [study_values $recs $corner 1e-12]
-    lappend L [format "| all sources, gmin 1e-12 (ngspice's default), %g C | %.1f%% |" [dict get $corner temp] [median_against $rows $g12]]
+    lappend variants [format "all sources, gmin 1e-12 (ngspice's default), %g C" [dict get $corner temp]] [median_against $rows $g12]
     set bytemp [dict create]
     foreach t $study_temps {
         set c [dict replace $corner temp $t]
         dict set bytemp $t [study_values $recs $c]
-        lappend L [format "| all sources, gmin 1e-15, %g C | %.1f%% |" $t [median_against $rows [dict get $bytemp $t]]]
+        lappend variants [format "all sources, gmin 1e-15, %g C" $t] [median_against $rows [dict get $bytemp $t]]
     }
+    lappend L "| variant | median |" "|---|---|"
+    set least ""
+    foreach {name v} $variants {
+        lappend L [format "| %s | %.1f%% |" $name $v]
+        if {$least eq "" || $v < [lindex $least 1]} { set least [list $name $v] }
+    }
+    lappend L ""
+    lappend L [format "The least median of these variants is %.1f%% (%s)%s." [lindex $least 1] [lindex $least 0] \
+        [expr {[lindex $least 1] > $maxpct ? ", so none of them brings the median within $maxpct%" : ""}]]
     set after [strand::runner::stats]
     lappend L ""
-    lappend L [format "The gmin and temperature variants ran the leakage stage's decks (all states of a cell in one deck, cache allowed): %d decks run, %d served from the cache, %.0f s wall." \
-        [expr {[dict get $after decks] - [dict get $before decks]}] [expr {[dict get $after cached] - [dict get $before cached]}] \
+    set nrun [expr {[dict get $after decks] - [dict get $before decks]}]
+    set ncached [expr {[dict get $after cached] - [dict get $before cached]}]
+    lappend L [format "The gmin and temperature variants use the leakage stage's decks (all states of a cell in one deck, results cached by deck text): %d decks, of which the report run of %s UTC ran %d and took %d from the cache, in %.0f s wall." \
+        [expr {$nrun + $ncached}] [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] $nrun $ncached \
         [expr {([clock milliseconds] - $t0) / 1000.0}]]
     lappend L ""
     # Share of the power the n-well takes.
-    set wellshare [lmap r $rows {expr {[dict get $r sources VPB] / [dict get $r fresh]}}]
+    set wellshare [lmap r $rows {expr {[dict exists $r sources VPB] ? [dict get $r sources VPB] / [dict get $r fresh] : 0.0}}]
     set big [llength [lmap x $wellshare {expr {$x > 0.5 ? 1 : [continue]}}]]
-    lappend L [format "Sources: in %d of %d states the n-well source VPB delivers more than half of the power (the reverse-biased PMOS drain junctions on a node at 0 V); VPWR alone carries a median %.2g of the total." \
+    lappend L [format "Sources: in %d of %d states the n-well bias VPB delivers more than half of the power (VPB reaches the circuit only through the PMOS bulk terminals, so this is junction and bulk current); VPWR alone carries a median %.2g of the total." \
         $big [llength $rows] [median [lmap r $rows {expr {[dict get $r sources VPWR] / [dict get $r fresh]}}]]]
     lappend L ""
     # gmin against signoff's configured one.
@@ -605,8 +632,16 @@ proc strand::leakbench::studies {corner m maxpct sitems} {
             set mine "-"
             if {[dict exists $g12 [dict get $it cell] [dict get $it index]]} { set mine "[pw [dict get $g12 [dict get $it cell] [dict get $it index]]] pW" }
             lappend L "| [short [dict get $it cell]] [lindex [split [dict get $it name] /] end] | $cfg | $mine |"
+            if {$cfg ne "-" && $mine ne "-"} {
+                set a [lindex $cfg 0]; set b [lindex $mine 0]
+                lappend gdiff [expr {abs($b - $a) / $a}]
+            }
         }
         lappend L ""
+        if {[info exists gdiff]} {
+            lappend L [format "At gmin 1e-12 this study reproduces signoff's configured-gmin figures within %.2g%% (worst of %d states, at their printed 4 digits)." \
+                [expr {100 * [tcl::mathfunc::max {*}$gdiff]}] [llength $gdiff]] ""
+        }
     }
     # The shipped values' own spread: states that this bench finds within 1% of each other.
     lappend L "The shipped values' own spread: groups of states of one cell whose fresh values lie within 1% of each other, with the spread of the shipped values of the same states:" ""
@@ -678,7 +713,7 @@ proc strand::leakbench::report {args} {
         -signoff [file join [strand::root] build signoff hd_plain report.json] -netlist "" -maxpct 40] $args]
     set L {}
     lappend L "# Leakage per state: the written values against fresh DC runs and the shipped Liberty" ""
-    lappend L "Generated by `strand::leakbench::report` (tcl/strand/leakbench.tcl) from the `leakage` bench's runs named in each section; the plot (written against shipped, per state) is `[file join build leakbench [file tail [dict get $o -png]]]`, not committed."
+    lappend L "Generated by `strand::leakbench::report` (tcl/strand/leakbench.tcl), run [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, from the `leakage` bench's runs named in each section; the plot (written against shipped, per state) is `[file join build leakbench [file tail [dict get $o -png]]]`, not committed."
     lappend L ""
     lappend L "## What is counted" ""
     lappend L "- States: every input state of every cell of the judged library (2^n a cell of n inputs). Each written `leakage_power` group's `when` is matched to the one input state in which it holds, as a Boolean expression over the cell's inputs (from the netlist by `strand::netlist::read` and `strand::ccc::build`); the shipped library's `when`s are matched the same way, so their own order of literals does not matter. A state missing on either side fails the bench."
@@ -720,7 +755,7 @@ proc strand::leakbench::plot {data png} {
     }
     lappend plots "x with lines lc rgb 'black' title 'written = shipped'" \
         "1.4*x with lines dt 2 lc rgb 'gray' title '+/-40%'" "0.6*x with lines dt 2 lc rgb 'gray' notitle"
-    set gp [join [list "set terminal pngcairo size 800,600" "set output '$png'" "set logscale xy" \
+    set gp [join [list "set terminal pngcairo size 800,600" "set termoption noenhanced" "set output '$png'" "set logscale xy" \
         "set xlabel 'shipped leakage_power (pW)'" "set ylabel 'written leakage_power (pW)'" \
         "set key top left" "set grid" "set title 'leakage per state: strand-scout against the shipped Liberty'" \
         "plot [join $plots {, }]"] \n]

@@ -75,7 +75,7 @@ proc strand::tristate::crossing {times values driven vdd} {
         }
         set pt $tt; set pv $vv
     }
-    error "tristate: the output never moves [expr {$strand::tristate::move * 100}]% of VDD from its driven level [format %.4g $v0] V"
+    error [format "tristate: the output never moves %g%% of VDD from its driven level %.4g V" [expr {$strand::tristate::move * 100}] $v0]
 }
 
 # Judges a disable job's levels: V0 at the start (driven, under the pull) and VE at the end. Returns

@@ -58,3 +58,13 @@ record are SI-free engineering units of the Liberty header: ns, pF, V, nW, and u
 | `tables` | list of dicts `related pin sense when sdf_cond index_1 index_2 cell_rise cell_fall rise_transition fall_transition`: index_1 the input transition (ns), index_2 the load (pF), each table a list of rows over index_1, each row a list over index_2, in ns. A table whose `when` is empty is the group without `when`, holding entry by entry the largest over the states of that sense |
 | `probes` | the (slew, load) points used by refinement, per group, never reused as unseen points |
 | `left_out` | arcs left out of the library, with the reason and the measured error |
+
+## tristate (`tristate.tcl`)
+`strand::tristate::run RECS CORNER` adds these keys to each record with `three_state_arcs` (the
+others pass unchanged). It reads the timing stage's `groups` where they are there.
+
+| key | meaning |
+|---|---|
+| `tristate_index` | dict output -> dict `index_1 index_2 from`: the index of the output's three-state tables; `from` is `timing` (the index of the record's timing group for that output with the most points: the data arcs' refined index) or `own` (7 x 7, geometric from 10 ps to `default_max_transition` and from 0.5 fF to the output's `max_capacitance`, where the record has no group for it) |
+| `tristate_tables` | list of dicts `related pin type sense when sdf_cond index_1 index_2` and tables: `type` `three_state_enable` or `three_state_disable`, `sense` that of the arcs; one per arc of `three_state_arcs` (its `when`, `sdf_cond`) holding the kinds of the level its state drives, and one per related pin, output, type and sense without `when` holding, kind by kind, the largest over the states that have it. Enable: Z to 1 is `cell_rise` and `rise_transition`, Z to 0 `cell_fall` and `fall_transition`, tables over index_1 x index_2 (ns), measured with the output held at the other rail until the input's ramp starts. Disable: 0 to Z is `cell_rise`, 1 to Z `cell_fall`, tables (ns) from the input's threshold to the output's having moved 10% of VDD from its driven level (its DC level under the pull) with the load and a 10 kOhm pull to the other rail; `rise_transition` / `fall_transition` are scalars of 0 (`strand::tristate::disable_transition` says why) |
+| `zcap` | dict output -> dict `rise fall capacitance` (pF): with the output's driver off, the charge a source on the output pin delivers over a full swing / VDD, rise and fall apart, the largest over the input vectors where the output is Z; `capacitance` their mean. The Liberty writer writes it as the output's `capacitance` |
