@@ -37,19 +37,9 @@ test tristate-2.2 {driving 0: just past the target has moved, just inside has no
 test tristate-2.3 {driving 1: just past the target has moved, just inside has not} -body {
     list [strand::tristate::moved 1.417 1.2369 1 1.8] [strand::tristate::moved 1.417 1.2371 1 1.8]
 } -result {1 0}
-test tristate-2.4 {a waveform's crossing: interpolated in the sample that passes the target} -body {
-    format %.4f [strand::tristate::crossing {0 1 2 3} {0.125 0.2 0.3049 0.5051} 0 1.8]
-} -result 2.0005
-test tristate-2.5 {a waveform that ends just past the target crosses; just inside, it never does} -body {
-    list [format %.3f [strand::tristate::crossing {0 1 2} {1.417 1.3 1.2369} 1 1.8]] \
-        [catch {strand::tristate::crossing {0 1 2} {1.417 1.3 1.2371} 1 1.8} msg] $msg
-} -result {1.998 1 {tristate: the output never moves 10% of VDD from its driven level 1.417 V}}
-test tristate-2.6 {a driven level that is neither 0 nor 1, or a level that is not a number, fails} -body {
+test tristate-2.4 {a driven level that is neither 0 nor 1, or a level that is not a number, fails} -body {
     list [catch {strand::tristate::target 0.1 Z 1.8} m1] $m1 [catch {strand::tristate::moved 0.1 0.3x 0 1.8} m2] $m2
 } -result {1 {tristate: driven level 'Z' is neither 0 nor 1} 1 {tristate: level '0.3x' is not a number}}
-test tristate-2.7 {a waveform of unequal lists fails} -body {
-    strand::tristate::crossing {0 1 2} {0.1 0.2} 0 1.8
-} -returnCodes error -result {tristate: a waveform needs as many times as values, at least two}
 
 # --- judging a job's levels -------------------------------------------------------------------
 test tristate-3.1 {disable: a driven level just inside 35% of VDD from its rail is driven; just past is a hard fault} -body {
@@ -133,8 +123,8 @@ test tristate-5.3 {a Z capacitance job joins the source, with no load and no pul
 } -result {q {{alter @vi_a[pwl] = [ 0 1.8 1 1.8 ]} {alter @vi_te_b[pwl] = [ 0 1.8 1 1.8 ]} {alter cload = 0} {alter @vgpull[pwl] = [ 0 0 1 0 ]} {alter @vrpull[pwl] = [ 0 0 1 0 ]} {alter rout = 0.001} {alter @vout[pwl] = [ 0 1.8 2e-11 1.8 1.03333e-10 0 ]}}}
 
 # --- ngspice: the kit's ebufn_4 ---------------------------------------------------------------
-# The record: the kit's netlist, its CCCs, a hand truth table (Z = A where TE_B = 0, else Z: the
-# logic stage's result, tested in logic.test) and its arcs; a 2 x 2 index given as a timing group.
+# The record: the kit's netlist, its CCCs, a hand truth table (Z = A where TE_B = 0, else Z, as
+# `strand-scout function ebufn_4` derives it) and its arcs; a 2 x 2 index given as a timing group.
 proc ebufn_results {} {
     global corner ebufn_rec ebufn_check
     if {[info exists ebufn_check]} return
@@ -156,7 +146,8 @@ test tristate-6.1 {ebufn_4: six three-state tables on the timing group's index, 
 
 # Each figure moves the way the load moves it: enable delays and transitions and disable delays
 # grow with the load (the disable pull's 10 kOhm x 0.2 pF is 2 ns); Z's capacitance lies between
-# 1 fF and 20 fF (four output devices' drains and the stack node behind them).
+# 1 fF and 20 fF (the output devices' drains and, through those left conducting, the stack node
+# behind them).
 test tristate-6.2 {ebufn_4: every table grows with the load; zcap within 1 fF and 20 fF} -body {
     ebufn_results
     set bad {}

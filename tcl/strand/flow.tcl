@@ -6,7 +6,13 @@ namespace eval strand::flow {
     # inverter, DR-9, and its mapper crashes on one without a buffer, DR-19).
     variable cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o2bb2ai_4
-        sky130_fd_sc_hd__buf_1}
+        sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__ebufn_4}
+    # The three-state groups (three_state_enable, three_state_disable) are measured but not
+    # written yet: the enable tables take the data arcs' index, and signoff found one of them
+    # 7.1% off between grid points (TE_B -> Z when A, rise transition, 1.288 ns, 0.97 fF); the
+    # disable delays disagree with the current-stop check (tests/misses, tristate-6.3). They
+    # stand in signoff/pending by name until each has its own refinement and check.
+    variable write_tristate 0
     variable corner tt_025C_1v80
 }
 
@@ -69,6 +75,26 @@ proc strand::flow::timing {recs corner} {
     return $out
 }
 
+# The three-state stage: enable and disable arcs, and each three-state output's capacitance with
+# its driver off. Unless write_tristate is set, the enable and disable groups move to the
+# record's `tristate_left_out` (with the tables measured), and the written library has none.
+proc strand::flow::tristate {recs corner} {
+    variable write_tristate
+    set out {}
+    foreach rec [strand::tristate::run $recs $corner] {
+        if {!$write_tristate && [dict exists $rec three_state_arcs] && [llength [dict get $rec three_state_arcs]] > 0} {
+            dict set rec tristate_left_out [dict create arcs [dict get $rec three_state_arcs] \
+                tables [dict get $rec tristate_tables] \
+                reason "three-state groups not written yet: the enable tables are not refined on their own index (signoff found TE_B -> Z when A, rise transition, 7.1% off at 1.288 ns, 0.97 fF), and the disable delay disagrees with the current-stop check (tests/misses, tristate-6.3)"]
+            dict set rec three_state_arcs {}
+            dict set rec tristate_tables {}
+        }
+        save $corner $rec
+        lappend out $rec
+    }
+    return $out
+}
+
 # The Liberty writer on finished records.
 proc strand::flow::write {corner recs file} {
     file mkdir [file dirname $file]
@@ -100,6 +126,7 @@ proc strand::flow::lib {cells corner file} {
     }
     set recs [leakage_collect $out $corner $ldecks [lrange $res $n [expr {2 * $n - 1}]]]
     set recs [timing $recs $corner]
+    set recs [tristate $recs $corner]
     write $corner $recs $file
     return [dict create recs $recs seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
 }

@@ -60,24 +60,6 @@ proc strand::tristate::moved {v0 v driven vdd} {
     return [expr {$driven ? $v <= $t : $v >= $t}]
 }
 
-# The first time a waveform (lists TIMES and VALUES) reaches the disable target of its first
-# value, by linear interpolation between samples; an error if it never does.
-proc strand::tristate::crossing {times values driven vdd} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "tristate: a waveform needs as many times as values, at least two"
-    }
-    set v0 [lindex $values 0]
-    set t [target $v0 $driven $vdd]
-    set pt [lindex $times 0]; set pv $v0
-    foreach tt [lrange $times 1 end] vv [lrange $values 1 end] {
-        if {[moved $v0 $vv $driven $vdd]} {
-            return [expr {$pt + ($tt - $pt) * ($t - $pv) / double($vv - $pv)}]
-        }
-        set pt $tt; set pv $vv
-    }
-    error [format "tristate: the output never moves %g%% of VDD from its driven level %.4g V" [expr {$strand::tristate::move * 100}] $v0]
-}
-
 # Judges a disable job's levels: V0 at the start (driven, under the pull) and VE at the end. Returns
 # {} if the job is sound, else {hard reason} (hard 1: the state is wrong, no longer window helps).
 proc strand::tristate::judge_disable {v0 ve driven vdd} {
@@ -109,8 +91,9 @@ proc strand::tristate::judge_enable {vs ve driven vdd} {
 
 # The transition written for a disable arc: a scalar of 0 (both 0 to Z and 1 to Z). After a
 # disable the cell drives no edge: what the net does next is set by the pull or by the next
-# driver's enable arc. The output's slew-threshold time under the 10 kOhm pull is the pull's and
-# the load's (10 kOhm x the load), not the cell's, and for ebufn_4 driving 1 it does not exist
+# driver's enable arc. The output's slew-threshold time under the 10 kOhm pull is the pull's
+# (10 kOhm x the load and the output's own capacitance), not the cell's, and for ebufn_4 driving
+# 1 it does not exist
 # (under the pull the output starts at 1.42 V, below the 80% threshold). OpenSTA merges the
 # slews of all arcs into a pin (the greatest for max analysis), so a positive figure would
 # replace the slew that the data and enable arcs give Z on every path through it once it exceeds
@@ -242,7 +225,7 @@ proc strand::tristate::enable_job {rec corner job arc slew load ext} {
 # disabling value. Returns {lines names}: dd
 # (delay), v0 (the driven level under the pull) and ve (the last value).
 proc strand::tristate::disable_job {rec corner job arc slew load ext} {
-    variable rpull; variable rapart; variable move
+    variable rpull; variable rapart
     set th [strand::timing::thresholds $corner]
     set vdd [dict get $corner vdd]
     set n strand::timing::num
@@ -267,8 +250,8 @@ proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     # A stop at VDD/2 came before the input's threshold at ebufn_4's slowest ramps: driving 1, its
     # output sags through VDD/2 while TE_B still rises (its delay is negative there).
     set near [expr {$d ? "< [$n [expr {0.01 * $vdd}]]" : "> [$n [expr {0.99 * $vdd}]]"}]
-    # The target: the driven level at the start moved by move x VDD (strand::tristate::target).
-    set step [$n [expr {$d ? -$move * $vdd : $move * $vdd}]]
+    # The target: the driven level at the start, v0, moved as `target` moves it.
+    set step [$n [target 0.0 $d $vdd]]
     lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [$n $t0] $from [$n $t1] $to \]" \
         "save v($xi) v($on)" \
         "stop when v($on) $near" \
@@ -311,7 +294,7 @@ proc strand::tristate::zcap_job {rec corner job o vector edge} {
 # carry at the target: the current stops carrying the pull. Also printed: v0, ic0 (the cell's
 # current at the target before the edge) and ith (the pull's current there).
 proc strand::tristate::current_job {rec corner job arc slew ext} {
-    variable rpull; variable rjoin; variable rapart; variable move
+    variable rpull; variable rjoin; variable rapart
     set th [strand::timing::thresholds $corner]
     set vdd [dict get $corner vdd]
     set n strand::timing::num
@@ -326,7 +309,7 @@ proc strand::tristate::current_job {rec corner job arc slew ext} {
     set vin [expr {[dict get $th [expr {$edge eq "rise" ? "in_rise" : "in_fall"}]] * $vdd}]
     set other [expr {$d ? 0.0 : $vdd}]
     set g [expr {1.0 / $rpull}]
-    set step [$n [expr {$d ? -$move * $vdd : $move * $vdd}]]
+    set step [$n [target 0.0 $d $vdd]]
     # The cell's current out of the held pin: the source's current flows into its + node from the
     # circuit, so a cell driving 1 gives +i(vout) and one driving 0 takes -i(vout).
     set sign [expr {$d ? 1 : -1}]
