@@ -236,19 +236,12 @@ test paths-chain-4.6 {a net named as an open output's node fails} -body {
     strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire open_u1_Y;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(open_u1_Y));\nsky130_fd_sc_hd__inv_1 u2 (.A(open_u1_Y), .Y(y));\nendmodule\n"]
 } -returnCodes error -match glob -result {paths: *: net name open_u1_Y is kept for open outputs}
 
-# The cells of signoff/hd_plain.toml's [library] table (its `cells` list).
+# The cells of the committed tt_025C_1v80 library, which the bench judges (a cell of the
+# configuration left out of the library, such as ebufn_4 now, is not on the chain).
 proc toml_cells {} {
-    set file [file join [strand::root] signoff hd_plain.toml]
-    set f [open $file]; set text [read $f]; close $f
-    set table ""
-    set cells {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\[} $line]} { set table [string trim $line]; continue }
-        if {$table eq "\[library\]" && [regexp {^\s*cells\s*=\s*\[(.*)\]\s*$} $line -> list]} {
-            set cells [lmap {- c} [regexp -all -inline {"([^"]+)"} $list] {set c}]
-        }
-    }
-    if {[llength $cells] == 0} { error "no cells list in the \[library\] table of $file" }
+    set file [file join [strand::root] liberty plain tt_025C_1v80 strand_hd.lib]
+    set cells [strand::mapping::lib_cells $file]
+    if {[llength $cells] == 0} { error "no cell in $file" }
     return $cells
 }
 

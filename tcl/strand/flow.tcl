@@ -88,6 +88,10 @@ proc strand::flow::tristate {recs corner} {
                 reason "three-state groups not written yet: the enable tables are not refined on their own index (signoff found TE_B -> Z when A, rise transition, 7.1% off at 1.288 ns, 0.97 fF), and the disable delay disagrees with the current-stop check (tests/misses, tristate-6.3)"]
             dict set rec three_state_arcs {}
             dict set rec tristate_tables {}
+            # A cell whose model misses is left out of the written library whole (section 8):
+            # a library with ebufn_4 but without its three-state arcs would differ from the
+            # shipped arc set.
+            dict lappend rec left_out [dict create what cell reason [dict get $rec tristate_left_out reason]]
         }
         save $corner $rec
         lappend out $rec
