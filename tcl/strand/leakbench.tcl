@@ -349,8 +349,9 @@ proc strand::leakbench::bench {corner libfile netfile {keep 1}} {
     if {$keep} {
         set p [result_path [dict get $m corner]]
         file mkdir [file dirname $p]
-        set f [open $p.tmp w]; puts $f $m; close $f
-        file rename -force $p.tmp $p
+        # A temporary name of this process's own: signoff may run the bench twice at once.
+        set f [open $p.[pid].tmp w]; puts $f $m; close $f
+        file rename -force $p.[pid].tmp $p
     }
     puts [format "fresh_worst_share = %.4f" [dict get $m fresh_worst_share]]
     puts [format "kit_median_error_pct = %.2f" [dict get $m kit_median_error_pct]]

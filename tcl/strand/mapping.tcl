@@ -245,7 +245,10 @@ proc strand::mapping::bench {libfile {designs ""}} {
     foreach rtl $designs { lappend tops [top_of $rtl] }
     if {[llength [lsort -unique $tops]] != [llength $tops]} { error "mapping: two designs share a top module name: $tops" }
     set base $workdir
-    if {$base eq ""} { set base [file join [strand::root] build mapping] }
+    # A folder of this process's own: signoff may run the bench twice at once, and two runs
+    # writing one design's netlist in one folder make one of them read the other's (seen once as
+    # "yosys wrote no mapped netlist").
+    if {$base eq ""} { set base [file join [strand::root] build mapping [pid] [file tail [file dirname [file normalize $libfile]]]] }
     set failures 0
     foreach rtl $designs top $tops {
         set r [design $libfile $rtl [file join $base $top]]

@@ -170,3 +170,19 @@ beside it from its eleventh minute on: install 5 s; tests 121 s (336 passed); `m
 seven-cell library afresh, 788 s (146 decks, 5,405 core-seconds, 3 decks served from the cache
 the tests had filled); signoff 161 s (`SIGNOFF OPEN`, only the not-built leakage rows open;
 `rebuilt` holds the committed library to the fresh one); in all 1,075 s, within 30 minutes.
+
+## The tt_100C_1v80 library and ebufn_4
+
+- tt_100C_1v80 (`tclsh bin/strand-scout lib -corner tt_100C_1v80 -out build/lib/plain/tt_100C_1v80/strand_hd.lib`,
+  cold, seven cells, at commit 1390a23's timing code, with a CI run of the project and helpers'
+  benches beside it): 968 s wall, 6,848 core-seconds, 140 decks. Header from the shipped tt
+  Liberty at 100 C; committed as `liberty/plain/tt_100C_1v80/strand_hd.lib`, which CI does not
+  rebuild and signoff judges at every landing.
+- ebufn_4 (both corners, then the rest from the cache: 60 s and 85 s): its data arc A -> Z
+  (enabled, TE_B = 0) refined to 10 x 8; `three_state` `TE_B`; Z's capacitance with the driver
+  off 6.14 fF (rise 6.35, fall 5.94; shipped 5.20 fF); its three_state_enable and
+  three_state_disable groups measured (8 decks, 324 jobs, 83 core-seconds at 100 C). The cell is
+  left out of both written libraries, and stands in `signoff/pending` with the reasons: a signoff
+  trial on a library with its three-state groups found TE_B -> Z when A, rise transition, 7.1%
+  off between grid points (1.288 ns, 0.97 fF; the enable groups took the data arc's index), and
+  the disable delay disagrees with the current-stop check (DR-20, DR-21).
