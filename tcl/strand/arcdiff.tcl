@@ -188,30 +188,7 @@ proc strand::arcdiff::describe {cell d} {
 
 # Runs OpenSTA (sta/arcs.tcl) on LIBFILE and SHIPPED; returns its output.
 proc strand::arcdiff::run_sta {libfile shipped} {
-    set exe [auto_execok sta]
-    if {$exe eq ""} { error "arcdiff: no sta (OpenSTA) on the PATH" }
-    set script [file join [strand::root] sta arcs.tcl]
-    if {![file isfile $script]} { error "arcdiff: no $script" }
-    set text ""
-    append text [list set arcs_lib [file normalize $libfile]] \n
-    append text [list set arcs_ref [file normalize $shipped]] \n
-    append text [list source $script] \n
-    set f [file tempfile tmp /tmp/strand_arcs_sta.tcl]
-    puts -nonewline $f $text
-    close $f
-    try {
-        set status [catch {exec {*}$exe -no_init -no_splash -exit $tmp 2>@1} out opts]
-    } finally {
-        file delete $tmp
-    }
-    if {$status} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "arcdiff: sta exited with status [lindex $code 2]:\n$out"
-        }
-        error "arcdiff: sta failed: $out"
-    }
-    return $out
+    return [strand::sta::run arcdiff arcs.tcl [dict create arcs_lib [file normalize $libfile] arcs_ref [file normalize $shipped]]]
 }
 
 # Parses the output of sta/arcs.tcl. Returns a dict: lib NAME, ref NAME, cells (list, in the

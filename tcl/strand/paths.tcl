@@ -121,32 +121,9 @@ proc strand::paths::read_chain {file} {
 
 # Runs OpenSTA on sta/paths.tcl for the chain. Returns the parsed delays (see parse_sta).
 proc strand::paths::sta_delays {libfile chainfile chain slews loads} {
-    set exe [auto_execok sta]
-    if {$exe eq ""} { error "paths: no sta (OpenSTA) on the PATH" }
-    set script [file join [strand::root] sta paths.tcl]
-    if {![file isfile $script]} { error "paths: no $script" }
-    set text ""
-    foreach {var value} [list lib [file normalize $libfile] verilog [file normalize $chainfile] \
+    set out [strand::sta::run paths paths.tcl [list lib [file normalize $libfile] verilog [file normalize $chainfile] \
             top [dict get $chain top] in [dict get $chain in] out [dict get $chain out] \
-            slews $slews loads $loads] {
-        append text [list set $var $value] \n
-    }
-    append text [list source $script] \n
-    set f [file tempfile tmp /tmp/strand_paths_sta.tcl]
-    puts -nonewline $f $text
-    close $f
-    try {
-        set status [catch {exec {*}$exe -no_init -no_splash -exit $tmp 2>@1} out opts]
-    } finally {
-        file delete $tmp
-    }
-    if {$status} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "paths: sta exited with status [lindex $code 2]:\n$out"
-        }
-        error "paths: sta failed: $out"
-    }
+            slews $slews loads $loads]]
     return [parse_sta $out $slews $loads]
 }
 

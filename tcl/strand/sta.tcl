@@ -1,0 +1,31 @@
+# sta.tcl: runs OpenSTA (`sta`) on one of the project's scripts in sta/, with Tcl variables set
+# before it, and returns what it printed. The benches parse that output themselves.
+namespace eval strand::sta {}
+
+# WHO names the caller in errors; SCRIPT is a file name in sta/; VARS a dict of variables the
+# script reads. A missing sta or script, or a non-zero exit, is an error.
+proc strand::sta::run {who script vars} {
+    set exe [auto_execok sta]
+    if {$exe eq ""} { error "$who: no sta (OpenSTA) on the PATH" }
+    set path [file join [strand::root] sta $script]
+    if {![file isfile $path]} { error "$who: no $path" }
+    set text ""
+    dict for {var value} $vars { append text [list set $var $value] \n }
+    append text [list source $path] \n
+    set f [file tempfile tmp /tmp/strand_sta.tcl]
+    puts -nonewline $f $text
+    close $f
+    try {
+        set status [catch {exec {*}$exe -no_init -no_splash -exit $tmp 2>@1} out opts]
+    } finally {
+        file delete $tmp
+    }
+    if {$status} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "$who: sta exited with status [lindex $code 2]:\n$out"
+        }
+        error "$who: sta failed: $out"
+    }
+    return $out
+}
