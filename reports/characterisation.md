@@ -171,6 +171,14 @@ seven-cell library afresh, 788 s (146 decks, 5,405 core-seconds, 3 decks served 
 the tests had filled); signoff 161 s (`SIGNOFF OPEN`, only the not-built leakage rows open;
 `rebuilt` holds the committed library to the fresh one); in all 1,075 s, within 30 minutes.
 
+The same on commit e2e953b (eight cells, ebufn_4 measured with its three-state arcs and left out
+of the written library; both corners judged), with nothing else running: install 3 s; tests
+143 s (416, one of them the listed miss tristate-6.3); `make lib` 518 s (161 decks, 3,753
+core-seconds, the eight cells cold: the only cold run of the characterisation with nothing
+beside it, at most 8 minutes missed by 38 s with a cell more than the budget counts); signoff
+97 s at both corners (`SIGNOFF OPEN`: ebufn_4's absence and the leakage kit median open); in all
+761 s.
+
 ## The tt_100C_1v80 library and ebufn_4
 
 - tt_100C_1v80 (`tclsh bin/strand-scout lib -corner tt_100C_1v80 -out build/lib/plain/tt_100C_1v80/strand_hd.lib`,
