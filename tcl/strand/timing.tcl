@@ -261,85 +261,116 @@ proc strand::timing::weight {rec} {
     return [expr {max(0.2, [llength [dict get $rec devices]] / 10.0)}]
 }
 
-# Simulates POINTS (list of dicts: rec arc slew load) and returns, per point, a dict
-# cell_rise cell_fall rise_transition fall_transition (ns). A job whose measurement did not
-# trigger or whose output did not settle is run again with its windows doubled, at most twice;
-# then the run fails.
-proc strand::timing::simulate {corner points {label arcs}} {
+# Runs ITEMS (list of dicts, each with `rec`) as jobs of decks and returns, per item, the value
+# its judge gives. Command prefixes, each called with the arguments after it:
+#   GROUP item                      the deck group {cell pin}: one netlist and one output a deck
+#   JOB rec item jobname ext        {lines names}: the job's control lines and the results it prints
+#   DECK rec pin label joblines     the deck text
+#   JUDGE item results              {hard why value}: why non-empty where the job did not trigger
+#                                   or settle (run again with its windows doubled), hard where it
+#                                   can never pass (an error at once)
+#   DESCRIBE item                   the item in words, for errors
+# Job names are PREFIX and the item's number. A job that misses runs again at most `extensions`
+# times; then the run fails. Used by the arc tables here and the three-state arcs (tristate.tcl).
+proc strand::timing::run_jobs {corner items label prefix group job deck judge describe} {
     variable extensions
-    variable settled
-    set th [thresholds $corner]
-    set vdd [dict get $corner vdd]
-    set out [lrepeat [llength $points] {}]
+    set out [lrepeat [llength $items] {}]
     set pending {}
-    for {set i 0} {$i < [llength $points]} {incr i} { lappend pending $i }
+    for {set i 0} {$i < [llength $items]} {incr i} { lappend pending $i }
     for {set ext 0} {[llength $pending] > 0} {incr ext} {
         if {$ext > $extensions} {
-            set p [lindex $points [lindex $pending 0]]
-            error "timing: [llength $pending] transients did not trigger or settle after $extensions extensions, e.g. [dict get $p rec cell] [dict get $p arc related]->[dict get $p arc pin] [dict get $p arc when] at slew [dict get $p slew] ns, load [dict get $p load] pF: [dict get $p why]"
+            set it [lindex $items [lindex $pending 0]]
+            error "[lindex $prefix 0]: [llength $pending] transients did not trigger or settle after $extensions extensions, e.g. [{*}$describe $it]: [dict get $it why]"
         }
-        # Group by cell and output: one netlist and one load a deck.
         set groups [dict create]
         set weights [dict create]
         foreach i $pending {
-            set p [lindex $points $i]
-            set g [list [dict get $p rec cell] [dict get $p arc pin]]
+            set it [lindex $items $i]
+            set g [{*}$group $it]
             dict lappend groups $g $i
-            dict set weights $g [weight [dict get $p rec]]
+            dict set weights $g [weight [dict get $it rec]]
         }
         set decks {}
         set deckitems {}
         foreach gc [chunks $groups $weights] {
             lassign $gc g chunk
-            set rec [dict get [lindex $points [lindex $chunk 0]] rec]
-            set pin [lindex $g 1]
+            set rec [dict get [lindex $items [lindex $chunk 0]] rec]
             set joblines {}
             set jobs [dict create]
             foreach i $chunk {
-                set p [lindex $points $i]
-                lassign [arc_job $rec $corner j$i [dict get $p arc] [dict get $p slew] [dict get $p load] $ext] lines names
+                lassign [{*}$job $rec [lindex $items $i] [lindex $prefix 1]$i $ext] lines names
                 lappend joblines {*}$lines
-                dict set jobs j$i $names
+                dict set jobs [lindex $prefix 1]$i $names
             }
-            set saves [concat [dict get $rec inputs] [list $pin]]
-            lappend decks [dict create name "[dict get $rec cell] $pin $label ([llength $chunk] jobs, extension $ext)" \
-                text [arc_deck $rec $corner "$label, extension $ext" $saves $joblines] jobs $jobs]
+            lappend decks [dict create name "[lindex $g 0] [lindex $g 1] $label ([llength $chunk] jobs, extension $ext)" \
+                text [{*}$deck $rec [lindex $g 1] "$label, extension $ext" $joblines] jobs $jobs]
             lappend deckitems $chunk
         }
         set res [strand::runner::run $decks -tolerant 1 -label "$label[expr {$ext ? " (extension $ext)" : ""}]"]
         set next {}
         foreach chunk $deckitems r $res {
             foreach i $chunk {
-                set p [lindex $points $i]
-                set why ""
-                if {![dict exists $r j$i]} {
-                    set why "no result"
+                set it [lindex $items $i]
+                set name [lindex $prefix 1]$i
+                if {![dict exists $r $name]} {
+                    set hard 0
+                    set why [expr {[dict exists $r __error__] ? [dict get $r __error__] : "no result"}]
                 } else {
-                    set m [dict get $r j$i]
-                    foreach n {cr cf tr tf v1 v2} { if {![dict exists $m $n]} { set why "no $n" } }
-                    if {$why eq ""} {
-                        set first [outval [dict get $p rec] [dict get $p arc pin] [dict get $p arc state] [dict get $p arc related] 1]
-                        set v1want [expr {$first ? $vdd : 0.0}]
-                        set v2want [expr {$first ? 0.0 : $vdd}]
-                        if {abs([dict get $m v1] - $v1want) > $settled * $vdd} { set why "output at [dict get $m v1] V at the end of the rising input's transient" }
-                        if {abs([dict get $m v2] - $v2want) > $settled * $vdd} { set why "output at [dict get $m v2] V at the end of the falling input's transient" }
-                    }
+                    lassign [{*}$judge $it [dict get $r $name]] hard why value
                 }
                 if {$why ne ""} {
-                    if {[dict exists $r __error__] && $why eq "no result"} { set why [dict get $r __error__] }
-                    lset points $i [dict replace $p why $why]
+                    if {$hard} { error "[lindex $prefix 0]: [{*}$describe $it]: $why" }
+                    lset items $i [dict replace $it why $why]
                     lappend next $i
                     continue
                 }
-                set d [expr {[dict get $th derate]}]
-                lset out $i [dict create \
-                    cell_rise [expr {[dict get $m cr] * 1e9}] cell_fall [expr {[dict get $m cf] * 1e9}] \
-                    rise_transition [expr {[dict get $m tr] * 1e9 / $d}] fall_transition [expr {[dict get $m tf] * 1e9 / $d}]]
+                lset out $i $value
             }
         }
         set pending $next
     }
     return $out
+}
+
+# Simulates POINTS (list of dicts: rec arc slew load) and returns, per point, a dict
+# cell_rise cell_fall rise_transition fall_transition (ns). A job whose measurement did not
+# trigger or whose output did not settle is run again with its windows doubled, at most twice;
+# then the run fails.
+proc strand::timing::simulate {corner points {label arcs}} {
+    return [run_jobs $corner $points $label {timing j} strand::timing::arc_group \
+        [list strand::timing::arc_item_job $corner] [list strand::timing::arc_item_deck $corner] \
+        [list strand::timing::arc_judge $corner] strand::timing::arc_describe]
+}
+
+proc strand::timing::arc_group {p} { return [list [dict get $p rec cell] [dict get $p arc pin]] }
+
+proc strand::timing::arc_describe {p} {
+    return "[dict get $p rec cell] [dict get $p arc related]->[dict get $p arc pin] [dict get $p arc when] at slew [dict get $p slew] ns, load [dict get $p load] pF"
+}
+
+proc strand::timing::arc_item_deck {corner rec pin label joblines} {
+    return [arc_deck $rec $corner $label [concat [dict get $rec inputs] [list $pin]] $joblines]
+}
+
+proc strand::timing::arc_item_job {corner rec p name ext} {
+    return [arc_job $rec $corner $name [dict get $p arc] [dict get $p slew] [dict get $p load] $ext]
+}
+
+# Judges an arc job's results M: every figure there and the output settled at the rail it drives
+# after each edge; the value is the four table entries in ns.
+proc strand::timing::arc_judge {corner p m} {
+    variable settled
+    set vdd [dict get $corner vdd]
+    foreach n {cr cf tr tf v1 v2} { if {![dict exists $m $n]} { return [list 0 "no $n" {}] } }
+    set first [outval [dict get $p rec] [dict get $p arc pin] [dict get $p arc state] [dict get $p arc related] 1]
+    set v1want [expr {$first ? $vdd : 0.0}]
+    set v2want [expr {$first ? 0.0 : $vdd}]
+    if {abs([dict get $m v1] - $v1want) > $settled * $vdd} { return [list 0 "output at [dict get $m v1] V at the end of the rising input's transient" {}] }
+    if {abs([dict get $m v2] - $v2want) > $settled * $vdd} { return [list 0 "output at [dict get $m v2] V at the end of the falling input's transient" {}] }
+    set d [dict get [thresholds $corner] derate]
+    return [list 0 "" [dict create \
+        cell_rise [expr {[dict get $m cr] * 1e9}] cell_fall [expr {[dict get $m cf] * 1e9}] \
+        rise_transition [expr {[dict get $m tr] * 1e9 / $d}] fall_transition [expr {[dict get $m tf] * 1e9 / $d}]]]
 }
 
 # --- max_capacitance -------------------------------------------------------------------------

@@ -349,77 +349,42 @@ proc strand::tristate::deck {rec corner o label joblines} {
 # doubled, at most strand::timing::extensions times; then, or at once for a hard fault (the state
 # is wrong), the run fails. Returns the results, one dict per item.
 proc strand::tristate::simulate {corner items label} {
-    set vdd [dict get $corner vdd]
-    set out [lrepeat [llength $items] {}]
-    set pending {}
-    for {set i 0} {$i < [llength $items]} {incr i} { lappend pending $i }
-    for {set ext 0} {[llength $pending] > 0} {incr ext} {
-        if {$ext > $strand::timing::extensions} {
-            set it [lindex $items [lindex $pending 0]]
-            error "tristate: [llength $pending] transients did not trigger or settle after $strand::timing::extensions extensions, e.g. [describe $it]: [dict get $it why]"
-        }
-        set groups [dict create]; set weights [dict create]
-        foreach i $pending {
-            set it [lindex $items $i]
-            set g [list [dict get $it rec cell] [pin_of $it]]
-            dict lappend groups $g $i
-            dict set weights $g [strand::timing::weight [dict get $it rec]]
-        }
-        set decks {}; set deckitems {}
-        foreach gc [strand::timing::chunks $groups $weights] {
-            lassign $gc g chunk
-            set rec [dict get [lindex $items [lindex $chunk 0]] rec]
-            set joblines {}; set jobs [dict create]
-            foreach i $chunk {
-                set it [lindex $items $i]
-                set job t$i
-                switch -- [dict get $it kind] {
-                    enable { lassign [enable_job $rec $corner $job [dict get $it arc] [dict get $it slew] [dict get $it load] $ext] lines names }
-                    disable { lassign [disable_job $rec $corner $job [dict get $it arc] [dict get $it slew] [dict get $it load] $ext] lines names }
-                    zcap { lassign [zcap_job $rec $corner $job [dict get $it pin] [dict get $it vector] [dict get $it edge]] lines names }
-                    current { lassign [current_job $rec $corner $job [dict get $it arc] [dict get $it slew] $ext] lines names }
-                    default { error "tristate: unknown job kind [dict get $it kind]" }
-                }
-                lappend joblines {*}$lines
-                dict set jobs $job $names
-            }
-            lappend decks [dict create name "[lindex $g 0] [lindex $g 1] $label ([llength $chunk] jobs, extension $ext)" \
-                text [deck $rec $corner [lindex $g 1] "$label, extension $ext" $joblines] jobs $jobs]
-            lappend deckitems $chunk
-        }
-        set res [strand::runner::run $decks -tolerant 1 -label "$label[expr {$ext ? " (extension $ext)" : ""}]"]
-        set next {}
-        foreach chunk $deckitems r $res {
-            foreach i $chunk {
-                set it [lindex $items $i]
-                set why ""; set hard 0
-                if {![dict exists $r t$i]} {
-                    set why [expr {[dict exists $r __error__] ? [dict get $r __error__] : "no result"}]
-                } else {
-                    set m [dict get $r t$i]
-                    switch -- [dict get $it kind] {
-                        enable { lassign [judge_enable [dict get $m vs] [dict get $m ve] [dict get $it arc driven] $vdd] hard why }
-                        disable { lassign [judge_disable [dict get $m v0] [dict get $m ve] [dict get $it arc driven] $vdd] hard why }
-                        current {
-                            if {[dict get $m ic0] <= [dict get $m ith]} {
-                                set hard 1
-                                set why [format "held at the disable target the cell carries %.4g A, not more than the pull's %.4g A there" [dict get $m ic0] [dict get $m ith]]
-                            }
-                        }
-                    }
-                }
-                if {$why ne ""} {
-                    if {$hard} { error "tristate: [describe $it]: $why" }
-                    lset items $i [dict replace $it why $why]
-                    lappend next $i
-                    continue
-                }
-                lset out $i [dict get $r t$i]
-            }
-        }
-        set pending $next
+    return [strand::timing::run_jobs $corner $items $label {tristate t} \
+        [list apply {{it} { list [dict get $it rec cell] [strand::tristate::pin_of $it] }}] \
+        [list strand::tristate::item_job $corner] [list strand::tristate::item_deck $corner] \
+        [list strand::tristate::judge $corner] strand::tristate::describe]
+}
+
+# The control lines of one item (run_jobs's JOB).
+proc strand::tristate::item_job {corner rec it job ext} {
+    switch -- [dict get $it kind] {
+        enable { return [enable_job $rec $corner $job [dict get $it arc] [dict get $it slew] [dict get $it load] $ext] }
+        disable { return [disable_job $rec $corner $job [dict get $it arc] [dict get $it slew] [dict get $it load] $ext] }
+        zcap { return [zcap_job $rec $corner $job [dict get $it pin] [dict get $it vector] [dict get $it edge]] }
+        current { return [current_job $rec $corner $job [dict get $it arc] [dict get $it slew] $ext] }
+        default { error "tristate: unknown job kind [dict get $it kind]" }
     }
-    return $out
+}
+
+proc strand::tristate::item_deck {corner rec o label joblines} {
+    return [deck $rec $corner $o $label $joblines]
+}
+
+# Judges one item's results M (run_jobs's JUDGE): {hard why value}, the value being M.
+proc strand::tristate::judge {corner it m} {
+    set vdd [dict get $corner vdd]
+    set hard 0; set why ""
+    switch -- [dict get $it kind] {
+        enable { lassign [judge_enable [dict get $m vs] [dict get $m ve] [dict get $it arc driven] $vdd] hard why }
+        disable { lassign [judge_disable [dict get $m v0] [dict get $m ve] [dict get $it arc driven] $vdd] hard why }
+        current {
+            if {[dict get $m ic0] <= [dict get $m ith]} {
+                set hard 1
+                set why [format "held at the disable target the cell carries %.4g A, not more than the pull's %.4g A there" [dict get $m ic0] [dict get $m ith]]
+            }
+        }
+    }
+    return [list $hard $why $m]
 }
 
 proc strand::tristate::pin_of {it} {
