@@ -114,10 +114,7 @@ proc strand::mapping::yosys_error {code text} {
 }
 
 proc strand::mapping::fill {name map} {
-    set text [slurp [file join [strand::root] yosys $name]]
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text left]} { error "mapping: yosys/$name: $left is not filled" }
-    return $text
+    return [strand::runner::fill mapping yosys $name $map]
 }
 
 proc strand::mapping::write_file {file text} {
@@ -159,8 +156,8 @@ proc strand::mapping::map {libfile rtl top dir} {
     set mapped [file join $dir mapped.v]
     set script [file join $dir map.ys]
     set log [file join $dir map.log]
-    write_file $script [fill map.ys [list @RTL@ [file normalize $rtl] @TOP@ $top \
-        @LIB@ [file normalize $libfile] @RTLIL@ $rtlil @MAPPED@ $mapped]]
+    write_file $script [fill map.ys [list RTL [file normalize $rtl] TOP $top \
+        LIB [file normalize $libfile] RTLIL $rtlil MAPPED $mapped]]
     lassign [run_yosys $script $log] code text
     set r [dict create ok 0 counts {} mapped $mapped log $log]
     if {$code ne "0"} { dict set r why "yosys: [yosys_error $code $text]"; return $r }
@@ -190,8 +187,8 @@ proc strand::mapping::prove {libfile rtl top mapped dir} {
     file mkdir $dir
     set script [file join $dir proof.ys]
     set log [file join $dir proof.log]
-    write_file $script [fill map_proof.ys [list @RTL@ [file normalize $rtl] @TOP@ $top \
-        @LIB@ [file normalize $libfile] @MAPPED@ [file normalize $mapped]]]
+    write_file $script [fill map_proof.ys [list RTL [file normalize $rtl] TOP $top \
+        LIB [file normalize $libfile] MAPPED [file normalize $mapped]]]
     lassign [run_yosys $script $log] code text
     set proved [regexp -line {^SAT proof finished - no model found: SUCCESS!\s*$} $text]
     set disproved [regexp -line {^SAT proof finished - model found: FAIL!\s*$} $text]

@@ -182,14 +182,7 @@ proc strand::proof::yosys_ok {} {
 }
 
 proc strand::proof::fill {name map} {
-    set path [file join [strand::root] yosys $name]
-    if {![file readable $path]} { error "proof: no Yosys template $path" }
-    set f [open $path]; set text [read $f]; close $f
-    set pairs {}
-    dict for {k v} $map { lappend pairs @$k@ $v }
-    set text [string map $pairs $text]
-    if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} { error "proof: template $name: placeholder $left not filled" }
-    return $text
+    return [strand::runner::fill proof yosys $name $map]
 }
 
 # A tool's words in a bench line, with no `=` (signoff reads "name = number" as a figure).

@@ -43,18 +43,24 @@ namespace eval strand::runner {
 
 # --- templates -------------------------------------------------------------------------------
 
-# The text of decks/NAME with each @KEY@ of MAP replaced. An @WORD@ left over is an error.
-proc strand::runner::template {name map} {
-    set path [file join [strand::root] decks $name]
-    if {![file readable $path]} { error "runner: no deck template $path" }
+# The text of FOLDER/NAME (a folder of the project: decks, yosys) with each @KEY@ of MAP replaced
+# by `string map`. A missing template or an @WORD@ left over is an error naming WHO.
+proc strand::runner::fill {who folder name map} {
+    set path [file join [strand::root] $folder $name]
+    if {![file readable $path]} { error "$who: no template $path" }
     set f [open $path]; set text [read $f]; close $f
     set pairs {}
     dict for {k v} $map { lappend pairs @$k@ $v }
     set text [string map $pairs $text]
     if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} {
-        error "runner: template $name: placeholder $left not filled"
+        error "$who: template $name: placeholder $left not filled"
     }
     return $text
+}
+
+# The text of decks/NAME with each @KEY@ of MAP replaced.
+proc strand::runner::template {name map} {
+    return [fill runner decks $name $map]
 }
 
 # The model card of a corner: its own text where the corner carries one (a bench under signoff
@@ -312,7 +318,6 @@ proc strand::runner::run {decks args} {
     set pool [dict create label [dict get $opts -label] total $n done $cached cached $cached failed 0 \
         running {} queue $todo errors {}]
     set workers [jobs]
-    set root [cache_dir]
     # One run folder a worker, under one folder a process, so that concurrent runs never share.
     set rundir [file join [strand::root] build run [pid]]
     for {set w 0} {$w < $workers} {incr w} {
