@@ -1,19 +1,23 @@
 SHELL := /bin/bash
-# strand-scout: thin targets over bin/strand-scout (README.md).
 CORNER ?= tt_025C_1v80
 TCLSH  ?= tclsh
-LIB     = build/lib/plain/$(CORNER)/strand_hd.lib
 STAMP   = @echo "== $@: $$(date -u +%H:%M:%S)"
 
-.PHONY: setup lib check test signoff
+.PHONY: setup lib sample check test signoff
 
 setup:
 	@mkdir -p build
 
-# The main job: characterise the default cells at the default corner.
+# every default cell at one corner, into build/lib/plain/$(CORNER)
 lib: setup
 	$(STAMP) start
-	$(TCLSH) bin/strand-scout lib -corner $(CORNER) -out $(LIB)
+	$(TCLSH) bin/strand-scout lib -corner $(CORNER)
+	$(STAMP) end
+
+# the sample that CI rebuilds afresh, into build/lib/sample/tt_025C_1v80
+sample: setup
+	$(STAMP) start
+	$(TCLSH) bin/strand-scout sample
 	$(STAMP) end
 
 test: setup
@@ -26,6 +30,4 @@ signoff: setup
 	signoff run signoff/hd_plain.toml | tee build/signoff.out; test "$${PIPESTATUS[0]}" = 0
 	$(STAMP) end
 
-# Every test, the library built afresh (signoff's rebuilt check holds the committed one to it),
-# then signoff.
-check: test lib signoff
+check: test sample signoff

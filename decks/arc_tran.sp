@@ -1,7 +1,6 @@
 * strand-scout arc transients: @CELL@, @LABEL@
-* Each edge of the switching input has its own transient from the DC operating point of the
-* state before it; the side inputs hold the job's state. Jobs change sources and the load by
-* alter only.
+* Each edge is its own transient from the DC operating point of the state before it.
+* Jobs change the sources and the load by alter only.
 @MODELCARD@
 @NETLIST@
 .temp @TEMP@

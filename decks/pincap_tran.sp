@@ -1,6 +1,6 @@
 * strand-scout pin capacitance: @CELL@, @LABEL@
-* Charge delivered by the input's source over a full swing, divided by the swing, rise and fall
-* apart, in each side state (architecture, section 3). Outputs are loaded by nothing.
+* Pin capacitance is the charge from the input's source over a full swing, divided by the
+* swing, for rise and fall in each side state. Outputs are unloaded.
 @MODELCARD@
 @NETLIST@
 .temp @TEMP@

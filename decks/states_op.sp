@@ -1,4 +1,5 @@
-* strand states_op @CELL@: DC levels of every input vector, outputs pulled to VDD then to ground
+* strand-scout logic states: @CELL@
+* Each input vector is solved twice, the outputs pulled to VDD and then to ground.
 @MODELCARD@
 .temp @TEMP@
 @SUBCKT@

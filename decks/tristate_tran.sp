@@ -1,18 +1,12 @@
 * strand-scout three-state transients: @CELL@, @LABEL@
-* The output @OUT@ carries three harness elements, each set by alter in every job:
-*   CLOAD  the load capacitance;
-*   BPULL  a pull: a conductance of v(gpull) siemens from the output to the level v(rpull), both
-*          PWL sources. An enable job holds the disabled output at the rail opposite the level it
-*          will drive with 1 mS, switched off between 10 ps and 20 ps, when the enable input's
-*          ramp starts, so the output floats from the other rail as the edge begins (architecture,
-*          section 2: an enabled output starts at the other rail). A disable job pulls with
-*          10 kOhm (1e-4 S) to the rail opposite its driven level, all along;
-*   ROUT, VOUT  a source on the output pin, joined through ROUT (1 mOhm) where a job drives the
-*          pin (the Z capacitance: charge over swing with the driver off; the held output of the
-*          current check) and kept apart (1 TOhm, at most 1.8 pA at 1.8 V) elsewhere.
-* Each edge of the switching input has its own transient from the DC operating point of the
-* state before it; the side inputs hold the job's state. Jobs change sources, the load and ROUT
-* by alter only.
+* BPULL conducts v(gpull) siemens from the output to v(rpull). An enable job holds the output
+* at the rail opposite its driven level with 1 mS and releases it between 10 ps and 20 ps, as
+* the enable ramp starts, so the output floats from the other rail. A disable job pulls with
+* 10 kOhm to the opposite rail throughout.
+* ROUT joins VOUT to the output at 1 mOhm where a job drives the pin, for the Z capacitance
+* and the current check. Elsewhere 1 TOhm keeps them apart, at most 1.8 pA at 1.8 V.
+* Each edge is its own transient from the DC operating point of the state before it.
+* Jobs change the sources, the load and ROUT by alter only.
 @MODELCARD@
 @NETLIST@
 .temp @TEMP@

@@ -1,23 +1,3 @@
-# Lists the timing arc sets of a library's cells as OpenSTA reads them, and those of the same
-# cells in a reference library (the `arcs` bench, tcl/strand/arcdiff.tcl). The arcs are read
-# through OpenSTA's own Tcl API (LibertyLibrary find_liberty_cells_matching / find_liberty_cell,
-# LibertyCell timing_arc_sets, TimingArcSet from / to / role / timing_arcs, TimingArc
-# from_edge_name / to_edge_name), so the Liberty is parsed by the tool that times with it. The
-# API has no sense of an arc set; the edges of its arcs carry it and are printed for the caller.
-#
-#   set arcs_lib ours.lib; set arcs_ref shipped.lib; source sta/arcs.tcl
-#   STRAND_ARCS_LIB=ours.lib STRAND_ARCS_REF=shipped.lib sta -no_init -no_splash -exit sta/arcs.tcl
-#
-# The reference is optional (without it only the library's arcs are listed). Both files are read
-# by sta/read_libs.tcl, so any message OpenSTA prints while reading makes the run exit with
-# status 1; the two files must have different library names. Output, one Tcl list a line:
-#   LIB lib|ref NAME                      the library read from each file
-#   CELL lib|ref CELL                     every cell of the library, and the same cell in ref
-#   NOCELL ref CELL                       a cell of the library that ref lacks
-#   ARC lib|ref CELL FROM TO ROLE EDGES   one arc set; ROLE is OpenSTA's role name, EDGES a
-#                                         list of {from_edge to_edge} pairs (rise / fall; a
-#                                         three-state arc's Z1 and 0Z are rise, Z0 and 1Z fall)
-#   ARCS DONE
 if {![info exists arcs_lib]} {
     if {![info exists ::env(STRAND_ARCS_LIB)] || $::env(STRAND_ARCS_LIB) eq ""} {
         puts "arcs: no library named (set arcs_lib or STRAND_ARCS_LIB)"
@@ -28,13 +8,11 @@ if {![info exists arcs_lib]} {
 if {![info exists arcs_ref] && [info exists ::env(STRAND_ARCS_REF)]} {
     set arcs_ref $::env(STRAND_ARCS_REF)
 }
-# Warning 1111 is OpenSTA matching the cells of a second library to the same-named cells of
-# the first and naming each timing group (with its `when`) that the first lacks: the comparison
-# the caller makes itself, tuple by tuple. Only that message number is silenced; any other
-# message while reading still fails the run.
+# Silence only warning 1111, OpenSTA naming each timing group of a second library's cell that
+# the first lacks. The caller makes that comparison itself, and any other message still fails.
 suppress_msg 1111
 
-# Reads FILE through sta/read_libs.tcl and returns the one library that the read added.
+# Return the one library a read adds. The two files need different library names.
 proc arcs_read {file} {
     set before [get_libs -quiet *]
     set ::strand_libs [list $file]
@@ -56,6 +34,8 @@ proc arcs_port {port} {
     return [$port name]
 }
 
+# OpenSTA gives no sense for an arc set, so print the edges of its arcs. A three-state arc's
+# Z1 and 0Z edges come out as rise, Z0 and 1Z as fall.
 proc arcs_cell {side cell} {
     puts [list CELL $side [$cell name]]
     foreach set [$cell timing_arc_sets] {

@@ -1,12 +1,3 @@
-# Reads Liberty files into OpenSTA and fails on any message: every warning OpenSTA prints while
-# reading is logged, printed again, and makes the run exit with status 1. A clean read prints
-# nothing and leaves the libraries loaded for the script that sources this one.
-#
-#   sta -no_init -no_splash -exit sta/read_libs.tcl          (files in $STRAND_LIBS)
-#   set strand_libs {a.lib b.lib}; source sta/read_libs.tcl  (files from the caller)
-#
-# The files are $strand_libs if the caller set it, else the environment's STRAND_LIBS
-# (a Tcl list of paths).
 if {![info exists strand_libs]} {
     if {![info exists ::env(STRAND_LIBS)] || [string trim $::env(STRAND_LIBS)] eq ""} {
         puts "read_libs: no Liberty named (set strand_libs or STRAND_LIBS)"
@@ -21,6 +12,7 @@ foreach strand_lib $strand_libs {
         puts "read_libs: $strand_lib cannot be read"
         exit 1
     }
+    # Log each read and fail on any message it prints, warnings included.
     log_begin $strand_read_log
     set strand_rc [catch {read_liberty $strand_lib} strand_msg]
     log_end

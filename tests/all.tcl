@@ -1,9 +1,8 @@
-# Runs every tcltest file of tests/ (or those named by -file) and prints the totals. A test named
-# in tests/misses (a failing case kept in as a listed miss, with its reason) is reported as a
-# miss and does not fail the run; every other failure does (exit 1).
 package require tcltest 2.5
 namespace eval ::strand_alltests { variable dir [file dirname [file normalize [info script]]] }
 ::tcltest::configure -testdir $::strand_alltests::dir -singleproc 1 {*}$argv
+
+# listed misses
 set misses [dict create]
 if {[file readable [file join $::strand_alltests::dir misses]]} {
     set f [open [file join $::strand_alltests::dir misses]]
@@ -14,7 +13,8 @@ if {[file readable [file join $::strand_alltests::dir misses]]} {
     }
     close $f
 }
-# Record each failing test's name.
+
+# failing test names
 set failed_names {}
 proc ::tcltest::ReportFailure {name} {}
 rename ::tcltest::test ::tcltest::test_orig
@@ -23,7 +23,8 @@ proc ::tcltest::test {name args} {
     uplevel 1 [list ::tcltest::test_orig $name {*}$args]
     if {$::tcltest::numTests(Failed) > $before} { lappend ::failed_names $name }
 }
-# Keep the totals: runAllTests resets them after printing.
+
+# Keep the totals, since runAllTests resets them after printing.
 set ::tcltest::testSingleFile false
 ::tcltest::runAllTests
 set total_failed 0; set listed 0

@@ -1,5 +1,6 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -12,7 +13,7 @@ proc arcdiff_text {file} {
     set f [open $file]; set t [read $f]; close $f
     return $t
 }
-# Writes TEXT to a fresh temporary file and returns its path.
+# TEXT in a fresh temporary file
 proc arcdiff_tmp {text} {
     set f [file tempfile path /tmp/strand_arcdiff.lib]
     puts -nonewline $f $text
@@ -22,9 +23,9 @@ proc arcdiff_tmp {text} {
 }
 set arcdiff_tmps {}
 
-# --- the comparison alone -----------------------------------------------------------------
+# the comparison alone
 
-# Ours against shipped: C1 missing from shipped, D1 extra in shipped, B1's sense swapped.
+# shipped lacks C1, adds D1 and swaps B1
 set ours {
     {A1 Y combinational negative_unate}
     {B1 Y combinational negative_unate}
@@ -82,7 +83,7 @@ test arcdiff-1.8 {a sense that is not Liberty's fails} -body {
     strand::arcdiff::diff {} {{A Y combinational inverting}}
 } -returnCodes error -match glob -result {*is not a timing sense}
 
-# --- OpenSTA roles and edges to Liberty names ------------------------------------------------
+# OpenSTA roles and edges to Liberty names
 
 test arcdiff-2.1 {roles and edges map to timing_type and timing_sense} -body {
     list \
@@ -114,7 +115,7 @@ test arcdiff-2.5 {an unknown sta line fails} -body {
     strand::arcdiff::parse "LIB lib a\nLIB ref b\nWarning 1: something\nARCS DONE\n"
 } -returnCodes error -match glob -result {*not understood: Warning 1: something}
 
-# --- OpenSTA reading the hand-made Liberty ---------------------------------------------------
+# OpenSTA reading the hand-made Liberty
 
 test arcdiff-3.1 {OpenSTA reads the hand-made library's tuples: two senses of S, non_unate, three-state} -constraints sta -body {
     set res [strand::arcdiff::parse [strand::arcdiff::run_sta $hand $ref]]

@@ -1,5 +1,3 @@
-# Tests of the arcs stage and the sense cross-check (tcl/strand/arcs.tcl, ccc::parities; DR-6).
-# Truth tables here are written by hand, so no test of this file runs ngspice.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
@@ -9,8 +7,9 @@ set here [file dirname [file normalize [info script]]]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
-# The kit cell's record through ccc, with truth tables given by hand as Tcl expressions over
-# variables named as the inputs (dict output -> expression; "Z" where the output floats).
+# kit cell record with hand truth tables
+# TABLES maps each output to a Tcl expression over the input names, which gives "Z" where the
+# output floats.
 proc cell {name tables} {
     set r [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__$name $::kit]]
     set inputs [dict get $r inputs]
@@ -53,7 +52,7 @@ test arcs-3 {a2111oi_1: groups per related pin and sense, with their state count
 } -result {{A1 Y negative_unate 1} {A2 Y negative_unate 1} {B1 Y negative_unate 3} {C1 Y negative_unate 3} {D1 Y negative_unate 3}}
 
 test arcs-4 {a2111oi_1: a truth table altered so A1 -> Y reads positive stops the run (DR-6)} -body {
-    # Vector 8 is A2 alone, vector 24 is A1 and A2: swapping them makes A1 rise Y there.
+    # Vector 8 is A2 alone and vector 24 is A1 with A2. Setting them to 0 and 1 makes Y follow A1.
     set t [dict get $a2111oi truth Y]
     set t [lreplace $t 8 8 0]
     set t [lreplace $t 24 24 1]
@@ -105,8 +104,8 @@ test arcs-11 {an X in the truth table gives no arcs} -body {
 } -returnCodes error -match glob -result {arcs: Y is 'X' at vector 1: no arcs from an X level}
 
 test arcs-12 {an arc with no CCC path from its input to its output fails the cross-check} -body {
-    # logic_floating's A drives only an inverter whose output goes nowhere; a hand truth table
-    # that makes Y follow A has no path to back it.
+    # In logic_floating, A drives only an inverter whose output goes nowhere, so no path backs a
+    # hand truth table in which Y follows A.
     set r [strand::ccc::build [strand::netlist::read logic_floating [file join $here cases logic_floating.spice]]]
     dict set r truth Y {1 0}
     strand::arcs::find $r

@@ -1,7 +1,6 @@
-# Tests of bench.tcl's unseen bench: the draw of unseen points, the reading of `when`, and its
-# failures on missing or garbled input.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 

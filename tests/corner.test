@@ -7,7 +7,7 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 set minimal [file join $cases corner_minimal.lib]
 set models [dict get [strand::corner::kit] models]
 
-# Writes TEXT to a fresh temporary file and returns its path.
+# TEXT in a fresh temporary file
 proc corner_tmp {text} {
     set f [file tempfile path strand_corner.lib]
     puts -nonewline $f $text
@@ -15,7 +15,7 @@ proc corner_tmp {text} {
     lappend ::corner_tmps $path
     return $path
 }
-# The corner from the minimal case after replacing, in its text, FROM by TO.
+# minimal case with FROM replaced by TO
 proc corner_variant {from to {name tt_027C_1v70}} {
     set f [open $::minimal]; set text [read $f]; close $f
     set new [string map [list $from $to] $text]
@@ -87,7 +87,7 @@ test corner-2.6 {kit paths} -body {
         [file tail [dict get $k lib]] [file isfile [dict get $k spice]]
 } -result {sky130_fd_sc_hd.spice lef sky130_fd_sc_hd.lef lib 1}
 
-# Each needed attribute of the library group, removed in turn, fails naming it.
+# needed attributes removed in turn
 set n 0
 foreach attr $strand::corner::needed {
     test corner-3.[incr n] "a header without $attr fails" -body {

@@ -1,6 +1,3 @@
-# Tests of the fault patches of tests/cases/faults: each says in its first lines that it is a
-# deliberate test bug and applies cleanly (no offset, no fuzz) to the tree as it is, so that
-# signoff's faults check plants what its [[fault]] entry names.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5

@@ -1,11 +1,9 @@
-# Tests of Quine-McCluskey, the Liberty expressions and the evaluator (tcl/strand/function.tcl).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-# The truth table of a Tcl expression over variables named as the inputs (first input most
-# significant), written by hand.
+# hand truth table, first input most significant
 proc hand {inputs body} {
     set n [llength $inputs]
     set out {}
@@ -45,7 +43,7 @@ test function-6 {constant outputs} -body {
 } -result {0 1}
 
 test function-7 {Z vectors are don't-cares of function and make three_state (ebufn)} -body {
-    # Inputs A TE_B: Z where TE_B = 1, A where TE_B = 0.
+    # Z where TE_B is 1, A where TE_B is 0
     set t {0 Z 1 Z}
     list [strand::function::expr $t {A TE_B}] [strand::function::three_state $t {A TE_B}] \
         [strand::function::three_state {0 1 1 0} {A B}]

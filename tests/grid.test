@@ -1,23 +1,22 @@
-# Tests of grid.tcl (interpolation, refinement) and of the largest-entry table of timing.tcl.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-# A table whose four corners all differ, on a 3 x 3 grid with unequal intervals.
+# 3 x 3 table, unequal intervals, distinct corners
 set i1 {0.01 0.1 1.0}
 set i2 {0.001 0.01 0.1}
 set tab {{1.0 2.0 4.0} {3.0 7.0 11.0} {5.0 13.0 30.0}}
 proc near {a b {tol 1e-12}} { expr {abs($a - $b) <= $tol} }
 
 test grid-bilinear-1 {off the grid in both axes, first intervals, by hand} -body {
-    # x1 = 0.055: u = (0.055-0.01)/0.09 = 0.5; x2 = 0.00325: v = 0.25.
-    # (1-u)(1-v)*1 + (1-u)v*2 + u(1-v)*3 + uv*7 = 0.375 + 0.25 + 1.125 + 0.875 = 2.625
+    # u = (0.055 - 0.01) / 0.09 = 0.5 and v = (0.00325 - 0.001) / 0.009 = 0.25, so the value is
+    # (1-u)(1-v)*1 + (1-u)v*2 + u(1-v)*3 + uv*7 = 0.375 + 0.25 + 1.125 + 0.875 = 2.625.
     near [strand::grid::bilinear $i1 $i2 $tab 0.055 0.00325] 2.625
 } -result 1
 test grid-bilinear-2 {off the grid in both axes, last interval of each axis, by hand} -body {
-    # x1 = 0.82: u = 0.8; x2 = 0.0325: v = 0.25 in [0.01, 0.1].
-    # 0.2*0.75*7 + 0.2*0.25*11 + 0.8*0.75*13 + 0.8*0.25*30 = 1.05 + 0.55 + 7.8 + 6 = 15.4
+    # u = (0.82 - 0.1) / 0.9 = 0.8 and v = (0.0325 - 0.01) / 0.09 = 0.25, so the value is
+    # 0.2*0.75*7 + 0.2*0.25*11 + 0.8*0.75*13 + 0.8*0.25*30 = 1.05 + 0.55 + 7.8 + 6 = 15.4.
     near [strand::grid::bilinear $i1 $i2 $tab 0.82 0.0325] 15.4
 } -result 1
 test grid-bilinear-3 {on grid points the table's own entries} -body {
@@ -25,7 +24,7 @@ test grid-bilinear-3 {on grid points the table's own entries} -body {
         [strand::grid::bilinear $i1 $i2 $tab 0.1 0.01]
 } -result {1.0 30.0 7.0}
 test grid-bilinear-4 {beyond the index the end interval is extended} -body {
-    # x1 = 1.45 (u = 1.5 in the last interval), x2 = 0.1: 7 + 1.5*(30-11)... at v = 1: 11 + 1.5*19
+    # u = (1.45 - 0.1) / 0.9 = 1.5 and v = 1, so the value is 11 + 1.5*(30 - 11) = 39.5.
     near [strand::grid::bilinear $i1 $i2 $tab 1.45 0.1] [expr {11 + 1.5 * 19}]
 } -result 1
 test grid-bilinear-5 {a table of the wrong shape fails} -body {
@@ -41,7 +40,7 @@ test grid-bound-1 {bound: 5% above 40 ps, 2 ps below} -body {
     list [near [strand::grid::bound 0.1] 0.005] [near [strand::grid::bound 0.01] 0.002] [near [strand::grid::bound -0.1] 0.005]
 } -result {1 1 1}
 
-# Refinement on a 2 x 2 grid (one cell): values linear but for one probe.
+# one flat 2 x 2 cell, one probe bumped
 set r1 {0.0 1.0}
 set r2 {0.0 1.0}
 set flat {{1.0 1.0} {1.0 1.0}}
@@ -54,7 +53,7 @@ proc probe_results {probes bump_kind bump} {
 }
 test grid-refine-1 {a midpoint probe just past 40% of the bound splits its interval} -body {
     set probes [strand::grid::probes $r1 $r2]
-    # The bound is 5% of the measured 1 + b ns; b / (0.05 (1 + b)) = 0.401 gives b = 0.020460.
+    # The bound is 5% of the measured 1 + b ns, so b / (0.05 (1 + b)) = 0.401 gives b = 0.020460.
     set j [strand::grid::judge $r1 $r2 [dict create cell_rise $flat] $probes [probe_results $probes m1 0.020460]]
     list [dict keys [dict get $j split1]] [dict keys [dict get $j split2]]
 } -result {0 {}}

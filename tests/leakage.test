@@ -8,8 +8,7 @@ set kit [strand::corner::kit]
 set c25 [strand::corner::load tt_025C_1v80]
 set c100 [strand::corner::load tt_100C_1v80]
 
-# The record keys the leakage stage reads, from the kit netlist; inputs as the ccc stage finds
-# them (the signal ports that are gates only).
+# kit record with its inputs by hand
 proc leak_rec {cell inputs} {
     set rec [strand::netlist::read sky130_fd_sc_hd__$cell [dict get $::kit spice]]
     dict set rec inputs $inputs
@@ -18,9 +17,9 @@ proc leak_rec {cell inputs} {
 set inv [leak_rec inv_1 A]
 set a21 [leak_rec a2111oi_1 {A1 A2 B1 C1 D1}]
 
-# The second simulation: REC's transistors written flat at the state WHEN, with a 0 V source
-# in series with every transistor terminal on node NODE, so each transistor's current from
-# NODE is printed (as <device>_<terminal>, positive into the transistor).
+# flat deck of single transistor currents
+# Every transistor terminal on NODE reaches it through its own 0 V source. Each current prints
+# as <device>_<terminal>, positive into the transistor.
 proc hand_deck {rec corner when node} {
     set bits [dict create]
     foreach term [split $when &] {
@@ -73,9 +72,8 @@ proc hand_deck {rec corner when node} {
         jobs [dict create hand $names] bits $bits]
 }
 
-# The state whose hand sum is checked: Y = 1 with A2 = 1 alone, so the leakage is the current
-# from Y into the four off NMOS paths (C1, B1, D1 and the A1-A2 stack whose A1 side is off).
-# Its input vector is not a palindrome, so a reversed or complemented state order shows too.
+# state of the hand sum
+# Its input vector is no palindrome, so a reversed or complemented state order also shows.
 set hand_when {!A1&A2&!B1&!C1&!D1}
 set decks [list [strand::leakage::deck $inv $c25] [strand::leakage::deck $a21 $c25] \
     [strand::leakage::deck $a21 $c100] [hand_deck $a21 $c25 $hand_when Y]]
@@ -118,7 +116,7 @@ test leakage-1.6 {a pg port whose name the corner's voltage_map lacks fails} -bo
     strand::leakage::deck [dict replace $inv pg [dict replace [dict get $inv pg] VPB KAPWRX]] $c25
 } -returnCodes error -result {leakage: sky130_fd_sc_hd__inv_1: pg port VPB names KAPWRX, not in the voltage_map of tt_025C_1v80}
 
-# collect on made-up results of inv_1 (VGND VNB VPB VPWR at 0 0 1.8 1.8; state s1 has A = 1.8).
+# made-up inv_1 currents in port order
 proc fake {s0 s1} {
     set r [dict create]
     foreach job {s0 s1} vals [list $s0 $s1] {
@@ -127,7 +125,7 @@ proc fake {s0 s1} {
     return $r
 }
 test leakage-2.1 {power is the sum over all sources, inputs included; the mean} -body {
-    # s0: VPWR delivers 1 pA into VGND: 1.8 pW. s1: only the input A (at 1.8 V) delivers 2 pA.
+    # In s0 VPWR delivers 1 pA into VGND, 1.8 pW. In s1 only A, at 1.8 V, delivers 2 pA, 3.6 pW.
     set r [strand::leakage::collect $inv $c25 {} [fake {0 1e-12 0 0 -1e-12} {-2e-12 2e-12 0 0 0}]]
     list [lmap x [dict get $r leakage] {format %.6g [dict get $x value]}] \
         [format %.6g [dict get $r cell_leakage_power]]
@@ -170,14 +168,13 @@ test leakage-3.2 {leakage::run gives what the batch gave} -body {
     expr {[dict get $r leakage] eq [dict get $inv25 leakage]}
 } -result 1
 
-# The hand sum. In the state !A1&A2&!B1&!C1&!D1 the output Y is at VDD, the pull-down paths
-# from Y are off: NMOS C1, B1, D1 and the A1 side of the A1-A2 stack (gates at 0), and the
-# PMOS paths from VPWR to Y are on. Every current the cell draws leaves Y into those four off
-# paths (channel, junction and GIDL currents all enter at their terminal on Y) and ends at
-# VGND or VNB, at 0 V; the wells and inputs at VDD carry next to nothing. So the state's
-# leakage is VDD times the sum of the currents into the off transistors' terminals on Y,
-# measured by 0 V sources in a separate flat netlist. Within 3%, this catches a factor of 2;
-# each current is positive (into the transistor), which catches a swapped sign.
+# In !A1&A2&!B1&!C1&!D1 the output Y sits at VDD with the PMOS paths from VPWR on and four
+# NMOS paths from Y off (C1, B1, D1 and the A1 side of the A1-A2 stack). The cell's current
+# leaves Y into those off paths, as channel, junction and GIDL currents all enter at the
+# terminal on Y, and ends at VGND or VNB. The wells and inputs at VDD carry next to nothing.
+# The state's leakage is therefore VDD times the sum of the currents into the off transistors'
+# terminals on Y, measured by 0 V sources in a separate flat netlist. The 3% tolerance catches
+# a factor of 2, and each current must be positive, which catches a swapped sign.
 test leakage-3.3 {a2111oi_1: one state against the hand sum of its off transistors' currents} -body {
     set off {}
     foreach dev [dict get $a21 devices] {
@@ -202,8 +199,8 @@ test leakage-3.3 {a2111oi_1: one state against the hand sum of its off transisto
     set hand_bits [dict get [lindex $decks 3] bits]
 } -match glob -result {{X0 X1 X3 X7} {1 1 1 1} !A1&A2&!B1&!C1&!D1 1 *}
 
-# Power delivered by the sources at VDD equals VDD times the current taken by those at 0 V
-# (VGND, VNB and the low inputs), in every state: the sum over sources counts both sides.
+# In every state the power of all sources equals VDD times the current sunk by those at 0 V
+# (VGND, VNB and the low inputs).
 test leakage-3.4 {a2111oi_1: sum-of-sources sanity in every state} -body {
     set vdd [dict get $c25 vdd]
     set raw [lindex $res 1]
@@ -223,8 +220,8 @@ test leakage-3.4 {a2111oi_1: sum-of-sources sanity in every state} -body {
     set bad
 } -result {}
 
-# Design review DR-3: at 25 C every state lies within one 5 pA x VDD bound of every other, so
-# no swap of two states is catchable there; at 100 C the states spread far wider than it.
+# At 25 C every state lies within 5 pA x VDD of every other, so no swap of two states can be
+# caught there. At 100 C the states spread far wider.
 proc spread {rec} {
     set v [lmap x [dict get $rec leakage] {dict get $x value}]
     expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}

@@ -1,9 +1,6 @@
-# Tests of leakbench.tcl, the leakage bench: the share of the bound (both branches, both orders,
-# just past and just inside), the worst and the median, the matching of whens as states, the
-# failures on a missing fresh run or shipped state, the one-state decks, and one small batch of
-# ngspice (inv_1's two states).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -13,7 +10,8 @@ set c25 [strand::corner::load tt_025C_1v80]
 set a21 [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__a2111oi_1 [dict get $kit spice]]]
 set inv [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__inv_1 [dict get $kit spice]]]
 
-# --- the bound and the share (nW; VDD 1.8 V, so 5 pA x VDD = 0.009 nW) -------------------------
+# the bound and the share
+# Values are in nW, so 5 pA x VDD at 1.8 V is 0.009 nW.
 
 test leakbench-1.1 {unequal written and fresh in both orders: the bound follows the fresh value} -body {
     list [format %.4f [strand::leakbench::share 1.2 1.0 1.8]] [format %.4f [strand::leakbench::share 1.0 1.2 1.8]]
@@ -57,7 +55,7 @@ test leakbench-3.3 {the median of no values fails} -body {
     strand::leakbench::median {}
 } -returnCodes error -result {leakbench: the median of no values}
 
-# --- whens as states ---------------------------------------------------------------------------
+# whens as states
 
 test leakbench-4.1 {a when in another order of literals names the same state} -body {
     set in {A1 A2 B1 C1 D1}
@@ -90,7 +88,7 @@ test leakbench-4.8 {leakage_power_unit to nW; a unit that is not a power fails} 
         [catch {strand::leakbench::unit_nw 1mA u} e] $e
 } -result {1.0 0.001 10000.0 1 {leakbench: u: leakage_power_unit '1mA' is not a power unit}}
 
-# --- missing states and runs -------------------------------------------------------------------
+# missing states and runs
 
 set w2 [dict create 0 {when !A value 0.2} 1 {when A value 2.7}]
 set s2 [dict create 0 {when !A value 0.19} 1 {when A value 10.4}]
@@ -116,7 +114,7 @@ test leakbench-5.6 {a fresh run that fails (no device models) fails the bench} -
     strand::leakbench::bench [dict replace $c25 modeltext "* no device models"] [file join $cases leakbench_inv_1.lib] "" 0
 } -cleanup { unset ::env(STRAND_QUIET) } -returnCodes error -match glob -result {runner: 2 deck(s) failed:*unknown subckt*}
 
-# --- one deck a state ----------------------------------------------------------------------------
+# one deck a state
 
 test leakbench-6.1 {a2111oi_1: 32 decks, each one .op of its own state at gmin 1e-15} -body {
     set decks [strand::leakbench::decks $a21 $c25]
@@ -138,7 +136,7 @@ test leakbench-6.1 {a2111oi_1: 32 decks, each one .op of its own state at gmin 1
     list [llength $decks] $bad
 } -result {32 {}}
 
-# --- the batch: inv_1's two states, one deck each -------------------------------------------------
+# batch of inv_1's two states
 
 test leakbench-7.1 {inv_1: the committed values against fresh runs; the kit median of two states} -body {
     set ::env(STRAND_QUIET) 1

@@ -1,8 +1,6 @@
-# Tests of the committed plain library (liberty/plain/tt_025C_1v80/strand_hd.lib, written by
-# make lib): each timing group without `when` holds, entry by entry, the largest over the states
-# of its own related pin, output and sense, and no other state's entries.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -10,7 +8,7 @@ set libfile [file join [file dirname [file normalize [info script]]] .. liberty 
 set library_groups [strand::bench::timing_groups [strand::bench::read_liberty $libfile]]
 set kinds {cell_rise cell_fall rise_transition fall_transition}
 
-# Entry-by-entry largest of TABLES.
+# entry-wise largest of TABLES
 proc library_max {tables} { strand::timing::largest $tables }
 
 test library-1 {every group without when (24 of the 26 groups: inv_1 and buf_1 have no side input) is the largest over its own sense's states} -body {
@@ -36,7 +34,7 @@ test library-1 {every group without when (24 of the 26 groups: inv_1 and buf_1 h
 } -result {24 {}}
 
 test library-2 {a non-unate pin's groups without when differ: each holds only its own sense's states} -body {
-    # mux2i_2 S -> Y and fa_1 A -> SUM: the positive and the negative group without when.
+    # mux2i_2 S to Y and fa_1 A to SUM
     set out {}
     foreach {cell rel pin} {sky130_fd_sc_hd__mux2i_2 S Y sky130_fd_sc_hd__fa_1 A SUM} {
         set pos {}; set neg {}; set all {}

@@ -1,6 +1,3 @@
-# Tests of the logic stage (tcl/strand/logic.tcl, decks/states_op.sp; DR-1). The level
-# classification is tested alone; the ngspice tests share one run of four decks (a2111oi_1,
-# inv_1 and two cases of tests/cases/), made in parallel by the runner and cached.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
@@ -9,7 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-# The corner by hand until corner.tcl reads it from the shipped Liberty.
+# corner by hand
 set corner [dict create name tt_025C_1v80 section tt \
     models [file join $pdk sky130A libs.tech combined sky130.lib.spice] vdd 1.8 temp 25]
 
@@ -31,7 +28,7 @@ test level-4 {states from the two pulls: driven, Z on an output, X} -body {
         [strand::logic::state 0.7 0.69 1.8 1] [strand::logic::state 1.79 0.7 1.8 1]
 } -result {1 0 Z X X X}
 
-# The four records and their deck results, made once.
+# four records and their results, run once
 proc results {} {
     global kit here corner logic_recs logic_res
     if {[info exists logic_res]} return
@@ -63,7 +60,7 @@ test logic-1 {a2111oi_1: the function means what the shipped one means} -body {
 test logic-2 {a2111oi_1, A1=A2=1: Y is 0, the stack nodes sit between the levels and are not read (DR-1)} -body {
     results
     set r [strand::logic::apply [dict get $logic_recs a2111oi] $corner [dict get $logic_res a2111oi]]
-    # Vector 24: A1=1 A2=1 B1=0 C1=0 D1=0.
+    # vector 24, A1 and A2 high
     set v [strand::logic::voltages $r [dict get $logic_res a2111oi]]
     set stack {}
     foreach node {a_217_297# a_316_297# a_420_297#} {

@@ -1,17 +1,18 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set hand [file join $cases mapping_hand.lib]
 
-# Each run of this file writes its Yosys scripts, logs and netlists under one fresh folder.
+# fresh work folder per run
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] strand_mapping_test_[pid]]
 file delete -force $work
 set strand::mapping::workdir $work
 
-# Runs the bench with what it prints to stdout kept: {result printed-lines} or {error message}.
+# bench with its stdout kept
 proc quiet_bench {lib designs} {
     rename ::puts ::mapping_real_puts
     set ::mapping_out {}
@@ -31,7 +32,7 @@ proc quiet_bench {lib designs} {
     return [list $res $::mapping_out]
 }
 
-# A stand-in for yosys: a shell script that prints TEXT and exits with CODE.
+# yosys stand-in printing TEXT
 proc fake_yosys {text code} {
     set path [file join $::work fake_yosys.sh]
     file mkdir $::work
@@ -76,7 +77,7 @@ test mapping-1.5 {a library with no buffer: abc (Yosys 0.69) fails, the design c
     list $n [regexp {^design mapping_add4: FAILS: yosys: ERROR: ABC } [lindex $lines 0]]
 } -result {1 1}
 
-# The adder mapped once to the hand library, for the proofs below.
+# adder mapped once for the proofs
 set adddir [file join $work proof_add4]
 file mkdir $adddir
 set add4 [file join $cases mapping_add4.v]

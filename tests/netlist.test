@@ -1,4 +1,3 @@
-# Tests of the netlist and ccc stages (tcl/strand/netlist.tcl, tcl/strand/ccc.tcl).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5

@@ -1,17 +1,17 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set hand [file join $cases paths_hand.lib]
-# The three-stage chain the hand library and the hand sums are written for; the production
-# chain, sta/chain.v, has its own tests (paths-chain-4.7, 4.8 and paths-run-9.7).
+# three-stage chain of the hand sums
 set chainv [file join $cases paths_chain3.v]
 set chain [strand::paths::read_chain $chainv]
 set prodv [file join [strand::root] sta chain.v]
 
-# Writes TEXT to a fresh temporary file and returns its path.
+# TEXT in a fresh temporary file
 proc paths_tmp {text {name strand_paths.tmp}} {
     set f [file tempfile path $name]
     puts -nonewline $f $text
@@ -20,7 +20,7 @@ proc paths_tmp {text {name strand_paths.tmp}} {
     return $path
 }
 
-# The tables of tests/cases/paths_hand.lib, as written there (index_1 slew, index_2 load).
+# hand library tables, slew by load
 set ix1 {0.01 0.8}
 set ix2 {0.001 0.04}
 set inv {
@@ -35,7 +35,7 @@ set a1all {
     cell_rise {{0.090 0.900} {0.200 1.000}}  cell_fall {{0.045 0.200} {0.085 0.280}}
     rise_transition {{0.100 1.300} {0.210 1.350}}  fall_transition {{0.030 0.270} {0.100 0.310}}
 }
-# Pin capacitances: inv_1 A, a2111oi_1 A1 (rise, fall).
+# pin capacitances of inv_1 A and a2111oi_1 A1
 set cap_inv_a {rise 0.0024 fall 0.0022}
 set cap_a1 {rise 0.0025 fall 0.0021}
 
@@ -44,25 +44,24 @@ proc look {tables kind slew load} {
 }
 proc other {edge} { expr {$edge eq "rise" ? "fall" : "rise"} }
 
-# The path delay by hand: each stage's bilinear lookup at its input slew and its load (the next
-# pin's capacitance for the edge that net makes), the slew carried stage to stage. DELAYS names
-# the a2111oi_1 group the delay is read from; its output slew is the larger of the two A1
-# groups' (OpenSTA's slew into Y is the largest over the arcs into it).
+# Each stage is a bilinear lookup at its input slew and its load, the next pin's capacitance for
+# the edge that net makes. DELAYS is the a2111oi_1 group the delay comes from. Its output slew
+# is the larger of the two A1 groups', as OpenSTA takes the largest slew over the arcs into Y.
 proc hand_path {edge slew load delays} {
     set e1 [other $edge]
-    # u1: inv_1, output edge e1, load a2111oi_1 A1.
+    # u1 inv_1 into a2111oi_1 A1
     set c1 [dict get $::cap_a1 $e1]
     set d [look $::inv cell_$e1 $slew $c1]
     set s [look $::inv ${e1}_transition $slew $c1]
-    # u2: a2111oi_1 A1 -> Y, negative: output edge = edge, load inv_1 A.
+    # u2 a2111oi_1 inverting into inv_1 A
     set c2 [dict get $::cap_inv_a $edge]
     set d [expr {$d + [look $delays cell_$edge $s $c2]}]
     set s [expr {max([look $::a1when ${edge}_transition $s $c2], [look $::a1all ${edge}_transition $s $c2])}]
-    # u3: inv_1, output edge e1, the set load.
+    # u3 inv_1 into the set load
     return [expr {$d + [look $::inv cell_$e1 $s $load]}]
 }
 
-# A corner dict by hand (no kit needed) for the deck and ramp tests.
+# hand corner for deck and ramp tests
 set hcorner [dict create name hand_corner vdd 1.8 temp 25 models /models/none.lib section tt \
     voltage_map {VPWR 1.8 VGND 0 VPB 1.8 VNB 0} header {
         input_threshold_pct_rise 50 input_threshold_pct_fall 40
@@ -71,7 +70,7 @@ set hcorner [dict create name hand_corner vdd 1.8 temp 25 models /models/none.li
         slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90
         slew_derate_from_library 0.5}]
 
-# --- the timed-path sum against a hand calculation ------------------------------------------------
+# timed-path sum against a hand calculation
 
 test paths-sum-1.1 {OpenSTA's path delay is the sum of the stages' lookups, both edges} -constraints {} -body {
     set sta [strand::paths::sta_delays $hand $chainv $chain {0.2} {0.015}]
@@ -110,7 +109,7 @@ test paths-sum-1.3 {a second point, in another interval of slew and load} -body 
     set out
 } -result {}
 
-# --- the STA run fails where it must --------------------------------------------------------------
+# STA run failures
 
 test paths-sta-2.1 {a missing library fails the STA run} -body {
     strand::paths::sta_delays /nonexistent/nokit.lib $chainv $chain {0.2} {0.015}
@@ -127,27 +126,28 @@ test paths-sta-2.3 {a library without a cell of the chain fails (the link)} -bod
     strand::paths::sta_delays $lib $chainv $chain {0.2} {0.015}
 } -returnCodes error -match glob -result {paths: sta exited with status 1*}
 
-# A chain inv_1 -> fa_1 (A to SUM, COUT unconnected) -> inv_1 with fa_1's B and CIN on B and CIN
-# (constants or nets), for tests/cases/paths_fa.lib.
+# chain through fa_1 A to SUM, COUT open
 proc fa_chain {b cin} {
     paths_tmp [join [list "module chain (chain_in, chain_out);" "input chain_in;" "output chain_out;" \
         "wire n1, n2;" "sky130_fd_sc_hd__inv_1 u1 (.A(chain_in), .Y(n1));" \
         "sky130_fd_sc_hd__fa_1 u2 (.A(n1), .B($b), .CIN($cin), .SUM(n2));" \
         "sky130_fd_sc_hd__inv_1 u3 (.A(n2), .Y(chain_out));" "endmodule" ""] \n] strand_paths.v
 }
-# OpenSTA's delays (rounded) and output edges for both input edges of chain file V on paths_fa.lib.
+# rounded OpenSTA delays and output edges
 proc fa_sta {v} {
     set sta [strand::paths::sta_delays [file join $::cases paths_fa.lib] $v [strand::paths::read_chain $v] {0.2} {0.015}]
     lmap edge {rise fall} {list $edge [dict get $sta [list 0 0 $edge] oedge] [format %.4f [dict get $sta [list 0 0 $edge] delay]]}
 }
 
 test paths-sta-2.4 {a pin not unate (fa_1 A to SUM) made positive by its constants: the positive group's delays, COUT left open} -body {
-    # inv_1 fall 0.020 + fa_1 positive fall 0.120 + inv_1 rise 0.030; inv_1 rise 0.030 + positive rise 0.100 + inv_1 fall 0.020.
+    # The rise is inv_1 fall 0.020 + fa_1 positive fall 0.120 + inv_1 rise 0.030 = 0.170.
+    # The fall is inv_1 rise 0.030 + positive rise 0.100 + inv_1 fall 0.020 = 0.150.
     fa_sta [fa_chain 1'b0 1'b0]
 } -result {{rise rise 0.1700} {fall fall 0.1500}}
 
 test paths-sta-2.5 {the same pin made negative by other constants: the negative group's delays} -body {
-    # B = 1, CIN = 0: SUM = !A. inv_1 fall 0.020 + negative rise 0.300 + inv_1 fall 0.020; 0.030 + 0.350 + 0.030.
+    # With B = 1 and CIN = 0, SUM = !A. The rise is inv_1 fall 0.020 + negative rise 0.300 +
+    # inv_1 fall 0.020 = 0.340, and the fall is 0.030 + 0.350 + 0.030 = 0.410.
     fa_sta [fa_chain 1'b1 1'b0]
 } -result {{rise fall 0.3400} {fall rise 0.4100}}
 
@@ -155,7 +155,7 @@ test paths-sta-2.6 {a chain still not unate end to end (fa_1's B on the chain to
     fa_sta [fa_chain chain_in 1'b0]
 } -returnCodes error -match glob -result {paths: sta exited with status 1*: 4 paths from the rise of chain_in to chain_out, not one*}
 
-# --- the parser of the STA report -----------------------------------------------------------------
+# the STA report parser
 
 set good "PATH 0 0 0.2 0.015 rise fall 0.196757\nPATH 0 0 0.2 0.015 fall rise 0.151\nPATHS DONE\n"
 
@@ -208,7 +208,7 @@ test paths-parse-3.12 {a chain that is not unate fails} -body {
     strand::paths::parse_sta [string map {"fall rise" "fall fall"} $good] {0.2} {0.015}
 } -returnCodes error -result {paths: the chain is not unate: both input edges give an output fall}
 
-# --- the chain Verilog ----------------------------------------------------------------------------
+# the chain Verilog
 
 test paths-chain-4.1 {the three-stage test chain reads as the chain, constants on the side inputs} -body {
     list [dict get $chain top] [dict get $chain in] [dict get $chain out] \
@@ -236,8 +236,8 @@ test paths-chain-4.6 {a net named as an open output's node fails} -body {
     strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire open_u1_Y;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(open_u1_Y));\nsky130_fd_sc_hd__inv_1 u2 (.A(open_u1_Y), .Y(y));\nendmodule\n"]
 } -returnCodes error -match glob -result {paths: *: net name open_u1_Y is kept for open outputs}
 
-# The cells of the committed tt_025C_1v80 library, which the bench judges (a cell of the
-# configuration left out of the library, such as ebufn_4 now, is not on the chain).
+# cells of the committed library
+# A configured cell left out of the library, such as ebufn_4 now, is not on the chain.
 proc toml_cells {} {
     set file [file join [strand::root] liberty plain tt_025C_1v80 strand_hd.lib]
     set cells [strand::mapping::lib_cells $file]
@@ -245,11 +245,9 @@ proc toml_cells {} {
     return $cells
 }
 
-# The faults of CHAIN as a chain of stages, in its file's order, each pin an input or an output
-# as the netlist stages read the kit netlists (strand::ccc::build): a stage has one input on a
-# net, the chain input or the last stage's output, and every other input on a constant; one
-# output on a net, which the next stage (or the chain output) takes, and every other output
-# unconnected. Returns a list of faults and the cells the chain crosses.
+# faults of CHAIN as a chain of stages
+# Each stage must have one input on the previous net and the others on constants, and one output
+# on a net and the others open. Inputs and outputs are as ccc finds them in the kit netlists.
 proc chain_faults {chain} {
     set spice [dict get [strand::corner::kit] spice]
     set faults {}
@@ -290,10 +288,9 @@ test paths-chain-4.7 {sta/chain.v is a chain through every cell of the library's
     set faults
 } -result {}
 
-# The sense end to end from the cells' functions under the constants, evaluated by OpenSTA on
-# the kit's Liberty (whose fa_1 A -> SUM groups carry no `when`, so only the functions decide),
-# apart from any library of this project: five stages invert (inv_1 twice, a2111oi_1, mux2i_2,
-# nand2_1), three do not (o2bb2ai_4 through A1_N, fa_1 A to SUM, buf_1).
+# OpenSTA reads the sense on the kit's Liberty, whose fa_1 A to SUM groups carry no `when`, so
+# only the functions under the constants decide. Five stages invert (inv_1 twice, a2111oi_1,
+# mux2i_2, nand2_1) and three do not (o2bb2ai_4 through A1_N, fa_1 A to SUM, buf_1).
 test paths-chain-4.8 {sta/chain.v is unate end to end: OpenSTA on the kit's Liberty finds one path an input edge, negative} -body {
     set shipped [dict get [strand::corner::load tt_025C_1v80] shipped]
     set sta [strand::paths::sta_delays $shipped $prodv [strand::paths::read_chain $prodv] {0.15} {0.005}]
@@ -305,7 +302,7 @@ test paths-chain-4.9 {the test of the chain's stages finds an input left floatin
     lindex [chain_faults [strand::paths::read_chain $c]] 0
 } -result {{u1: input B unconnected} {u2: inputs on nets A n1 B a, not one on n1}}
 
-# --- the deck -------------------------------------------------------------------------------------
+# the deck
 
 set netlist [paths_tmp [join {
     ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
@@ -369,7 +366,7 @@ test paths-deck-5.9 {a chain of no stage has no hold} -body {
     strand::paths::hold 0.25 0 0
 } -returnCodes error -result {paths: 0 stages is not a chain}
 
-# inv_1 -> fa_1 (A to SUM): fa_1's CIN on CIN (a constant, or left out when CIN is "").
+# inv_1 into fa_1 A to SUM, CIN left out when empty
 proc fa_deck_chain {cin} {
     set c [expr {$cin eq "" ? "" : ", .CIN($cin)"}]
     strand::paths::read_chain [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire n1;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));\nsky130_fd_sc_hd__fa_1 u2 (.A(n1), .B(1'b0)$c, .SUM(y));\nendmodule\n"]
@@ -383,9 +380,9 @@ test paths-deck-5.11 {an input the chain leaves unconnected fails} -body {
     strand::paths::circuit $hcorner $netlist [fa_deck_chain ""]
 } -returnCodes error -result {paths: instance u2: input CIN of sky130_fd_sc_hd__fa_1 is not connected}
 
-# --- judging a job: levels, triggers ----------------------------------------------------------------
+# judging a job
 
-# Results of a job whose output falls: starts high, ends low.
+# job results from two levels
 proc lv {start end {d 1e-10}} { dict create d $d v_start $start v_end $end }
 
 test paths-judge-6.1 {settled levels pass, either sense} -body {
@@ -416,11 +413,12 @@ test paths-judge-6.7 {a job with no results asks for a longer hold} -body {
     strand::paths::judge j {} 1.8 fall
 } -result {no delay (the measurement did not trigger)}
 
-# --- the extensions, on a stand-in for the runner (no ngspice) ---------------------------------------
+# extensions on a stand-in runner
 
-# A stand-in for strand::runner::run: job J fails to settle while fake_bad(J) > 0 (decremented
-# each run) and gives no results at all while fake_dead(J) > 0; every deck is kept in fake_log as
-# {extension {job stop ...}}. FAKE_ERR, when set, is the deck's __error__.
+# stand-in for strand::runner::run
+# Job J ends unsettled while fake_bad(J) > 0 and gives no results while fake_dead(J) > 0, each
+# counted down per run. Each deck is logged in fake_log as {extension {job stop ...}}, and
+# fake_err, when set, becomes its __error__.
 proc fake_run {decks args} {
     set out {}
     foreach d $decks {
@@ -480,7 +478,7 @@ test paths-ext-7.5 {a failed deck's error is named when its jobs never complete}
     try { fake_sim {} {s0l0r 3} } finally { unset ::fake_err }
 } -returnCodes error -result {paths: 1 transient(s) did not trigger or settle after 2 extensions, e.g. job s0l0r: no delay (the measurement did not trigger) (deck paths_chain failed: line 7: unexpected output: garbled)}
 
-# --- points and the worst -----------------------------------------------------------------------
+# points and the worst
 
 proc job {d} { dict create d $d v_start 1.8 v_end 0 }
 
@@ -506,7 +504,7 @@ test paths-figure-8.5 {no point gives no worst} -body {
     strand::paths::worst {}
 } -returnCodes error -result {paths: no point, so no worst error}
 
-# --- the whole bench, once (one ngspice deck of one job) -------------------------------------------
+# the whole bench, once
 
 test paths-run-9.1 {the bench runs both sides and prints its points and the figure} -body {
     set corner [strand::corner::load tt_025C_1v80]
@@ -522,7 +520,7 @@ test paths-run-9.6 {an ngspice transient too short for the output to cross fails
     set corner [strand::corner::load tt_025C_1v80]
     set spice [dict get [strand::corner::kit] spice]
     set keep [list $strand::paths::stage_bound $strand::paths::extensions]
-    # A hold of 1.5 ps after a 33 ps ramp: the chain's output has not moved when the run stops.
+    # A hold of 1.5 ps after a 33 ps ramp stops the run before the chain's output moves.
     set strand::paths::stage_bound 0.0005
     set strand::paths::extensions 0
     try {

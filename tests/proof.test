@@ -1,14 +1,13 @@
-# Tests of proof.tcl, the function bench: Yosys proves our function and three_state equal to the
-# shipped Liberty's, cell by cell (architecture, section 6; DR-2).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set shipped [dict get [strand::corner::load tt_025C_1v80] shipped]
 
-# A channel transform that keeps what is written to stdout, to read the bench's lines.
+# stdout capture
 namespace eval capture {
     namespace export initialize finalize write
     namespace ensemble create
@@ -17,7 +16,7 @@ namespace eval capture {
     proc write {h data} { append ::captured $data; return "" }
 }
 
-# Runs the bench on one library; returns {figure lines}, the lines it printed.
+# bench on one library, with its printed lines
 proc bench_on {lib} {
     set ::captured ""
     chan push stdout capture
@@ -29,7 +28,7 @@ proc bench_on {lib} {
     return [list $n [split [string trimright $::captured \n] \n]]
 }
 
-# The printed lines of cell CELL (short name) that end its judgement or name ATTR.
+# printed lines of CELL naming ATTR
 proc lines_of {lines cell {attr ""}} {
     lsearch -all -inline -glob $lines "sky130_fd_sc_hd__$cell*$attr*"
 }

@@ -1,4 +1,3 @@
-# Tests of runner.tcl: the strict parser, the cache and its key, a large deck under a memory limit.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
@@ -9,7 +8,7 @@ set cases [file join $here cases]
 set corner [strand::corner::load tt_025C_1v80]
 set env(STRAND_QUIET) 1
 
-# --- the parser on recorded output -----------------------------------------------------------
+# the parser on recorded output
 set good "Note: Compatibility modes selected: hs a\n\nCircuit: * t\n\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 2220\ntpf                 =  3.856792e-11 targ=  1.760679e-10 trig=  1.375000e-10\nR j1 tpf = 3.85679E-11\nngspice-45 done\n"
 test runner-parse-1 {a clean output parses} -body {
     strand::runner::parse $good {j1 tpf}
@@ -54,12 +53,12 @@ test runner-parse-9 {the stop breakpoint's notes parse, numbered below and above
     strand::runner::parse "5 : condition met: stop  when v(cout) > 1.782\n11: condition met: stop  when v(cout) < 0.018\ndoAnalyses: pause requested\ntran simulation interrupted\nR j1 tpf = 1e-11\n" {j1 tpf}
 } -result {j1 {tpf 1e-11}}
 
-# --- templates ---------------------------------------------------------------------------------
+# templates
 test runner-template-1 {a placeholder left unfilled fails} -body {
     strand::runner::template arc_tran.sp {CELL x}
 } -returnCodes error -match glob -result {*placeholder @*@ not filled*}
 
-# --- cache key ---------------------------------------------------------------------------------
+# cache key
 set inv [strand::netlist::read sky130_fd_sc_hd__inv_1 [dict get [strand::corner::kit] spice]]
 proc inv_deck {text c {extra ""}} {
     return "* runner test inverter\n[strand::runner::modelcard $::corner]\n$text\n.temp 25\n.option noinit\nVDD vdd 0 1.8\nVA a 0 PWL(0 0 100p 0 175p 1.8 1100p 1.8 1175p 0)\nX1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\nCL y 0 $c\n.control\nset norefvalue\nsave v(a) v(y)\ntran 1p 2.2n\nmeas tran tpf trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n$extra\necho \"R j1 tpf = \$&tpf\"\ndestroy all\nquit\n.endc\n.end\n"
@@ -75,7 +74,7 @@ test runner-key-2 {the keyed deck names no path of the project, so a copy hits t
     file copy [file join [strand::root] tcl] [file join [strand::root] decks] $copy
 } -body {
     set k1 [strand::runner::sha256 [strand::runner::keyed [inv_deck [dict get $inv text] 5f]]]
-    # The same deck built by a copy of the project, in another process.
+    # same deck from a copy, in another process
     set script "lappend auto_path [list [file join $copy tcl]]; package require strand; puts \[strand::runner::sha256 \[strand::runner::keyed [list [inv_deck [dict get $inv text] 5f]]\]\]"
     set k2 [exec tclsh << $script]
     list [expr {$k1 eq $k2}] [string match *[strand::root]* [strand::runner::keyed [inv_deck [dict get $inv text] 5f]]]
@@ -98,7 +97,7 @@ test runner-key-4 {a model file that cannot be read fails} -body {
     strand::runner::keyed "* t\n.include /nonexistent/nokit/models.spice\n.end\n"
 } -returnCodes error -match glob -result {*cannot be read*}
 
-# --- runs: a failed deck is never cached; a good one is --------------------------------------
+# runs and the cache
 test runner-run-1 {a good deck runs and is then served from the cache; a failed one is not stored} -setup {
     set cache [file join [file dirname [strand::root]] strand_cache_[pid]]
     set env(STRAND_CACHE) $cache
@@ -132,7 +131,7 @@ test runner-run-3 {-nocache runs the deck again and stores nothing} -setup {
     list [expr {[dict get [strand::runner::stats] decks] - $before}] [llength [glob -nocomplain -directory $cache */*]]
 } -cleanup { file delete -force $cache; unset env(STRAND_CACHE) } -result {1 0}
 
-# --- DR-16: one large deck under a memory limit ------------------------------------------------
+# one large deck under a memory limit
 test runner-memory-1 {300 transients with save and destroy all stay under 300 MB of address space} -setup {
     set cache [file join [file dirname [strand::root]] strand_cache_[pid]]
     set env(STRAND_CACHE) $cache
@@ -144,7 +143,7 @@ test runner-memory-1 {300 transients with save and destroy all stay under 300 MB
         dict set names j$i tpf
     }
     set text [string map [list "tran 1p 2.2n\nmeas tran tpf trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n\necho \"R j1 tpf = \$&tpf\"\ndestroy all\n" $jobs] [inv_deck [dict get $inv text] 5f]]
-    # The limit applies to the ngspice worker: run it under ulimit -v through the shell.
+    # The limit must hold for the ngspice worker, so a shell wrapper runs it under ulimit -v.
     set keep [auto_execok ngspice]
     set dir [file join $cache bin]
     file mkdir $dir

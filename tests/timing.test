@@ -1,5 +1,3 @@
-# Tests of timing.tcl against a second simulation: max_capacitance against a separate transient
-# at that load, and inv_1's pin capacitance against an AC run at low frequency.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
@@ -8,7 +6,7 @@ namespace import ::tcltest::*
 set env(STRAND_QUIET) 1
 set corner [strand::corner::load tt_025C_1v80]
 set inv [strand::netlist::read sky130_fd_sc_hd__inv_1 [dict get [strand::corner::kit] spice]]
-# The logic of inv_1 by hand, so that this test needs no logic run.
+# inv_1's logic by hand, so no logic run is needed
 dict set inv inputs A
 dict set inv outputs Y
 dict set inv truth Y {1 0}
@@ -27,9 +25,9 @@ test timing-maxcap-1 {max_capacitance: a separate transient at that load gives d
 
 test timing-pincap-1 {inv_1's pin capacitance (charge over swing) against an AC run at low frequency} -body {
     set pc [dict get [strand::timing::pincap [list $inv] $corner] sky130_fd_sc_hd__inv_1 A]
-    # Second simulation: AC at 1 MHz with A biased at 19 points from 0 to VDD and Y free, so the
-    # output follows at DC as in a slow swing; C(V) = Im(I)/(2 pi f), and the charge over a full
-    # swing divided by the swing is the mean of C(V) over V (trapezoids).
+    # AC at 1 MHz with A biased at 19 points from 0 to VDD and Y free, so the output follows at DC
+    # as in a slow swing. With C(V) = Im(I)/(2 pi f), the charge over a full swing divided by the
+    # swing is the mean of C(V) over V, taken by trapezoids.
     set jobs ""
     set names [dict create]
     set n 18
@@ -48,8 +46,8 @@ test timing-pincap-1 {inv_1's pin capacitance (charge over swing) against an AC 
     set cac [expr {$sum / $n * 1e12}]
     set ctr [dict get $pc capacitance]
     set err [expr {abs($ctr - $cac) / $cac}]
-    # 10%: the transient swing (50 ps) is not quasi-static, the AC run is; a factor of 2 or a
-    # swapped sign fails by far.
+    # The tolerance is 10% because the 50 ps transient swing is not quasi-static and the AC run
+    # is. A factor of 2 or a swapped sign still fails by far.
     if {$err > 0.10} { error "charge over swing $ctr pF, AC $cac pF ([format %.1f [expr {100 * $err}]]%)" }
     list [expr {$ctr > 0}] [expr {[dict get $pc rise] > 0 && [dict get $pc fall] > 0}]
 } -result {1 1}

@@ -1,8 +1,3 @@
-# Tests of the three-state stage (tcl/strand/tristate.tcl, decks/tristate_tran.sp; DR-1, DR-2).
-# The pure procs (levels, judgements, arcs, index, tables) are tested alone on the hand record of
-# tests/cases/tristate_records.tcl; the ngspice tests share two rounds on the kit's ebufn_4 with a
-# hand truth table and a 2 x 2 index: the stage itself, then the current-stop deck of the check
-# of the disable delay (architecture, section 6).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
 package require tcltest 2.5
@@ -14,9 +9,9 @@ source [file join $here cases tristate_records.tcl]
 set corner [strand::corner::load tt_025C_1v80]
 set hand [tristate_case_record]
 
-# --- Z detection: the logic stage's levels under each pull (DR-1) ----------------------------
-# An output is Z when it is at 1 pulled up (above 90% of VDD, 1.62 V) and at 0 pulled down
-# (below 10%, 0.18 V).
+# Z detection
+# An output is Z when it reads 1 pulled up (above 90% of VDD, 1.62 V) and 0 pulled down (below
+# 10%, 0.18 V).
 test tristate-1.1 {pulled up: just past 90% of VDD is Z, just inside is X} -body {
     list [strand::logic::state 1.6201 0.0 1.8 1] [strand::logic::state 1.6199 0.0 1.8 1]
 } -result {Z X}
@@ -27,7 +22,7 @@ test tristate-1.3 {a node that follows both pulls is Z only on an output pin} -b
     list [strand::logic::state 1.79 0.01 1.8 1] [strand::logic::state 1.79 0.01 1.8 0]
 } -result {Z X}
 
-# --- the disable delay's 10% move ------------------------------------------------------------
+# the disable delay's 10% move
 test tristate-2.1 {the target: 10% of VDD from the driven level under the pull, away from its rail} -body {
     list [format %.6g [strand::tristate::target 0.125 0 1.8]] [format %.6g [strand::tristate::target 1.417 1 1.8]]
 } -result {0.305 1.237}
@@ -41,7 +36,7 @@ test tristate-2.4 {a driven level that is neither 0 nor 1, or a level that is no
     list [catch {strand::tristate::target 0.1 Z 1.8} m1] $m1 [catch {strand::tristate::moved 0.1 0.3x 0 1.8} m2] $m2
 } -result {1 {tristate: driven level 'Z' is neither 0 nor 1} 1 {tristate: level '0.3x' is not a number}}
 
-# --- judging a job's levels -------------------------------------------------------------------
+# judging a job's levels
 test tristate-3.1 {disable: a driven level just inside 35% of VDD from its rail is driven; just past is a hard fault} -body {
     list [strand::tristate::judge_disable 0.6299 0.9 0 1.8] [lindex [strand::tristate::judge_disable 0.6301 0.9 0 1.8] 0] \
         [strand::tristate::judge_disable 1.1701 0.9 1 1.8] [lindex [strand::tristate::judge_disable 1.1699 0.9 1 1.8] 0]
@@ -57,7 +52,7 @@ test tristate-3.4 {enable: an end just past 2% of VDD from the driven rail is re
     list [strand::tristate::judge_enable 1.8 0.0359 0 1.8] [lindex [strand::tristate::judge_enable 1.8 0.0361 0 1.8] 0]
 } -result {{} 0}
 
-# --- arcs, index, tables ----------------------------------------------------------------------
+# arcs, index and tables
 test tristate-4.1 {arcs: the enabling value of TE_B and the level each state drives} -body {
     lmap a [strand::tristate::arcs $hand] {list [dict get $a type] [dict get $a when] [dict get $a en] [dict get $a driven]}
 } -result {{three_state_enable !A 0 0} {three_state_disable !A 0 0} {three_state_enable A 0 1} {three_state_disable A 0 1}}
@@ -83,8 +78,7 @@ test tristate-4.6 {index: no group and no max_capacitance fails} -body {
     strand::tristate::index [dict remove $hand max_capacitance] $corner Z
 } -returnCodes error -result {tristate: sky130_fd_sc_hd__ebufn_4: no timing group and no max_capacitance for Z (run timing first)}
 
-# Two states of one disable group with unequal entries, in both orders: the group without when
-# holds the entry-wise largest; its scalar transitions the largest.
+# two states of one disable group
 proc two_states {first second} {
     set arcs {}
     foreach w {!A A} tab [list $first $second] {
@@ -103,7 +97,7 @@ test tristate-4.8 {the disable transition is 0} -body {
     strand::tristate::disable_transition
 } -result 0.0
 
-# --- job lines --------------------------------------------------------------------------------
+# job lines
 set harc [lindex [strand::tristate::arcs $hand] 0]
 set darc [lindex [strand::tristate::arcs $hand] 3]
 test tristate-5.1 {an enable job holds the output at the other rail with 1 mS until the ramp starts at 20 ps} -body {
@@ -122,9 +116,9 @@ test tristate-5.3 {a Z capacitance job joins the source, with no load and no pul
     list $names [lrange $lines 0 6]
 } -result {q {{alter @vi_a[pwl] = [ 0 1.8 1 1.8 ]} {alter @vi_te_b[pwl] = [ 0 1.8 1 1.8 ]} {alter cload = 0} {alter @vgpull[pwl] = [ 0 0 1 0 ]} {alter @vrpull[pwl] = [ 0 0 1 0 ]} {alter rout = 0.001} {alter @vout[pwl] = [ 0 1.8 2e-11 1.8 1.03333e-10 0 ]}}}
 
-# --- ngspice: the kit's ebufn_4 ---------------------------------------------------------------
-# The record: the kit's netlist, its CCCs, a hand truth table (Z = A where TE_B = 0, else Z, as
-# `strand-scout function ebufn_4` derives it) and its arcs; a 2 x 2 index given as a timing group.
+# the kit's ebufn_4 in ngspice
+# The truth table is by hand (Z = A where TE_B = 0, else Z), as `strand-scout function ebufn_4`
+# derives it. The 2 x 2 index comes as a timing group.
 proc ebufn_results {} {
     global corner ebufn_rec ebufn_check
     if {[info exists ebufn_check]} return
@@ -144,10 +138,9 @@ test tristate-6.1 {ebufn_4: six three-state tables on the timing group's index, 
         [lmap t [dict get $ebufn_rec tristate_tables] {list [dict get $t type] [dict get $t when] [lsort [dict keys [dict filter $t key cell_* *_transition]]]}]
 } -result {6 {Z {index_1 {0.01 1.5} index_2 {0.0005 0.2} from timing}} {capacitance fall rise} {{three_state_enable !A {cell_fall fall_transition}} {three_state_enable A {cell_rise rise_transition}} {three_state_enable {} {cell_fall cell_rise fall_transition rise_transition}} {three_state_disable !A {cell_rise rise_transition}} {three_state_disable A {cell_fall fall_transition}} {three_state_disable {} {cell_fall cell_rise fall_transition rise_transition}}}}
 
-# Each figure moves the way the load moves it: enable delays and transitions and disable delays
-# grow with the load (the disable pull's 10 kOhm x 0.2 pF is 2 ns); Z's capacitance lies between
-# 1 fF and 20 fF (the output devices' drains and, through those left conducting, the stack node
-# behind them).
+# Enable delays, enable transitions and disable delays grow with the load, as the disable
+# pull's 10 kOhm into 0.2 pF is 2 ns. Z's capacitance lies between 1 fF and 20 fF, being the
+# output drains and, through the devices left conducting, the stack node behind them.
 test tristate-6.2 {ebufn_4: every table grows with the load; zcap within 1 fF and 20 fF} -body {
     ebufn_results
     set bad {}
@@ -163,9 +156,9 @@ test tristate-6.2 {ebufn_4: every table grows with the load; zcap within 1 fF an
     set bad
 } -result {}
 
-# The check of the disable delay (architecture, section 6): a second deck holds the output at the
-# disable target and finds when the cell's current falls to the current the 10 kOhm pull carries
-# there; it agrees with the disable delay at the least load within 5% or 2 ps.
+# A second deck holds the output at the disable target and finds when the cell's current falls
+# to what the 10 kOhm pull carries there. That time must match the disable delay at the least
+# load within 5% or 2 ps.
 test tristate-6.3 {ebufn_4: the current-stop deck agrees with the disable delay within 5% or 2 ps} -body {
     ebufn_results
     set bad {}

@@ -1,6 +1,5 @@
-// One proof of strand-scout's function bench (tcl/strand/proof.tcl), filled by string map.
-// gold holds the shipped Liberty's expression, gate ours, each as a plain combinational output
-// over the same inputs (never a tri-state buffer: Yosys's $tribuf has no SAT model).
+// gold holds the shipped expression and gate ours, each as plain logic, since Yosys has no SAT
+// model for $tribuf.
 // @WHAT@
 module gold (@PORTS@);
 @DECLS@

@@ -1,37 +1,22 @@
-# arcs.tcl: timing arcs, their side states and senses (architecture, section 2; DR-6).
-#
-# For output o and input x, a side state s (values of the other inputs) sensitises x -> o when
-# o(x=0,s) and o(x=1,s) are both driven (0 or 1) and differ: a combinational arc, positive_unate
-# when o(x=1,s) = 1. Where one of them is Z and the other driven, x enables and disables o in s:
-# a three_state_enable arc (Z to driven, its sense the direction x moves to enable: positive
-# when x rises) and a three_state_disable arc (driven to Z, positive when x rises to disable).
-#
-# Sense cross-check (DR-6): where every CCC path from x to o has one parity (number of static
-# CMOS stages, each inverting, mod 2), each combinational arc's sense must be that parity's
-# (odd: negative_unate); a disagreement stops the run. Inputs that reach o by paths of both
-# parities are not cross-checked this way.
 package require Tcl 8.6
 
 namespace eval strand::arcs {}
 
-# Liberty `when` of a side state (dict input -> 0/1, in port order): A2&!B1&!C1&!D1.
+# when text of a side state
 proc strand::arcs::when {state} {
     set lits {}
     dict for {name v} $state { lappend lits [expr {$v ? $name : "!$name"}] }
     return [join $lits &]
 }
 
-# SDF condition of a side state, in the form the kit's Liberty files write sdf_cond
-# (sky130_fd_io: "OE_N==1'b0 & DM[2]==1'b1"): A2==1'b1 & B1==1'b0 & C1==1'b0 & D1==1'b0.
+# Write sdf_cond as the kit's own Liberty files do, such as A2==1'b1 & B1==1'b0.
 proc strand::arcs::sdf_cond {state} {
     set terms {}
     dict for {name v} $state { lappend terms "$name==1'b$v" }
     return [join $terms " & "]
 }
 
-# Adds arcs (the combinational arcs) and three_state_arcs (enable and disable arcs) to REC
-# (docs/record.md), each a dict related pin sense type state when sdf_cond, and cross-checks
-# the combinational senses against the CCC graph.
+# combinational and three-state arcs
 proc strand::arcs::find {rec} {
     foreach k {inputs outputs truth cccs} {
         if {![dict exists $rec $k]} { error "arcs: the record has no $k (run ccc and logic first)" }
@@ -50,7 +35,7 @@ proc strand::arcs::find {rec} {
             set side [lreplace $inputs $k $k]
             set xbit [expr {1 << ($n - 1 - $k)}]
             for {set s 0} {$s < (1 << ($n - 1))} {incr s} {
-                # Spread the side bits around x's bit.
+                # spread side bits around x
                 set state [dict create]
                 set i0 0
                 set j 0
@@ -76,7 +61,7 @@ proc strand::arcs::find {rec} {
                     lappend arcs [dict merge $base [dict create type combinational \
                         sense [expr {$v1 == 1 ? "positive_unate" : "negative_unate"}]]]
                 } elseif {$v0 eq "Z" && $v1 ne "Z"} {
-                    # Enabled by x rising, disabled by x falling.
+                    # x rising enables, falling disables
                     lappend tristate [dict merge $base {type three_state_enable sense positive_unate}]
                     lappend tristate [dict merge $base {type three_state_disable sense negative_unate}]
                 } elseif {$v1 eq "Z" && $v0 ne "Z"} {
@@ -92,9 +77,9 @@ proc strand::arcs::find {rec} {
     return $rec
 }
 
-# The sense cross-check of ARCS against REC's CCC graph (DR-6). Returns the list of
-# {related pin parities} it used; an arc whose sense disagrees with a single parity, or a
-# combinational arc with no CCC path at all, is an error.
+# Check each combinational sense against the parity of its CCC paths, each stage inverting.
+# An input that reaches the output by paths of both parities is not checked.
+# Returns a list of {related pin parities}.
 proc strand::arcs::crosscheck {rec arcs} {
     set cell [dict get $rec cell]
     set seen [dict create]
@@ -125,8 +110,8 @@ proc strand::arcs::crosscheck {rec arcs} {
     return $out
 }
 
-# The groups of ARCS: one dict per (related, pin, type, sense), in order of first appearance,
-# with keys related pin type sense states (list of state dicts) whens (list of when texts).
+# group arcs by pins, type and sense
+# Returns dicts of related pin type sense, with lists states and whens, in order of appearance.
 proc strand::arcs::groups {arcs} {
     set g [dict create]
     foreach a $arcs {

@@ -1,11 +1,3 @@
-# ccc.tcl: channel-connected components (architecture, section 2).
-#
-# Two nodes are channel-connected when a transistor's drain and source join them; the rails
-# (the supply and bias ports) do not join anything. Each component (CCC) is one stage of the
-# cell: its nodes, its devices, its gate inputs (nodes at the gates of its devices) and the
-# nodes it drives (its nodes that are the gate of some transistor or an output pin). The
-# driven nodes are the only nodes whose logic level is read (DR-1): the other nodes of a CCC
-# join only drains and sources and settle anywhere between the rails when cut off.
 package require Tcl 8.6
 
 namespace eval strand::ccc {}
@@ -20,7 +12,7 @@ proc strand::ccc::find {parentVar n} {
     return $n
 }
 
-# Adds inputs, outputs, cccs and order to REC (docs/record.md).
+# inputs, outputs, components and stage order
 proc strand::ccc::build {rec} {
     foreach k {ports pg signals devices} {
         if {![dict exists $rec $k]} { error "ccc: the record has no $k (run the netlist stage first)" }
@@ -30,7 +22,7 @@ proc strand::ccc::build {rec} {
     if {[llength $rails] == 0} { error "ccc: cell $cell has no supply port" }
     set devices [dict get $rec devices]
 
-    # Union of drain-source connections, rails excluded.
+    # join drains and sources, rails excluded
     set parent [dict create]
     set gates [dict create]
     foreach dev $devices {
@@ -50,7 +42,7 @@ proc strand::ccc::build {rec} {
         if {$rd ne $rs} { dict set parent $rs $rd }
     }
 
-    # Inputs: signal ports seen only at gates; outputs: signal ports on a drain or source.
+    # sort ports into inputs and outputs
     set inputs {}
     set outputs {}
     foreach p [dict get $rec signals] {
@@ -64,7 +56,7 @@ proc strand::ccc::build {rec} {
     }
     if {[llength $outputs] == 0} { error "ccc: cell $cell has no output (no signal port on a drain or source)" }
 
-    # Components, numbered in the order of their first device in the netlist.
+    # number components by first device
     set index [dict create]
     set cccs {}
     foreach dev $devices {
@@ -72,7 +64,7 @@ proc strand::ccc::build {rec} {
         foreach t {d s} {
             if {[dict get $dev $t] ni $rails} { set n [dict get $dev $t]; break }
         }
-        # A device whose drain and source are both rails joins no node (a tie or decap).
+        # Skip a device with drain and source both on rails, a tie or decap.
         if {$n eq ""} continue
         set root [find parent $n]
         if {![dict exists $index $root]} {
@@ -90,6 +82,8 @@ proc strand::ccc::build {rec} {
         if {$g ni $rails && $g ni [dict get $cc gates]} { dict lappend cc gates $g }
         lset cccs $c $cc
     }
+    # Mark the driven nodes, the only nodes whose level is read. The other nodes join only
+    # drains and sources and settle anywhere between the rails when cut off.
     for {set c 0} {$c < [llength $cccs]} {incr c} {
         set cc [lindex $cccs $c]
         set drives {}
@@ -107,8 +101,8 @@ proc strand::ccc::build {rec} {
     return $rec
 }
 
-# Stage order: CCC indices such that a CCC comes after every CCC driving one of its gates.
-# Components on a loop (none in a combinational cell) follow in index order.
+# stage order, drivers first
+# Components on a loop, which no combinational cell has, follow in index order.
 proc strand::ccc::order {cccs} {
     set n [llength $cccs]
     set driver [dict create]
@@ -141,10 +135,9 @@ proc strand::ccc::order {cccs} {
     return $done
 }
 
-# The set of path parities (number of CCC stages mod 2) from INPUT to OUTPUT through the CCC
-# graph: a path enters a CCC through one of its gates and leaves through one of its driven
-# nodes; it ends at the CCC holding OUTPUT. Returns a sorted list drawn from {0 1}; empty when
-# no path exists. The search runs over (CCC, parity) pairs, so on a loop it counts walks.
+# parities of paths from input to output
+# Returns a sorted subset of {0 1}, empty when no path exists. The search runs over pairs of
+# component and parity, so on a loop it counts walks.
 proc strand::ccc::parities {rec input output} {
     foreach k {cccs inputs outputs} {
         if {![dict exists $rec $k]} { error "ccc: the record has no $k (run ccc::build first)" }

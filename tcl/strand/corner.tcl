@@ -1,11 +1,7 @@
-# corner: the corner dict (docs/record.md), read from the header of the kit's shipped Liberty
-# of that corner (architecture, sections 1 and 3). Only the header is read: the file is read
-# line by line up to its first `cell (` group and no further, so no table of the shipped
-# library ever reaches the project.
 namespace eval strand::corner {
-    # The standard-cell library of the kit used unless another is named.
+    # default kit library
     variable default_kit sky130_fd_sc_hd
-    # Simple attributes of the library group that characterisation needs.
+    # header attributes needed
     variable needed {
         time_unit voltage_unit leakage_power_unit default_max_transition
         default_operating_conditions
@@ -15,15 +11,13 @@ namespace eval strand::corner {
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
         slew_derate_from_library nom_process nom_temperature nom_voltage
     }
-    # The units the cell record is kept in (docs/record.md); a header in other units fails.
+    # record units, any other fails
     variable units {time_unit 1ns voltage_unit 1V leakage_power_unit 1nW}
-    # Supply and bias names every cell of the kit connects to.
+    # supply and bias names
     variable rails {VPWR VGND VPB VNB}
 }
 
-# Paths of a kit (a standard-cell library under $PDK_ROOT/sky130A/libs.ref): a dict
-# name, root (the sky130A folder), spice (the cells' netlist file), lef (folder), leffile
-# (the cells' LEF), lib (folder of the shipped Liberty files), models (sky130.lib.spice).
+# paths of a kit library
 proc strand::corner::kit {{kit ""}} {
     variable default_kit
     if {$kit eq ""} { set kit $default_kit }
@@ -57,7 +51,7 @@ proc strand::corner::kit {{kit ""}} {
     return $paths
 }
 
-# The corner dict of corner NAME (e.g. tt_025C_1v80) of KIT.
+# corner dict by name
 proc strand::corner::load {name {kit ""}} {
     if {![regexp {^[A-Za-z0-9_]+$} $name]} {
         error "corner \"$name\": not a corner name"
@@ -73,8 +67,8 @@ proc strand::corner::load {name {kit ""}} {
     return $corner
 }
 
-# The corner dict from the header of Liberty FILE for corner NAME, with device models MODELS.
-# The model section is NAME's first field; MODELS must hold a `.lib <section>`.
+# corner dict from a Liberty header
+# The model section is the first field of the corner name, such as tt.
 proc strand::corner::from_liberty {file name models} {
     variable needed
     variable units
@@ -204,14 +198,14 @@ proc strand::corner::from_liberty {file name models} {
         capacitive_load_unit $load_unit operating_conditions $oc voltage_map $vmap]
 }
 
-# A number as Tcl prints it shortest (1.8000000000 -> 1.8, 25.000000000 -> 25.0 -> 25).
+# shortest form of a number
 proc strand::corner::number {text} {
     set v [expr {double($text)}]
     if {$v == round($v) && abs($v) < 1e15} { return [expr {entier($v)}] }
     return $v
 }
 
-# The text of FILE before its first `cell (` line; an error if there is none.
+# Stop at the first `cell (` line, so no table of the shipped library is ever read.
 proc strand::corner::read_header {file} {
     set f [open $file r]
     try {
@@ -228,7 +222,7 @@ proc strand::corner::read_header {file} {
     error "$file: no `cell (` group, so no header ends"
 }
 
-# True if the SPICE library file MODELS holds a `.lib SECTION` line.
+# model file holds the section
 proc strand::corner::model_section_exists {models section} {
     set f [open $models r]
     try {
@@ -243,11 +237,8 @@ proc strand::corner::model_section_exists {models section} {
     return 0
 }
 
-# Parses the header text of a Liberty file: `library (NAME) {` and the statements after it,
-# up to the end of the text (the library group is left open where the cells begin) or its
-# closing brace. Returns the library's statements, each a list
-#   simple NAME VALUE | complex NAME ARGS | group NAME ARGS BODY
-# with quotes removed from values. A garbled text fails, naming WHERE.
+# Parse a Liberty header, whose library group may be left open where the cells begin.
+# Returns statements {simple NAME VALUE}, {complex NAME ARGS} or {group NAME ARGS BODY}.
 proc strand::corner::parse_header {text where} {
     if {[regexp -indices {/\*} [regsub -all {/\*.*?\*/} $text ""] at]} {
         error "$where: unterminated comment"
@@ -277,7 +268,7 @@ proc strand::corner::parse_header {text where} {
     return $body
 }
 
-# Arguments of a complex attribute or group, after its `(`, up to and past its `)`.
+# arguments up to the closing parenthesis
 proc strand::corner::ParseArgs {tokens posvar where} {
     upvar 1 $posvar pos
     set args {}
@@ -309,7 +300,7 @@ proc strand::corner::ParseArgs {tokens posvar where} {
     }
 }
 
-# Statements up to a closing `}` (consumed), or to the end of the tokens if TOP.
+# statements up to the closing brace
 proc strand::corner::ParseBody {tokens posvar where top} {
     upvar 1 $posvar pos
     set n [llength $tokens]

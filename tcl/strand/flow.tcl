@@ -1,19 +1,20 @@
-# flow.tcl: one corner's cells through the stages (architecture, section 2), with the cell
-# records written to build/cells/<corner>/<netlist>/<cell>.dict so that a stage can be rerun.
 namespace eval strand::flow {
-    # The default cells of the plain library: the combinational cells of Release 1 and the
-    # support cells inv_1, nand2_1 and buf_1 (Yosys's abc maps nothing to a library without an
-    # inverter, DR-9, and its mapper crashes on one without a buffer, DR-19).
+    # Yosys's abc maps nothing to a library without an inverter, and its mapper crashes on one
+    # without a buffer, so inv_1, nand2_1 and buf_1 go with the cells of the brief.
     variable cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o2bb2ai_4
         sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__ebufn_4}
-    # The three-state groups (three_state_enable, three_state_disable) are measured but not
-    # written yet: the enable tables take the data arcs' index, and signoff found one of them
-    # 7.1% off between grid points (TE_B -> Z when A, rise transition, 1.288 ns, 0.97 fF); the
-    # disable delays disagree with the current-stop check (tests/misses, tristate-6.3). They
-    # stand in signoff/pending by name until each has its own refinement and check.
+
+    # The sample that CI rebuilds afresh. The sense faults rewrite mux2i_2 from its record.
+    variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2}
+
+    # The three-state groups are measured but not written yet: the enable tables take the data
+    # arcs' index, and the disable delays disagree with the current-stop check.
     variable write_tristate 0
     variable corner tt_025C_1v80
+
+    # cells left out of this run, each with its error
+    variable failed [dict create]
 }
 
 proc strand::flow::record_path {corner cell {netlist plain}} {
@@ -32,6 +33,30 @@ proc strand::flow::load {corner cell} {
     if {![file readable $p]} { error "flow: no record of $cell at [dict get $corner name]: run the earlier stages first ($p)" }
     set f [open $p]; set rec [read $f]; close $f
     return $rec
+}
+
+# cell failures
+proc strand::flow::fail {cell msg} {
+    variable failed
+    if {![dict exists $failed $cell]} { dict set failed $cell $msg }
+}
+
+# Runs STAGE on RECS and returns its records. A stage error that names cells (error code STRAND
+# CELLS) leaves those cells out and runs the stage again on the others; any other error stops
+# the flow. The rerun misses the cache wherever decks mix cells, since their split depends on
+# the set of cells.
+proc strand::flow::isolated {stage recs corner} {
+    while {[llength $recs] > 0} {
+        if {![catch {{*}$stage $recs $corner} out opts]} { return $out }
+        set code [dict get $opts -errorcode]
+        if {[lrange $code 0 1] ne {STRAND CELLS}} { return -options $opts $out }
+        set cells [lindex $code 2]
+        set kept [lmap rec $recs {expr {[dict exists $cells [dict get $rec cell]] ? [continue] : $rec}}]
+        if {[llength $kept] == [llength $recs]} { return -options $opts $out }
+        dict for {cell msg} $cells { fail $cell $msg }
+        set recs $kept
+    }
+    return {}
 }
 
 # Netlist, CCC, logic and arcs of each cell; the logic decks of all cells run at once.
@@ -75,9 +100,10 @@ proc strand::flow::timing {recs corner} {
     return $out
 }
 
-# The three-state stage: enable and disable arcs, and each three-state output's capacitance with
-# its driver off. Unless write_tristate is set, the enable and disable groups move to the
-# record's `tristate_left_out` (with the tables measured), and the written library has none.
+# Enable and disable arcs, and each three-state output's capacitance with its driver off. Unless
+# write_tristate is set, the enable and disable groups move to the record's tristate_left_out
+# with their tables, and the cell is left out of the library whole, since a library with the
+# cell but without its three-state arcs would differ from the shipped arc set.
 proc strand::flow::tristate {recs corner} {
     variable write_tristate
     set out {}
@@ -88,9 +114,6 @@ proc strand::flow::tristate {recs corner} {
                 reason "three-state groups not written yet: the enable tables are not refined on their own index (signoff found TE_B -> Z when A, rise transition, 7.1% off at 1.288 ns, 0.97 fF), and the disable delay disagrees with the current-stop check (tests/misses, tristate-6.3)"]
             dict set rec three_state_arcs {}
             dict set rec tristate_tables {}
-            # A cell whose model misses is left out of the written library whole (section 8):
-            # a library with ebufn_4 but without its three-state arcs would differ from the
-            # shipped arc set.
             dict lappend rec left_out [dict create what cell reason [dict get $rec tristate_left_out reason]]
         }
         save $corner $rec
@@ -99,38 +122,68 @@ proc strand::flow::tristate {recs corner} {
     return $out
 }
 
-# The Liberty writer on finished records.
-proc strand::flow::write {corner recs file} {
+proc strand::flow::write {corner recs file {target "make lib"}} {
     file mkdir [file dirname $file]
-    strand::liberty::write $corner $recs $file -generator "bin/strand-scout lib (make lib), corner [dict get $corner name]"
+    strand::liberty::write $corner $recs $file -target $target \
+        -generator "bin/strand-scout [lindex $target end] ($target), corner [dict get $corner name]"
 }
 
-# The whole library of CELLS at CORNER, written to FILE. Returns a summary dict. The logic,
-# leakage and pin capacitance decks need only the netlist and its CCCs, so they run in one round;
-# the timing rounds follow.
-proc strand::flow::lib {cells corner file} {
-    set t0 [clock milliseconds]
+# The first round: logic, leakage and pin capacitance need only the netlist and its CCCs, so
+# their decks run together. A cell whose deck or figures fail is left out.
+proc strand::flow::first_round {cells corner} {
     set kit [strand::corner::kit]
     set recs {}
     foreach cell $cells {
-        lappend recs [strand::ccc::build [strand::netlist::read $cell [dict get $kit spice]]]
+        if {[catch {strand::ccc::build [strand::netlist::read $cell [dict get $kit spice]]} rec]} {
+            fail $cell $rec
+            continue
+        }
+        lappend recs $rec
     }
-    set gdecks [lmap rec $recs {strand::logic::deck $rec $corner}]
-    set ldecks [lmap rec $recs {strand::leakage::deck $rec $corner}]
+    set gdecks [lmap rec $recs {dict replace [strand::logic::deck $rec $corner] cell [dict get $rec cell]}]
+    set ldecks [lmap rec $recs {dict replace [strand::leakage::deck $rec $corner] cell [dict get $rec cell]}]
     set pbuilt [strand::timing::pincap_decks $recs $corner]
+    set pdecks [lindex $pbuilt 0]
+    set res [strand::runner::run [concat $gdecks $ldecks $pdecks] -tolerant 1 -label "logic, leakage and pin capacitance"]
+
+    # failed decks
+    foreach d [concat $gdecks $ldecks $pdecks] r $res {
+        if {[dict exists $r __error__]} { fail [dict get $d cell] [dict get $r __error__] }
+    }
+
+    # each cell's figures
+    variable failed
     set n [llength $recs]
-    set res [strand::runner::run [concat $gdecks $ldecks [lindex $pbuilt 0]] -label "logic, leakage and pin capacitance"]
-    set pc [strand::timing::pincap_collect $corner $pbuilt [lrange $res [expr {2 * $n}] end]]
     set out {}
-    foreach rec $recs r [lrange $res 0 [expr {$n - 1}]] {
-        set rec [strand::logic::apply $rec $corner $r]
-        set rec [strand::arcs::find $rec]
-        dict set rec pincap [dict get $pc [dict get $rec cell]]
+    foreach rec $recs r [lrange $res 0 [expr {$n - 1}]] d $ldecks l [lrange $res $n [expr {2 * $n - 1}]] {
+        set cell [dict get $rec cell]
+        if {[dict exists $failed $cell]} continue
+        set names [lmap item [lindex $pbuilt 1] {expr {[lindex $item 0] eq $cell ? $item : [continue]}}]
+        if {[catch {
+            set rec [strand::logic::apply $rec $corner $r]
+            set rec [strand::arcs::find $rec]
+            dict set rec pincap [dict get [strand::timing::pincap_collect $corner [list $pdecks $names] [lrange $res [expr {2 * $n}] end]] $cell]
+            set rec [strand::leakage::collect $rec $corner $d $l]
+        } msg]} {
+            fail $cell $msg
+            continue
+        }
+        save $corner $rec
         lappend out $rec
     }
-    set recs [leakage_collect $out $corner $ldecks [lrange $res $n [expr {2 * $n - 1}]]]
-    set recs [timing $recs $corner]
-    set recs [tristate $recs $corner]
-    write $corner $recs $file
-    return [dict create recs $recs seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
+    return $out
+}
+
+# The library of CELLS at CORNER, written to FILE. A cell whose measurement fails is left out
+# with its error and the others are written. Returns a summary dict whose `failed` maps each
+# cell left out to its error.
+proc strand::flow::lib {cells corner file {target "make lib"}} {
+    variable failed [dict create]
+    set t0 [clock milliseconds]
+    set recs [first_round $cells $corner]
+    set recs [isolated strand::flow::timing $recs $corner]
+    set recs [isolated strand::flow::tristate $recs $corner]
+    if {[llength $recs] > 0} { write $corner $recs $file $target }
+    return [dict create recs $recs failed $failed written [expr {[llength $recs] > 0}] \
+        seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
 }

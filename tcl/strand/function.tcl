@@ -1,26 +1,16 @@
-# function.tcl: Boolean functions from truth tables (architecture, section 2).
-#
-# A truth table is a list over the input vectors (docs/record.md: vector i gives input k the bit
-# (i >> (n-1-k)) & 1, the first input the most significant) of 0, 1, Z or X. An output's
-# `function` is the minimal sum of products of its 1 vectors, its Z vectors being don't-cares;
-# its `three_state` is the minimal sum of products of its Z vectors. Minimisation is exact
-# Quine-McCluskey (prime implicants, then an exact cover by branch and bound) up to 10 inputs.
-# Among covers of equal cost (products first, then literals) the first in a fixed search order
-# is taken, so the choice is deterministic. Expressions are written in Liberty
-# syntax (`!`, `&`, `|`, parentheses) with literals and products in the order of the ports.
 package require Tcl 8.6
 
 namespace eval strand::function {
     variable maxvars 10
-    # Branch steps allowed to the exact cover; past them qm fails rather than guess.
+    # Fail past this many branch steps of the exact cover rather than guess.
     variable maxsteps 200000
 }
 
-# --- Quine-McCluskey -------------------------------------------------------------------------
-# An implicant is a pair {value mask}: mask bits are the variables it leaves out; value holds
-# the others (0 under the mask). Variable k (port order) is bit (n-1-k).
+# Quine-McCluskey
+# An implicant is a pair {value mask} whose mask bits are the variables it leaves out.
+# Variable k in port order is bit n-1-k, so the first input is the most significant.
 
-# Prime implicants of ONES and DONTCARES (lists of vector indices) over NVARS variables.
+# prime implicants
 proc strand::function::primes {terms nvars} {
     set cur [dict create]
     foreach t $terms { dict set cur [list $t 0] 1 }
@@ -49,7 +39,7 @@ proc strand::function::primes {terms nvars} {
     return $primes
 }
 
-# Sort key of an implicant in port order: per variable 0 (negated), 1 (plain) or 2 (absent).
+# sort key, per variable 0 negated, 1 plain, 2 absent
 proc strand::function::key {imp nvars} {
     lassign $imp v m
     set k {}
@@ -72,7 +62,7 @@ proc strand::function::covers {imp t} {
     return [::expr {($t & ~$m) == $v}]
 }
 
-# Compares two lists of integers lexicographically (-1, 0, 1).
+# lexicographic list compare
 proc strand::function::lcompare {a b} {
     foreach x $a y $b {
         if {$x eq ""} { return -1 }
@@ -83,9 +73,8 @@ proc strand::function::lcompare {a b} {
     return 0
 }
 
-# Minimal sum of products of ONES with DONTCARES over NVARS variables: a list of implicants
-# {value mask}, sorted by their port-order keys. An empty list is the constant 0; a single
-# implicant with every variable masked is the constant 1.
+# minimal sum of products
+# An empty list is the constant 0, one implicant with every variable masked the constant 1.
 proc strand::function::qm {ones dontcares nvars} {
     variable maxvars
     if {![string is integer -strict $nvars] || $nvars < 0 || $nvars > $maxvars} {
@@ -103,7 +92,7 @@ proc strand::function::qm {ones dontcares nvars} {
     set ones [lsort -integer -unique $ones]
     if {[llength $ones] == 0} { return {} }
     set primes [primes [lsort -integer -unique [concat $ones $dontcares]] $nvars]
-    # Each prime with its key, literal count and the ones it covers.
+    # key, literals and cover of each prime
     set info [dict create]
     foreach p $primes {
         set cov {}
@@ -111,8 +100,8 @@ proc strand::function::qm {ones dontcares nvars} {
         if {[llength $cov] == 0} continue
         dict set info $p [dict create key [key $p $nvars] lits [literals $p $nvars] cov $cov]
     }
-    # A prime whose ones another prime covers too, with fewer literals or as many and a lesser
-    # key, is dropped: swapping it for the other keeps a cover no worse.
+    # Drop a prime whose ones another prime covers with fewer literals, or as many and a lesser
+    # key. Swapping it for the other keeps a cover no worse.
     set names [dict keys $info]
     foreach p $names {
         foreach q $names {
@@ -127,7 +116,7 @@ proc strand::function::qm {ones dontcares nvars} {
             if {$sub} { dict unset info $p }
         }
     }
-    # Which primes cover each one, best first: most ones covered, fewest literals, least key.
+    # covering primes of each one, best first
     set by [dict create]
     foreach t $ones { dict set by $t {} }
     set order [lsort -command [list strand::function::prime_order $info] [dict keys $info]]
@@ -156,12 +145,10 @@ proc strand::function::imp_order {nvars a b} {
     return [lcompare [key $a $nvars] [key $b $nvars]]
 }
 
-# Branch and bound over the uncovered ones: branch on the one with the fewest covering primes
-# (the least vector first), trying its primes in a fixed order (most ones, fewest literals,
-# least key). Cost is {products literals}; the first cover found at the least cost is kept, so
-# the choice among covers of equal cost is fixed by that order. The bound adds, to the cost so
-# far, one product (with its fewest literals) for each of a set of uncovered ones no two of
-# which share a prime.
+# exact cover by branch and bound
+# Keep the first cover found at the least cost of products, then literals, so the choice among
+# equal covers follows the fixed order of primes and is deterministic. The bound adds one
+# product, at its fewest literals, for each of a set of uncovered ones that share no prime.
 proc strand::function::cover {info by uncovered chosen nprod nlits} {
     variable best
     variable steps
@@ -214,9 +201,9 @@ proc strand::function::fewest {by a b} {
     return [::expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
-# --- Liberty expressions ---------------------------------------------------------------------
+# Liberty expressions
 
-# Liberty text of a list of implicants over INPUTS (as from qm).
+# Liberty text of implicants
 proc strand::function::sop {imps inputs} {
     set n [llength $inputs]
     if {[llength $imps] == 0} { return 0 }
@@ -236,7 +223,7 @@ proc strand::function::sop {imps inputs} {
     return [join $products " | "]
 }
 
-# Checks that TRUTH is a truth table over INPUTS.
+# check a truth table
 proc strand::function::check_truth {truth inputs} {
     set n [llength $inputs]
     if {$n > 30} { error "function: $n inputs" }
@@ -248,9 +235,8 @@ proc strand::function::check_truth {truth inputs} {
     }
 }
 
-# The Liberty `function` of an output with truth table TRUTH over INPUTS: its 1 vectors, with
-# its Z vectors as don't-cares. An X entry is an error, and so is an output that is Z in every
-# vector (no function). A constant output gives "0" or "1".
+# function of an output
+# Its Z vectors are don't-cares.
 proc strand::function::expr {truth inputs} {
     check_truth $truth $inputs
     set ones {}
@@ -270,8 +256,7 @@ proc strand::function::expr {truth inputs} {
     return [sop [qm $ones $zs [llength $inputs]] $inputs]
 }
 
-# The Liberty `three_state` of an output: the minimal sum of products of its Z vectors, or ""
-# when it never floats.
+# three_state of an output, empty when it never floats
 proc strand::function::three_state {truth inputs} {
     check_truth $truth $inputs
     set zs {}
@@ -296,7 +281,7 @@ proc strand::function::vector_text {i inputs} {
     return [join $parts " "]
 }
 
-# Adds function and three_state (dicts output -> Liberty text) to REC from its truth tables.
+# function and three_state of each output
 proc strand::function::derive {rec} {
     set inputs [dict get $rec inputs]
     set fn [dict create]
@@ -315,10 +300,9 @@ proc strand::function::derive {rec} {
     return $rec
 }
 
-# --- evaluator -------------------------------------------------------------------------------
-# Evaluates a Liberty Boolean expression under VALUES (dict name -> 0/1). Operators, from the
-# tightest: `!` and postfix `'` (not), `^` (xor), `&`, `*` or a space (and), `|` or `+` (or);
-# parentheses; constants 0 and 1. An unknown name or a malformed expression is an error.
+# evaluator
+# Operators bind from the tightest: not (`!`, postfix `'`), xor (`^`), and (`&`, `*`, a space),
+# or (`|`, `+`).
 
 proc strand::function::tokens {text} {
     set text [string trim $text]
@@ -351,7 +335,7 @@ proc strand::function::evaluate {text values} {
     return [run $code $values $text]
 }
 
-# Evaluates compiled CODE (from compile) with VALUES (dict name -> 0/1).
+# run compiled code
 proc strand::function::run {code values text} {
     set k 0
     foreach name [lindex $code 1] {
@@ -362,8 +346,7 @@ proc strand::function::run {code values text} {
     return [::expr [lindex $code 0]]
 }
 
-# Compiles a Liberty expression into {tcl-expression names}: a Tcl expression over the array v,
-# whose element k is the value of the k-th name it reads.
+# Returns {expression names}, a Tcl expression over array v whose element k is the k-th name.
 proc strand::function::compile {text} {
     variable toks [tokens $text]
     variable pos 0
@@ -400,7 +383,7 @@ proc strand::function::p_and {} {
         if {$t in {& *}} {
             incr pos
         } elseif {$pos < [llength $toks] && $t ni {| + ^ ) '}} {
-            # Juxtaposition is an and.
+            # juxtaposition is an and
         } else {
             break
         }
@@ -451,7 +434,7 @@ proc strand::function::p_not {} {
     return $e
 }
 
-# The truth table (list over vectors of 0/1) of expression TEXT over INPUTS.
+# truth table of an expression
 proc strand::function::table {text inputs} {
     set code [compile $text]
     set n [llength $inputs]

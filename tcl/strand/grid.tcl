@@ -1,18 +1,13 @@
-# grid.tcl: index grids, bilinear interpolation and grid refinement (architecture, section 3).
-#
-# Interpolation is bilinear in the index values, as OpenSTA does for NLDM tables, and is the only
-# interpolation the project uses (refinement, unseen points, timed paths). Outside the index the
-# end interval is extended, as OpenSTA does.
 namespace eval strand::grid {
-    # Refinement: a probe misses when interpolation is off by more than this share of the bound
-    # max(5%, 2 ps); an axis stops growing at this many points.
+    # A probe misses when interpolation is off by more than this share of the bound
+    # max(5%, 2 ps). An axis stops growing at this many points.
     variable probe_share 0.4
     variable max_points 13
     variable bound_pct 5.0
     variable bound_ns 0.002
 }
 
-# N points from LO to HI, geometric.
+# geometric points
 proc strand::grid::geometric {lo hi n} {
     if {$n < 2 || $lo <= 0 || $hi <= $lo} { error "grid: geometric needs 0 < lo < hi and n >= 2 (got $lo $hi $n)" }
     set r [expr {pow(double($hi) / $lo, 1.0 / ($n - 1))}]
@@ -23,7 +18,7 @@ proc strand::grid::geometric {lo hi n} {
     return $out
 }
 
-# The interval of a sorted INDEX that X falls in (the end intervals serve outside it).
+# Extend the end intervals outside the index, as OpenSTA does.
 proc strand::grid::interval {index x} {
     set n [llength $index]
     if {$n < 2} { error "grid: an index needs at least two points" }
@@ -33,7 +28,7 @@ proc strand::grid::interval {index x} {
     return [expr {$n - 2}]
 }
 
-# Bilinear interpolation of TABLE (rows over INDEX1, each a list over INDEX2) at (X1, X2).
+# Interpolate bilinearly in the index values, as OpenSTA does for NLDM tables.
 proc strand::grid::bilinear {index1 index2 table x1 x2} {
     if {[llength $table] != [llength $index1]} { error "grid: table has [llength $table] rows for [llength $index1] index_1 points" }
     foreach row $table {
@@ -52,16 +47,15 @@ proc strand::grid::bilinear {index1 index2 table x1 x2} {
     return [expr {(1 - $u) * (1 - $v) * $y00 + (1 - $u) * $v * $y01 + $u * (1 - $v) * $y10 + $u * $v * $y11}]
 }
 
-# The bound of the accuracy rows: max(5% of the reference, 2 ps), in ns.
+# accuracy bound in ns
 proc strand::grid::bound {ref} {
     variable bound_pct
     variable bound_ns
     return [expr {max($bound_pct / 100.0 * abs($ref), $bound_ns)}]
 }
 
-# Probe points of a grid: the midpoint of each interval in each axis at each grid line, and each
-# cell centre. Only intervals listed in NEW1/NEW2 (interval numbers; "all" for every one) are
-# probed, with the cells they bound. Each probe is a dict: x1 x2 kind (m1 m2 c) i j.
+# probe midpoints and cell centres
+# Returns dicts x1 x2 kind i j, kind m1 or m2 for a midpoint and c for a centre.
 proc strand::grid::probes {index1 index2 {new1 all} {new2 all}} {
     set n1 [llength $index1]; set n2 [llength $index2]
     if {$new1 eq "all"} { set new1 {}; for {set i 0} {$i < $n1 - 1} {incr i} { lappend new1 $i } }
@@ -90,9 +84,8 @@ proc strand::grid::probes {index1 index2 {new1 all} {new2 all}} {
     return $out
 }
 
-# Judges probes. TABLES: dict kind -> table on (INDEX1, INDEX2); MEASURED: list, one per probe, of
-# dicts kind -> value. Returns a dict: split1 and split2 (dict interval -> worst share of the
-# bound among the probes that miss), worst (the worst share over all probes).
+# judge probes
+# Returns split1 and split2, each interval to worst missing share, and worst over all probes.
 proc strand::grid::judge {index1 index2 tables probes measured} {
     variable probe_share
     if {[llength $probes] != [llength $measured]} { error "grid: [llength $probes] probes but [llength $measured] results" }
@@ -110,9 +103,8 @@ proc strand::grid::judge {index1 index2 tables probes measured} {
         if {$share > $worst} { set worst $share }
         dict set shares [list [dict get $p kind] [dict get $p i] [dict get $p j]] $share
     }
-    # A midpoint that misses splits its own interval. A cell centre that misses splits the
-    # interval of the axis whose edge midpoints around the cell miss more; where neither edge
-    # misses, both.
+    # A missing centre splits the axis whose edge midpoints miss more, or both where neither
+    # edge misses.
     dict for {pk share} $shares {
         if {$share <= $probe_share} continue
         lassign $pk k i j
@@ -135,9 +127,8 @@ proc strand::grid::judge {index1 index2 tables probes measured} {
     return [dict create split1 $split1 split2 $split2 worst $worst]
 }
 
-# Inserts the midpoints of the intervals in SPLIT (dict interval -> share) into INDEX, the worst
-# first, until the index holds max_points. Returns {newindex newintervals full}: the new index,
-# the interval numbers (in the new index) either side of each added point, and 1 where some split
+# split the worst intervals first
+# Returns the new index, the intervals either side of each added point, and 1 where some split
 # did not fit.
 proc strand::grid::split {index split} {
     variable max_points

@@ -1,31 +1,17 @@
-# leakage: state-dependent leakage power (architecture, section 3; design review DR-3, DR-4).
-#
-# One .op per input state, every state of a cell in one deck (decks/leakage_op.sp) whose jobs
-# change the input sources by alter. gmin is 1e-15 S (the deck says why). Each port of the cell
-# has its own source to ground: the supply and bias ports at their voltage_map values, the
-# inputs at 0 or VDD; outputs are left open. The power of a state is the sum over all sources
-# of the power each delivers, -V*I with ngspice's branch current I (positive into the source's
-# + terminal). The branch currents of one state must sum to zero (no current reaches ground but
-# through a source) and the power must be positive (a network of devices at DC only takes
-# power); a state failing either is an error, never a default.
 namespace eval strand::leakage {
-    # The branch currents of a state may sum to at most this share of the largest of them.
-    # ngspice's .op at its default tolerances leaves sums up to 1.1e-3 of the largest current
-    # (a2111oi_1, tt_025C_1v80); a source left out of the sum shows as a share near 1.
+    # Allow the branch currents of a state to sum to this share of the largest. The .op at
+    # default tolerances leaves up to 1.1e-3, and a source left out shows as a share near 1.
     variable kcl_share 1e-2
 }
 
-# Adds `leakage` (list of dicts when value, in nW) and `cell_leakage_power` (their mean, nW)
-# to REC for CORNER.
+# leakage of every state
 proc strand::leakage::run {rec corner} {
     set deck [deck $rec $corner]
     set res [lindex [strand::runner::run [list $deck] -label leakage] 0]
     return [collect $rec $corner $deck $res]
 }
 
-# The input states of REC: list of dicts bits (over inputs, in their order) and when.
-# State i gives input k the bit (i >> (n-1-k)) & 1, the first input the most significant, as
-# the record's `vectors` are ordered.
+# input states, first input most significant
 proc strand::leakage::states {rec} {
     set inputs [dict get $rec inputs]
     set n [llength $inputs]
@@ -43,8 +29,7 @@ proc strand::leakage::states {rec} {
     return $out
 }
 
-# The sources of REC at CORNER: dict port -> volts for the supply and bias ports. An error if
-# a port's voltage_map name is not in the corner.
+# supply and bias voltages
 proc strand::leakage::rails {rec corner} {
     set vmap [dict get $corner voltage_map]
     set out [dict create]
@@ -57,7 +42,7 @@ proc strand::leakage::rails {rec corner} {
     return $out
 }
 
-# The deck dict (name text jobs) for strand::runner::run.
+# one deck, one op a state
 proc strand::leakage::deck {rec corner} {
     foreach key {cell ports pg signals text inputs} {
         if {![dict exists $rec $key]} { error "leakage: record has no $key" }
@@ -84,8 +69,8 @@ proc strand::leakage::deck {rec corner} {
     set sources {}
     set saves {}
     set nodes {}
-    # Sources are named by port position (vs0, vs1, ...): ngspice's echo drops the blanks
-    # around `=` in a line whose vector name holds `gnd` (seen with vp_vgnd#branch).
+    # Name sources by port position. ngspice's echo drops the blanks around `=` in a line whose
+    # vector name holds gnd, as vp_vgnd#branch does.
     set source [dict create]
     set k 0
     foreach port [dict get $rec ports] {
@@ -128,7 +113,8 @@ proc strand::leakage::deck {rec corner} {
     return [dict create name "leakage [dict get $corner name] $cell" text $text jobs $jobs]
 }
 
-# The record with leakage and cell_leakage_power from the runner's results RES of DECK.
+# State power is the sum of -V*I over all sources, with I positive into the + terminal.
+# Fail a state whose currents do not sum to zero or whose power is not positive.
 proc strand::leakage::collect {rec corner deck res} {
     variable kcl_share
     set cell [dict get $rec cell]

@@ -1,14 +1,8 @@
-# liberty: writes one Liberty library from the cell records of one corner (architecture,
-# sections 2, 6 and 8). Header attributes come from the corner dict (the shipped library's
-# header); every figure of a cell comes from its record; `area` is the LEF SIZE of the cell's
-# own macro in the kit. No internal_power (Release 1) and no normalized_driver_waveform: the
-# input edges are straight ramps, Liberty's default. A three-state output gets `three_state`, its
-# `capacitance` with the driver off (zcap) and its three_state_enable and three_state_disable
-# groups (tristate_tables; disable transitions on the `scalar` template).
 namespace eval strand::liberty {
-    # pg_type by voltage_map name, as the shipped sky130_fd_sc_hd library writes them.
+    # pg_type per voltage_map name
     variable pg_types {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
-    # Header attributes copied from the corner, in this order: quoted strings, then numbers.
+
+    # header strings, then numbers
     variable header_strings {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit}
     variable header_numbers {
         input_threshold_pct_rise input_threshold_pct_fall
@@ -18,21 +12,26 @@ namespace eval strand::liberty {
         slew_derate_from_library default_max_transition
         nom_process nom_temperature nom_voltage
     }
-    # Header attributes a corner must carry for a library to be written.
+
+    # required header attributes
     variable header_needed {time_unit voltage_unit leakage_power_unit}
-    # The four tables of a timing group, in the order written.
+
+    # table kinds in written order
     variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
     variable senses {positive_unate negative_unate non_unate}
-    # Record keys a written cell needs.
+
+    # required record keys
     variable rec_needed {cell pg inputs outputs function three_state pincap max_capacitance
         tables arcs leakage cell_leakage_power left_out}
-    # LEF SIZE by macro, per LEF file read.
+
+    # LEF sizes per file
     variable lef_sizes [dict create]
-    # Digits of every number written.
+
+    # significant digits written
     variable digits 7
 }
 
-# The library name for CORNER: strand_<library kind>__<corner>, e.g. strand_hd__tt_025C_1v80.
+# library name, e.g. strand_hd__tt_025C_1v80
 proc strand::liberty::library_name {corner} {
     set kit [dict get $corner kit]
     if {![regexp {^sky130_fd_sc_([a-z0-9]+)$} $kit -> kind]} {
@@ -41,18 +40,19 @@ proc strand::liberty::library_name {corner} {
     return strand_${kind}__[dict get $corner name]
 }
 
-# Writes the records RECS (a list of cell records) of CORNER to FILE as one library.
-# Option: -generator TEXT, said in the header comment (e.g. the command and revision).
+# write one library file
 proc strand::liberty::write {corner recs file args} {
     set generator ""
+    set target "make lib"
     foreach {opt value} $args {
         switch -- $opt {
             -generator { set generator $value }
-            default { error "liberty: unknown option $opt (known: -generator)" }
+            -target { set target $value }
+            default { error "liberty: unknown option $opt (known: -generator, -target)" }
         }
     }
     if {[llength $args] % 2} { error "liberty: option [lindex $args end] has no value" }
-    set text [library $corner $recs $generator]
+    set text [library $corner $recs $generator $target]
     file mkdir [file dirname [file normalize $file]]
     set tmp $file.[pid].tmp
     set f [open $tmp w]
@@ -63,8 +63,85 @@ proc strand::liberty::write {corner recs file args} {
     return $file
 }
 
-# The library text.
-proc strand::liberty::library {corner recs generator} {
+# Replace only the groups of RECS' cells and leave every other byte alone. A template the new
+# groups need is added after the library's last one.
+proc strand::liberty::merge {corner recs file} {
+    if {![file readable $file]} { error "liberty: no library $file to merge into" }
+    set f [open $file]
+    fconfigure $f -translation lf -encoding utf-8
+    set lines [split [read $f] \n]
+    close $f
+    set leffile [dict get [strand::corner::kit [dict get $corner kit]] leffile]
+
+    # the library's templates
+    set known [dict create]
+    set last -1
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![regexp {^    lu_table_template \((\S+)\) \{$} [lindex $lines $i] -> tname]} continue
+        set i1 ""; set i2 ""
+        for {set j [expr {$i + 1}]} {$j < [llength $lines] && [lindex $lines $j] ne "    \}"} {incr j} {
+            regexp {^        index_1 \((.*)\);$} [lindex $lines $j] -> i1
+            regexp {^        index_2 \((.*)\);$} [lindex $lines $j] -> i2
+        }
+        if {$j >= [llength $lines] || $i1 eq "" || $i2 eq ""} { error "liberty: $file: template $tname is not complete" }
+        dict set known [list $i1 $i2] $tname
+        set last $j
+        set i $j
+    }
+    if {$last < 0} { error "liberty: $file holds no lu_table_template" }
+
+    foreach rec $recs {
+        set name [dict get $rec cell]
+        if {![dict exists $rec left_out]} { error "liberty: $name: record has no left_out" }
+        if {[cell_left_out $rec]} { error "liberty: $name: the record leaves the cell out, so there is no group to merge" }
+
+        # the cell's group
+        set start [lsearch -exact $lines "    cell ([quote $name]) \{"]
+        if {$start < 0} { error "liberty: $file has no cell $name" }
+        set end [lsearch -exact -start $start $lines "    \}"]
+        if {$end < 0} { error "liberty: $file: the group of $name has no end" }
+
+        # rename templates to the library's
+        set local [dict create]
+        set text [cell $rec $leffile local]
+        set renames {}
+        set added {}
+        dict for {key lname} $local {
+            set fkey [list [numlist [lindex $key 0]] [numlist [lindex $key 1]]]
+            if {![dict exists $known $fkey]} {
+                set n [dict size $known]
+                set tname strand_[llength [lindex $key 0]]x[llength [lindex $key 1]]_$n
+                while {$tname in [dict values $known]} { set tname strand_[llength [lindex $key 0]]x[llength [lindex $key 1]]_[incr n] }
+                dict set known $fkey $tname
+                lappend added "    lu_table_template ($tname) \{" \
+                    "        variable_1 : input_net_transition;" \
+                    "        variable_2 : total_output_net_capacitance;" \
+                    "        index_1 ([lindex $fkey 0]);" \
+                    "        index_2 ([lindex $fkey 1]);" \
+                    "    \}"
+            }
+            lappend renames "($lname)" "([dict get $known $fkey])"
+        }
+        set text [string map $renames $text]
+        set lines [lreplace $lines $start $end {*}[split $text \n]]
+        if {[llength $added] > 0} {
+            set lines [linsert $lines [expr {$last + 1}] {*}$added]
+            incr last [llength $added]
+        }
+    }
+
+    set tmp $file.[pid].tmp
+    set f [open $tmp w]
+    fconfigure $f -translation lf -encoding utf-8
+    puts -nonewline $f [join $lines \n]
+    close $f
+    file rename -force $tmp $file
+    return $file
+}
+
+# Write no normalized_driver_waveform, since the input edges are straight ramps, Liberty's
+# default.
+proc strand::liberty::library {corner recs generator {target "make lib"}} {
     variable header_strings
     variable header_numbers
     variable header_needed
@@ -80,7 +157,7 @@ proc strand::liberty::library {corner recs generator} {
     }
     set leffile [dict get [strand::corner::kit [dict get $corner kit]] leffile]
 
-    # Cells first, so that the templates they use are known.
+    # Build the cells first, so that the templates they use are known.
     set templates [dict create]
     set cells {}
     set names {}
@@ -97,7 +174,7 @@ proc strand::liberty::library {corner recs generator} {
 
     set oc [dict get $corner operating_conditions]
     set out {}
-    lappend out "/* $lib: generated by `make lib` (bin/strand-scout lib); do not edit."
+    lappend out "/* $lib: generated by `$target` (bin/strand-scout [lindex $target end]); do not edit."
     lappend out " * strand-scout characterised every cell from its transistor netlist with ngspice;"
     lappend out " * the header's units, thresholds and operating conditions are those of the kit's"
     lappend out " * [file tail [dict get $corner shipped]]."
@@ -148,11 +225,7 @@ proc strand::liberty::library {corner recs generator} {
     return "[join $out \n]\n"
 }
 
-# REC's left_out entries (docs/record.md), each a dict with `what`, `reason` and, where
-# measured, the error. `what` is `cell` (the whole cell is left out), `arc R->P SENSE` (every
-# table of related pin R, pin P and that sense, the group without when included, as the timing
-# stage writes it) or `arc R->P SENSE when W` (the table of that state). Returns a list of
-# dicts: {cell} or {related R pin P sense SENSE ?when W?}. Any other entry is an error.
+# Returns dicts {cell 1} or {related R pin P sense S ?when W?}.
 proc strand::liberty::left_out_entries {rec} {
     set out {}
     foreach entry [dict get $rec left_out] {
@@ -173,7 +246,7 @@ proc strand::liberty::left_out_entries {rec} {
     return $out
 }
 
-# True if REC's left_out lists the whole cell.
+# is the whole cell left out
 proc strand::liberty::cell_left_out {rec} {
     foreach entry [left_out_entries $rec] {
         if {[dict exists $entry cell]} { return 1 }
@@ -181,8 +254,8 @@ proc strand::liberty::cell_left_out {rec} {
     return 0
 }
 
-# True if TABLE (a dict related pin sense when ...) is left out by an entry of LEFTOUT (from
-# left_out_entries): an arc entry matches the tables whose keys equal every key it gives.
+# An entry matches a table on every key it gives, so one without when leaves out the whole
+# group.
 proc strand::liberty::table_left_out {leftout table} {
     foreach entry $leftout {
         if {[dict exists $entry cell]} { return 1 }
@@ -198,7 +271,7 @@ proc strand::liberty::table_left_out {leftout table} {
     return 0
 }
 
-# The width and height of MACRO in LEFFILE (um), from its SIZE line.
+# macro width and height (um)
 proc strand::liberty::lef_size {leffile macro} {
     variable lef_sizes
     if {![dict exists $lef_sizes $leffile]} {
@@ -226,14 +299,13 @@ proc strand::liberty::lef_size {leffile macro} {
     return [dict get $sizes $macro]
 }
 
-# The cell area (um^2) of CELL: the product of its macro's LEF SIZE.
+# area from the LEF SIZE
 proc strand::liberty::area {leffile cell} {
     lassign [lef_size $leffile $cell] w h
     return [expr {$w * $h}]
 }
 
-# The text of one cell group. TVAR names the dict of lu_table_templates (index pair -> name),
-# to which the cell's index pairs are added.
+# One cell group. Adds the cell's index pairs to the template dict named by TVAR.
 proc strand::liberty::cell {rec leffile tvar} {
     upvar 1 $tvar templates
     variable pg_types
@@ -254,7 +326,7 @@ proc strand::liberty::cell {rec leffile tvar} {
         error "$where: a pin is named twice among inputs and outputs"
     }
 
-    # pg pins and the power and ground pins the signal pins relate to.
+    # pg pins
     set power ""
     set ground ""
     set pglines {}
@@ -277,7 +349,7 @@ proc strand::liberty::cell {rec leffile tvar} {
     lappend out "    cell ([quote $name]) \{"
     lappend out "        area : [num [area $leffile $name]];"
 
-    # Leakage.
+    # leakage
     set clp [dict get $rec cell_leakage_power]
     check_number $clp "$where: cell_leakage_power" nonnegative
     lappend out "        cell_leakage_power : [num $clp];"
@@ -298,7 +370,7 @@ proc strand::liberty::cell {rec leffile tvar} {
     }
     lappend out {*}$pglines
 
-    # Input pins.
+    # input pins
     foreach p $inputs {
         if {![dict exists [dict get $rec pincap] $p]} { error "$where: input $p has no pincap" }
         set pc [dict get $rec pincap $p]
@@ -313,7 +385,7 @@ proc strand::liberty::cell {rec leffile tvar} {
         lappend out "        \}"
     }
 
-    # Timing tables, checked against the arcs; the three-state tables against the three-state arcs.
+    # output pins and timing
     set tables [check_tables $rec]
     set tristate [check_tristate $rec]
     set leftout [left_out_entries $rec]
@@ -328,7 +400,7 @@ proc strand::liberty::cell {rec leffile tvar} {
         lappend out "            function : [quote $fn];"
         set ts [dict get $rec three_state $o]
         if {$ts ne ""} { lappend out "            three_state : [quote $ts];" }
-        # A three-state output's capacitance with its driver off, where the record gives it (zcap).
+        # capacitance with the driver off
         if {[dict exists $rec zcap $o]} {
             if {$ts eq ""} { error "$where: output $o has a zcap but no three_state" }
             if {![dict exists $rec zcap $o capacitance]} { error "$where: output $o: zcap has no capacitance" }
@@ -354,10 +426,8 @@ proc strand::liberty::cell {rec leffile tvar} {
     return [join $out \n]
 }
 
-# The lines of one timing group of table T (a dict of the record's tables or tristate_tables) of
-# timing_type TYPE. TVAR names the dict of lu_table_templates (index pair -> name). A table kind
-# T lacks is not written (a three-state group of one state holds the kinds of its one direction);
-# a kind whose value is one number is written on the `scalar` template (disable transitions).
+# One timing group. A kind of one number goes on the scalar template, and a kind T lacks is not
+# written.
 proc strand::liberty::timing_group {t type tvar} {
     upvar 1 $tvar templates
     variable table_kinds
@@ -392,9 +462,7 @@ proc strand::liberty::timing_group {t type tvar} {
     return $out
 }
 
-# The tables of REC, checked: each complete and well formed, each for an arc of REC's arcs (or
-# the group without `when` of an arc's related pin, pin and sense), no two for the same arc,
-# and every arc and every group with its table unless left out. An error names the first fault.
+# check the timing tables
 proc strand::liberty::check_tables {rec} {
     variable table_kinds
     variable senses
@@ -461,12 +529,8 @@ proc strand::liberty::check_tables {rec} {
     return $out
 }
 
-# The three-state tables of REC (docs/record.md, tristate_tables), checked: each for an arc of
-# three_state_arcs (related pin type sense when) or the group without when of one, no two for the
-# same, every arc and group with its table; each holds a delay (cell_rise or cell_fall) and, for
-# each delay, the transition of its direction: a table on the index for an enable arc, a scalar
-# of at least 0 for a disable arc. A record without three-state arcs needs none; arc entries of
-# left_out do not apply to them (a left-out cell is not written at all). Returns the tables.
+# Check the three-state tables. Arc entries of left_out do not apply to them, since a left-out
+# cell is not written at all.
 proc strand::liberty::check_tristate {rec} {
     variable senses
     set where "liberty: [dict get $rec cell]"
@@ -541,7 +605,7 @@ proc strand::liberty::check_tristate {rec} {
     return $out
 }
 
-# ROWS must be N1 rows of N2 numbers each (MODE of check_number).
+# check a table's rows
 proc strand::liberty::check_rows {rows n1 n2 what mode} {
     if {[llength $rows] != $n1} { error "$what has [llength $rows] rows, index_1 $n1 points" }
     foreach row $rows {
@@ -550,7 +614,7 @@ proc strand::liberty::check_rows {rows n1 n2 what mode} {
     }
 }
 
-# An index: at least two finite numbers, strictly increasing, all positive.
+# check an index axis
 proc strand::liberty::check_index {index what} {
     if {[llength $index] < 2} { error "$what has fewer than two points" }
     set last ""
@@ -561,7 +625,7 @@ proc strand::liberty::check_index {index what} {
     }
 }
 
-# V must be a finite number; MODE: positive, nonnegative or any.
+# check a finite number
 proc strand::liberty::check_number {v what mode} {
     if {![string is double -strict $v] || [string match -nocase *inf* $v] || [string match -nocase *nan* $v]} {
         error "$what: '$v' is not a number"

@@ -1,27 +1,16 @@
-# logic.tcl: truth tables from DC operating points (architecture, section 2; DR-1).
-#
-# One ngspice session (decks/states_op.sp) solves every input vector twice, with every output
-# pulled weakly (1 GOhm) to VDD and then to ground. Levels are read only at the nodes that are
-# the gate of some transistor or an output pin (the CCCs' driven nodes): internal stack nodes
-# join only drains and sources and settle anywhere between the rails when cut off, so they are
-# not levels. Above 90% of VDD is 1, below 10% is 0. An output at 1 when pulled up and at 0 when
-# pulled down follows the pull: it is Z. Any other node between the levels, or not at one level
-# in both runs, is X; the cell is combinational, so an X is an error naming the node and its
-# conducting paths to both rails (a contention when both exist), never a default.
 package require Tcl 8.6
 
 namespace eval strand::logic {
-    # Level thresholds as fractions of VDD (architecture, section 2).
+    # level thresholds, share of VDD
     variable low 0.1
     variable high 0.9
-    # The pull on every output (Ohm).
+    # Pull every output weakly, first to VDD then to ground, so a floating output shows as Z.
     variable rpull 1e9
-    # Supply and bias voltages by voltage_map name, used when the corner dict carries no
-    # voltage_map: the sky130 names, at VDD or ground.
+    # rail voltages without a voltage_map
     variable railnames {VPWR vdd VPB vdd VGND 0 VNB 0}
 }
 
-# The level of voltage V on supply VDD: 1 above 90% of VDD, 0 below 10%, X between.
+# level of a voltage
 proc strand::logic::level {v vdd} {
     variable low
     variable high
@@ -34,9 +23,7 @@ proc strand::logic::level {v vdd} {
     return X
 }
 
-# The state of a node from its voltages with the outputs pulled up (VU) and down (VD): 0 or 1
-# when both runs give that level; Z for an output pin at 1 pulled up and at 0 pulled down;
-# otherwise X.
+# An output that follows the pull both ways is Z.
 proc strand::logic::state {vu vd vdd output} {
     set lu [level $vu $vdd]
     set ld [level $vd $vdd]
@@ -45,8 +32,7 @@ proc strand::logic::state {vu vd vdd output} {
     return X
 }
 
-# The nodes the deck reads: first the level nodes (the CCCs' driven nodes, in CCC order), then
-# the other CCC nodes (read only to report them; never turned into levels).
+# Read levels only at driven nodes. Other nodes are read for the report, never as levels.
 proc strand::logic::probes {rec} {
     set level {}
     set other {}
@@ -59,7 +45,7 @@ proc strand::logic::probes {rec} {
     return [list $level $other]
 }
 
-# Voltage of each supply or bias port, from the corner's voltage_map when it has one.
+# supply and bias voltages
 proc strand::logic::rails {rec corner} {
     variable railnames
     set vdd [dict get $corner vdd]
@@ -80,14 +66,14 @@ proc strand::logic::rails {rec corner} {
     return $out
 }
 
-# The bits of vector I over N inputs, the first input the most significant.
+# vector bits, first input most significant
 proc strand::logic::bits {i n} {
     set out {}
     for {set k 0} {$k < $n} {incr k} { lappend out [expr {($i >> ($n - 1 - $k)) & 1}] }
     return $out
 }
 
-# The states_op deck of REC at CORNER: a dict name text jobs for strand::runner::run.
+# states deck
 proc strand::logic::deck {rec corner} {
     variable rpull
     foreach k {cell ports inputs outputs cccs text} {
@@ -111,7 +97,7 @@ proc strand::logic::deck {rec corner} {
     lappend src "V_PULL $pull 0 DC 0"
     foreach o [dict get $rec outputs] { lappend src "R_PULL_$o $o $pull $rpull" }
 
-    # Probe labels: n<k> in the order level nodes, then other nodes.
+    # probe labels
     set names {}
     set lines {}
     set k 0
@@ -154,7 +140,7 @@ proc strand::logic::deck {rec corner} {
     return [dict create name "states_op $cell [dict get $corner name]" text $text jobs $jobs]
 }
 
-# Voltages from a states_op RESULT: dict vector index -> dict u|d -> dict node -> V.
+# Returns vector index -> u or d -> node -> volts.
 proc strand::logic::voltages {rec result} {
     lassign [probes $rec] level other
     set nodes [concat $level $other]
@@ -173,10 +159,9 @@ proc strand::logic::voltages {rec result} {
     return $out
 }
 
-# Conducting paths from NODE to the rails, given LEVELS (dict node -> 0/1/X at gates) and
-# RAILV (dict rail port -> V). A transistor conducts when its gate is at its on level (n at 1,
-# p at 0); a gate at X counts as conducting. Returns a dict {high PATH low PATH}, each PATH a
-# text "Y -X1- VPWR" or "" when no such path exists; high ends on a rail at VDD, low on ground.
+# conducting paths to the rails
+# A gate at X counts as conducting. Returns {high PATH low PATH}, each such as "Y -X1- VPWR" or
+# empty.
 proc strand::logic::paths {rec levels node railv vdd} {
     set adj [dict create]
     foreach dev [dict get $rec devices] {
@@ -196,7 +181,7 @@ proc strand::logic::paths {rec levels node railv vdd} {
         dict lappend adj $s [list [dict get $dev name] $d]
     }
     set result [dict create high "" low ""]
-    # Breadth-first, so each path found is a shortest one; rails end a path.
+    # Search breadth first, so each path found is a shortest one.
     set prev [dict create $node {}]
     set queue [list $node]
     while {[llength $queue] > 0} {
@@ -227,7 +212,8 @@ proc strand::logic::paths {rec levels node railv vdd} {
     return $result
 }
 
-# Adds vectors, levels, truth, function and three_state to REC from a states_op RESULT.
+# truth tables from the levels
+# An X level is an error naming the node and its conducting paths, never a default.
 proc strand::logic::apply {rec corner result} {
     set cell [dict get $rec cell]
     set vdd [dict get $corner vdd]
@@ -282,7 +268,7 @@ proc strand::logic::apply {rec corner result} {
     return [strand::function::derive $rec]
 }
 
-# Adds vectors, levels, truth, function and three_state to REC: one ngspice run of states_op.
+# truth tables by ngspice
 proc strand::logic::run {rec corner} {
     set d [deck $rec $corner]
     set res [lindex [strand::runner::run [list $d] -label "logic [dict get $rec cell]"] 0]

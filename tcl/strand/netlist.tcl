@@ -1,24 +1,14 @@
-# netlist.tcl: the netlist stage (architecture, section 2).
-#
-# Reads one cell's .subckt from a SPICE file: its ports in order, its supply and bias ports (by
-# the corner's voltage_map names), and its MOSFETs. The kit's plain netlists write each MOSFET as
-# a subcircuit call `X<n> d g s b sky130_fd_pr__nfet_01v8 w=650000u l=150000u` (models
-# sky130_fd_pr__nfet_*, pfet_*, special_nfet_*, special_pfet_*); the kit's models
-# set `.option scale=1e-6`, so a width or length written as 650000u (0.65 in SPICE units) is
-# 0.65 um. `M` lines of the same form are read alike. Any other element inside the cell, a line
-# with too few nodes, a parameter without a value or a cell that is not in the file is an error
-# naming the file, the line and the cell.
 package require Tcl 8.6
 
 namespace eval strand::netlist {
-    # Multipliers of SPICE's scale suffixes, as powers of ten (mil is handled apart).
+    # scale suffixes as powers of ten
     variable suffix {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15 a -18}
-    # Multiplier from a w or l value in SPICE units to um: the kit's .option scale=1e-6 makes a
-    # SPICE unit one um.
+    # Take w and l in SPICE units as um. The kit's models set .option scale=1e-6, so w=650000u
+    # is 0.65 um.
     variable unit_um 1.0
 }
 
-# A SPICE number (650000u, 1e+06u, 0.15, 2meg) as a Tcl double. Anything else is an error.
+# SPICE number as a double
 proc strand::netlist::number {text} {
     variable suffix
     if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([+-]?[0-9]+))?([a-z]*)$} \
@@ -35,13 +25,12 @@ proc strand::netlist::number {text} {
         if {![dict exists $suffix $sfx]} { error "'$text' has an unknown scale suffix '$sfx'" }
         incr exp [dict get $suffix $sfx]
     }
-    # Written as mantissa and one exponent, so 650000u becomes exactly the double nearest 0.65.
+    # Join mantissa and one exponent, so 650000u becomes exactly the double nearest 0.65.
     return [expr {double("${mant}e$exp")}]
 }
 
-# The logical lines of TEXT: list of {lineno text} with each `+` continuation line joined onto
-# the last line before it that is neither a comment (`*`) nor blank, as ngspice joins them
-# (lineno is the first physical line). Comment and blank lines are kept as lines of their own.
+# Join each `+` line onto the last line that is neither comment nor blank, as ngspice does.
+# Returns {lineno text} pairs, lineno the first physical line.
 proc strand::netlist::logical_lines {text} {
     set out {}
     set last -1
@@ -60,8 +49,8 @@ proc strand::netlist::logical_lines {text} {
     return $out
 }
 
-# Reads cell CELL from FILE. PGNAMES are the corner's voltage_map names; a port bearing one of
-# them is a supply or bias port. Returns the record's first keys (docs/record.md).
+# read one cell
+# A port named as a voltage_map entry is a supply or bias port.
 proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
     variable unit_um
     if {![file readable $file]} { error "netlist: $file cannot be read (cell $cell)" }
@@ -71,8 +60,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
     set physical [split $all \n]
     set lines [logical_lines $all]
 
-    # Find the .subckt of the cell. A short name (a2111oi_1) names the one cell ending in
-    # __a2111oi_1; two such cells are an error.
+    # A short name such as a2111oi_1 must match exactly one cell ending in __a2111oi_1.
     set found {}
     set names {}
     foreach l $lines {
@@ -101,7 +89,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
     if {$found eq ""} { error "netlist: $file: no .subckt $cell in the file" }
     lassign $found start cellname
 
-    # Ports, from the (joined) .subckt line.
+    # ports from the .subckt line
     set i [lsearch -exact -index 0 $lines $start]
     set head [lindex $lines $i 1]
     set ports [lrange [regexp -inline -all {\S+} $head] 2 end]
@@ -115,7 +103,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         error "netlist: $file:$start: cell $cellname names a port twice: $ports"
     }
 
-    # Body up to .ends.
+    # devices up to .ends
     set devices {}
     set end ""
     set seen {}
@@ -135,7 +123,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         }
         if {[dict exists $seen $name]} { error "$where: element '$name' appears twice" }
         dict set seen $name 1
-        # Positional tokens (nodes and model) come before the first name=value parameter.
+        # nodes and model before parameters
         set pos {}
         set params {}
         set k 1
@@ -143,7 +131,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
             lappend pos [lindex $tok $k]
             incr k
         }
-        # A MOSFET has four nodes and a model: d g s b model.
+        # four nodes, then the model
         set mi -1
         for {set j 0} {$j < [llength $pos]} {incr j} {
             if {[regexp {^sky130_fd_pr__(special_)?[np]fet_} [lindex $pos $j]]} { set mi $j; break }

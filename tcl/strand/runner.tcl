@@ -1,20 +1,9 @@
-# runner.tcl: the ngspice runner (architecture, section 4).
-#
-# Decks are templates from decks/ filled by `string map`. A deck loads the models once and loops
-# over many jobs with `alter`; each job prints one tagged line per result,
-#     R <job> <name> = <value>
-# The parser accepts only those lines, ngspice's banner and a fixed list of known notes; any other
-# line, a missing job or name, an empty value, a failed meas, 'Timestep too small' or a non-zero
-# exit fails the deck, and nothing is defaulted. Results are cached under build/cache by the
-# SHA-256 of the whole deck text, which carries comment lines with the ngspice version, a SHA-256
-# over the model files (the model file and every file it includes) and the worker's .spiceinit,
-# and names no path of the project. Only a deck that parsed completely is stored.
 package require Tcl 8.6
 
 namespace eval strand::runner {
-    # The worker's .spiceinit: one thread a run, fixed seed.
+    # worker's .spiceinit
     variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
-    # Lines ngspice prints that are known and carry no result. Anything else fails the deck.
+    # Any line that is neither a result nor one of these known notes fails the deck.
     variable known {
         {^$}
         {^\*+$}
@@ -41,10 +30,9 @@ namespace eval strand::runner {
     variable pool
 }
 
-# --- templates -------------------------------------------------------------------------------
+# templates
 
-# The text of FOLDER/NAME (a folder of the project: decks, yosys) with each @KEY@ of MAP replaced
-# by `string map`. A missing template or an @WORD@ left over is an error naming WHO.
+# fill a project template
 proc strand::runner::fill {who folder name map} {
     set path [file join [strand::root] $folder $name]
     if {![file readable $path]} { error "$who: no template $path" }
@@ -58,13 +46,12 @@ proc strand::runner::fill {who folder name map} {
     return $text
 }
 
-# The text of decks/NAME with each @KEY@ of MAP replaced.
+# fill a deck template
 proc strand::runner::template {name map} {
     return [fill runner decks $name $map]
 }
 
-# The model card of a corner: its own text where the corner carries one (a bench under signoff
-# gets signoff's header), else the .lib line of the combined models and the section.
+# A corner may carry its own model text, which a bench under signoff takes from signoff's header.
 proc strand::runner::modelcard {corner} {
     if {[dict exists $corner modeltext]} { return [dict get $corner modeltext] }
     foreach k {models section} {
@@ -73,7 +60,7 @@ proc strand::runner::modelcard {corner} {
     return ".lib [dict get $corner models] [dict get $corner section]"
 }
 
-# --- cache key -------------------------------------------------------------------------------
+# cache key
 
 proc strand::runner::sha256 {text} {
     set f [file tempfile tmp]
@@ -89,7 +76,7 @@ proc strand::runner::ngspice_version {} {
     variable version
     if {$version eq ""} {
         if {[catch {exec ngspice --version} out]} {
-            # ngspice --version exits 0; a failure here means no ngspice.
+            # ngspice --version exits 0, so a failure without a version means there is no ngspice.
             if {![string match *ngspice-* $out]} { error "runner: ngspice does not run: $out" }
         }
         if {![regexp {ngspice-[0-9][^\n]*} $out line]} { error "runner: no ngspice version in: $out" }
@@ -98,11 +85,11 @@ proc strand::runner::ngspice_version {} {
     return $version
 }
 
-# The paths named by .lib/.include lines of TEXT, each taken relative to DIR.
+# paths of .lib and .include lines
 proc strand::runner::includes {text dir} {
     set out {}
     foreach {line kind q path} [regexp -all -inline -line -nocase {^\s*\.(lib|include|inc)\s+("?)([^"\s]+)\2} $text] {
-        # A .lib line inside a library file opens a section (one word); with a path it includes.
+        # Skip a .lib line of one word, which opens a section rather than including a file.
         if {[string tolower $kind] eq "lib" && ![regexp {[/.]} $path]} continue
         if {[file pathtype $path] ne "absolute"} { set path [file join $dir $path] }
         lappend out [file normalize $path]
@@ -110,8 +97,7 @@ proc strand::runner::includes {text dir} {
     return $out
 }
 
-# Files named by .lib/.include lines of TEXT, each read relative to DIR, recursively. A file's own
-# includes are read once a process and again only when its modification time or size changes.
+# model files, recursively
 proc strand::runner::model_files {text dir {seen {}}} {
     variable fileincludes
     foreach path [includes $text $dir] {
@@ -132,8 +118,7 @@ proc strand::runner::model_files {text dir {seen {}}} {
     return $seen
 }
 
-# SHA-256 over the model files a deck's text names (path and content of each), so that a kit
-# updated in place misses the cache (review of the plan, case 2).
+# Hash every model file's path and content, so that a kit updated in place misses the cache.
 proc strand::runner::models_hash {text} {
     variable filehash
     set parts {}
@@ -148,7 +133,8 @@ proc strand::runner::models_hash {text} {
     return [sha256 [join $parts \n]]
 }
 
-# The deck as run and cached: its title line, then the key lines, then the rest.
+# Insert the key lines after the deck's title line. They name no path of the project, so the
+# cache holds for any checkout.
 proc strand::runner::keyed {text} {
     variable spiceinit
     set nl [string first \n $text]
@@ -162,10 +148,9 @@ proc strand::runner::keyed {text} {
     return "[join $lines \n]\n$body"
 }
 
-# --- parser ----------------------------------------------------------------------------------
+# parser
 
-# Parses ngspice's output of one deck against its expected JOBS (dict job -> names). Returns the
-# results dict job -> dict name -> value; raises an error naming the first fault.
+# parse one deck's output
 proc strand::runner::parse {output jobs {status 0}} {
     variable known
     set res [dict create]
@@ -198,7 +183,7 @@ proc strand::runner::parse {output jobs {status 0}} {
     return $res
 }
 
-# Lines ngspice prints when a `meas` of a job fails: they belong to that job.
+# ngspice lines of a failed meas
 variable strand::runner::measfail {
     {^Error: measure  (\S+)  (trig|targ)\((TRIG|TARG)\) : out of interval$}
     {^ meas tran (\S+) .* failed!$}
@@ -206,9 +191,8 @@ variable strand::runner::measfail {
     {^Warning: from checkvalid: vector .* is not available or has zero length\.$}
 }
 
-# The jobs of a failed deck whose every result parsed, where the deck's only faults are failed
-# measurements (the lines above and empty values); an empty dict where anything else went wrong
-# (an unknown line, Timestep too small, a non-zero exit), since then no result can be trusted.
+# Salvage the complete jobs of a deck that failed only by its own measurements. Any other fault
+# gives none, since then no result can be trusted.
 proc strand::runner::partial {output jobs status} {
     variable known
     variable measfail
@@ -235,7 +219,7 @@ proc strand::runner::partial {output jobs status} {
     return $out
 }
 
-# --- cache -----------------------------------------------------------------------------------
+# cache
 
 proc strand::runner::cache_dir {} {
     if {[info exists ::env(STRAND_CACHE)] && $::env(STRAND_CACHE) ne ""} { return $::env(STRAND_CACHE) }
@@ -263,7 +247,7 @@ proc strand::runner::cache_put {key res} {
     file rename -force $tmp $p
 }
 
-# --- the pool --------------------------------------------------------------------------------
+# worker pool
 
 proc strand::runner::jobs {} {
     if {[info exists ::env(STRAND_JOBS)] && $::env(STRAND_JOBS) ne ""} {
@@ -284,13 +268,12 @@ proc strand::runner::progress {} {
     flush stderr
 }
 
-# Runs DECKS (list of dicts name text jobs). Returns a list of result dicts in the same order.
-# Options: -tolerant 0|1, -label TEXT, -nocache 0|1.
+# run decks on the pool
 proc strand::runner::run {decks args} {
     variable pool
     variable stats
-    # -nocache 1: a fresh run, neither served from the cache nor stored in it (a bench that must
-    # judge against a separate ngspice session).
+    # With -nocache 1 a deck neither reads nor fills the cache, for a bench that must judge a
+    # separate ngspice session.
     set opts [dict merge {-tolerant 0 -label ngspice -nocache 0} $args]
     set n [llength $decks]
     set results [lrepeat $n {}]
@@ -316,9 +299,9 @@ proc strand::runner::run {decks args} {
         lappend todo $i
     }
     set pool [dict create label [dict get $opts -label] total $n done $cached cached $cached failed 0 \
-        running {} queue $todo errors {}]
+        running {} queue $todo errors {} failed_cells {}]
     set workers [jobs]
-    # One run folder a worker, under one folder a process, so that concurrent runs never share.
+    # Give each worker its own folder under one per process, so that concurrent runs never share.
     set rundir [file join [strand::root] build run [pid]]
     for {set w 0} {$w < $workers} {incr w} {
         set wdir [file join $rundir w$w]
@@ -341,7 +324,8 @@ proc strand::runner::run {decks args} {
             close $f
             set here [pwd]
             cd $wdir
-            # ngspice reads the worker's .spiceinit (SPICE_USERINIT_DIR), never a caller's.
+            # Point SPICE_USERINIT_DIR at the worker's folder, so that ngspice never reads a
+            # caller's .spiceinit.
             set ch [open [list |env SPICE_USERINIT_DIR=$wdir ngspice -b deck.sp 2>@1] r]
             cd $here
             fconfigure $ch -blocking 0 -translation auto
@@ -350,7 +334,7 @@ proc strand::runner::run {decks args} {
             fileevent $ch readable [list strand::runner::readable $ch]
         }
         vwait strand::runner::finished
-        # Collect the channels that ended.
+        # collect ended channels
         foreach ch [dict keys [dict get $pool running]] {
             if {![dict exists $pool ended $ch]} continue
             lassign [dict get $pool running $ch] i w t0
@@ -363,7 +347,7 @@ proc strand::runner::run {decks args} {
             dict incr stats decks
             set d [lindex $decks $i]
             dict incr stats jobs [dict size [dict get $d jobs]]
-            # Decks, jobs and core-seconds by the caller's label, for the reports.
+            # counts by caller label
             set lab [dict get $opts -label]
             set nj [dict size [dict get $d jobs]]
             set prev [expr {[dict exists $stats by_label $lab] ? [dict get $stats by_label $lab] : {0 0 0.0}}]
@@ -373,7 +357,7 @@ proc strand::runner::run {decks args} {
             if {[catch {parse $out [dict get $d jobs] $status} res]} {
                 dict incr pool failed
                 dict incr stats failed
-                # Keep the failed deck and its output for a look: build/failed/<key>.sp and .out.
+                # keep failed deck and output
                 set keep [file join [strand::root] build failed]
                 file mkdir $keep
                 set key [lindex $keyedtexts $i 1]
@@ -381,13 +365,13 @@ proc strand::runner::run {decks args} {
                 set f [open $keep/$key.out w]; puts -nonewline $f $out; close $f
                 set msg "deck [dict get $d name] failed ([file join build failed $key].sp): $res"
                 if {[dict get $opts -tolerant]} {
-                    # The complete jobs of a deck that failed only by its own measurements, for a
-                    # caller that reruns the others; none of a deck that failed otherwise.
+                    # hand back the complete jobs
                     set part [dict create __error__ $msg]
                     dict for {job vals} [partial $out [dict get $d jobs] $status] { dict set part $job $vals }
                     lset results $i $part
                 } else {
                     dict lappend pool errors $msg
+                    dict lappend pool failed_cells [expr {[dict exists $d cell] ? [dict get $d cell] : ""}] $msg
                 }
             } else {
                 if {![dict get $opts -nocache]} { cache_put [lindex $keyedtexts $i 1] $res }
@@ -400,9 +384,21 @@ proc strand::runner::run {decks args} {
     if {![info exists ::env(STRAND_QUIET)] || $::env(STRAND_QUIET) ne "1"} { puts stderr "" }
     file delete -force $rundir
     if {[llength [dict get $pool errors]] > 0} {
-        error "runner: [llength [dict get $pool errors]] deck(s) failed:\n[join [dict get $pool errors] \n]"
+        error "runner: [llength [dict get $pool errors]] deck(s) failed:\n[join [dict get $pool errors] \n]" \
+            "" [failure_code [dict get $pool failed_cells]]
     }
     return $results
+}
+
+# Build the error code STRAND CELLS with each cell's first message, which lets a flow leave
+# those cells out and go on. A failure that names no cell gives STRAND FAILED and stops the flow.
+proc strand::runner::failure_code {pairs} {
+    set cells [dict create]
+    foreach {cell msg} $pairs {
+        if {$cell eq ""} { return [list STRAND FAILED] }
+        if {![dict exists $cells $cell]} { dict set cells $cell $msg }
+    }
+    return [list STRAND CELLS $cells]
 }
 
 proc strand::runner::readable {ch} {
@@ -422,7 +418,7 @@ proc strand::runner::readable {ch} {
             } elseif {[lindex $code 0] eq "CHILDKILLED"} {
                 set status "killed by [lindex $code 2]"
             } else {
-                # Text on stderr is merged into stdout (2>@1); any other close error is a fault.
+                # stderr is merged into stdout, so any other close error is a fault.
                 set status "close: $msg"
             }
         }
@@ -431,7 +427,7 @@ proc strand::runner::readable {ch} {
     }
 }
 
-# Counters of this process's runs: decks run, served from the cache, failed, core-seconds.
+# this process's run counters
 proc strand::runner::stats {} {
     variable stats
     return $stats

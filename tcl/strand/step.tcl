@@ -1,11 +1,7 @@
-# step.tcl: the transient step's convergence test (architecture, section 3).
-#
-# The step of a job is a share of its expected edge (timing.tcl, step_share). For each candidate
-# share, from the coarsest, a set of points of one cell's arcs is simulated at that share and at
-# half of it; the step is the largest share whose halving moves no delay or transition by more
-# than 0.5%. Values under 5 ps are left out of the relative figure (at a fraction of a
-# picosecond, 0.5% is below the meas interpolation of any step) and reported apart.
 namespace eval strand::step {
+    # Take the largest share of the expected edge whose halving moves no delay or transition by
+    # more than limit_pct. Report values under floor_ns apart, since 0.5% of a fraction of a
+    # picosecond is below the meas interpolation of any step.
     variable candidates {0.02 0.01 0.005 0.0025}
     variable limit_pct 0.5
     variable floor_ns 0.005
@@ -32,7 +28,7 @@ proc strand::step::compare {a b} {
 proc strand::step::run {cell corner} {
     variable candidates; variable limit_pct; variable slews; variable loads
     set rec [lindex [strand::flow::logic [list $cell] $corner] 0]
-    # The outputs' drives from max_capacitance, as the characterisation uses them.
+    # output drives as characterised
     set mc [strand::timing::max_capacitance [list $rec] $corner]
     dict set rec drive [strand::timing::drives $corner [strand::timing::outcaps $rec $mc]]
     set pts {}

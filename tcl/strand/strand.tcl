@@ -1,10 +1,8 @@
-# strand: the strand-scout Tcl package. Each stage of the data flow is one file of this
-# folder (architecture, section 2); this file loads them all.
 package require Tcl 8.6
 namespace eval strand {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
-# The project's root (decks/, build/) unless STRAND_ROOT names another.
+# project root, or STRAND_ROOT when set
 proc strand::root {} {
     if {[info exists ::env(STRAND_ROOT)] && $::env(STRAND_ROOT) ne ""} {
         return [file normalize $::env(STRAND_ROOT)]

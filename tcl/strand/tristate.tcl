@@ -1,48 +1,26 @@
-# tristate.tcl: the three-state arcs of a cell with a three-state output (architecture, sections 2
-# and 3; DR-1, DR-2): three_state_enable and three_state_disable tables for each enable input and
-# output, and the output's capacitance with its driver off (docs/record.md: tristate_tables,
-# tristate_index, zcap).
-#
-# Every figure follows the conventions of timing.tcl: the thresholds of the corner's header, a
-# straight input ramp whose time between the slew thresholds is the index value, each edge in its
-# own transient from the DC operating point of the state before it, a stop breakpoint once the
-# output has done what is measured, settle checks, and windows doubled at most
-# strand::timing::extensions times where a measurement did not trigger or settle; then the run
-# fails. The harness on the output (decks/tristate_tran.sp) holds a load, a pull and a source
-# that jobs set by alter.
-#
-# - Enable (Z to 0, Z to 1): the output is held at the rail opposite the level it will drive by a
-#   1 mS pull switched off before the enable input's ramp starts; delay from the input's threshold
-#   to the output's, transition between the slew thresholds, as for a data arc. The output must
-#   start within 2% of VDD of the pulled rail (it floats: DR-1's Z under that pull) and end
-#   within 2% of its driven rail.
-# - Disable (0 to Z, 1 to Z): the load and a 10 kOhm pull to the rail opposite the driven level;
-#   the delay runs from the enable input's threshold to the output having moved 10% of VDD away
-#   from its driven level, where the driven level is the output's DC level at the start of the
-#   transient, under the pull (ebufn_4 sits 0.13 V above ground driving 0 and 0.38 V below VDD
-#   driving 1: the 10% are counted from there, not from the rail, or a weak driver's arc would
-#   start past its own threshold). Its transitions are scalars of 0: see `disable_transition`.
-# - Z capacitance: with the driver off (every input vector where the output is Z), the charge a
-#   source on the output pin delivers over a full swing, over the swing, rise and fall apart.
 namespace eval strand::tristate {
-    # The disable pull (Ohm) and the share of VDD the output moves to end a disable delay.
+    # disable pull and move
     variable rpull 10e3
     variable move 0.1
-    # The enable jobs' hold on the output (S) and ROUT joined and apart (Ohm).
+
+    # enable hold and ROUT values
     variable ghold 1e-3
     variable rjoin 1e-3
     variable rapart 1e12
-    # A driven output under the disable pull lies within this share of VDD of its rail (its 10%
-    # move then ends short of VDD/2): further off, the output is not driven.
+
+    # Treat an output further than this share of VDD from its rail under the disable pull as not
+    # driven. Its 10% move then still ends short of VDD/2.
     variable driven_band 0.35
-    # Points of each axis of the own grid, where the record has no index for the output.
+
+    # own grid points per axis
     variable points 7
 }
 
-# --- pure procs: levels and judgements -------------------------------------------------------
+# levels and judgements
 
-# The level (V) a disable delay ends at: the driven level V0 moved by `move` x VDD towards the
-# rail opposite DRIVEN (0 or 1).
+# Count the disable move from the driven level V0 under the pull and not from the rail, or a weak
+# driver's arc would start past its own threshold. ebufn_4 sits 0.13 V above ground driving 0 and
+# 0.38 V below VDD driving 1.
 proc strand::tristate::target {v0 driven vdd} {
     variable move
     foreach x [list $v0 $vdd] {
@@ -52,16 +30,14 @@ proc strand::tristate::target {v0 driven vdd} {
     return [expr {$driven ? $v0 - $move * $vdd : $v0 + $move * $vdd}]
 }
 
-# True if V lies at or beyond the disable target of V0 (moved by at least `move` x VDD away from
-# the driven level DRIVEN).
+# has V reached the target
 proc strand::tristate::moved {v0 v driven vdd} {
     set t [target $v0 $driven $vdd]
     if {![string is double -strict $v]} { error "tristate: level '$v' is not a number" }
     return [expr {$driven ? $v <= $t : $v >= $t}]
 }
 
-# Judges a disable job's levels: V0 at the start (driven, under the pull) and VE at the end. Returns
-# {} if the job is sound, else {hard reason} (hard 1: the state is wrong, no longer window helps).
+# Returns {} when sound, else {hard reason}, hard where no longer window can help.
 proc strand::tristate::judge_disable {v0 ve driven vdd} {
     variable driven_band
     set rail [expr {$driven ? $vdd : 0.0}]
@@ -74,8 +50,7 @@ proc strand::tristate::judge_disable {v0 ve driven vdd} {
     return {}
 }
 
-# Judges an enable job's levels: VS at the start (under the hold, the output floats at the rail
-# opposite DRIVEN) and VE at the end (at the driven rail). Returns {} or {hard reason}.
+# judge an enable job
 proc strand::tristate::judge_enable {vs ve driven vdd} {
     set tol [expr {$strand::timing::settled * $vdd}]
     set from [expr {$driven ? 0.0 : $vdd}]
@@ -89,23 +64,17 @@ proc strand::tristate::judge_enable {vs ve driven vdd} {
     return {}
 }
 
-# The transition written for a disable arc: a scalar of 0 (both 0 to Z and 1 to Z). After a
-# disable the cell drives no edge: what the net does next is set by the pull or by the next
-# driver's enable arc. The output's slew-threshold time under the 10 kOhm pull is the pull's
-# (10 kOhm x the load and the output's own capacitance), not the cell's, and for ebufn_4 driving
-# 1 it does not exist
-# (under the pull the output starts at 1.42 V, below the 80% threshold). OpenSTA merges the
-# slews of all arcs into a pin (the greatest for max analysis), so a positive figure would
-# replace the slew that the data and enable arcs give Z on every path through it once it exceeds
-# theirs. A slew of 0 is never the greatest; for min analysis it is the least, the pessimistic
-# side for hold. Signoff's liberty check does not ask a disable arc for a positive slew.
+# Write a disable arc's transition as 0, since the cell drives no edge after a disable. The slew
+# under the pull is the pull's, and for ebufn_4 driving 1 there is none, as the output starts
+# below the 80% threshold. OpenSTA takes the greatest slew of all arcs into a pin, so a positive
+# figure could replace the slew the data and enable arcs give Z. For min analysis 0 is the
+# pessimistic side for hold.
 proc strand::tristate::disable_transition {} { return 0.0 }
 
-# --- the arcs --------------------------------------------------------------------------------
+# the arcs
 
-# The three-state arcs of REC as measurement items: one dict per arc of three_state_arcs with its
-# keys and en (the value of related that enables the output) and driven (the level it drives,
-# 0 or 1, in the arc's state). The truth table must give Z with related at the other value.
+# Adds en, the related value that enables the output, and driven, the level it then drives, to
+# each three-state arc.
 proc strand::tristate::arcs {rec} {
     foreach k {cell inputs outputs truth three_state_arcs} {
         if {![dict exists $rec $k]} { error "tristate: the record has no $k (run logic and arcs first)" }
@@ -133,11 +102,8 @@ proc strand::tristate::arcs {rec} {
     return $out
 }
 
-# The index of output O's three-state tables: that of the record's timing group for O with the
-# most points (the timing stage's refined index, which its data arcs use), or the own grid
-# (`points` x `points`, geometric from the least slew to default_max_transition and from the
-# least load to O's max_capacitance) where the record has no group for O. Returns dict index_1
-# index_2 from (timing or own).
+# Take the largest index of O's timing groups, which the data arcs use, else an own grid.
+# Returns dict index_1 index_2 from.
 proc strand::tristate::index {rec corner o} {
     variable points
     set best {}
@@ -158,10 +124,9 @@ proc strand::tristate::index {rec corner o} {
         index_2 [strand::grid::geometric $strand::timing::min_load [dict get $rec max_capacitance $o] $points]]
 }
 
-# --- jobs ------------------------------------------------------------------------------------
+# jobs
 
-# alter lines setting the harness: load C (F), pull PWL points GP (S) to the level VR, ROUT
-# (Ohm), and the output source's PWL points VO.
+# Set the harness to load C (F), pull GP (S) to VR, ROUT (Ohm) and output source VO.
 proc strand::tristate::harness {C gp vr rout vo} {
     set n strand::timing::num
     return [list "alter cload = [$n $C]" \
@@ -171,16 +136,14 @@ proc strand::tristate::harness {C gp vr rout vo} {
         "alter @vout\[pwl\] = \[ [join [lmap v $vo {$n $v}] " "] \]"]
 }
 
-# The edge of the related input that disables (dis 1) or enables (dis 0) the output of ARC.
+# disabling or enabling edge
 proc strand::tristate::edge {arc dis} {
     set to [expr {$dis ? ![dict get $arc en] : [dict get $arc en]}]
     return [expr {$to ? "rise" : "fall"}]
 }
 
-# Control lines of an enable job (ARC a three_state_enable item): the related input moves from
-# its disabling to its enabling value; the output, held at the other rail until the ramp starts,
-# goes to its driven level. Returns {lines names}: dl (delay), tt (transition), vs and ve (the
-# output's first and last value).
+# Hold the output at the rail opposite its driven level with a 1 mS pull, switched off before
+# the enable ramp starts, so that the floating output starts from a known rail.
 proc strand::tristate::enable_job {rec corner job arc slew load ext} {
     variable ghold; variable rapart
     set th [strand::timing::thresholds $corner]
@@ -220,10 +183,7 @@ proc strand::tristate::enable_job {rec corner job arc slew load ext} {
     return [list $lines {dl tt vs ve}]
 }
 
-# Control lines of a disable job (ARC a three_state_disable item): the load and the 10 kOhm pull
-# to the rail opposite the driven level; the related input moves from its enabling to its
-# disabling value. Returns {lines names}: dd
-# (delay), v0 (the driven level under the pull) and ve (the last value).
+# disable job under the pull
 proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     variable rpull; variable rapart
     set th [strand::timing::thresholds $corner]
@@ -234,7 +194,7 @@ proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     set d [dict get $arc driven]
     set R [strand::timing::ramp $corner $slew]
     set C [expr {$load * 1e-12}]
-    # The output's time scale is the pull's: 10 kOhm x the load.
+    # time scale of the pull
     lassign [strand::timing::edge_times $R [expr {max($rpull, $strand::timing::drive)}] $C $ext] h W
     set t0 20e-12; set t1 [expr {$t0 + $R}]; set stop [expr {$t1 + $W}]
     set edge [edge $arc 1]
@@ -244,13 +204,11 @@ proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     set g [expr {1.0 / $rpull}]
     set lines [strand::timing::side_alters $rec $corner [dict get $arc state] $x]
     lappend lines {*}[harness $C [list 0 $g 1 $g] $other $rapart {0 0 1 0}]
-    # The transient stops once the output is within 1% of VDD of the pulled rail, as the arc jobs
-    # stop at their rail: the driver is then off (its resistance above 99 x the pull's), which at
-    # the least load comes about 4.6 x 10 kOhm x the output's own capacitance after the 10% move.
-    # A stop at VDD/2 came before the input's threshold at ebufn_4's slowest ramps: driving 1, its
-    # output sags through VDD/2 while TE_B still rises (its delay is negative there).
+    # Stop once the output is within 1% of VDD of the pulled rail, where the driver is off. A
+    # stop at VDD/2 came too early at ebufn_4's slowest ramps, whose output driving 1 sags
+    # through VDD/2 while TE_B still rises.
     set near [expr {$d ? "< [$n [expr {0.01 * $vdd}]]" : "> [$n [expr {0.99 * $vdd}]]"}]
-    # The target: the driven level at the start, v0, moved as `target` moves it.
+    # target offset from v0
     set step [$n [target 0.0 $d $vdd]]
     lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [$n $t0] $from [$n $t1] $to \]" \
         "save v($xi) v($on)" \
@@ -265,10 +223,7 @@ proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     return [list $lines {dd v0 ve}]
 }
 
-# Control lines of a Z capacitance job: every input at VECTOR (dict input -> 0/1, the output Z),
-# the output source joined, no load and no pull; the source swings the output over VDD (EDGE rise
-# or fall) from the DC operating point. Returns {lines names}: q (the charge integral of the
-# source's current, C).
+# Z capacitance by charge
 proc strand::tristate::zcap_job {rec corner job o vector edge} {
     variable rjoin
     set vdd [dict get $corner vdd]
@@ -286,13 +241,9 @@ proc strand::tristate::zcap_job {rec corner job o vector edge} {
     return [list $lines {q}]
 }
 
-# Control lines of a current-stop job (ARC a three_state_disable item; the check of the disable
-# delay, architecture section 6): with the 10 kOhm pull on and no load, the DC operating point
-# gives the driven level v0; then the output is held by the source at the disable target (v0
-# moved 10% of VDD) with the pull off, the related input disables the output, and ds is the time
-# from its threshold to the output current of the cell falling to the current the pull would
-# carry at the target: the current stops carrying the pull. Also printed: v0, ic0 (the cell's
-# current at the target before the edge) and ith (the pull's current there).
+# Check the disable delay by current. The operating point under the pull gives v0, then a source
+# holds the output at the disable target with the pull off, and ds runs from the input's
+# threshold until the cell's current falls to what the pull would carry there.
 proc strand::tristate::current_job {rec corner job arc slew ext} {
     variable rpull; variable rjoin; variable rapart
     set th [strand::timing::thresholds $corner]
@@ -310,8 +261,8 @@ proc strand::tristate::current_job {rec corner job arc slew ext} {
     set other [expr {$d ? 0.0 : $vdd}]
     set g [expr {1.0 / $rpull}]
     set step [$n [target 0.0 $d $vdd]]
-    # The cell's current out of the held pin: the source's current flows into its + node from the
-    # circuit, so a cell driving 1 gives +i(vout) and one driving 0 takes -i(vout).
+    # Flip the sign for a cell driving 0, since ngspice counts a source's current as flowing into
+    # its + node from the circuit.
     set sign [expr {$d ? 1 : -1}]
     set lines [strand::timing::side_alters $rec $corner [dict get $arc state] $x]
     lappend lines {*}[harness 0.0 [list 0 $g 1 $g] $other $rapart {0 0 1 0}]
@@ -333,7 +284,7 @@ proc strand::tristate::current_job {rec corner job arc slew ext} {
     return [list $lines {ds v0 ic0 ith}]
 }
 
-# The deck text of one cell's jobs on output O.
+# fill the three-state deck
 proc strand::tristate::deck {rec corner o label joblines} {
     return [strand::runner::template tristate_tran.sp [dict create \
         CELL [dict get $rec cell] LABEL $label MODELCARD [strand::runner::modelcard $corner] \
@@ -343,11 +294,7 @@ proc strand::tristate::deck {rec corner o label joblines} {
         JOBS [join $joblines \n]]]
 }
 
-# Runs ITEMS (list of dicts: kind enable|disable|zcap|current, rec, and per kind arc slew load,
-# or pin vector edge) in decks of one cell and output, at least STRAND_JOBS decks in all. A job
-# whose measurement did not trigger or whose output did not settle runs again with its windows
-# doubled, at most strand::timing::extensions times; then, or at once for a hard fault (the state
-# is wrong), the run fails. Returns the results, one dict per item.
+# simulate three-state items
 proc strand::tristate::simulate {corner items label} {
     return [strand::timing::run_jobs $corner $items $label {tristate t} \
         [list apply {{it} { list [dict get $it rec cell] [strand::tristate::pin_of $it] }}] \
@@ -355,7 +302,7 @@ proc strand::tristate::simulate {corner items label} {
         [list strand::tristate::judge $corner] strand::tristate::describe]
 }
 
-# The control lines of one item (run_jobs's JOB).
+# control lines of one item
 proc strand::tristate::item_job {corner rec it job ext} {
     switch -- [dict get $it kind] {
         enable { return [enable_job $rec $corner $job [dict get $it arc] [dict get $it slew] [dict get $it load] $ext] }
@@ -370,7 +317,7 @@ proc strand::tristate::item_deck {corner rec o label joblines} {
     return [deck $rec $corner $o $label $joblines]
 }
 
-# Judges one item's results M (run_jobs's JUDGE): {hard why value}, the value being M.
+# judge one item
 proc strand::tristate::judge {corner it m} {
     set vdd [dict get $corner vdd]
     set hard 0; set why ""
@@ -402,9 +349,9 @@ proc strand::tristate::describe {it} {
     return $what
 }
 
-# --- the stage -------------------------------------------------------------------------------
+# the stage
 
-# The Z vectors of output O of REC: dicts input -> 0/1 where the truth table gives Z.
+# input vectors giving Z
 proc strand::tristate::zvectors {rec o} {
     set ins [dict get $rec inputs]
     set n [llength $ins]
@@ -419,10 +366,7 @@ proc strand::tristate::zvectors {rec o} {
     return $out
 }
 
-# The tables of one related pin, output, type and sense (ITEMS: the measured arcs, each a dict
-# arc table) in the record's form: one per state with its when, holding the kinds of its driven
-# direction, and one without when holding, per kind, the largest entries over the states that
-# have it.
+# tables of one arc group
 proc strand::tristate::tables_of {arcs index} {
     set out {}
     set per [dict create]
@@ -452,10 +396,8 @@ proc strand::tristate::tables_of {arcs index} {
     return $out
 }
 
-# Characterises the three-state arcs and the Z capacitance of RECS (records through logic and
-# arcs, and through timing where the data arcs' index is to be shared). Returns the records with
-# tristate_tables, tristate_index and zcap added (docs/record.md); a record without three-state
-# arcs is returned as it is.
+# Returns RECS with tristate_tables, tristate_index and zcap added where a cell has three-state
+# arcs.
 proc strand::tristate::run {recs corner} {
     set th [strand::timing::thresholds $corner]
     set d [dict get $th derate]
@@ -500,7 +442,7 @@ proc strand::tristate::run {recs corner} {
         }
         set cell [dict get $rec cell]
         set arcs [arcs $rec]
-        # Tables per arc, grouped by related pin, output, type and sense.
+        # tables per arc group
         set byg [dict create]
         for {set a 0} {$a < [llength $arcs]} {incr a} {
             set arc [lindex $arcs $a]
@@ -509,12 +451,12 @@ proc strand::tristate::run {recs corner} {
             set i1 [dict get $ix index_1]; set i2 [dict get $ix index_2]
             set dir [expr {[dict get $arc driven] ? "rise" : "fall"}]
             if {[dict get $arc type] eq "three_state_enable"} {
-                # Z to 1 is a rise, Z to 0 a fall.
+                # enable tables
                 set tab [dict create \
                     cell_$dir [lmap x1 $i1 {lmap x2 $i2 {expr {[dict get $have [list $cell arc $a $x1 $x2] dl] * 1e9}}}] \
                     ${dir}_transition [lmap x1 $i1 {lmap x2 $i2 {expr {[dict get $have [list $cell arc $a $x1 $x2] tt] * 1e9 / $d}}}]]
             } else {
-                # 0 to Z is a rise, 1 to Z a fall (Liberty's and OpenSTA's convention).
+                # Name 0 to Z a rise and 1 to Z a fall, as Liberty and OpenSTA do.
                 set dz [expr {[dict get $arc driven] ? "fall" : "rise"}]
                 set tab [dict create \
                     cell_$dz [lmap x1 $i1 {lmap x2 $i2 {expr {[dict get $have [list $cell arc $a $x1 $x2] dd] * 1e9}}}] \
@@ -527,19 +469,18 @@ proc strand::tristate::run {recs corner} {
         dict for {g list} $byg {
             lappend tables {*}[tables_of $list [dict get $index $cell [lindex $g 1]]]
         }
-        # Z capacitance: the largest charge over swing over the Z vectors, rise and fall apart;
-        # capacitance their mean, as the input pins' (timing.tcl, pincap).
+        # Z capacitance per output
         set zcap [dict create]
         foreach o [dict get $rec outputs] {
             set vs [zvectors $rec $o]
             if {[llength $vs] == 0} continue
             set best [dict create rise 0.0 fall 0.0]
             foreach v $vs {
-                # The source's current flows into its + node from the circuit: on the rising
-                # edge it delivers -integ i, on the falling edge +integ i.
+                # Negate the rising edge's charge, since ngspice counts a source's current as
+                # flowing into its + node from the circuit.
                 set qr [expr {-[dict get $have [list $cell zcap $o $v rise] q]}]
                 set qf [dict get $have [list $cell zcap $o $v fall] q]
-                if {$qr <= 0 || $qf <= 0} { error "tristate: $cell $o at [strand::arcs::when $v]: the output source delivers no charge (rise $qr C, fall $qf C)" }
+                if {$qr <= 0 || $qf <= 0} { strand::timing::cell_error $cell "tristate: $cell $o at [strand::arcs::when $v]: the output source delivers no charge (rise $qr C, fall $qf C)" }
                 foreach {k q} [list rise $qr fall $qf] {
                     set c [expr {$q / $vdd * 1e12}]
                     if {$c > [dict get $best $k]} { dict set best $k $c }
@@ -556,11 +497,9 @@ proc strand::tristate::run {recs corner} {
     return $out
 }
 
-# --- the check of the disable delay ----------------------------------------------------------
+# disable delay check
 
-# The current-stop time (ns) of each disable arc of REC at each slew of SLEWS: the second deck of
-# the disable delay's check (current_job). Returns a list of dicts arc slew ds v0 ic0 ith (ds in
-# ns, the currents in A).
+# Returns dicts arc slew ds v0 ic0 ith, with ds in ns and the currents in A.
 proc strand::tristate::current_stop {rec corner slews} {
     set items {}
     foreach arc [arcs $rec] {
@@ -577,11 +516,8 @@ proc strand::tristate::current_stop {rec corner slews} {
     return $out
 }
 
-# The check of the disable delays of REC (through run) at SLEWS (ns, on the index or not): each
-# state's disable delay at the index's least load, interpolated bilinearly at the slew, against
-# the current-stop time of the second deck (no load). Returns a list of dicts when slew delay
-# current bound share (ns; share = |delay - current| / max(5% of current, 2 ps); the check
-# holds where every share is at most 1).
+# Compare each state's disable delay at the least load with its current-stop time. Returns dicts
+# when slew load delay current bound share, and the check holds where every share is at most 1.
 proc strand::tristate::disable_check {rec corner slews} {
     if {![dict exists $rec tristate_tables]} { error "tristate: [dict get $rec cell] has no tristate_tables (run the stage first)" }
     set out {}

@@ -1,7 +1,6 @@
 * strand-scout test: @CELL@, state @WHEN@, currents of single transistors
-* The second simulation of tests/leakage.test: the cell's transistors are written flat, each
-* terminal on node @NODE@ reaching it through its own 0 V source, so the current into every
-* transistor from @NODE@ is measured. gmin as in decks/leakage_op.sp.
+* flat transistors, each terminal on @NODE@ through its own 0 V source
+* gmin is the leakage stage's own, so both simulations see the same shunts.
 @MODELCARD@
 .temp @TEMP@
 .option gmin=1e-15

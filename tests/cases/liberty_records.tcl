@@ -1,9 +1,6 @@
-# Hand-made cell records for tests/liberty.test (docs/record.md): inv_1 and a2111oi_1 with
-# made-up figures, written for the Liberty writer alone. Every entry of every table differs
-# from every other entry of that table, and index_1 and index_2 differ in length (3 and 4), so
-# a table read back transposed or shifted shows.
-
-# A 3 x 4 table over (slew i, load j): BASE + 0.1 i + 0.01 j + 0.002 i j, in ns.
+# 3 x 4 table of BASE + 0.1 i + 0.01 j + 0.002 i j ns
+# Every entry differs and the axes differ in length, so a table read back transposed or shifted
+# shows.
 proc liberty_case_table {base} {
     set rows {}
     for {set i 0} {$i < 3} {incr i} {
@@ -25,6 +22,7 @@ proc liberty_case_tables {related pin sense when sdf base} {
         fall_transition [liberty_case_table [expr {$base + 0.04}]]]
 }
 
+# made-up inv_1 and a2111oi_1 records
 proc liberty_case_records {} {
     set pg {VGND VGND VNB VNB VPB VPB VPWR VPWR}
     set inv [dict create cell sky130_fd_sc_hd__inv_1 \

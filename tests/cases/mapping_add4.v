@@ -1,4 +1,4 @@
-// A 4-bit adder with carry in and carry out: the mapping bench's first design.
+// 4-bit adder with carry in and out
 module mapping_add4 (
     input  [3:0] a,
     input  [3:0] b,

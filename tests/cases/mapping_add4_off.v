@@ -1,5 +1,4 @@
-// mapping_add4 with its carry in left out: an RTL the mapped 4-bit adder is not equal to
-// (tests/mapping.test: the proof must fail).
+// The carry in is left out, so the mapped 4-bit adder must fail to prove against this RTL.
 module mapping_add4 (
     input  [3:0] a,
     input  [3:0] b,

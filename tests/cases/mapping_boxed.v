@@ -1,5 +1,4 @@
-// A design that instantiates a black box, a cell no Liberty file of the bench holds
-// (tests/mapping.test: the mapped netlist keeps it, so the design counts as a failure).
+// No library holds this black box, so the mapped netlist keeps it and the design fails.
 (* blackbox *)
 module mapping_box (
     input  a,

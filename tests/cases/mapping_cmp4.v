@@ -1,4 +1,4 @@
-// A 4-bit unsigned comparator: the mapping bench's third design.
+// 4-bit unsigned comparator
 module mapping_cmp4 (
     input  [3:0] a,
     input  [3:0] b,

@@ -1,4 +1,4 @@
-// A 4-to-1 multiplexer: the mapping bench's second design.
+// 4-to-1 multiplexer
 module mapping_mux4 (
     input  [3:0] d,
     input  [1:0] sel,

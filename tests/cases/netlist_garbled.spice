@@ -1,6 +1,6 @@
-* Cases for tests/netlist.test, written for strand-scout: one good cell whose port list and
-* device lines use continuation lines, then one cell per garbled line. The last cell has no
-* .ends, so it stays last.
+* netlist reader cases, one good cell and one per garbled line
+* The good cell continues its port list and a device line on continuation lines.
+* The last cell has no .ends, so it must stay last.
 
 .subckt netlist_good A
 + VGND VNB VPB VPWR Y

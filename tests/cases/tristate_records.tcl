@@ -1,16 +1,14 @@
-# A hand-made cell record of ebufn_4 for tests/liberty.test and tests/tristate.test
-# (docs/record.md): the three-state keys with made-up figures, written for the Liberty writer
-# alone. It uses the 3 x 4 tables of tests/cases/liberty_records.tcl (source that file first):
-# every entry of a table differs from every other, and the tables of different arcs and kinds
-# have different bases, so a table written under the wrong kind, arc or edge shows.
-
+# made-up ebufn_4 record
+# It needs liberty_case_table, so source liberty_records.tcl first. Each arc and kind has its own
+# table base, so a table written under the wrong kind, arc or edge shows.
 proc tristate_case_record {} {
     set pg {VGND VGND VNB VNB VPB VPB VPWR VPWR}
     set i1 {0.01 0.1 1.0}
     set i2 {0.0005 0.005 0.02 0.1}
     set s0 {A 0}; set s1 {A 1}
-    # Enable: Z to 0 when !A (cell_fall), Z to 1 when A (cell_rise); the group without when holds
-    # both. Disable: 0 to Z when !A (cell_rise), 1 to Z when A (cell_fall), transitions scalar.
+    # Enable drives Z to 0 when !A (cell_fall) and to 1 when A (cell_rise), and the group without
+    # when holds both. Disable floats Z from 0 when !A (cell_rise) and from 1 when A (cell_fall),
+    # with scalar transitions.
     set en0 [dict create related TE_B pin Z type three_state_enable sense negative_unate when !A sdf_cond "A==1'b0" \
         index_1 $i1 index_2 $i2 cell_fall [liberty_case_table 0.21] fall_transition [liberty_case_table 0.41]]
     set en1 [dict create related TE_B pin Z type three_state_enable sense negative_unate when A sdf_cond "A==1'b1" \

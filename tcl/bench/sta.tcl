@@ -1,9 +1,6 @@
-# sta.tcl: runs OpenSTA (`sta`) on one of the project's scripts in sta/, with Tcl variables set
-# before it, and returns what it printed. The benches parse that output themselves.
 namespace eval strand::sta {}
 
-# WHO names the caller in errors; SCRIPT is a file name in sta/; VARS a dict of variables the
-# script reads. A missing sta or script, or a non-zero exit, is an error.
+# run a script of sta/ with variables set
 proc strand::sta::run {who script vars} {
     set exe [auto_execok sta]
     if {$exe eq ""} { error "$who: no sta (OpenSTA) on the PATH" }

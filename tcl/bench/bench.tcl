@@ -1,13 +1,8 @@
-# bench.tcl: the project's own benches, printing figures as "name = value" for signoff's
-# [[spec]] rows (architecture, section 6).
-#
-# unseen: every written table against direct ngspice runs at 3 points a table that neither the
-# grid nor its refinement used, drawn with a fixed seed, off the grid in both axes, one in the
-# last interval of each axis; the figure is the worst error as a share of max(5%, 2 ps).
 namespace eval strand::bench {
     variable seed 20261219
-    # Unseen points keep this far (as a share of their interval) from the interval's ends and
-    # from its midpoint, where the grid and the refinement probes lie.
+
+    # Keep unseen points this share of their interval away from its ends and its midpoint, where
+    # the grid and the refinement probes lie.
     variable keep_off 0.05
 }
 
@@ -15,7 +10,7 @@ proc strand::bench::lib_path {corner} {
     return [file join [strand::root] liberty plain [dict get $corner name] strand_hd.lib]
 }
 
-# Reads a Liberty file into statements (the format of strand::corner::parse_header).
+# Liberty file as statements
 proc strand::bench::read_liberty {file} {
     if {![file readable $file]} { error "bench: no Liberty file $file" }
     set f [open $file]; set text [read $f]; close $f
@@ -46,8 +41,7 @@ proc strand::bench::numbers {text} {
     return $out
 }
 
-# The timing groups of a library: list of dicts cell pin related sense when index_1 index_2 and
-# the four tables.
+# timing groups of a library
 proc strand::bench::timing_groups {lib} {
     set out {}
     set libbody [lindex $lib 0]
@@ -77,7 +71,7 @@ proc strand::bench::timing_groups {lib} {
     return $out
 }
 
-# A `when` string of ours (a product of literals) as a dict pin -> value.
+# when as pin values
 proc strand::bench::state_of {when} {
     set s [dict create]
     foreach lit [split [string map {" " "" ( "" ) ""} $when] &] {
@@ -87,15 +81,15 @@ proc strand::bench::state_of {when} {
     return $s
 }
 
-# A number from a fixed-seed generator (a linear congruential one, so that the draw is the same
-# on every machine and Tcl version).
+# Draw from our own linear congruential generator, so that the points are the same on every
+# machine and Tcl version.
 proc strand::bench::rand {} {
     variable state
     set state [expr {($state * 6364136223846793005 + 1442695040888963407) % (1 << 64)}]
     return [expr {($state >> 11) / double(1 << 53)}]
 }
 
-# A share of an interval away from its ends and its midpoint.
+# off-grid share of an interval
 proc strand::bench::offgrid {} {
     variable keep_off
     while 1 {
@@ -108,8 +102,7 @@ proc strand::bench::point {index i u} {
     return [expr {[lindex $index $i] + $u * ([lindex $index [expr {$i + 1}]] - [lindex $index $i])}]
 }
 
-# Three unseen points of a table: one in the last interval of axis 1, one in the last interval
-# of axis 2, one anywhere; each off the grid in both axes.
+# Draw one point in the last interval of each axis and one anywhere, all off the grid.
 proc strand::bench::unseen_points {i1 i2} {
     set n1 [expr {[llength $i1] - 1}]; set n2 [expr {[llength $i2] - 1}]
     set pts {}
@@ -122,8 +115,7 @@ proc strand::bench::unseen_points {i1 i2} {
     return $pts
 }
 
-# The cell records the bench simulates: the logic of each cell (from build/cells where the
-# stages wrote it, else run now), with the netlist text from NETFILE when one is given.
+# cell records to simulate
 proc strand::bench::records {cells corner netfile} {
     set recs [dict create]
     foreach cell $cells {
@@ -139,6 +131,8 @@ proc strand::bench::records {cells corner netfile} {
     return $recs
 }
 
+# Judge every written table at three off-grid points against direct ngspice runs. The figure is
+# the worst error as a share of max(5%, 2 ps).
 proc strand::bench::unseen {corner libfile netfile} {
     variable seed
     variable state $seed
@@ -146,8 +140,7 @@ proc strand::bench::unseen {corner libfile netfile} {
     if {[llength $groups] == 0} { error "bench: $libfile has no timing group" }
     set cells [lsort -unique [lmap g $groups {dict get $g cell}]]
     set recs [records $cells $corner $netfile]
-    # Points: each group's three points; a group without `when` is the largest over the states
-    # of its sense, so each of those states is simulated there.
+    # Simulate every state of a group without when, since its table is the largest over them.
     set pts {}; set owner {}; set drawn {}
     for {set gi 0} {$gi < [llength $groups]} {incr gi} {
         set g [lindex $groups $gi]
@@ -170,7 +163,7 @@ proc strand::bench::unseen {corner libfile netfile} {
         }
     }
     set res [strand::timing::simulate $corner $pts unseen]
-    # The largest over states at each point of each group.
+    # largest over states
     set sim [dict create]
     foreach o $owner r $res {
         dict for {kind v} $r {
@@ -199,13 +192,13 @@ proc strand::bench::unseen {corner libfile netfile} {
 }
 
 proc strand::bench::run {name o} {
-    # Under signoff, the corner it runs the bench at (SIGNOFF_CORNER), unless -corner names one.
+    # signoff's corner unless -corner
     set cname [dict get $o -corner]
     if {$cname eq "" && [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} { set cname $::env(SIGNOFF_CORNER) }
     if {$cname eq ""} { set cname $strand::flow::corner }
     set corner [strand::corner::load $cname]
     set netfile [dict get $o -netlist]
-    # Under signoff: the cells' netlists and the model header it gives.
+    # signoff's netlists and model header
     if {$netfile eq "" && [info exists ::env(SIGNOFF_NETLIST)]} { set netfile $::env(SIGNOFF_NETLIST) }
     if {[info exists ::env(SIGNOFF_HEADER)]} {
         set f [open $::env(SIGNOFF_HEADER)]; dict set corner modeltext [string trim [read $f]]; close $f
@@ -220,9 +213,8 @@ proc strand::bench::run {name o} {
         }
         leakage { strand::leakbench::bench $corner $lib $netfile }
         function - arcs - mapping {
-            # These benches simulate nothing, so signoff runs them once (no_corners); with -all
-            # they judge every committed plain library, each against its own corner's shipped
-            # Liberty, and print their figure once a library (signoff judges every value).
+            # These benches simulate nothing, so signoff runs them once. With -all they judge
+            # every committed plain library against its own corner's shipped Liberty.
             set pairs {}
             if {![dict get $o -all]} {
                 lappend pairs $lib $corner

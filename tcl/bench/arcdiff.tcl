@@ -1,35 +1,14 @@
-# arcdiff.tcl: the `arcs` bench (architecture, section 6, "arc set and senses against the
-# shipped library, each difference printed"; spec row arcs.shipped_differences, bound 0; DR-11).
-#
-#   strand::arcdiff::bench LIBFILE SHIPPED   prints each difference and `shipped_differences = N`,
-#                                            returns N
-#   strand::arcdiff::diff OURS SHIPPED       the differences of two lists of arc tuples
-#
-# An arc tuple is {related_pin pin timing_type timing_sense}, without `when`: our library writes
-# one timing group per sensitising state and one per sense without `when`, the shipped one
-# mostly one group per sense, so each side is collapsed to its distinct tuples. Every cell of
-# LIBFILE is judged (the cells come from the file, not from a list); a cell that SHIPPED lacks
-# makes the bench fail.
-#
-# The arcs are read by OpenSTA (sta/arcs.tcl, one run reading both files; the shipped file,
-# 12 MB, takes about 0.7 s) through its own Tcl API rather than by a parser of ours, so the
-# arcs compared are those the timer builds. OpenSTA 3.1's API gives an arc set's from and to
-# ports, its role and its arcs' edges, but no sense and no Liberty timing_type; both are
-# recovered here from the role and the edges (see `tuple`), the way OpenSTA's LibertyBuilder
-# made the edges from them.
 namespace eval strand::arcdiff {
     variable senses {positive_unate negative_unate non_unate -}
-    # OpenSTA role -> Liberty timing_type stem of the constraint arcs; `_rising` or `_falling`
-    # is added from the edge of the related (clock) pin. Their groups carry no timing_sense,
-    # so their tuples' sense is `-`.
+    # timing_type stems of the constraint roles, completed by the clock edge
+    # Constraint groups carry no timing_sense, so their tuples' sense is `-`.
     variable constraints {
         setup setup hold hold recovery recovery removal removal skew skew
         {non-sequential setup} non_seq_setup {non-sequential hold} non_seq_hold
     }
 }
 
-# The timing sense of a list of {from_edge to_edge} pairs: positive_unate if every arc keeps its
-# edge, negative_unate if every arc inverts it, non_unate if there are both.
+# sense of a list of edge pairs
 proc strand::arcdiff::pair_sense {edges} {
     set same 0; set opposite 0
     foreach e $edges {
@@ -44,26 +23,15 @@ proc strand::arcdiff::pair_sense {edges} {
     return non_unate
 }
 
-# The distinct values of element I of the pairs EDGES.
+# distinct edges at one end
 proc strand::arcdiff::edge_set {edges i} {
     return [lsort -unique [lmap e $edges {lindex $e $i}]]
 }
 
-# The Liberty tuple {related_pin pin timing_type timing_sense} of one OpenSTA arc set: FROM, TO
-# ports, ROLE (OpenSTA's name) and EDGES ({from_edge to_edge} pairs).
-#   combinational, Latch D to Q   -> combinational, sense from the pairs (a latch's D -> Q is
-#                                    written as a combinational group)
-#   tristate enable / disable     -> three_state_enable / three_state_disable, sense from the
-#                                    edge of the related pin alone (LibertyBuilder makes a
-#                                    positive_unate set from rise, a negative_unate one from
-#                                    fall, a non_unate one from both)
-#   Reg Clk to Q, Latch En to Q   -> rising_edge / falling_edge by the clock edge, sense from
-#                                    the pairs
-#   Reg Set/Clr                   -> preset / clear by the output edge, sense from the pairs
-#   setup, hold, recovery, removal, skew, non-sequential setup / hold
-#                                 -> <type>_rising / _falling by the clock edge, sense `-`
-#   width                         -> min_pulse_width, sense `-`
-# Any other role, or edges that fit none of these, fails.
+# Liberty tuple of an OpenSTA arc set
+# OpenSTA 3.1 gives an arc set's role and edges but no sense or timing_type, so both are
+# recovered the way its LibertyBuilder made the edges. A three-state arc takes its sense from
+# the related pin's edge alone.
 proc strand::arcdiff::tuple {from to role edges} {
     variable constraints
     if {[llength $edges] == 0} { error "arcdiff: $from -> $to ($role) has no timing arcs" }
@@ -129,16 +97,10 @@ proc strand::arcdiff::check_tuples {tuples side} {
     }
 }
 
-# The differences between two lists of arc tuples (duplicates collapse). Returns a sorted list of
-# dicts, one a difference:
-#   kind ours    tuple T           T only in OURS
-#   kind shipped tuple T           T only in SHIPPED
-#   kind sense   ours T1 shipped T2
-#       the same related_pin, pin and timing_type with opposite unate senses, one side
-#       positive_unate and the other negative_unate (each only on its side): a swapped sense
-#       counts as ONE difference, not one missing and one extra tuple.
-# Any other disagreement counts tuple by tuple: {non_unate} against {positive_unate,
-# negative_unate} is three differences, {positive_unate} against {non_unate} two.
+# differences of two tuple lists
+# Count a swapped unate sense as one difference. Any other disagreement counts tuple by tuple,
+# so non_unate against both unate senses is three differences.
+# Returns dicts of kind ours or shipped with a tuple, or kind sense with ours and shipped.
 proc strand::arcdiff::diff {ours shipped} {
     check_tuples $ours ours
     check_tuples $shipped shipped
@@ -166,11 +128,11 @@ proc strand::arcdiff::diff {ours shipped} {
         if {$t in $paired} continue
         lappend out [list [lrange $t 0 2] 2 [dict create kind shipped tuple $t]]
     }
-    # By related_pin, pin and timing_type; within those, ours, sense, shipped (lsort is stable).
+    # sort by pins and type, then ours, sense, shipped, as lsort is stable
     return [lmap d [lsort -index 0 [lsort -index 1 -integer $out]] {lindex $d 2}]
 }
 
-# One line describing difference D of CELL.
+# one line a difference
 proc strand::arcdiff::describe {cell d} {
     switch -- [dict get $d kind] {
         ours - shipped {
@@ -186,15 +148,14 @@ proc strand::arcdiff::describe {cell d} {
     error "arcdiff: unknown difference kind [dict get $d kind]"
 }
 
-# Runs OpenSTA (sta/arcs.tcl) on LIBFILE and SHIPPED; returns its output.
+# Read the arcs through OpenSTA's own Tcl API, so that the arcs compared are those the timer
+# builds.
 proc strand::arcdiff::run_sta {libfile shipped} {
     return [strand::sta::run arcdiff arcs.tcl [dict create arcs_lib [file normalize $libfile] arcs_ref [file normalize $shipped]]]
 }
 
-# Parses the output of sta/arcs.tcl. Returns a dict: lib NAME, ref NAME, cells (list, in the
-# order listed), tuples (dict cell -> dict lib|ref -> list of tuples). Every line must be one of
-# the forms sta/arcs.tcl prints and end with ARCS DONE; a cell of the library that the reference
-# lacks fails.
+# read the arc listing
+# Returns lib, ref, cells in order, and tuples as cell -> lib or ref -> tuples.
 proc strand::arcdiff::parse {out} {
     set res [dict create cells {} tuples {}]
     set done 0; set n 0
@@ -246,7 +207,8 @@ proc strand::arcdiff::parse {out} {
     return $res
 }
 
-# The bench: every cell of LIBFILE against the same cell of SHIPPED.
+# Compare distinct tuples without `when`. Our library writes a group a sensitising state, the
+# shipped one mostly a group a sense.
 proc strand::arcdiff::bench {libfile shipped} {
     foreach {what f} [list library $libfile "shipped library" $shipped] {
         if {![file isfile $f] || ![file readable $f]} { error "arcdiff: no $what file $f" }

@@ -1,37 +1,13 @@
-# proof.tcl: the function bench (architecture, section 6; design review DR-2). For every cell of
-# the judged libraries and each output pin, Yosys proves our `function` equal to the shipped
-# Liberty's `function` of the same cell and pin, and, where either side has `three_state`, our
-# `three_state` equal to the shipped one. The figure is `unproved`, the count of cells with any
-# output not proved equal.
-#
-# How the proof is built. Each expression is parsed by strand::function::compile (the package's
-# recursive-descent parser of Liberty expressions: `!`, postfix `'`, `^`, `&`, `*`, space, `|`,
-# `+`, parentheses, 0 and 1) and written as a Verilog continuous assignment; the two sides become
-# the modules gold (shipped) and gate (ours) of yosys/proof_pair.v, each with one plain
-# combinational output over the same inputs, and yosys/proof_sat.ys proves their miter with SAT.
-# The expressions are not taken from Yosys's `read_liberty`: without -lib it turns a pin with
-# `three_state` into a `$tribuf`, which has no SAT model (a proof through it is undecided, DR-2),
-# and it would join `function` and `three_state` in one cell, where they are to be proved apart.
-# Writing each expression as its own module keeps both plain logic and names what failed.
-#
-# `function` is proved equal on every input vector, including those where `three_state` holds
-# and the output floats: the two libraries' expressions are compared as written.
-#
-# A cell is unproved if any output's function or three_state is not proved equal, if the shipped
-# library lacks the cell or one of its pins, if the two sides' input or output pins differ, if
-# one side has three_state and the other not, if an expression does not parse or reads a name
-# that is not an input pin, or if Yosys fails or gives no verdict. A bench that cannot run at
-# all (no yosys, a missing or garbled file, a library without cells) is an error.
 package require Tcl 8.6
 
 namespace eval strand::proof {
-    # The Yosys command (a command prefix; tests put a stand-in here).
+    # yosys command prefix
     variable yosys yosys
-    # The shipped libraries' cell index, by path, size and modification time.
+    # shipped cell index by path, size and time
     variable shipped_index [dict create]
 }
 
-# --- reading Liberty -------------------------------------------------------------------------
+# reading Liberty
 
 proc strand::proof::read_text {file} {
     if {![file isfile $file] || ![file readable $file]} { error "proof: no Liberty file $file" }
@@ -41,8 +17,7 @@ proc strand::proof::read_text {file} {
     return $text
 }
 
-# The cells of a parsed library (statements of strand::corner::parse_header) as a dict
-# name -> body. A cell named twice is an error.
+# cell bodies by name
 proc strand::proof::cell_bodies {items where} {
     set out [dict create]
     foreach it $items {
@@ -55,12 +30,11 @@ proc strand::proof::cell_bodies {items where} {
     return $out
 }
 
-# Our library: read and parsed whole, so that a garbled file fails. Returns name -> body.
+# Parse our library whole, so that a garbled file fails.
 proc strand::proof::read_ours {file} {
     set text [read_text $file]
     set items [strand::corner::parse_header $text $file]
-    # The parser leaves a header's library group open; a whole library must close it, so its
-    # braces (outside comments and strings) must pair.
+    # The header parser leaves the library group open, so check that the braces pair.
     set bare [regsub -all {"(?:[^"\\]|\\.)*"} [regsub -all {/\*.*?\*/} $text " "] " "]
     if {[llength [split $bare "\{"]] != [llength [split $bare "\}"]]} { error "$file: the library group does not close" }
     set cells [cell_bodies $items $file]
@@ -68,11 +42,8 @@ proc strand::proof::read_ours {file} {
     return $cells
 }
 
-# The shipped library is 12 MB, of which a bench needs a few cells: its text is cut at each
-# `cell (` that starts a word, and only the pieces of the cells asked for are parsed, each from
-# its `cell (` up to the next one (or the end of the file), behind a `library (...) {` line;
-# the parser then fails on a piece whose braces do not close. Returns a dict name -> body of
-# the NAMES that the file holds.
+# Parse only the cells asked for, each from its `cell (` to the next behind a `library (...) {`
+# line. The shipped library is 12 MB and a bench needs a few cells.
 proc strand::proof::read_shipped {file names} {
     variable shipped_index
     set text [read_text $file]
@@ -105,9 +76,7 @@ proc strand::proof::read_shipped {file names} {
     return $out
 }
 
-# The signal pins of a cell body: dict pin -> dict direction function three_state (an attribute
-# the pin lacks is absent from its dict). A bus or bundle, a pin direction other than input or
-# output, or a pin named twice is an error.
+# signal pins with direction, function and three_state
 proc strand::proof::pins {body where} {
     set out [dict create]
     foreach it $body {
@@ -140,18 +109,17 @@ proc strand::proof::pins_of {pins direction} {
     return $out
 }
 
-# --- Verilog from Liberty expressions --------------------------------------------------------
+# Verilog from Liberty expressions
 
-# A Verilog name for a Liberty pin: an escaped identifier, which takes any pin name.
+# Escape every pin name, since an escaped identifier takes any name.
 proc strand::proof::vname {name} {
     if {[regexp {\s} $name]} { error "proof: pin name '$name' holds a space" }
     return "\\$name "
 }
 
-# The Verilog expression of Liberty expression TEXT, over the names in INPUTS; a name that is
-# not an input is an error. The parser's output (a fully parenthesised Tcl expression of
-# `||`, `&&`, `!`, `^`, 0, 1 and $v(k), the k-th name read) is rewritten token by token into
-# the same operators of Verilog, on one-bit values; any other token is an error.
+# Write each expression from our own parser, not from Yosys's read_liberty. Without -lib that
+# turns a three_state pin into a $tribuf, which has no SAT model, and joins function and
+# three_state, which are proved apart.
 proc strand::proof::verilog {text inputs} {
     lassign [strand::function::compile $text] code names
     foreach n $names {
@@ -174,7 +142,7 @@ proc strand::proof::verilog {text inputs} {
     return $out
 }
 
-# --- one proof -------------------------------------------------------------------------------
+# one proof
 
 proc strand::proof::yosys_ok {} {
     variable yosys
@@ -185,16 +153,14 @@ proc strand::proof::fill {name map} {
     return [strand::runner::fill proof yosys $name $map]
 }
 
-# A tool's words in a bench line, with no `=` (signoff reads "name = number" as a figure).
+# Drop `=` from a tool's words, since signoff reads "name = number" as a figure.
 proc strand::proof::quiet {text} {
     return [string map {= : \n " "} [string trim $text]]
 }
 
-# Proves Liberty expressions GOLD (shipped) and GATE (ours) equal over INPUTS with Yosys.
-# Returns a dict: `verdict` proved | differs | unreadable | failed, and `detail` (for differs, a
-# vector where they differ, in Liberty syntax; for unreadable, why an expression cannot be
-# written; for failed, what went wrong in Yosys). Only a run that exits 0
-# and prints SAT's success line, and no failure line, is proved.
+# prove two expressions equal
+# Returns verdict, one of proved, differs, unreadable or failed, and detail. Only a run that
+# exits 0 with SAT's success line and no failure line is proved.
 proc strand::proof::prove {gold gate inputs {what ""}} {
     variable yosys
     if {"proof_out" in $inputs} { return [dict create verdict failed detail "an input pin is named proof_out"] }
@@ -233,7 +199,7 @@ proc strand::proof::prove {gold gate inputs {what ""}} {
         return [dict create verdict proved detail ""]
     }
     if {$fail == 1 && $success == 0} {
-        # The vector SAT found, from -show-inputs: `\in_NAME  dec hex bin`.
+        # vector from -show-inputs
         set lits {}
         foreach l $lines {
             if {[regexp {^\s*\\in_(\S+)\s+(\d+)\s+\S+\s+[01]+\s*$} $l -> name val]} {
@@ -252,10 +218,11 @@ proc strand::proof::prove {gold gate inputs {what ""}} {
     return [dict create verdict failed detail [quiet $err]]
 }
 
-# --- a cell ----------------------------------------------------------------------------------
+# a cell
 
-# Judges our cell NAME (body OURS) against the shipped body SHIPPED ("" when the shipped
-# library lacks the cell). Returns a dict `proved` (0/1) and `lines` (what the bench prints).
+# judge one cell
+# Prove function on every input vector, even where three_state holds, so that the two
+# libraries' expressions are compared as written.
 proc strand::proof::cell {name ours shipped} {
     set lines {}
     set ok 1
@@ -278,7 +245,7 @@ proc strand::proof::cell {name ours shipped} {
         if {$p ni $oout} { lappend lines "$name $p: a shipped output that our cell lacks"; set ok 0 }
     }
     if {[llength $oout] == 0} { lappend lines "$name: our cell has no output pin"; set ok 0 }
-    # The proof's inputs: ours, then any the shipped cell adds.
+    # our inputs, then shipped extras
     set inputs $oin
     foreach p $sin { if {$p ni $inputs} { lappend inputs $p } }
     foreach p $oout {
@@ -324,10 +291,9 @@ proc strand::proof::cell {name ours shipped} {
     return [dict create proved $ok lines $lines]
 }
 
-# --- the bench -------------------------------------------------------------------------------
+# the bench
 
-# Judges every cell of each of LIBFILES against the shipped Liberty SHIPPED; prints one line per
-# cell and output and `unproved = N`, and returns N.
+# judge every cell of each library
 proc strand::proof::bench {libfiles shipped} {
     variable yosys
     if {![yosys_ok]} { error "proof: no Yosys ([lindex $yosys 0]) on this machine" }

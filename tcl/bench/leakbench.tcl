@@ -1,33 +1,15 @@
-# leakbench.tcl: the leakage bench (architecture, sections 1, 3 and 6; design review DR-3, DR-4).
-#
-# Two figures for signoff's [[spec]] rows leakage_fresh and leakage_kit_median:
-#
-# fresh_worst_share: every state's written `leakage_power` (the cell's leakage_power groups of
-#   the judged Liberty, with their `when`) against a fresh DC run of that state alone: a deck of
-#   one .op (decks/leakage_op.sp as the leakage stage fills it, cut down to that state's job), run
-#   in its own ngspice session and neither served from nor stored in the cache, gmin 1e-15 S,
-#   power the sum over all sources (rails, wells, inputs) of V*I delivered (the leakage stage's
-#   own collect). The share of a state is |written - fresh| / max(3% of fresh, 5 pA x VDD); the
-#   figure is the worst share over states and cells. A state without a fresh result fails.
-# kit_median_error_pct: the median over all states of |written - shipped| / shipped in percent,
-#   the shipped value being the shipped Liberty's leakage_power of the same cell whose `when`
-#   holds in the same input state (whens are matched as Boolean states, never as strings). A
-#   state the shipped library lacks fails. The median of an even count is the mean of the two
-#   middle values.
-#
-# Cells are those of the judged Liberty; their netlists come from NETFILE (signoff's, or the
-# kit's), and their inputs from strand::netlist::read and strand::ccc::build.
 namespace eval strand::leakbench {
-    # The bound of a state: max(rel x fresh, floor_amps x VDD).
+    # bound of a state
     variable rel 0.03
     variable floor_amps 5e-12
-    # The fresh runs' gmin, as decks/leakage_op.sp sets it; a deck without this line fails.
+
+    # gmin line of the leakage deck
     variable gmin_line ".option gmin=1e-15"
 }
 
-# --- reading Liberty -------------------------------------------------------------------------
+# reading Liberty
 
-# The factor from a leakage_power_unit (e.g. "1nW", "10pW") to nW. Anything else is an error.
+# leakage_power_unit to nW
 proc strand::leakbench::unit_nw {text where} {
     set prefix {f 1e-6 p 1e-3 n 1.0 u 1e3 m 1e6 {} 1e9}
     if {![regexp {^\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([fpnum]?)W\s*$} $text -> num pre] \
@@ -37,8 +19,7 @@ proc strand::leakbench::unit_nw {text where} {
     return [expr {$num * [dict get $prefix $pre]}]
 }
 
-# The leakage_power groups of a cell body: list of dicts when value (the value as written, in
-# the library's unit; when "" for a group without one). A group without a numeric value fails.
+# leakage_power groups of a cell
 proc strand::leakbench::groups {body where} {
     set out {}
     foreach it $body {
@@ -61,8 +42,8 @@ proc strand::leakbench::groups {body where} {
     return $out
 }
 
-# The input state (index over INPUTS, the first input the most significant, as the leakage
-# stage orders them) in which WHEN holds. WHEN must hold in exactly one state.
+# Match WHEN as a Boolean state and never as a string, so the order of its literals does not
+# matter. The first input is the most significant bit of the index.
 proc strand::leakbench::state_index {when inputs where} {
     if {[catch {strand::function::table $when $inputs} table]} {
         error "leakbench: $where: when \"$when\" cannot be read over the inputs $inputs: $table"
@@ -74,9 +55,7 @@ proc strand::leakbench::state_index {when inputs where} {
     return [lindex $hits 0]
 }
 
-# GROUPS (from groups) as a dict state index -> dict when value, the value times FACTOR. A group
-# without `when` fails where STRICT, and is left out otherwise (it names no state); two groups
-# of one state fail.
+# groups by input state
 proc strand::leakbench::by_state {groups inputs factor where strict} {
     set out [dict create]
     foreach g $groups {
@@ -94,7 +73,7 @@ proc strand::leakbench::by_state {groups inputs factor where strict} {
     return $out
 }
 
-# The leakage_power_unit of a Liberty file's header, as a factor to nW.
+# a file's unit in nW
 proc strand::leakbench::file_unit {file} {
     set items [strand::corner::parse_header [strand::corner::read_header $file] $file]
     foreach it $items {
@@ -105,11 +84,10 @@ proc strand::leakbench::file_unit {file} {
     error "leakbench: $file has no leakage_power_unit"
 }
 
-# --- the fresh runs --------------------------------------------------------------------------
+# fresh runs
 
-# The decks of REC's fresh runs at CORNER: the leakage stage's deck cut into one deck a state,
-# each holding its state's alter lines, one op and its echo lines. Returns a list over the
-# states (the leakage stage's order) of dicts name text jobs.
+# Cut the leakage stage's deck into one deck a state, each with its alter lines, one op and its
+# echo lines.
 proc strand::leakbench::decks {rec corner} {
     variable gmin_line
     set full [strand::leakage::deck $rec $corner]
@@ -153,9 +131,8 @@ proc strand::leakbench::decks {rec corner} {
     return $out
 }
 
-# Fresh values of RECS (dict cell -> record) at CORNER: dict cell -> dict state index -> dict
-# value (nW, the leakage stage's collect) sources (dict port -> nW that source delivers). Every
-# deck runs in a separate ngspice session, uncached; a failed deck fails the bench.
+# Run every deck in its own ngspice session and without the cache, so that no value comes from
+# the stage's own runs.
 proc strand::leakbench::fresh {recs corner} {
     set all {}
     set owner {}
@@ -179,7 +156,7 @@ proc strand::leakbench::fresh {recs corner} {
     return $out
 }
 
-# From a collected record DONE and its raw currents RAW: dict state index -> value sources.
+# value, sources and currents per state
 proc strand::leakbench::fresh_values {rec corner done raw} {
     set vdd [dict get $corner vdd]
     set rails [strand::leakage::rails $rec $corner]
@@ -191,18 +168,20 @@ proc strand::leakbench::fresh_values {rec corner done raw} {
             dict set volts $p [expr {$b ? double($vdd) : 0.0}]
         }
         set src [dict create]
+        set amps [dict create]
         dict for {port v} $volts {
             dict set src $port [expr {-$v * [dict get $raw s$i $port] * 1e9}]
+            dict set amps $port [expr {-[dict get $raw s$i $port]}]
         }
-        dict set out $i [dict create value [dict get $x value] sources $src]
+        dict set out $i [dict create value [dict get $x value] sources $src currents $amps]
         incr i
     }
     return $out
 }
 
-# --- the figures -----------------------------------------------------------------------------
+# figures
 
-# The bound of a state (nW): max(3% of FRESH, 5 pA x VDD), FRESH in nW.
+# bound of a state (nW)
 proc strand::leakbench::bound {fresh vdd} {
     variable rel
     variable floor_amps
@@ -213,7 +192,7 @@ proc strand::leakbench::share {written fresh vdd} {
     return [expr {abs($written - $fresh) / [bound $fresh $vdd]}]
 }
 
-# The worst share of ROWS (dicts with share, cell, when): list share row. No row fails.
+# worst share and its row
 proc strand::leakbench::worst {rows} {
     if {[llength $rows] == 0} { error "leakbench: no state to judge" }
     set best [lindex $rows 0]
@@ -223,7 +202,7 @@ proc strand::leakbench::worst {rows} {
     return [list [dict get $best share] $best]
 }
 
-# The median of VALUES; of an even count, the mean of the two middle values. None fails.
+# median, even counts averaged
 proc strand::leakbench::median {values} {
     set n [llength $values]
     if {$n == 0} { error "leakbench: the median of no values" }
@@ -233,10 +212,7 @@ proc strand::leakbench::median {values} {
     return [expr {([lindex $s [expr {$m - 1}]] + [lindex $s $m]) / 2.0}]
 }
 
-# The rows of one cell: WRITTEN and SHIPPED from by_state (nW), FRESH from fresh (state index
-# -> dict value ...), NSTATES the cell's input states. Each row: cell when index written fresh
-# shipped bound share error_pct. A state the written library lacks, a state without a fresh
-# value, a state the shipped library lacks and a shipped value that is not positive each fail.
+# one cell's judged rows
 proc strand::leakbench::rows {cell nstates written fresh shipped vdd} {
     check_states $cell $nstates $written $shipped
     set out {}
@@ -252,14 +228,15 @@ proc strand::leakbench::rows {cell nstates written fresh shipped vdd} {
         set row [dict create cell $cell when $when index $i written $w fresh $f shipped $s \
             shipped_when [dict get $shipped $i when] bound [bound $f $vdd] share [share $w $f $vdd] \
             error_pct [expr {100.0 * abs($w - $s) / $s}]]
-        if {[dict exists $fresh $i sources]} { dict set row sources [dict get $fresh $i sources] }
+        foreach key {sources currents} {
+            if {[dict exists $fresh $i $key]} { dict set row $key [dict get $fresh $i $key] }
+        }
         lappend out $row
     }
     return $out
 }
 
-# Every one of a cell's NSTATES input states must be in WRITTEN, and every written state in
-# SHIPPED (both from by_state); checked before any run.
+# check states before any run
 proc strand::leakbench::check_states {cell nstates written shipped} {
     for {set i 0} {$i < $nstates} {incr i} {
         if {![dict exists $written $i]} {
@@ -273,10 +250,9 @@ proc strand::leakbench::check_states {cell nstates written shipped} {
     }
 }
 
-# --- the bench -------------------------------------------------------------------------------
+# the bench
 
-# Everything the bench measures at CORNER (a corner dict) on LIBFILE, the cells' netlists read
-# from NETFILE ("" for the kit's). Returns a dict of rows, figures and the run's facts.
+# measure the bench
 proc strand::leakbench::measure {corner libfile netfile} {
     set t0 [clock milliseconds]
     if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
@@ -329,9 +305,7 @@ proc strand::leakbench::result_path {name} {
     return [file join [strand::root] build leakbench $name.dict]
 }
 
-# The bench: prints one line per state and the two figures, keeps the run's rows in
-# build/leakbench/<corner>.dict for the report (unless KEEP is 0), and returns dict
-# fresh_worst_share kit_median_error_pct.
+# Print the bench and keep its rows for the report unless KEEP is 0.
 proc strand::leakbench::bench {corner libfile netfile {keep 1}} {
     set m [measure $corner $libfile $netfile]
     foreach r [dict get $m rows] {
@@ -349,7 +323,7 @@ proc strand::leakbench::bench {corner libfile netfile {keep 1}} {
     if {$keep} {
         set p [result_path [dict get $m corner]]
         file mkdir [file dirname $p]
-        # A temporary name of this process's own: signoff may run the bench twice at once.
+        # Name the temporary file by process id, since signoff may run the bench twice at once.
         set f [open $p.[pid].tmp w]; puts $f $m; close $f
         file rename -force $p.[pid].tmp $p
     }
@@ -359,23 +333,24 @@ proc strand::leakbench::bench {corner libfile netfile {keep 1}} {
         kit_median_error_pct [dict get $m kit_median_error_pct]]
 }
 
-# --- reports/leakage.md ----------------------------------------------------------------------
+# the report
 
 namespace eval strand::leakbench {
-    # Histogram bins of |written - shipped| / shipped, in percent (lower edges).
+    # histogram lower edges (percent)
     variable bins {0 10 20 40 60 100 200 500 1000}
-    # Temperatures of the temperature study (C).
+
+    # study temperatures (C)
     variable study_temps {0 25 50 75 100}
 }
 
-# The bench's result at CORNER on LIBFILE: the one kept in build/leakbench when it was made from
-# the same library text and netlist file, else a new run of the bench.
+# Reuse the kept result only when it came from the same library text and netlist file.
 proc strand::leakbench::result {corner libfile netfile} {
     set p [result_path [dict get $corner name]]
     if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
     if {[file readable $p]} {
         set m [read_file $p]
-        if {[dict get $m libsha] eq [strand::runner::sha256 [read_file $libfile]] && [dict get $m netfile] eq $netfile} {
+        set current [expr {[llength [dict get $m rows]] > 0 && [dict exists [lindex [dict get $m rows] 0] currents]}]
+        if {$current && [dict get $m libsha] eq [strand::runner::sha256 [read_file $libfile]] && [dict get $m netfile] eq $netfile} {
             return $m
         }
     }
@@ -383,8 +358,7 @@ proc strand::leakbench::result {corner libfile netfile} {
     return [read_file $p]
 }
 
-# Leakage of every state of RECS at CORNER by the leakage stage's decks (all states of a cell in
-# one deck, the cache allowed), optionally at another GMIN: dict cell -> state index -> nW.
+# leakage by the stage's decks
 proc strand::leakbench::study_values {recs corner {gmin ""}} {
     variable gmin_line
     set decks {}
@@ -411,7 +385,7 @@ proc strand::leakbench::study_values {recs corner {gmin ""}} {
     return $out
 }
 
-# The median |error| in percent of VALUES (cell -> index -> nW) against the shipped values of ROWS.
+# median error against shipped
 proc strand::leakbench::median_against {rows values} {
     return [median [lmap r $rows {
         set v [dict get $values [dict get $r cell] [dict get $r index]]
@@ -419,7 +393,7 @@ proc strand::leakbench::median_against {rows values} {
     }]]
 }
 
-# PATH as the report names it: under the project's root relative to it, under $PDK_ROOT by it.
+# path as the report shows it
 proc strand::leakbench::shown {path} {
     set root [strand::root]/
     if {[string first $root $path] == 0} { return [string range $path [string length $root] end] }
@@ -431,9 +405,9 @@ proc strand::leakbench::shown {path} {
 
 proc strand::leakbench::short {cell} { return [regsub {^sky130_fd_sc_hd__} $cell ""] }
 
-proc strand::leakbench::pw {nw} { return [format %.4g [expr {$nw * 1e3}]] }
+proc strand::leakbench::pw {nw} { return [format %.4g [expr {$nw * 1e3 + 0.0}]] }
 
-# A text histogram of the errors (percent).
+# text histogram
 proc strand::leakbench::histogram {errs} {
     variable bins
     set counts [lrepeat [llength $bins] 0]
@@ -452,7 +426,7 @@ proc strand::leakbench::histogram {errs} {
     return [join $lines \n]
 }
 
-# signoff's leakage items of CORNER in its report.json: list of dicts name text.
+# signoff's leakage items
 proc strand::leakbench::signoff_items {file cname} {
     package require json
     set out {}
@@ -468,93 +442,15 @@ proc strand::leakbench::signoff_items {file cname} {
     return $out
 }
 
-# The Markdown section of one corner: M the bench's result; studies run where the median misses
-# MAXPCT.
+# Markdown of one corner
 proc strand::leakbench::section {corner m signoff maxpct} {
-    set cname [dict get $corner name]
-    set rows [dict get $m rows]
-    set n [llength $rows]
-    set vdd [dict get $m vdd]
-    set errs [lmap r $rows {dict get $r error_pct}]
-    set med [dict get $m kit_median_error_pct]
-    set w [dict get $m worst]
-    set L {}
-    lappend L "## $cname" ""
-    lappend L "Bench run: `strand::leakbench::bench` at $cname on `[shown [dict get $m libfile]]` (sha256 [string range [dict get $m libsha] 0 11]...), netlists `[shown [dict get $m netfile]]`, shipped `[shown [dict get $m shipped]]`, [dict get $m date] UTC, [dict get $m ngspice], [dict get $m workers] workers: [dict get $m decks] fresh decks (one `.op` each, uncached) in [format %.0f [dict get $m wall]] s wall, [format %.0f [dict get $m core_seconds]] ngspice core-seconds ([format %.1f [expr {[dict get $m core_seconds] / max(1, [dict get $m decks])}]] s a deck, nearly all of it the model load)." ""
-    lappend L "| figure | value | bound |" "|---|---|---|"
-    lappend L [format "| leakage.fresh_worst_share | %.2g (worst: %s \"%s\", written %s pW, fresh %s pW) | 1 |" \
-        [dict get $m fresh_worst_share] [short [dict get $w cell]] [dict get $w when] [pw [dict get $w written]] [pw [dict get $w fresh]]]
-    lappend L [format "| leakage.kit_median_error_pct | %.1f%% over %d states%s | 40%% |" $med $n \
-        [expr {$n % 2 ? "" : " (an even count: the mean of the two middle values)"}]]
-    lappend L ""
-    lappend L "Per-state |written - shipped| / shipped, $n states (bins: lower edge inclusive):" "" "```" [histogram $errs] "```" ""
-    lappend L "| cell | states | median error | written / shipped, least to greatest |" "|---|---|---|---|"
-    set cells {}
-    foreach r $rows { if {[dict get $r cell] ni $cells} { lappend cells [dict get $r cell] } }
-    foreach cell $cells {
-        set cr [lmap r $rows {expr {[dict get $r cell] eq $cell ? $r : [continue]}}]
-        set ratios [lmap r $cr {expr {[dict get $r written] / [dict get $r shipped]}}]
-        lappend L [format "| %s | %d | %.1f%% | %.3g to %.3g |" [short $cell] [llength $cr] \
-            [median [lmap r $cr {dict get $r error_pct}]] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios]]
-    }
-    lappend L ""
-    # a2111oi_1's states.
-    set acell sky130_fd_sc_hd__a2111oi_1
-    set ar [lmap r $rows {expr {[dict get $r cell] eq $acell ? $r : [continue]}}]
-    if {[llength $ar] > 0} {
-        lappend L "### a2111oi_1" ""
-        lappend L "| when | written pW | fresh pW | shipped pW | bound pW | share of bound | error vs shipped |" "|---|---|---|---|---|---|---|"
-        foreach r $ar {
-            lappend L [format "| %s | %s | %s | %s | %s | %.2g | %.1f%% |" [dict get $r when] [pw [dict get $r written]] \
-                [pw [dict get $r fresh]] [pw [dict get $r shipped]] [pw [dict get $r bound]] [dict get $r share] [dict get $r error_pct]]
-        }
-        set fv [lmap r $ar {dict get $r fresh}]
-        set lo [tcl::mathfunc::min {*}$fv]; set hi [tcl::mathfunc::max {*}$fv]
-        set floor [expr {$strand::leakbench::floor_amps * $vdd * 1e9}]
-        lappend L ""
-        lappend L [format "DR-3: the fresh values of a2111oi_1's %d states span %s to %s pW, %s pW apart; one bound's floor (5 pA x %g V) is %s pW, so %s." \
-            [llength $ar] [pw $lo] [pw $hi] [pw [expr {$hi - $lo}]] $vdd [pw $floor] \
-            [expr {$hi - $lo <= $floor ? "every state lies within one bound of every other and no swap of two states can fail `leakage_fresh` at this corner" : "some states lie more than one bound apart, so a swap of two of them fails `leakage_fresh`"}]]
-        lappend L ""
-    }
-    # DR-4: signoff's own leakage items.
-    lappend L "### signoff's leakage items (DR-4)" ""
-    set sitems {}
-    if {$signoff ne "" && [file readable $signoff]} {
-        set items [signoff_items $signoff $cname]
-        if {[llength $items] == 0} {
-            lappend L "`[shown $signoff]` holds no leakage item of $cname." ""
-        } else {
-            lappend L "signoff judges three states a cell at its configured gmin and at 1e-15 and passes a value that matches either (its `arcs` check, factor 1.35). From `[shown $signoff]`:" ""
-            lappend L "| signoff item | signoff's text | this bench: written, fresh (pW) |" "|---|---|---|"
-            foreach it $items {
-                lassign [split [dict get $it name] /] icell - - iwhen
-                set mine "-"
-                set k -1
-                if {[dict exists $m inputs $icell]} { set k [state_index $iwhen [dict get $m inputs $icell] "signoff item [dict get $it name]"] }
-                foreach r $rows {
-                    if {[dict get $r cell] eq $icell && [dict get $r index] == $k} {
-                        set mine "[pw [dict get $r written]], [pw [dict get $r fresh]]"
-                    }
-                }
-                dict set it cell $icell
-                dict set it index $k
-                lappend sitems $it
-                lappend L "| [short $icell] $iwhen | [dict get $it text] | $mine |"
-            }
-            lappend L ""
-            # One state's three figures: inv_1's A where signoff lists it, else its first item.
-            set pick [lindex $sitems 0]
-            foreach it $sitems { if {[short [dict get $it cell]] eq "inv_1" && [lindex [split [dict get $it name] /] end] eq "A"} { set pick $it } }
-            if {[regexp {Liberty gives ([0-9.eE+-]+) pW; all sources in ngspice give ([0-9.eE+-]+) pW at the configured gmin and ([0-9.eE+-]+) pW at 1e-15} [dict get $pick text] -> lw lc lf]} {
-                lappend L "One state's three figures, [short [dict get $pick cell]] [lindex [split [dict get $pick name] /] end]: written $lw pW; signoff's ngspice $lc pW at its configured gmin and $lf pW at 1e-15. The written value matches the 1e-15 figure, which signoff accepts." ""
-            }
-        }
-    } else {
-        lappend L "No signoff report at `[shown $signoff]` for this corner." ""
-    }
-    # Studies where the median misses its bound.
-    if {$med > $maxpct} {
+    set L [list "## [dict get $corner name]" ""]
+    lappend L {*}[section_figures $m]
+    lappend L {*}[section_states $m]
+    lappend L {*}[section_sources $m]
+    lassign [section_signoff $corner $m $signoff] lines sitems
+    lappend L {*}$lines
+    if {[dict get $m kit_median_error_pct] > $maxpct} {
         lappend L {*}[studies $corner $m $maxpct $sitems]
     } else {
         lappend L "The median is within $maxpct%." ""
@@ -562,44 +458,199 @@ proc strand::leakbench::section {corner m signoff maxpct} {
     return $L
 }
 
-# What was measured to explain a kit median above MAXPCT: sources counted, gmin, temperature,
-# and the shipped values' own spread.
-proc strand::leakbench::studies {corner m maxpct sitems} {
-    variable study_temps
+# bench run, figures and histogram
+proc strand::leakbench::section_figures {m} {
     set rows [dict get $m rows]
+    set n [llength $rows]
+    set w [dict get $m worst]
+    set L {}
+    lappend L "The bench ran on `[shown [dict get $m libfile]]` (sha256 [string range [dict get $m libsha] 0 11]...) with the netlists of `[shown [dict get $m netfile]]` and the shipped values of `[shown [dict get $m shipped]]`, at [dict get $m date] UTC with [dict get $m ngspice] and [dict get $m workers] workers. It ran [dict get $m decks] fresh decks of one `.op` each, uncached, in [format %.0f [dict get $m wall]] s wall and [format %.0f [dict get $m core_seconds]] ngspice core-seconds ([format %.1f [expr {[dict get $m core_seconds] / max(1, [dict get $m decks])}]] s a deck, nearly all of it the model load)." ""
+    lappend L "| figure | value | bound |" "|---|---|---|"
+    lappend L [format "| leakage.fresh_worst_share | %.2g (worst: %s \"%s\", written %s pW, fresh %s pW) | 1 |" \
+        [dict get $m fresh_worst_share] [short [dict get $w cell]] [dict get $w when] [pw [dict get $w written]] [pw [dict get $w fresh]]]
+    lappend L [format "| leakage.kit_median_error_pct | %.1f%% over %d states%s | 40%% |" [dict get $m kit_median_error_pct] $n \
+        [expr {$n % 2 ? "" : ", the mean of the two middle values"}]]
+    lappend L ""
+    lappend L "Histogram of |written - shipped| / shipped over the $n states (each bin holds its lower edge):" "" "```" \
+        [histogram [lmap r $rows {dict get $r error_pct}]] "```" ""
+
+    # per cell
+    lappend L "| cell | states | median error | written / shipped, least to greatest |" "|---|---|---|---|"
+    foreach cell [cells_of $rows] {
+        set cr [rows_of $rows $cell]
+        set ratios [lmap r $cr {expr {[dict get $r written] / [dict get $r shipped]}}]
+        lappend L [format "| %s | %d | %.1f%% | %.3g to %.3g |" [short $cell] [llength $cr] \
+            [median [lmap r $cr {dict get $r error_pct}]] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios]]
+    }
+    lappend L ""
+    return $L
+}
+
+proc strand::leakbench::cells_of {rows} {
+    set cells {}
+    foreach r $rows { if {[dict get $r cell] ni $cells} { lappend cells [dict get $r cell] } }
+    return $cells
+}
+
+proc strand::leakbench::rows_of {rows cell} {
+    return [lmap r $rows {expr {[dict get $r cell] eq $cell ? $r : [continue]}}]
+}
+
+# a2111oi_1 state by state
+proc strand::leakbench::section_states {m} {
+    set ar [rows_of [dict get $m rows] sky130_fd_sc_hd__a2111oi_1]
+    if {[llength $ar] == 0} { return {} }
+    set vdd [dict get $m vdd]
+    set L [list "### a2111oi_1" ""]
+    lappend L "| when | written pW | fresh pW | shipped pW | bound pW | share of bound | error vs shipped |" "|---|---|---|---|---|---|---|"
+    foreach r $ar {
+        lappend L [format "| %s | %s | %s | %s | %s | %.2g | %.1f%% |" [dict get $r when] [pw [dict get $r written]] \
+            [pw [dict get $r fresh]] [pw [dict get $r shipped]] [pw [dict get $r bound]] [dict get $r share] [dict get $r error_pct]]
+    }
+    set fv [lmap r $ar {dict get $r fresh}]
+    set lo [tcl::mathfunc::min {*}$fv]; set hi [tcl::mathfunc::max {*}$fv]
+    set floor [expr {$strand::leakbench::floor_amps * $vdd * 1e9}]
+    lappend L ""
+    lappend L [format "The fresh values of the %d states span %s to %s pW, %s pW apart. The floor of one bound (5 pA x %g V) is %s pW, so %s." \
+        [llength $ar] [pw $lo] [pw $hi] [pw [expr {$hi - $lo}]] $vdd [pw $floor] \
+        [expr {$hi - $lo <= $floor ? "every state lies within one bound of every other and no swap of two states can fail `leakage_fresh` at this corner" : "some states lie more than one bound apart, and a swap of two of them fails `leakage_fresh`"}]]
+    lappend L ""
+    return $L
+}
+
+# where the off current flows
+proc strand::leakbench::section_sources {m} {
+    set rows [dict get $m rows]
+    set L {}
+    set inv [lmap r [rows_of $rows sky130_fd_sc_hd__inv_1] {expr {[dict get $r when] eq "A" ? $r : [continue]}}]
+    if {[llength $inv] == 1 && [dict exists [lindex $inv 0] currents]} {
+        set r [lindex $inv 0]
+        lappend L "### Where the off current flows" ""
+        lappend L "Current delivered by each source of inv_1 with A = 1, from the fresh run of that state (negative where the source takes current in):" ""
+        lappend L "| source | current | power |" "|---|---|---|"
+        dict for {port amps} [dict get $r currents] {
+            lappend L [format "| %s | %s | %s pW |" $port [amps $amps] [pw [dict get $r sources $port]]]
+        }
+        lappend L ""
+    }
+    set d1 [lmap r [rows_of $rows sky130_fd_sc_hd__a2111oi_1] {
+        expr {[string match *&D1 [dict get $r when]] && [dict exists $r sources VPB] ? $r : [continue]}
+    }]
+    if {[llength $d1] > 0} {
+        set share [lmap r $d1 {expr {[dict get $r sources VPB] / [dict get $r fresh]}}]
+        set fv [lmap r $d1 {dict get $r fresh}]
+        set sv [lmap r $d1 {dict get $r shipped}]
+        set spread [expr {100.0 * ([tcl::mathfunc::max {*}$fv] / [tcl::mathfunc::min {*}$fv] - 1)}]
+        lappend L [format "In the %d a2111oi_1 states with D1 = 1 the n-well VPB delivers %.3g to %.3g of the power, and the fresh values span %s to %s pW, %.3g%% apart. The shipped values of the same states span %s to %s pW, a factor of %.3g." \
+            [llength $d1] [tcl::mathfunc::min {*}$share] [tcl::mathfunc::max {*}$share] \
+            [pw [tcl::mathfunc::min {*}$fv]] [pw [tcl::mathfunc::max {*}$fv]] $spread \
+            [pw [tcl::mathfunc::min {*}$sv]] [pw [tcl::mathfunc::max {*}$sv]] \
+            [expr {[tcl::mathfunc::max {*}$sv] / [tcl::mathfunc::min {*}$sv]}]]
+        lappend L ""
+    }
+    return $L
+}
+
+# current in a fitting unit
+proc strand::leakbench::amps {a} {
+    foreach {scale unit} {1e-9 nA 1e-12 pA 1e-15 fA 1e-18 aA} {
+        if {abs($a) >= $scale} { return [format "%.3g %s" [expr {$a / $scale}] $unit] }
+    }
+    return "under 1 aA"
+}
+
+# signoff's items beside ours
+proc strand::leakbench::section_signoff {corner m signoff} {
     set cname [dict get $corner name]
+    set rows [dict get $m rows]
+    set L [list "### signoff's leakage items" ""]
+    set sitems {}
+    if {$signoff eq "" || ![file readable $signoff]} {
+        lappend L "No signoff report at `[shown $signoff]` for this corner." ""
+        return [list $L $sitems]
+    }
+    set items [signoff_items $signoff $cname]
+    if {[llength $items] == 0} {
+        lappend L "`[shown $signoff]` holds no leakage item of $cname." ""
+        return [list $L $sitems]
+    }
+    lappend L "signoff judges three states a cell at its configured gmin and at 1e-15, and passes a value that matches either within its factor of 1.35. From `[shown $signoff]`:" ""
+    lappend L "| signoff item | signoff's text | this bench: written, fresh (pW) |" "|---|---|---|"
+    foreach it $items {
+        lassign [split [dict get $it name] /] icell - - iwhen
+        set mine "-"
+        set k -1
+        if {[dict exists $m inputs $icell]} { set k [state_index $iwhen [dict get $m inputs $icell] "signoff item [dict get $it name]"] }
+        foreach r $rows {
+            if {[dict get $r cell] eq $icell && [dict get $r index] == $k} {
+                set mine "[pw [dict get $r written]], [pw [dict get $r fresh]]"
+            }
+        }
+        dict set it cell $icell
+        dict set it index $k
+        lappend sitems $it
+        lappend L "| [short $icell] $iwhen | [dict get $it text] | $mine |"
+    }
+    lappend L ""
+
+    # pick inv_1's A if listed
+    set pick [lindex $sitems 0]
+    foreach it $sitems { if {[short [dict get $it cell]] eq "inv_1" && [lindex [split [dict get $it name] /] end] eq "A"} { set pick $it } }
+    if {[regexp {Liberty gives ([0-9.eE+-]+) pW; all sources in ngspice give ([0-9.eE+-]+) pW at the configured gmin and ([0-9.eE+-]+) pW at 1e-15} [dict get $pick text] -> lw lc lf]} {
+        lappend L "For [short [dict get $pick cell]] [lindex [split [dict get $pick name] /] end] the library writes $lw pW, and signoff's ngspice gives $lc pW at its configured gmin and $lf pW at 1e-15. The written value matches the figure at 1e-15, which signoff accepts." ""
+    }
+    return [list $L $sitems]
+}
+
+# studies of a high median
+proc strand::leakbench::studies {corner m maxpct sitems} {
     set recs [dict create]
-    foreach r $rows {
+    foreach r [dict get $m rows] {
         set cell [dict get $r cell]
         if {![dict exists $recs $cell]} {
             dict set recs $cell [strand::ccc::build [strand::netlist::read $cell [dict get $m netfile]]]
         }
     }
+    set L [list "### Why the median misses $maxpct%" ""]
+    lassign [study_variants $corner $m $recs $maxpct] lines g12 bytemp
+    lappend L {*}$lines
+    lappend L {*}[study_wells $m]
+    lappend L {*}[study_gmin $sitems $g12]
+    lappend L {*}[study_spread $m]
+    lappend L {*}[study_temperature $corner $m $recs $bytemp]
+    return $L
+}
+
+# median under each variant
+proc strand::leakbench::study_variants {corner m recs maxpct} {
+    variable study_temps
+    set rows [dict get $m rows]
     set t0 [clock milliseconds]
     set before [strand::runner::stats]
     set L {}
-    lappend L "### Why the median misses $maxpct%" ""
-    lappend L "Measured, with no bound or definition changed. Each line is the median over the same [llength $rows] states of |value - shipped| / shipped."
-    lappend L ""
+    lappend L "No bound or definition is changed here. Each line is the median over the same [llength $rows] states of |value - shipped| / shipped." ""
     set variants {}
     lappend variants [format "as judged: all sources, gmin 1e-15, %g C" [dict get $corner temp]] [dict get $m kit_median_error_pct]
-    # Sources: the fresh runs' own per-source powers.
+
+    # sources from the fresh runs
     set vpwr [lmap r $rows {expr {100.0 * abs([dict get $r sources VPWR] - [dict get $r shipped]) / [dict get $r shipped]}}]
-    lappend variants "VPWR's power alone (the wells, VGND and inputs left out), same runs" [median $vpwr]
+    lappend variants "VPWR's power alone, the same runs" [median $vpwr]
     set nowell [lmap r $rows {
         set s 0.0
         dict for {port v} [dict get $r sources] { if {$port ni {VPB VNB}} { set s [expr {$s + $v}] } }
         expr {100.0 * abs($s - [dict get $r shipped]) / [dict get $r shipped]}
     }]
-    lappend variants "all sources but the wells VPB and VNB, same runs" [median $nowell]
+    lappend variants "all sources but the wells VPB and VNB, the same runs" [median $nowell]
+
+    # gmin and temperature
     set g12 [study_values $recs $corner 1e-12]
     lappend variants [format "all sources, gmin 1e-12 (ngspice's default), %g C" [dict get $corner temp]] [median_against $rows $g12]
     set bytemp [dict create]
     foreach t $study_temps {
-        set c [dict replace $corner temp $t]
-        dict set bytemp $t [study_values $recs $c]
+        dict set bytemp $t [study_values $recs [dict replace $corner temp $t]]
         lappend variants [format "all sources, gmin 1e-15, %g C" $t] [median_against $rows [dict get $bytemp $t]]
     }
+
     lappend L "| variant | median |" "|---|---|"
     set least ""
     foreach {name v} $variants {
@@ -608,49 +659,58 @@ proc strand::leakbench::studies {corner m maxpct sitems} {
     }
     lappend L ""
     lappend L [format "The least median of these variants is %.1f%% (%s)%s." [lindex $least 1] [lindex $least 0] \
-        [expr {[lindex $least 1] > $maxpct ? ", so none of them brings the median within $maxpct%" : ""}]]
+        [expr {[lindex $least 1] > $maxpct ? ", so none of them brings the median within $maxpct%" : ""}]] ""
     set after [strand::runner::stats]
-    lappend L ""
     set nrun [expr {[dict get $after decks] - [dict get $before decks]}]
     set ncached [expr {[dict get $after cached] - [dict get $before cached]}]
-    lappend L [format "The gmin and temperature variants use the leakage stage's decks (all states of a cell in one deck, results cached by deck text): %d decks, of which the report run of %s UTC ran %d and took %d from the cache, in %.0f s wall." \
-        [expr {$nrun + $ncached}] [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] $nrun $ncached \
-        [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    lappend L ""
-    # Share of the power the n-well takes.
+    lappend L [format "The gmin and temperature variants use the leakage stage's decks, all states of a cell in one deck, cached by deck text. The report run of %s UTC used %d decks, ran %d of them and took %d from the cache, in %.0f s wall." \
+        [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] [expr {$nrun + $ncached}] $nrun $ncached \
+        [expr {([clock milliseconds] - $t0) / 1000.0}]] ""
+    return [list $L $g12 $bytemp]
+}
+
+# n-well share of power
+proc strand::leakbench::study_wells {m} {
+    set rows [dict get $m rows]
     set wellshare [lmap r $rows {expr {[dict exists $r sources VPB] ? [dict get $r sources VPB] / [dict get $r fresh] : 0.0}}]
     set big [llength [lmap x $wellshare {expr {$x > 0.5 ? 1 : [continue]}}]]
-    lappend L [format "Sources: in %d of %d states the n-well bias VPB delivers more than half of the power (VPB reaches the circuit only through the PMOS bulk terminals, so this is junction and bulk current); VPWR alone carries a median %.2g of the total." \
-        $big [llength $rows] [median [lmap r $rows {expr {[dict get $r sources VPWR] / [dict get $r fresh]}}]]]
-    lappend L ""
-    # gmin against signoff's configured one.
-    if {[llength $sitems] > 0} {
-        lappend L "gmin: signoff's states above at gmin 1e-12 in this study, beside signoff's figure at its configured gmin:" ""
-        lappend L "| state | signoff at its configured gmin | this study at 1e-12 |" "|---|---|---|"
-        foreach it $sitems {
-            set cfg "-"
-            regexp {give ([0-9.eE+-]+ pW) at the configured gmin} [dict get $it text] -> cfg
-            set mine "-"
-            if {[dict exists $g12 [dict get $it cell] [dict get $it index]]} { set mine "[pw [dict get $g12 [dict get $it cell] [dict get $it index]]] pW" }
-            lappend L "| [short [dict get $it cell]] [lindex [split [dict get $it name] /] end] | $cfg | $mine |"
-            if {$cfg ne "-" && $mine ne "-"} {
-                set a [lindex $cfg 0]; set b [lindex $mine 0]
-                lappend gdiff [expr {abs($b - $a) / $a}]
-            }
-        }
-        lappend L ""
-        if {[info exists gdiff]} {
-            lappend L [format "At gmin 1e-12 this study reproduces signoff's configured-gmin figures within %.2g%% (worst of %d states, at their printed 4 digits)." \
-                [expr {100 * [tcl::mathfunc::max {*}$gdiff]}] [llength $gdiff]] ""
+    return [list [format "In %d of %d states the n-well bias VPB delivers more than half of the power. VPB reaches the circuit only through the PMOS bulk terminals, so this is junction and bulk current. VPWR alone carries a median %.2g of the total." \
+        $big [llength $rows] [median [lmap r $rows {expr {[dict get $r sources VPWR] / [dict get $r fresh]}}]]] ""]
+}
+
+# signoff's states at gmin 1e-12
+proc strand::leakbench::study_gmin {sitems g12} {
+    if {[llength $sitems] == 0} { return {} }
+    set L {}
+    lappend L "signoff's states at gmin 1e-12 in this study, beside signoff's figure at its configured gmin:" ""
+    lappend L "| state | signoff at its configured gmin | this study at 1e-12 |" "|---|---|---|"
+    set gdiff {}
+    foreach it $sitems {
+        set cfg "-"
+        regexp {give ([0-9.eE+-]+ pW) at the configured gmin} [dict get $it text] -> cfg
+        set mine "-"
+        if {[dict exists $g12 [dict get $it cell] [dict get $it index]]} { set mine "[pw [dict get $g12 [dict get $it cell] [dict get $it index]]] pW" }
+        lappend L "| [short [dict get $it cell]] [lindex [split [dict get $it name] /] end] | $cfg | $mine |"
+        if {$cfg ne "-" && $mine ne "-"} {
+            lappend gdiff [expr {abs([lindex $mine 0] - [lindex $cfg 0]) / [lindex $cfg 0]}]
         }
     }
-    # The shipped values' own spread: states that this bench finds within 1% of each other.
-    lappend L "The shipped values' own spread: groups of states of one cell whose fresh values lie within 1% of each other, with the spread of the shipped values of the same states:" ""
+    lappend L ""
+    if {[llength $gdiff] > 0} {
+        lappend L [format "At gmin 1e-12 this study reproduces signoff's configured-gmin figures within %.2g%% (worst of %d states, at their printed 4 digits)." \
+            [expr {100 * [tcl::mathfunc::max {*}$gdiff]}] [llength $gdiff]] ""
+    }
+    return $L
+}
+
+# shipped spread of equal states
+proc strand::leakbench::study_spread {m} {
+    set rows [dict get $m rows]
+    set L {}
+    lappend L "The spread of the shipped values themselves: groups of states of one cell whose fresh values lie within 1% of each other, with the spread of the shipped values of the same states:" ""
     lappend L "| cell | states | fresh pW | shipped pW | shipped greatest / least |" "|---|---|---|---|---|"
-    set cells {}
-    foreach r $rows { if {[dict get $r cell] ni $cells} { lappend cells [dict get $r cell] } }
-    foreach cell $cells {
-        set cr [lsort -real -index 1 [lmap r $rows {expr {[dict get $r cell] eq $cell ? [list $r [dict get $r fresh]] : [continue]}}]]
+    foreach cell [cells_of $rows] {
+        set cr [lsort -real -index 1 [lmap r [rows_of $rows $cell] {list $r [dict get $r fresh]}]]
         set group {}
         foreach pair [concat $cr [list {}]] {
             set r [lindex $pair 0]
@@ -669,29 +729,29 @@ proc strand::leakbench::studies {corner m maxpct sitems} {
         }
     }
     lappend L ""
-    # The shipped library's temperature trend against ours, where the corner's shipped library at
-    # 100 C exists.
-    set hot [file join [file dirname [dict get $corner shipped]] sky130_fd_sc_hd__tt_100C_1v80.lib]
-    if {[dict get $corner temp] != 100 && [file readable $hot] && [dict exists $bytemp 100] && [dict exists $bytemp [dict get $corner temp]]} {
-        set hotcells [read_shipped_states $hot $recs]
-        set sr {}; set or {}
-        foreach r $rows {
-            set cell [dict get $r cell]; set i [dict get $r index]
-            if {![dict exists $hotcells $cell $i]} continue
-            lappend sr [expr {[dict get $hotcells $cell $i] / [dict get $r shipped]}]
-            lappend or [expr {[dict get $bytemp 100 $cell $i] / [dict get $bytemp [dict get $corner temp] $cell $i]}]
-        }
-        if {[llength $sr] > 0} {
-            lappend L [format "Temperature trend: from %g C to 100 C the shipped values (sky130_fd_sc_hd__tt_100C_1v80.lib against this corner's) grow by a median factor %.3g (%.3g to %.3g over %d states); this bench's by %.3g (%.3g to %.3g)." \
-                [dict get $corner temp] [median $sr] [tcl::mathfunc::min {*}$sr] [tcl::mathfunc::max {*}$sr] [llength $sr] \
-                [median $or] [tcl::mathfunc::min {*}$or] [tcl::mathfunc::max {*}$or]]
-            lappend L ""
-        }
-    }
     return $L
 }
 
-# Shipped leakage of RECS' states in FILE: dict cell -> index -> nW.
+# growth to 100 C
+proc strand::leakbench::study_temperature {corner m recs bytemp} {
+    set hot [file join [file dirname [dict get $corner shipped]] sky130_fd_sc_hd__tt_100C_1v80.lib]
+    set temp [dict get $corner temp]
+    if {$temp == 100 || ![file readable $hot] || ![dict exists $bytemp 100] || ![dict exists $bytemp $temp]} { return {} }
+    set hotcells [read_shipped_states $hot $recs]
+    set sr {}; set or {}
+    foreach r [dict get $m rows] {
+        set cell [dict get $r cell]; set i [dict get $r index]
+        if {![dict exists $hotcells $cell $i]} continue
+        lappend sr [expr {[dict get $hotcells $cell $i] / [dict get $r shipped]}]
+        lappend or [expr {[dict get $bytemp 100 $cell $i] / [dict get $bytemp $temp $cell $i]}]
+    }
+    if {[llength $sr] == 0} { return {} }
+    return [list [format "From %g C to 100 C the shipped values (sky130_fd_sc_hd__tt_100C_1v80.lib against this corner's) grow by a median factor of %.3g (%.3g to %.3g over %d states), and this bench's by %.3g (%.3g to %.3g)." \
+        $temp [median $sr] [tcl::mathfunc::min {*}$sr] [tcl::mathfunc::max {*}$sr] [llength $sr] \
+        [median $or] [tcl::mathfunc::min {*}$or] [tcl::mathfunc::max {*}$or]] ""]
+}
+
+# shipped leakage per state
 proc strand::leakbench::read_shipped_states {file recs} {
     set f [file_unit $file]
     set bodies [strand::proof::read_shipped $file [dict keys $recs]]
@@ -705,22 +765,21 @@ proc strand::leakbench::read_shipped_states {file recs} {
     return $out
 }
 
-# Writes reports/leakage.md (or -out) from the bench at each corner of -corners whose committed
-# library exists, and the plot build/leakbench/leakage.png (or -png) with gnuplot.
+# write the report and plot
 proc strand::leakbench::report {args} {
     set o [dict merge [dict create -corners {tt_025C_1v80 tt_100C_1v80} \
         -out [file join [strand::root] reports leakage.md] \
         -png [file join [strand::root] build leakbench leakage.png] \
         -signoff [file join [strand::root] build signoff hd_plain report.json] -netlist "" -maxpct 40] $args]
     set L {}
-    lappend L "# Leakage per state: the written values against fresh DC runs and the shipped Liberty" ""
-    lappend L "Generated by `strand::leakbench::report` (tcl/strand/leakbench.tcl), run [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, from the `leakage` bench's runs named in each section; the plot (written against shipped, per state) is `[file join build leakbench [file tail [dict get $o -png]]]`, not committed."
-    lappend L ""
-    lappend L "## What is counted" ""
-    lappend L "- States: every input state of every cell of the judged library (2^n a cell of n inputs). Each written `leakage_power` group's `when` is matched to the one input state in which it holds, as a Boolean expression over the cell's inputs (from the netlist by `strand::netlist::read` and `strand::ccc::build`); the shipped library's `when`s are matched the same way, so their own order of literals does not matter. A state missing on either side fails the bench."
-    lappend L "- Fresh value: one deck a state holding one `.op` (the leakage stage's deck `decks/leakage_op.sp`, cut down to that state's job), each in its own ngspice session, neither served from nor stored in the cache; `.option gmin=1e-15`; `.temp` the corner's; the power is the sum over all sources of V*I delivered: the rails VPWR and VGND, the wells VPB and VNB, and every input (the leakage stage's own collect, with its check that the source currents sum to zero)."
-    lappend L "- `leakage.fresh_worst_share`: |written - fresh| / max(3% of fresh, 5 pA x VDD), the worst over states and cells; bound 1. A state without a fresh result fails the bench."
-    lappend L "- `leakage.kit_median_error_pct`: the median over all states of |written - shipped| / shipped, in percent, the shipped value being that of the same cell and state in the corner's shipped Liberty; of an even count, the mean of the two middle values; bound 40%."
+    lappend L "# Leakage per state" ""
+    lappend L "Generated by `bin/strand-scout report leakage` at [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from the runs of the `leakage` bench that each section names. The plot of written against shipped values, `[file join build leakbench [file tail [dict get $o -png]]]`, is not committed." ""
+    lappend L "## Method" ""
+    lappend L "The bench judges every input state of every cell of the library, 2^n states for a cell of n inputs. A `when` of either library is matched to the one input state in which it holds, as a Boolean expression over the cell's inputs, so the order of its literals does not matter. A state missing on either side fails the bench." ""
+    lappend L "Each state's fresh value comes from a deck of its own holding one `.op`, the leakage stage's deck cut down to that state, run in its own ngspice session and never served from or stored in the cache. The deck sets `.option gmin=1e-15` and the corner's temperature. The power is the sum over all sources of the V x I they deliver: the rails VPWR and VGND, the wells VPB and VNB, and every input. The source currents must sum to zero." ""
+    lappend L "| figure | definition | bound |" "|---|---|---|"
+    lappend L "| `leakage.fresh_worst_share` | the worst over states of \\|written - fresh\\| / max(3% of fresh, 5 pA x VDD) | 1 |"
+    lappend L "| `leakage.kit_median_error_pct` | the median over states of \\|written - shipped\\| / shipped, in percent, the mean of the two middle values for an even count | 40% |"
     lappend L ""
     set pngdata {}
     foreach cname [dict get $o -corners] {
@@ -740,8 +799,7 @@ proc strand::leakbench::report {args} {
     return [dict get $o -out]
 }
 
-# The plot: written against shipped per state, log-log, one series a corner, with the lines of
-# equality and of 40% either way.
+# written against shipped, log-log
 proc strand::leakbench::plot {data png} {
     if {[catch {exec which gnuplot}]} { error "leakbench: no gnuplot (apt-get install gnuplot-nox)" }
     set dir [file dirname $png]

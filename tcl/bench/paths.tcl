@@ -1,56 +1,26 @@
-# paths.tcl: the `paths` bench (architecture, section 6, "timed paths"; spec row
-# paths.worst_error_pct). OpenSTA times a chain of the library's cells (sta/chain.v) on the
-# Liberty with no wires; ngspice runs the same chain built from the cells' transistor netlists;
-# the figure is the worst |STA - ngspice| / ngspice, in percent, over every input slew, output
-# load and edge of the chain input. Delays run from the chain input to the chain output at the
-# thresholds of the corner's header; the input is a straight ramp whose time between the slew
-# thresholds is the slew (times slew_derate_from_library), as the Liberty's index means it.
-# Each edge of the chain input has its own transient from the DC operating point of the state
-# before it, as the timing stage measures the tables (strand::timing::arc_job): an edge that
-# followed a hold after the other edge would meet a2111oi_1's PMOS stack nodes unsettled.
-# The side inputs of each stage sit on constants, so a cell whose pin is not unate (fa_1's A to
-# SUM) is unate in the chain; OpenSTA gives the sense, evaluating the cells' functions under
-# the constants (its "Disabled by constant" arcs), and a chain it still finds not unate end to
-# end (more than one path from an input edge, or one output edge for both) fails. An output
-# the chain leaves unconnected (fa_1's COUT) is unloaded on both sides. The chain must cross
-# every cell of the library judged.
-#
-#   strand::paths::run LIBFILE CORNER NETFILE ?-chain FILE? ?-slews LIST? ?-loads LIST?
-#
-# CORNER is a corner dict (docs/record.md); NETFILE holds the cells' .subckt's (the kit's
-# sky130_fd_sc_hd.spice, or signoff's netlist; read by strand::netlist::read). Prints one line
-# a point and `worst_error_pct = X`, and returns X. A transient whose delay did not trigger or
-# whose output did not settle runs again with a longer hold, a bounded number of times; any
-# other failed run, missing figure or unparsed line is an error; nothing is defaulted.
 namespace eval strand::paths {
-    # Input slews (ns, between the header's slew thresholds) and loads on the chain output (pF).
+    # input slews (ns) and output loads (pF)
     variable slews {0.02 0.15 0.6}
     variable loads {0.002 0.02}
-    # Transient step (ns), chosen by the architecture's convergence rule: on a scratch run
-    # halving it to 1 ps moved no delay of the chain by more than 0.03% (10 ps to 5 ps: 0.25%).
+    # Transient step (ns). Halving it to 1 ps moved no delay of the chain by more than 0.03%.
     variable step 0.002
-    # The input leaves the DC operating point this long after the start (ns).
+    # input start after time zero (ns)
     variable lead 0.1
-    # Delay bound of one stage of the chain (ns): after its ramp the input holds for the ramp
-    # time plus this bound times the chain's stage count, and the output must then have
-    # settled. (On the kit netlists the eight-stage chain of sta/chain.v took at most 1.07 ns
-    # from input to output, at 0.6 ns and 0.02 pF; its bound is 3.2 ns.) A job whose delay did
-    # not trigger or whose output did not settle runs again with its hold doubled, at most
-    # `extensions` times; then the bench fails.
+    # Hold after the ramp for the ramp time plus this bound (ns) a stage. The eight-stage chain
+    # took at most 1.07 ns on the kit netlists against its 3.2 ns bound. A job that does not
+    # trigger or settle runs again with its hold doubled, at most extensions times.
     variable stage_bound 0.4
     variable extensions 2
-    # Settled: the output within this share of VDD of its rail at the end of each transient.
+    # settled band, percent of VDD
     variable settled_pct 2.0
-    # Node names the deck uses for the rails and the constants; no chain net may take them.
+    # constant nodes, barred to chain nets
     variable tie {1 tie_hi 0 tie_lo}
 }
 
-# --- the chain --------------------------------------------------------------------------------
+# the chain
 
-# Reads the chain's structural Verilog FILE: one module, one input and one output port, wires,
-# and cell instances with named connections to nets or to the constants 1'b0 and 1'b1.
-# Returns a dict: top, in, out, instances (list of dicts cell inst conns; conns: pin -> net or
-# 1'b0 / 1'b1). Anything outside that subset fails.
+# read the chain's structural Verilog
+# Returns top, in, out and instances, each instance a dict cell inst conns.
 proc strand::paths::read_chain {file} {
     if {![file isfile $file]} { error "paths: no chain Verilog $file" }
     set f [open $file]; set text [read $f]; close $f
@@ -117,9 +87,9 @@ proc strand::paths::read_chain {file} {
     return [dict create top $top in [lindex $inputs 0] out [lindex $outputs 0] instances $instances]
 }
 
-# --- the STA side -----------------------------------------------------------------------------
+# the STA side
 
-# Runs OpenSTA on sta/paths.tcl for the chain. Returns the parsed delays (see parse_sta).
+# STA delays of the chain
 proc strand::paths::sta_delays {libfile chainfile chain slews loads} {
     set out [strand::sta::run paths paths.tcl [list lib [file normalize $libfile] verilog [file normalize $chainfile] \
             top [dict get $chain top] in [dict get $chain in] out [dict get $chain out] \
@@ -127,9 +97,8 @@ proc strand::paths::sta_delays {libfile chainfile chain slews loads} {
     return [parse_sta $out $slews $loads]
 }
 
-# Parses the report of sta/paths.tcl. Returns a dict {slew-index load-index edge} -> dict
-# delay (ns) oedge (rise|fall). Every line must be a PATH line of a requested point or the
-# closing `PATHS DONE`; every point and edge must be there once.
+# read the STA report
+# Returns {i j edge} -> dict delay oedge, i and j the slew and load indices, delay in ns.
 proc strand::paths::parse_sta {out slews loads} {
     set res [dict create]
     set done 0
@@ -171,16 +140,18 @@ proc strand::paths::parse_sta {out slews loads} {
     return $res
 }
 
-# --- the ngspice side -------------------------------------------------------------------------
+# the ngspice side
 
-# Threshold of the header attribute ATTR in volts.
+# threshold in volts
 proc strand::paths::threshold {corner attr} {
     set h [dict get $corner header]
     if {![dict exists $h $attr]} { error "paths: the corner's header has no $attr" }
     return [expr {[dict get $corner vdd] * [dict get $h $attr] / 100.0}]
 }
 
-# Ramp time (0 to 100%, ns) of an input EDGE whose slew is SLEW (ns).
+# full ramp time of a slew
+# The slew runs between the slew thresholds, times slew_derate_from_library, as the Liberty
+# index means it.
 proc strand::paths::ramp {corner slew edge} {
     set h [dict get $corner header]
     foreach a [list slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge slew_derate_from_library] {
@@ -190,12 +161,9 @@ proc strand::paths::ramp {corner slew edge} {
     return [expr {$slew * [dict get $h slew_derate_from_library] / $span}]
 }
 
-# The parts of the chain's deck: the cells' .subckt texts (read by strand::netlist::read from
-# NETFILE), the instance lines and the supply lines. Returns a dict netlist instances supplies.
-# A pin is an input or an output as the netlist stages read it (strand::ccc::build: a signal
-# port seen only at gates is an input, one on a drain or source an output). An output the chain
-# leaves unconnected (fa_1's COUT) gets a node of its own, open_<instance>_<pin>, as OpenSTA
-# leaves it unloaded; an input left unconnected would float a gate, and fails.
+# netlist, instances and supplies
+# Give an output the chain leaves open its own node, open_<instance>_<pin>, so it is unloaded
+# as in OpenSTA. An open input would float a gate, and fails.
 proc strand::paths::circuit {corner netfile chain} {
     variable tie
     if {![file isfile $netfile]} { error "paths: no netlist file $netfile" }
@@ -242,8 +210,8 @@ proc strand::paths::circuit {corner netfile chain} {
     return [dict create netlist [join $texts \n] instances [join $inst \n] supplies [join $supplies \n]]
 }
 
-# The jobs of the bench, from the STA delays STA (see parse_sta): one a slew, load and edge of
-# the chain input. Returns a dict job -> list {slew-index load-index edge oedge}.
+# one job a slew, load and edge
+# Returns job -> {i j edge oedge}.
 proc strand::paths::plan {sta slews loads} {
     set plan [dict create]
     for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -257,20 +225,17 @@ proc strand::paths::plan {sta slews loads} {
     return $plan
 }
 
-# The hold after the input ramp R (ns) of a job on a chain of STAGES stages in its EXT-th
-# extension (ns).
+# hold after the ramp, doubled each extension
 proc strand::paths::hold {R stages ext} {
     variable stage_bound
     if {![string is integer -strict $stages] || $stages < 1} { error "paths: $stages stages is not a chain" }
     return [expr {($R + $stage_bound * $stages) * pow(2, $ext)}]
 }
 
-# The control lines of job JOB: one edge of the chain input (EDGE, the output's OEDGE) at slew
-# SLEW (ns) and load LOAD (pF), in its own transient from the DC operating point of the state
-# before it: the input sits at the other rail, ramps after `lead` and holds for `hold`.
-# It prints d (the delay, s), v_start (the output as the input starts to move) and v_end (the
-# output at the transient's last time point, V: a `meas ... find at=` the stop time can fall
-# outside the computed interval by rounding and fail).
+# Run each edge as its own transient from the DC operating point of the state before it. An
+# edge after a hold at the other edge would meet a2111oi_1's PMOS stack nodes unsettled.
+# Take v_end from the last time point, since a `meas ... find at=` the stop time can fall
+# outside the computed interval by rounding and fail.
 proc strand::paths::edge_job {corner chain job edge oedge slew load ext} {
     variable step
     variable lead
@@ -298,7 +263,7 @@ proc strand::paths::edge_job {corner chain job edge oedge slew load ext} {
     return $lines
 }
 
-# The deck of the jobs of PLAN (see plan) in their EXT-th extension; CIRCUIT from circuit.
+# deck of the planned jobs
 proc strand::paths::deck {corner circuit chain plan slews loads ext} {
     set lines {}
     set names [dict create]
@@ -317,10 +282,9 @@ proc strand::paths::deck {corner circuit chain plan slews loads ext} {
     return [dict create name "paths_$top ([dict size $plan] jobs, extension $ext)" text $text jobs $names]
 }
 
-# Judges the results R of job JOB (output edge OEDGE): returns "" when the delay was measured
-# and the output settled within settled_pct of VDD of its rail at the end, else the reason (a
-# longer hold may help). An output that did not start at the other rail (the DC operating point)
-# is an error: the chain's sense is not STA's, or the state before the edge is not settled.
+# Returns "" for a measured delay and a settled output, else the reason.
+# Fail an output that did not start at the other rail. Then the chain's sense is not STA's, or
+# the state before the edge did not settle.
 proc strand::paths::judge {job r vdd oedge} {
     variable settled_pct
     set s [expr {$settled_pct / 100.0 * $vdd}]
@@ -341,10 +305,8 @@ proc strand::paths::judge {job r vdd oedge} {
     return ""
 }
 
-# Runs the jobs of PLAN on ngspice (RUNNER: the command that runs a list of decks tolerantly,
-# strand::runner::run's interface). A job whose delay did not trigger or whose output did not
-# settle runs again with its hold doubled, at most `extensions` times; then the bench fails.
-# Returns dict job -> dict d v_start v_end (s, V).
+# run the jobs, extending holds
+# RUNNER stands in for strand::runner::run. Returns job -> d v_start v_end, in s and V.
 proc strand::paths::simulate {corner netfile chain plan slews loads {runner strand::runner::run}} {
     variable extensions
     set circuit [circuit $corner $netfile $chain]
@@ -377,8 +339,7 @@ proc strand::paths::simulate {corner netfile chain plan slews loads {runner stra
     return $out
 }
 
-# The library's delay and slew thresholds must be the corner's, which the ngspice side measures
-# at: each attribute present in both headers and equal in value.
+# Require the library's thresholds to equal the corner's, which ngspice measures at.
 proc strand::paths::same_thresholds {libfile corner} {
     set items [strand::corner::parse_header [strand::corner::read_header $libfile] $libfile]
     set lib [dict create]
@@ -403,11 +364,9 @@ proc strand::paths::same_thresholds {libfile corner} {
     }
 }
 
-# --- the bench --------------------------------------------------------------------------------
+# the bench
 
-# The bench times every cell of the library it judges: each cell of LIBFILE (every cell group
-# it holds) must have an instance in CHAIN (read from CHAINFILE), else an error naming the cells
-# the chain misses.
+# the chain crosses every library cell
 proc strand::paths::crosses_all {libfile chainfile chain} {
     set used [lmap i [dict get $chain instances] {dict get $i cell}]
     set missing {}
@@ -419,6 +378,7 @@ proc strand::paths::crosses_all {libfile chainfile chain} {
     }
 }
 
+# Prints one line a point and worst_error_pct, and returns the worst error.
 proc strand::paths::run {libfile corner netfile args} {
     variable slews
     variable loads
@@ -459,9 +419,8 @@ proc strand::paths::run {libfile corner netfile args} {
     return $worst
 }
 
-# The points of the bench from the STA delays STA (see parse_sta), ngspice's judged results RES
-# (see simulate: job -> d in s) and the PLAN of the jobs (see plan). Each point: dict edge slew
-# load sta spice error (ns, ns, %). A job that is missing or a delay not positive fails.
+# error of each point
+# Error is |STA - ngspice| / ngspice in percent.
 proc strand::paths::figure {sta res plan slews loads} {
     set points {}
     dict for {job where} $plan {
@@ -481,7 +440,7 @@ proc strand::paths::figure {sta res plan slews loads} {
     return $points
 }
 
-# The worst error (%) over POINTS.
+# worst error in percent
 proc strand::paths::worst {points} {
     if {[llength $points] == 0} { error "paths: no point, so no worst error" }
     set w ""

@@ -1,18 +1,11 @@
-# mapping.tcl: the mapping bench (architecture, section 6; DR-9). Each small design is
-# synthesised by Yosys and mapped by `abc -liberty` to the cells of one Liberty file
-# (yosys/map.ys); the mapped netlist must hold cells of that file only, and is then proved
-# equal to its RTL (yosys/map_proof.ys). The figure is the number of designs that fail: a Yosys
-# or abc error, a cell outside the library (an internal $_..._ cell left unmapped included), a
-# proof that does not hold, or a result this file cannot read. A bench that cannot run at all
-# (no yosys, no library, no design) is an error, never a figure.
 namespace eval strand::mapping {
-    # The Yosys executable (a test names a missing one).
+    # yosys executable
     variable yosys yosys
-    # Where each design's scripts, logs and netlists go; "" means build/mapping of the root.
+    # work folder, empty for the default
     variable workdir ""
-    # The bench's designs, in tests/cases/: combinational RTL written for this bench.
+    # combinational designs of the bench
     variable designs {mapping_add4.v mapping_mux4.v mapping_cmp4.v}
-    # Yosys runs so far (each gets its own TMPDIR).
+    # yosys runs so far
     variable runs 0
 }
 
@@ -32,7 +25,7 @@ proc strand::mapping::strip_comments {text} {
     return $text
 }
 
-# The cell names of a Liberty file, every cell group it holds.
+# cell names of a library
 proc strand::mapping::lib_cells {libfile} {
     if {![file isfile $libfile] || ![file readable $libfile]} { error "mapping: no Liberty file $libfile" }
     set text [strip_comments [slurp $libfile]]
@@ -45,8 +38,7 @@ proc strand::mapping::lib_cells {libfile} {
     return [lsort -unique $cells]
 }
 
-# The top module of a Verilog file: the module named as the file (without .v), or its only
-# module.
+# module named as the file, or the only one
 proc strand::mapping::top_of {rtl} {
     if {![file isfile $rtl] || ![file readable $rtl]} { error "mapping: no design $rtl" }
     set mods {}
@@ -59,11 +51,9 @@ proc strand::mapping::top_of {rtl} {
     error "mapping: $rtl holds [llength $mods] modules ([join $mods {, }]) and none named $named"
 }
 
-# Runs Yosys on SCRIPT with its whole output in LOG; returns {exitcode logtext}. Yosys runs
-# with TMPDIR set to a fresh short folder of /tmp, removed afterwards: its abc hangs with a long
-# TMPDIR where TERM is unset, and abc -liberty keeps a cache of converted libraries under TMPDIR
-# that it does not rebuild when a library is rewritten in place with the same time and size
-# (tests/mapping.test, mapping-1.4).
+# Run yosys with TMPDIR on a fresh short folder of /tmp, removed afterwards. Its abc hangs on
+# a long TMPDIR where TERM is unset, and abc -liberty keeps a cache of converted libraries there
+# that it does not rebuild when a library is rewritten in place with the same time and size.
 proc strand::mapping::run_yosys {script log} {
     variable yosys
     variable runs
@@ -90,10 +80,9 @@ proc strand::mapping::run_yosys {script log} {
     return [list $code $text]
 }
 
-# What a failed Yosys run said: its ERROR line and, when abc failed, abc's first complaint in
-# the output of the last abc pass (Yosys interleaves abc's output with its own, so that output
-# is read to its end). Yosys gives abc's wait status in hex: a status below 80 (hex) is the
-# signal that ended abc.
+# what a failed run said
+# Read the output to its end, as Yosys interleaves abc's output with its own. Yosys gives abc's
+# wait status in hex, and a status below 0x80 is the signal that ended abc.
 proc strand::mapping::yosys_error {code text} {
     set err ""; set abc ""
     foreach line [split $text \n] {
@@ -121,9 +110,8 @@ proc strand::mapping::write_file {file text} {
     set f [open $file w]; puts -nonewline $f $text; close $f
 }
 
-# The cells of the top module of an RTLIL file, as a dict type -> count (types as RTLIL writes
-# them: library cells without their leading backslash, internal cells with their $). Processes
-# and memories, which no cell library maps, count as the types "process" and "memory".
+# cell counts of the top module
+# Processes and memories, which no cell library maps, count as the types process and memory.
 proc strand::mapping::rtlil_cells {file top} {
     set counts [dict create]
     set inside 0; set seen 0
@@ -147,8 +135,7 @@ proc strand::mapping::rtlil_cells {file top} {
     return $counts
 }
 
-# Step 1: maps RTL (top TOP) to LIBFILE in DIR. Returns a dict: ok 0|1, why (when not ok),
-# counts (type -> count), mapped (the Verilog netlist).
+# map a design to the library
 proc strand::mapping::map {libfile rtl top dir} {
     set dir [file normalize $dir]
     file mkdir $dir
@@ -181,8 +168,7 @@ proc strand::mapping::map {libfile rtl top dir} {
     return $r
 }
 
-# Step 2: proves the Verilog netlist MAPPED (cells of LIBFILE, each read with its Liberty
-# function) equal to RTL. Returns a dict: ok 0|1, why (when not ok).
+# prove the netlist equal to its RTL
 proc strand::mapping::prove {libfile rtl top mapped dir} {
     file mkdir $dir
     set script [file join $dir proof.ys]
@@ -202,7 +188,7 @@ proc strand::mapping::prove {libfile rtl top mapped dir} {
     return [dict create ok 0 log $log why "proof undecided: no SAT result in $log"]
 }
 
-# One design: map, check, prove. Returns a dict: ok, why, counts.
+# map, check and prove a design
 proc strand::mapping::design {libfile rtl dir} {
     set top [top_of $rtl]
     set dir [file normalize $dir]
@@ -229,22 +215,20 @@ proc strand::mapping::counts_text {counts} {
     return "$total cells ([join $parts {, }])"
 }
 
-# The bench: every design of DESIGNS (Verilog files; the three of tests/cases by default)
-# mapped to LIBFILE and proved. Prints one line per design and "failures = N"; returns N.
+# map and prove every design
 proc strand::mapping::bench {libfile {designs ""}} {
     variable yosys
     variable workdir
     if {[auto_execok $yosys] eq ""} { error "mapping: no yosys ($yosys) to run" }
-    # Reads the library now, so that a missing or garbled one stops the bench.
+    # Read the library now, so that a missing or garbled one stops the bench.
     lib_cells $libfile
     if {$designs eq ""} { set designs [default_designs] }
     set tops {}
     foreach rtl $designs { lappend tops [top_of $rtl] }
     if {[llength [lsort -unique $tops]] != [llength $tops]} { error "mapping: two designs share a top module name: $tops" }
     set base $workdir
-    # A folder of this process's own: signoff may run the bench twice at once, and two runs
-    # writing one design's netlist in one folder make one of them read the other's (seen once as
-    # "yosys wrote no mapped netlist").
+    # Give each process its own folder. Signoff may run the bench twice at once, and two runs
+    # sharing a folder read each other's netlists.
     if {$base eq ""} { set base [file join [strand::root] build mapping [pid] [file tail [file dirname [file normalize $libfile]]]] }
     set failures 0
     foreach rtl $designs top $tops {

@@ -1,0 +1,236 @@
+Design review findings
+======================
+
+Each finding of the design review, each finding made while building, and each case of the
+review of the plan has one row below, with the test or run that covers it. Tests are named as in
+``tests/*.test``, and a finding that is not built yet names the issue that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - With A1 = A2 = 1 and B1 = C1 = D1 = 0, a2111oi_1's cut-off PMOS stack nodes settle a few
+       tenths of a volt above ground, and the logic stage read them as X and stopped on every
+       cell.
+     - high
+     - Levels are read only at gate and output-pin nodes, and contention needs conducting paths
+       to both rails.
+     - ``logic-2``, ``logic-4`` and ``logic-5``. ebufn_4's derived ``three_state`` is in its run
+       in ``reports/characterisation.md``.
+   * - DR-2
+     - On ebufn_4, ``equiv_simple`` stops with "No SAT model available" for ``$tribuf``, and an
+       undecided proof never passes.
+     - high
+     - The ``function`` bench proves ``function`` and ``three_state`` apart, each as a
+       combinational output by a SAT miter.
+     - ``proof-1`` (ebufn_4 proves), ``proof-3`` and ``proof-4`` (a wrong or one-sided
+       ``three_state`` fails) and ``proof-7`` (a silent or failing Yosys never proves).
+   * - DR-3
+     - At 25 C every a2111oi_1 state leaks 0.18 to 2.7 pW, within one 9 pW bound of every other
+       state, so no swap of two states can fail ``spec:leakage_fresh``.
+     - high
+     - A second corner, tt_100C_1v80, where the states span 1.4 to 61 pW. The ``leakage_swap``
+       fault swaps two of its states in the committed library.
+     - Signoff's ``faults`` check, ``leakage-3.5`` and ``leakage-3.6``, and the 25 C span in
+       ``reports/leakage.md``.
+   * - DR-4
+     - Signoff's ngspice gives inv_1 with A = 1 a leakage of 5.965 pW at its configured gmin,
+       where ours gives 2.728 pW at 1e-15.
+     - low
+     - None needed. Signoff measures each state at both gmin values and passes a value that
+       matches either.
+     - Signoff's 18 leakage items in ``reports/leakage.md``, and runs at gmin 1e-12 there that
+       reproduce signoff's figures within 0.03%.
+   * - DR-5
+     - The one-port ``y1`` misses every coupling capacitor of a net and, on ebufn_4's Z with the
+       driver off, the node behind the conducting output transistors.
+     - high
+     - Pin capacitance from the driving-point view of each pin.
+     - Not built yet (issue "Release 2, pin capacitance and playback").
+   * - DR-6
+     - mux2i_2's S and fa_1's inputs reach their outputs by paths of both parities, where a sense
+       cross-check would stop the run.
+     - high
+     - The cross-check applies only where all paths of the CCC have one parity.
+     - ``arcs-4``, ``arcs-5``, ``arcs-7`` and ``arcs-8``, and mux2i_2 and fa_1 in the cold run of
+       ``reports/characterisation.md``.
+   * - DR-7
+     - Signoff's RC extraction runs a median 10.3% slower than the shipped tables against a 10%
+       bar, and a right rc library sits near 12% from them.
+     - high
+     - The locked rc limits take 15% for delays and transitions of RC-extracted netlists, with
+       the measured reason beside the figure.
+     - Not built yet (issue "Release 2, extraction").
+   * - DR-8
+     - o2bb2ai_4's B1 net has 9 ports and Y 13. An order of 2 matches no block moment, drops DC
+       paths to some gates and gives a playback that cannot switch.
+     - high
+     - The order is ``q = k·p`` with ``k`` at least 1, and a playback that does not trigger
+       counts as that order falling short.
+     - Not built yet (issues "Release 2, the numerics" and "Release 2, pin capacitance and
+       playback").
+   * - DR-9
+     - ``abc -liberty`` on the five cells alone fails with "Cannot find inverter gate in the
+       library".
+     - high
+     - inv_1 and nand2_1 are support cells of every library, through the same flow and checks.
+     - ``mapping-1.1`` and ``mapping-1.2``, and the ``mapping`` bench on the library.
+   * - DR-10
+     - A deck naming ``build/rc/<cell>.spice`` by path would reuse its results after a
+       re-extraction or a new order.
+     - high
+     - The deck holds the netlist inline, the ngspice version line and no absolute project path.
+     - ``runner-key-1`` and ``runner-key-2``.
+   * - DR-11
+     - A sense fault planted before the CCC cross-check stops the build, so it never reaches the
+       check it must fail.
+     - high
+     - The fault is planted in the Liberty writer, with one ``[[fault]]`` entry for ``liberty``
+       and one for ``spec:arcs_shipped``. Their build reruns only the writer.
+     - Signoff's ``faults`` check.
+   * - DR-12
+     - About 21,000 transients with refinement on every state, at 2.8 s a job with ``reset``,
+       took four times the 8-minute budget.
+     - medium
+     - Refinement once per related pin, output and sense on the slowest state, sharing its
+       index. ``alter`` only, and decks of at most 300 weighted jobs.
+     - The cold seven-cell run in ``reports/characterisation.md`` (623 s), which still misses the
+       budget and says why.
+   * - DR-13
+     - CI on two cores would take about four hours with Release 2.
+     - medium
+     - Signoff judges every committed library at every landing, and CI rebuilds only a fixed
+       sample.
+     - The sample rebuild held by signoff's ``rebuilt`` check, the two-core CI run in
+       ``reports/characterisation.md`` and the stage times that ``.ci/run`` prints.
+   * - DR-14
+     - CharLib simulates every harness at every grid point, and its shared-library mode keeps
+       each trial's circuit of about 170 MB.
+     - medium
+     - One slew, one load, ``ngspice-subprocess`` and bounded parallelism.
+     - Not built yet (issue "Release 1, CharLib as a peer").
+   * - DR-15
+     - A fault copy's CMake cache names the original source folder, and absolute paths in decks
+       would miss the copied cache.
+     - high
+     - A fresh CMake tree inside the copy, path-free cache keys, and a rebuild of only what the
+       patch touches.
+     - ``runner-key-2``, and the sense faults rebuilt inside signoff's copy (signoff's
+       ``faults`` check). The fresh CMake tree for ``moment_drop_loads_*`` is not built yet
+       (issue "Release 2, the numerics").
+   * - DR-16
+     - An extracted order-search deck would hold about 770 MB of vectors a worker.
+     - medium
+     - Each deck saves only the measured nodes and currents and runs ``destroy all`` after each
+       job.
+     - ``runner-memory-1``.
+   * - DR-17
+     - a2111oi_1's PMOS stack nodes settle only by leakage, so an A1-fall Y-rise after a 0.34 ns
+       hold took 0.1494 ns against 0.1725 ns from the DC operating point.
+     - high
+     - Each edge runs in its own transient from the DC operating point.
+     - The ``unseen`` and ``paths`` benches and signoff's ``arcs`` check.
+   * - DR-18
+     - The first cold run re-ran a quarter of its jobs with doubled windows in every round, since
+       a window fixed by a guessed drive was too short.
+     - medium
+     - Each output's drive comes from its own ``max_capacitance``, with a floor on the settle
+       time.
+     - The cold run in ``reports/characterisation.md``, which counts no extension.
+   * - DR-19
+     - On the six cells without a buffer, ``abc -liberty`` ended on signal 11 in its ``&nf``
+       mapper for every design, as it did with the shipped tables.
+     - high
+     - buf_1 is a third support cell, through the same flow and checks.
+     - ``mapping-1.5``, and the ``mapping`` bench on the library.
+   * - DR-20
+     - ebufn_4's TE_B -> Z when A, rise transition, was 7.1% off between grid points (1.288 ns,
+       0.97 fF) on the data arcs' index.
+     - high
+     - None yet. The three-state groups stay out of the written library until they are refined
+       on their own index.
+     - Not built yet (issue "Release 1, the three-state driver in the library").
+   * - DR-21
+     - The current-stop check of a disable delay comes 12 to 32 ps before the 10% move, 6 to 8
+       times the bound, because the held output has no capacitance to discharge.
+     - high
+     - None yet. The disable groups stay out of the library until a second measurement that
+       includes Z's capacitance agrees.
+     - Not built yet (issue "Release 1, the three-state driver in the library").
+       ``tests/misses`` lists ``tristate-6.3``.
+   * - DR-22
+     - Under the fixed 10 kOhm disable pull a 1x three-state output sat 1.2 V off its rail, and
+       the run ended with no library for any cell.
+     - high
+     - A cell whose measurement fails is left out with its error printed, and the run writes the
+       other cells and exits non-zero naming every cell left out.
+     - ``flow-isolate-1`` to ``flow-isolate-3``, where a stand-in runner fails a cell's decks
+       in its timing round, in its logic round, or fails the only cell. The pull scaled to
+       the driver's own drive is not built yet (issue "Release 1, the three-state driver in the
+       library").
+   * - DR-23
+     - The leakage kit median is 95.0% at 25 C and 95.85% at 100 C against a 40% bound, while the
+       written values agree with fresh runs.
+     - high
+     - The comparison is an audit of the shipped library. The pending row
+       ``hd_plain:spec:leakage_kit_median`` states the finding that the off current goes to the
+       body in every a2111oi_1 state with D1 = 1.
+     - The leakage bench's run named in ``reports/leakage.md``, which gives each source's
+       current for inv_1 with A = 1 at 25 C.
+   * - DR-24
+     - The eight-cell rebuild costs about 34 minutes on two cores, and a sample without mux2i_2
+       leaves the sense faults no record to rewrite.
+     - high
+     - CI rebuilds ``liberty/sample/tt_025C_1v80/strand_hd.lib`` of a2111oi_1, inv_1 and
+       mux2i_2 (``make sample``), held by signoff's ``rebuilt`` check. Both sense faults rewrite
+       mux2i_2's group in the committed full library with ``strand-scout liberty -cells mux2i_2
+       -into FILE``.
+     - ``liberty-merge-1`` to ``liberty-merge-5``, and the two-core CI run in
+       ``reports/characterisation.md``.
+   * - DR-25
+     - Magic writes no capacitor to ground, so every capacitor moved to a port as coupling and
+       left ``C~ = 0``, with no poles and nothing for PRIMA to reduce.
+     - high
+     - A capacitor from a signal node to a rail is grounded capacitance at that node, and
+       ``prima``, ``poles`` and ``min_eig`` refuse a net with no capacitance.
+     - Not built yet (issues "Release 2, extraction" and "Release 2, the numerics").
+   * - DR-26
+     - On ebufn_4's Z with TE_B = 1 and A = 0, the four data NMOS close loops into one node, so
+       ``tree_moments`` refuses the pin it must serve.
+     - high
+     - The assembled view is classified, and loops and rail paths go to ``mna_moments`` with
+       ``y0`` kept.
+     - Not built yet (issue "Release 2, the numerics").
+   * - DR-27
+     - A ``k = 1`` playback candidate that never switches fails its ``.meas``, and the parser
+       rejects the whole deck with the other candidates.
+     - high
+     - The playback job prints a tagged no-trigger line with ngspice's reason, accepted in
+       playback decks only.
+     - Not built yet (issue "Release 2, pin capacitance and playback").
+   * - DR-28
+     - A left-out TE_B -> Z enable arc leaves a ``paths`` chain with nothing to time, and
+       ``arcs_shipped`` reports the project's gap as a finding.
+     - high
+     - Benches take their scope from the written library and name each removal. A left-out arc
+       is listed under its own key.
+     - Not built yet (issue "Release 1, the three-state driver in the library").
+   * - RP-1
+     - No sign-off check read the committed tt_100C_1v80 libraries.
+     - high
+     - ``signoff/hd_plain.toml`` includes the locked plain tt_100C_1v80 corner, so signoff runs
+       every check and bench at both corners and keeps the worst.
+     - Signoff's run on the committed plain libraries at every landing. The rc library's second
+       corner is not built yet (issue "Release 2, the rc library").
+   * - RP-2
+     - The cache returned old results after the device models changed.
+     - high
+     - Each deck's key lines carry a SHA-256 over the model file, every file it includes and the
+       workers' ``.spiceinit``.
+     - ``runner-key-3``.

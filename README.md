@@ -1,49 +1,71 @@
 # strand-scout
 
-strand-scout characterises sky130 standard cells from their transistor netlists alone: it finds
+strand-scout characterises sky130 standard cells from their transistor netlists alone. It finds
 each cell's function, its timing arcs with the side states (`when`) that sensitise them, leakage
-per state and NLDM delay and transition tables, all from its own ngspice runs, and writes Liberty
-that OpenSTA and Yosys read. Its user maintains the sky130 libraries and checks the shipped
-`sky130_fd_sc_hd` Liberty against the cells: every disagreement is a finding.
+per state and NLDM delay and transition tables, all from its own ngspice runs, and writes
+Liberty that OpenSTA and Yosys read. Its user maintains the sky130 libraries and checks the
+shipped `sky130_fd_sc_hd` Liberty against the cells, so every disagreement is a finding.
 
-The design is in the project's architecture document; the stage interfaces are in
-`docs/record.md`, the review table in `docs/review.md`, the reports in `reports/`.
+The cell record and the interfaces of the stages are described in `doc/record.md`, the review
+table is `doc/design_review.rst`, and the reports are in `reports/`.
 
-## Two commands
+## Commands
 
-    make lib      # characterise the default cells at tt_025C_1v80 into build/lib/plain/tt_025C_1v80/strand_hd.lib
-    make check    # every test, the library built afresh, then signoff
+    make lib      # every default cell at tt_025C_1v80 into build/lib/plain/tt_025C_1v80/strand_hd.lib
+    make check    # the tests, the sample rebuilt afresh, then signoff
 
-Both do their own set-up on a fresh machine with the tools below; `.ci/run` also installs the
-Debian packages (tcl8.6, tcl8.6-dev, tcllib) and runs `make check`.
+`make check` is the test command. It runs the tcltest files of `tests/`, rebuilds the sample
+library (`make sample`) and runs `signoff run signoff/hd_plain.toml`. `.ci/run` installs the
+Debian packages the project uses and runs `make check`.
 
-`STRAND_JOBS` sets the number of ngspice workers (default: `nproc`). Results are cached under
-`build/cache` by the SHA-256 of each deck's text, which carries the ngspice version and SHA-256
-sums of the model files and of the workers' `.spiceinit`.
+`STRAND_JOBS` sets the number of ngspice workers and defaults to `nproc`. Results are cached
+under `build/cache` by the SHA-256 of each deck's text, which carries the ngspice version and
+SHA-256 sums of the model files and of the workers' `.spiceinit`.
+
+## Libraries
+
+| file | cells | made by |
+|---|---|---|
+| `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells | `make lib` |
+| `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells | `make lib CORNER=tt_100C_1v80` |
+| `liberty/sample/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
+
+The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4, and the support cells
+inv_1, nand2_1 and buf_1, which Yosys's `abc -liberty` needs to map any design. Each library is
+committed by copying the file that its command writes under `build/lib/`, and its header names
+that command. signoff judges both full libraries whole at every landing. CI rebuilds only the
+sample, and signoff's `rebuilt` check holds the committed sample to the fresh one.
+
+A cell whose measurement fails is left out of the library with its error printed. The run goes
+on, writes the other cells and exits non-zero naming every cell left out.
 
 ## Tools the project needs
 
-- Tcl 8.6 and tcllib; ngspice 45; OpenSTA (`sta`); Yosys (with its abc); `sha256sum`.
-- The sky130A kit under `$PDK_ROOT` (libs.ref/sky130_fd_sc_hd and libs.tech/combined).
-- `signoff`, the sign-off command of this machine: `make check` ends with `signoff run
-  signoff/hd_plain.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-  that everything that failed stands in `signoff/pending`, which lists every unmet figure and
-  everything of the brief not built yet.
+- Tcl 8.6 and tcllib, ngspice 45, OpenSTA (`sta`), Yosys with its abc, `sha256sum` and gnuplot.
+- The sky130A kit under `$PDK_ROOT` (`libs.ref/sky130_fd_sc_hd` and `libs.tech/combined`).
+- `signoff`, the sign-off command of this machine. `make check` ends with `signoff run
+  signoff/hd_plain.toml`, and only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+  means that everything that failed stands in `signoff/pending`, which lists every unmet figure
+  and everything of the brief not built yet.
 
 ## The command line
 
     bin/strand-scout lib [-corner C] [-cells "a2111oi_1 inv_1"] [-out FILE]
-    bin/strand-scout liberty [-corner C] [-out FILE]   # the Liberty writer alone, from build/cells
+    bin/strand-scout sample [-corner C] [-out FILE]
+    bin/strand-scout liberty [-corner C] [-cells "..."] [-out FILE]
+    bin/strand-scout liberty -cells mux2i_2 -into FILE
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
-    bin/strand-scout step [-cell CELL]           # the transient step's convergence test
-    bin/strand-scout bench unseen|paths|function|arcs|mapping [-lib FILE]
-                                                 # the benches signoff runs (figures "name = value")
+    bin/strand-scout step [-cell CELL]
+    bin/strand-scout bench unseen|paths|leakage|function|arcs|mapping [-lib FILE] [-corner C] [-all 1]
+    bin/strand-scout report leakage [-corners "tt_025C_1v80 tt_100C_1v80"]
 
-The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4 of the brief, and the
-support cells inv_1, nand2_1 and buf_1 (Yosys's abc maps nothing without an inverter and crashes
-without a buffer). The committed libraries are `liberty/plain/tt_025C_1v80/strand_hd.lib`, which
-CI rebuilds afresh, and `liberty/plain/tt_100C_1v80/strand_hd.lib` (`make lib CORNER=tt_100C_1v80`,
-then copy it), which signoff judges at every landing.
-
-The committed library `liberty/plain/tt_025C_1v80/strand_hd.lib` is generated by `make lib`
-(copy `build/lib/plain/tt_025C_1v80/strand_hd.lib` there); its header says so.
+| command | does |
+|---|---|
+| `lib` | characterises the cells at one corner and writes their library |
+| `sample` | the same for the sample cells, with `make sample` in the header |
+| `liberty` | writes a library from the records that `lib` left in `build/cells` |
+| `liberty -into FILE` | rewrites the named cells' groups inside an existing library from their records and leaves every other byte alone |
+| `function`, `arcs`, `leakage`, `timing` | one stage on one cell, printed |
+| `step` | the transient step's convergence test |
+| `bench` | a bench that signoff runs, printing its figures as `name = value` |
+| `report leakage` | writes `reports/leakage.md` from the leakage bench at each corner |

@@ -1,0 +1,107 @@
+# The cell record and the stage interfaces
+
+The characteriser's stages, its job runner and its flow are in `tcl/strand/`, one file a stage.
+Each stage adds keys to one Tcl dict per cell and corner, the cell record, which the flow keeps
+in `build/cells/<corner>/<netlist>/<cell>.dict` so that a stage can be rerun from it. The
+benches that signoff runs and their OpenSTA and Yosys glue are in `tcl/bench/` (`bench.tcl`,
+`leakbench.tcl`, `paths.tcl`, `proof.tcl`, `arcdiff.tcl`, `mapping.tcl` and `sta.tcl`).
+
+Values inside the record are in the engineering units of the Liberty header rather than SI
+units: ns, pF, V and nW, and um for geometry.
+
+## Corner (`corner.tcl`)
+
+`strand::corner::load NAME ?KIT?` returns the corner dict, read from the header of the shipped
+`sky130_fd_sc_hd__NAME.lib`. An unknown corner or kit (for example `nokit`) is an error.
+
+| key | meaning |
+|---|---|
+| `name` | the corner's name, such as `tt_025C_1v80` |
+| `section` | the model section of `libs.tech/combined/sky130.lib.spice`, taken from the file name (`tt`) |
+| `models` | the absolute path of `sky130.lib.spice` |
+| `vdd`, `temp` | from `operating_conditions` |
+| `shipped` | the path of the corner's shipped Liberty |
+| `kit` | the kit's standard-cell library, `sky130_fd_sc_hd` by default. The Liberty writer finds the LEF by it and names the library `strand_hd__<name>`. |
+| `header` | a dict of the header's simple attributes by their Liberty names (`time_unit`, `default_max_transition`, `input_threshold_pct_rise`, ... `slew_derate_from_library`, `nom_voltage`, ...), with their values as written |
+| `capacitive_load_unit` | `{1 pf}` |
+| `operating_conditions` | a dict of `name voltage process temperature tree_type` |
+| `voltage_map` | a dict such as `VPWR 1.8 VGND 0 ...` |
+
+## Netlist (`netlist.tcl`)
+
+`strand::netlist::read CELL FILE` returns the record's first keys.
+
+| key | meaning |
+|---|---|
+| `cell` | the full name, such as `sky130_fd_sc_hd__a2111oi_1` |
+| `ports` | the ports in subckt order |
+| `pg` | a dict from each supply and bias port to its `voltage_map` name |
+| `signals` | the other ports, in subckt order |
+| `devices` | a list of dicts `name model type d g s b w l`, with `type` `n` or `p` and `w`, `l` in um. A device line's other parameters, where it has any, are a dict `params` from name to value as written. |
+| `text` | the `.subckt` ... `.ends` text as it stands in the file |
+
+## CCCs, logic, function and arcs (`ccc.tcl`, `logic.tcl`, `function.tcl`, `arcs.tcl`)
+
+| key | meaning |
+|---|---|
+| `inputs`, `outputs` | the signal pins, in subckt order |
+| `cccs` | a list of dicts `nodes devices gates drives` |
+| `order` | the stage order: CCC indices into `cccs`, each after every CCC that drives one of its gates |
+| `vectors` | the list of input vectors. Vector i gives input k the bit (i >> (n-1-k)) & 1, so the first input is the most significant. |
+| `levels` | a list over vectors of dicts from node to `0`, `1` or `Z`, for the level nodes only: the CCCs' `drives`, which are gates and output pins |
+| `truth` | a dict from output to a list over vectors of `0`, `1`, `Z` or `X` |
+| `function`, `three_state` | dicts from output to a Liberty expression. `three_state` is empty where the output never floats. |
+| `arcs` | a list of dicts `related pin sense type state when sdf_cond`. `sense` is `positive_unate` or `negative_unate`, `type` is `combinational`, `state` is a dict of the side inputs' values in port order, and `sdf_cond` is written as the kit's Liberty files write it (`A2==1'b1 & B1==1'b0`). |
+| `three_state_arcs` | the same dicts for the enable input of a three-state output, one of each type per side state where the output is Z for one value of the input and driven for the other. `type` is `three_state_enable` (Z to driven, sense positive when the input rises to enable) or `three_state_disable` (driven to Z, positive when the input rises to disable). |
+
+## Leakage (`leakage.tcl`)
+
+| key | meaning |
+|---|---|
+| `leakage` | a list of dicts `when value`, with the value in nW |
+| `cell_leakage_power` | the mean over the states, in nW |
+
+## Timing (`timing.tcl`)
+
+| key | meaning |
+|---|---|
+| `pincap` | a dict from input to a dict `rise fall capacitance` (pF) |
+| `max_capacitance` | a dict from output to pF |
+| `drive` | a dict from output to its drive in ohm: the time constant per load at `max_capacitance`, where the transition between the slew thresholds equals `default_max_transition`. It sets the window of each job. |
+| `groups` | a list of dicts `related pin sense index_1 index_2 refine`, one per related pin, output and sense |
+| `tables` | a list of dicts `related pin sense when sdf_cond index_1 index_2 cell_rise cell_fall rise_transition fall_transition`. `index_1` is the input transition (ns) and `index_2` the load (pF). Each table is a list of rows over `index_1`, each row a list over `index_2`, in ns. A table whose `when` is empty is the group without `when`, holding entry by entry the largest over the states of that sense. |
+| `probes` | the (slew, load) points that refinement used, per group. They are never reused as unseen points. |
+| `left_out` | what is left out of the library: a list of dicts `what reason`, whose reason gives the measured error where there is one. `what` is `cell`, `arc R->P SENSE` (every table of that related pin, pin and sense, the group without `when` included) or `arc R->P SENSE when W` (the table of that state). |
+
+## Three-state outputs (`tristate.tcl`)
+
+`strand::tristate::run RECS CORNER` adds these keys to each record that has `three_state_arcs`
+and passes the others unchanged. It reads the timing stage's `groups` where the record has them.
+
+| key | meaning |
+|---|---|
+| `tristate_index` | a dict from output to a dict `index_1 index_2 from`, the index of the output's three-state tables. `from` is `timing` when the index is that of the record's timing group for the output with the most points (the data arcs' refined index), or `own` when the record has no such group: 7 x 7, geometric from 10 ps to `default_max_transition` and from 0.5 fF to the output's `max_capacitance`. |
+| `tristate_tables` | a list of dicts `related pin type sense when sdf_cond index_1 index_2` with their tables, laid out below |
+| `zcap` | a dict from output to a dict `rise fall capacitance` (pF). With the output's driver off, `rise` and `fall` are each the charge that a source on the output pin delivers over a full swing, divided by VDD, the largest over the input vectors where the output is Z. `capacitance` is their mean, and the Liberty writer writes it as the output's `capacitance`. |
+
+`tristate_tables` holds one dict per arc of `three_state_arcs`, with its `when` and `sdf_cond`
+and the kinds of the level its state drives. It also holds one dict per related pin, output,
+type and sense without `when`, holding kind by kind the largest over the states that have it.
+`type` is `three_state_enable` or `three_state_disable`, and `sense` is that of the arcs.
+
+| type | transition | tables |
+|---|---|---|
+| `three_state_enable` | Z to 1 | `cell_rise` and `rise_transition` |
+| `three_state_enable` | Z to 0 | `cell_fall` and `fall_transition` |
+| `three_state_disable` | 0 to Z | `cell_rise`, with `rise_transition` a scalar of 0 |
+| `three_state_disable` | 1 to Z | `cell_fall`, with `fall_transition` a scalar of 0 |
+
+Enable tables span `index_1` x `index_2` in ns and are measured with the output held at the
+other rail until the input's ramp starts. Disable delays span the same index in ns, from the
+input's threshold until the output has moved 10% of VDD from its driven level (its DC level
+under the pull), with the load and a 10 kOhm pull to the other rail. Their transitions are 0, and
+`strand::tristate::disable_transition` gives the reason.
+
+While the three-state groups are held out of the written library, the flow moves them to the
+record's `tristate_left_out`, a dict `arcs tables reason`, empties `three_state_arcs` and
+`tristate_tables`, and adds a `cell` entry to `left_out`, so the cell is left out whole.
