@@ -111,6 +111,24 @@ Each job is two transients, one an edge, each from the DC operating point. Each 
 once its output is within 1% of VDD of its rail, an ngspice `stop` breakpoint, so its window is
 only a bound. A model load takes about 10 s here.
 
+## CI on two cores
+
+The two-core run was `HOME=$(mktemp -d) STRAND_JOBS=2 /usr/bin/time -v taskset -c 0,1 bash
+.ci/run` on a clean clone of commit f630daa, with a copy of the shared folder beside it. Another
+characterisation ran on the machine's other six cores at the same time. The run ended green,
+`425 passed, 0 failed`, with `SIGNOFF OPEN`.
+
+| stage | time |
+|---|---|
+| install | 3 s |
+| tests, 424 tcltest cases with one listed miss | 206 s |
+| `make sample`, cold, 42 decks run and 5 from the cache filled by the tests, 627 ngspice core-seconds | 333 s |
+| signoff at both corners, the three fault copies included | 140 s |
+| in all | 682 s |
+
+The whole run used 174% of one core and at most 434 MB in one process. It takes 11.4 minutes of
+the hour that a two-core machine allows.
+
 ## The transient step
 
 The step of a job is a share of the output's own edge time: 50 ps plus the output's drive times
