@@ -8,6 +8,7 @@
 @SUPPLIES@
 VIN @IN@ 0 PWL(0 0 1 0)
 @INSTANCES@
+@HOLD@
 CLOAD @OUT@ 0 1f
 .control
 set norefvalue

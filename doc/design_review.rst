@@ -153,27 +153,28 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - ebufn_4's TE_B -> Z when A, rise transition, was 7.1% off between grid points (1.288 ns,
        0.97 fF) on the data arcs' index.
      - high
-     - None yet. The three-state groups stay out of the written library until they are refined
-       on their own index.
-     - Not built yet (issue "Release 1, the three-state driver in the library").
+     - Each three-state group has its own 7 x 7 index and the data arcs' refinement, with every
+       state probed since each drives one direction.
+     - ``tristate-7.1``, ``tristate-7.2`` (a hand midpoint just past and just inside 40% of the
+       bound), ``tristate-8.3`` (the trial's point against a direct run), the ``unseen`` bench.
    * - DR-21
      - The current-stop check of a disable delay comes 12 to 32 ps before the 10% move, 6 to 8
        times the bound, because the held output has no capacitance to discharge.
      - high
-     - None yet. The disable groups stay out of the library until a second measurement that
-       includes Z's capacitance agrees.
-     - Not built yet (issue "Release 1, the three-state driver in the library").
-       ``tests/misses`` lists ``tristate-6.3``.
+     - A second measurement: the driver's stop time by charge with the output held at its
+       driven level, plus the pull's RC time through the load and Z's capacitance over the move.
+     - ``tristate-7.3`` to ``tristate-7.6`` (the RC part by hand), ``tristate-8.1`` (least slew,
+       greatest load). ``tests/misses`` lists ``tristate-6.3`` and ``tristate-8.2`` (the middle
+       of the index, where the output moves while the driver turns off).
    * - DR-22
      - Under the fixed 10 kOhm disable pull a 1x three-state output sat 1.2 V off its rail, and
        the run ended with no library for any cell.
      - high
-     - A cell whose measurement fails is left out with its error printed, and the run writes the
-       other cells and exits non-zero naming every cell left out.
-     - ``flow-isolate-1`` to ``flow-isolate-3``, where a stand-in runner fails a cell's decks
-       in its timing round, in its logic round, or fails the only cell. The pull scaled to
-       the driver's own drive is not built yet (issue "Release 1, the three-state driver in the
-       library").
+     - The pull is 20 times the output's own drive and is printed by ``lib``. A cell whose
+       measurement fails is left out with its error, and the run writes the other cells and
+       exits non-zero naming every cell left out.
+     - ``tristate-7.7`` (ebufn_1 and ebufn_4 within 6% of VDD of their rails under their own
+       pulls), ``tristate-4.9``, ``flow-isolate-1`` to ``flow-isolate-3``.
    * - DR-23
      - The leakage kit median is 95.0% at 25 C and 95.85% at 100 C against a 40% bound, while the
        written values agree with fresh runs.
@@ -218,9 +219,35 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - A left-out TE_B -> Z enable arc leaves a ``paths`` chain with nothing to time, and
        ``arcs_shipped`` reports the project's gap as a finding.
      - high
-     - Benches take their scope from the written library and name each removal. A left-out arc
-       is listed under its own key.
-     - Not built yet (issue "Release 1, the three-state driver in the library").
+     - Benches take their scope from the written library and name each removal. The ``arcs``
+       bench prints a shipped arc that a pending row ``NAME:arc/CELL/R->P/TYPE/SENSE`` leaves
+       out as the project's gap and does not count it.
+     - ``bench-scope-1`` to ``bench-scope-3``, ``arcdiff-3.9``, ``liberty-7.18``.
+   * - DR-29
+     - Found while building: OpenSTA adds a three-state output's own ``capacitance`` to the net
+       it drives, so tables over the load outside the cell timed the ebufn_4 chains 34% long.
+     - high
+     - Tables and ``max_capacitance`` of a three-state output are written over the net's total,
+       as the shipped library writes ebufn_4's A -> Z. signoff's ``arcs`` check takes the index as
+       the load outside the cell, so its ebufn_4 items stand in ``signoff/pending`` as ``tool:``
+       rows and the ``unseen`` bench stands in.
+     - ``liberty-7.19``, the ``paths`` bench on ``sta/chain_ebufn.v`` and
+       ``sta/chain_enable.v``.
+   * - DR-30
+     - Found while building: at 100 C signoff's enable harness, which lets Z float 0.43 ns and
+       sets A by an edge, gave TE_B -> Z when A 75.6 ps at 466.5 ps and 0.5 fF where the settled
+       state gives 81.7 ps.
+     - medium
+     - None. The project starts each edge from the DC operating point of its state, with the
+       output held at the other rail until the ramp starts.
+     - The signoff trial in ``reports/characterisation.md``.
+   * - DR-31
+     - Found while building: inv_1 driving ebufn_4's TE_B at a 0.6 ns slew and 2 fF is timed
+       10.13% long, since TE_B's written ``fall_capacitance`` is the largest over the states of A.
+     - medium
+     - None within NLDM, whose pin capacitance has no state. The ``paths`` bench times the enable
+       edge from the chain input.
+     - ``paths-enable-1``, a listed miss.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

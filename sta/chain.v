@@ -1,5 +1,4 @@
 // The paths bench builds its ngspice chain from this file too, so both sides time one chain.
-// ebufn_4 joins it, enabled, once the library holds it.
 //
 // Tie side inputs to constants, not to ports under set_case_analysis. With such ports
 // OpenSTA 3.1 still delay-calculates the disabled arcs at the ports' zero slew and hands on the

@@ -1,5 +1,6 @@
 # commands in ns and pF
 set_cmd_units -time ns -capacitance pF
+if {![info exists edges]} { set edges {rise fall} }
 
 read_liberty $lib
 read_verilog $verilog
@@ -23,7 +24,7 @@ foreach slew $slews {
     foreach load $loads {
         set_input_transition $slew $in_port
         set_load $load $out_port
-        foreach edge {rise fall} {
+        foreach edge $edges {
             set ends [find_timing_paths -unconstrained -${edge}_from $in_port -to $out_port \
                           -group_path_count 4 -endpoint_path_count 4]
             if {[llength $ends] != 1} {

@@ -135,6 +135,16 @@ arcs hand_xor2 A->X combinational positive_unate: only in shipped
 shipped_differences = 6
 $}
 
+test arcdiff-3.9 {shipped arcs the pending list leaves out are the project's gap, printed and not counted} -constraints sta -body {
+    set pending [arcdiff_tmp "strand:r1:other  a row of another kind\nstrand:r1:arc/hand_xor2/A->X/combinational/negative_unate  left out\nstrand:r1:arc/hand_xor2/A->X/combinational/positive_unate  left out\nstrand:r1:arc/hand_xor2/B->X/combinational/negative_unate  no such shipped arc\n"]
+    set n [strand::arcdiff::bench $hand $ref $pending]
+} -result 4 -match regexp -output {arcs hand_xor2: tuples ours 2, shipped 3; differences 1
+arcs hand_xor2 A->X combinational non_unate: only in ours
+arcs hand_xor2 A->X combinational negative_unate: only in shipped, left out of this library: the project's gap strand:r1:arc/hand_xor2/A->X/combinational/negative_unate
+arcs hand_xor2 A->X combinational positive_unate: only in shipped, left out of this library: the project's gap strand:r1:arc/hand_xor2/A->X/combinational/positive_unate
+shipped_differences = 4
+$}
+
 test arcdiff-3.3 {the bench against the same arcs under another library name: zero} -constraints sta -body {
     set same [arcdiff_tmp [string map {"library (arcdiff_hand)" "library (arcdiff_same)"} [arcdiff_text $hand]]]
     strand::arcdiff::bench $hand $same

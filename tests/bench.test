@@ -70,4 +70,50 @@ test bench-lib-4 {a table of our form reads back} -setup {
     list [dict get $g cell] [dict get $g pin] [dict get $g related] [dict get $g when] [dict get $g index_2] [dict get $g cell_fall]
 } -cleanup { file delete $path } -result {c Y A !B {0.001 0.002} {{1.0 2.0} {3.0 4.0}}}
 
+# scope from the written library
+# The committed 25 C library with ebufn_4's enable groups cut out.
+proc without_enable {} {
+    set f [open [file join [strand::root] liberty plain tt_025C_1v80 strand_hd.lib]]; set text [read $f]; close $f
+    set out {}; set block {}; set in 0
+    foreach line [split $text \n] {
+        if {$line eq "            timing () \{"} { set in 1; set block {} }
+        if {$in} {
+            lappend block $line
+            if {$line eq "            \}"} {
+                set in 0
+                if {![string match "*timing_type : three_state_enable;*" [join $block \n]]} { lappend out {*}$block }
+            }
+            continue
+        }
+        lappend out $line
+    }
+    set f [file tempfile path /tmp/strand_bench_scope.lib]
+    puts -nonewline $f [join $out \n]
+    close $f
+    return $path
+}
+test bench-scope-1 {unseen names the enable group a library leaves out and judges the rest} -body {
+    set path [without_enable]
+    set lib [strand::bench::read_liberty $path]
+    file delete $path
+    set groups [lmap g [strand::bench::timing_groups $lib] {expr {[dict get $g cell] eq "sky130_fd_sc_hd__ebufn_4" ? $g : [continue]}}]
+    set rec [lindex [strand::flow::logic sky130_fd_sc_hd__ebufn_4 [strand::corner::load tt_025C_1v80]] 0]
+    list [strand::bench::absent [dict create sky130_fd_sc_hd__ebufn_4 $rec] $groups] \
+        [lsort -unique [lmap g $groups {dict get $g type}]]
+} -result {{{sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable negative_unate}} {combinational three_state_disable}}
+test bench-scope-2 {paths leaves out the enable chain of a library without the enable arc, and names it} -body {
+    set path [without_enable]
+    set specs {}
+    foreach {file spec} $strand::paths::chains { lappend specs [file join [strand::root] sta $file] $spec }
+    set kept [strand::paths::scope [strand::bench::read_liberty $path] $specs]
+    file delete $path
+    lmap {file spec chain} $kept {file tail $file}
+} -output "paths: chain chain_enable.v left out, since the library has no sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable\n" -result {chain.v chain_ebufn.v}
+test bench-scope-3 {the committed library keeps every chain} -body {
+    set specs {}
+    foreach {file spec} $strand::paths::chains { lappend specs [file join [strand::root] sta $file] $spec }
+    set kept [strand::paths::scope [strand::bench::read_liberty [file join [strand::root] liberty plain tt_025C_1v80 strand_hd.lib]] $specs]
+    lmap {file spec chain} $kept {file tail $file}
+} -result {chain.v chain_ebufn.v chain_enable.v}
+
 cleanupTests

@@ -194,7 +194,7 @@ test paths-parse-3.8 {a slew other than the one asked for fails} -body {
 
 test paths-parse-3.9 {a point not asked for fails} -body {
     strand::paths::parse_sta "PATH 1 0 0.2 0.015 rise fall 0.19\n$good" {0.2} {0.015}
-} -returnCodes error -result {paths: sta report line 1: point 1 0 was not asked for}
+} -returnCodes error -result {paths: sta report line 1: point 1 0 rise was not asked for}
 
 test paths-parse-3.10 {a delay that is not positive fails} -body {
     strand::paths::parse_sta [string map {0.151 0} $good] {0.2} {0.015}
@@ -280,8 +280,13 @@ proc chain_faults {chain} {
     return [list $faults $cells]
 }
 
-test paths-chain-4.7 {sta/chain.v is a chain through every cell of the library's list, each side input on a constant} -body {
-    lassign [chain_faults [strand::paths::read_chain $prodv]] faults cells
+test paths-chain-4.7 {the chains of sta/ cross every cell of the library's list, each side input on a constant} -body {
+    set faults {}; set cells {}
+    foreach {file spec} $strand::paths::chains {
+        lassign [chain_faults [strand::paths::read_chain [file join [strand::root] sta $file]]] f c
+        lappend faults {*}$f
+        lappend cells {*}$c
+    }
     set lib [toml_cells]
     foreach c $lib { if {$c ni $cells} { lappend faults "$c of the library not crossed" } }
     foreach c $cells { if {$c ni $lib} { lappend faults "$c not in the library" } }
@@ -511,8 +516,8 @@ test paths-run-9.1 {the bench runs both sides and prints its points and the figu
     set spice [dict get [strand::corner::kit] spice]
     set w [strand::paths::run $hand $corner $spice -chain $chainv -slews {0.15} -loads {0.005}]
     string is double -strict $w
-} -match glob -output {paths: input rise, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
-paths: input fall, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
+} -match glob -output {paths: paths_chain3.v, input rise, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
+paths: paths_chain3.v, input fall, slew 0.15 ns, load 0.005 pF: sta 0.* ns, ngspice 0.* ns, error *%
 worst_error_pct = *
 } -result 1
 
@@ -540,7 +545,7 @@ test paths-run-9.7 {sta/chain.v runs on the kit netlists: fa_1's COUT on its own
 test paths-run-9.8 {a library with a cell the chain does not cross fails} -body {
     set c [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire n1;\nsky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));\nsky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y));\nendmodule\n"]
     strand::paths::run $hand [strand::corner::load tt_025C_1v80] /nonexistent/cells.spice -chain $c
-} -returnCodes error -match glob -result {paths: the chain * crosses no sky130_fd_sc_hd__a2111oi_1 of the library */paths_hand.lib}
+} -returnCodes error -match glob -result {paths: the chains cross no sky130_fd_sc_hd__a2111oi_1 of the library */paths_hand.lib}
 
 test paths-run-9.4 {a library whose thresholds are not the corner's fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice
@@ -560,11 +565,33 @@ test paths-run-9.5 {a library without a threshold fails} -body {
 
 test paths-run-9.2 {an unknown option fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice -slew {0.1}
-} -returnCodes error -result {paths: unknown option -slew (-chain, -slews, -loads)}
+} -returnCodes error -result {paths: unknown option -slew (-chain, -chains, -slews, -loads)}
 
 test paths-run-9.3 {a slew that is not a positive number fails} -body {
     strand::paths::run $hand $hcorner /nonexistent/cells.spice -slews {0.1 0}
 } -returnCodes error -result {paths: slews: 0 is not a positive number}
 
 foreach f [lsort -unique [set ::paths_tmps]] { file delete $f }
+# inv_1 driving ebufn_4's enable input
+# TE_B's written fall_capacitance is the largest over the states of A, and at slow input slews
+# inv_1's fall delay is steep in its load, so OpenSTA's first stage runs long against the chain.
+# the committed 25 C library cut to CELLS
+proc sub_library {cells} {
+    set f [open [file join [strand::root] liberty plain tt_025C_1v80 strand_hd.lib]]; set lines [split [read $f] \n]; close $f
+    set out {}; set keep 1
+    foreach line $lines {
+        if {[regexp {^    cell \("(\S+)"\) \{$} $line -> cell]} { set keep [expr {$cell in $cells}] }
+        if {$keep} { lappend out $line }
+        if {$line eq "    \}" && !$keep} { set keep 1 }
+    }
+    return [paths_tmp [join $out \n]]
+}
+test paths-enable-1 {a chain of inv_1 into ebufn_4's enable edge, 0.6 ns and 2 fF, is timed within 10%} -body {
+    set corner [strand::corner::load tt_025C_1v80]
+    set lib [sub_library {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_4}]
+    set w [strand::paths::run $lib $corner [dict get [strand::corner::kit] spice] \
+        -chains [list [file join $cases paths_enable_inv.v] {edges rise hold {net n2 level 0}}] -slews {0.6} -loads {0.002}]
+    expr {$w <= 10.0 ? "within" : [format "%.2f%%" $w]}
+} -match glob -output * -result within
+
 cleanupTests

@@ -209,10 +209,27 @@ proc strand::arcdiff::parse {out} {
 
 # Compare distinct tuples without `when`. Our library writes a group a sensitising state, the
 # shipped one mostly a group a sense.
-proc strand::arcdiff::bench {libfile shipped} {
+# The arcs that the project leaves out of its library, from the rows of the pending list
+# PENDING keyed NAME:arc/CELL/RELATED->PIN/TYPE/SENSE. Returns dict cell -> tuples -> key.
+proc strand::arcdiff::gaps {pending} {
+    set out [dict create]
+    if {![file exists $pending]} { return $out }
+    set f [open $pending]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {![regexp {^(\S+:arc/(\S+)/(\S+)->(\S+)/(\S+)/(\S+))\s} $line -> key cell rel pin type sense]} continue
+        dict set out $cell [list $rel $pin $type $sense] $key
+    }
+    return $out
+}
+
+# A shipped arc that the project's pending list leaves out of its library is the project's gap,
+# printed under its key and not counted as a difference.
+proc strand::arcdiff::bench {libfile shipped {pending ""}} {
     foreach {what f} [list library $libfile "shipped library" $shipped] {
         if {![file isfile $f] || ![file readable $f]} { error "arcdiff: no $what file $f" }
     }
+    if {$pending eq ""} { set pending [file join [strand::root] signoff pending] }
+    set gaps [gaps $pending]
     set res [parse [run_sta $libfile $shipped]]
     puts "arcs: library [dict get $res lib] ($libfile) against [dict get $res ref] ($shipped)"
     set total 0
@@ -220,9 +237,19 @@ proc strand::arcdiff::bench {libfile shipped} {
         set ours [lsort -unique [dict get $res tuples $cell lib]]
         set theirs [lsort -unique [dict get $res tuples $cell ref]]
         set ds [diff $ours $theirs]
-        puts "arcs $cell: tuples ours [llength $ours], shipped [llength $theirs]; differences [llength $ds]"
-        foreach d $ds { puts [describe $cell $d] }
-        incr total [llength $ds]
+        set counted 0
+        set lines {}
+        foreach d $ds {
+            if {[dict get $d kind] eq "shipped" && [dict exists $gaps $cell [dict get $d tuple]]} {
+                lappend lines "[describe $cell $d], left out of this library: the project's gap [dict get $gaps $cell [dict get $d tuple]]"
+                continue
+            }
+            lappend lines [describe $cell $d]
+            incr counted
+        }
+        puts "arcs $cell: tuples ours [llength $ours], shipped [llength $theirs]; differences $counted"
+        foreach l $lines { puts $l }
+        incr total $counted
     }
     puts "shipped_differences = $total"
     return $total

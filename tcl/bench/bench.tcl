@@ -41,31 +41,75 @@ proc strand::bench::numbers {text} {
     return $out
 }
 
-# timing groups of a library
+# Timing groups of a library, each with its cell, pin, related, sense, when, type, the kinds it
+# tables and their index. A combinational group holds all four kinds. A three-state group holds
+# the kinds of the directions it drives, and a disable group's scalar transitions are not read.
 proc strand::bench::timing_groups {lib} {
     set out {}
-    set libbody [lindex $lib 0]
     foreach cell [items $lib group cell] {
         set cname [lindex $cell 2 0]
         foreach pin [items [lindex $cell 3] group pin] {
             set pname [lindex $pin 2 0]
             foreach t [items [lindex $pin 3] group timing] {
                 set b [lindex $t 3]
+                set type [simple $b timing_type]
+                if {$type eq ""} { set type combinational }
+                set where "bench: $cname $pname timing from [simple $b related_pin] \"[simple $b when]\""
+                if {$type ni {combinational three_state_enable three_state_disable}} { error "$where: timing_type $type is not read" }
                 set g [dict create cell $cname pin $pname related [simple $b related_pin] \
-                    sense [simple $b timing_sense] when [simple $b when]]
+                    sense [simple $b timing_sense] when [simple $b when] type $type kinds {}]
                 foreach k {cell_rise cell_fall rise_transition fall_transition} {
                     set tab [items $b group $k]
-                    if {[llength $tab] != 1} { error "bench: $cname $pname timing from [simple $b related_pin] \"[simple $b when]\" has [llength $tab] $k tables" }
+                    if {[llength $tab] == 0 && $type ne "combinational"} continue
+                    if {[llength $tab] != 1} { error "$where has [llength $tab] $k tables" }
                     set tb [lindex $tab 0 3]
+                    if {[llength [items $tb complex index_1]] == 0} {
+                        if {$type eq "three_state_disable" && [string match *_transition $k]} continue
+                        error "$where: $k has no index"
+                    }
                     set i1 [numbers [lindex [items $tb complex index_1] 0 2 0]]
                     set i2 [numbers [lindex [items $tb complex index_2] 0 2 0]]
                     set rows [lmap r [lindex [items $tb complex values] 0 2] {numbers $r}]
+                    if {[dict exists $g index_1] && ([dict get $g index_1] ne $i1 || [dict get $g index_2] ne $i2)} {
+                        error "$where: $k is on another index than the group's other tables"
+                    }
                     dict set g index_1 $i1
                     dict set g index_2 $i2
                     dict set g $k $rows
+                    dict lappend g kinds $k
                 }
+                if {![dict exists $g cell_rise] && ![dict exists $g cell_fall]} { error "$where has no delay table" }
                 lappend out $g
             }
+        }
+    }
+    return $out
+}
+
+# The timing groups of a library by their keys alone: dicts cell pin related sense when type.
+proc strand::bench::arc_keys {lib} {
+    set out {}
+    foreach cell [items $lib group cell] {
+        foreach pin [items [lindex $cell 3] group pin] {
+            foreach t [items [lindex $pin 3] group timing] {
+                set b [lindex $t 3]
+                set type [simple $b timing_type]
+                lappend out [dict create cell [lindex $cell 2 0] pin [lindex $pin 2 0] related [simple $b related_pin] \
+                    sense [simple $b timing_sense] when [simple $b when] type [expr {$type eq "" ? "combinational" : $type}]]
+            }
+        }
+    }
+    return $out
+}
+
+# An attribute ATTR of every output pin that has it: dict cell -> pin -> pF.
+proc strand::bench::output_caps {lib {attr max_capacitance}} {
+    set out [dict create]
+    foreach cell [items $lib group cell] {
+        foreach pin [items [lindex $cell 3] group pin] {
+            if {[simple [lindex $pin 3] direction] ne "output"} continue
+            set c [simple [lindex $pin 3] $attr]
+            if {$c ne ""} { dict set out [lindex $cell 2 0] [lindex $pin 2 0] [expr {double($c)}] }
         }
     }
     return $out
@@ -131,38 +175,104 @@ proc strand::bench::records {cells corner netfile} {
     return $recs
 }
 
+# The arc groups of RECS that the library GROUPS lack, each as "cell related->pin type sense".
+proc strand::bench::absent {recs groups} {
+    set have [dict create]
+    foreach g $groups {
+        dict set have [list [dict get $g cell] [dict get $g related] [dict get $g pin] [dict get $g type] [dict get $g sense]] 1
+    }
+    set out {}
+    dict for {cell rec} $recs {
+        set arcs [dict get $rec arcs]
+        if {[dict exists $rec three_state_arcs]} { lappend arcs {*}[dict get $rec three_state_arcs] }
+        foreach a $arcs {
+            set type [expr {[dict exists $a type] ? [dict get $a type] : "combinational"}]
+            set key [list $cell [dict get $a related] [dict get $a pin] $type [dict get $a sense]]
+            if {[dict exists $have $key]} continue
+            set name "$cell [dict get $a related]->[dict get $a pin] $type [dict get $a sense]"
+            if {$name ni $out} { lappend out $name }
+        }
+    }
+    return $out
+}
+
+# The states of REC that group G's table covers: the one its when names, or every state of its
+# sense for the group without when.
+proc strand::bench::states_of {rec g} {
+    if {[dict get $g type] eq "combinational"} {
+        set arcs [dict get $rec arcs]
+    } else {
+        set arcs [strand::tristate::arcs $rec]
+    }
+    set out {}
+    foreach a $arcs {
+        set type [expr {[dict exists $a type] ? [dict get $a type] : "combinational"}]
+        if {$type ne [dict get $g type] || [dict get $a related] ne [dict get $g related] \
+                || [dict get $a pin] ne [dict get $g pin] || [dict get $a sense] ne [dict get $g sense]} continue
+        if {[dict get $g when] ne "" && [state_of [dict get $a when]] ne [state_of [dict get $g when]]} continue
+        lappend out $a
+    }
+    if {[llength $out] == 0} { error "bench: [dict get $g cell] [dict get $g related]->[dict get $g pin] [dict get $g type] \"[dict get $g when]\": no arc of the cell's logic has this state and sense" }
+    return $out
+}
+
 # Judge every written table at three off-grid points against direct ngspice runs. The figure is
-# the worst error as a share of max(5%, 2 ps).
+# the worst error as a share of max(5%, 2 ps). Arcs of the cells that the library leaves out are
+# named and not judged.
 proc strand::bench::unseen {corner libfile netfile} {
     variable seed
     variable state $seed
-    set groups [timing_groups [read_liberty $libfile]]
+    set lib [read_liberty $libfile]
+    set groups [timing_groups $lib]
     if {[llength $groups] == 0} { error "bench: $libfile has no timing group" }
     set cells [lsort -unique [lmap g $groups {dict get $g cell}]]
     set recs [records $cells $corner $netfile]
+
+    # A three-state output's own capacitance is part of the written loads and of its
+    # max_capacitance, so the simulation's load is the written one less that capacitance. Its
+    # jobs take their pull and windows from that max_capacitance.
+    set caps [output_caps $lib]
+    set own [output_caps $lib capacitance]
+    dict for {cell rec} $recs {
+        foreach o [dict get $rec outputs] {
+            if {[dict get $rec three_state $o] eq "" || ![dict exists $caps $cell $o]} continue
+            set ext [expr {[dict get $caps $cell $o] - ([dict exists $own $cell $o] ? [dict get $own $cell $o] : 0.0)}]
+            dict set recs $cell drive $o [dict get [strand::timing::drives $corner [dict create $o $ext]] $o]
+        }
+    }
+    foreach name [absent $recs $groups] { puts "unseen: not in the library, not judged: $name" }
+
     # Simulate every state of a group without when, since its table is the largest over them.
     set pts {}; set owner {}; set drawn {}
+    set tpts {}; set towner {}
     for {set gi 0} {$gi < [llength $groups]} {incr gi} {
         set g [lindex $groups $gi]
         set rec [dict get $recs [dict get $g cell]]
-        set arcs {}
-        foreach a [dict get $rec arcs] {
-            if {[dict get $a related] ne [dict get $g related] || [dict get $a pin] ne [dict get $g pin] || [dict get $a sense] ne [dict get $g sense]} continue
-            if {[dict get $g when] ne "" && [state_of [dict get $a when]] ne [state_of [dict get $g when]]} continue
-            lappend arcs $a
-        }
-        if {[llength $arcs] == 0} { error "bench: [dict get $g cell] [dict get $g related]->[dict get $g pin] \"[dict get $g when]\": no arc of the cell's logic has this state and sense" }
+        set arcs [states_of $rec $g]
         set k 0
+        set cz [expr {[dict exists $own [dict get $g cell] [dict get $g pin]] ? [dict get $own [dict get $g cell] [dict get $g pin]] : 0.0}]
         lappend drawn [unseen_points [dict get $g index_1] [dict get $g index_2]]
         foreach p [lindex $drawn end] {
             foreach a $arcs {
-                lappend pts [dict create rec $rec arc $a slew [lindex $p 0] load [lindex $p 1]]
-                lappend owner [list $gi $k]
+                set it [dict create rec $rec arc $a slew [lindex $p 0] load [expr {[lindex $p 1] - $cz}]]
+                if {[dict get $g type] eq "combinational"} {
+                    lappend pts $it
+                    lappend owner [list $gi $k]
+                } else {
+                    lappend tpts [dict replace $it kind [expr {[dict get $g type] eq "three_state_enable" ? "enable" : "disable"}]]
+                    lappend towner [list $gi $k]
+                }
             }
             incr k
         }
     }
-    set res [strand::timing::simulate $corner $pts unseen]
+    set res [expr {[llength $pts] ? [strand::timing::simulate $corner $pts unseen] : {}}]
+    set derate [dict get [strand::timing::thresholds $corner] derate]
+    foreach it $tpts r [expr {[llength $tpts] ? [strand::tristate::simulate $corner $tpts "unseen three-state"] : {}}] {
+        lappend res [strand::tristate::values [dict get $it arc] $r $derate]
+    }
+    lappend owner {*}$towner
+
     # largest over states
     set sim [dict create]
     foreach o $owner r $res {
@@ -173,15 +283,17 @@ proc strand::bench::unseen {corner libfile netfile} {
     set worst 0.0; set where ""
     for {set gi 0} {$gi < [llength $groups]} {incr gi} {
         set g [lindex $groups $gi]
+        set name "[dict get $g cell] [dict get $g related]->[dict get $g pin][expr {[dict get $g type] eq "combinational" ? "" : " [dict get $g type]"}] \"[dict get $g when]\""
         set k 0
         foreach p [lindex $drawn $gi] {
-            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            foreach kind [dict get $g kinds] {
+                if {![dict exists $sim [list $gi $k] $kind]} { error "bench: $name $kind: no state of the group measured it" }
                 set y [dict get $sim [list $gi $k] $kind]
                 set t [strand::grid::bilinear [dict get $g index_1] [dict get $g index_2] [dict get $g $kind] {*}$p]
                 set share [expr {abs($t - $y) / [strand::grid::bound $y]}]
-                puts [format "unseen %s %s->%s \"%s\" %s at slew %.5g ns, load %.5g pF: table %.5g ns, ngspice %.5g ns, %.3f of the bound" \
-                    [dict get $g cell] [dict get $g related] [dict get $g pin] [dict get $g when] $kind {*}$p $t $y $share]
-                if {$share > $worst} { set worst $share; set where "[dict get $g cell] [dict get $g related]->[dict get $g pin] \"[dict get $g when]\" $kind at $p" }
+                puts [format "unseen %s %s at slew %.5g ns, load %.5g pF: table %.5g ns, ngspice %.5g ns, %.3f of the bound" \
+                    $name $kind {*}$p $t $y $share]
+                if {$share > $worst} { set worst $share; set where "$name $kind at $p" }
             }
             incr k
         }

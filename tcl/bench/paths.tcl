@@ -15,6 +15,15 @@ namespace eval strand::paths {
     variable settled_pct 2.0
     # constant nodes, barred to chain nets
     variable tie {1 tie_hi 0 tie_lo}
+
+    # The chains of sta/, each with the input edges it times. An enable edge is timed alone, its
+    # three-state net held at the other rail until the edge starts, as an enabled output starts
+    # in the library's tables. The other input edge disables the driver and times nothing.
+    variable chains {
+        chain.v {edges {rise fall}}
+        chain_ebufn.v {edges {rise fall}}
+        chain_enable.v {edges fall hold {net n1 level 0}}
+    }
 }
 
 # the chain
@@ -90,16 +99,16 @@ proc strand::paths::read_chain {file} {
 # the STA side
 
 # STA delays of the chain
-proc strand::paths::sta_delays {libfile chainfile chain slews loads} {
+proc strand::paths::sta_delays {libfile chainfile chain slews loads {edges {rise fall}}} {
     set out [strand::sta::run paths paths.tcl [list lib [file normalize $libfile] verilog [file normalize $chainfile] \
             top [dict get $chain top] in [dict get $chain in] out [dict get $chain out] \
-            slews $slews loads $loads]]
-    return [parse_sta $out $slews $loads]
+            slews $slews loads $loads edges $edges]]
+    return [parse_sta $out $slews $loads $edges]
 }
 
 # read the STA report
 # Returns {i j edge} -> dict delay oedge, i and j the slew and load indices, delay in ns.
-proc strand::paths::parse_sta {out slews loads} {
+proc strand::paths::parse_sta {out slews loads {edges {rise fall}}} {
     set res [dict create]
     set done 0
     set num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -112,8 +121,8 @@ proc strand::paths::parse_sta {out slews loads} {
                   $line -> i j slew load edge oedge delay]} {
             error "paths: sta report line $n not understood: $line"
         }
-        if {$i >= [llength $slews] || $j >= [llength $loads]} {
-            error "paths: sta report line $n: point $i $j was not asked for"
+        if {$i >= [llength $slews] || $j >= [llength $loads] || $edge ni $edges} {
+            error "paths: sta report line $n: point $i $j $edge was not asked for"
         }
         foreach {got want what} [list $slew [lindex $slews $i] slew $load [lindex $loads $j] load] {
             if {abs($got - $want) > 1e-8 * abs($want)} {
@@ -127,12 +136,12 @@ proc strand::paths::parse_sta {out slews loads} {
     if {!$done} { error "paths: sta report has no PATHS DONE (cut short)" }
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            foreach edge {rise fall} {
+            foreach edge $edges {
                 if {![dict exists $res [list $i $j $edge]]} {
                     error "paths: sta report has no $edge path at slew [lindex $slews $i], load [lindex $loads $j]"
                 }
             }
-            if {[dict get $res [list $i $j rise] oedge] eq [dict get $res [list $i $j fall] oedge]} {
+            if {[llength $edges] == 2 && [dict get $res [list $i $j rise] oedge] eq [dict get $res [list $i $j fall] oedge]} {
                 error "paths: the chain is not unate: both input edges give an output [dict get $res [list $i $j rise] oedge]"
             }
         }
@@ -164,7 +173,7 @@ proc strand::paths::ramp {corner slew edge} {
 # netlist, instances and supplies
 # Give an output the chain leaves open its own node, open_<instance>_<pin>, so it is unloaded
 # as in OpenSTA. An open input would float a gate, and fails.
-proc strand::paths::circuit {corner netfile chain} {
+proc strand::paths::circuit {corner netfile chain {hold {}}} {
     variable tie
     if {![file isfile $netfile]} { error "paths: no netlist file $netfile" }
     set vdd [dict get $corner vdd]
@@ -207,16 +216,33 @@ proc strand::paths::circuit {corner netfile chain} {
     foreach p $rails { lappend supplies "V$p rail_$p 0 [dict get $vmap $p]" }
     lappend supplies "VTIEHI [dict get $tie 1] 0 $vdd" "VTIELO [dict get $tie 0] 0 0"
     set texts [lmap r [dict values $recs] {string trim [dict get $r text]}]
-    return [dict create netlist [join $texts \n] instances [join $inst \n] supplies [join $supplies \n]]
+    return [dict create netlist [join $texts \n] instances [join $inst \n] supplies [join $supplies \n] \
+        hold [hold_lines $corner $chain $hold]]
+}
+
+# The hold of a three-state net at a rail, released as the input's ramp starts: 1 mS to the
+# level, off between half the lead and the lead.
+proc strand::paths::hold_lines {corner chain hold} {
+    variable lead
+    if {[llength $hold] == 0} { return "" }
+    foreach k {net level} { if {![dict exists $hold $k]} { error "paths: the hold has no $k" } }
+    set net [dict get $hold net]
+    set nets [list [dict get $chain in] [dict get $chain out]]
+    foreach i [dict get $chain instances] { lappend nets {*}[dict values [dict get $i conns]] }
+    if {$net ni $nets} { error "paths: the hold's net $net is not in the chain" }
+    if {[dict get $hold level] ni {0 1}} { error "paths: the hold's level [dict get $hold level] is neither 0 nor 1" }
+    set v [expr {[dict get $hold level] ? [dict get $corner vdd] : 0}]
+    return [join [list "BHOLD $net 0 I = v(hold_g) * (v($net) - $v)" \
+        [format "VHOLD hold_g 0 PWL(0 1e-3 %.6gn 1e-3 %.6gn 0)" [expr {$lead / 2.0}] $lead]] \n]
 }
 
 # one job a slew, load and edge
 # Returns job -> {i j edge oedge}.
-proc strand::paths::plan {sta slews loads} {
+proc strand::paths::plan {sta slews loads {edges {rise fall}}} {
     set plan [dict create]
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            foreach edge {rise fall} {
+            foreach edge $edges {
                 set oedge [dict get $sta [list $i $j $edge] oedge]
                 dict set plan s${i}l$j[string index $edge 0] [list $i $j $edge $oedge]
             }
@@ -277,7 +303,7 @@ proc strand::paths::deck {corner circuit chain plan slews loads ext} {
         MODELCARD [strand::runner::modelcard $corner] NETLIST [dict get $circuit netlist] \
         TEMP [dict get $corner temp] SUPPLIES [dict get $circuit supplies] \
         IN [dict get $chain in] OUT [dict get $chain out] \
-        INSTANCES [dict get $circuit instances] JOBS [join $lines \n]]
+        INSTANCES [dict get $circuit instances] HOLD [dict get $circuit hold] JOBS [join $lines \n]]
     set text [strand::runner::template chain_tran.sp $map]
     return [dict create name "paths_$top ([dict size $plan] jobs, extension $ext)" text $text jobs $names]
 }
@@ -307,9 +333,9 @@ proc strand::paths::judge {job r vdd oedge} {
 
 # run the jobs, extending holds
 # RUNNER stands in for strand::runner::run. Returns job -> d v_start v_end, in s and V.
-proc strand::paths::simulate {corner netfile chain plan slews loads {runner strand::runner::run}} {
+proc strand::paths::simulate {corner netfile chain plan slews loads {runner strand::runner::run} {hold {}}} {
     variable extensions
-    set circuit [circuit $corner $netfile $chain]
+    set circuit [circuit $corner $netfile $chain $hold]
     set vdd [dict get $corner vdd]
     set out [dict create]
     set pending $plan
@@ -366,26 +392,110 @@ proc strand::paths::same_thresholds {libfile corner} {
 
 # the bench
 
-# the chain crosses every library cell
-proc strand::paths::crosses_all {libfile chainfile chain} {
-    set used [lmap i [dict get $chain instances] {dict get $i cell}]
+# the chains cross every library cell
+proc strand::paths::crosses_all {libfile chains} {
+    set used {}
+    foreach chain $chains { foreach i [dict get $chain instances] { lappend used [dict get $i cell] } }
     set missing {}
     foreach cell [strand::mapping::lib_cells $libfile] {
         if {$cell ni $used} { lappend missing $cell }
     }
     if {[llength $missing]} {
-        error "paths: the chain $chainfile crosses no [join $missing {, }] of the library $libfile"
+        error "paths: the chains cross no [join $missing {, }] of the library $libfile"
     }
+}
+
+# Direction and three_state of every pin of the library LIB: dict cell -> pin -> dict.
+proc strand::paths::lib_pins {lib} {
+    set out [dict create]
+    foreach cell [strand::bench::items $lib group cell] {
+        foreach pin [strand::bench::items [lindex $cell 3] group pin] {
+            set b [lindex $pin 3]
+            dict set out [lindex $cell 2 0] [lindex $pin 2 0] [dict create \
+                direction [strand::bench::simple $b direction] three_state [strand::bench::simple $b three_state]]
+        }
+    }
+    return $out
+}
+
+# The stages of CHAIN from its input to its output: dicts inst cell in out type, type
+# three_state_enable where the input is in the output's three_state, else combinational.
+proc strand::paths::stages {chain pins} {
+    set net [dict get $chain in]
+    set out {}
+    set instances [dict get $chain instances]
+    while {$net ne [dict get $chain out]} {
+        if {[llength $out] > [llength $instances]} { error "paths: the chain loops" }
+        set hits {}
+        foreach i $instances {
+            dict for {pin n} [dict get $i conns] {
+                if {$n ne $net} continue
+                set cell [dict get $i cell]
+                if {![dict exists $pins $cell $pin]} { error "paths: the library has no pin $pin of $cell" }
+                if {[dict get $pins $cell $pin direction] eq "input"} { lappend hits [list $i $pin] }
+            }
+        }
+        if {[llength $hits] != 1} { error "paths: net $net drives [llength $hits] inputs, not one" }
+        lassign [lindex $hits 0] i pin
+        set cell [dict get $i cell]
+        set outs {}
+        dict for {p n} [dict get $i conns] {
+            if {[dict get $pins $cell $p direction] eq "output"} { lappend outs $p $n }
+        }
+        if {[llength $outs] != 2} { error "paths: instance [dict get $i inst] drives [expr {[llength $outs] / 2}] nets, not one" }
+        lassign $outs opin net
+        set ts [dict get $pins $cell $opin three_state]
+        set type [expr {[regexp "(^|\[^A-Za-z0-9_\])${pin}(\$|\[^A-Za-z0-9_\])" $ts] ? "three_state_enable" : "combinational"}]
+        lappend out [dict create inst [dict get $i inst] cell $cell in $pin out $opin type $type]
+    }
+    return $out
+}
+
+# The arcs of CHAIN's stages that the library LIB lacks, each as "cell in->out type".
+proc strand::paths::missing_arcs {lib chain} {
+    set have [dict create]
+    foreach g [strand::bench::arc_keys $lib] {
+        dict set have [list [dict get $g cell] [dict get $g related] [dict get $g pin] [dict get $g type]] 1
+    }
+    set pins [lib_pins $lib]
+    foreach i [dict get $chain instances] {
+        if {![dict exists $pins [dict get $i cell]]} { return [list "cell [dict get $i cell]"] }
+    }
+    set out {}
+    foreach st [stages $chain $pins] {
+        if {![dict exists $have [list [dict get $st cell] [dict get $st in] [dict get $st out] [dict get $st type]]]} {
+            lappend out "[dict get $st cell] [dict get $st in]->[dict get $st out] [dict get $st type]"
+        }
+    }
+    return $out
+}
+
+# The chains to time on the library LIB, SPECS a list of file and spec. A chain whose arc the
+# library leaves out is named and left out. Returns a list of file, spec and chain.
+proc strand::paths::scope {lib specs} {
+    set kept {}
+    foreach {file spec} $specs {
+        set chain [read_chain $file]
+        set missing [missing_arcs $lib $chain]
+        if {[llength $missing]} {
+            puts "paths: chain [file tail $file] left out, since the library has no [join $missing {, }]"
+            continue
+        }
+        lappend kept $file $spec $chain
+    }
+    if {[llength $kept] == 0} { error "paths: no chain left to time" }
+    return $kept
 }
 
 # Prints one line a point and worst_error_pct, and returns the worst error.
 proc strand::paths::run {libfile corner netfile args} {
     variable slews
     variable loads
-    set opts [dict create -chain [file join [strand::root] sta chain.v] -slews $slews -loads $loads]
+    variable chains
+    set opts [dict create -chain "" -chains "" -slews $slews -loads $loads]
     if {[llength $args] % 2} { error "paths: options come in pairs: $args" }
     foreach {k v} $args {
-        if {![dict exists $opts $k]} { error "paths: unknown option $k (-chain, -slews, -loads)" }
+        if {![dict exists $opts $k]} { error "paths: unknown option $k (-chain, -chains, -slews, -loads)" }
         dict set opts $k $v
     }
     set sl [dict get $opts -slews]
@@ -401,18 +511,29 @@ proc strand::paths::run {libfile corner netfile args} {
         if {![dict exists $corner $k]} { error "paths: the corner has no $k" }
     }
     same_thresholds $libfile $corner
-    set chainfile [dict get $opts -chain]
-    set chain [read_chain $chainfile]
-    crosses_all $libfile $chainfile $chain
+    if {[dict get $opts -chain] ne ""} {
+        set specs [list [dict get $opts -chain] {edges {rise fall}}]
+    } elseif {[dict get $opts -chains] ne ""} {
+        set specs [dict get $opts -chains]
+    } else {
+        set specs {}
+        foreach {file spec} $chains { lappend specs [file join [strand::root] sta $file] $spec }
+    }
+    set kept [scope [strand::bench::read_liberty $libfile] $specs]
+    crosses_all $libfile [lmap {file spec chain} $kept {set chain}]
 
-    set sta [sta_delays $libfile $chainfile $chain $sl $ld]
-    set plan [plan $sta $sl $ld]
-    set res [simulate $corner $netfile $chain $plan $sl $ld]
-
-    set points [figure $sta $res $plan $sl $ld]
+    set points {}
+    foreach {file spec chain} $kept {
+        set edges [dict get $spec edges]
+        set hold [expr {[dict exists $spec hold] ? [dict get $spec hold] : {}}]
+        set sta [sta_delays $libfile $file $chain $sl $ld $edges]
+        set plan [plan $sta $sl $ld $edges]
+        set res [simulate $corner $netfile $chain $plan $sl $ld strand::runner::run $hold]
+        foreach p [figure $sta $res $plan $sl $ld] { lappend points [dict replace $p chain [file tail $file]] }
+    }
     foreach p $points {
-        puts [format "paths: input %s, slew %.4g ns, load %.4g pF: sta %.5f ns, ngspice %.5f ns, error %.2f%%" \
-                  {*}[lmap k {edge slew load sta spice error} {dict get $p $k}]]
+        puts [format "paths: %s, input %s, slew %.4g ns, load %.4g pF: sta %.5f ns, ngspice %.5f ns, error %.2f%%" \
+                  {*}[lmap k {chain edge slew load sta spice error} {dict get $p $k}]]
     }
     set worst [worst $points]
     puts [format "worst_error_pct = %.4f" $worst]

@@ -8,9 +8,6 @@ namespace eval strand::flow {
     # The sample that CI rebuilds afresh. The sense faults rewrite mux2i_2 from its record.
     variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2}
 
-    # The three-state groups are measured but not written yet: the enable tables take the data
-    # arcs' index, and the disable delays disagree with the current-stop check.
-    variable write_tristate 0
     variable corner tt_025C_1v80
 
     # cells left out of this run, each with its error
@@ -59,7 +56,8 @@ proc strand::flow::isolated {stage recs corner} {
     return {}
 }
 
-# Netlist, CCC, logic and arcs of each cell; the logic decks of all cells run at once.
+# Netlist, CCC, logic and arcs of each cell, the logic decks of all cells at once. Only the
+# library's run saves records, so that a bench or a stage run alone never overwrites a whole one.
 proc strand::flow::logic {cells corner} {
     set kit [strand::corner::kit]
     set netfile [dict get $kit spice]
@@ -73,7 +71,6 @@ proc strand::flow::logic {cells corner} {
     foreach rec $recs r $res {
         set rec [strand::logic::apply $rec $corner $r]
         set rec [strand::arcs::find $rec]
-        save $corner $rec
         lappend out $rec
     }
     return $out
@@ -87,39 +84,18 @@ proc strand::flow::leakage {recs corner} {
 proc strand::flow::leakage_collect {recs corner decks res} {
     set out {}
     foreach rec $recs d $decks r $res {
-        set rec [strand::leakage::collect $rec $corner $d $r]
-        save $corner $rec
-        lappend out $rec
+        lappend out [strand::leakage::collect $rec $corner $d $r]
     }
     return $out
 }
 
 proc strand::flow::timing {recs corner} {
-    set out [strand::timing::run $recs $corner]
-    foreach rec $out { save $corner $rec }
-    return $out
+    return [strand::timing::run $recs $corner]
 }
 
-# Enable and disable arcs, and each three-state output's capacitance with its driver off. Unless
-# write_tristate is set, the enable and disable groups move to the record's tristate_left_out
-# with their tables, and the cell is left out of the library whole, since a library with the
-# cell but without its three-state arcs would differ from the shipped arc set.
+# enable and disable arcs, Z capacitance
 proc strand::flow::tristate {recs corner} {
-    variable write_tristate
-    set out {}
-    foreach rec [strand::tristate::run $recs $corner] {
-        if {!$write_tristate && [dict exists $rec three_state_arcs] && [llength [dict get $rec three_state_arcs]] > 0} {
-            dict set rec tristate_left_out [dict create arcs [dict get $rec three_state_arcs] \
-                tables [dict get $rec tristate_tables] \
-                reason "three-state groups not written yet: the enable tables are not refined on their own index (signoff found TE_B -> Z when A, rise transition, 7.1% off at 1.288 ns, 0.97 fF), and the disable delay disagrees with the current-stop check (tests/misses, tristate-6.3)"]
-            dict set rec three_state_arcs {}
-            dict set rec tristate_tables {}
-            dict lappend rec left_out [dict create what cell reason [dict get $rec tristate_left_out reason]]
-        }
-        save $corner $rec
-        lappend out $rec
-    }
-    return $out
+    return [strand::tristate::run $recs $corner]
 }
 
 proc strand::flow::write {corner recs file {target "make lib"}} {
@@ -183,6 +159,7 @@ proc strand::flow::lib {cells corner file {target "make lib"}} {
     set recs [first_round $cells $corner]
     set recs [isolated strand::flow::timing $recs $corner]
     set recs [isolated strand::flow::tristate $recs $corner]
+    foreach rec $recs { save $corner $rec }
     if {[llength $recs] > 0} { write $corner $recs $file $target }
     return [dict create recs $recs failed $failed written [expr {[llength $recs] > 0}] \
         seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]

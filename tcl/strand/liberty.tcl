@@ -235,12 +235,14 @@ proc strand::liberty::left_out_entries {rec} {
         set what [dict get $entry what]
         if {$what eq "cell"} {
             lappend out [dict create cell 1]
+        } elseif {[regexp {^arc (\S+)->(\S+) (three_state_enable|three_state_disable) (\S+)$} $what -> r p type sense]} {
+            lappend out [dict create related $r pin $p type $type sense $sense]
         } elseif {[regexp {^arc (\S+)->(\S+) (\S+)$} $what -> r p sense]} {
             lappend out [dict create related $r pin $p sense $sense]
         } elseif {[regexp {^arc (\S+)->(\S+) (\S+) when (\S+)$} $what -> r p sense w]} {
             lappend out [dict create related $r pin $p sense $sense when $w]
         } else {
-            error "liberty: [dict get $rec cell]: left_out entry \"$what\" is neither `cell` nor `arc R->P SENSE ?when W?`"
+            error "liberty: [dict get $rec cell]: left_out entry \"$what\" is neither `cell`, `arc R->P SENSE ?when W?` nor `arc R->P TYPE SENSE`"
         }
     }
     return $out
@@ -259,6 +261,9 @@ proc strand::liberty::cell_left_out {rec} {
 proc strand::liberty::table_left_out {leftout table} {
     foreach entry $leftout {
         if {[dict exists $entry cell]} { return 1 }
+        set etype [expr {[dict exists $entry type] ? [dict get $entry type] : "combinational"}]
+        set ttype [expr {[dict exists $table type] ? [dict get $table type] : "combinational"}]
+        if {$etype ne $ttype} continue
         set match 1
         foreach key {related pin sense when} {
             if {[dict exists $entry $key] && [dict get $entry $key] ne [dict get $table $key]} {
@@ -401,29 +406,41 @@ proc strand::liberty::cell {rec leffile tvar} {
         set ts [dict get $rec three_state $o]
         if {$ts ne ""} { lappend out "            three_state : [quote $ts];" }
         # capacitance with the driver off
+        set shift 0.0
         if {[dict exists $rec zcap $o]} {
             if {$ts eq ""} { error "$where: output $o has a zcap but no three_state" }
             if {![dict exists $rec zcap $o capacitance]} { error "$where: output $o: zcap has no capacitance" }
             set zc [dict get $rec zcap $o capacitance]
             check_number $zc "$where: output $o: zcap" positive
             lappend out "            capacitance : [num $zc];"
+            set shift [num $zc]
         }
+
+        # OpenSTA counts a three-state output's own capacitance into the net it drives, so the
+        # loads of its tables and its max_capacitance are written as the net's total, the load
+        # plus that capacitance. The shipped library writes ebufn_4's A to Z the same way.
         set mc [dict get $rec max_capacitance $o]
         check_number $mc "$where: output $o: max_capacitance" positive
-        lappend out "            max_capacitance : [num $mc];"
+        lappend out "            max_capacitance : [num [expr {$mc + $shift}]];"
         foreach r $related { lappend out "            $r" }
         foreach t $tables {
             if {[dict get $t pin] ne $o || [table_left_out $leftout $t]} continue
-            lappend out {*}[timing_group $t combinational templates]
+            lappend out {*}[timing_group [net_load $t $shift] combinational templates]
         }
         foreach t $tristate {
-            if {[dict get $t pin] ne $o} continue
-            lappend out {*}[timing_group $t [dict get $t type] templates]
+            if {[dict get $t pin] ne $o || [table_left_out $leftout $t]} continue
+            lappend out {*}[timing_group [net_load $t $shift] [dict get $t type] templates]
         }
         lappend out "        \}"
     }
     lappend out "    \}"
     return [join $out \n]
+}
+
+# table T with SHIFT added to its load index
+proc strand::liberty::net_load {t shift} {
+    if {$shift == 0} { return $t }
+    return [dict replace $t index_2 [lmap v [dict get $t index_2] {expr {$v + $shift}}]]
 }
 
 # One timing group. A kind of one number goes on the scalar template, and a kind T lacks is not
@@ -597,9 +614,11 @@ proc strand::liberty::check_tristate {rec} {
         if {$delays == 0} { error "$where: table $label has neither cell_rise nor cell_fall" }
         lappend out $t
     }
+    set leftout [left_out_entries $rec]
     foreach id [concat [dict keys $arcs] [dict keys $groups]] {
         if {[dict exists $seen $id]} continue
         lassign $id related pin type sense when
+        if {[table_left_out $leftout [dict create related $related pin $pin type $type sense $sense when $when]]} continue
         error "$where: no three-state table for $related -> $pin $type $sense[expr {$when ne {} ? " when $when" : " (the group without when)"}]"
     }
     return $out

@@ -1,7 +1,12 @@
 namespace eval strand::tristate {
-    # disable pull and move
-    variable rpull 10e3
+    # The disable pull is this many times the output's own drive, which holds a driven output
+    # within about 5% of VDD of its rail at any drive strength. A fixed 10 kOhm held a 1x driver
+    # 1.2 V off its rail.
+    variable pull_factor 20
     variable move 0.1
+
+    # time scale of a disable move as a share of the pull's RC, about ln(0.95 / 0.85)
+    variable disable_scale 0.12
 
     # enable hold and ROUT values
     variable ghold 1e-3
@@ -102,26 +107,24 @@ proc strand::tristate::arcs {rec} {
     return $out
 }
 
-# Take the largest index of O's timing groups, which the data arcs use, else an own grid.
-# Returns dict index_1 index_2 from.
+# The own index of a three-state group, 7 x 7 to start: the enable edge bends where the data
+# arc is flat, so the data arcs' index does not serve it.
 proc strand::tristate::index {rec corner o} {
     variable points
-    set best {}
-    if {[dict exists $rec groups]} {
-        foreach g [dict get $rec groups] {
-            if {[dict get $g pin] ne $o} continue
-            set n [expr {[llength [dict get $g index_1]] * [llength [dict get $g index_2]]}]
-            if {$best eq "" || $n > [lindex $best 0]} { set best [list $n [dict get $g index_1] [dict get $g index_2]] }
-        }
-    }
-    if {$best ne ""} { return [dict create index_1 [lindex $best 1] index_2 [lindex $best 2] from timing] }
     if {![dict exists $rec max_capacitance $o]} {
-        error "tristate: [dict get $rec cell]: no timing group and no max_capacitance for $o (run timing first)"
+        error "tristate: [dict get $rec cell]: no max_capacitance for $o (run timing first)"
     }
     set maxtr [dict get $corner header default_max_transition]
-    return [dict create from own \
+    return [dict create \
         index_1 [strand::grid::geometric $strand::timing::min_slew $maxtr $points] \
         index_2 [strand::grid::geometric $strand::timing::min_load [dict get $rec max_capacitance $o] $points]]
+}
+
+# disable pull of output O in Ohm
+proc strand::tristate::pull {rec o} {
+    variable pull_factor
+    if {![dict exists $rec drive $o]} { error "tristate: [dict get $rec cell]: no drive for $o (run timing first)" }
+    return [expr {$pull_factor * [dict get $rec drive $o]}]
 }
 
 # jobs
@@ -185,7 +188,7 @@ proc strand::tristate::enable_job {rec corner job arc slew load ext} {
 
 # disable job under the pull
 proc strand::tristate::disable_job {rec corner job arc slew load ext} {
-    variable rpull; variable rapart
+    variable rapart; variable disable_scale
     set th [strand::timing::thresholds $corner]
     set vdd [dict get $corner vdd]
     set n strand::timing::num
@@ -194,16 +197,17 @@ proc strand::tristate::disable_job {rec corner job arc slew load ext} {
     set d [dict get $arc driven]
     set R [strand::timing::ramp $corner $slew]
     set C [expr {$load * 1e-12}]
-    # time scale of the pull
-    lassign [strand::timing::edge_times $R [expr {max($rpull, $strand::timing::drive)}] $C $ext] h W
+    set rp [pull $rec $o]
+    lassign [strand::timing::edge_times $R [expr {$disable_scale * $rp}] $C $ext] h W
     set t0 20e-12; set t1 [expr {$t0 + $R}]; set stop [expr {$t1 + $W}]
     set edge [edge $arc 1]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]; set to [expr {$edge eq "rise" ? $vdd : 0}]
     set vin [expr {[dict get $th [expr {$edge eq "rise" ? "in_rise" : "in_fall"}]] * $vdd}]
     set other [expr {$d ? 0.0 : $vdd}]
-    set g [expr {1.0 / $rpull}]
+    set g [expr {1.0 / $rp}]
     set lines [strand::timing::side_alters $rec $corner [dict get $arc state] $x]
     lappend lines {*}[harness $C [list 0 $g 1 $g] $other $rapart {0 0 1 0}]
+
     # Stop once the output is within 1% of VDD of the pulled rail, where the driver is off. A
     # stop at VDD/2 came too early at ebufn_4's slowest ramps, whose output driving 1 sags
     # through VDD/2 while TE_B still rises.
@@ -245,7 +249,7 @@ proc strand::tristate::zcap_job {rec corner job o vector edge} {
 # holds the output at the disable target with the pull off, and ds runs from the input's
 # threshold until the cell's current falls to what the pull would carry there.
 proc strand::tristate::current_job {rec corner job arc slew ext} {
-    variable rpull; variable rjoin; variable rapart
+    variable rjoin; variable rapart
     set th [strand::timing::thresholds $corner]
     set vdd [dict get $corner vdd]
     set n strand::timing::num
@@ -259,8 +263,9 @@ proc strand::tristate::current_job {rec corner job arc slew ext} {
     set from [expr {$edge eq "rise" ? 0 : $vdd}]; set to [expr {$edge eq "rise" ? $vdd : 0}]
     set vin [expr {[dict get $th [expr {$edge eq "rise" ? "in_rise" : "in_fall"}]] * $vdd}]
     set other [expr {$d ? 0.0 : $vdd}]
-    set g [expr {1.0 / $rpull}]
+    set g [expr {1.0 / [pull $rec $o]}]
     set step [$n [target 0.0 $d $vdd]]
+
     # Flip the sign for a cell driving 0, since ngspice counts a source's current as flowing into
     # its + node from the circuit.
     set sign [expr {$d ? 1 : -1}]
@@ -282,6 +287,91 @@ proc strand::tristate::current_job {rec corner job arc slew ext} {
         "echo \"R $job ic0 = \$&ic0\"" "echo \"R $job ith = \$strand_ith\"" \
         "delete all" "destroy all"
     return [list $lines {ds v0 ic0 ith}]
+}
+
+# The driver's stop time by charge. The operating point under the pull gives v0, then a source
+# holds the output at v0 with the pull off while the enable input turns the driver off. The
+# cell's current starts at i0, the pull's current at v0, and the charge q it carries in all is
+# that of a driver stopping at once at q / i0. The stop time counts from tx, when the input
+# crosses its threshold.
+proc strand::tristate::stop_job {rec corner job arc slew ext} {
+    variable rjoin; variable rapart
+    set th [strand::timing::thresholds $corner]
+    set vdd [dict get $corner vdd]
+    set n strand::timing::num
+    set x [dict get $arc related]; set o [dict get $arc pin]
+    set xi [strand::timing::node $x]; set on [strand::timing::node $o]
+    set d [dict get $arc driven]
+    set R [strand::timing::ramp $corner $slew]
+    lassign [strand::timing::edge_times $R $strand::timing::drive 0.0 $ext] h W
+    set t0 20e-12; set t1 [expr {$t0 + $R}]; set stop [expr {$t1 + $W}]
+    set edge [edge $arc 1]
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]; set to [expr {$edge eq "rise" ? $vdd : 0}]
+    set vin [expr {[dict get $th [expr {$edge eq "rise" ? "in_rise" : "in_fall"}]] * $vdd}]
+    set other [expr {$d ? 0.0 : $vdd}]
+    set g [expr {1.0 / [pull $rec $o]}]
+    set sign [expr {$d ? 1 : -1}]
+    set lines [strand::timing::side_alters $rec $corner [dict get $arc state] $x]
+
+    # driven level under the pull
+    lappend lines {*}[harness 0.0 [list 0 $g 1 $g] $other $rapart {0 0 1 0}]
+    lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from 1 $from \]" \
+        "save v($on)" "op" "let v0 = v($on)" "set strand_v0 = \"\$&v0\"" \
+        "delete all" "destroy all"
+
+    # output held there, driver turned off
+    lappend lines {*}[harness 0.0 {0 0 1 0} $other $rjoin {0 0 1 0}]
+    lappend lines "alter @vout\[pwl\] = \[ 0 \$strand_v0 1 \$strand_v0 \]" \
+        "alter @vi_$xi\[pwl\] = \[ 0 $from [$n $t0] $from [$n $t1] $to \]" \
+        "save v($xi) i(vout)" \
+        "tran [$n $h] [$n $stop] 0 [$n $h]" \
+        "let ic = $sign * i(vout)" "let i0 = ic\[0\]" \
+        "meas tran tx when v($xi)=[$n $vin] $edge=1" \
+        "meas tran q integ ic from=0 to=[$n $stop]" \
+        "echo \"R $job v0 = \$strand_v0\"" "echo \"R $job i0 = \$&i0\"" \
+        "echo \"R $job q = \$&q\"" "echo \"R $job tx = \$&tx\"" \
+        "delete all" "destroy all"
+    return [list $lines {v0 i0 q tx}]
+}
+
+# Z's own capacitance over the disable move. With the driver off, a source moves the output from
+# its driven level v0 under the pull by the move of the disable delay, and the charge over that
+# swing is the capacitance the pull discharges.
+proc strand::tristate::zmove_job {rec corner job arc} {
+    variable rjoin; variable rapart
+    set vdd [dict get $corner vdd]
+    set n strand::timing::num
+    set x [dict get $arc related]; set o [dict get $arc pin]
+    set xi [strand::timing::node $x]; set on [strand::timing::node $o]
+    set d [dict get $arc driven]
+    set R [strand::timing::ramp $corner $strand::timing::pincap_slew]
+    lassign [strand::timing::edge_times $R $strand::timing::drive 0.0 0] h W
+    set t0 20e-12; set t1 [expr {$t0 + $R}]; set stop [expr {$t1 + $W}]
+    set on_level [expr {[dict get $arc en] ? $vdd : 0}]
+    set off_level [expr {[dict get $arc en] ? 0 : $vdd}]
+    set other [expr {$d ? 0.0 : $vdd}]
+    set g [expr {1.0 / [pull $rec $o]}]
+    set step [$n [target 0.0 $d $vdd]]
+    set lines [strand::timing::side_alters $rec $corner [dict get $arc state] $x]
+
+    # driven level under the pull
+    lappend lines {*}[harness 0.0 [list 0 $g 1 $g] $other $rapart {0 0 1 0}]
+    lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $on_level 1 $on_level \]" \
+        "save v($on)" "op" "let v0 = v($on)" "let vt = v0 + $step" \
+        "set strand_v0 = \"\$&v0\"" "set strand_vt = \"\$&vt\"" \
+        "delete all" "destroy all"
+
+    # driver off, output moved by the source
+    lappend lines {*}[harness 0.0 {0 0 1 0} $other $rjoin {0 0 1 0}]
+    lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $off_level 1 $off_level \]" \
+        "alter @vout\[pwl\] = \[ 0 \$strand_v0 [$n $t0] \$strand_v0 [$n $t1] \$strand_vt \]" \
+        "save i(vout)" \
+        "tran [$n $h] [$n $stop] 0 [$n $h]" \
+        "meas tran q integ i(vout) from=0 to=[$n $stop]" \
+        "let cz = abs(q / ($step))" \
+        "echo \"R $job v0 = \$strand_v0\"" "echo \"R $job cz = \$&cz\"" \
+        "delete all" "destroy all"
+    return [list $lines {v0 cz}]
 }
 
 # fill the three-state deck
@@ -309,6 +399,8 @@ proc strand::tristate::item_job {corner rec it job ext} {
         disable { return [disable_job $rec $corner $job [dict get $it arc] [dict get $it slew] [dict get $it load] $ext] }
         zcap { return [zcap_job $rec $corner $job [dict get $it pin] [dict get $it vector] [dict get $it edge]] }
         current { return [current_job $rec $corner $job [dict get $it arc] [dict get $it slew] $ext] }
+        stop { return [stop_job $rec $corner $job [dict get $it arc] [dict get $it slew] $ext] }
+        zmove { return [zmove_job $rec $corner $job [dict get $it arc]] }
         default { error "tristate: unknown job kind [dict get $it kind]" }
     }
 }
@@ -330,6 +422,18 @@ proc strand::tristate::judge {corner it m} {
                 set why [format "held at the disable target the cell carries %.4g A, not more than the pull's %.4g A there" [dict get $m ic0] [dict get $m ith]]
             }
         }
+        stop {
+            if {!([dict get $m i0] > 0)} {
+                set hard 1
+                set why [format "held at its driven level the cell carries %.4g A, so it drives nothing" [dict get $m i0]]
+            }
+        }
+        zmove {
+            if {!([dict get $m cz] > 0)} {
+                set hard 1
+                set why [format "the output takes no charge over the disable move (%.4g F)" [dict get $m cz]]
+            }
+        }
     }
     return [list $hard $why $m]
 }
@@ -344,6 +448,9 @@ proc strand::tristate::describe {it} {
         return "$cell [dict get $it pin] Z capacitance at [strand::arcs::when [dict get $it vector]] ([dict get $it edge])"
     }
     set a [dict get $it arc]
+    if {[dict get $it kind] eq "zmove"} {
+        return "$cell [dict get $a related]->[dict get $a pin] Z capacitance over the disable move [dict get $a when]"
+    }
     set what "$cell [dict get $a related]->[dict get $a pin] [dict get $it kind] [dict get $a when] at slew [dict get $it slew] ns"
     if {[dict exists $it load]} { append what ", load [dict get $it load] pF" }
     return $what
@@ -396,81 +503,59 @@ proc strand::tristate::tables_of {arcs index} {
     return $out
 }
 
-# Returns RECS with tristate_tables, tristate_index and zcap added where a cell has three-state
-# arcs.
+# Returns RECS with tristate_tables, tristate_groups, tristate_pull, zcap and zcap_states added
+# where a cell has three-state arcs, and a left_out entry for each group whose refinement misses.
 proc strand::tristate::run {recs corner} {
-    set th [strand::timing::thresholds $corner]
-    set d [dict get $th derate]
-    set items {}; set tags {}
-    set index [dict create]
+    set todo [lmap rec $recs {expr {[has_arcs $rec] ? $rec : [continue]}}]
+    if {[llength $todo] == 0} { return $recs }
+    set zc [zcaps $todo $corner]
+    set groups [initial_groups $todo $corner]
+    set have [dict create]
+    set groups [refine $corner $groups have]
+    fill_states $corner $groups have
+    set out {}
     foreach rec $recs {
-        if {![dict exists $rec three_state_arcs] || [llength [dict get $rec three_state_arcs]] == 0} continue
-        set cell [dict get $rec cell]
-        set arcs [arcs $rec]
-        for {set a 0} {$a < [llength $arcs]} {incr a} {
-            set arc [lindex $arcs $a]
-            set o [dict get $arc pin]
-            if {![dict exists $index $cell $o]} { dict set index $cell $o [index $rec $corner $o] }
-            set ix [dict get $index $cell $o]
-            set kind [expr {[dict get $arc type] eq "three_state_enable" ? "enable" : "disable"}]
-            foreach x1 [dict get $ix index_1] {
-                foreach x2 [dict get $ix index_2] {
-                    lappend items [dict create kind $kind rec $rec arc $arc slew $x1 load $x2]
-                    lappend tags [list $cell arc $a $x1 $x2]
-                }
-            }
+        if {[has_arcs $rec]} {
+            set cell [dict get $rec cell]
+            set rec [write_tables $rec $groups $have $corner]
+            dict set rec zcap [dict get $zc $cell zcap]
+            dict set rec zcap_states [dict get $zc $cell states]
+            set pulls [dict create]
+            foreach a [dict get $rec three_state_arcs] { dict set pulls [dict get $a pin] [pull $rec [dict get $a pin]] }
+            dict set rec tristate_pull $pulls
         }
+        lappend out $rec
+    }
+    return $out
+}
+
+proc strand::tristate::has_arcs {rec} {
+    return [expr {[dict exists $rec three_state_arcs] && [llength [dict get $rec three_state_arcs]] > 0}]
+}
+
+# Z capacitance: the charge over swing with the driver off, rise and fall apart, at every input
+# vector where the output is Z. zcap is the largest of each and their mean. Returns dict
+# cell -> zcap states.
+proc strand::tristate::zcaps {recs corner} {
+    set items {}; set tags {}
+    foreach rec $recs {
         foreach o [dict get $rec outputs] {
             foreach v [zvectors $rec $o] {
                 foreach e {rise fall} {
                     lappend items [dict create kind zcap rec $rec pin $o vector $v edge $e]
-                    lappend tags [list $cell zcap $o $v $e]
+                    lappend tags [list [dict get $rec cell] $o $v $e]
                 }
             }
         }
     }
-    if {[llength $items] == 0} { return $recs }
-    set res [simulate $corner $items "three-state arcs"]
     set have [dict create]
-    foreach t $tags r $res { dict set have $t $r }
+    foreach t $tags r [simulate $corner $items "Z capacitance"] { dict set have $t [dict get $r q] }
     set vdd [dict get $corner vdd]
-    set out {}
+    set out [dict create]
     foreach rec $recs {
-        if {![dict exists $rec three_state_arcs] || [llength [dict get $rec three_state_arcs]] == 0} {
-            lappend out $rec
-            continue
-        }
         set cell [dict get $rec cell]
-        set arcs [arcs $rec]
-        # tables per arc group
-        set byg [dict create]
-        for {set a 0} {$a < [llength $arcs]} {incr a} {
-            set arc [lindex $arcs $a]
-            set o [dict get $arc pin]
-            set ix [dict get $index $cell $o]
-            set i1 [dict get $ix index_1]; set i2 [dict get $ix index_2]
-            set dir [expr {[dict get $arc driven] ? "rise" : "fall"}]
-            if {[dict get $arc type] eq "three_state_enable"} {
-                # enable tables
-                set tab [dict create \
-                    cell_$dir [lmap x1 $i1 {lmap x2 $i2 {expr {[dict get $have [list $cell arc $a $x1 $x2] dl] * 1e9}}}] \
-                    ${dir}_transition [lmap x1 $i1 {lmap x2 $i2 {expr {[dict get $have [list $cell arc $a $x1 $x2] tt] * 1e9 / $d}}}]]
-            } else {
-                # Name 0 to Z a rise and 1 to Z a fall, as Liberty and OpenSTA do.
-                set dz [expr {[dict get $arc driven] ? "fall" : "rise"}]
-                set tab [dict create \
-                    cell_$dz [lmap x1 $i1 {lmap x2 $i2 {expr {[dict get $have [list $cell arc $a $x1 $x2] dd] * 1e9}}}] \
-                    ${dz}_transition [disable_transition]]
-            }
-            dict lappend byg [list [dict get $arc related] $o [dict get $arc type] [dict get $arc sense]] \
-                [dict create arc $arc tables $tab]
-        }
-        set tables {}
-        dict for {g list} $byg {
-            lappend tables {*}[tables_of $list [dict get $index $cell [lindex $g 1]]]
-        }
-        # Z capacitance per output
         set zcap [dict create]
+        set states {}
         foreach o [dict get $rec outputs] {
             set vs [zvectors $rec $o]
             if {[llength $vs] == 0} continue
@@ -478,23 +563,206 @@ proc strand::tristate::run {recs corner} {
             foreach v $vs {
                 # Negate the rising edge's charge, since ngspice counts a source's current as
                 # flowing into its + node from the circuit.
-                set qr [expr {-[dict get $have [list $cell zcap $o $v rise] q]}]
-                set qf [dict get $have [list $cell zcap $o $v fall] q]
+                set qr [expr {-[dict get $have [list $cell $o $v rise]]}]
+                set qf [dict get $have [list $cell $o $v fall]]
                 if {$qr <= 0 || $qf <= 0} { strand::timing::cell_error $cell "tristate: $cell $o at [strand::arcs::when $v]: the output source delivers no charge (rise $qr C, fall $qf C)" }
-                foreach {k q} [list rise $qr fall $qf] {
-                    set c [expr {$q / $vdd * 1e12}]
-                    if {$c > [dict get $best $k]} { dict set best $k $c }
+                set c [dict create rise [expr {$qr / $vdd * 1e12}] fall [expr {$qf / $vdd * 1e12}]]
+                lappend states [dict create pin $o vector $v {*}$c]
+                foreach k {rise fall} {
+                    if {[dict get $c $k] > [dict get $best $k]} { dict set best $k [dict get $c $k] }
                 }
             }
             dict set best capacitance [expr {([dict get $best rise] + [dict get $best fall]) / 2.0}]
             dict set zcap $o $best
         }
-        dict set rec tristate_tables $tables
-        dict set rec tristate_index [dict get $index $cell]
-        dict set rec zcap $zcap
-        lappend out $rec
+        dict set out $cell [dict create zcap $zcap states $states]
     }
     return $out
+}
+
+# One group per cell, related pin, output, type and sense, on its own index.
+proc strand::tristate::initial_groups {recs corner} {
+    set out {}
+    foreach rec $recs {
+        set arcs [arcs $rec]
+        set byg [dict create]
+        for {set a 0} {$a < [llength $arcs]} {incr a} {
+            set arc [lindex $arcs $a]
+            dict lappend byg [list [dict get $arc related] [dict get $arc pin] [dict get $arc type] [dict get $arc sense]] $a
+        }
+        dict for {g idxs} $byg {
+            lassign $g related pin type sense
+            set ix [index $rec $corner $pin]
+            lappend out [dict create rec $rec cell [dict get $rec cell] arcs $arcs states $idxs \
+                related $related pin $pin type $type sense $sense \
+                index_1 [dict get $ix index_1] index_2 [dict get $ix index_2] done 0 worst 0.0 full 0 probes {}]
+        }
+    }
+    return $out
+}
+
+# The job of state A of GROUP at one point.
+proc strand::tristate::item {group a x1 x2} {
+    set arc [lindex [dict get $group arcs] $a]
+    set kind [expr {[dict get $arc type] eq "three_state_enable" ? "enable" : "disable"}]
+    return [dict create kind $kind rec [dict get $group rec] arc $arc slew $x1 load $x2]
+}
+
+# Table entries of one state's result R: the delay and transition of the direction it drives.
+# A disable arc writes its delay only; its transition is a scalar.
+proc strand::tristate::values {arc r derate} {
+    if {[dict get $arc type] eq "three_state_enable"} {
+        set dir [expr {[dict get $arc driven] ? "rise" : "fall"}]
+        return [dict create cell_$dir [expr {[dict get $r dl] * 1e9}] ${dir}_transition [expr {[dict get $r tt] * 1e9 / $derate}]]
+    }
+    # Name 0 to Z a rise and 1 to Z a fall, as Liberty and OpenSTA do.
+    set dz [expr {[dict get $arc driven] ? "fall" : "rise"}]
+    return [dict create cell_$dz [expr {[dict get $r dd] * 1e9}]]
+}
+
+proc strand::tristate::missing {group have} {
+    set pts {}; set tags {}
+    foreach a [dict get $group states] {
+        foreach x1 [dict get $group index_1] {
+            foreach x2 [dict get $group index_2] {
+                if {[dict exists $have "[dict get $group cell],$a" [strand::timing::key $x1 $x2]]} continue
+                lappend pts [item $group $a $x1 $x2]
+                lappend tags [list [dict get $group cell] $a $x1 $x2]
+            }
+        }
+    }
+    return [list $pts $tags]
+}
+
+proc strand::tristate::gather {corner pts tags label havevar} {
+    upvar 1 $havevar have
+    if {[llength $pts] == 0} return
+    set d [dict get [strand::timing::thresholds $corner] derate]
+    foreach t $tags p $pts r [simulate $corner $pts $label] {
+        lassign $t cell a x1 x2
+        dict set have "$cell,$a" [strand::timing::key $x1 $x2] [values [dict get $p arc] $r $d]
+    }
+}
+
+# Refinement as the data arcs have it, but every state of a group is probed, since each state
+# measures one direction only.
+proc strand::tristate::refine {corner groups havevar} {
+    upvar 1 $havevar have
+    set first 1
+    while 1 {
+        set pts {}; set tags {}
+        foreach gr $groups {
+            lassign [missing $gr $have] p t
+            lappend pts {*}$p; lappend tags {*}$t
+            if {[dict get $gr done]} continue
+            foreach a [dict get $gr states] {
+                foreach q [strand::grid::probes [dict get $gr index_1] [dict get $gr index_2]] {
+                    set x1 [dict get $q x1]; set x2 [dict get $q x2]
+                    if {[dict exists $have "[dict get $gr cell],$a" [strand::timing::key $x1 $x2]]} continue
+                    lappend pts [item $gr $a $x1 $x2]
+                    lappend tags [list [dict get $gr cell] $a $x1 $x2]
+                }
+            }
+        }
+        gather $corner $pts $tags [expr {$first ? "three-state grid and probes" : "three-state refinement"}] have
+        set first 0
+
+        set open 0
+        for {set g 0} {$g < [llength $groups]} {incr g} {
+            set gr [lindex $groups $g]
+            if {[dict get $gr done]} continue
+            set gr [judge_group $gr $have]
+            lset groups $g $gr
+            if {![dict get $gr done]} { incr open }
+        }
+        if {$open == 0} break
+    }
+    return $groups
+}
+
+# One group's probes judged state by state, the splits of all its states merged.
+proc strand::tristate::judge_group {gr have} {
+    set cell [dict get $gr cell]
+    set i1 [dict get $gr index_1]; set i2 [dict get $gr index_2]
+    set probes [strand::grid::probes $i1 $i2]
+    set split1 [dict create]; set split2 [dict create]; set worst 0.0
+    foreach a [dict get $gr states] {
+        set first [dict get $have "$cell,$a" [strand::timing::key [lindex $i1 0] [lindex $i2 0]]]
+        set tables [dict create]
+        foreach k [dict keys $first] {
+            dict set tables $k [lmap x1 $i1 {lmap x2 $i2 {dict get $have "$cell,$a" [strand::timing::key $x1 $x2] $k}}]
+        }
+        set meas [lmap q $probes {dict get $have "$cell,$a" [strand::timing::key [dict get $q x1] [dict get $q x2]]}]
+        set j [strand::grid::judge $i1 $i2 $tables $probes $meas]
+        set split1 [merge_splits $split1 [dict get $j split1]]
+        set split2 [merge_splits $split2 [dict get $j split2]]
+        set worst [expr {max($worst, [dict get $j worst])}]
+    }
+    dict lappend gr probes {*}[lmap q $probes {list [dict get $q x1] [dict get $q x2]}]
+    if {[dict size $split1] == 0 && [dict size $split2] == 0} {
+        return [dict replace $gr done 1 worst $worst]
+    }
+    lassign [strand::grid::split $i1 $split1] n1
+    lassign [strand::grid::split $i2 $split2] n2
+    if {[llength $n1] == [llength $i1] && [llength $n2] == [llength $i2]} {
+        return [dict replace $gr done 1 full 1 worst $worst]
+    }
+    return [dict replace $gr index_1 $n1 index_2 $n2]
+}
+
+# the larger share of each interval
+proc strand::tristate::merge_splits {a b} {
+    dict for {i share} $b {
+        if {![dict exists $a $i] || [dict get $a $i] < $share} { dict set a $i $share }
+    }
+    return $a
+}
+
+# final round: every state at its group's refined index
+proc strand::tristate::fill_states {corner groups havevar} {
+    upvar 1 $havevar have
+    set pts {}; set tags {}
+    foreach gr $groups {
+        lassign [missing $gr $have] p t
+        lappend pts {*}$p; lappend tags {*}$t
+    }
+    gather $corner $pts $tags "three-state refined grid" have
+}
+
+# The record's tristate_tables and tristate_groups. A group whose refinement ends with full axes
+# and a probe past the bound is left out, named in left_out with its error.
+proc strand::tristate::write_tables {rec groups have corner} {
+    set cell [dict get $rec cell]
+    set tables {}; set summary {}
+    foreach gr $groups {
+        if {[dict get $gr cell] ne $cell} continue
+        set i1 [dict get $gr index_1]; set i2 [dict get $gr index_2]
+        set gname "[dict get $gr related]->[dict get $gr pin] [dict get $gr type] [dict get $gr sense]"
+        lappend summary [dict create related [dict get $gr related] pin [dict get $gr pin] type [dict get $gr type] \
+            sense [dict get $gr sense] index_1 $i1 index_2 $i2 refine_worst_share [dict get $gr worst] \
+            full [dict get $gr full] probes [lsort -unique [dict get $gr probes]]]
+        if {[dict get $gr full] && [dict get $gr worst] > 1.0} {
+            dict lappend rec left_out [dict create what "arc $gname" reason [format "refinement: the axes hold %d x %d points and a probe still misses by %.2f of the bound max(5%%, 2 ps)" [llength $i1] [llength $i2] [dict get $gr worst]]]
+            continue
+        }
+        set list {}
+        foreach a [dict get $gr states] {
+            set arc [lindex [dict get $gr arcs] $a]
+            set tab [dict create]
+            foreach k [dict keys [dict get $have "$cell,$a" [strand::timing::key [lindex $i1 0] [lindex $i2 0]]]] {
+                dict set tab $k [lmap x1 $i1 {lmap x2 $i2 {dict get $have "$cell,$a" [strand::timing::key $x1 $x2] $k}}]
+            }
+            if {[dict get $arc type] eq "three_state_disable"} {
+                set dz [expr {[dict get $arc driven] ? "fall" : "rise"}]
+                dict set tab ${dz}_transition [disable_transition]
+            }
+            lappend list [dict create arc $arc tables $tab]
+        }
+        lappend tables {*}[tables_of $list [dict create index_1 $i1 index_2 $i2]]
+    }
+    dict set rec tristate_tables $tables
+    dict set rec tristate_groups $summary
+    return $rec
 }
 
 # disable delay check
@@ -538,4 +806,74 @@ proc strand::tristate::disable_check {rec corner slews} {
             delay $delay current $cur bound $b share [expr {abs($delay - $cur) / $b}]]
     }
     return $out
+}
+
+# second measurement of the disable delay
+
+# The time in ns that the pull RP (Ohm) needs to move the output by the disable move through the
+# load C and Z's own capacitance CZ (pF), from V0 towards the rail opposite DRIVEN.
+proc strand::tristate::rc_time {rp c cz v0 driven vdd} {
+    variable move
+    foreach {x what} [list $rp pull $c load $cz "Z capacitance" $v0 "driven level" $vdd VDD] {
+        if {![string is double -strict $x]} { error "tristate: the $what '$x' is not a number" }
+    }
+    if {!($cz > 0)} { error "tristate: Z capacitance $cz pF is not positive, so the pull's time cannot be known" }
+    if {!($rp > 0) || $c < 0} { error "tristate: pull $rp Ohm or load $c pF out of range" }
+    set span [expr {$driven ? $v0 : $vdd - $v0}]
+    if {!($span > $move * $vdd)} { error "tristate: the driven level $v0 V lies within the move of the other rail" }
+    set tau [expr {$rp * ($c + $cz) * 1e-3}]
+    return [expr {$tau * log($span / ($span - $move * $vdd))}]
+}
+
+# The second measurement of each disable arc of REC at one point of its table, the middle point
+# of each axis: the driver's stop time by charge plus the pull's time through the load and Z's
+# capacitance over the move. Returns dicts when slew load delay second bound share, in ns.
+proc strand::tristate::disable_second {rec corner {where middle}} {
+    if {![dict exists $rec tristate_tables]} { error "tristate: [dict get $rec cell] has no tristate_tables (run the stage first)" }
+    set items {}
+    set points {}
+    foreach arc [arcs $rec] {
+        if {[dict get $arc type] ne "three_state_disable"} continue
+        set t [state_table $rec $arc]
+        set i1 [dict get $t index_1]; set i2 [dict get $t index_2]
+        switch -- $where {
+            middle { set slew [lindex $i1 [expr {[llength $i1] / 2}]]; set load [lindex $i2 [expr {[llength $i2] / 2}]] }
+            corner { set slew [lindex $i1 0]; set load [lindex $i2 end] }
+            default { lassign $where slew load }
+        }
+        lappend items [dict create kind stop rec $rec arc $arc slew $slew] [dict create kind zmove rec $rec arc $arc]
+        lappend points [list $arc $t $slew $load]
+    }
+    if {[llength $items] == 0} { error "tristate: [dict get $rec cell] has no disable arc" }
+    set res [simulate $corner $items "disable second measurement"]
+    set vdd [dict get $corner vdd]
+    set out {}
+    foreach p $points {stop zmove} $res {
+        lassign $p arc t slew load
+        set dz [expr {[dict get $arc driven] ? "cell_fall" : "cell_rise"}]
+        set delay [strand::grid::bilinear [dict get $t index_1] [dict get $t index_2] [dict get $t $dz] $slew $load]
+        set second [second_delay [pull $rec [dict get $arc pin]] $load $stop $zmove [dict get $arc driven] $vdd]
+        set b [strand::grid::bound $delay]
+        lappend out [dict create when [dict get $arc when] slew $slew load $load delay $delay second $second \
+            bound $b share [expr {abs($second - $delay) / $b}]]
+    }
+    return $out
+}
+
+# The second measurement in ns from the stop job's STOP (v0 i0 q) and the zmove job's ZMOVE (cz).
+proc strand::tristate::second_delay {rp load stop zmove driven vdd} {
+    foreach k {v0 i0 q tx} { if {![dict exists $stop $k]} { error "tristate: the stop measurement has no $k" } }
+    if {![dict exists $zmove cz]} { error "tristate: no Z capacitance over the disable move, so the second measurement cannot be made" }
+    if {!([dict get $stop i0] > 0)} { error "tristate: the held output carries no current, so the driver's stop time cannot be known" }
+    set ds [expr {([dict get $stop q] / [dict get $stop i0] - [dict get $stop tx]) * 1e9}]
+    return [expr {$ds + [rc_time $rp $load [expr {[dict get $zmove cz] * 1e12}] [dict get $stop v0] $driven $vdd]}]
+}
+
+# the table of one state of a three-state arc
+proc strand::tristate::state_table {rec arc} {
+    foreach t [dict get $rec tristate_tables] {
+        if {[dict get $t type] eq [dict get $arc type] && [dict get $t related] eq [dict get $arc related] \
+                && [dict get $t pin] eq [dict get $arc pin] && [dict get $t when] eq [dict get $arc when]} { return $t }
+    }
+    error "tristate: [dict get $rec cell]: no [dict get $arc type] table for [dict get $arc when]"
 }

@@ -34,13 +34,12 @@ proc tristate_case_record {} {
         truth {Z {0 Z 1 Z}} \
         function {Z A} three_state {Z TE_B} \
         pincap {A {rise 0.0026 fall 0.0024 capacitance 0.0025} TE_B {rise 0.0075 fall 0.0063 capacitance 0.0069}} \
-        max_capacitance {Z 0.22} \
+        max_capacitance {Z 0.22} drive {Z 5000.0} \
         arcs [list [dict create related A pin Z sense positive_unate type combinational state {TE_B 0} when !TE_B sdf_cond "TE_B==1'b0"]] \
         three_state_arcs $tsarcs \
         tables [list [liberty_case_tables A Z positive_unate !TE_B "TE_B==1'b0" 0.11] \
                      [liberty_case_tables A Z positive_unate {} {} 0.11]] \
         tristate_tables [list $en0 $en1 $en $dis0 $dis1 $dis] \
-        tristate_index {Z {index_1 {0.01 0.1 1.0} index_2 {0.0005 0.005 0.02 0.1} from timing}} \
         zcap {Z {rise 0.0061 fall 0.0057 capacitance 0.0059}} \
         leakage {{when !A&!TE_B value 0.0044} {when !A&TE_B value 0.0061} {when A&!TE_B value 0.0058} {when A&TE_B value 0.0075}} \
         cell_leakage_power 0.00595 left_out {}]

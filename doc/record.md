@@ -71,18 +71,20 @@ units: ns, pF, V and nW, and um for geometry.
 | `groups` | a list of dicts `related pin sense index_1 index_2 refine`, one per related pin, output and sense |
 | `tables` | a list of dicts `related pin sense when sdf_cond index_1 index_2 cell_rise cell_fall rise_transition fall_transition`. `index_1` is the input transition (ns) and `index_2` the load (pF). Each table is a list of rows over `index_1`, each row a list over `index_2`, in ns. A table whose `when` is empty is the group without `when`, holding entry by entry the largest over the states of that sense. |
 | `probes` | the (slew, load) points that refinement used, per group. They are never reused as unseen points. |
-| `left_out` | what is left out of the library: a list of dicts `what reason`, whose reason gives the measured error where there is one. `what` is `cell`, `arc R->P SENSE` (every table of that related pin, pin and sense, the group without `when` included) or `arc R->P SENSE when W` (the table of that state). |
+| `left_out` | what is left out of the library: a list of dicts `what reason`, whose reason gives the measured error where there is one. `what` is `cell`, `arc R->P SENSE` (every table of that related pin, pin and sense, the group without `when` included), `arc R->P SENSE when W` (the table of that state) or `arc R->P TYPE SENSE` (a three-state group). |
 
 ## Three-state outputs (`tristate.tcl`)
 
 `strand::tristate::run RECS CORNER` adds these keys to each record that has `three_state_arcs`
-and passes the others unchanged. It reads the timing stage's `groups` where the record has them.
+and passes the others unchanged. It needs the timing stage's `max_capacitance` and `drive`.
 
 | key | meaning |
 |---|---|
-| `tristate_index` | a dict from output to a dict `index_1 index_2 from`, the index of the output's three-state tables. `from` is `timing` when the index is that of the record's timing group for the output with the most points (the data arcs' refined index), or `own` when the record has no such group: 7 x 7, geometric from 10 ps to `default_max_transition` and from 0.5 fF to the output's `max_capacitance`. |
+| `tristate_groups` | a list of dicts `related pin type sense index_1 index_2 refine_worst_share full probes`, one per related pin, output, type and sense. Each group's index starts at 7 x 7, geometric from 10 ps to `default_max_transition` and from 0.5 fF to the output's `max_capacitance`, and is refined like the data arcs', with every state of the group probed. |
 | `tristate_tables` | a list of dicts `related pin type sense when sdf_cond index_1 index_2` with their tables, laid out below |
+| `tristate_pull` | a dict from output to its disable pull in ohm, 20 times its `drive` |
 | `zcap` | a dict from output to a dict `rise fall capacitance` (pF). With the output's driver off, `rise` and `fall` are each the charge that a source on the output pin delivers over a full swing, divided by VDD, the largest over the input vectors where the output is Z. `capacitance` is their mean, and the Liberty writer writes it as the output's `capacitance`. |
+| `zcap_states` | the same figures per input vector, a list of dicts `pin vector rise fall` |
 
 `tristate_tables` holds one dict per arc of `three_state_arcs`, with its `when` and `sdf_cond`
 and the kinds of the level its state drives. It also holds one dict per related pin, output,
@@ -97,11 +99,14 @@ type and sense without `when`, holding kind by kind the largest over the states 
 | `three_state_disable` | 1 to Z | `cell_fall`, with `fall_transition` a scalar of 0 |
 
 Enable tables span `index_1` x `index_2` in ns and are measured with the output held at the
-other rail until the input's ramp starts. Disable delays span the same index in ns, from the
+other rail until the input's ramp starts. Disable delays span their own index in ns, from the
 input's threshold until the output has moved 10% of VDD from its driven level (its DC level
-under the pull), with the load and a 10 kOhm pull to the other rail. Their transitions are 0, and
+under the pull), with the load and the pull to the other rail. Their transitions are 0, and
 `strand::tristate::disable_transition` gives the reason.
 
-While the three-state groups are held out of the written library, the flow moves them to the
-record's `tristate_left_out`, a dict `arcs tables reason`, empties `three_state_arcs` and
-`tristate_tables`, and adds a `cell` entry to `left_out`, so the cell is left out whole.
+The record's loads are the capacitance outside the cell. The Liberty writer writes a three-state
+output's tables and `max_capacitance` over the net's total, adding the output's `capacitance`,
+since OpenSTA counts that capacitance into the net the output drives.
+
+A group whose refinement ends with full axes and a probe past the bound is left out by a
+`left_out` entry `arc R->P TYPE SENSE`, and the cell is written without it.

@@ -1,9 +1,8 @@
 # Characterisation of the plain libraries
 
-The plain libraries hold a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and the support cells inv_1,
-nand2_1 and buf_1, characterised from the kit's plain SPICE netlists with the models of
-`libs.tech/combined/sky130.lib.spice`, section `tt`, in ngspice 45 at 1.8 V. ebufn_4 is measured
-and left out of both libraries until its three-state groups are written.
+The plain libraries hold a2111oi_1, mux2i_2, fa_1, o2bb2ai_4, ebufn_4 and the support cells
+inv_1, nand2_1 and buf_1, characterised from the kit's plain SPICE netlists with the models of
+`libs.tech/combined/sky130.lib.spice`, section `tt`, in ngspice 45 at 1.8 V.
 
 | library | corner | command |
 |---|---|---|
@@ -21,12 +20,14 @@ Each figure below names one of these runs. All ran on an 8-core machine of this 
 | cold 100 C | the same with `-corner tt_100C_1v80` | the same | nothing |
 | warm | `tclsh bin/strand-scout lib` after a cold run, in a copy of the project sharing its cache | the same | nothing |
 | sample | `tclsh bin/strand-scout sample` after the cold 25 C run | the same | nothing |
-| signoff | `make signoff` | the same | nothing |
+| ebufn_4 25 C, 100 C | `STRAND_JOBS=6 taskset -c 2-7 tclsh bin/strand-scout lib [-corner tt_100C_1v80]`, the other cells from the cache | the working tree of the commit that writes ebufn_4 | a CI run on the other two cores |
+| signoff | `taskset -c 2-7 signoff run signoff/hd_plain.toml` | the same | nothing |
 | step | `tclsh bin/strand-scout step` (a2111oi_1) | c10f7dc | nothing |
 
 Both cold runs wrote libraries byte-identical to the committed ones, which an earlier tree had
 written. The runs changed only comments and the structure of the code, so this is the proof
-that the code still computes the same tables.
+that the code still computes the same tables. The ebufn_4 runs then added ebufn_4 and left every
+other cell's group byte-identical.
 
 ## Cells, arcs and grids
 
@@ -61,6 +62,8 @@ of its sense. This table is that of the cold 25 C run.
 | o2bb2ai_4 | B2 to Y, negative | 3 | 13 x 13 | 0.44, axes full |
 | buf_1 | A to X, positive | 1, no `when` | 11 x 8 | 0.37 |
 | ebufn_4 | A to Z, positive, enabled | 1 | 10 x 8 | 0.34 |
+| ebufn_4 | TE_B to Z, `three_state_enable`, negative | 2 | 9 x 11 | 0.39 |
+| ebufn_4 | TE_B to Z, `three_state_disable`, positive | 2 | 10 x 7 | 0.34 |
 
 Five groups end with both axes at 13 points and a probe still above 40% of the bound. inv_1's A
 is the worst, at large input transitions and small loads, where the fall delay crosses zero and
@@ -150,27 +153,40 @@ The share is 0.01. None of the 99 points had a value under 5 ps. The run took 89
 
 | check or row | figure | bound |
 |---|---|---|
-| `reference`, kit median of delays and transitions | 18.29% at 25 C, 18.68% at 100 C | 25% |
-| `arcs` | 1288 of 1288 items passed at both corners | 5% or 2 ps |
-| `spec:unseen` | 0.3326 of the bound, worst at a2111oi_1 C1 to Y `!A1&!A2&!B1&!D1` `cell_fall` at 1.189 ns and 0.709 fF (100 C) | 1 |
-| `spec:paths` | 3.38% (25 C) and 3.07% (100 C) | 10% |
+| `reference`, kit median of delays and transitions | 18.49% at 25 C, 18.96% at 100 C | 25% |
+| `arcs` | 1314 of 1362 items passed; the 48 others are ebufn_4's, pending under `tool:` rows | 5% or 2 ps |
+| `spec:unseen` | 0.3326 of the bound, worst at a2111oi_1 C1 to Y `!A1&!A2&!B1&!D1` `cell_fall` at 1.189 ns and 0.709 fF (100 C); ebufn_4's worst 0.293 | 1 |
+| `spec:paths` | 5.28% (25 C) and 5.44% (100 C), worst on the enable chain | 10% |
 | `spec:function_unproved`, `spec:arcs_shipped`, `spec:mapping` | 0, 0, 0 | 0 |
 | `spec:leakage_fresh` | under 0.0001 of the bound | 1 |
 | `spec:leakage_kit_median` | 95.85%, pending | 40% |
 | `faults` | `sense_invert_liberty`, `sense_invert_shipped` and `leakage_swap` each fail their check | |
 
-The verdict is `SIGNOFF OPEN`. Open are ebufn_4's absence from both libraries and the leakage
-kit median, whose evidence is in `reports/leakage.md`. Energy is not compared, since the
-libraries have no `internal_power`.
+The verdict is `SIGNOFF OPEN`. Open are the leakage kit median, whose evidence is in
+`reports/leakage.md`, and signoff's `arcs` items on ebufn_4's tables, explained below. Energy is
+not compared, since the libraries have no `internal_power`.
 
-The `paths` chain runs inv_1, a2111oi_1 (A1), mux2i_2 (A0), nand2_1 (A), o2bb2ai_4 (A1_N), fa_1
-(A to SUM), buf_1 and inv_1, at 3 input transitions and 2 loads on both edges. OpenSTA uses the
-`when` group of each stage's constant side inputs. The `arcs` bench reads both libraries' arcs
-through OpenSTA's own Tcl API, so that the arcs compared are those the timer builds.
+The `paths` bench times three chains. The first runs inv_1, a2111oi_1 (A1), mux2i_2 (A0),
+nand2_1 (A), o2bb2ai_4 (A1_N), fa_1 (A to SUM), buf_1 and inv_1, at 3 input transitions and 2
+loads on both edges. The second runs inv_1, ebufn_4 enabled (A to Z) and inv_1 on both edges. The
+third drives ebufn_4's TE_B from the chain input with A = 1 and times the enabling fall alone,
+with Z held at the low rail until the edge starts. OpenSTA uses the `when` group of each stage's
+constant side inputs. The `arcs` bench reads both libraries' arcs through OpenSTA's own Tcl API,
+so that the arcs compared are those the timer builds.
 
 ## Disagreements with the shipped library
 
-- Functions and arc sets agree for all seven cells.
+- Functions and arc sets agree for all eight cells, ebufn_4's `three_state` and its enable and
+  disable arcs included.
+- ebufn_4's disable delays: the shipped `three_state_disable` tables hold 41 to 48 ps at every
+  load, where this library's, measured to a 10% move under the pull, grow with the load
+  (0.14 ns at 0.5 fF and the least slew, 2.5 ns at the greatest load at 25 C). The shipped
+  figures do not depend on the load and so are not a 10% move of the output through it.
+- ebufn_4's load index: the shipped A to Z tables run over the net's total, their index_2 5.2039
+  fF (the shipped Z capacitance) above that of the shipped enable and disable tables, which run
+  over the load outside the cell. OpenSTA reads all of them as the net's total.
+- ebufn_4's TE_B capacitance is 5.86 fF here against 6.868 fF shipped, and Z's 6.144 fF against
+  5.204 fF.
 - Delays and transitions: the shipped tables are slower than the kit's own plain netlists. On
   an earlier chain of inv_1, a2111oi_1 and inv_1, the shipped a2111oi_1 A1 fall to Y rise stage
   took 0.312 ns against 0.206 ns in ngspice, and OpenSTA on a scratch library of the shipped
@@ -183,10 +199,38 @@ through OpenSTA's own Tcl API, so that the arcs compared are those the timer bui
 
 ## ebufn_4
 
-ebufn_4's data arc A to Z, enabled with TE_B = 0, refines to 10 x 8. Its `three_state` is
-`TE_B`, and Z's capacitance with the driver off is 6.14 fF (rise 6.35 fF, fall 5.94 fF) against
-5.20 fF shipped. Its `three_state_enable` and `three_state_disable` groups are measured, 8 decks
-and 324 jobs at each corner, and the cell stays out of both libraries until they can be written.
-A signoff trial on a library with them found TE_B to Z when A, rise transition, 7.1% off between
-grid points (1.288 ns, 0.97 fF), since the enable groups took the data arc's index, and the
-disable delay disagrees with the current-stop check.
+ebufn_4's `three_state` is `TE_B`. Its three-state groups have their own index, 7 x 7 to start,
+refined like the data arcs with every state probed, since each state drives one direction.
+
+| figure | 25 C | 100 C |
+|---|---|---|
+| enable index after refinement, worst probe | 9 x 11, 0.39 | 13 x 13, 0.37 |
+| disable index after refinement, worst probe | 10 x 7, 0.34 | 9 x 7, 0.35 |
+| disable pull, 20 times Z's drive | 78.51 kOhm | 72.67 kOhm |
+| Z's capacitance with the driver off (rise, fall) | 6.144 fF (6.351, 5.937) | 6.669 fF (6.880, 6.459) |
+| `max_capacitance` of Z, the load outside the cell | 0.2756 pF | 0.2978 pF |
+
+The disable pull follows the output's own drive, the time constant per load at
+`max_capacitance`, so a 1x driver gets a pull four times as large and its driven level stays
+near its rail (`tristate-7.7`: ebufn_1 and ebufn_4 each within 6% of VDD).
+
+Z's own capacitance joins the net it drives in OpenSTA, so the tables of Z and its
+`max_capacitance` are written over the net's total, the load outside the cell plus 6.144 fF at
+25 C. With the load outside the cell alone, OpenSTA timed the ebufn_4 chains up to 34.4% long.
+signoff's `arcs` check takes the index as the load outside the cell and so finds ebufn_4's
+tables 6 fF light, which stands in `signoff/pending` under `tool:` rows while the `unseen`
+bench, which loads Z with the written load less its capacitance, stands in.
+
+The second measurement of a disable delay adds the driver's stop time by charge, with Z held at
+its driven level, to the pull's RC time through the load and Z's capacitance over the move. At
+the least slew and the greatest load it agrees with both disable groups (25 C: 0.05 and 0.00 of
+the bound max(5%, 2 ps)). At the middle of both axes (0.374 ns, 11.7 fF) it agrees for 1 to Z
+(0.89) and misses for 0 to Z by 1.98 of the bound, since there the output moves while the
+driver is still turning off.
+
+A signoff run on the tables written over the load outside the cell, before they were written
+over the net's total, passed every ebufn_4 item at 25 C and all but one at 100 C. That one was
+TE_B to Z when A at 466.5 ps and 0.5 fF: 81.7 ps in the table and 75.6 ps in signoff's harness,
+which sets A by an edge, lets Z float for 0.43 ns and so starts the enable with the cell's
+internal stack node charged from before. The project starts each edge from the DC operating
+point of its state.
