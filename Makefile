@@ -3,7 +3,7 @@ CORNER ?= tt_025C_1v80
 TCLSH  ?= tclsh
 STAMP   = @echo "== $@: $$(date -u +%H:%M:%S)"
 
-.PHONY: setup lib sample check test signoff
+.PHONY: setup lib sample check test peers signoff
 
 setup:
 	@mkdir -p build
@@ -20,6 +20,13 @@ sample: setup
 	$(TCLSH) bin/strand-scout sample
 	$(STAMP) end
 
+# CharLib as a peer on the combinational cells, into build/peers/charlib
+peers: setup
+	$(STAMP) start
+	peers/charlib/setup.sh
+	$(TCLSH) peers/charlib/run.tcl
+	$(STAMP) end
+
 test: setup
 	$(STAMP) start
 	$(TCLSH) tests/all.tcl
@@ -30,4 +37,4 @@ signoff: setup
 	signoff run signoff/hd_plain.toml | tee build/signoff.out; test "$${PIPESTATUS[0]}" = 0
 	$(STAMP) end
 
-check: test sample signoff
+check: test sample peers signoff

@@ -113,8 +113,11 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - CharLib simulates every harness at every grid point, and its shared-library mode keeps
        each trial's circuit of about 170 MB.
      - medium
-     - One slew, one load, ``ngspice-subprocess`` and bounded parallelism.
-     - Not built yet (issue "Release 1, CharLib as a peer").
+     - One slew, one load, ``ngspice-subprocess`` and at most ``STRAND_JOBS`` CharLib processes,
+       one a cell.
+     - ``make peers`` at four jobs: 228 s for the seven combinational cells, fa_1 alone 226 s
+       over 39 CharLib runs, at most 132 MB a process. ``reports/performance.md`` gives the cost
+       against strand-scout on one grid.
    * - DR-15
      - A fault copy's CMake cache names the original source folder, and absolute paths in decks
        would miss the copied cache.

@@ -342,7 +342,10 @@ proc strand::bench::run {name o} {
                 puts "library [file tail [file dirname $f]]: $f"
                 switch -- $name {
                     function { strand::proof::bench [list $f] [dict get $c shipped] }
-                    arcs { strand::arcdiff::bench $f [dict get $c shipped] }
+                    arcs {
+                        strand::arcdiff::bench $f [dict get $c shipped]
+                        if {[dict get $c name] eq $strand::charlib::corner} { strand::charlib::bench $f [dict get $c shipped] }
+                    }
                     mapping { strand::mapping::bench $f }
                 }
             }

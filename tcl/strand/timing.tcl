@@ -24,6 +24,10 @@ namespace eval strand::timing {
     variable min_slew 0.010
     variable min_load 0.0005
 
+    # A starting grid given whole, a dict index_1 index_2, in place of the geometric one. The
+    # comparison with a peer characteriser sets it, with refinement off, so both see one grid.
+    variable grid {}
+
     # max_capacitance bisection bracket
     variable cap_lo 0.0005
     variable cap_hi 1.0
@@ -621,7 +625,7 @@ proc strand::timing::loads {recs corner} {
 # One group per related pin, output and sense. Its slowest state is the one whose transition
 # reaches default_max_transition at the least load.
 proc strand::timing::initial_groups {recs corner mc} {
-    variable points; variable min_slew; variable min_load
+    variable points; variable min_slew; variable min_load; variable grid
     set maxtr [dict get $corner header default_max_transition]
     set out {}
     foreach rec $recs {
@@ -636,9 +640,14 @@ proc strand::timing::initial_groups {recs corner mc} {
             set slow [lindex $idxs 0]
             foreach a $idxs { if {[dict get $mc $cell $a] < [dict get $mc $cell $slow]} { set slow $a } }
             set cap [dict get $rec max_capacitance [lindex $g 1]]
+            if {[dict size $grid] > 0} {
+                set i1 [dict get $grid index_1]; set i2 [dict get $grid index_2]
+            } else {
+                set i1 [strand::grid::geometric $min_slew $maxtr $points]
+                set i2 [strand::grid::geometric $min_load $cap $points]
+            }
             lappend out [dict create rec $rec cell $cell related [lindex $g 0] pin [lindex $g 1] sense [lindex $g 2] \
-                arcs $idxs slow $slow index_1 [strand::grid::geometric $min_slew $maxtr $points] \
-                index_2 [strand::grid::geometric $min_load $cap $points] done 0 worst 0.0 full 0 probes {}]
+                arcs $idxs slow $slow index_1 $i1 index_2 $i2 done 0 worst 0.0 full 0 probes {}]
         }
     }
     return $out

@@ -15,8 +15,15 @@ table is `doc/design_review.rst`, and the reports are in `reports/`.
     make check    # the tests, the sample rebuilt afresh, then signoff
 
 `make check` is the test command. It runs the tcltest files of `tests/`, rebuilds the sample
-library (`make sample`) and runs `signoff run signoff/hd_plain.toml`. `.ci/run` installs the
-Debian packages the project uses and runs `make check`.
+library (`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`)
+and runs `signoff run signoff/hd_plain.toml`. `.ci/run` installs the Debian packages the project
+uses and runs `make check`.
+
+`make peers` builds a venv of its own under `build/peers/charlib/` from the pins of
+`peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
+PySpice, a change to the peer's simulator interface that lets it run ngspice 45 in batch mode
+and read its output. CharLib's arc enumeration is not changed. The `arcs` bench compares its arc
+sets with the library's and prints `charlib_disagreements`.
 
 `STRAND_JOBS` sets the number of ngspice workers and defaults to `nproc`. Results are cached
 under `build/cache` by the SHA-256 of each deck's text, which carries the ngspice version and
@@ -41,7 +48,8 @@ on, writes the other cells and exits non-zero naming every cell left out.
 
 ## Tools the project needs
 
-- Tcl 8.6 and tcllib, ngspice 45, OpenSTA (`sta`), Yosys with its abc, `sha256sum` and gnuplot.
+- Tcl 8.6 and tcllib, ngspice 45, OpenSTA (`sta`), Yosys with its abc, `sha256sum`, gnuplot,
+  Python 3.11 with venv, and `patch`.
 - The sky130A kit under `$PDK_ROOT` (`libs.ref/sky130_fd_sc_hd` and `libs.tech/combined`).
 - `signoff`, the sign-off command of this machine. `make check` ends with `signoff run
   signoff/hd_plain.toml`, and only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -57,7 +65,7 @@ on, writes the other cells and exits non-zero naming every cell left out.
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
     bin/strand-scout step [-cell CELL]
     bin/strand-scout bench unseen|paths|leakage|function|arcs|mapping [-lib FILE] [-corner C] [-all 1]
-    bin/strand-scout report leakage [-corners "tt_025C_1v80 tt_100C_1v80"]
+    bin/strand-scout report leakage|release1 [-corners "tt_025C_1v80 tt_100C_1v80"]
 
 | command | does |
 |---|---|
@@ -69,3 +77,4 @@ on, writes the other cells and exits non-zero naming every cell left out.
 | `step` | the transient step's convergence test |
 | `bench` | a bench that signoff runs, printing its figures as `name = value` |
 | `report leakage` | writes `reports/leakage.md` from the leakage bench at each corner |
+| `report release1` | writes `reports/release1.md` from the last signoff run and its bench logs |
