@@ -1,23 +1,33 @@
 SHELL := /bin/bash
-CORNER ?= tt_025C_1v80
-TCLSH  ?= tclsh
-STAMP   = @echo "== $@: $$(date -u +%H:%M:%S)"
+CORNER  ?= tt_025C_1v80
+NETLIST ?= plain
+TCLSH   ?= tclsh
+STAMP    = @echo "== $@: $$(date -u +%H:%M:%S)"
 
-.PHONY: setup lib sample check test peers signoff
+.PHONY: setup lib extract sample check test peers signoff
 
 setup:
 	@mkdir -p build
 
-# every default cell at one corner, into build/lib/plain/$(CORNER)
+# every default cell at one corner, into build/lib/$(NETLIST)/$(CORNER)
 lib: setup
 	$(STAMP) start
-	$(TCLSH) bin/strand-scout lib -corner $(CORNER)
+	$(TCLSH) bin/strand-scout lib -corner $(CORNER) -netlist $(NETLIST)
 	$(STAMP) end
 
-# the sample that CI rebuilds afresh, into build/lib/sample/tt_025C_1v80
-sample: setup
+# Magic's extractions of the default cells, with R and C into build/rc and with C alone into
+# build/rc_c
+extract: setup
+	$(STAMP) start
+	$(TCLSH) bin/strand-scout extract
+	$(TCLSH) bin/strand-scout extract -mode c
+	$(STAMP) end
+
+# the samples that CI rebuilds afresh, into build/lib/sample/plain and build/lib/sample/rc
+sample: setup extract
 	$(STAMP) start
 	$(TCLSH) bin/strand-scout sample
+	$(TCLSH) bin/strand-scout sample -netlist rc
 	$(STAMP) end
 
 # CharLib as a peer on the combinational cells, into build/peers/charlib
@@ -32,9 +42,11 @@ test: setup
 	$(TCLSH) tests/all.tcl
 	$(STAMP) end
 
-signoff: setup
+# both libraries, each verdict kept for .ci/run
+signoff: setup extract
 	$(STAMP) start
-	signoff run signoff/hd_plain.toml | tee build/signoff.out; test "$${PIPESTATUS[0]}" = 0
+	signoff run signoff/hd_plain.toml | tee build/signoff_plain.out; test "$${PIPESTATUS[0]}" = 0
+	signoff run signoff/hd_rc.toml | tee build/signoff_rc.out; test "$${PIPESTATUS[0]}" = 0
 	$(STAMP) end
 
-check: test sample peers signoff
+check: test extract sample peers signoff

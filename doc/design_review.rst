@@ -191,7 +191,7 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The eight-cell rebuild costs about 34 minutes on two cores, and a sample without mux2i_2
        leaves the sense faults no record to rewrite.
      - high
-     - CI rebuilds ``liberty/sample/tt_025C_1v80/strand_hd.lib`` of a2111oi_1, inv_1 and
+     - CI rebuilds ``liberty/sample/plain/tt_025C_1v80/strand_hd.lib`` of a2111oi_1, inv_1 and
        mux2i_2 (``make sample``), held by signoff's ``rebuilt`` check. Both sense faults rewrite
        mux2i_2's group in the committed full library with ``strand-scout liberty -cells mux2i_2
        -into FILE``.
@@ -251,6 +251,49 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - None within NLDM, whose pin capacitance has no state. The ``paths`` bench times the enable
        edge from the chain input.
      - ``paths-enable-1``, a listed miss.
+   * - DR-32
+     - Found while building: on an extraction the rails' milliohm resistors bury femtoampere
+       leakage currents in rounding, so the source currents of nand2_1, fa_1 and o2bb2ai_4 no
+       longer summed to zero and the three cells were left out.
+     - high
+     - The leakage deck of an extraction holds its devices alone on their nets, with the
+       extraction's junction geometry, since the resistors carry femtoamperes at DC.
+     - ``leakage-rc-1``, ``netlist-rc-1``.
+   * - DR-33
+     - Found while building: ngspice's note of dynamic gmin stepping on stderr landed inside a
+       result line on stdout, and the parser failed the deck.
+     - medium
+     - The runner keeps stderr in a file of its own and reads it after the results.
+     - The rc library's run in ``reports/extraction.md``.
+   * - DR-34
+     - Found while building: without ``extract do local`` Magic writes each cell's ``.ext``
+       beside its layout, inside the kit.
+     - high
+     - The recipe starts with ``extract do local``, and each cell extracts in its own run folder.
+     - ``extract-9``.
+   * - DR-35
+     - Found while building: the RC recipe's ``extresist`` adds each coupling capacitor to its
+       net's network nodes while ``ext2spice`` keeps the coupling capacitor too, Magic's issue
+       550, so the RC netlists carry 1.3 to 2 times the C-only netlists' signal capacitance.
+     - high
+     - None. The recipe is the specification's, and signoff simulates the same netlists, so the
+       rc library holds them. The report gives the size beside the C-only figures.
+     - ``reports/extraction.md``.
+   * - DR-36
+     - Found while building: Magic writes an extraction's capacitors in an order that changes
+       from run to run, so the deck cache missed for the same layout.
+     - medium
+     - The extraction stage sorts and renumbers the capacitors.
+     - ``extract-8``.
+   * - DR-37
+     - Found while building: signoff 1.6c judges the kit median of a library whose ``netlist =``
+       holds an RC extraction as extracted, at 10%, while the locked rc limits give this class
+       15% as ``reference_plain_pct`` on the ground that signoff counts such a library as plain.
+       The rc library's median of 12.19% fails signoff's ``reference`` item.
+     - medium
+     - The item stands open under a ``tool:`` row, and a ``[[goal]]`` in ``signoff/hd_rc.toml``
+       holds signoff's own figure to the locked 15%. No bound is changed.
+     - Signoff's run on ``signoff/hd_rc.toml``, in ``reports/extraction.md``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

@@ -233,4 +233,16 @@ test leakage-3.6 {a2111oi_1 at 100 C: states spread more than 5 pA x VDD} -body 
     expr {[spread $a100] > 5e-12 * [dict get $c100 vdd] * 1e9}
 } -result 1
 
+# leakage of an extraction
+# The rails' milliohm resistors bury femtoampere currents in rounding, so the deck holds the
+# devices alone on their nets, with the extraction's junction geometry.
+test leakage-rc-1 {an extraction's leakage deck holds its devices on nets and no R or C, and its currents close} -body {
+    set rec [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__nand2_1 [file join [file dirname [info script]] cases rc_nand2_1.spice]]]
+    set d [strand::leakage::deck $rec $c25]
+    set text [dict get $d text]
+    set done [strand::leakage::collect $rec $c25 $d [lindex [strand::runner::run [list $d] -label "leakage test"] 0]]
+    list [regexp -line {^R\S* } $text] [regexp -line {^C\S* } $text] [regexp {\.t[0-9]} $text] [regexp {ad=0\.26 pd=2\.52} $text] \
+        [llength [dict get $done leakage]]
+} -result {0 0 0 1 4}
+
 cleanupTests

@@ -90,4 +90,47 @@ test ccc-3 {fa_1: two outputs, four CCCs} -body {
     list [dict get $r inputs] [dict get $r outputs] [llength [dict get $r cccs]]
 } -result {{A B CIN} {COUT SUM} 4}
 
+# an extraction
+test netlist-rc-1 {an extraction's devices name nets, its R and C lines are counted, and an internal net is read at one of its nodes} -body {
+    set r [strand::netlist::read sky130_fd_sc_hd__a2111oi_1 [file join [file dirname [info script]] cases rc_a2111oi_1.spice]]
+    set nodes [lsort -unique [concat {*}[lmap d [dict get $r devices] {list [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b]}]]]
+    list [llength [dict get $r devices]] [dict get $r parasitics] [lsearch -all -inline $nodes *.*] \
+        [dict get $r probe a_568_47] [dict exists $r probe Y] [dict get $r signals]
+} -result {10 {R 76 C 106} {} a_568_47.t0 0 {A1 A2 B1 C1 D1 Y}}
+test netlist-rc-2 {the extraction's CCCs and pins equal the plain netlist's} -body {
+    set rc [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__a2111oi_1 [file join [file dirname [info script]] cases rc_a2111oi_1.spice]]]
+    set plain [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__a2111oi_1 [dict get [strand::corner::kit] spice]]]
+    list [expr {[dict get $rc inputs] eq [dict get $plain inputs]}] [expr {[dict get $rc outputs] eq [dict get $plain outputs]}] \
+        [llength [dict get $rc cccs]] [llength [dict get $plain cccs]]
+} -result {1 1 1 1}
+test netlist-rc-3 {an R line without a value fails} -body {
+    set f [file tempfile path /tmp/strand_netlist_rc.spice]
+    puts $f ".subckt c A VGND VNB VPB VPWR Y\nX0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nR0 A A.t0\n.ends"
+    close $f
+    catch {strand::netlist::read c $path} m
+    file delete $path
+    set m
+} -match glob -result {netlist: *:3: cell c: element 'R0' is not two nodes and a value: 'R0 A A.t0'}
+
+test netlist-include-1 {a file of includes reads as the file it names} -body {
+    set dir [file join [makeDirectory strand_include]]
+    set f [open $dir/cells.spice w]
+    puts $f "* the cells\n.include \"[file join [strand::root] tests cases rc_nand2_1.spice]\""
+    close $f
+    set a [strand::netlist::read sky130_fd_sc_hd__nand2_1 $dir/cells.spice]
+    set b [strand::netlist::read sky130_fd_sc_hd__nand2_1 [file join [strand::root] tests cases rc_nand2_1.spice]]
+    removeDirectory strand_include
+    list [string equal [dict get $a text] [dict get $b text]] [llength [dict get $a devices]]
+} -result {1 4}
+
+test netlist-include-2 {an include of a missing file fails with its path} -body {
+    set dir [file join [makeDirectory strand_include]]
+    set f [open $dir/cells.spice w]
+    puts $f ".include \"nothere.spice\""
+    close $f
+    catch {strand::netlist::read nand2_1 $dir/cells.spice} m
+    removeDirectory strand_include
+    set m
+} -match glob -result {netlist: */nothere.spice cannot be read}
+
 cleanupTests

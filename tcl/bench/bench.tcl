@@ -6,8 +6,22 @@ namespace eval strand::bench {
     variable keep_off 0.05
 }
 
-proc strand::bench::lib_path {corner} {
-    return [file join [strand::root] liberty plain [dict get $corner name] strand_hd.lib]
+proc strand::bench::lib_path {corner {kind plain}} {
+    return [file join [strand::root] liberty $kind [dict get $corner name] strand_hd.lib]
+}
+
+# One file holding every default cell's extraction of KIND, for the benches that read all cells
+# from one netlist file as signoff hands them.
+proc strand::bench::combined_netlist {kind} {
+    set out [file join [strand::root] build [expr {$kind eq "rc" ? "rc" : "rc_c"}] cells.spice]
+    set text ""
+    foreach cell $strand::flow::cells {
+        set strand::flow::netlist $kind
+        set f [open [strand::flow::netfile $cell]]; append text [read $f] \n; close $f
+    }
+    set f [open $out.[pid].tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $out.[pid].tmp $out
+    return $out
 }
 
 # Liberty file as statements
@@ -309,14 +323,18 @@ proc strand::bench::run {name o} {
     if {$cname eq "" && [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} { set cname $::env(SIGNOFF_CORNER) }
     if {$cname eq ""} { set cname $strand::flow::corner }
     set corner [strand::corner::load $cname]
+    set kind [dict get $o -kind]
+    set strand::flow::netlist $kind
     set netfile [dict get $o -netlist]
+
     # signoff's netlists and model header
     if {$netfile eq "" && [info exists ::env(SIGNOFF_NETLIST)]} { set netfile $::env(SIGNOFF_NETLIST) }
+    if {$netfile eq "" && $kind ne "plain"} { set netfile [combined_netlist $kind] }
     if {[info exists ::env(SIGNOFF_HEADER)]} {
         set f [open $::env(SIGNOFF_HEADER)]; dict set corner modeltext [string trim [read $f]]; close $f
     }
     set lib [dict get $o -lib]
-    if {$lib eq ""} { set lib [lib_path $corner] }
+    if {$lib eq ""} { set lib [lib_path $corner $kind] }
     switch -- $name {
         unseen { unseen $corner $lib $netfile }
         paths {
@@ -326,17 +344,17 @@ proc strand::bench::run {name o} {
         leakage { strand::leakbench::bench $corner $lib $netfile }
         function - arcs - mapping {
             # These benches simulate nothing, so signoff runs them once. With -all they judge
-            # every committed plain library against its own corner's shipped Liberty.
+            # every committed library of the kind against its own corner's shipped Liberty.
             set pairs {}
             if {![dict get $o -all]} {
                 lappend pairs $lib $corner
             } else {
-                foreach dir [lsort [glob -nocomplain -type d -directory [file join [strand::root] liberty plain] *]] {
+                foreach dir [lsort [glob -nocomplain -type d -directory [file join [strand::root] liberty $kind] *]] {
                     set f [file join $dir strand_hd.lib]
                     if {![file exists $f]} { error "bench: $dir holds no strand_hd.lib" }
                     lappend pairs $f [strand::corner::load [file tail $dir]]
                 }
-                if {[llength $pairs] == 0} { error "bench: no committed library under liberty/plain" }
+                if {[llength $pairs] == 0} { error "bench: no committed library under liberty/$kind" }
             }
             foreach {f c} $pairs {
                 puts "library [file tail [file dirname $f]]: $f"
@@ -344,7 +362,8 @@ proc strand::bench::run {name o} {
                     function { strand::proof::bench [list $f] [dict get $c shipped] }
                     arcs {
                         strand::arcdiff::bench $f [dict get $c shipped]
-                        if {[dict get $c name] eq $strand::charlib::corner} { strand::charlib::bench $f [dict get $c shipped] }
+                        # CharLib characterised the kit's plain netlists.
+                        if {$kind eq "plain" && [dict get $c name] eq $strand::charlib::corner} { strand::charlib::bench $f [dict get $c shipped] }
                     }
                     mapping { strand::mapping::bench $f }
                 }

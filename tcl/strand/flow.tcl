@@ -10,12 +10,31 @@ namespace eval strand::flow {
 
     variable corner tt_025C_1v80
 
+    # The netlists characterised: plain, the kit's SPICE, rc, the cells' own extractions with R
+    # and C under build/rc, or c, those with C alone under build/rc_c.
+    variable netlist plain
+
     # cells left out of this run, each with its error
     variable failed [dict create]
 }
 
-proc strand::flow::record_path {corner cell {netlist plain}} {
+proc strand::flow::record_path {corner cell {netlist ""}} {
+    if {$netlist eq ""} { set netlist $strand::flow::netlist }
     return [file join [strand::root] build cells [dict get $corner name] $netlist $cell.dict]
+}
+
+# The netlist file of CELL. An extraction is never replaced by the kit's netlist.
+proc strand::flow::netfile {cell} {
+    variable netlist
+    switch -- $netlist {
+        plain { return [dict get [strand::corner::kit] spice] }
+        rc - c {
+            set f [file join [strand::root] build [expr {$netlist eq "rc" ? "rc" : "rc_c"}] $cell.spice]
+            if {![file readable $f]} { error "flow: no extraction $f of $cell (run bin/strand-scout extract first)" }
+            return $f
+        }
+        default { error "flow: unknown netlist kind $netlist (plain, rc or c)" }
+    }
 }
 
 proc strand::flow::save {corner rec} {
@@ -59,11 +78,9 @@ proc strand::flow::isolated {stage recs corner} {
 # Netlist, CCC, logic and arcs of each cell, the logic decks of all cells at once. Only the
 # library's run saves records, so that a bench or a stage run alone never overwrites a whole one.
 proc strand::flow::logic {cells corner} {
-    set kit [strand::corner::kit]
-    set netfile [dict get $kit spice]
     set recs {}
     foreach cell $cells {
-        set rec [strand::netlist::read $cell $netfile]
+        set rec [strand::netlist::read $cell [netfile $cell]]
         lappend recs [strand::ccc::build $rec]
     }
     set res [strand::runner::run [lmap rec $recs {strand::logic::deck $rec $corner}] -label logic]
@@ -101,16 +118,15 @@ proc strand::flow::tristate {recs corner} {
 proc strand::flow::write {corner recs file {target "make lib"}} {
     file mkdir [file dirname $file]
     strand::liberty::write $corner $recs $file -target $target \
-        -generator "bin/strand-scout [lindex $target end] ($target), corner [dict get $corner name]"
+        -generator "bin/strand-scout [lindex $target 1] ($target), corner [dict get $corner name]"
 }
 
 # The first round: logic, leakage and pin capacitance need only the netlist and its CCCs, so
 # their decks run together. A cell whose deck or figures fail is left out.
 proc strand::flow::first_round {cells corner} {
-    set kit [strand::corner::kit]
     set recs {}
     foreach cell $cells {
-        if {[catch {strand::ccc::build [strand::netlist::read $cell [dict get $kit spice]]} rec]} {
+        if {[catch {strand::ccc::build [strand::netlist::read $cell [netfile $cell]]} rec]} {
             fail $cell $rec
             continue
         }

@@ -107,7 +107,7 @@ proc strand::leakage::deck {rec corner} {
     }
     set text [strand::runner::template leakage_op.sp [dict create \
         CELL $cell LABEL "[dict get $corner name], [llength $inputs] inputs, [dict size $jobs] states" \
-        MODELCARD [strand::runner::modelcard $corner] NETLIST [dict get $rec text] \
+        MODELCARD [strand::runner::modelcard $corner] NETLIST [expr {[dict exists $rec dc_text] ? [dict get $rec dc_text] : [dict get $rec text]}] \
         TEMP [dict get $corner temp] SOURCES [join $sources \n] \
         PORTNODES [join $nodes] SAVES [join $saves] JOBS [join $lines \n]]]
     return [dict create name "leakage [dict get $corner name] $cell" text $text jobs $jobs]

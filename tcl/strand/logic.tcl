@@ -104,6 +104,8 @@ proc strand::logic::deck {rec corner} {
     foreach node [concat $level $other] {
         if {$node in [dict get $rec ports]} {
             set vec [string tolower $node]
+        } elseif {[dict exists $rec probe $node]} {
+            set vec xdut.[string tolower [dict get $rec probe $node]]
         } else {
             set vec xdut.[string tolower $node]
         }

@@ -49,14 +49,34 @@ proc strand::netlist::logical_lines {text} {
     return $out
 }
 
+# The text of FILE with each .include line replaced by the file it names, as ngspice reads it.
+# signoff hands a bench its netlists as a file of includes. Line numbers in later errors count
+# the lines of the expanded text.
+proc strand::netlist::included {file {depth 0}} {
+    if {$depth > 8} { error "netlist: $file: includes nest deeper than 8 files" }
+    if {![file readable $file]} { error "netlist: $file cannot be read" }
+    set f [open $file]
+    set text [::read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(?:"([^"]+)"|'([^']+)'|(\S+))\s*$} $line -> q1 q2 bare]} {
+            set name [string cat $q1 $q2 $bare]
+            set path [file join [file dirname $file] $name]
+            lappend out [string trimright [included $path [expr {$depth + 1}]] \n]
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
 # read one cell
 # A port named as a voltage_map entry is a supply or bias port.
 proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
     variable unit_um
     if {![file readable $file]} { error "netlist: $file cannot be read (cell $cell)" }
-    set f [open $file]
-    set all [::read $f]
-    close $f
+    set all [included $file]
     set physical [split $all \n]
     set lines [logical_lines $all]
 
@@ -107,6 +127,9 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
     set devices {}
     set end ""
     set seen {}
+    set parasitics [dict create R 0 C 0]
+    set probe [dict create]
+    set dclines [list [lindex $lines $i 1]]
     foreach l [lrange $lines [expr {$i + 1}] end] {
         lassign $l n text
         set t [string trim $text]
@@ -118,11 +141,20 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         set tok [regexp -inline -all {\S+} $t]
         set name [lindex $tok 0]
         set letter [string toupper [string index $name 0]]
-        if {$letter ni {X M}} {
-            error "$where: element '$name': unknown or unsupported element letter '[string index $name 0]' (only MOSFETs, as X or M lines, are read)"
-        }
         if {[dict exists $seen $name]} { error "$where: element '$name' appears twice" }
         dict set seen $name 1
+
+        # An extraction's resistors and capacitors stay in the text that is simulated.
+        if {$letter in {R C}} {
+            if {[llength $tok] != 4 || [catch {number [lindex $tok 3]} v] || $v < 0} {
+                error "$where: element '$name' is not two nodes and a value: '$t'"
+            }
+            dict incr parasitics $letter
+            continue
+        }
+        if {$letter ni {X M}} {
+            error "$where: element '$name': unknown or unsupported element letter '[string index $name 0]' (only MOSFETs, as X or M lines, and an extraction's R and C lines are read)"
+        }
         # nodes and model before parameters
         set pos {}
         set params {}
@@ -146,6 +178,15 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
             error "$where: element '$name': parameter without value: '[lindex $pos 5]'"
         }
         lassign $pos d g s b model
+
+        # An extracted terminal node is named after its net before the first dot. Devices name
+        # nets, and one node of each net serves to read its level.
+        foreach t {d g s b} {
+            set node [set $t]
+            set net [lindex [split $node .] 0]
+            if {$net ne $node && ![dict exists $probe $net]} { dict set probe $net $node }
+            set $t $net
+        }
         for {} {$k < [llength $tok]} {incr k} {
             set p [lindex $tok $k]
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $p -> key value]} {
@@ -166,6 +207,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         set type [expr {[regexp {^sky130_fd_pr__(special_)?nfet_} $model] ? "n" : "p"}]
         set dev [dict create name $name model $model type $type d $d g $g s $s b $b \
             w $size(w) l $size(l)]
+        lappend dclines [join [concat [list $name $d $g $s $b $model] [lrange $tok 6 end]] " "]
         set other [dict remove $params w l]
         if {[dict size $other] > 0} { dict set dev params $other }
         lappend devices $dev
@@ -179,5 +221,15 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         if {$p in $pgnames} { dict set pg $p $p } else { lappend signals $p }
     }
     set text [join [lrange $physical [expr {$start - 1}] [expr {$end - 1}]] \n]
-    return [dict create cell $cellname ports $ports pg $pg signals $signals devices $devices text $text]
+    set rec [dict create cell $cellname ports $ports pg $pg signals $signals devices $devices text $text]
+    if {[dict get $parasitics R] + [dict get $parasitics C] > 0} {
+        foreach p $ports { dict unset probe $p }
+        dict set rec parasitics $parasitics
+        dict set rec probe $probe
+
+        # At DC an extraction's resistors carry femtoamperes, and its rails' milliohm resistors
+        # bury such currents in rounding, so leakage runs on the devices alone, on their nets.
+        dict set rec dc_text [join [concat $dclines [list .ends]] \n]
+    }
+    return $rec
 }

@@ -22,6 +22,8 @@ namespace eval strand::runner {
         {^[0-9]+ ?: condition met: stop  when v\([a-z0-9_]+\) [<>] [-+0-9.eE]+$}
         {^doAnalyses: pause requested$}
         {^tran simulation interrupted$}
+        {^Note: Starting dynamic gmin stepping$}
+        {^Note: Dynamic gmin stepping completed$}
     }
     variable version ""
     variable filehash [dict create]
@@ -325,8 +327,9 @@ proc strand::runner::run {decks args} {
             set here [pwd]
             cd $wdir
             # Point SPICE_USERINIT_DIR at the worker's folder, so that ngspice never reads a
-            # caller's .spiceinit.
-            set ch [open [list |env SPICE_USERINIT_DIR=$wdir ngspice -b deck.sp 2>@1] r]
+            # caller's .spiceinit. Keep stderr apart, since its notes can land in the middle of
+            # a result line on stdout.
+            set ch [open [list |env SPICE_USERINIT_DIR=$wdir ngspice -b deck.sp 2> [file join $wdir stderr.txt]] r]
             cd $here
             fconfigure $ch -blocking 0 -translation auto
             dict set pool running $ch [list $i $w [clock milliseconds]]
@@ -354,6 +357,7 @@ proc strand::runner::run {decks args} {
             dict set stats by_label $lab [list [expr {[lindex $prev 0] + 1}] [expr {[lindex $prev 1] + $nj}] [expr {[lindex $prev 2] + $secs}]]
             set out [dict get $outputs $ch]
             dict unset outputs $ch
+            set f [open [file join $rundir w$w stderr.txt]]; append out \n [read $f]; close $f
             if {[catch {parse $out [dict get $d jobs] $status} res]} {
                 dict incr pool failed
                 dict incr stats failed
@@ -418,7 +422,7 @@ proc strand::runner::readable {ch} {
             } elseif {[lindex $code 0] eq "CHILDKILLED"} {
                 set status "killed by [lindex $code 2]"
             } else {
-                # stderr is merged into stdout, so any other close error is a fault.
+                # stderr goes to a file of its own, so any other close error is a fault.
                 set status "close: $msg"
             }
         }

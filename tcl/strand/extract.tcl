@@ -1,0 +1,273 @@
+package require Tcl 8.6
+
+namespace eval strand::extract {
+    # output folder under build by mode
+    variable folders {rc rc c rc_c}
+}
+
+# Extract each cell of CELLS from the kit's layout with Magic, one run folder a cell, and write
+# build/rc/<cell>.spice (build/rc_c for -mode c). Magic takes about half a second a cell, so
+# the cells run one after another. Returns a dict from cell to its file and counts. Every cell
+# is tried, and a failure names each cell that failed (error code STRAND CELLS).
+proc strand::extract::run {cells args} {
+    variable folders
+    set opts [dict create -mode rc]
+    foreach {key value} $args {
+        if {![dict exists $opts $key]} { error "extract: unknown option $key" }
+        dict set opts $key $value
+    }
+    set mode [dict get $opts -mode]
+    if {![dict exists $folders $mode]} { error "extract: mode must be rc or c, not '$mode'" }
+    set paths [strand::corner::kit]
+    set out [file join [strand::root] build [dict get $folders $mode]]
+    file mkdir $out
+
+    set results [dict create]
+    set failed [dict create]
+    foreach cell $cells {
+        set cell [fullname $cell [dict get $paths name]]
+        if {[catch {one $cell $mode $paths $out} res]} {
+            # Remove the netlist of an earlier run, which no longer stands for this layout.
+            file delete [file join $out $cell.spice]
+            dict set failed $cell $res
+        } else {
+            dict set results $cell $res
+        }
+    }
+    if {[dict size $failed] > 0} {
+        set lines [lmap {cell msg} $failed {string cat "extract: " $msg}]
+        error [join $lines \n] "" [list STRAND CELLS $failed]
+    }
+    return $results
+}
+
+proc strand::extract::fullname {cell kit} {
+    if {[string match *__* $cell]} { return $cell }
+    return ${kit}__$cell
+}
+
+proc strand::extract::write {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# one cell in its run folder
+proc strand::extract::one {cell mode paths out} {
+    set mag [file join [dict get $paths root] libs.ref [dict get $paths name] mag $cell.mag]
+    if {![file isfile $mag]} { error "$cell: the kit has no layout $mag" }
+    set rcfile [file join [dict get $paths root] libs.tech magic sky130A.magicrc]
+    if {![file isfile $rcfile]} { error "$cell: no Magic setup $rcfile" }
+
+    # fresh run folder
+    set dir [file join $out run $cell]
+    file delete -force $dir
+    file mkdir $dir
+    set resist [expr {$mode eq "rc" ? 1 : 0}]
+    write [file join $dir extract.tcl] \
+        [strand::runner::fill extract magic rc_extract.tcl [dict create MAG $mag OUT $cell.spice RESIST $resist]]
+
+    # Magic reads commands from stdin once its script ends or stops on an error, so stdin is
+    # empty to make it exit rather than wait.
+    set log [file join $dir magic.log]
+    set t0 [clock milliseconds]
+    set here [pwd]
+    cd $dir
+    try {
+        set code [catch {exec magic -dnull -noconsole -rcfile $rcfile extract.tcl >& magic.log < /dev/null} msg opts]
+    } finally {
+        cd $here
+    }
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$code} {
+        set errorcode [dict get $opts -errorcode]
+        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+            error "$cell: Magic exited with status [lindex $errorcode 2] (log $log)"
+        }
+        error "$cell: Magic did not run: $msg"
+    }
+
+    # A script error stops the script but not Magic, which then exits 0.
+    set f [open $log]; set logtext [::read $f]; close $f
+    if {[regexp -line {^Error parsing .*$} $logtext line]} { error "$cell: Magic: $line (log $log)" }
+    set spice [file join $dir $cell.spice]
+    if {![file isfile $spice]} { error "$cell: Magic wrote no netlist (log $log)" }
+    set f [open $spice]; set text [::read $f]; close $f
+    if {![regexp -line -nocase {^\.subckt\s+(\S+)} $text -> name] || $name ne $cell} {
+        error "$cell: Magic wrote no subckt $cell (log $log)"
+    }
+
+    # check, then write and rename
+    set final [file join $out $cell.spice]
+    set temporary $final.[pid].tmp
+    write $temporary [canonical $text]
+    if {[catch {check $cell $temporary [dict get $paths spice]} counts]} {
+        file delete $temporary
+        error $counts
+    }
+    file rename -force $temporary $final
+    return [dict merge [dict create cell $cell mode $mode file $final seconds $seconds] $counts]
+}
+
+# Magic writes the capacitors in an order that changes from run to run. Sort them and number
+# them afresh, so that one layout always gives one text and the deck cache keys hold.
+proc strand::extract::canonical {text} {
+    set kept {}
+    set caps {}
+    set at -1
+    foreach line [split $text \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+            if {$at < 0} { set at [llength $kept] }
+            lappend caps [list $a $b $value]
+            continue
+        }
+        lappend kept $line
+    }
+    if {$at < 0} { return $text }
+    set numbered {}
+    set n 0
+    foreach c [lsort $caps] {
+        lappend numbered "C$n [join $c { }]"
+        incr n
+    }
+    return [join [linsert $kept $at {*}$numbered] \n]
+}
+
+# Magic names the nodes of a net's resistance network NET.t1, NET.n7, and the C-only extraction
+# and the kit's netlist name internal nets a_393_47#. A node's net is the name before the first
+# dot, without the #.
+proc strand::extract::net {node} {
+    return [string trimright [lindex [split $node .] 0] #]
+}
+
+# read an extracted subckt: ports, devices, resistors and capacitors
+proc strand::extract::read {cell file} {
+    if {![file readable $file]} { error "$cell: $file cannot be read" }
+    set f [open $file]; set text [::read $f]; close $f
+
+    set ports ""
+    set devices {}
+    set resistors {}
+    set capacitors {}
+    set inside 0
+    foreach l [strand::netlist::logical_lines $text] {
+        lassign $l n line
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        set tok [regexp -inline -all {\S+} $t]
+        set where "$cell: $file:$n"
+        if {!$inside} {
+            if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {
+                set ports [lrange $tok 2 end]
+                set inside 1
+            }
+            continue
+        }
+        if {[string tolower [lindex $tok 0]] eq ".ends"} { set inside 2; break }
+        set name [lindex $tok 0]
+        switch -- [string toupper [string index $name 0]] {
+            X {
+                # d g s b model, then parameters
+                set k [lsearch -glob [lrange $tok 1 end] *=*]
+                if {$k != 5} { error "$where: device $name: not four nodes and a model" }
+                lassign [lrange $tok 1 5] d g s b model
+                set dev [dict create name $name model $model d $d g $g s $s b $b]
+                foreach p [lrange $tok 6 end] {
+                    if {![regexp {^([A-Za-z_]+)=(\S+)$} $p -> key value]} { error "$where: device $name: parameter '$p'" }
+                    set key [string tolower $key]
+                    if {$key in {w l}} { dict set dev $key [strand::netlist::number $value] }
+                }
+                foreach key {w l} {
+                    if {![dict exists $dev $key]} { error "$where: device $name: no $key=" }
+                }
+                lappend devices $dev
+            }
+            R - C {
+                if {[llength $tok] != 4} { error "$where: element $name: not two nodes and a value" }
+                lassign $tok name a b value
+                set element [dict create name $name a $a b $b value [strand::netlist::number $value]]
+                if {[string toupper [string index $name 0]] eq "R"} {
+                    lappend resistors $element
+                } else {
+                    lappend capacitors $element
+                }
+            }
+            default { error "$where: element $name: only X, R and C lines are expected" }
+        }
+    }
+    if {$inside == 0} { error "$cell: $file has no subckt $cell" }
+    if {$inside == 1} { error "$cell: $file: subckt $cell has no .ends" }
+    return [dict create ports $ports devices $devices resistors $resistors capacitors $capacitors]
+}
+
+# Check an extracted netlist against the kit's netlist and count its elements.
+# Netgen's LVS with the kit's setup counts the R and C elements as devices, so it fails every
+# extraction that has them, and the resistors split each net into its nodes. The devices are
+# compared here instead, each node collapsed to its net.
+proc strand::extract::check {cell file {kitfile ""}} {
+    set paths [strand::corner::kit]
+    set cell [fullname $cell [dict get $paths name]]
+    if {$kitfile eq ""} { set kitfile [dict get $paths spice] }
+    set kit [strand::netlist::read $cell $kitfile]
+    set extracted [read $cell $file]
+
+    # port order
+    if {[dict get $extracted ports] ne [dict get $kit ports]} {
+        error "$cell: port order [dict get $extracted ports] differs from the kit's [dict get $kit ports]"
+    }
+
+    # resistors stay inside their nets
+    foreach r [dict get $extracted resistors] {
+        set a [net [dict get $r a]]
+        set b [net [dict get $r b]]
+        if {$a ne $b} { error "$cell: resistor [dict get $r name] joins two nets, $a and $b" }
+    }
+
+    compare $cell [dict get $extracted devices] [dict get $kit devices]
+
+    # capacitor classes
+    set rails [dict keys [dict get $kit pg]]
+    set classes [dict create signal_rail 0 signal_signal 0 rail_rail 0]
+    foreach c [dict get $extracted capacitors] {
+        set ends [list [net [dict get $c a]] [net [dict get $c b]]]
+        if {"0" in $ends} { error "$cell: capacitor [dict get $c name] goes to ground" }
+        switch [llength [lmap e $ends {expr {$e in $rails ? $e : [continue]}}]] {
+            0 { dict incr classes signal_signal }
+            1 { dict incr classes signal_rail }
+            2 { dict incr classes rail_rail }
+        }
+    }
+    return [dict merge [dict create devices [llength [dict get $extracted devices]] \
+        resistors [llength [dict get $extracted resistors]] \
+        capacitors [llength [dict get $extracted capacitors]]] $classes]
+}
+
+# a device by model, W and L to 1e-6 um, its channel's nets unordered, gate and bulk
+proc strand::extract::key {dev} {
+    set channel [lsort [list [net [dict get $dev d]] [net [dict get $dev s]]]]
+    return [list [dict get $dev model] [format %.6f [dict get $dev w]] [format %.6f [dict get $dev l]] \
+        $channel [net [dict get $dev g]] [net [dict get $dev b]]]
+}
+
+proc strand::extract::describe {key} {
+    lassign $key model w l channel g b
+    return [format "%s w=%g l=%g between %s, gate %s, bulk %s" $model $w $l [join $channel { and }] $g $b]
+}
+
+# match the devices as multisets and name the first that has no partner
+proc strand::extract::compare {cell extracted kit} {
+    set pool [dict create]
+    foreach dev $kit { dict lappend pool [key $dev] [dict get $dev name] }
+    foreach dev $extracted {
+        set k [key $dev]
+        if {![dict exists $pool $k] || [llength [dict get $pool $k]] == 0} {
+            error "$cell: extracted device [dict get $dev name] ([describe $k]) has no match in the kit's netlist"
+        }
+        dict set pool $k [lrange [dict get $pool $k] 1 end]
+    }
+    dict for {k names} $pool {
+        if {[llength $names] > 0} {
+            error "$cell: the kit's device [lindex $names 0] ([describe $k]) has no match in the extraction"
+        }
+    }
+}

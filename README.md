@@ -12,12 +12,13 @@ table is `doc/design_review.rst`, and the reports are in `reports/`.
 ## Commands
 
     make lib      # every default cell at tt_025C_1v80 into build/lib/plain/tt_025C_1v80/strand_hd.lib
-    make check    # the tests, the sample rebuilt afresh, then signoff
+    make check    # the tests, the samples rebuilt afresh, the peer, then signoff
 
-`make check` is the test command. It runs the tcltest files of `tests/`, rebuilds the sample
-library (`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`)
-and runs `signoff run signoff/hd_plain.toml`. `.ci/run` installs the Debian packages the project
-uses and runs `make check`.
+`make check` is the test command. It runs the tcltest files of `tests/`, extracts the default
+cells with Magic (`make extract`), rebuilds the plain and the rc sample libraries
+(`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`) and runs
+`signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run` installs the Debian
+packages the project uses and runs `make check`.
 
 `make peers` builds a venv of its own under `build/peers/charlib/` from the pins of
 `peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
@@ -35,46 +36,58 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 |---|---|---|
 | `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells | `make lib` |
 | `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells | `make lib CORNER=tt_100C_1v80` |
-| `liberty/sample/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
+| `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
+| `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their extractions | `make lib NETLIST=rc` |
+| `liberty/sample/rc/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, on their extractions | `make sample` |
 
-The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4, and the support cells
+The plain libraries are characterised on the kit's SPICE netlists and the rc library on the
+cells' own Magic 8.3 extractions with R and C (`make extract`, into `build/rc`), which signoff
+simulates too. The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4, and the support cells
 inv_1, nand2_1 and buf_1, which Yosys's `abc -liberty` needs to map any design. Each library is
 committed by copying the file that its command writes under `build/lib/`, and its header names
 that command. signoff judges both full libraries whole at every landing. CI rebuilds only the
 sample, and signoff's `rebuilt` check holds the committed sample to the fresh one.
+
+The rc library's kit median is 12.19% (`reports/extraction.md`). The locked rc limits take 15%
+for this class, while signoff 1.6c judges an extraction at its 10% bar for extracted netlists,
+so signoff's `reference` item stands open under a `tool:` row and a `[[goal]]` in
+`signoff/hd_rc.toml` holds the figure to 15%.
 
 A cell whose measurement fails is left out of the library with its error printed. The run goes
 on, writes the other cells and exits non-zero naming every cell left out.
 
 ## Tools the project needs
 
-- Tcl 8.6 and tcllib, ngspice 45, OpenSTA (`sta`), Yosys with its abc, `sha256sum`, gnuplot,
-  Python 3.11 with venv, and `patch`.
+- Tcl 8.6 and tcllib, ngspice 45, Magic 8.3, OpenSTA (`sta`), Yosys with its abc, `sha256sum`,
+  gnuplot, Python 3.11 with venv, and `patch`.
 - The sky130A kit under `$PDK_ROOT` (`libs.ref/sky130_fd_sc_hd` and `libs.tech/combined`).
-- `signoff`, the sign-off command of this machine. `make check` ends with `signoff run
-  signoff/hd_plain.toml`, and only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+- `signoff`, the sign-off command of this machine. `make check` ends with `signoff run` on
+  `signoff/hd_plain.toml` and `signoff/hd_rc.toml`, and only a last line `SIGNOFF PASS` is
+  signed off. `SIGNOFF OPEN`
   means that everything that failed stands in `signoff/pending`, which lists every unmet figure
   and everything of the brief not built yet.
 
 ## The command line
 
-    bin/strand-scout lib [-corner C] [-cells "a2111oi_1 inv_1"] [-out FILE]
-    bin/strand-scout sample [-corner C] [-out FILE]
-    bin/strand-scout liberty [-corner C] [-cells "..."] [-out FILE]
+    bin/strand-scout lib [-corner C] [-cells "a2111oi_1 inv_1"] [-netlist plain|rc|c] [-out FILE]
+    bin/strand-scout sample [-corner C] [-netlist plain|rc|c] [-out FILE]
+    bin/strand-scout extract [-mode rc|c] [CELL ...]
+    bin/strand-scout liberty [-corner C] [-cells "..."] [-netlist plain|rc|c] [-out FILE]
     bin/strand-scout liberty -cells mux2i_2 -into FILE
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
     bin/strand-scout step [-cell CELL]
-    bin/strand-scout bench unseen|paths|leakage|function|arcs|mapping [-lib FILE] [-corner C] [-all 1]
+    bin/strand-scout bench unseen|paths|leakage|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
     bin/strand-scout report leakage|release1 [-corners "tt_025C_1v80 tt_100C_1v80"]
 
 | command | does |
 |---|---|
 | `lib` | characterises the cells at one corner and writes their library |
 | `sample` | the same for the sample cells, with `make sample` in the header |
+| `extract` | Magic's extraction of each cell into `build/rc` (`-mode c`: capacitance alone, into `build/rc_c`), checked against the kit's ports and devices |
 | `liberty` | writes a library from the records that `lib` left in `build/cells` |
 | `liberty -into FILE` | rewrites the named cells' groups inside an existing library from their records and leaves every other byte alone |
 | `function`, `arcs`, `leakage`, `timing` | one stage on one cell, printed |
 | `step` | the transient step's convergence test |
-| `bench` | a bench that signoff runs, printing its figures as `name = value` |
+| `bench` | a bench that signoff runs, printing its figures as `name = value`; `-kind rc` judges the rc library on the extractions |
 | `report leakage` | writes `reports/leakage.md` from the leakage bench at each corner |
 | `report release1` | writes `reports/release1.md` from the last signoff run and its bench logs |

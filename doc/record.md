@@ -40,6 +40,33 @@ units: ns, pF, V and nW, and um for geometry.
 | `devices` | a list of dicts `name model type d g s b w l`, with `type` `n` or `p` and `w`, `l` in um. A device line's other parameters, where it has any, are a dict `params` from name to value as written. |
 | `text` | the `.subckt` ... `.ends` text as it stands in the file |
 
+An extraction (`build/rc/<cell>.spice`) also holds R and C lines and names each node after its
+net before the first dot, as `Y.t1`. Its devices name the nets, and the record gains three keys.
+
+| key | meaning |
+|---|---|
+| `parasitics` | a dict `R C`, the counts of resistors and capacitors |
+| `probe` | a dict from each internal net to one of its nodes, at which the logic stage reads the net's level |
+| `dc_text` | the subckt with the devices alone on their nets and the extraction's junction geometry, which the leakage stage simulates |
+
+## Extraction (`extract.tcl`) and nets (`rc.tcl`)
+
+`strand::extract::run CELLS ?-mode rc|c?` runs Magic on each cell's layout in its own run folder
+(`build/rc/run/<cell>/`) and writes `build/rc/<cell>.spice`, or `build/rc_c/<cell>.spice` for the
+C-only recipe. The port order and the devices, their resistor networks collapsed, must equal the
+kit netlist's. It returns per cell the file and the counts of devices, resistors and capacitors
+by class.
+
+`strand::rc::read FILE` parses an extraction. `strand::rc::nets PARSED ?RAILS?` groups it into
+nets and returns a dict with four keys.
+
+| key | meaning |
+|---|---|
+| `nets` | a dict from net to its record: `rail`, `pin` (the port's name or empty), `nodes`, `ports` (the pin first, then every device terminal), `internal`, `resistors` (`{n1 n2 ohms}`), `kind` (`tree` or `mesh`, of the resistor graph alone), `grounded` (node to farads) and `coupling` (`{port port farads}`, this net's port first) |
+| `grounded` | `{name node rail farads}` for each capacitor from a signal node to a rail |
+| `coupling` | `{name port port farads}` for each capacitor between two signal nets, each end on an internal node moved to its net's port of least resistance |
+| `between_rails` | `{name node node farads}` for each capacitor between two rails |
+
 ## CCCs, logic, function and arcs (`ccc.tcl`, `logic.tcl`, `function.tcl`, `arcs.tcl`)
 
 | key | meaning |

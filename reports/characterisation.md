@@ -8,7 +8,7 @@ inv_1, nand2_1 and buf_1, characterised from the kit's plain SPICE netlists with
 |---|---|---|
 | `liberty/plain/tt_025C_1v80/strand_hd.lib` | 25 C | `make lib` |
 | `liberty/plain/tt_100C_1v80/strand_hd.lib` | 100 C | `make lib CORNER=tt_100C_1v80` |
-| `liberty/sample/tt_025C_1v80/strand_hd.lib` | 25 C | `make sample` |
+| `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | 25 C | `make sample` |
 
 ## Runs
 
@@ -113,6 +113,25 @@ small cell share, differ.
 Each job is two transients, one an edge, each from the DC operating point. Each transient stops
 once its output is within 1% of VDD of its rail, an ngspice `stop` breakpoint, so its window is
 only a bound. A model load takes about 10 s here.
+
+## The libraries on extractions
+
+The rc library and the library on the C-only extractions were characterised side by side at
+25 C, each on four cores of the same machine, with `STRAND_JOBS=4 taskset -c 4-7 /usr/bin/time
+-v tclsh bin/strand-scout lib -netlist rc` and the same with `-c 0-3` and `-netlist c`, in the
+working tree of the commit that adds the extraction. The rc run took 67 decks from an earlier rc
+run that had left out nand2_1, fa_1 and o2bb2ai_4 (DR-32), so its core-seconds count only the
+rest. The C-only run is cold.
+
+| figure | rc | C-only |
+|---|---|---|
+| wall time | 1,036 s | 1,021 s |
+| ngspice core-seconds | 3,941 | 3,897 |
+| decks run, one model load each | 79 | 154 |
+| decks served from the cache | 67 | 1 |
+| peak memory of the process tree's largest member (GNU time) | 81.1 MB | 81.0 MB |
+
+Their kit medians and netlists are in `reports/extraction.md`.
 
 ## CI on two cores
 
