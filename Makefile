@@ -43,10 +43,20 @@ test: setup
 	$(STAMP) end
 
 # both libraries, each verdict kept for .ci/run
-signoff: setup extract
+signoff: setup extract ext
 	$(STAMP) start
 	signoff run signoff/hd_plain.toml | tee build/signoff_plain.out; test "$${PIPESTATUS[0]}" = 0
 	signoff run signoff/hd_rc.toml | tee build/signoff_rc.out; test "$${PIPESTATUS[0]}" = 0
 	$(STAMP) end
 
-check: test extract sample peers signoff
+check: ext-test test extract sample peers signoff
+
+# the numerical extension strandnum, into build/ext, and its ctest tests
+.PHONY: ext ext-test
+ext:
+	$(STAMP) start
+	cmake -S ext -B build/ext -DCMAKE_BUILD_TYPE=Release && cmake --build build/ext -j 2
+	$(STAMP) end
+
+ext-test: ext
+	ctest --test-dir build/ext --output-on-failure

@@ -51,8 +51,13 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The one-port ``y1`` misses every coupling capacitor of a net and, on ebufn_4's Z with the
        driver off, the node behind the conducting output transistors.
      - high
-     - Pin capacitance from the driving-point view of each pin.
-     - Not built yet (issue "Release 2, pin capacitance and playback").
+     - The driving-point view of each pin grounds each coupling capacitor at its own node, loads
+       each device terminal with its linearised capacitance at the view's DC state and, through a
+       conducting channel, reaches a lumped node for the net behind it.
+     - ``view-1`` to ``view-6``, with ``view-6`` holding a2111oi_1's A1 to an AC run of the full
+       extraction. The ebufn_4 Z views run in the ``reduction`` bench of signoff's run on
+       ``signoff/hd_rc.toml``. ``spec:pincap`` is not built yet (issue "Release 2, pin
+       capacitance and playback").
    * - DR-6
      - mux2i_2's S and fa_1's inputs reach their outputs by paths of both parities, where a sense
        cross-check would stop the run.
@@ -66,14 +71,17 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - The locked rc limits take 15% for delays and transitions of RC-extracted netlists, with
        the measured reason beside the figure.
-     - Not built yet (issue "Release 2, extraction").
+     - Signoff's run on ``signoff/hd_rc.toml`` and ``reports/extraction.md``, where the rc
+       library's median lies at 12.19%. DR-37 gives how signoff 1.6c judges it.
    * - DR-8
      - o2bb2ai_4's B1 net has 9 ports and Y 13. An order of 2 matches no block moment, drops DC
        paths to some gates and gives a playback that cannot switch.
      - high
      - The order is ``q = k·p`` with ``k`` at least 1, and a playback that does not trigger
-       counts as that order falling short.
-     - Not built yet (issues "Release 2, the numerics" and "Release 2, pin capacitance and
+       counts as that order falling short. ``prima`` builds its columns block by block, so that
+       ``k = 1`` keeps the DC admittance of every port.
+     - ctest ``test_prima`` (a 3-port star keeps its DC admittance at ``k = 1``). The playback
+       and the order search are not built yet (issue "Release 2, pin capacitance and
        playback").
    * - DR-9
      - ``abc -liberty`` on the five cells alone fails with "Cannot find inverter gate in the
@@ -124,9 +132,8 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - A fresh CMake tree inside the copy, path-free cache keys, and a rebuild of only what the
        patch touches.
-     - ``runner-key-2``, and the sense faults rebuilt inside signoff's copy (signoff's
-       ``faults`` check). The fresh CMake tree for ``moment_drop_loads_*`` is not built yet
-       (issue "Release 2, the numerics").
+     - ``runner-key-2``, and the sense faults and ``moment_drop_loads_moments`` rebuilt inside
+       signoff's copy (signoff's ``faults`` check), the last with a fresh CMake tree.
    * - DR-16
      - An extracted order-search deck would hold about 770 MB of vectors a worker.
      - medium
@@ -203,14 +210,15 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - A capacitor from a signal node to a rail is grounded capacitance at that node, and
        ``prima``, ``poles`` and ``min_eig`` refuse a net with no capacitance.
-     - Not built yet (issues "Release 2, extraction" and "Release 2, the numerics").
+     - ``rc-4``, ``rc-14`` and ``rc-16``, and ``strandnum-6.4``.
    * - DR-26
      - On ebufn_4's Z with TE_B = 1 and A = 0, the four data NMOS close loops into one node, so
        ``tree_moments`` refuses the pin it must serve.
      - high
      - The assembled view is classified, and loops and rail paths go to ``mna_moments`` with
        ``y0`` kept.
-     - Not built yet (issue "Release 2, the numerics").
+     - ``view-2`` and ``view-3``, ``strandnum-2.2``, and ebufn_4's Z at A = 0 and A = 1 in the
+       ``reduction`` bench of signoff's run on ``signoff/hd_rc.toml``.
    * - DR-27
      - A ``k = 1`` playback candidate that never switches fails its ``.meas``, and the parser
        rejects the whole deck with the other candidates.
@@ -294,6 +302,35 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The item stands open under a ``tool:`` row, and a ``[[goal]]`` in ``signoff/hd_rc.toml``
        holds signoff's own figure to the locked 15%. No bound is changed.
      - Signoff's run on ``signoff/hd_rc.toml``, in ``reports/extraction.md``.
+   * - DR-38
+     - Found while building: sparse LU leaves ``y0`` of a net with no path to a rail near 1e-13
+       of its natural size instead of zero, and a difference relative to zero has no meaning, so
+       the moment check put fa_1's B at 176 times its bound.
+     - medium
+     - A moment is compared with the larger of itself and 1e-3 of its natural size
+       ``y1·tau^(k-1)``, ``tau = |y2 / y1|``, taken from either side.
+     - ``reduction-1.3`` and ``reduction-1.5``.
+   * - DR-39
+     - Found while building: on stiff random multiport nets PRIMA gave spurious right-half-plane
+       poles, and the pole at the origin of a net with no shunt drifted across.
+     - high
+     - For a net with no shunt the first column of X is the exact common mode. ``poles`` drops
+       eigenvalues whose eigenvectors hold no charge and takes each real part from the symmetric
+       part of ``G~``.
+     - ctest ``test_prima`` and ``test_spectra`` (the pole at the origin of a singular ``G~``),
+       and ``reduction.nonpassive_nets`` in signoff's run on ``signoff/hd_rc.toml``.
+   * - DR-40
+     - Found while building: a driving-point view that reaches a rail takes each channel as its
+       ``gds``, which leaves out the kit's drain and source series resistance, so ``y0`` lies 14%
+       to 24% above the AC run's conductance and ``y1`` 5% under to 4% over. A coupling
+       capacitor with both ends in one view is left out, which is exact for ``y1`` only where no
+       channel reaches a rail.
+     - medium
+     - None yet. The moment and passivity checks compare the reduction with the same view, so
+       they do not depend on it. Pin capacitance takes only input pins and a three-state output
+       with its driver off, whose views reach no rail.
+     - ``view-2``. The pin capacitance check is not built yet (issue "Release 2, pin
+       capacitance and playback").
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

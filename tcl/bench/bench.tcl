@@ -342,6 +342,7 @@ proc strand::bench::run {name o} {
             strand::paths::run $lib $corner $netfile
         }
         leakage { strand::leakbench::bench $corner $lib $netfile }
+        reduction { strand::reduction::bench $corner $lib $netfile }
         function - arcs - mapping {
             # These benches simulate nothing, so signoff runs them once. With -all they judge
             # every committed library of the kind against its own corner's shipped Liberty.

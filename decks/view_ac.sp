@@ -1,0 +1,20 @@
+* strand-scout driving-point admittance: @CELL@, @LABEL@
+* Y of one pin at a DC state from an AC run at one frequency. A held pin takes the AC volt on
+* its own source. A pin left to settle takes an AC ampere from a current source of no DC value.
+@MODELCARD@
+@NETLIST@
+.temp @TEMP@
+.option noinit
+@SOURCES@
+XDUT @PORTNODES@ @CELL@
+.control
+set norefvalue
+ac lin 1 @FREQUENCY@ @FREQUENCY@
+let strand_y = @ADMITTANCE@
+let strand_c = imag(strand_y) / (2 * pi * @FREQUENCY@)
+let strand_g = real(strand_y)
+echo "R ac c = $&strand_c"
+echo "R ac g = $&strand_g"
+quit
+.endc
+.end

@@ -12,13 +12,14 @@ table is `doc/design_review.rst`, and the reports are in `reports/`.
 ## Commands
 
     make lib      # every default cell at tt_025C_1v80 into build/lib/plain/tt_025C_1v80/strand_hd.lib
-    make check    # the tests, the samples rebuilt afresh, the peer, then signoff
+    make check    # the extension and the tests, the samples rebuilt afresh, the peer, then signoff
 
-`make check` is the test command. It runs the tcltest files of `tests/`, extracts the default
-cells with Magic (`make extract`), rebuilds the plain and the rc sample libraries
-(`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`) and runs
-`signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run` installs the Debian
-packages the project uses and runs `make check`.
+`make check` is the test command. It builds the numerical extension `strandnum` into
+`build/ext` and runs its ctest tests (`make ext-test`), runs the tcltest files of `tests/`,
+extracts the default cells with Magic (`make extract`), rebuilds the plain and the rc sample
+libraries (`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make
+peers`) and runs `signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run`
+installs the Debian packages the project uses and runs `make check`.
 
 `make peers` builds a venv of its own under `build/peers/charlib/` from the pins of
 `peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
@@ -60,12 +61,12 @@ on, writes the other cells and exits non-zero naming every cell left out.
 
 - Tcl 8.6 and tcllib, ngspice 45, Magic 8.3, OpenSTA (`sta`), Yosys with its abc, `sha256sum`,
   gnuplot, Python 3.11 with venv, and `patch`.
+- CMake, g++, SWIG 4 and Eigen 3 for the numerical extension `strandnum` (`ext/`, `make ext`).
 - The sky130A kit under `$PDK_ROOT` (`libs.ref/sky130_fd_sc_hd` and `libs.tech/combined`).
 - `signoff`, the sign-off command of this machine. `make check` ends with `signoff run` on
   `signoff/hd_plain.toml` and `signoff/hd_rc.toml`, and only a last line `SIGNOFF PASS` is
-  signed off. `SIGNOFF OPEN`
-  means that everything that failed stands in `signoff/pending`, which lists every unmet figure
-  and everything of the brief not built yet.
+  signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
+  which lists every unmet figure and everything of the brief not built yet.
 
 ## The command line
 
@@ -76,8 +77,8 @@ on, writes the other cells and exits non-zero naming every cell left out.
     bin/strand-scout liberty -cells mux2i_2 -into FILE
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
     bin/strand-scout step [-cell CELL]
-    bin/strand-scout bench unseen|paths|leakage|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
-    bin/strand-scout report leakage|release1 [-corners "tt_025C_1v80 tt_100C_1v80"]
+    bin/strand-scout bench unseen|paths|leakage|reduction|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
+    bin/strand-scout report leakage|release1|extraction|reduction [-corners "tt_025C_1v80 tt_100C_1v80"]
 
 | command | does |
 |---|---|
@@ -91,3 +92,5 @@ on, writes the other cells and exits non-zero naming every cell left out.
 | `bench` | a bench that signoff runs, printing its figures as `name = value`; `-kind rc` judges the rc library on the extractions |
 | `report leakage` | writes `reports/leakage.md` from the leakage bench at each corner |
 | `report release1` | writes `reports/release1.md` from the last signoff run and its bench logs |
+| `report extraction` | writes `reports/extraction.md` from the extractions and the reference tables of signoff's runs |
+| `report reduction` | writes `reports/reduction.md` from the `reduction` bench of the last signoff run on `signoff/hd_rc.toml` |

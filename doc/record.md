@@ -67,6 +67,36 @@ nets and returns a dict with four keys.
 | `coupling` | `{name port port farads}` for each capacitor between two signal nets, each end on an internal node moved to its net's port of least resistance |
 | `between_rails` | `{name node node farads}` for each capacitor between two rails |
 
+## Driving-point views (`view.tcl`) and the reduction bench (`tcl/bench/reduction.tcl`)
+
+`strand::view::driving CELL PIN STATE ?-netlist FILE? ?-corner NAME?` assembles the view of a
+pin at a DC state, given as a dict from pin to 0 or 1. One ngspice `.op` of the full extraction
+(`decks/view_op.sp`) prints each device's BSIM4 values, and the view takes the pin's wires, its
+grounded capacitors, its coupling capacitors grounded at their own nodes and the device
+terminals' capacitances. A gate takes `cgg + cgdo + cgso + cgbo`, a drain `cdd + cgdo + capbd`
+and a source `css + cgso + capbs`. A channel conducts when its `gds` is at least 1 µS, and then
+joins the terminal to a lumped node holding the net beyond it, or to ground as a shunt where that
+net is a rail or a held pin. Every pin that reaches only gates must be in the state. A
+three-state output with its driver off must be given a level too.
+
+| key | meaning |
+|---|---|
+| `name`, `nodes`, `resistors`, `shunts`, `caps`, `ports` | the network as `strandnum` takes it, in kOhm, mS and fF, the pin as node 0 and its only port |
+| `named` | node index to extracted node, or to the net of a lumped node |
+| `kind` | `tree` or `mesh`, of the assembled view with ground as one more node |
+| `rail` | 1 when a channel reaches a rail or a held pin, so that `y0` is not zero |
+| `channels`, `lumped`, `dropped` | the conducting channels, the lumped nets, and the coupling capacitors with both ends in the view, which are left out |
+
+`strand::view::admittance` gives the same pin's capacitance and conductance from an AC run of
+the full extraction at 1 MHz (`decks/view_ac.sp`).
+
+The `reduction` bench views every pin of each cell of the library with all inputs low, and a
+three-state output also in each state that disables it, held low. A tree that reaches no rail
+takes its moments `y0` to `y3` from `strandnum::tree_moments` and any other view from
+`strandnum::mna_moments`. PRIMA with four columns must match them within 1e-6, and its model
+must be passive. The bench prints one line a view and the figures `views`,
+`moment_worst_share` and `nonpassive_nets`.
+
 ## CCCs, logic, function and arcs (`ccc.tcl`, `logic.tcl`, `function.tcl`, `arcs.tcl`)
 
 | key | meaning |
