@@ -1,10 +1,12 @@
 SHELL := /bin/bash
 CORNER  ?= tt_025C_1v80
 NETLIST ?= plain
+# BENCH_CELLS=sample has the simulating benches judge the sample cells alone, as CI does
+BENCH_CELLS ?=
 TCLSH   ?= tclsh
 STAMP    = @echo "== $@: $$(date -u +%H:%M:%S)"
 
-.PHONY: setup lib extract sample check test peers signoff
+.PHONY: setup lib extract sample reduce check test peers signoff
 
 setup:
 	@mkdir -p build
@@ -23,11 +25,19 @@ extract: setup
 	$(TCLSH) bin/strand-scout extract -mode c
 	$(STAMP) end
 
-# the samples that CI rebuilds afresh, into build/lib/sample/plain and build/lib/sample/rc
-sample: setup extract
+# the samples that CI rebuilds afresh, into build/lib/sample/plain and build/lib/sample/rc, and
+# the sample cells' reduced netlists, into build/reduced
+sample: setup extract ext
 	$(STAMP) start
 	$(TCLSH) bin/strand-scout sample
 	$(TCLSH) bin/strand-scout sample -netlist rc
+	$(TCLSH) bin/strand-scout reduce -sample 1
+	$(STAMP) end
+
+# every default cell's reduced netlist, each net's order chosen by playback
+reduce: setup extract ext
+	$(STAMP) start
+	$(TCLSH) bin/strand-scout reduce
 	$(STAMP) end
 
 # CharLib as a peer on the combinational cells, into build/peers/charlib
@@ -45,8 +55,8 @@ test: setup
 # both libraries, each verdict kept for .ci/run
 signoff: setup extract ext
 	$(STAMP) start
-	signoff run signoff/hd_plain.toml | tee build/signoff_plain.out; test "$${PIPESTATUS[0]}" = 0
-	signoff run signoff/hd_rc.toml | tee build/signoff_rc.out; test "$${PIPESTATUS[0]}" = 0
+	STRAND_BENCH_CELLS=$(BENCH_CELLS) signoff run signoff/hd_plain.toml | tee build/signoff_plain.out; test "$${PIPESTATUS[0]}" = 0
+	STRAND_BENCH_CELLS=$(BENCH_CELLS) signoff run signoff/hd_rc.toml | tee build/signoff_rc.out; test "$${PIPESTATUS[0]}" = 0
 	$(STAMP) end
 
 check: ext-test test extract sample peers signoff

@@ -9,12 +9,7 @@
 XDUT @PORTNODES@ @CELL@
 .control
 set norefvalue
-ac lin 1 @FREQUENCY@ @FREQUENCY@
-let strand_y = @ADMITTANCE@
-let strand_c = imag(strand_y) / (2 * pi * @FREQUENCY@)
-let strand_g = real(strand_y)
-echo "R ac c = $&strand_c"
-echo "R ac g = $&strand_g"
+@JOBS@
 quit
 .endc
 .end

@@ -11,7 +11,6 @@
 XDUT @PORTNODES@ @CELL@
 .control
 set norefvalue
-op
 @JOBS@
 quit
 .endc

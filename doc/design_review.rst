@@ -54,10 +54,9 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The driving-point view of each pin grounds each coupling capacitor at its own node, loads
        each device terminal with its linearised capacitance at the view's DC state and, through a
        conducting channel, reaches a lumped node for the net behind it.
-     - ``view-1`` to ``view-6``, with ``view-6`` holding a2111oi_1's A1 to an AC run of the full
-       extraction. The ebufn_4 Z views run in the ``reduction`` bench of signoff's run on
-       ``signoff/hd_rc.toml``. ``spec:pincap`` is not built yet (issue "Release 2, pin
-       capacitance and playback").
+     - ``view-1`` to ``view-12.2``, ``pincap-1`` to ``pincap-6``, and ``spec:pincap`` in
+       signoff's run on ``signoff/hd_rc.toml``, every input at every state and ebufn_4's Z with
+       its driver off against AC runs of the full extraction.
    * - DR-6
      - mux2i_2's S and fa_1's inputs reach their outputs by paths of both parities, where a sense
        cross-check would stop the run.
@@ -80,9 +79,9 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The order is ``q = k·p`` with ``k`` at least 1, and a playback that does not trigger
        counts as that order falling short. ``prima`` builds its columns block by block, so that
        ``k = 1`` keeps the DC admittance of every port.
-     - ctest ``test_prima`` (a 3-port star keeps its DC admittance at ``k = 1``). The playback
-       and the order search are not built yet (issue "Release 2, pin capacitance and
-       playback").
+     - ctest ``test_prima`` (a 3-port star keeps its DC admittance at ``k = 1``),
+       ``playback-orders-1`` and ``playback-orders-2``, and the q = 2 study of
+       ``reports/reduction.md``.
    * - DR-9
      - ``abc -liberty`` on the five cells alone fails with "Cannot find inverter gate in the
        library".
@@ -225,7 +224,7 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - The playback job prints a tagged no-trigger line with ngspice's reason, accepted in
        playback decks only.
-     - Not built yet (issue "Release 2, pin capacitance and playback").
+     - ``runner-tagged-1`` to ``runner-tagged-3`` and ``playback-deck-1``.
    * - DR-28
      - A left-out TE_B -> Z enable arc leaves a ``paths`` chain with nothing to time, and
        ``arcs_shipped`` reports the project's gap as a finding.
@@ -331,6 +330,47 @@ review of the plan has one row below, with the test or run that covers it. Tests
        with its driver off, whose views reach no rail.
      - ``view-2``. The pin capacitance check is not built yet (issue "Release 2, pin
        capacitance and playback").
+   * - DR-41
+     - Found while building: the driving-point view held every net outside it, but a net that no
+       conducting channel joins to a rail or a held pin floats and follows the pin through its
+       capacitance. a2111oi_1's C1 came 9.23 times the bound above its AC run.
+     - high
+     - Floating groups of nets take their potentials from zero charge at low frequency, and each
+       view node's capacitance takes the charge they share.
+     - ``view-7`` to ``view-11``, ``pincap-4`` and ``pincap-5``.
+   * - DR-42
+     - Found while building: ngspice reports a BSIM4 device's intrinsic capacitances in its own
+       frame, with drain and source swapped where it runs reversed, while Magic names them by
+       layout. ebufn_4's Z came 0.58 of the bound off its AC run.
+     - high
+     - The ``.op`` prints ``vds``, and a reversed device's drain and source terms are swapped back.
+     - ``view-12.1``, ``view-12.2`` and ``pincap-6``.
+   * - DR-43
+     - Found while building: at ``k = 1`` a net with no path to a rail has a singular ``G~``, and
+       its common mode, eliminated exactly, takes the net's whole capacitance to the rails with
+       it. Every driven output needs ``k = 2``. An input pin passes its playback at ``k = 1``,
+       since the characterisation drives it from an ideal source.
+     - medium
+     - None in the reduction, whose order the playback chooses. The library's pin capacitance
+       comes from ``y1`` of the full extraction's views.
+     - The orders in ``reports/reduction.md``.
+   * - DR-44
+     - Found while building: ebufn_4's TE_B and its internal enable net lie on no combinational
+       arc, so the order search had no training point for them and took ``k = 1`` untried.
+     - high
+     - The order search trains on the three-state arcs too.
+     - The orders of ebufn_4 in ``reports/reduction.md``, and ``spec:playback``.
+   * - DR-45
+     - Found while building: a net's PRIMA model of ``q = k·p`` columns is realised as ``q`` state
+       nodes joined densely to each other and to every port, so on these cells' nets, of 4 to 44
+       nodes and 3 to 20 ports, every realisation holds more elements than the net as extracted.
+       o2bb2ai_4's reduced netlist held 5,400 VCCS against the extraction's 739 resistors and
+       capacitors, and four arc points took about four times the extraction's ngspice time.
+     - high
+     - The characterised netlist reduces a net only where its realisation has fewer elements than
+       the extracted net. The netlist with every net at its chosen order is kept beside it for
+       the ``playback`` bench.
+     - The orders table of ``reports/reduction.md`` and ``spec:playback``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

@@ -116,4 +116,24 @@ test bench-scope-3 {the committed library keeps every chain} -body {
     lmap {file spec chain} $kept {file tail $file}
 } -result {chain.v chain_ebufn.v chain_enable.v}
 
+test bench-judged-1 {STRAND_BENCH_CELLS=sample keeps the sample cells and names the rest; unset keeps all} -body {
+    set cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1}
+    set had [info exists ::env(STRAND_BENCH_CELLS)]
+    set ::env(STRAND_BENCH_CELLS) sample
+    set kept [strand::bench::judged $cells]
+    unset ::env(STRAND_BENCH_CELLS)
+    set all [strand::bench::judged $cells]
+    list $kept $all
+} -result {{sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1} {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1}} -output {judged on the sample cells alone (STRAND_BENCH_CELLS=sample): sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__inv_1; not judged here: sky130_fd_sc_hd__fa_1
+}
+
+test bench-judged-2 {a garbled STRAND_BENCH_CELLS, and no sample cell among those given, fail} -body {
+    set ::env(STRAND_BENCH_CELLS) nokit
+    set a [catch {strand::bench::judged sky130_fd_sc_hd__inv_1} m1]
+    set ::env(STRAND_BENCH_CELLS) sample
+    set b [catch {strand::bench::judged sky130_fd_sc_hd__fa_1} m2]
+    unset ::env(STRAND_BENCH_CELLS)
+    list $a $m1 $b $m2
+} -result {1 {bench: STRAND_BENCH_CELLS must be empty or sample, not 'nokit'} 1 {bench: none of sky130_fd_sc_hd__fa_1 is a sample cell}}
+
 cleanupTests

@@ -65,4 +65,12 @@ test flow-isolate-3 {every cell failing writes no library and exits non-zero nam
     list $rc [regexp {no cell left to write} $out] [regexp {1 cell\(s\) left out: sky130_fd_sc_hd__nand2_1} $out] [string length $text]
 } -result {1 1 1 0}
 
+test flow-reduced-1 {a cell with no reduced netlist fails with its name and never falls back to the full extraction} -body {
+    set saved $strand::flow::netlist
+    set strand::flow::netlist reduced
+    set code [catch {strand::flow::netfile sky130_fd_sc_hd__nokit_1} m]
+    set strand::flow::netlist $saved
+    list $code $m
+} -match glob -result {1 {flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__nokit_1.spice of sky130_fd_sc_hd__nokit_1 (run bin/strand-scout reduce first)}}
+
 cleanupTests

@@ -96,7 +96,7 @@ test netlist-rc-1 {an extraction's devices name nets, its R and C lines are coun
     set nodes [lsort -unique [concat {*}[lmap d [dict get $r devices] {list [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b]}]]]
     list [llength [dict get $r devices]] [dict get $r parasitics] [lsearch -all -inline $nodes *.*] \
         [dict get $r probe a_568_47] [dict exists $r probe Y] [dict get $r signals]
-} -result {10 {R 76 C 106} {} a_568_47.t0 0 {A1 A2 B1 C1 D1 Y}}
+} -result {10 {R 76 C 106 X 0} {} a_568_47.t0 0 {A1 A2 B1 C1 D1 Y}}
 test netlist-rc-2 {the extraction's CCCs and pins equal the plain netlist's} -body {
     set rc [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__a2111oi_1 [file join [file dirname [info script]] cases rc_a2111oi_1.spice]]]
     set plain [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__a2111oi_1 [dict get [strand::corner::kit] spice]]]
@@ -132,5 +132,15 @@ test netlist-include-2 {an include of a missing file fails with its path} -body 
     removeDirectory strand_include
     set m
 } -match glob -result {netlist: */nothere.spice cannot be read}
+
+test netlist-reduced-1 {a reduced netlist reads with its devices, and its text carries the realised subckts} -body {
+    set dir [makeDirectory strand_reduced]
+    set text [strand::reduce::netlist reduce_nand {A 2 Y 2} -netlist [file join [file dirname [info script]] cases reduce_nand.spice]]
+    set f [open $dir/reduced.spice w]; puts $f "* reduced\n$text"; close $f
+    set r [strand::netlist::read reduce_nand $dir/reduced.spice]
+    removeDirectory strand_reduced
+    list [llength [dict get $r devices]] [dict get $r parasitics X] \
+        [regexp -all -line {^\.subckt } [dict get $r text]] [regexp -all -line {^\.ends} [dict get $r text]]
+} -result {4 2 3 3}
 
 cleanupTests

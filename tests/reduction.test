@@ -44,6 +44,11 @@ test reduction-1.5 {a reference that lost y2, as the tree recursion with dropped
     expr {[lindex [strand::reduction::compare {0 0.5 0 0} $reference] 0] > 1}
 } -result 1
 
+test reduction-1.6 {a basis gives the natural size where both compared lists lost y2} -body {
+    list [lindex [strand::reduction::compare {0 0.5 0 0} {0 0.5 0 0} [list $reference]] 0] \
+        [expr {[lindex [strand::reduction::compare {0 0.5 0 0} {0 0.5 1e-3 0} [list $reference]] 0] > 1}]
+} -result {0.0 1}
+
 # The package comes from build/ext. Without it these tests fail, since a check that cannot run
 # has failed.
 set strandnum_missing [catch {strand::reduction::load_package} strandnum_why]
@@ -105,5 +110,15 @@ test reduction-4.1 {a cell's subckt from a file of includes, from a file of seve
     removeDirectory strand_reduction
     list [expr {$one eq [file join $cases rc_nand2_1.spice]}] [dict get $parsed cell] $code $m
 } -match glob -result {1 sky130_fd_sc_hd__nand2_x 1 {reduction: no .subckt sky130_fd_sc_hd__nor2_1 in */includes.spice or the files it includes}}
+
+test reduction-5.1 {the q = 2 step delay of a capacitor behind a wire, through the driver's resistance, by hand} -body {
+    if {$strandnum_missing} { error $strandnum_why }
+    # The pin sees 1 - Rd / (Rd + R) exp(-t / tau) with tau = (Rd + R) C, so its half level
+    # comes at tau ln(2 Rd / (Rd + R)): 101 ps ln(20000 / 10100) = 69.007 ps.
+    set view [dict create name hand nodes 2 resistors {{0 1 0.1}} shunts {} caps {{1 10.0}} ports {0} state {A 0}]
+    set two [strandnum::prima $view 2]
+    lassign [lindex [strand::reduction::steps [list [list $view $two]] 1e4] 0] full reduced
+    list [expr {abs($full - 69.007) < 0.35}] [expr {abs($reduced - $full) < 0.01 * $full}]
+} -result {1 1}
 
 cleanupTests

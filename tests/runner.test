@@ -53,6 +53,19 @@ test runner-parse-9 {the stop breakpoint's notes parse, numbered below and above
     strand::runner::parse "5 : condition met: stop  when v(cout) > 1.782\n11: condition met: stop  when v(cout) < 0.018\ndoAnalyses: pause requested\ntran simulation interrupted\nR j1 tpf = 1e-11\n" {j1 tpf}
 } -result {j1 {tpf 1e-11}}
 
+test runner-tagged-1 {a tagged deck records a measurement that did not trigger, with ngspice's reason, and keeps the other job} -body {
+    set out "Error: measure  cr  trig(TARG) : out of interval\n meas tran cr trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1 failed!\nR j1 notrigger = cr\nR j1 tr = 2e-11\nR j2 cr = 1e-11\nR j2 tr = 3e-11\n"
+    strand::runner::parse $out {j1 {cr tr} j2 {cr tr}} 0 1
+} -result {j1 {notrigger {cr {Error: measure  cr  trig(TARG) : out of interval}} tr 2e-11} j2 {cr 1e-11 tr 3e-11}}
+test runner-tagged-2 {the same output fails in a deck that is not tagged} -body {
+    set out "Error: measure  cr  trig(TARG) : out of interval\nR j1 notrigger = cr\nR j1 tr = 2e-11\n"
+    strand::runner::parse $out {j1 {cr tr}}
+} -returnCodes error -match glob -result {*unexpected output: Error: measure*}
+test runner-tagged-3 {a notrigger line with no reason before it, or for an unknown measurement, fails} -body {
+    list [catch {strand::runner::parse "R j1 notrigger = cr\n" {j1 {cr tr}} 0 1} a] $a \
+        [catch {strand::runner::parse "Error: measure  cx  trig(TARG) : out of interval\nR j1 notrigger = cx\n" {j1 {cr tr}} 0 1} b] $b
+} -result {1 {line 1: job j1: cr did not trigger and ngspice gave no reason} 1 {line 2: job j1: unknown measurement cx did not trigger}}
+
 # templates
 test runner-template-1 {a placeholder left unfilled fails} -body {
     strand::runner::template arc_tran.sp {CELL x}

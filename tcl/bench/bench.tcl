@@ -6,6 +6,18 @@ namespace eval strand::bench {
     variable keep_off 0.05
 }
 
+# The cells a simulating bench judges: all it is given, or the sample cells alone where
+# STRAND_BENCH_CELLS is "sample", as CI sets it to stay within its time. The bench says so.
+proc strand::bench::judged {cells} {
+    if {![info exists ::env(STRAND_BENCH_CELLS)] || $::env(STRAND_BENCH_CELLS) eq ""} { return $cells }
+    if {$::env(STRAND_BENCH_CELLS) ne "sample"} { error "bench: STRAND_BENCH_CELLS must be empty or sample, not '$::env(STRAND_BENCH_CELLS)'" }
+    set kept [lmap c $cells {expr {$c in $strand::flow::sample ? $c : [continue]}}]
+    set left [lmap c $cells {expr {$c in $strand::flow::sample ? [continue] : $c}}]
+    if {[llength $kept] == 0} { error "bench: none of [join $cells {, }] is a sample cell" }
+    puts "judged on the sample cells alone (STRAND_BENCH_CELLS=sample): [join $kept {, }]; not judged here: [join $left {, }]"
+    return $kept
+}
+
 proc strand::bench::lib_path {corner {kind plain}} {
     return [file join [strand::root] liberty $kind [dict get $corner name] strand_hd.lib]
 }
@@ -239,7 +251,8 @@ proc strand::bench::unseen {corner libfile netfile} {
     set lib [read_liberty $libfile]
     set groups [timing_groups $lib]
     if {[llength $groups] == 0} { error "bench: $libfile has no timing group" }
-    set cells [lsort -unique [lmap g $groups {dict get $g cell}]]
+    set cells [judged [lsort -unique [lmap g $groups {dict get $g cell}]]]
+    set groups [lmap g $groups {expr {[dict get $g cell] in $cells ? $g : [continue]}}]
     set recs [records $cells $corner $netfile]
 
     # A three-state output's own capacitance is part of the written loads and of its
@@ -343,6 +356,8 @@ proc strand::bench::run {name o} {
         }
         leakage { strand::leakbench::bench $corner $lib $netfile }
         reduction { strand::reduction::bench $corner $lib $netfile }
+        pincap { strand::pincap::bench $corner $lib $netfile }
+        playback { strand::playbench::bench $corner $lib $netfile }
         function - arcs - mapping {
             # These benches simulate nothing, so signoff runs them once. With -all they judge
             # every committed library of the kind against its own corner's shipped Liberty.

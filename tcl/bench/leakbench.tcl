@@ -257,6 +257,7 @@ proc strand::leakbench::measure {corner libfile netfile} {
     set t0 [clock milliseconds]
     if {$netfile eq ""} { set netfile [dict get [strand::corner::kit] spice] }
     set cells [strand::proof::read_ours $libfile]
+    set cells [dict filter $cells key {*}[strand::bench::judged [dict keys $cells]]]
     set factor [file_unit $libfile]
     set shipfile [dict get $corner shipped]
     set shipfactor [file_unit $shipfile]
@@ -301,8 +302,11 @@ proc strand::leakbench::read_file {file} {
     return $t
 }
 
+# The plain library's results lie in build/leakbench, another kind's in a folder of its own.
 proc strand::leakbench::result_path {name} {
-    return [file join [strand::root] build leakbench $name.dict]
+    set kind $strand::flow::netlist
+    if {$kind eq "plain"} { return [file join [strand::root] build leakbench $name.dict] }
+    return [file join [strand::root] build leakbench $kind $name.dict]
 }
 
 # Print the bench and keep its rows for the report unless KEEP is 0.

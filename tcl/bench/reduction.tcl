@@ -68,21 +68,27 @@ proc strand::reduction::views {loaded three} {
     return $out
 }
 
-# worst share of the tolerance over the orders compared, and the order where it lies
-proc strand::reduction::compare {reference reduced} {
+# Worst share of the tolerance over the orders compared, and the order where it lies. Moment
+# lists in BASIS add to the natural size alone.
+proc strand::reduction::compare {reference reduced {basis {}}} {
     variable tolerance
     variable floor
     if {[llength $reference] != [llength $reduced]} {
         error "reduction: [llength $reference] reference moments against [llength $reduced] reduced"
     }
-    foreach y [concat $reference $reduced] {
+    foreach y [concat $reference $reduced {*}$basis] {
         if {![string is double -strict $y] || [catch {expr {abs($y) < Inf}} finite] || !$finite} {
             error "reduction: moment '$y' is not a finite number"
         }
     }
-    # natural size from either side, so that a reference that lost its moments still compares
-    set y1 [expr {max(abs([lindex $reference 1]), abs([lindex $reduced 1]))}]
-    set y2 [expr {max(abs([lindex $reference 2]), abs([lindex $reduced 2]))}]
+
+    # natural size from every side, so that a reference that lost its moments still compares
+    set y1 0.0
+    set y2 0.0
+    foreach list [concat [list $reference $reduced] $basis] {
+        set y1 [expr {max($y1, abs([lindex $list 1]))}]
+        set y2 [expr {max($y2, abs([lindex $list 2]))}]
+    }
     if {$y1 == 0 || $y2 == 0} { error "reduction: y1 and y2 vanish on both sides: $reference against $reduced" }
     set tau [expr {$y2 / $y1}]
     set worst -1.0
@@ -123,9 +129,73 @@ proc strand::reduction::judge {view} {
     set reduced [strandnum::reduced_moments $model $order]
     lassign [compare $reference $reduced] share at
     lassign [passive $model] ok least rightmost count
+
+    # q = 2 against the full net: moments matched, and the slowest poles
+    set two [strandnum::prima $view 2]
+    set matched 0
+    set j 0
+    foreach b [strandnum::reduced_moments $two $order] {
+        if {[lindex [compare $reference [lreplace $reference $j $j $b] [list $reduced]] 0] > 1} break
+        incr matched
+        incr j
+    }
+    set whole [strandnum::prima $view [expr {[dict get $view nodes] + 1}]]
     return [dict create method [expr {$tree ? "tree_moments" : "mna_moments"}] reference $reference \
         reduced $reduced share $share order $at passive $ok min_eig $least rightmost $rightmost poles $count \
-        q [dict get $model q] clamped [dict get $model clamped]]
+        q [dict get $model q] clamped [dict get $model clamped] \
+        q2 [dict create model $two matched $matched poles [lrange [strandnum::poles $two] 0 1] \
+            full_poles [lrange [strandnum::poles $whole] 0 1]]]
+}
+
+# The step-response delay of each view against its q = 2 model, in one ngspice deck of RC and
+# VCCS alone. Each view is driven through RD ohms by a 1 V step, and the delay runs from the
+# step's 50% to the pin's half of its final level, 1 / (1 + RD y0). VIEWS is a list of
+# {view q2-model}. Returns a list of {full_ps q2_ps}.
+proc strand::reduction::steps {views rd} {
+    set lines {}
+    set names {}
+    set slowest 0.0
+    set i 0
+    foreach pair $views {
+        lassign $pair view two
+        set y [strandnum::mna_moments $view 1]
+        set final [expr {1.0 / (1.0 + $rd * [lindex $y 0] * 1e-3)}]
+        set slowest [expr {max($slowest, $rd * [lindex $y 1] * 1e-15)}]
+        set name q2v$i
+        lappend lines "* [dict get $view name] \"[strand::view::describe [dict get $view state]]\""
+        lappend lines [strand::realise::subckt $two $name]
+        foreach side {f r} {
+            lappend lines "v${side}$i in${side}$i 0 pwl(0 0 1e-12 1)" "r${side}d$i in${side}$i ${side}${i}_0 [format %.6g $rd]"
+        }
+        foreach r [dict get $view resistors] {
+            lassign $r a b kohm
+            lappend lines "rf${i}_[incr k] f${i}_$a f${i}_$b [format %.9g [expr {$kohm * 1e3}]]"
+        }
+        foreach sh [dict get $view shunts] {
+            lassign $sh a ms
+            lappend lines "rf${i}_[incr k] f${i}_$a 0 [format %.9g [expr {1e3 / $ms}]]"
+        }
+        foreach c [dict get $view caps] {
+            lassign $c a ff
+            if {$ff > 0} { lappend lines "cf${i}_[incr k] f${i}_$a 0 [format %.9g [expr {$ff * 1e-15}]]" }
+        }
+        lappend lines "x$i r${i}_0 $name"
+        foreach side {f r} {
+            lappend names d$side$i
+            lappend measures "meas tran d$side$i trig v(in$side$i) val=0.5 rise=1 targ v(${side}${i}_0) val=[format %.9g [expr {0.5 * $final}]] rise=1" \
+                "echo \"R q2 d$side$i = \$&d$side$i\""
+        }
+        incr i
+    }
+    set stop [expr {max(1e-10, 20 * $slowest)}]
+    set text [strand::runner::template q2_step.sp [dict create CIRCUITS [join $lines \n] \
+        STEP [format %.4g [expr {$stop / 20000}]] STOP [format %.4g $stop] JOBS [join $measures \n]]]
+    set r [lindex [strand::runner::run [list [dict create name "q = 2 step responses" text $text jobs [dict create q2 $names]]] -label "q = 2 steps"] 0]
+    set out {}
+    for {set j 0} {$j < $i} {incr j} {
+        lappend out [list [expr {[dict get $r q2 df$j] * 1e12}] [expr {[dict get $r q2 dr$j] * 1e12}]]
+    }
+    return $out
 }
 
 # three_state expressions of each cell's pins in a Liberty file
@@ -178,7 +248,8 @@ proc strand::reduction::bench {corner libfile netfile} {
     set where ""
     set nonpassive [dict create]
     set count 0
-    foreach cell [dict keys $three] {
+    set studied {}
+    foreach cell [strand::bench::judged [dict keys $three]] {
         set file [expr {$netfile eq "" ? "" : [cell_file $netfile $cell]}]
         set loaded [strand::view::load $cell $file]
         foreach pair [views $loaded [dict get $three $cell]] {
@@ -193,14 +264,46 @@ proc strand::reduction::bench {corner libfile netfile} {
                 [join [lmap y [dict get $r reference] {format %.6g $y}] ,] [join [lmap y [dict get $r reduced] {format %.6g $y}] ,] \
                 [dict get $r share] [dict get $r order] [dict get $r min_eig] [dict get $r poles] [dict get $r rightmost] \
                 [expr {[dict get $r passive] ? "" : ", not passive"}]]
+            lappend studied [list $name "$cell $pin" $view $r]
             if {[dict get $r share] > $worst} { set worst [dict get $r share]; set where $name }
             if {![dict get $r passive]} { dict set nonpassive "$cell $pin" 1 }
         }
     }
     if {$count == 0} { error "reduction: $libfile gave no view to judge" }
+
+    # the q = 2 study, each view driven through inv_1's drive resistance
+    set rd [driver $corner $libfile]
+    set short [dict create]
+    foreach s $studied d [steps [lmap s $studied {list [lindex $s 2] [dict get [lindex $s 3] q2 model]}] $rd] {
+        lassign $s name net view r
+        lassign $d full two
+        set error [expr {abs($two - $full) / [strand::grid::bound [expr {$full * 1e-3}]] * 1e-3}]
+        if {$error > 1} { dict set short $net 1 }
+        set q2 [dict get $r q2]
+        puts [format "q2 %s: %d of y0..y3 matched; poles %s against the full net's %s per ps; step delay through %.4g kOhm %.4g ps against %.4g ps, %.3g of max(5%%, 2 ps)%s" \
+            $name [dict get $q2 matched] [poles_text [dict get $q2 poles]] [poles_text [dict get $q2 full_poles]] \
+            [expr {$rd / 1e3}] $two $full $error [expr {$error > 1 ? ", falls short" : ""}]]
+    }
     puts "worst at: $where"
     puts "nets not passive: [expr {[dict size $nonpassive] ? [join [dict keys $nonpassive] {, }] : "none"}]"
     puts [format "views = %d" $count]
     puts [format "moment_worst_share = %.4g" $worst]
     puts [format "nonpassive_nets = %d" [dict size $nonpassive]]
+    puts [format "q2_short_nets = %d" [dict size $short]]
+}
+
+proc strand::reduction::poles_text {poles} {
+    return [join [lmap p $poles {
+        lassign $p re im
+        expr {$im == 0 ? [format %.4g $re] : [format "%.4g%+.4gj" $re $im]}
+    }] ", "]
+}
+
+# The drive resistance of the library's inv_1, from its output's max_capacitance as the timing
+# stage forms it, in ohm.
+proc strand::reduction::driver {corner libfile} {
+    set caps [strand::bench::output_caps [strand::bench::read_liberty $libfile]]
+    set cell sky130_fd_sc_hd__inv_1
+    if {![dict exists $caps $cell Y]} { error "reduction: $libfile has no max_capacitance of $cell Y to drive the q = 2 study" }
+    return [dict get [strand::timing::drives $corner [dict create Y [dict get $caps $cell Y]]] Y]
 }

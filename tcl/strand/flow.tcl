@@ -11,7 +11,8 @@ namespace eval strand::flow {
     variable corner tt_025C_1v80
 
     # The netlists characterised: plain, the kit's SPICE, rc, the cells' own extractions with R
-    # and C under build/rc, or c, those with C alone under build/rc_c.
+    # and C under build/rc, c, those with C alone under build/rc_c, or reduced, the extractions
+    # with their signal nets reduced under build/reduced.
     variable netlist plain
 
     # cells left out of this run, each with its error
@@ -33,7 +34,12 @@ proc strand::flow::netfile {cell} {
             if {![file readable $f]} { error "flow: no extraction $f of $cell (run bin/strand-scout extract first)" }
             return $f
         }
-        default { error "flow: unknown netlist kind $netlist (plain, rc or c)" }
+        reduced {
+            set f [file join [strand::root] build reduced $cell.spice]
+            if {![file readable $f]} { error "flow: no reduced netlist $f of $cell (run bin/strand-scout reduce first)" }
+            return $f
+        }
+        default { error "flow: unknown netlist kind $netlist (plain, rc, c or reduced)" }
     }
 }
 
@@ -112,7 +118,16 @@ proc strand::flow::timing {recs corner} {
 
 # enable and disable arcs, Z capacitance
 proc strand::flow::tristate {recs corner} {
-    return [strand::tristate::run $recs $corner]
+    set recs [strand::tristate::run $recs $corner]
+    if {[from_views]} { set recs [strand::timing::zcap_views $recs $corner] }
+    return $recs
+}
+
+# Whether pin capacitance comes from y1 of the full extraction's driving-point views, as on an
+# extraction with R, or from the charge over a swing.
+proc strand::flow::from_views {} {
+    variable netlist
+    return [expr {$netlist in {rc reduced}}]
 }
 
 proc strand::flow::write {corner recs file {target "make lib"}} {
@@ -122,8 +137,9 @@ proc strand::flow::write {corner recs file {target "make lib"}} {
 }
 
 # The first round: logic, leakage and pin capacitance need only the netlist and its CCCs, so
-# their decks run together. A cell whose deck or figures fail is left out.
-proc strand::flow::first_round {cells corner} {
+# their decks run together. A cell whose deck or figures fail is left out. With KEEP 0 the
+# records are not saved, for a caller that needs them without a library run.
+proc strand::flow::first_round {cells corner {keep 1}} {
     set recs {}
     foreach cell $cells {
         if {[catch {strand::ccc::build [strand::netlist::read $cell [netfile $cell]]} rec]} {
@@ -134,7 +150,8 @@ proc strand::flow::first_round {cells corner} {
     }
     set gdecks [lmap rec $recs {dict replace [strand::logic::deck $rec $corner] cell [dict get $rec cell]}]
     set ldecks [lmap rec $recs {dict replace [strand::leakage::deck $rec $corner] cell [dict get $rec cell]}]
-    set pbuilt [strand::timing::pincap_decks $recs $corner]
+    set pincap [expr {[from_views] ? "pincap_view" : "pincap"}]
+    set pbuilt [strand::timing::${pincap}_decks $recs $corner]
     set pdecks [lindex $pbuilt 0]
     set res [strand::runner::run [concat $gdecks $ldecks $pdecks] -tolerant 1 -label "logic, leakage and pin capacitance"]
 
@@ -154,13 +171,13 @@ proc strand::flow::first_round {cells corner} {
         if {[catch {
             set rec [strand::logic::apply $rec $corner $r]
             set rec [strand::arcs::find $rec]
-            dict set rec pincap [dict get [strand::timing::pincap_collect $corner [list $pdecks $names] [lrange $res [expr {2 * $n}] end]] $cell]
+            dict set rec pincap [dict get [strand::timing::${pincap}_collect $corner [list $pdecks $names] [lrange $res [expr {2 * $n}] end]] $cell]
             set rec [strand::leakage::collect $rec $corner $d $l]
         } msg]} {
             fail $cell $msg
             continue
         }
-        save $corner $rec
+        if {$keep} { save $corner $rec }
         lappend out $rec
     }
     return $out

@@ -71,6 +71,19 @@ proc strand::netlist::included {file {depth 0}} {
     return [join $out \n]
 }
 
+# The text of subckt NAME of a file, from its .subckt card to its .ends.
+proc strand::netlist::subckt_text {file lines physical name} {
+    set start ""
+    foreach l $lines {
+        lassign $l n text
+        if {$start eq "" && [regexp -nocase {^\s*\.subckt\s+(\S+)} $text -> found] && $found eq $name} { set start $n; continue }
+        if {$start ne "" && [regexp -nocase {^\s*\.ends\M} $text]} {
+            return [join [lrange $physical [expr {$start - 1}] [expr {$n - 1}]] \n]
+        }
+    }
+    error "netlist: $file: subckt $name [expr {$start eq "" ? "is not defined" : "has no .ends"}]"
+}
+
 # read one cell
 # A port named as a voltage_map entry is a supply or bias port.
 proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
@@ -87,7 +100,7 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         lassign $l n text
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $text -> name]} {
             lappend names $name
-            if {$name eq $cell} { set found [list $n $name]; break }
+            if {$name eq $cell && $found eq ""} { set found [list $n $name] }
         }
     }
     if {$found eq "" && ![string match *__* $cell]} {
@@ -127,7 +140,8 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
     set devices {}
     set end ""
     set seen {}
-    set parasitics [dict create R 0 C 0]
+    set parasitics [dict create R 0 C 0 X 0]
+    set needed [dict create]
     set probe [dict create]
     set dclines [list [lindex $lines $i 1]]
     foreach l [lrange $lines [expr {$i + 1}] end] {
@@ -151,6 +165,16 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
             }
             dict incr parasitics $letter
             continue
+        }
+        # A reduced netlist's realised nets are instances of subckts of the same file, which
+        # the simulated text carries.
+        if {$letter eq "X"} {
+            set last [lindex [lsearch -all -inline -not -glob [lrange $tok 1 end] *=*] end]
+            if {$last in $names && $last ne $cellname} {
+                dict incr parasitics X
+                dict set needed $last 1
+                continue
+            }
         }
         if {$letter ni {X M}} {
             error "$where: element '$name': unknown or unsupported element letter '[string index $name 0]' (only MOSFETs, as X or M lines, and an extraction's R and C lines are read)"
@@ -221,8 +245,11 @@ proc strand::netlist::read {cell file {pgnames {VPWR VGND VPB VNB}}} {
         if {$p in $pgnames} { dict set pg $p $p } else { lappend signals $p }
     }
     set text [join [lrange $physical [expr {$start - 1}] [expr {$end - 1}]] \n]
+    set defined {}
+    foreach sub [dict keys $needed] { lappend defined [subckt_text $file $lines $physical $sub] }
+    if {[llength $defined]} { set text [join [concat $defined [list $text]] \n] }
     set rec [dict create cell $cellname ports $ports pg $pg signals $signals devices $devices text $text]
-    if {[dict get $parasitics R] + [dict get $parasitics C] > 0} {
+    if {[dict get $parasitics R] + [dict get $parasitics C] + [dict get $parasitics X] > 0} {
         foreach p $ports { dict unset probe $p }
         dict set rec parasitics $parasitics
         dict set rec probe $probe

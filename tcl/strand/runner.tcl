@@ -152,14 +152,32 @@ proc strand::runner::keyed {text} {
 
 # parser
 
-# parse one deck's output
-proc strand::runner::parse {output jobs {status 0}} {
+# Parse one deck's output. In a tagged deck a job may print `R JOB notrigger = NAME` where its
+# measurement NAME did not trigger, after ngspice's own lines saying why. That job's result is
+# then {notrigger {NAME REASON ...}} with whatever else it measured, and the deck parses whole.
+proc strand::runner::parse {output jobs {status 0} {tagged 0}} {
     variable known
     set res [dict create]
     set n 0
+    set reasons [dict create]
     foreach line [split $output \n] {
         incr n
         set line [string trimright $line \r]
+        if {$tagged && [regexp {^R (\S+) notrigger = (\S+)$} $line -> job name]} {
+            if {![dict exists $jobs $job]} { error "line $n: result for unknown job $job" }
+            if {$name ni [dict get $jobs $job]} { error "line $n: job $job: unknown measurement $name did not trigger" }
+            if {![dict exists $reasons $name]} { error "line $n: job $job: $name did not trigger and ngspice gave no reason" }
+            dict set res $job notrigger $name [dict get $reasons $name]
+            dict unset reasons $name
+            continue
+        }
+        if {$tagged} {
+            # ngspice's reason, by the measurement it names
+            if {[regexp {^Error: measure\s+(\S+)\s} $line -> name] || [regexp {^ meas tran (\S+) .* failed!$} $line -> name]} {
+                if {![dict exists $reasons $name]} { dict set reasons $name [string trim $line] }
+                continue
+            }
+        }
         if {[regexp {^R (\S+) (\S+) = (.*)$} $line -> job name value]} {
             if {![dict exists $jobs $job]} { error "line $n: result for unknown job $job" }
             if {$name ni [dict get $jobs $job]} { error "line $n: unknown result $name of job $job" }
@@ -178,6 +196,7 @@ proc strand::runner::parse {output jobs {status 0}} {
     }
     if {$status != 0} { error "ngspice exited with status $status" }
     dict for {job names} $jobs {
+        if {[dict exists $res $job notrigger]} continue
         foreach name $names {
             if {![dict exists $res $job $name]} { error "job $job: no result $name" }
         }
@@ -290,7 +309,7 @@ proc strand::runner::run {decks args} {
         lappend keyedtexts [list $text $key]
         set hit [expr {[dict get $opts -nocache] ? "" : [cache_get $key]}]
         if {$hit ne ""} {
-            if {[catch {parse $hit [dict get $d jobs]} res]} {
+            if {[catch {parse $hit [dict get $d jobs] 0 [dict exists $d tagged]} res]} {
                 error "runner: cached result of deck [dict get $d name] ($key) does not parse: $res"
             }
             lset results $i $res
@@ -358,7 +377,7 @@ proc strand::runner::run {decks args} {
             set out [dict get $outputs $ch]
             dict unset outputs $ch
             set f [open [file join $rundir w$w stderr.txt]]; append out \n [read $f]; close $f
-            if {[catch {parse $out [dict get $d jobs] $status} res]} {
+            if {[catch {parse $out [dict get $d jobs] $status [dict exists $d tagged]} res]} {
                 dict incr pool failed
                 dict incr stats failed
                 # keep failed deck and output

@@ -259,7 +259,7 @@ proc strand::timing::weight {rec} {
 # Run ITEMS as deck jobs through the command prefixes GROUP, JOB, DECK, JUDGE and DESCRIBE. JOB
 # returns {lines names} and JUDGE returns {hard why value}. A job with a reason runs again with
 # its windows doubled, at most `extensions` times, and a hard reason fails the run at once.
-proc strand::timing::run_jobs {corner items label prefix group job deck judge describe} {
+proc strand::timing::run_jobs {corner items label prefix group job deck judge describe {deckkeys {}}} {
     variable extensions
     set out [lrepeat [llength $items] {}]
     set pending {}
@@ -294,8 +294,8 @@ proc strand::timing::run_jobs {corner items label prefix group job deck judge de
                 lappend joblines {*}$lines
                 dict set jobs [lindex $prefix 1]$i $names
             }
-            lappend decks [dict create name "[lindex $g 0] [lindex $g 1] $label ([llength $chunk] jobs, extension $ext)" \
-                text [{*}$deck $rec [lindex $g 1] "$label, extension $ext" $joblines] jobs $jobs cell [dict get $rec cell]]
+            lappend decks [dict merge [dict create name "[lindex $g 0] [lindex $g 1] $label ([llength $chunk] jobs, extension $ext)" \
+                text [{*}$deck $rec [lindex $g 1] "$label, extension $ext" $joblines] jobs $jobs cell [dict get $rec cell]] $deckkeys]
             lappend deckitems $chunk
         }
         set res [strand::runner::run $decks -tolerant 1 -label "$label[expr {$ext ? " (extension $ext)" : ""}]"]
@@ -564,6 +564,122 @@ proc strand::timing::pincap_collect {corner built res} {
         }
     }
     return $out
+}
+
+# Pin capacitance of an extraction from the first admittance moment y1 of each input's
+# driving-point view of the full extraction, over the side states of the charge measure. y1 is
+# the small-signal capacitance at one DC state, so each side state takes y1 with the input held
+# at 0 and at 1, the two ends of its swing, and their mean stands for the charge over the swing
+# in either direction. rise and fall are the largest such mean over the side states and
+# capacitance is their mean, as for the charge. One .op deck per cell holds every input state.
+proc strand::timing::pincap_view_decks {recs corner} {
+    set decks {}; set names {}
+    set ci 0
+    foreach rec $recs {
+        incr ci
+        set cell [dict get $rec cell]
+        set ins [dict get $rec inputs]
+        set n [llength $ins]
+        set states {}
+        for {set v 0} {$v < (1 << $n)} {incr v} {
+            set state [dict create]
+            foreach x $ins b [strand::logic::bits $v $n] { dict set state $x $b }
+            lappend states $state
+        }
+        lappend decks [dict replace [strand::view::op_batch [strand::view::load $cell] $corner $states c${ci}s] cell $cell]
+
+        # the two ends of each input's swing in each side state
+        set k 0
+        foreach x $ins {
+            set bit [expr {1 << ($n - 1 - $k)}]
+            for {set v 0} {$v < (1 << $n)} {incr v} {
+                if {$v & $bit} continue
+                set high [expr {$v | $bit}]
+                lappend names [list $cell $x c${ci}s$v [lindex $states $v] c${ci}s$high [lindex $states $high]]
+            }
+            incr k
+        }
+    }
+    return [list $decks $names]
+}
+
+proc strand::timing::pincap_view_collect {corner built res} {
+    lassign $built decks names
+    set all [dict create]
+    foreach r $res { set all [dict merge $all $r] }
+    set loaded [dict create]
+    set out [dict create]
+    foreach item $names {
+        lassign $item cell x low lowstate high highstate
+        if {![dict exists $loaded $cell]} { dict set loaded $cell [strand::view::load $cell] }
+        set ends {}
+        foreach job [list $low $high] state [list $lowstate $highstate] {
+            if {![dict exists $all $job]} { cell_error $cell "timing: $cell $x: no .op result at [strand::view::describe $state]" }
+            set view [strand::view::assemble [dict get $loaded $cell] $x $state [strand::view::values $all $job]]
+            lappend ends [lindex [strand::view::moments $view 1] 1 1]
+        }
+        # fF to pF
+        set c [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0 * 1e-3}]
+        if {!($c > 0)} { cell_error $cell "timing: $cell $x: y1 is $ends fF at the ends of its swing, not positive" }
+        foreach k {rise fall} {
+            if {![dict exists $out $cell $x $k] || [dict get $out $cell $x $k] < $c} { dict set out $cell $x $k $c }
+        }
+    }
+    dict for {cell pins} $out {
+        dict for {x d} $pins {
+            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
+        }
+    }
+    return $out
+}
+
+# An extraction's three-state output capacitance from y1 as for its inputs: in each input state
+# where the output is Z, the output held at 0 and at 1, the mean of the two y1. Returns RECS with
+# zcap and zcap_states replaced where they stand.
+proc strand::timing::zcap_views {recs corner} {
+    set decks {}; set owners {}
+    foreach rec $recs {
+        if {![dict exists $rec zcap]} continue
+        set cell [dict get $rec cell]
+        set loaded [strand::view::load $cell]
+        foreach o [dict keys [dict get $rec zcap]] {
+            set states {}
+            foreach v [strand::tristate::zvectors $rec $o] {
+                lappend states [dict merge $v [dict create $o 0]] [dict merge $v [dict create $o 1]]
+            }
+            lappend decks [dict replace [strand::view::op_batch $loaded $corner $states] cell $cell]
+            lappend owners [list $cell $o $loaded $states]
+        }
+    }
+    if {[llength $decks] == 0} { return $recs }
+    set zcaps [dict create]
+    set zstates [dict create]
+    foreach deck $decks owner $owners r [strand::runner::run $decks -label "Z capacitance from y1"] {
+        lassign $owner cell o loaded states
+        set ys {}
+        foreach state $states values [strand::view::batch_values $deck $r] {
+            lappend ys [lindex [strand::view::moments [strand::view::assemble $loaded $o $state $values] 1] 1 1]
+        }
+        set best 0.0
+        set rows {}
+        foreach {low high} $ys {state -} $states {
+            set vector [dict remove $state $o]
+            set c [expr {($low + $high) / 2.0 * 1e-3}]
+            if {!($c > 0)} { cell_error $cell "timing: $cell $o: y1 is $low and $high fF with the output held at 0 and 1 at [strand::view::describe $vector], not positive" }
+            lappend rows [dict create pin $o vector $vector rise $c fall $c y1_low [expr {$low * 1e-3}] y1_high [expr {$high * 1e-3}]]
+            set best [expr {max($best, $c)}]
+        }
+        dict set zcaps $cell $o [dict create rise $best fall $best capacitance $best]
+        dict lappend zstates $cell {*}$rows
+    }
+    return [lmap rec $recs {
+        set cell [dict get $rec cell]
+        if {[dict exists $zcaps $cell]} {
+            dict set rec zcap [dict get $zcaps $cell]
+            dict set rec zcap_states [dict get $zstates $cell]
+        }
+        set rec
+    }]
 }
 
 # the tables

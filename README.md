@@ -19,7 +19,9 @@ table is `doc/design_review.rst`, and the reports are in `reports/`.
 extracts the default cells with Magic (`make extract`), rebuilds the plain and the rc sample
 libraries (`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make
 peers`) and runs `signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run`
-installs the Debian packages the project uses and runs `make check`.
+installs the Debian packages the project uses and runs `make check BENCH_CELLS=sample`, which has
+the benches that simulate judge the sample cells alone, each naming the cells it left out. A
+landing runs `make check` with every cell judged.
 
 `make peers` builds a venv of its own under `build/peers/charlib/` from the pins of
 `peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
@@ -76,9 +78,10 @@ on, writes the other cells and exits non-zero naming every cell left out.
     bin/strand-scout liberty [-corner C] [-cells "..."] [-netlist plain|rc|c] [-out FILE]
     bin/strand-scout liberty -cells mux2i_2 -into FILE
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
+    bin/strand-scout reduce [-k K] [-corner C] [-sample 1] [CELL ...]
     bin/strand-scout step [-cell CELL]
-    bin/strand-scout bench unseen|paths|leakage|reduction|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
-    bin/strand-scout report leakage|release1|extraction|reduction [-corners "tt_025C_1v80 tt_100C_1v80"]
+    bin/strand-scout bench unseen|paths|leakage|reduction|pincap|playback|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
+    bin/strand-scout report leakage|release1|release2|extraction|reduction [-corners "tt_025C_1v80 tt_100C_1v80"]
 
 | command | does |
 |---|---|
@@ -88,9 +91,11 @@ on, writes the other cells and exits non-zero naming every cell left out.
 | `liberty` | writes a library from the records that `lib` left in `build/cells` |
 | `liberty -into FILE` | rewrites the named cells' groups inside an existing library from their records and leaves every other byte alone |
 | `function`, `arcs`, `leakage`, `timing` | one stage on one cell, printed |
+| `reduce` | reduces every signal net of each cell that has an internal node by PRIMA at `q = k·p` columns, `k` chosen per net by playback against the full extraction (or `-k K` for all), checks each realisation by an AC run, and writes `build/reduced/<cell>.spice` with the choices in `build/reduced/<cell>.orders`. `-sample 1` takes the sample cells. |
 | `step` | the transient step's convergence test |
 | `bench` | a bench that signoff runs, printing its figures as `name = value`; `-kind rc` judges the rc library on the extractions |
 | `report leakage` | writes `reports/leakage.md` from the leakage bench at each corner |
 | `report release1` | writes `reports/release1.md` from the last signoff run and its bench logs |
 | `report extraction` | writes `reports/extraction.md` from the extractions and the reference tables of signoff's runs |
+| `report release2` | writes `reports/release2.md` from the last signoff runs on both configurations and their bench logs |
 | `report reduction` | writes `reports/reduction.md` from the `reduction` bench of the last signoff run on `signoff/hd_rc.toml` |

@@ -97,6 +97,30 @@ takes its moments `y0` to `y3` from `strandnum::tree_moments` and any other view
 must be passive. The bench prints one line a view and the figures `views`,
 `moment_worst_share` and `nonpassive_nets`.
 
+## Reduction (`reduce.tcl`, `realise.tcl`) and playback (`playback.tcl`)
+
+`strand::reduce::multiport LOADED NET` gives a net as a `strandnum` network: its extracted
+nodes, its resistors, its capacitance to the rails at its nodes, and its ports, the pin and then
+every device terminal. `strand::reduce::model NETWORK K` runs `prima` with `q = K·p` columns, cut
+at `nodes + ports`, where the model is exact. `strand::realise::subckt MODEL NAME` writes the
+model as a SPICE subckt after a congruence that makes `C~` diagonal, with one state node per
+column, and `strand::realise::check` holds an ngspice AC run of it to `admittance` within 1e-6
+at three frequencies around its slowest pole. `strand::reduce::build CELL ORDERS` writes a cell
+with the nets of ORDERS (net to `K`) realised and every other net as extracted.
+
+`strand::playback::orders` chooses each net's `K`. Every round plays back each undecided net's
+candidate, that net alone reduced, on every arc whose path crosses the net, three-state arcs
+included, at the four corners of its grid, and a net takes the first `K` within half of
+max(5%, 2 ps) on every delay, or its full size. A playback job prints `R JOB notrigger = NAME`
+with ngspice's reason where a measurement does not trigger, and the runner accepts that line in
+decks marked `tagged` only. `strand::playback::reduce` writes, for each cell,
+
+| file | content |
+|---|---|
+| `build/reduced/<cell>.chosen.spice` | every net at its chosen order, which the `playback` bench judges |
+| `build/reduced/<cell>.spice` | the netlist characterised with `-netlist reduced`, each net reduced only where its realisation has fewer elements than the net as extracted |
+| `build/reduced/<cell>.orders` | per net its `k`, `p`, `q`, training worst, orders tried, AC check, element counts and how it is characterised, and the nets kept with the reason |
+
 ## CCCs, logic, function and arcs (`ccc.tcl`, `logic.tcl`, `function.tcl`, `arcs.tcl`)
 
 | key | meaning |
