@@ -11,7 +11,8 @@ STAMP    = @echo "== $@: $$(date -u +%H:%M:%S)"
 setup:
 	@mkdir -p build
 
-# every default cell at one corner, into build/lib/$(NETLIST)/$(CORNER)
+# Every default cell at one corner, into build/lib/$(NETLIST)/$(CORNER). NETLIST=reduced takes
+# the netlists of `make reduce`.
 lib: setup
 	$(STAMP) start
 	$(TCLSH) bin/strand-scout lib -corner $(CORNER) -netlist $(NETLIST)
@@ -25,13 +26,13 @@ extract: setup
 	$(TCLSH) bin/strand-scout extract -mode c
 	$(STAMP) end
 
-# the samples that CI rebuilds afresh, into build/lib/sample/plain and build/lib/sample/rc, and
-# the sample cells' reduced netlists, into build/reduced
+# The samples that CI rebuilds afresh, into build/lib/sample/plain and build/lib/sample/reduced.
+# The sample cells are reduced first, into build/reduced.
 sample: setup extract ext
 	$(STAMP) start
 	$(TCLSH) bin/strand-scout sample
-	$(TCLSH) bin/strand-scout sample -netlist rc
 	$(TCLSH) bin/strand-scout reduce -sample 1
+	$(TCLSH) bin/strand-scout sample -netlist reduced
 	$(STAMP) end
 
 # every default cell's reduced netlist, each net's order chosen by playback

@@ -369,8 +369,41 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - The characterised netlist reduces a net only where its realisation has fewer elements than
        the extracted net. The netlist with every net at its chosen order is kept beside it for
-       the ``playback`` bench.
+       the ``playback`` bench. A realisation in the generalised eigenvectors, of 2q + 2qp
+       elements, would be larger than the extraction on every net too, so the rc libraries are
+       characterised on netlists equal to the extractions, and the cost of the chosen netlists
+       stands in ``reports/performance.md``.
      - The orders table of ``reports/reduction.md`` and ``spec:playback``.
+   * - DR-46
+     - Found while building: the rc sample's header named ``make sample NETLIST=rc`` as its
+       generator, a variable that ``make sample`` does not read, and the generator line left out
+       the netlist kind.
+     - low
+     - A sample's header names ``make sample``, and the generator line names ``-netlist`` for any
+       library not on the kit's netlists.
+     - signoff's ``rebuilt`` check on ``signoff/hd_rc.toml``, which compares the whole committed
+       sample, header included.
+   * - DR-47
+     - Found while building: y1 of a pin's view at the two rails leaves out the Miller charge that
+       the pin's own transition draws through the gate to drain overlap. On the extractions at
+       tt_025C_1v80, y1 lies 3.1% to 14.5% under the charge over a full swing (fa_1 least,
+       a2111oi_1 D1 most; ``liberty/rc/tt_025C_1v80/strand_hd.lib`` of commit f7cda51 against
+       this one), and the ``paths`` bench's worst on the rc library grew from 5.84% to 8.00% at
+       25 C with nothing else changed but the Z index of ebufn_4 that follows its capacitance.
+     - medium
+     - None in the product: the rc libraries take y1 as the design sets, and it agrees with the
+       AC run. The charge values stand beside them in ``reports/release2.md`` through the plain
+       library, and ``spec:paths`` (bound 10%) holds the effect.
+     - ``spec:pincap`` and ``spec:paths`` on ``signoff/hd_rc.toml``.
+   * - DR-48
+     - Found while building: the Release 2 report compared the rc and plain libraries by the
+       position of an entry in signoff's reference tables, but each library's index is refined
+       on its own, so equal positions named different points, and a2111oi_1 seemed 84% slower on
+       its extraction where it is 31% slower.
+     - medium
+     - The comparison takes each point of the rc tables within the plain index and interpolates
+       the plain table there bilinearly.
+     - ``report-rcplain-1`` and ``report-rcplain-2``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

@@ -73,4 +73,23 @@ test flow-reduced-1 {a cell with no reduced netlist fails with its name and neve
     list $code $m
 } -match glob -result {1 {flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__nokit_1.spice of sky130_fd_sc_hd__nokit_1 (run bin/strand-scout reduce first)}}
 
+test flow-chosen-1 {the chosen kind reads the netlist with every net at its chosen order, and a missing one fails by name} -body {
+    set saved $strand::flow::netlist
+    set strand::flow::netlist chosen
+    set code [catch {strand::flow::netfile sky130_fd_sc_hd__nor2_1} m]
+    set views [strand::flow::from_views]
+    set strand::flow::netlist $saved
+    list $code $m $views
+} -match glob -result {1 {flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__nor2_1.chosen.spice of sky130_fd_sc_hd__nor2_1 (run bin/strand-scout reduce first)} 1}
+
+test flow-reduced-2 {the characterisation of a cell with no reduced netlist leaves it out by name and writes nothing} -body {
+    set saved $strand::flow::netlist
+    set strand::flow::netlist reduced
+    set out [file join [makeDirectory flowreduced] strand_hd.lib]
+    set code [catch {strand::flow::lib {sky130_fd_sc_hd__nor2_1} [strand::corner::load tt_025C_1v80] $out} s]
+    set strand::flow::netlist $saved
+    list $code [dict get $s written] [dict keys [dict get $s failed]] [file exists $out] \
+        [string match "flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__nor2_1.spice of sky130_fd_sc_hd__nor2_1 *" [dict get $s failed sky130_fd_sc_hd__nor2_1]]
+} -result {0 0 sky130_fd_sc_hd__nor2_1 0 1}
+
 cleanupTests

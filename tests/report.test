@@ -40,4 +40,89 @@ test report-kit-3 {a report.json with no kit median at the corner fails} -body {
     list $code $m $ok
 } -match glob -result {1 {report: */report.json has no kit median at tt_025C_1v80} 18.0}
 
+test report-paths-1 {a cell takes the worst of the chains that hold it, in both orders} -body {
+    set out {}
+    foreach pair {{1.5 3.0} {3.0 1.5}} {
+        lassign $pair a b
+        set d [strand::report::paths_by_cell [dict create chain.v $a chain_ebufn.v $b]]
+        lappend out [dict get $d sky130_fd_sc_hd__inv_1] [dict get $d sky130_fd_sc_hd__ebufn_4] [dict get $d sky130_fd_sc_hd__fa_1]
+    }
+    set out
+} -result {3.0 3.0 1.5 3.0 1.5 3.0}
+
+test report-paths-2 {a chain with no Verilog fails} -body {
+    catch {strand::report::paths_by_cell [dict create nochain.v 1.0]} m
+    string match "*nochain.v*" $m
+} -result 1
+
+# Combinational groups of cell nokit_1 from A, one a sense in SENSES, on index I1 x I2, the
+# four tables of the first VALUES and those of each further sense VALUES plus its place.
+proc tiny_library {path i1 i2 values {senses negative_unate}} {
+    set groups {}
+    set n 0
+    foreach sense $senses {
+        set shifted [lmap r $values {lmap x $r {expr {$x + $n}}}]
+        lappend groups [tiny_group $sense $i1 $i2 $shifted]
+        incr n
+    }
+    write $path "library (tiny) {
+  cell (sky130_fd_sc_hd__nokit_1) {
+    pin (Y) {
+      direction : output;
+[join $groups \n]
+    }
+  }
+}
+"
+}
+
+proc tiny_group {sense i1 i2 values} {
+    set rows [join [lmap r $values {string cat \" [join $r {, }] \"}] {, }]
+    return "      timing () {
+        related_pin : \"A\";
+        timing_sense : $sense;
+[join [lmap kind {cell_rise cell_fall rise_transition fall_transition} {
+    string cat "        $kind (t) \{\n" \
+        "          index_1 (\"[join $i1 {, }]\");\n" \
+        "          index_2 (\"[join $i2 {, }]\");\n" \
+        "          values ($rows);\n" \
+        "        \}"
+}] \n]
+      }"
+}
+
+test report-rcplain-1 {rc against plain: plain interpolated off its grid in both axes and in its last interval, points outside its index left out} -body {
+    # plain corners all differ; rc points (0.2, 0.02) in the first intervals, (0.5, 0.04) in the
+    # last ones, and 0.9 beyond the plain index
+    set plain [tiny_library [file join [temporaryDirectory] plain.lib] {0.1 0.3 0.6} {0.01 0.03 0.05} {{1.0 2.0 4.0} {3.0 5.0 8.0} {6.0 9.0 13.0}}]
+    set rc [tiny_library [file join [temporaryDirectory] rc.lib] {0.2 0.5 0.9} {0.02 0.04} {{3.3 0} {1.0 14.25} {99 99}}]
+    # Plain by hand: 2.75 at (0.2, 0.02), 4.75 at (0.2, 0.04), 19/3 at (0.5, 0.02) and 9.5 at
+    # (0.5, 0.04), so +20%, -100%, -84.21% and +50% in each of four tables. The worst is 4.75
+    # over 5% of 4.75, 20 of the bound.
+    lassign [dict get [strand::report::rc_against_plain $rc $plain] sky130_fd_sc_hd__nokit_1] median count worst where
+    list [format %.4f $median] $count [format %.4f $worst] $where
+} -result {-32.1053 16 20.0000 {A to Y "" cell_rise at 0.2 ns, 0.04 pF}}
+
+test report-rcplain-4 {the worst of two unequal errors, in the other order} -body {
+    set plain [tiny_library [file join [temporaryDirectory] plain.lib] {0.1 0.3 0.6} {0.01 0.03 0.05} {{1.0 2.0 4.0} {3.0 5.0 8.0} {6.0 9.0 13.0}}]
+    # 2.0 against 4.75 lies 11.58 of the bound, and 0 against 19/3 lies 20
+    set rc [tiny_library [file join [temporaryDirectory] rc.lib] {0.2 0.5} {0.02 0.04} {{2.75 2.0} {0 9.5}}]
+    lassign [dict get [strand::report::rc_against_plain $rc $plain] sky130_fd_sc_hd__nokit_1] median count worst where
+    list [format %.4f $worst] $where
+} -result {20.0000 {A to Y "" cell_rise at 0.5 ns, 0.02 pF}}
+
+test report-rcplain-3 {groups that differ by sense alone are matched by sense} -body {
+    set plain [tiny_library [file join [temporaryDirectory] plain.lib] {0.1 0.3} {0.01 0.03} {{1.0 2.0} {3.0 5.0}} {negative_unate positive_unate}]
+    set rc [tiny_library [file join [temporaryDirectory] rc.lib] {0.1 0.3} {0.01 0.03} {{1.0 2.0} {3.0 5.0}} {negative_unate positive_unate}]
+    lrange [dict get [strand::report::rc_against_plain $rc $plain] sky130_fd_sc_hd__nokit_1] 0 2
+} -result {0.0 32 0.0}
+
+test report-rcplain-2 {a missing library fails} -body {
+    catch {strand::report::rc_against_plain [file join [temporaryDirectory] none.lib] [file join [temporaryDirectory] none.lib]} m
+    string match "*none.lib*" $m
+} -result 1
+
+removeFile plain.lib
+removeFile rc.lib
+
 cleanupTests

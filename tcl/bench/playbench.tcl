@@ -78,6 +78,8 @@ proc strand::playbench::bench {corner libfile netfile} {
     # pairs
     set worst -1.0
     set where ""
+    set tworst -1.0
+    set twhere ""
     set count 0
     set silent {}
     foreach {fr rr} [concat $res $tres] n [concat $names $tnames] {
@@ -97,10 +99,19 @@ proc strand::playbench::bench {corner libfile netfile} {
         }
         puts [format "%s %.3f of the bound at %s" $line $share $kind]
         if {$share > $worst} { set worst $share; set where "$name \"$when\" $kind at $p" }
+
+        # transitions, printed but not judged
+        set tkinds [lsearch -all -inline -glob [dict keys $fr] *_transition]
+        if {[llength $tkinds]} {
+            lassign [strand::playback::compare $fr $rr $tkinds] tshare tkind
+            if {$tshare > $tworst} { set tworst $tshare; set twhere "$name \"$when\" $tkind at $p" }
+        }
     }
     if {$count == 0} { error "playback: no arc to play back" }
     if {[llength $silent]} { error "playback: the reduced netlist did not trigger at [llength $silent] points, the first [lindex $silent 0]" }
     puts "worst at: $where"
+    if {$tworst >= 0} { puts "transition worst at: $twhere" }
     puts [format "points = %d" $count]
     puts [format "worst_share = %.4g" $worst]
+    if {$tworst >= 0} { puts [format "transition_worst_share = %.4g" $tworst] }
 }

@@ -53,6 +53,20 @@ proc strand::report::paths_worst {log} {
     return $out
 }
 
+# worst path error by cell, over the chains whose Verilog instantiates it
+proc strand::report::paths_by_cell {chains} {
+    set out [dict create]
+    dict for {chain err} $chains {
+        set file [file join [strand::root] sta $chain]
+        set cells [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} [slurp $file]]]
+        if {[llength $cells] == 0} { error "report: $file instantiates no cell" }
+        foreach cell $cells {
+            if {![dict exists $out $cell] || [dict get $out $cell] < $err} { dict set out $cell $err }
+        }
+    }
+    return $out
+}
+
 # leakage by cell: worst share of the bound, and the median error against the shipped values
 proc strand::report::leakage_by_cell {dictfile} {
     set m [slurp $dictfile]
@@ -107,6 +121,13 @@ proc strand::report::release1 {args} {
         }
     }
     lappend L ""
+    set shares {}
+    foreach c $corners {
+        set log [file join $dir spec playback $c command.log]
+        if {![regexp -line {^transition_worst_share = (\S+)$} [slurp $log] -> t]} { error "report: $log prints no transition_worst_share" }
+        lappend shares "$t at $c"
+    }
+    lappend L "The playback bench judges delays. Its transitions, printed and not judged, lie at worst at [join $shares { and }] of the same bound." ""
     lappend L "Whole-library figures of the same run:" ""
     lappend L "| figure | value |" "|---|---|"
     dict for {k v} [dict get $json figures] { lappend L [format "| `%s` | %.4g |" $k $v] }
@@ -123,6 +144,15 @@ proc strand::report::release1 {args} {
     lappend L ""
 
     # disagreements with the shipped library
+    # pin capacitance of the three libraries
+    set caps [dict create]
+    foreach c $corners {
+        set cells [strand::proof::read_ours [file join [strand::root] liberty rc $c strand_hd.lib]]
+        dict set caps $c rc [pin_caps $cells]
+        dict set caps $c plain [pin_caps [strand::proof::read_ours [file join [strand::root] liberty plain $c strand_hd.lib]]]
+        dict set caps $c shipped [pin_caps [strand::proof::read_shipped [dict get [strand::corner::load $c] shipped] [dict keys $cells]]]
+    }
+
     lappend L "## Disagreements with the shipped library" ""
     foreach c $corners {
         set fl [slurp [file join $dir spec function $c command.log]]
@@ -149,6 +179,32 @@ proc strand::report::release1 {args} {
     lappend L "CharLib $strand::charlib::version, run as a peer on the combinational cells at $strand::charlib::corner, gives arc sets (related pin, output and sense) with $cd disagreements against the library's$not. Its simulator interface carries `peers/charlib/pyspice-ngspice45.patch`, and its arc enumeration is as shipped. Its cost against strand-scout's is in `reports/performance.md`." ""
 
     # pending
+    lappend L "## Pin capacitance" ""
+    lappend L "The rc library's pin capacitance is y1 of the full extraction's driving-point view at each end of the swing, the plain library's the charge over a full swing on the kit netlist, each the largest over the side states. The difference is (rc - shipped) / shipped." ""
+    set head "| cell | pin |"
+    set rule "|---|---|"
+    foreach c $corners {
+        append head " rc, $c (fF) | plain, $c (fF) | shipped, $c (fF) | rc against shipped, $c |"
+        append rule "---|---|---|---|"
+    }
+    lappend L $head $rule
+    set first [dict get $caps [lindex $corners 0] rc]
+    foreach cell [lsort [dict keys $first]] {
+        foreach pin [lsort [dict keys [dict get $first $cell]]] {
+            set row "| [short $cell] | $pin |"
+            foreach c $corners {
+                foreach side {rc plain shipped} {
+                    if {![dict exists $caps $c $side $cell $pin]} { error "report: the $side library at $c has no capacitance for $cell $pin" }
+                }
+                set rc [dict get $caps $c rc $cell $pin]
+                set shipped [dict get $caps $c shipped $cell $pin]
+                append row [format " %.3f | %.3f | %.3f | %+.1f%% |" $rc [dict get $caps $c plain $cell $pin] $shipped [expr {100.0 * ($rc - $shipped) / $shipped}]]
+            }
+            lappend L $row
+        }
+    }
+    lappend L ""
+
     lappend L "## Pending" "" "Every row of `signoff/pending` when this report was made:" ""
     lappend L "| key | reason |" "|---|---|"
     foreach line [split [slurp [file join [strand::root] signoff pending]] \n] {
@@ -331,6 +387,7 @@ proc strand::report::reduction {args} {
     lappend L "| cell | net | ports | k | q | training worst, share of the bound | arcs | orders tried | realised elements | extracted elements | characterised |" "|---|---|---|---|---|---|---|---|---|---|---|"
     set kept {}
     set reducedcount 0
+    set decoupled 0
     set netcount 0
     foreach f $files {
         set d [slurp $f]
@@ -347,12 +404,16 @@ proc strand::report::reduction {args} {
                 [dict get $n share] [dict get $n arcs] $tried [dict get $n elements] [dict get $n extracted] \
                 [expr {[dict get $n characterised] eq "reduced" ? "reduced" : "as extracted"}]]
             if {[dict get $n characterised] eq "reduced"} { incr reducedcount }
+            set q [dict get $n q]
+            if {2 * $q + 2 * $q * [dict get $n p] < [dict get $n extracted]} { incr decoupled }
             incr netcount
         }
         dict for {net why} [dict get $d kept] { lappend kept "[short $cell] $net ($why)" }
     }
     lappend L ""
     lappend L [format "A realisation joins its q states to each other and to every port, so it holds more elements than a net of few nodes and many ports. `build/reduced/<cell>.chosen.spice` holds every net at its chosen order, and the `playback` bench judges it. The characterised netlist `build/reduced/<cell>.spice` reduces a net only where its realisation has fewer elements (capacitors and VCCS) than the net's resistors and capacitors as extracted, which holds for %d of these %d nets." $reducedcount $netcount] ""
+    lappend L [format "A realisation in the generalised eigenvectors of G~ and C~ would decouple the states and need q capacitors, q conductances and 2qp VCCS. That is fewer elements than extracted for %d of the %d nets%s." $decoupled $netcount \
+        [expr {$decoupled == 0 ? ", so no realisation at these orders makes a net smaller than its extraction" : ""}]] ""
     if {[llength $kept]} { lappend L "Kept as extracted for every purpose: [join $kept {, }]." "" }
 
     lappend L {*}[pincap_section -corner $corner -log [file join [dict get $o -run] spec pincap $corner command.log]]
@@ -386,25 +447,42 @@ proc strand::report::pincap_worst {log} {
     return $out
 }
 
-# The rc library against the plain one at the shipped tables' points, from two signoff runs'
-# reference tables. Returns cell -> {median signed (rc - plain) / plain in %, count}.
-proc strand::report::rc_against_plain {rccsv plaincsv} {
+# The rc library against the plain one: at each point of each rc table that lies within the
+# plain table's index, (rc - plain) / plain with the plain table interpolated as OpenSTA does.
+# Groups are matched by cell, pin, related pin, sense, when and timing type. Returns cell ->
+# {median in %, points, worst share of max(5%, 2 ps), where}.
+proc strand::report::rc_against_plain {rclib plainlib} {
     set plain [dict create]
-    foreach line [lrange [split [string trim [slurp $plaincsv]] \n] 1 end] {
-        lassign [split $line ,] cell arc type table index own kit
-        dict set plain [list $cell $arc $type $table $index] $own
+    foreach g [strand::bench::timing_groups [strand::bench::read_liberty $plainlib]] {
+        dict set plain [dict filter $g key cell pin related sense when type] $g
     }
     set by [dict create]
-    foreach line [lrange [split [string trim [slurp $rccsv]] \n] 1 end] {
-        lassign [split $line ,] cell arc type table index own kit
-        set key [list $cell $arc $type $table $index]
+    set worst [dict create]
+    foreach g [strand::bench::timing_groups [strand::bench::read_liberty $rclib]] {
+        set key [dict filter $g key cell pin related sense when type]
         if {![dict exists $plain $key]} continue
+        set cell [dict get $g cell]
         set p [dict get $plain $key]
-        if {$p == 0} continue
-        dict lappend by $cell [expr {100.0 * ($own - $p) / abs($p)}]
+        set lo1 [lindex [dict get $p index_1] 0]; set hi1 [lindex [dict get $p index_1] end]
+        set lo2 [lindex [dict get $p index_2] 0]; set hi2 [lindex [dict get $p index_2] end]
+        foreach kind [dict get $g kinds] {
+            if {$kind ni [dict get $p kinds]} continue
+            foreach x1 [dict get $g index_1] row [dict get $g $kind] {
+                foreach x2 [dict get $g index_2] own $row {
+                    if {$x1 < $lo1 || $x1 > $hi1 || $x2 < $lo2 || $x2 > $hi2} continue
+                    set other [strand::grid::bilinear [dict get $p index_1] [dict get $p index_2] [dict get $p $kind] $x1 $x2]
+                    if {$other == 0} continue
+                    dict lappend by $cell [expr {100.0 * ($own - $other) / abs($other)}]
+                    set share [expr {abs($own - $other) / [strand::grid::bound $other]}]
+                    if {![dict exists $worst $cell] || $share > [lindex [dict get $worst $cell] 0]} {
+                        dict set worst $cell [list $share "[dict get $g related] to [dict get $g pin] \"[dict get $g when]\" $kind at $x1 ns, $x2 pF"]
+                    }
+                }
+            }
+        }
     }
-    if {[dict size $by] == 0} { error "report: $rccsv and $plaincsv share no point" }
-    return [dict map {cell v} $by {list [strand::leakbench::median $v] [llength $v]}]
+    if {[dict size $by] == 0} { error "report: $rclib and $plainlib share no table point" }
+    return [dict map {cell v} $by {list [strand::leakbench::median $v] [llength $v] {*}[dict get $worst $cell]}]
 }
 
 # Writes reports/release2.md from the last signoff runs on hd_rc and hd_plain and their logs.
@@ -428,27 +506,36 @@ proc strand::report::release2 {args} {
     lappend L ""
 
     lappend L "## Measured errors" ""
-    lappend L "Each row is one cell, arc type and corner. The kit median is the median of \\|table - shipped table\\| / shipped table over signoff's points. The unseen worst and the playback worst are shares of max(5%, 2 ps), the first of the table against the full extraction and the second of the reduced netlist against the full extraction, at points neither the grid nor the training used. The pin capacitance worst is the share of max(2%, 0.05 fF) of y1 against the AC run over the cell's views. Leakage gives the worst share of the bound of the fresh DC runs and the median error against the shipped values." ""
-    lappend L "| cell | arc type | corner | kit median | unseen worst | playback worst | pin capacitance worst | leakage, worst share | leakage, median error vs shipped |" "|---|---|---|---|---|---|---|---|---|"
+    lappend L "Each row is one cell, arc type and corner. The kit median is the median of \\|table - shipped table\\| / shipped table over signoff's points. The unseen worst and the playback worst are shares of max(5%, 2 ps), the first of the table against the full extraction and the second of the reduced netlist against the full extraction, at points neither the grid nor the training used. The paths worst is the worst error of OpenSTA against ngspice over the timed chains that hold the cell. The pin capacitance worst is the share of max(2%, 0.05 fF) of y1 against the AC run over the cell's views. Leakage gives the worst share of the bound of the fresh DC runs and the median error against the shipped values." ""
+    lappend L "| cell | arc type | corner | kit median | unseen worst | playback worst | paths worst | pin capacitance worst | leakage, worst share | leakage, median error vs shipped |" "|---|---|---|---|---|---|---|---|---|---|"
     foreach c $corners {
         set km [kit_medians [file join $dir models reference.$c.csv]]
         set uw [unseen_worst [file join $dir spec unseen $c command.log]]
         set pw [playback_worst [file join $dir spec playback $c command.log]]
         set cw [pincap_worst [file join $dir spec pincap $c command.log]]
         set lk [leakage_by_cell [file join [strand::root] build leakbench rc $c.dict]]
+        set pc [paths_by_cell [paths_worst [file join $dir spec paths $c command.log]]]
         foreach cell [lsort [dict keys $uw]] {
             set first 1
             foreach type [lsort [dict keys [dict get $uw $cell]]] {
                 set kmv [expr {[dict exists $km $cell $type] ? [format "%.1f%%" [dict get $km $cell $type]] : "not compared"}]
                 set pbv [expr {[dict exists $pw $cell $type] ? [format "%.3f" [dict get $pw $cell $type]] : "not played back"}]
                 set cap [expr {$first && [dict exists $cw $cell] ? [format "%.3f" [dict get $cw $cell]] : ""}]
+                set path [expr {!$first ? "" : [dict exists $pc $cell] ? [format "%.2f%%" [dict get $pc $cell]] : "in no chain"}]
                 set leak [expr {$first && [dict exists $lk $cell] ? [format "%.2g | %.1f%%" {*}[dict get $lk $cell]] : " | "}]
-                lappend L [format "| %s | %s | %s | %s | %.3f | %s | %s | %s |" [short $cell] $type $c $kmv [dict get $uw $cell $type] $pbv $cap $leak]
+                lappend L [format "| %s | %s | %s | %s | %.3f | %s | %s | %s | %s |" [short $cell] $type $c $kmv [dict get $uw $cell $type] $pbv $path $cap $leak]
                 set first 0
             }
         }
     }
     lappend L ""
+    set shares {}
+    foreach c $corners {
+        set log [file join $dir spec playback $c command.log]
+        if {![regexp -line {^transition_worst_share = (\S+)$} [slurp $log] -> t]} { error "report: $log prints no transition_worst_share" }
+        lappend shares "$t at $c"
+    }
+    lappend L "The playback bench judges delays. Its transitions, printed and not judged, lie at worst at [join $shares { and }] of the same bound." ""
     lappend L "Whole-library figures of the same run:" ""
     lappend L "| figure | value |" "|---|---|"
     dict for {k v} [dict get $json figures] { lappend L [format "| `%s` | %.4g |" $k $v] }
@@ -463,6 +550,15 @@ proc strand::report::release2 {args} {
     }
     lappend L ""
 
+    # pin capacitance of the three libraries
+    set caps [dict create]
+    foreach c $corners {
+        set cells [strand::proof::read_ours [file join [strand::root] liberty rc $c strand_hd.lib]]
+        dict set caps $c rc [pin_caps $cells]
+        dict set caps $c plain [pin_caps [strand::proof::read_ours [file join [strand::root] liberty plain $c strand_hd.lib]]]
+        dict set caps $c shipped [pin_caps [strand::proof::read_shipped [dict get [strand::corner::load $c] shipped] [dict keys $cells]]]
+    }
+
     lappend L "## Disagreements with the shipped library" ""
     foreach c $corners {
         set fl [slurp [file join $dir spec function $c command.log]]
@@ -473,18 +569,56 @@ proc strand::report::release2 {args} {
         lappend L "- $c: [expr {$unproved == 0 ? "every function and three_state proved equal" : "$unproved cells unproved"}] by Yosys, and $differences differences of arc sets and senses (the `function` and `arcs` benches)."
     }
     lappend L "- Delays and transitions: the kit medians above. The shipped tables run faster than the extractions with R and C, which hold the wire resistance that the shipped tables leave out (`reports/extraction.md`)."
+    foreach c $corners {
+        set far {}
+        dict for {cell pins} [dict get $caps $c rc] {
+            dict for {pin v} $pins {
+                if {![dict exists $caps $c shipped $cell $pin]} continue
+                set shipped [dict get $caps $c shipped $cell $pin]
+                set d [expr {100.0 * ($v - $shipped) / $shipped}]
+                if {abs($d) > 10} { lappend far [format "%s %s %+.1f%%" [short $cell] $pin $d] }
+            }
+        }
+        lappend L "- Pin capacitance at $c, more than 10% from the shipped value: [expr {[llength $far] ? [join $far {, }] : "none"}] (the section below)."
+    }
     lappend L "- Leakage: the medians above. The extracted devices carry their own junction areas, and the finding on the high-threshold PMOS's body current of `reports/leakage.md` holds here too."
     lappend L ""
 
     lappend L "## The rc library against the plain one" ""
-    lappend L "The median of (rc - plain) / plain over the shipped tables' points, from the two signoff runs' reference tables, and the pin capacitances of `reports/reduction.md`:" ""
+    lappend L "The median of (rc - plain) / plain over the delay and transition entries of the two committed libraries, taken at each point of the rc tables that lies within the plain table's index, with the plain table interpolated bilinearly. ebufn_4's A to Z tables run over the net's total, so a point is the same total load in both." ""
     lappend L "| cell | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
     set cmp [dict create]
     foreach c $corners {
-        dict set cmp $c [rc_against_plain [file join $dir models reference.$c.csv] [file join [dict get $o -plain] models reference.$c.csv]]
+        dict set cmp $c [rc_against_plain [file join [strand::root] liberty rc $c strand_hd.lib] [file join [strand::root] liberty plain $c strand_hd.lib]]
     }
     foreach cell [lsort [dict keys [dict get $cmp [lindex $corners 0]]]] {
-        lappend L "| [short $cell] | [join [lmap c $corners {format "%+.1f%% over %d points" {*}[dict get $cmp $c $cell]}] { | }] |"
+        lappend L "| [short $cell] | [join [lmap c $corners {format "%+.1f%% over %d points" {*}[lrange [dict get $cmp $c $cell] 0 1]}] { | }] |"
+    }
+    lappend L ""
+
+    lappend L "## Pin capacitance" ""
+    lappend L "The rc library's pin capacitance is y1 of the full extraction's driving-point view at each end of the swing, the plain library's the charge over a full swing on the kit netlist, each the largest over the side states. The difference is (rc - shipped) / shipped." ""
+    set head "| cell | pin |"
+    set rule "|---|---|"
+    foreach c $corners {
+        append head " rc, $c (fF) | plain, $c (fF) | shipped, $c (fF) | rc against shipped, $c |"
+        append rule "---|---|---|---|"
+    }
+    lappend L $head $rule
+    set first [dict get $caps [lindex $corners 0] rc]
+    foreach cell [lsort [dict keys $first]] {
+        foreach pin [lsort [dict keys [dict get $first $cell]]] {
+            set row "| [short $cell] | $pin |"
+            foreach c $corners {
+                foreach side {rc plain shipped} {
+                    if {![dict exists $caps $c $side $cell $pin]} { error "report: the $side library at $c has no capacitance for $cell $pin" }
+                }
+                set rc [dict get $caps $c rc $cell $pin]
+                set shipped [dict get $caps $c shipped $cell $pin]
+                append row [format " %.3f | %.3f | %.3f | %+.1f%% |" $rc [dict get $caps $c plain $cell $pin] $shipped [expr {100.0 * ($rc - $shipped) / $shipped}]]
+            }
+            lappend L $row
+        }
     }
     lappend L ""
 

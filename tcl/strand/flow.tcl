@@ -11,8 +11,9 @@ namespace eval strand::flow {
     variable corner tt_025C_1v80
 
     # The netlists characterised: plain, the kit's SPICE, rc, the cells' own extractions with R
-    # and C under build/rc, c, those with C alone under build/rc_c, or reduced, the extractions
-    # with their signal nets reduced under build/reduced.
+    # and C under build/rc, c, those with C alone under build/rc_c, reduced, the extractions
+    # with a signal net reduced where its realisation is the smaller, under build/reduced, or
+    # chosen, the same with every signal net at its chosen order.
     variable netlist plain
 
     # cells left out of this run, each with its error
@@ -34,12 +35,12 @@ proc strand::flow::netfile {cell} {
             if {![file readable $f]} { error "flow: no extraction $f of $cell (run bin/strand-scout extract first)" }
             return $f
         }
-        reduced {
-            set f [file join [strand::root] build reduced $cell.spice]
+        reduced - chosen {
+            set f [file join [strand::root] build reduced $cell[expr {$netlist eq "chosen" ? ".chosen" : ""}].spice]
             if {![file readable $f]} { error "flow: no reduced netlist $f of $cell (run bin/strand-scout reduce first)" }
             return $f
         }
-        default { error "flow: unknown netlist kind $netlist (plain, rc, c or reduced)" }
+        default { error "flow: unknown netlist kind $netlist (plain, rc, c, reduced or chosen)" }
     }
 }
 
@@ -127,13 +128,13 @@ proc strand::flow::tristate {recs corner} {
 # extraction with R, or from the charge over a swing.
 proc strand::flow::from_views {} {
     variable netlist
-    return [expr {$netlist in {rc reduced}}]
+    return [expr {$netlist in {rc reduced chosen}}]
 }
 
 proc strand::flow::write {corner recs file {target "make lib"}} {
     file mkdir [file dirname $file]
     strand::liberty::write $corner $recs $file -target $target \
-        -generator "bin/strand-scout [lindex $target 1] ($target), corner [dict get $corner name]"
+        -generator "bin/strand-scout [lindex $target 1][expr {$strand::flow::netlist eq "plain" ? "" : " -netlist $strand::flow::netlist"}] ($target), corner [dict get $corner name]"
 }
 
 # The first round: logic, leakage and pin capacitance need only the netlist and its CCCs, so

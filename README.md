@@ -12,16 +12,19 @@ table is `doc/design_review.rst`, and the reports are in `reports/`.
 ## Commands
 
     make lib      # every default cell at tt_025C_1v80 into build/lib/plain/tt_025C_1v80/strand_hd.lib
+    make reduce   # every default cell's reduced netlist into build/reduced
+    make lib NETLIST=reduced   # the rc library, on the reduced netlists
     make check    # the extension and the tests, the samples rebuilt afresh, the peer, then signoff
 
 `make check` is the test command. It builds the numerical extension `strandnum` into
 `build/ext` and runs its ctest tests (`make ext-test`), runs the tcltest files of `tests/`,
-extracts the default cells with Magic (`make extract`), rebuilds the plain and the rc sample
-libraries (`make sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make
-peers`) and runs `signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run`
-installs the Debian packages the project uses and runs `make check BENCH_CELLS=sample`, which has
-the benches that simulate judge the sample cells alone, each naming the cells it left out. A
-landing runs `make check` with every cell judged.
+extracts the default cells with Magic (`make extract`), rebuilds the plain sample library, reduces
+the sample cells and rebuilds the reduced sample library on their reduced netlists (`make
+sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`) and runs
+`signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run` installs the Debian
+packages the project uses and runs `make check BENCH_CELLS=sample`, which has the benches that
+simulate judge the sample cells alone, each naming the cells it left out. A plain `make check`
+judges every cell.
 
 `make peers` builds a venv of its own under `build/peers/charlib/` from the pins of
 `peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
@@ -40,21 +43,27 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 | `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells | `make lib` |
 | `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells | `make lib CORNER=tt_100C_1v80` |
 | `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
-| `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their extractions | `make lib NETLIST=rc` |
-| `liberty/sample/rc/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, on their extractions | `make sample` |
+| `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make reduce`, then `make lib NETLIST=reduced` |
+| `liberty/rc/tt_100C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make lib NETLIST=reduced CORNER=tt_100C_1v80` |
+| `liberty/sample/reduced/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, on their reduced netlists | `make sample` |
 
-The plain libraries are characterised on the kit's SPICE netlists and the rc library on the
-cells' own Magic 8.3 extractions with R and C (`make extract`, into `build/rc`), which signoff
-simulates too. The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4, and the support cells
+The plain libraries are characterised on the kit's SPICE netlists. The rc libraries are
+characterised on the reduced netlists under `build/reduced`, which `make reduce` makes from the
+cells' own Magic 8.3 extractions with R and C (`make extract`, into `build/rc`), and signoff
+simulates the full extractions, so that it judges the reduced model against the layout. A
+reduced netlist keeps a net as extracted where the net's realisation would hold more elements,
+which on the default cells is every net (`reports/reduction.md`).
+
+The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4, and the support cells
 inv_1, nand2_1 and buf_1, which Yosys's `abc -liberty` needs to map any design. Each library is
 committed by copying the file that its command writes under `build/lib/`, and its header names
-that command. signoff judges both full libraries whole at every landing. CI rebuilds only the
+that command. signoff judges the full libraries whole on every run. CI rebuilds only the
 sample, and signoff's `rebuilt` check holds the committed sample to the fresh one.
 
-The rc library's kit median is 12.19% (`reports/extraction.md`). The locked rc limits take 15%
-for this class, while signoff 1.6c judges an extraction at its 10% bar for extracted netlists,
-so signoff's `reference` item stands open under a `tool:` row and a `[[goal]]` in
-`signoff/hd_rc.toml` holds the figure to 15%.
+The rc libraries' kit medians are 12.19% at tt_025C_1v80 and 11.20% at tt_100C_1v80
+(`reports/release2.md`). The locked rc limits take 15% for this class, while signoff 1.6c judges
+an extraction at its 10% bar for extracted netlists, so signoff's `reference` items stand open
+under `tool:` rows and a `[[goal]]` a corner in `signoff/hd_rc.toml` holds each figure to 15%.
 
 A cell whose measurement fails is left out of the library with its error printed. The run goes
 on, writes the other cells and exits non-zero naming every cell left out.
@@ -72,16 +81,17 @@ on, writes the other cells and exits non-zero naming every cell left out.
 
 ## The command line
 
-    bin/strand-scout lib [-corner C] [-cells "a2111oi_1 inv_1"] [-netlist plain|rc|c] [-out FILE]
-    bin/strand-scout sample [-corner C] [-netlist plain|rc|c] [-out FILE]
+    bin/strand-scout lib [-corner C] [-cells "a2111oi_1 inv_1"] [-netlist plain|rc|c|reduced|chosen] [-out FILE]
+    bin/strand-scout sample [-corner C] [-netlist plain|rc|c|reduced|chosen] [-out FILE]
     bin/strand-scout extract [-mode rc|c] [CELL ...]
-    bin/strand-scout liberty [-corner C] [-cells "..."] [-netlist plain|rc|c] [-out FILE]
+    bin/strand-scout liberty [-corner C] [-cells "..."] [-netlist plain|rc|c|reduced|chosen] [-out FILE]
     bin/strand-scout liberty -cells mux2i_2 -into FILE
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
     bin/strand-scout reduce [-k K] [-corner C] [-sample 1] [CELL ...]
     bin/strand-scout step [-cell CELL]
     bin/strand-scout bench unseen|paths|leakage|reduction|pincap|playback|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
     bin/strand-scout report leakage|release1|release2|extraction|reduction [-corners "tt_025C_1v80 tt_100C_1v80"]
+    bin/strand-scout report tables FILE_A FILE_B
 
 | command | does |
 |---|---|
@@ -91,11 +101,12 @@ on, writes the other cells and exits non-zero naming every cell left out.
 | `liberty` | writes a library from the records that `lib` left in `build/cells` |
 | `liberty -into FILE` | rewrites the named cells' groups inside an existing library from their records and leaves every other byte alone |
 | `function`, `arcs`, `leakage`, `timing` | one stage on one cell, printed |
-| `reduce` | reduces every signal net of each cell that has an internal node by PRIMA at `q = k·p` columns, `k` chosen per net by playback against the full extraction (or `-k K` for all), checks each realisation by an AC run, and writes `build/reduced/<cell>.spice` with the choices in `build/reduced/<cell>.orders`. `-sample 1` takes the sample cells. |
+| `reduce` | reduces every signal net of each cell that has an internal node by PRIMA at `q = k·p` columns, `k` chosen per net by playback against the full extraction (or `-k K` for all), checks each realisation by an AC run, and writes `build/reduced/<cell>.chosen.spice` with every net at its chosen order, `build/reduced/<cell>.spice` with a net reduced only where its realisation has fewer elements, and the choices in `build/reduced/<cell>.orders`. `-sample 1` takes the sample cells. |
 | `step` | the transient step's convergence test |
 | `bench` | a bench that signoff runs, printing its figures as `name = value`; `-kind rc` judges the rc library on the extractions |
 | `report leakage` | writes `reports/leakage.md` from the leakage bench at each corner |
 | `report release1` | writes `reports/release1.md` from the last signoff run and its bench logs |
 | `report extraction` | writes `reports/extraction.md` from the extractions and the reference tables of signoff's runs |
 | `report release2` | writes `reports/release2.md` from the last signoff runs on both configurations and their bench logs |
+| `report tables` | compares two libraries' delay and transition tables per cell at each point of the first within the second's index, the second interpolated bilinearly: the median difference and the worst share of max(5%, 2 ps) |
 | `report reduction` | writes `reports/reduction.md` from the `reduction` bench of the last signoff run on `signoff/hd_rc.toml` |

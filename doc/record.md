@@ -117,7 +117,7 @@ decks marked `tagged` only. `strand::playback::reduce` writes, for each cell,
 
 | file | content |
 |---|---|
-| `build/reduced/<cell>.chosen.spice` | every net at its chosen order, which the `playback` bench judges |
+| `build/reduced/<cell>.chosen.spice` | every net at its chosen order, which the `playback` bench judges and `-netlist chosen` characterises |
 | `build/reduced/<cell>.spice` | the netlist characterised with `-netlist reduced`, each net reduced only where its realisation has fewer elements than the net as extracted |
 | `build/reduced/<cell>.orders` | per net its `k`, `p`, `q`, training worst, orders tried, AC check, element counts and how it is characterised, and the nets kept with the reason |
 

@@ -133,6 +133,23 @@ rest. The C-only run is cold.
 
 Their kit medians and netlists are in `reports/extraction.md`.
 
+The committed rc libraries are characterised on the reduced netlists of `make reduce`, which on
+these cells equal the extractions (`reports/reduction.md`), with pin capacitance from y1. Both
+ran with `STRAND_JOBS` workers pinned by `taskset` in the working tree of the commit that adds
+`liberty/rc/tt_100C_1v80/strand_hd.lib`.
+
+| figure | tt_025C_1v80 | tt_100C_1v80 |
+|---|---|---|
+| command | `STRAND_JOBS=2 taskset -c 2,3 bin/strand-scout lib -netlist reduced` | `STRAND_JOBS=4 taskset -c 4-7 bin/strand-scout lib -netlist reduced -corner tt_100C_1v80` |
+| decks served from the cache | 134, whose text the rc runs had made | 46, from a run of the same command that stopped part way |
+| decks run | 1 | 92 |
+| ngspice core-seconds | 29.6 | 3,627.5 |
+| wall time | 41.5 s | 969.2 s |
+
+The one deck that the 25 C run simulated is a refinement deck of a2111oi_1 in which some
+transients end at their stop condition before their measurements trigger, which fails the deck. A failed deck is never cached, so every run simulates it
+again, and its 212 jobs then run with doubled windows, which the cache holds.
+
 ## CI on two cores
 
 The two-core run was `HOME=$(mktemp -d) STRAND_JOBS=2 /usr/bin/time -v taskset -c 0,1 bash

@@ -53,3 +53,58 @@ output has settled.
 `make peers` runs CharLib on the seven combinational cells with one slew and one load, at most
 `STRAND_JOBS` cells at once. At four jobs it took 228 s wall and 689 CPU-seconds. fa_1 alone
 took 226 s over 39 CharLib runs, and no process grew past 132 MB.
+
+## Reduced netlists against the full extractions
+
+The reduced netlists with every signal net at the order that playback chose
+(`build/reduced/<cell>.chosen.spice`) and the full extractions characterised the sample cells
+a2111oi_1, inv_1 and mux2i_2 at tt_025C_1v80 in one call, `STRAND_JOBS=2 farm-bench -n 2
+--warmup 0 --pin 2,3 --vs "run.sh rc" -- run.sh chosen`, which ran the two in turn, A B A B, on
+two cores of the eight. `run.sh KIND` empties a cache of its own and runs `tclsh
+bin/strand-scout sample -netlist KIND`. The netlists that the rc libraries are characterised on
+equal the full extractions on these cells (`reports/reduction.md`), so the full column is also
+their cost. Both runs of each side made the same libraries, and the first runs' counts are
+given.
+
+| figure | chosen, reduced | full extraction | reduced / full |
+|---|---|---|---|
+| wall time, median of two runs | 803.2 s | 506.5 s | 1.59 |
+| CPU time, user and system, median of two runs | 1,500.5 s | 961.1 s | 1.56 |
+| ngspice core-seconds, median of two runs | 1,496.5 | 956.7 | 1.56 |
+| decks run, one model load each | 35 | 37 | |
+| transients, two a job of `max_capacitance`, the grid and refinement | 9,232 | 9,656 | |
+| time per transient, the core-seconds of those rounds less 4.91 s a deck, over the transients | 0.142 s | 0.0792 s | 1.79 |
+| peak memory of the largest process | 78.7 MiB | 78.6 MiB | |
+
+The full extraction ran 424 more transients, since one refinement deck of a2111oi_1 failed when
+some of its transients reached their stop condition before their measurements triggered, and
+its 212 jobs ran again with doubled windows. A reduced net's VCCS couple every state node to
+every other and to every port, so each Newton step of ngspice factors a denser matrix, and a
+transient took 1.79 times as long.
+
+The two libraries differ little. `bin/strand-scout report tables` on them gives a median
+difference under 0.011% for each cell over 10,340 delay and transition entries, and a worst of
+0.407 of max(5%, 2 ps), a2111oi_1 A1 to Y rising at 1.075 ns and 0.5 fF (576.2 ps against
+588.2 ps). Refinement chose grids of the same sizes on both, and the load indexes, which end at
+`max_capacitance`, differ by at most 0.022% (a2111oi_1's Y, 27.927 fF against 27.921 fF).
+
+## The cost of the reduction
+
+`STRAND_JOBS=2 farm-bench -n 2 --warmup 0 --pin 4,5 -- reduce.sh` timed the order search on the
+sample cells twice, each time on an empty cache of its own and in a clone of the project at the
+commit that adds the playback. `reduce.sh` runs `tclsh bin/strand-scout reduce -sample 1`, which
+views each net, runs PRIMA and the realisation's AC check for each candidate order, and plays
+back every candidate at the four corners of each arc's grid. Both runs chose the same orders and
+wrote the same netlists.
+
+| figure | value |
+|---|---|
+| wall time, median of two runs | 224.9 s |
+| CPU time, user and system, median of two runs | 402.9 s |
+| decks whose results the cache then held | 66 |
+| peak memory of the largest process | 78.7 MiB |
+
+The order search costs 0.42 of the CPU time of characterising the same cells on their full
+extractions. Since the chosen netlists take 1.56 times the CPU time of the full ones, a
+characterisation on them never repays the search, and the rc libraries are characterised on
+netlists that keep every net as extracted.
