@@ -121,13 +121,6 @@ proc strand::report::release1 {args} {
         }
     }
     lappend L ""
-    set shares {}
-    foreach c $corners {
-        set log [file join $dir spec playback $c command.log]
-        if {![regexp -line {^transition_worst_share = (\S+)$} [slurp $log] -> t]} { error "report: $log prints no transition_worst_share" }
-        lappend shares "$t at $c"
-    }
-    lappend L "The playback bench judges delays. Its transitions, printed and not judged, lie at worst at [join $shares { and }] of the same bound." ""
     lappend L "Whole-library figures of the same run:" ""
     lappend L "| figure | value |" "|---|---|"
     dict for {k v} [dict get $json figures] { lappend L [format "| `%s` | %.4g |" $k $v] }
@@ -144,15 +137,6 @@ proc strand::report::release1 {args} {
     lappend L ""
 
     # disagreements with the shipped library
-    # pin capacitance of the three libraries
-    set caps [dict create]
-    foreach c $corners {
-        set cells [strand::proof::read_ours [file join [strand::root] liberty rc $c strand_hd.lib]]
-        dict set caps $c rc [pin_caps $cells]
-        dict set caps $c plain [pin_caps [strand::proof::read_ours [file join [strand::root] liberty plain $c strand_hd.lib]]]
-        dict set caps $c shipped [pin_caps [strand::proof::read_shipped [dict get [strand::corner::load $c] shipped] [dict keys $cells]]]
-    }
-
     lappend L "## Disagreements with the shipped library" ""
     foreach c $corners {
         set fl [slurp [file join $dir spec function $c command.log]]
@@ -179,32 +163,6 @@ proc strand::report::release1 {args} {
     lappend L "CharLib $strand::charlib::version, run as a peer on the combinational cells at $strand::charlib::corner, gives arc sets (related pin, output and sense) with $cd disagreements against the library's$not. Its simulator interface carries `peers/charlib/pyspice-ngspice45.patch`, and its arc enumeration is as shipped. Its cost against strand-scout's is in `reports/performance.md`." ""
 
     # pending
-    lappend L "## Pin capacitance" ""
-    lappend L "The rc library's pin capacitance is y1 of the full extraction's driving-point view at each end of the swing, the plain library's the charge over a full swing on the kit netlist, each the largest over the side states. The difference is (rc - shipped) / shipped." ""
-    set head "| cell | pin |"
-    set rule "|---|---|"
-    foreach c $corners {
-        append head " rc, $c (fF) | plain, $c (fF) | shipped, $c (fF) | rc against shipped, $c |"
-        append rule "---|---|---|---|"
-    }
-    lappend L $head $rule
-    set first [dict get $caps [lindex $corners 0] rc]
-    foreach cell [lsort [dict keys $first]] {
-        foreach pin [lsort [dict keys [dict get $first $cell]]] {
-            set row "| [short $cell] | $pin |"
-            foreach c $corners {
-                foreach side {rc plain shipped} {
-                    if {![dict exists $caps $c $side $cell $pin]} { error "report: the $side library at $c has no capacitance for $cell $pin" }
-                }
-                set rc [dict get $caps $c rc $cell $pin]
-                set shipped [dict get $caps $c shipped $cell $pin]
-                append row [format " %.3f | %.3f | %.3f | %+.1f%% |" $rc [dict get $caps $c plain $cell $pin] $shipped [expr {100.0 * ($rc - $shipped) / $shipped}]]
-            }
-            lappend L $row
-        }
-    }
-    lappend L ""
-
     lappend L "## Pending" "" "Every row of `signoff/pending` when this report was made:" ""
     lappend L "| key | reason |" "|---|---|"
     foreach line [split [slurp [file join [strand::root] signoff pending]] \n] {
@@ -374,6 +332,10 @@ proc strand::report::reduction {args} {
         lappend L "| [short $cell] | $pin | $state | $matched of y0 to y3 | $poles | $full | $two | $whole | $share | [expr {$short ? "yes" : "no"}] |"
     }
     lappend L ""
+    set early [lmap r $q2rows { if {[lindex $r 6] >= 0} continue; string cat [short [lindex $r 0]] " " [lindex $r 1] }]
+    if {[llength $early]} {
+        lappend L "A negative q = 2 delay ([join $early {, }]) means that the model's pin crossed half its final level before the step's midpoint: the model draws almost no current while the step rises, where the net's capacitance draws the most." ""
+    }
     set complex [llength [lsearch -all -index 4 $q2rows *j*]]
     set full_complex [llength [lsearch -all -index 5 $q2rows *j*]]
     lappend L [format "%d nets fall short at q = 2 (`reduction.q2_short_nets`). The q = 2 model has a complex pair of poles in %d of the %d views, the full net in %d." \

@@ -152,20 +152,25 @@ again, and its 212 jobs then run with doubled windows, which the cache holds.
 
 ## CI on two cores
 
-The two-core run was `HOME=$(mktemp -d) STRAND_JOBS=2 /usr/bin/time -v taskset -c 0,1 bash
-.ci/run` on a clean clone of commit f630daa, with a copy of the shared folder beside it. Another
-characterisation ran on the machine's other six cores at the same time. The run ended green,
-`425 passed, 0 failed`, with `SIGNOFF OPEN`.
+The two-core run was `HOME=$(mktemp -d) STRAND_JOBS=2 /usr/bin/time -v taskset -c 2,3 bash
+.ci/run` on a clean clone of commit 6b3977a, with the shared folder beside it. Another CI run
+took two of the machine's other cores for the first 20 minutes. The run ended green, `595
+passed, 0 failed`, with three listed misses and `SIGNOFF OPEN` on both configurations.
 
 | stage | time |
 |---|---|
 | install | 3 s |
-| tests, 424 tcltest cases with one listed miss | 206 s |
-| `make sample`, cold, 42 decks run and 5 from the cache filled by the tests, 627 ngspice core-seconds | 333 s |
-| signoff at both corners, the three fault copies included | 140 s |
-| in all | 682 s |
+| the extension and its ctest tests | 44 s |
+| tests, 595 tcltest cases with three listed misses | 389 s |
+| Magic's extractions | 9 s |
+| `make sample`: the plain sample, 42 decks run and 5 from the cache filled by the tests, 687 ngspice core-seconds | 360 s |
+| `make sample`: the order search on the sample cells, 66 decks, 390 core-seconds | 217 s |
+| `make sample`: the reduced sample, 29 decks run and 8 from the cache filled by the order search, 792 core-seconds | 418 s |
+| CharLib on the combinational cells | 370 s |
+| signoff on both configurations at both corners, the five fault copies included | 457 s |
+| in all | 2,268 s |
 
-The whole run used 174% of one core and at most 434 MB in one process. It takes 11.4 minutes of
+The whole run used 181% of one core and at most 878 MB in one process. It takes 37.8 minutes of
 the hour that a two-core machine allows.
 
 ## The transient step
