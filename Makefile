@@ -53,8 +53,9 @@ test: setup
 	$(TCLSH) tests/all.tcl
 	$(STAMP) end
 
-# both libraries, each verdict kept for .ci/run
-signoff: setup extract ext
+# Both libraries, each verdict kept for .ci/run. The playback bench needs the reduced netlist
+# of every cell it judges, so with every cell judged `make reduce` comes first.
+signoff: setup extract ext $(if $(BENCH_CELLS),,reduce)
 	$(STAMP) start
 	STRAND_BENCH_CELLS=$(BENCH_CELLS) signoff run signoff/hd_plain.toml | tee build/signoff_plain.out; test "$${PIPESTATUS[0]}" = 0
 	STRAND_BENCH_CELLS=$(BENCH_CELLS) signoff run signoff/hd_rc.toml | tee build/signoff_rc.out; test "$${PIPESTATUS[0]}" = 0

@@ -404,6 +404,14 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The comparison takes each point of the rc tables within the plain index and interpolates
        the plain table there bilinearly.
      - ``report-rcplain-1`` and ``report-rcplain-2``.
+   * - DR-49
+     - Found while building: the ``playback`` bench passed over a judged cell that had no reduced
+       netlist and printed it as not judged, so a ``make check`` of every cell without ``make
+       reduce`` judged the sample cells alone under a figure that stood for all.
+     - medium
+     - A judged cell with no reduced netlist fails the bench by name, and ``make signoff`` with
+       every cell judged runs ``make reduce`` first.
+     - ``playback-bench-1``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

@@ -117,4 +117,21 @@ test playback-points-1 {the playback's points are off the grid in both axes and 
     list $ok [expr {[lindex $pts 0 0] > 0.2}] [expr {[lindex $pts 1 1] > 0.04}]
 } -result {1 1 1}
 
+test playback-bench-1 {a judged cell with no reduced netlist fails the bench by name} -setup {
+    set ::playbench_folder [makeDirectory playbench]
+    rename strand::playbench::reduced_file saved_reduced_file
+    proc strand::playbench::reduced_file {cell} { return [file join $::playbench_folder $cell.chosen.spice] }
+    close [open [file join $::playbench_folder sky130_fd_sc_hd__inv_1.chosen.spice] w]
+    set saved [expr {[info exists ::env(STRAND_BENCH_CELLS)] ? $::env(STRAND_BENCH_CELLS) : ""}]
+    set ::env(STRAND_BENCH_CELLS) ""
+} -body {
+    list [catch {strand::playbench::bench [strand::corner::load tt_025C_1v80] \
+        [file join [strand::root] liberty sample plain tt_025C_1v80 strand_hd.lib] ""} m] $m
+} -cleanup {
+    rename strand::playbench::reduced_file {}
+    rename saved_reduced_file strand::playbench::reduced_file
+    set ::env(STRAND_BENCH_CELLS) $saved
+    removeDirectory playbench
+} -result {1 {playback: no reduced netlist build/reduced/<cell>.chosen.spice of sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__mux2i_2 (bin/strand-scout reduce)}}
+
 cleanupTests

@@ -13,7 +13,7 @@ proc strand::playbench::text_of {file cell} {
     return [dict get [strand::netlist::read $cell $file] text]
 }
 
-# The bench: every arc and state of each cell that has a reduced netlist, at three unseen points
+# The bench: every arc and state of each judged cell, at three unseen points
 # a table, the netlist with every net at its chosen order against the full extraction. Delays
 # are judged, transitions printed.
 proc strand::playbench::bench {corner libfile netfile} {
@@ -23,15 +23,14 @@ proc strand::playbench::bench {corner libfile netfile} {
     set groups [strand::bench::timing_groups $lib]
     if {[llength $groups] == 0} { error "playback: $libfile has no timing group" }
 
-    # cells with a reduced netlist
+    # judged cells, each with its reduced netlist
     set cells {}
     set absent {}
     foreach cell [strand::bench::judged [lsort -unique [lmap g $groups {dict get $g cell}]]] {
         if {[file readable [reduced_file $cell]]} { lappend cells $cell } else { lappend absent $cell }
     }
-    if {[llength $cells] == 0} { error "playback: no cell of $libfile has a reduced netlist build/reduced/<cell>.chosen.spice (bin/strand-scout reduce)" }
+    if {[llength $absent]} { error "playback: no reduced netlist build/reduced/<cell>.chosen.spice of [join $absent {, }] (bin/strand-scout reduce)" }
     puts "playback: judged on [join $cells {, }]"
-    if {[llength $absent]} { puts "playback: not judged, no reduced netlist under build/reduced: [join $absent {, }]" }
 
     # records of both netlists
     set full [strand::bench::records $cells $corner ""]

@@ -24,7 +24,8 @@ sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`)
 `signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run` installs the Debian
 packages the project uses and runs `make check BENCH_CELLS=sample`, which has the benches that
 simulate judge the sample cells alone, each naming the cells it left out. A plain `make check`
-judges every cell.
+judges every cell, and reduces every cell (`make reduce`) before signoff, since the `playback`
+bench fails on a judged cell with no reduced netlist.
 
 `make peers` builds a venv of its own under `build/peers/charlib/` from the pins of
 `peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
