@@ -412,6 +412,16 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - A judged cell with no reduced netlist fails the bench by name, and ``make signoff`` with
        every cell judged runs ``make reduce`` first.
      - ``playback-bench-1``.
+   * - DR-50
+     - Found on rereading the change: on an extraction the three-state stage still measured Z's
+       capacitance by charge, four decks of ebufn_4 at each corner, and the y1 views then
+       replaced every value it wrote.
+     - low
+     - The three-state stage leaves Z's capacitance to the y1 views on an extraction, and
+       measures it by charge on the kit's netlists alone. ebufn_4 rebuilt on its reduced netlist
+       at 25 C has the committed values, only its template names numbered afresh.
+     - That rebuild of ebufn_4 with ``bin/strand-scout lib -netlist reduced -cells ebufn_4``,
+       and ``tristate-6.1`` on the charge path.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

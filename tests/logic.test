@@ -105,4 +105,8 @@ test logic-8 {a result missing a job fails} -body {
     strand::logic::apply [dict get $logic_recs inv] $corner [dict remove [dict get $logic_res inv] v1d]
 } -returnCodes error -match glob -result {logic: result has no job v1d}
 
+test logic-9 {input vectors in the order of their numbers, the first input most significant} -body {
+    list [strand::logic::vectors {A B}] [strand::logic::vectors {}]
+} -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{}}}
+
 cleanupTests

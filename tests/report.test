@@ -125,4 +125,28 @@ test report-rcplain-2 {a missing library fails} -body {
 removeFile plain.lib
 removeFile rc.lib
 
+test report-worst-1 {the worst share per cell and type, of two unequal shares in both orders} -body {
+    set out {}
+    foreach pair {{0.2 0.4} {0.4 0.2}} {
+        lassign $pair a b
+        set log [write [file join [temporaryDirectory] playback.log] [join [list \
+            "playback sky130_fd_sc_hd__nokit_1 A->Y \"!B\" at slew 0.1 ns, load 0.01 pF: cell_rise 0.1 against 0.1 ns, $a of the bound at cell_rise" \
+            "playback sky130_fd_sc_hd__nokit_1 A->Y \"B\" at slew 0.2 ns, load 0.01 pF: cell_rise 0.1 against 0.1 ns, $b of the bound at cell_fall" \
+            "playback sky130_fd_sc_hd__nokit_1 TE_B->Z three_state_enable \"\" at slew 0.2 ns, load 0.01 pF: cell_rise 0.1 against 0.1 ns, 0.1 of the bound at cell_rise" \
+            "worst_share = 0.4"] \n]]
+        lappend out [strand::report::playback_worst $log]
+    }
+    set out
+} -result {{sky130_fd_sc_hd__nokit_1 {combinational 0.4 three_state_enable 0.1}} {sky130_fd_sc_hd__nokit_1 {combinational 0.4 three_state_enable 0.1}}}
+
+test report-worst-2 {a garbled line and a log with no point fail} -body {
+    set garbled [write [file join [temporaryDirectory] playback.log] "playback sky130_fd_sc_hd__nokit_1 A->Y at nothing\n"]
+    set out {}
+    lappend out [catch {strand::report::playback_worst $garbled} m] [string match "*cannot read*" $m]
+    set empty [write [file join [temporaryDirectory] playback.log] "worst_share = 0.4\n"]
+    lappend out [catch {strand::report::playback_worst $empty} m] [string match "*holds no playback point" $m]
+} -cleanup {
+    removeFile playback.log
+} -result {1 1 1 1}
+
 cleanupTests

@@ -49,13 +49,7 @@ proc strand::pincap::worst {rows} {
 proc strand::pincap::groups {loaded three} {
     set cell [dict get $loaded cell]
     set inputs [strand::reduction::inputs $loaded]
-    set n [llength $inputs]
-    set states {}
-    for {set v 0} {$v < (1 << $n)} {incr v} {
-        set state [dict create]
-        foreach x $inputs b [strand::logic::bits $v $n] { dict set state $x $b }
-        lappend states $state
-    }
+    set states [strand::logic::vectors $inputs]
     set items {}
     foreach x $inputs {
         foreach state $states { lappend items [list $x $state] }

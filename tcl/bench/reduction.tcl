@@ -50,11 +50,7 @@ proc strand::reduction::views {loaded three} {
         if {$pin in $strand::corner::rails} continue
         if {[dict exists $three $pin]} {
             set disabling 0
-            set n [llength $inputs]
-            for {set v 0} {$v < (1 << $n)} {incr v} {
-                set state [dict create]
-                set k 0
-                foreach in $inputs { dict set state $in [expr {($v >> ($n - 1 - $k)) & 1}]; incr k }
+            foreach state [strand::logic::vectors $inputs] {
                 if {![strand::function::evaluate [dict get $three $pin] $state]} continue
                 incr disabling
                 lappend out [list $pin [dict merge $state [dict create $pin 0]]]

@@ -26,19 +26,22 @@ proc strand::report::kit_medians {csv} {
     return [dict map {cell types} $errs { dict map {type values} $types { strand::leakbench::median $values } }]
 }
 
-# unseen worst share by cell and timing type
-proc strand::report::unseen_worst {log} {
+# Worst share by cell and timing type over the lines of BENCH in its LOG, each read by PATTERN
+# into cell, three-state type and share.
+proc strand::report::worst_by_type {log bench pattern} {
     set out [dict create]
     foreach line [split [slurp $log] \n] {
-        if {![string match "unseen sky130*" $line]} continue
-        if {![regexp {^unseen (\S+) \S+->\S+(?: (three_state_\w+))? "[^"]*" \S+ at .* ([0-9.]+) of the bound$} $line -> cell type share]} {
-            error "report: $log: cannot read $line"
-        }
+        if {![string match "$bench sky130*" $line]} continue
+        if {![regexp $pattern $line -> cell type share]} { error "report: $log: cannot read $line" }
         if {$type eq ""} { set type combinational }
         if {![dict exists $out $cell $type] || [dict get $out $cell $type] < $share} { dict set out $cell $type $share }
     }
-    if {[dict size $out] == 0} { error "report: $log holds no unseen point" }
+    if {[dict size $out] == 0} { error "report: $log holds no $bench point" }
     return $out
+}
+
+proc strand::report::unseen_worst {log} {
+    return [worst_by_type $log unseen {^unseen (\S+) \S+->\S+(?: (three_state_\w+))? "[^"]*" \S+ at .* ([0-9.]+) of the bound$}]
 }
 
 # paths worst error by chain
@@ -385,17 +388,7 @@ proc strand::report::reduction {args} {
 
 # worst playback share by cell and timing type, from the playback bench's log
 proc strand::report::playback_worst {log} {
-    set out [dict create]
-    foreach line [split [slurp $log] \n] {
-        if {![string match "playback sky130*" $line]} continue
-        if {![regexp {^playback (\S+) \S+->\S+(?: (three_state_\w+))? "[^"]*" at .* ([0-9.eE+-]+) of the bound at \S+$} $line -> cell type share]} {
-            error "report: $log: cannot read $line"
-        }
-        if {$type eq ""} { set type combinational }
-        if {![dict exists $out $cell $type] || [dict get $out $cell $type] < $share} { dict set out $cell $type $share }
-    }
-    if {[dict size $out] == 0} { error "report: $log holds no playback point" }
-    return $out
+    return [worst_by_type $log playback {^playback (\S+) \S+->\S+(?: (three_state_\w+))? "[^"]*" at .* ([0-9.eE+-]+) of the bound at \S+$}]
 }
 
 # worst pin capacitance share by cell, from the pincap bench's log

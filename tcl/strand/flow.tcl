@@ -119,7 +119,7 @@ proc strand::flow::timing {recs corner} {
 
 # enable and disable arcs, Z capacitance
 proc strand::flow::tristate {recs corner} {
-    set recs [strand::tristate::run $recs $corner]
+    set recs [strand::tristate::run $recs $corner [expr {![from_views]}]]
     if {[from_views]} { set recs [strand::timing::zcap_views $recs $corner] }
     return $recs
 }

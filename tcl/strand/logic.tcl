@@ -73,6 +73,19 @@ proc strand::logic::bits {i n} {
     return $out
 }
 
+# every input vector of INPUTS as a dict, in the order of their numbers, first input most
+# significant
+proc strand::logic::vectors {inputs} {
+    set n [llength $inputs]
+    set out {}
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        set state [dict create]
+        foreach x $inputs b [bits $v $n] { dict set state $x $b }
+        lappend out $state
+    }
+    return $out
+}
+
 # states deck
 proc strand::logic::deck {rec corner} {
     variable rpull

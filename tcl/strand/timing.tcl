@@ -580,12 +580,7 @@ proc strand::timing::pincap_view_decks {recs corner} {
         set cell [dict get $rec cell]
         set ins [dict get $rec inputs]
         set n [llength $ins]
-        set states {}
-        for {set v 0} {$v < (1 << $n)} {incr v} {
-            set state [dict create]
-            foreach x $ins b [strand::logic::bits $v $n] { dict set state $x $b }
-            lappend states $state
-        }
+        set states [strand::logic::vectors $ins]
         lappend decks [dict replace [strand::view::op_batch [strand::view::load $cell] $corner $states c${ci}s] cell $cell]
 
         # the two ends of each input's swing in each side state
@@ -635,16 +630,18 @@ proc strand::timing::pincap_view_collect {corner built res} {
 
 # An extraction's three-state output capacitance from y1 as for its inputs: in each input state
 # where the output is Z, the output held at 0 and at 1, the mean of the two y1. Returns RECS with
-# zcap and zcap_states replaced where they stand.
+# zcap and zcap_states set for each cell with three-state arcs.
 proc strand::timing::zcap_views {recs corner} {
     set decks {}; set owners {}
     foreach rec $recs {
-        if {![dict exists $rec zcap]} continue
+        if {![strand::tristate::has_arcs $rec]} continue
         set cell [dict get $rec cell]
         set loaded [strand::view::load $cell]
-        foreach o [dict keys [dict get $rec zcap]] {
+        foreach o [dict get $rec outputs] {
+            set vectors [strand::tristate::zvectors $rec $o]
+            if {[llength $vectors] == 0} continue
             set states {}
-            foreach v [strand::tristate::zvectors $rec $o] {
+            foreach v $vectors {
                 lappend states [dict merge $v [dict create $o 0]] [dict merge $v [dict create $o 1]]
             }
             lappend decks [dict replace [strand::view::op_batch $loaded $corner $states] cell $cell]

@@ -505,10 +505,11 @@ proc strand::tristate::tables_of {arcs index} {
 
 # Returns RECS with tristate_tables, tristate_groups, tristate_pull, zcap and zcap_states added
 # where a cell has three-state arcs, and a left_out entry for each group whose refinement misses.
-proc strand::tristate::run {recs corner} {
+# With CHARGE 0, zcap and zcap_states are left to the caller, which takes them from y1.
+proc strand::tristate::run {recs corner {charge 1}} {
     set todo [lmap rec $recs {expr {[has_arcs $rec] ? $rec : [continue]}}]
     if {[llength $todo] == 0} { return $recs }
-    set zc [zcaps $todo $corner]
+    if {$charge} { set zc [zcaps $todo $corner] }
     set groups [initial_groups $todo $corner]
     set have [dict create]
     set groups [refine $corner $groups have]
@@ -518,8 +519,10 @@ proc strand::tristate::run {recs corner} {
         if {[has_arcs $rec]} {
             set cell [dict get $rec cell]
             set rec [write_tables $rec $groups $have $corner]
-            dict set rec zcap [dict get $zc $cell zcap]
-            dict set rec zcap_states [dict get $zc $cell states]
+            if {$charge} {
+                dict set rec zcap [dict get $zc $cell zcap]
+                dict set rec zcap_states [dict get $zc $cell states]
+            }
             set pulls [dict create]
             foreach a [dict get $rec three_state_arcs] { dict set pulls [dict get $a pin] [pull $rec [dict get $a pin]] }
             dict set rec tristate_pull $pulls
