@@ -422,6 +422,50 @@ review of the plan has one row below, with the test or run that covers it. Tests
        at 25 C has the committed values, only its template names numbered afresh.
      - That rebuild of ebufn_4 with ``bin/strand-scout lib -netlist reduced -cells ebufn_4``,
        and ``tristate-6.1`` on the charge path.
+   * - R3-1
+     - sdfxtp_1, setup of D rising at 10 ps slews and 5 fF: at 55 ps the flop does not capture,
+       Q never rises and the CLK-to-Q measurement fails, so a constraint deck whose bracket end
+       and half its bisection steps are such runs fails whole and is re-run with a longer stop.
+     - high
+     - A search step decides pass or fail from Q's level at the end of its window before any
+       measurement, prints a tagged ``F`` line that only constraint decks accept, and is never
+       re-run with a longer stop.
+     - Not built yet (issue "Release 3, clock arcs and constraints").
+   * - R3-2
+     - A fault patched into the Liberty writer needs a flip-flop's record, which CI's cold cache
+       lacks since no sequential cell is in the sample, so the build crashes or characterises
+       the cell afresh for more than ten minutes on two cores.
+     - high
+     - ``constraint_setup_hold_swap`` patches the committed plain tt_025C_1v80 library, swapping
+       dfxtp_1's ``setup_rising`` and ``hold_rising`` groups on D, as ``leakage_swap`` patches a
+       committed library.
+     - Not built yet (issue "Release 3, clock arcs and constraints"), then signoff's ``faults``
+       check in CI.
+   * - R3-3
+     - With only the three hdll twins, ``abc`` stops with "Current library is not available",
+       and the hdll kit has no flip-flop without an asynchronous pin, so the hdll ``mapping``
+       bench can never pass.
+     - high
+     - The hdll inv_1, buf_1 and nand2_1 are extracted from the same GDS as support cells, and
+       the hdll ``mapping`` bench maps combinational designs alone and says why.
+     - Not built yet (issue "Release 3, the hdll twins"), then the ``mapping`` figure of
+       ``signoff/hdll_rc.toml``.
+   * - R3-4
+     - The hdll configuration had no locked limits file, which ``lock`` needs, and no measured
+       bar for its kit median.
+     - medium
+     - The locked ``signoff/hdll_rc.limits.toml`` holds the kit median of the RC class to 15% as
+       a goal, with the measured reason beside it.
+     - Not built yet (issue "Release 3, the hdll twins"), then signoff's ``goals`` on
+       ``signoff/hdll_rc.toml``.
+   * - R3-5
+     - A setup transient of sdfxtp_1 costs 0.25 core-seconds, and a first refinement round that
+       probes as many points as the base grid brings one corner to about 6,500 core-seconds.
+     - high
+     - Brackets start from the neighbouring point's result and stop at 0.25 ps, the grid starts
+       at 4 by 4, and refinement probes the slowest side state alone with searches to 1 ps.
+     - Not built yet (issue "Release 3, clock arcs and constraints"), then the cold sdfxtp_1
+       time of each corner and netlist in ``reports/characterisation.md``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

@@ -175,5 +175,110 @@ test arcdiff-3.9 {both files with one library name fail (OpenSTA warns; the arcs
     strand::arcdiff::bench $hand $hand
 } -returnCodes error -match glob -result {*already exists*} -output {}
 
+# sequential cells against the shipped Liberty
+
+set seq_corner [strand::corner::load tt_025C_1v80]
+set sdfxtp [dict get [strand::proof::read_shipped [dict get $seq_corner shipped] sky130_fd_sc_hd__sdfxtp_1] sky130_fd_sc_hd__sdfxtp_1]
+
+# the arcs of a sdfxtp_1 record
+proc arcdiff_seq_arcs {} {
+    set arcs [list [dict create type rising_edge related CLK pin Q sense non_unate states {}]]
+    foreach pin {D SCD SCE} {
+        foreach type {setup_rising hold_rising} {
+            lappend arcs [dict create type $type related CLK pin $pin sense - states {}]
+        }
+    }
+    lappend arcs [dict create type min_pulse_width related CLK pin CLK sense - states {}]
+}
+proc arcdiff_seq_record {arcs} {
+    dict create cell sky130_fd_sc_hd__sdfxtp_1 sequential 1 inputs {CLK D SCD SCE} outputs Q seq_arcs $arcs
+}
+
+test arcdiff-4.1 {the shipped sdfxtp_1's timing groups as tuples: clock to Q, three setups and holds, the pulse width} -body {
+    lsort -unique [strand::arcdiff::sequential_tuples $sdfxtp]
+} -result {{CLK CLK min_pulse_width -} {CLK D hold_rising -} {CLK D setup_rising -} {CLK Q rising_edge non_unate} {CLK SCD hold_rising -} {CLK SCD setup_rising -} {CLK SCE hold_rising -} {CLK SCE setup_rising -}}
+
+test arcdiff-4.2 {a body's tuples: combinational where no timing_type, `-` where no sense, one per related pin, none from test_cell} -body {
+    strand::arcdiff::sequential_tuples {
+        {group pin A {{simple direction input}}}
+        {group pin Y {{simple direction output} {group timing {} {{simple related_pin "A B"}}}}}
+        {group test_cell {} {{group pin Y {{simple direction output} {group timing {} {{simple related_pin C} {simple timing_type rising_edge}}}}}}}
+    }
+} -result {{A Y combinational -} {B Y combinational -}}
+
+test arcdiff-4.3 {the record's arc set of sdfxtp_1 against the shipped cell: no difference} -body {
+    strand::arcdiff::sequential sky130_fd_sc_hd__sdfxtp_1 [arcdiff_seq_record [arcdiff_seq_arcs]] $sdfxtp
+} -result {count 0 lines {}}
+
+test arcdiff-4.4 {sdfxtp_1 without hold_rising on SCE: one difference, only in shipped} -body {
+    set arcs [lmap a [arcdiff_seq_arcs] {
+        expr {[dict get $a pin] eq "SCE" && [dict get $a type] eq "hold_rising" ? [continue] : $a}
+    }]
+    strand::arcdiff::sequential sky130_fd_sc_hd__sdfxtp_1 [arcdiff_seq_record $arcs] $sdfxtp
+} -result {count 1 lines {{arcs sky130_fd_sc_hd__sdfxtp_1 CLK->SCE hold_rising -: only in shipped}}}
+
+test arcdiff-4.5 {sdfxtp_1 with D's setup arc swapped end for end, D->CLK: two differences} -body {
+    set arcs [lmap a [arcdiff_seq_arcs] {
+        if {[dict get $a pin] eq "D" && [dict get $a type] eq "setup_rising"} { dict set a pin CLK; dict set a related D }
+        set a
+    }]
+    strand::arcdiff::sequential sky130_fd_sc_hd__sdfxtp_1 [arcdiff_seq_record $arcs] $sdfxtp
+} -result {count 2 lines {{arcs sky130_fd_sc_hd__sdfxtp_1 CLK->D setup_rising -: only in shipped} {arcs sky130_fd_sc_hd__sdfxtp_1 D->CLK setup_rising -: only in ours}}}
+
+test arcdiff-4.6 {a record without seq_arcs, an arc without its type, or no shipped cell fails, never a zero} -body {
+    set out {}
+    lappend out [catch {strand::arcdiff::sequential sky130_fd_sc_hd__sdfxtp_1 [dict remove [arcdiff_seq_record {}] seq_arcs] $sdfxtp} msg] $msg
+    lappend out [catch {strand::arcdiff::sequential sky130_fd_sc_hd__sdfxtp_1 [arcdiff_seq_record {{related CLK pin Q sense non_unate}}] $sdfxtp} msg] $msg
+    lappend out [catch {strand::arcdiff::sequential sky130_fd_sc_hd__sdfxtp_1 [arcdiff_seq_record [arcdiff_seq_arcs]] {}} msg] $msg
+} -result {1 {arcdiff: the record of sky130_fd_sc_hd__sdfxtp_1 has no seq_arcs} 1 {arcdiff: an arc of sky130_fd_sc_hd__sdfxtp_1 has no type} 1 {arcdiff: cell sky130_fd_sc_hd__sdfxtp_1 is not in the shipped library}}
+
+# Stand in for the recognition with RECS and CharLib's bench with nothing, keeping the real
+# procedures aside.
+proc arcdiff_stub {recs} {
+    foreach name {::strand::flow::sequential_records ::strand::charlib::bench} {
+        if {[info commands $name] ne "" && [info commands ${name}_saved] eq ""} { rename $name ${name}_saved }
+    }
+    proc ::strand::flow::sequential_records {corner} [list return $recs]
+    proc ::strand::charlib::bench {args} {}
+}
+proc arcdiff_restore {} {
+    foreach name {::strand::flow::sequential_records ::strand::charlib::bench} {
+        rename $name {}
+        if {[info commands ${name}_saved] ne ""} { rename ${name}_saved $name }
+    }
+}
+
+# stdout capture
+namespace eval arcdiff_capture {
+    namespace export initialize finalize write
+    namespace ensemble create
+    proc initialize {h mode} { return {initialize finalize write} }
+    proc finalize {h} {}
+    proc write {h data} { append ::arcdiff_captured $data; return "" }
+}
+
+test arcdiff-4.7 {bench arcs -all prints one shipped_differences line, last, that adds the unwritten sequential cells' differences} -constraints sta -setup {
+    set arcs [lmap a [arcdiff_seq_arcs] {
+        expr {[dict get $a pin] eq "SCE" && [dict get $a type] eq "hold_rising" ? [continue] : $a}
+    }]
+    arcdiff_stub [list [arcdiff_seq_record $arcs]]
+} -body {
+    set ::arcdiff_captured ""
+    chan push stdout arcdiff_capture
+    try {
+        strand::bench::run arcs [dict create -corner "" -lib "" -netlist "" -all 1 -kind plain]
+    } finally {
+        chan pop stdout
+    }
+    set lines [split [string trimright $::arcdiff_captured \n] \n]
+    set sum 0
+    foreach l $lines { if {[regexp {^arcs \S+: tuples .*; differences (\d+)$} $l -> n]} { incr sum $n } }
+    set at [lsearch $lines "sequential cells, *"]
+    list [llength [lsearch -all -glob $lines "*shipped_differences*"]] [expr {[lindex $lines end] eq "shipped_differences = $sum"}] \
+        [expr {$at > [lindex [lsearch -all -glob $lines "library *"] end]}] [lrange $lines $at end-1]
+} -cleanup {
+    arcdiff_restore
+} -result {1 1 1 {{sequential cells, recognised and not yet written: sky130_fd_sc_hd__sdfxtp_1} {arcs sky130_fd_sc_hd__sdfxtp_1: tuples ours 7, shipped 8; differences 1} {arcs sky130_fd_sc_hd__sdfxtp_1 CLK->SCE hold_rising -: only in shipped}}}
+
 foreach f $arcdiff_tmps { file delete $f }
 cleanupTests

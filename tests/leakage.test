@@ -245,4 +245,209 @@ test leakage-rc-1 {an extraction's leakage deck holds its devices on nets and no
         [llength [dict get $done leakage]]
 } -result {0 0 0 1 4}
 
+# flip-flops
+
+# recognised flip-flop
+proc seq_rec {cell} {
+    set rec [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__$cell [dict get $::kit spice]]]
+    return [strand::logic::run $rec $::c25]
+}
+
+# the shipped cell group, parsed
+proc shipped_cell {corner cell} {
+    set f [open [dict get $corner shipped]]; set text [read $f]; close $f
+    set starts [regexp -all -indices -inline {\mcell\s*\(\s*"?sky130_[^"()\s]*"?\s*\)} $text]
+    set at [lsearch -regexp [lmap s $starts {string range $text {*}$s}] "\"?$cell\"?\\s*\\)$"]
+    if {$at < 0} { error "the shipped library has no cell $cell" }
+    set a [lindex $starts $at 0]
+    set b [expr {$at + 1 < [llength $starts] ? [lindex $starts [expr {$at + 1}] 0] - 1 : "end"}]
+    set items [strand::corner::parse_header "library (shipped) \{\n[string range $text $a $b]" "shipped $cell"]
+    return [lindex [lsearch -inline -index 1 $items cell] 3]
+}
+
+# Write !CLK&!D&Q into dfxtp_1 by a clock pulse with D high, then lower D and hold every source
+# still for 1 ms. Each source current and the output are read at the end.
+proc write_deck {rec corner hold} {
+    set vdd [dict get $corner vdd]
+    set waves [dict create CLK "PWL(0 0 1n 0 1.1n $vdd 5n $vdd 5.1n 0)" D "PWL(0 $vdd 10n $vdd 10.1n 0)"]
+    set end [format %.6g [expr {10.1e-9 + $hold}]]
+    set sources {}
+    set nodes {}
+    set saves {}
+    set lines {}
+    set names {}
+    set rails [strand::leakage::rails $rec $corner]
+    set k 0
+    foreach port [dict get $rec ports] {
+        lappend nodes n_$port
+        if {[dict exists $rails $port]} {
+            lappend sources "vs$k n_$port 0 dc [dict get $rails $port]"
+        } elseif {[dict exists $waves $port]} {
+            lappend sources "vs$k n_$port 0 [dict get $waves $port]"
+        } else {
+            continue
+        }
+        lappend saves vs$k#branch
+        lappend lines "meas tran m$k find i(vs$k) at=$end" "echo \"R write $port = \$&m$k\""
+        lappend names $port
+        incr k
+    }
+    lappend lines "meas tran mq find v(n_q) at=$end" "echo \"R write v.Q = \$&mq\""
+    lappend names v.Q
+    set text "* strand-scout leakage test: dfxtp_1 !CLK&!D&Q written by the clock, then held
+* Gear integration, since the trapezoidal rule rings at the long steps of the hold and leaves
+* currents of microamperes at its end.
+[strand::runner::modelcard $corner]
+[dict get $rec text]
+.temp [dict get $corner temp]
+.option gmin=1e-15 method=gear
+.option noinit
+[join $sources \n]
+XDUT [join $nodes] [dict get $rec cell]
+.control
+set norefvalue
+save [join $saves] v(n_q)
+tran 10p $end 0 20u
+[join $lines \n]
+quit
+.endc
+.end
+"
+    return [dict create name "leakage test write dfxtp_1" text $text jobs [dict create write $names]]
+}
+
+set dff [seq_rec dfxtp_1]
+set sdff [seq_rec sdfxtp_1]
+set dff_decks [strand::leakage::seq_decks $dff $c25]
+set sdff_decks [strand::leakage::seq_decks $sdff $c25]
+
+test leakage-seq-0.1 {the flip-flop decks run (in one batch)} -body {
+    set seq_res [strand::runner::run [concat $dff_decks $sdff_decks [list [write_deck $dff $c25 1e-3]]] -label leakage.test]
+    set dff_res [lrange $seq_res 0 3]
+    set sdff_res [lrange $seq_res 4 7]
+    set write [dict get [lindex $seq_res 8] write]
+    set dff25 [strand::leakage::seq_collect $dff $c25 $dff_decks $dff_res]
+    set sdff25 [strand::leakage::seq_collect $sdff $c25 $sdff_decks $sdff_res]
+    llength $seq_res
+} -result 9
+
+test leakage-seq-1.1 {dfxtp_1 states: the inputs in port order, then Q as the least significant term} -body {
+    lmap s [strand::leakage::seq_states $dff] {dict get $s when}
+} -result {!CLK&!D&!Q !CLK&!D&Q !CLK&D&!Q !CLK&D&Q CLK&!D&!Q CLK&!D&Q CLK&D&!Q CLK&D&Q}
+
+test leakage-seq-1.2 {dfxtp_1: a deck per clock level and stored value, .nodeset on that level's storage nodes, alters of D only} -body {
+    set out {}
+    foreach d $dff_decks {level stored} {0 0 0 1 1 0 1 1} {
+        set text [dict get $d text]
+        set ns [lsort [regexp -all -inline -line {^\.nodeset .*$} $text]]
+        set want [lsort [lmap {n l} [dict get $dff storage $level $stored] {format ".nodeset v(xdut.%s)=%s" $n [expr {$l ? 1.8 : 0}]}]]
+        lappend out [dict keys [dict get $d jobs]] [expr {$ns eq $want}] [regexp -all -line {^op$} $text] \
+            [regexp -all -line {^alter vs1 } $text] [regexp -all -line {^alter } $text] \
+            [regexp -line "^vs0 n_CLK 0 dc [expr {$level ? 1.8 : 0}]\$" $text]
+    }
+    set out
+} -result {{s0 s2} 1 2 2 2 1 {s1 s3} 1 2 2 2 1 {s4 s6} 1 2 2 2 1 {s5 s7} 1 2 2 2 1}
+
+test leakage-seq-1.3 {deck refuses a flip-flop and names seq_decks} -body {
+    strand::leakage::deck $dff $c25
+} -returnCodes error -match glob -result {leakage: sky130_fd_sc_hd__dfxtp_1 holds a stored value, so its states need one deck per clock level and stored value (strand::leakage::seq_decks)}
+
+test leakage-seq-1.4 {sdfxtp_1: 32 states whose whens are the shipped library's 32} -body {
+    set ours [lmap s [strand::leakage::seq_states $sdff] {dict get $s when}]
+    set shipped {}
+    foreach it [shipped_cell $c25 sky130_fd_sc_hd__sdfxtp_1] {
+        if {[lindex $it 0] ne "group" || [lindex $it 1] ne "leakage_power"} continue
+        lappend shipped [lindex [lsearch -inline -index 1 [lindex $it 3] when] 2]
+    }
+    list [llength $ours] [llength $shipped] [expr {[lsort $ours] eq [lsort $shipped]}] \
+        [lindex $ours 0] [lindex $ours 3] [lindex $ours 31] [llength $sdff_decks] \
+        [lmap d $sdff_decks {dict size [dict get $d jobs]}]
+} -result {32 32 1 !CLK&!D&!SCD&!SCE&!Q !CLK&!D&!SCD&SCE&Q CLK&D&SCD&SCE&Q 4 {8 8 8 8}}
+
+test leakage-seq-2.1 {dfxtp_1: every state keeps its stored value through the alters, and Q shows it} -body {
+    set out {}
+    set i 0
+    foreach s [strand::leakage::seq_states $dff] x [dict get $dff25 leakage] {
+        set r [dict get [dict merge {*}$dff_res] s$i]
+        set held 1
+        dict for {node l} [dict get $dff storage [dict get $s clock] [dict get $s stored]] {
+            if {[strand::logic::level [dict get $r v.$node] 1.8] ne $l} { set held 0 }
+        }
+        lappend out [dict get $x when] [strand::logic::level [dict get $r v.Q] 1.8] $held [expr {[dict get $x value] > 0}]
+        incr i
+    }
+    set out
+} -result {!CLK&!D&!Q 0 1 1 !CLK&!D&Q 1 1 1 !CLK&D&!Q 0 1 1 !CLK&D&Q 1 1 1 CLK&!D&!Q 0 1 1 CLK&!D&Q 1 1 1 CLK&D&!Q 0 1 1 CLK&D&Q 1 1 1}
+
+test leakage-seq-2.2 {sdfxtp_1: all 32 states hold, and cell_leakage_power is their mean} -body {
+    set v [lmap x [dict get $sdff25 leakage] {dict get $x value}]
+    list [llength $v] [expr {abs([dict get $sdff25 cell_leakage_power] - [tcl::mathop::+ {*}$v] / 32) < 1e-12}]
+} -result {32 1}
+
+test leakage-seq-2.3 {collect and run dispatch a flip-flop to the seq procs} -body {
+    set c [strand::leakage::collect $dff $c25 $dff_decks $dff_res]
+    set r [strand::leakage::run $dff $c25]
+    list [expr {[dict get $c leakage] eq [dict get $dff25 leakage]}] [expr {[dict get $r leakage] eq [dict get $dff25 leakage]}]
+} -result {1 1}
+
+# Without .nodeset each op settles wherever ngspice's Newton start takes it. With CLK low that
+# is Q = !D, and with CLK high Q = 0, so the decks of stored value 1, and that of CLK low with
+# stored value 0, lose a state, while the deck of CLK high and stored value 0 keeps both.
+test leakage-seq-3.1 {dfxtp_1 decks without .nodeset: each lost state fails seq_collect, named} -body {
+    set bare [lmap d $dff_decks {
+        set text [dict get $d text]
+        set map {}
+        foreach line [regexp -all -inline -line {^\.nodeset .*$} $text] { lappend map $line\n "" }
+        dict replace $d text [string map $map $text]
+    }]
+    set bare_res [strand::runner::run $bare -nocache 1 -label "leakage test, no nodeset"]
+    set out [llength [regexp -all -inline -line {^\.nodeset } [join [lmap d $bare {dict get $d text}]]]]
+    for {set k 0} {$k < 4} {incr k} {
+        set res [lreplace $dff_res $k $k [lindex $bare_res $k]]
+        if {[catch {strand::leakage::seq_collect $dff $c25 $dff_decks $res} msg]} {
+            regexp {state (\S+): (\S+) is at} $msg -> when node
+            lappend out "$when $node"
+        } else {
+            lappend out held
+        }
+    }
+    set out
+} -result {0 {!CLK&!D&!Q Q} {!CLK&D&Q Q} held {CLK&!D&Q Q}}
+
+test leakage-seq-3.2 {a missing result fails: a state, an output reading, a storage reading, a current} -body {
+    set out {}
+    set res0 [lindex $dff_res 0]
+    foreach drop {s2 {s2 v.Q} {s2 v.a_891_413#} {s2 VPB}} {
+        set r $res0
+        if {[llength $drop] == 1} { dict unset r $drop } else { dict unset r {*}$drop }
+        catch {strand::leakage::seq_collect $dff $c25 $dff_decks [lreplace $dff_res 0 0 $r]} msg
+        lappend out $msg
+    }
+    join $out \n
+} -result {leakage: sky130_fd_sc_hd__dfxtp_1: no result for state !CLK&D&!Q
+leakage: sky130_fd_sc_hd__dfxtp_1: state !CLK&D&!Q: no voltage of Q
+leakage: sky130_fd_sc_hd__dfxtp_1: state !CLK&D&!Q: no voltage of a_891_413#
+leakage: sky130_fd_sc_hd__dfxtp_1: state !CLK&D&!Q: no current of VPB}
+
+test leakage-seq-3.3 {a deck's output missing a result line fails in the runner} -body {
+    set d [lindex $dff_decks 0]
+    set lines {}
+    dict for {job names} [lindex $dff_res 0] { dict for {name v} $names { lappend lines "R $job $name = $v" } }
+    strand::runner::parse [join [lsearch -all -inline -not -exact $lines "R s2 v.Q = [dict get [lindex $dff_res 0] s2 v.Q]"] \n] [dict get $d jobs]
+} -returnCodes error -result {job s2: no result v.Q}
+
+# The transient reaches the same state by the clock and holds it for 1 ms, so no .nodeset takes
+# part. It came within 0.025% of the op's value. The bound is 0.1%, ngspice's default reltol,
+# to which both solutions converge. The neighbours of the state lie 32% away (the stored value
+# swapped, !CLK&!D&!Q) and 63% away (every term swapped, CLK&D&!Q).
+test leakage-seq-4.1 {dfxtp_1 !CLK&!D&Q: a written and held transient against the .op} -body {
+    set vdd [dict get $c25 vdd]
+    set volts [dict merge [strand::leakage::rails $dff $c25] [dict create CLK 0.0 D 0.0]]
+    set tran [strand::leakage::power sky130_fd_sc_hd__dfxtp_1 !CLK&!D&Q $volts $write]
+    set op [dict get [lsearch -inline -index 1 [dict get $dff25 leakage] !CLK&!D&Q] value]
+    set err [expr {abs($tran / $op - 1)}]
+    if {$err > 0.001} { error "transient $tran nW, op $op nW ([format %.3f [expr {100 * $err}]]%)" }
+    list [strand::logic::level [dict get $write v.Q] $vdd] [format "transient %.5g nW, op %.5g nW, %.3f%%" $tran $op [expr {100 * $err}]]
+} -match glob -result {1 *}
+
 cleanupTests

@@ -1,5 +1,6 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require strand
+package require strandbench
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -110,3 +111,93 @@ test logic-9 {input vectors in the order of their numbers, the first input most 
 } -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{}}}
 
 cleanupTests
+
+# flip-flops and the cells that are not built
+
+proc seq_record {cell file} {
+    return [strand::ccc::build [strand::netlist::read $cell $file]]
+}
+
+proc seq_recognise {cell file} {
+    global corner
+    return [strand::logic::run [seq_record $cell $file] $corner]
+}
+
+test seq-1 {a storage loop marks sdfxtp_1, dfxtp_1, dlxtp_1 and dfrtp_1, and no combinational cell} -body {
+    set out {}
+    foreach c {sdfxtp_1 dfxtp_1 dfrtp_1 a2111oi_1 mux2i_2 fa_1 o2bb2ai_4 ebufn_4 inv_1 nand2_1 buf_1} {
+        lappend out $c [dict exists [seq_record sky130_fd_sc_hd__$c $kit] sequential]
+    }
+    lappend out dlxtp_1 [dict exists [seq_record sky130_fd_sc_hd__dlxtp_1 [file join $here fixtures dlxtp_1 sky130_fd_sc_hd__dlxtp_1.spice]] sequential]
+} -result {sdfxtp_1 1 dfxtp_1 1 dfrtp_1 1 a2111oi_1 0 mux2i_2 0 fa_1 0 o2bb2ai_4 0 ebufn_4 0 inv_1 0 nand2_1 0 buf_1 0 dlxtp_1 1}
+
+test seq-2 {a loop through a transmission gate: the scan multiplexer, the master node and its keeper are one component} -body {
+    set rec [seq_record sky130_fd_sc_hd__sdfxtp_1 $kit]
+    set mux {}
+    foreach cc [dict get $rec cccs] {
+        if {"a_556_369#" in [dict get $cc nodes]} { set mux [dict get $cc nodes] }
+    }
+    list [expr {"a_933_413#" in $mux}] [expr {"a_1026_413#" in $mux}] [llength [dict get $rec loop]]
+} -result {1 1 3}
+
+test seq-3 {sdfxtp_1: clock CLK, rising edge, Q = IQ, next_state proved equal to (D&!SCE) | (SCD&SCE)} -body {
+    set rec [seq_recognise sky130_fd_sc_hd__sdfxtp_1 $kit]
+    set p [strand::proof::prove "(D&!SCE) | (SCD&SCE)" [dict get $rec next_state_function] {D SCD SCE IQ} sdfxtp_1]
+    list [dict get $rec clock] [dict get $rec edge] [dict get $rec clocked_on] [dict get $rec data] \
+        [dict get $rec function] [dict get $p verdict]
+} -result {CLK rising CLK {D SCD SCE} {Q IQ} proved}
+
+test seq-4 {dfxtp_1: clock CLK, rising edge, next_state proved equal to D, storage nodes at both clock levels} -body {
+    set rec [seq_recognise sky130_fd_sc_hd__dfxtp_1 $kit]
+    set p [strand::proof::prove D [dict get $rec next_state_function] {D IQ} dfxtp_1]
+    # The slave holds the stored value at both clock levels, the master only while CLK is high.
+    set st [dict get $rec storage]
+    list [dict get $rec clock] [dict get $rec edge] [dict get $p verdict] \
+        [dict get $st 0 1 a_891_413#] [dict get $st 0 0 a_891_413#] [dict exists $st 0 1 a_466_413#] \
+        [dict get $st 1 1 a_466_413#] [dict get $st 1 0 a_466_413#]
+} -result {CLK rising proved 1 0 0 0 1}
+
+test seq-5 {a wrong next_state fails the proof against the one found} -body {
+    set rec [seq_recognise sky130_fd_sc_hd__sdfxtp_1 $kit]
+    dict get [strand::proof::prove "(D&SCE) | (SCD&!SCE)" [dict get $rec next_state_function] {D SCD SCE IQ} sdfxtp_1] verdict
+} -result differs
+
+test seq-6 {the latch dlxtp_1 stops with GATE named as transparent} -body {
+    seq_recognise sky130_fd_sc_hd__dlxtp_1 [file join $here fixtures dlxtp_1 sky130_fd_sc_hd__dlxtp_1.spice]
+} -returnCodes error -match glob -result {*GATE is transparent while high (a latch)*phase *}
+
+test seq-7 {dfrtp_1 stops with RESET_B named as asynchronous} -body {
+    seq_recognise sky130_fd_sc_hd__dfrtp_1 $kit
+} -returnCodes error -match glob -result {*RESET_B is asynchronous*phase 3 of the sequence*}
+
+# the deck and result of dfxtp_1, for the garbled cases
+proc seq_dfxtp {} {
+    global kit corner
+    set rec [seq_record sky130_fd_sc_hd__dfxtp_1 $kit]
+    set deck [strand::logic::deck $rec $corner]
+    set res [lindex [strand::runner::run [list $deck] -label test] 0]
+    return [list $rec $deck $res]
+}
+
+test seq-8 {a sequence result missing a phase line fails the deck} -body {
+    lassign [seq_dfxtp] rec deck res
+    set lines {}
+    dict for {job names} $res { dict for {name v} $names { lappend lines "R $job $name = $v" } }
+    # drop phase 3's first node of the second sequence
+    set cut [lsearch -all -inline -not -exact $lines "R s1 p3n0 = [dict get $res s1 p3n0]"]
+    list [llength $lines] [llength $cut] [catch {strand::runner::parse [join $cut \n] [dict get $deck jobs]} msg] $msg
+} -match glob -result {* 1 {job s1: no result p3n0}}
+
+test seq-9 {an X read in a phase stops the cell with the phase named} -body {
+    lassign [seq_dfxtp] rec deck res
+    dict set res s2 p4n0 0.9
+    strand::logic::apply $rec $corner $res
+} -returnCodes error -match glob -result {*is X (0.9 V) in phase 4 (CLK=1 D=*) of the sequence with CLK as the clock*}
+
+test seq-10 {seven phases a sequence, every ordered pair of vectors for each candidate clock} -body {
+    set seqs [strand::logic::sequences {CLK D SCD SCE}]
+    set first [lindex $seqs 0]
+    set w [strand::logic::waveforms [lindex $seqs 9] {CLK D SCD SCE} 1.8]
+    list [llength $seqs] [dict get $first clock] [dict get $first others] [dict get [lindex $seqs 9] a] [dict get [lindex $seqs 9] b] \
+        [dict get $w CLK] [dict get $w SCE]
+} -result {256 CLK {D SCD SCE} {0 0 1} {0 0 1} {0 0 2e-09 0 2.05e-09 1.8 4e-09 1.8 4.05e-09 0 8e-09 0 8.05e-09 1.8 1.2e-08 1.8 1.205e-08 0} {0 1.8 1e-08 1.8 1.005e-08 0}}

@@ -52,5 +52,69 @@ test timing-pincap-1 {inv_1's pin capacitance (charge over swing) against an AC 
     list [expr {$ctr > 0}] [expr {[dict get $pc rise] > 0 && [dict get $pc fall] > 0}]
 } -result {1 1}
 
+# flip-flops
+
+# the shipped cell group, parsed
+proc shipped_cell {corner cell} {
+    set f [open [dict get $corner shipped]]; set text [read $f]; close $f
+    set starts [regexp -all -indices -inline {\mcell\s*\(\s*"?sky130_[^"()\s]*"?\s*\)} $text]
+    set at [lsearch -regexp [lmap s $starts {string range $text {*}$s}] "\"?$cell\"?\\s*\\)$"]
+    if {$at < 0} { error "the shipped library has no cell $cell" }
+    set a [lindex $starts $at 0]
+    set b [expr {$at + 1 < [llength $starts] ? [lindex $starts [expr {$at + 1}] 0] - 1 : "end"}]
+    set items [strand::corner::parse_header "library (shipped) \{\n[string range $text $a $b]" "shipped $cell"]
+    return [lindex [lsearch -inline -index 1 $items cell] 3]
+}
+
+# a pin's capacitance in the shipped cell
+proc shipped_capacitance {body pin} {
+    foreach it $body {
+        if {[lindex $it 0] ne "group" || [lindex $it 1] ne "pin" || [lindex $it 2] ne $pin} continue
+        return [lindex [lsearch -inline -index 1 [lindex $it 3] capacitance] 2]
+    }
+    error "the shipped cell has no pin $pin"
+}
+
+set dff [strand::logic::run [strand::ccc::build [strand::netlist::read sky130_fd_sc_hd__dfxtp_1 [dict get [strand::corner::kit] spice]]] $corner]
+set dff_built [strand::timing::seq_pincap_decks [list $dff] $corner]
+
+test timing-seqpincap-1 {dfxtp_1: pin capacitance with the stored value within a factor of 2 of the shipped CLK and D} -body {
+    set res [strand::runner::run [lindex $dff_built 0] -label "seq pin capacitance"]
+    set dff_res $res
+    set pc [dict get [strand::timing::seq_pincap_collect $corner $dff_built $res] sky130_fd_sc_hd__dfxtp_1]
+    set body [shipped_cell $corner sky130_fd_sc_hd__dfxtp_1]
+    set out {}
+    foreach pin {CLK D} {
+        set ours [dict get $pc $pin capacitance]
+        set ship [shipped_capacitance $body $pin]
+        lappend out $pin [expr {$ours > $ship / 2 && $ours < $ship * 2}] \
+            [expr {abs($ours - ([dict get $pc $pin rise] + [dict get $pc $pin fall]) / 2) < 1e-12}]
+    }
+    list [dict keys $pc] [llength [lindex $dff_built 0]] [llength [lindex $dff_built 1]] {*}$out
+} -result {{CLK D} 4 16 CLK 1 1 D 1 1}
+
+test timing-seqpincap-2 {dfxtp_1: decks by clock level and stored value, .nodeset on that level's storage nodes} -body {
+    set out {}
+    foreach d [lindex $dff_built 0] {level stored} {0 0 0 1 1 0 1 1} {
+        set ns [lsort [regexp -all -inline -line {^\.nodeset .*$} [dict get $d text]]]
+        set want [lsort [lmap {n l} [dict get $dff storage $level $stored] {format ".nodeset v(xdut.%s)=%s" $n [expr {$l ? 1.8 : 0}]}]]
+        lappend out [expr {$ns eq $want}] [dict size [dict get $d jobs]]
+    }
+    set out
+} -result {1 4 1 4 1 4 1 4}
+
+# Without its .nodeset the transient's operating point with CLK low settles at Q = !D, so the
+# first swing of the deck of CLK low and stored value 0, CLK rising with D low, starts at Q high.
+test timing-seqpincap-3 {a side state whose .nodeset is removed is caught when Q starts at the other level} -body {
+    set decks [lindex $dff_built 0]
+    set text [dict get [lindex $decks 0] text]
+    set map {}
+    foreach line [regexp -all -inline -line {^\.nodeset .*$} $text] { lappend map $line\n "" }
+    set bare [dict replace [lindex $decks 0] text [string map $map $text]]
+    set r [lindex [strand::runner::run [list $bare] -nocache 1 -label "seq pin capacitance, no nodeset"] 0]
+    set code [catch {strand::timing::seq_pincap_collect $corner $dff_built [lreplace $dff_res 0 0 $r]} msg opts]
+    list $code [regexp {^\.nodeset } [dict get $bare text]] [lrange [dict get $opts -errorcode] 0 1] $msg
+} -result {1 0 {STRAND CELLS} {timing: sky130_fd_sc_hd__dfxtp_1 CLK rise, side state !D, stored value 0: Q starts at 1.8 V, not at level 0, so the stored value was not held}}
+
 unset -nocomplain env(STRAND_QUIET)
 cleanupTests

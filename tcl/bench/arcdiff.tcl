@@ -223,8 +223,9 @@ proc strand::arcdiff::gaps {pending} {
 }
 
 # A shipped arc that the project's pending list leaves out of its library is the project's gap,
-# printed under its key and not counted as a difference.
-proc strand::arcdiff::bench {libfile shipped {pending ""}} {
+# printed under its key and not counted as a difference. Returns the count of differences and
+# prints no total.
+proc strand::arcdiff::library {libfile shipped {pending ""}} {
     foreach {what f} [list library $libfile "shipped library" $shipped] {
         if {![file isfile $f] || ![file readable $f]} { error "arcdiff: no $what file $f" }
     }
@@ -251,6 +252,85 @@ proc strand::arcdiff::bench {libfile shipped {pending ""}} {
         foreach l $lines { puts $l }
         incr total $counted
     }
+    return $total
+}
+
+proc strand::arcdiff::bench {libfile shipped {pending ""}} {
+    set total [library $libfile $shipped $pending]
     puts "shipped_differences = $total"
+    return $total
+}
+
+# sequential cells
+
+# The tuples of a shipped cell's timing groups, read from its Liberty body. A group without
+# timing_type is combinational and one without timing_sense has the sense `-`. The pin groups
+# inside test_cell are not the cell's own and are not read.
+proc strand::arcdiff::sequential_tuples {body} {
+    set out {}
+    foreach it $body {
+        if {[lindex $it 0] ne "group"} continue
+        if {[lindex $it 1] in {bus bundle}} { error "arcdiff: [lindex $it 1] groups are not handled" }
+        if {[lindex $it 1] ne "pin"} continue
+        foreach t [lindex $it 3] {
+            if {[lindex $t 0] ne "group" || [lindex $t 1] ne "timing"} continue
+            set g [dict create timing_type combinational timing_sense -]
+            foreach st [lindex $t 3] {
+                if {[lindex $st 0] eq "simple" && [lindex $st 1] in {related_pin timing_type timing_sense}} {
+                    dict set g [lindex $st 1] [lindex $st 2]
+                }
+            }
+            if {![dict exists $g related_pin] || [llength [dict get $g related_pin]] == 0} {
+                error "arcdiff: a timing group of pin [join [lindex $it 2] ,] has no related_pin"
+            }
+            foreach pin [lindex $it 2] {
+                foreach related [dict get $g related_pin] {
+                    lappend out [list $related $pin [dict get $g timing_type] [dict get $g timing_sense]]
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# tuples of a record's sequential arcs
+proc strand::arcdiff::record_tuples {rec} {
+    if {![dict exists $rec seq_arcs] || [llength [dict get $rec seq_arcs]] == 0} {
+        error "arcdiff: the record of [dict get $rec cell] has no seq_arcs"
+    }
+    set out {}
+    foreach a [dict get $rec seq_arcs] {
+        foreach key {related pin type sense} {
+            if {![dict exists $a $key]} { error "arcdiff: an arc of [dict get $rec cell] has no $key" }
+        }
+        lappend out [list [dict get $a related] [dict get $a pin] [dict get $a type] [dict get $a sense]]
+    }
+    return $out
+}
+
+# Compare a sequential record's arcs with its shipped cell body. Returns the count of
+# differences and one line each.
+proc strand::arcdiff::sequential {cell rec shipped_body} {
+    if {$shipped_body eq ""} { error "arcdiff: cell $cell is not in the shipped library" }
+    set lines [lmap d [diff [record_tuples $rec] [sequential_tuples $shipped_body]] {describe $cell $d}]
+    return [dict create count [llength $lines] lines $lines]
+}
+
+# Compare the sequential records RECS with the shipped Liberty SHIPPED and return the count of
+# differences, printing no total.
+proc strand::arcdiff::sequential_cells {recs shipped} {
+    if {![file isfile $shipped] || ![file readable $shipped]} { error "arcdiff: no shipped library file $shipped" }
+    set bodies [strand::proof::read_shipped $shipped [lsort -unique [lmap rec $recs {dict get $rec cell}]]]
+    set total 0
+    foreach rec $recs {
+        set cell [dict get $rec cell]
+        set body [expr {[dict exists $bodies $cell] ? [dict get $bodies $cell] : ""}]
+        set r [sequential $cell $rec $body]
+        set ours [llength [lsort -unique [record_tuples $rec]]]
+        set theirs [llength [lsort -unique [sequential_tuples $body]]]
+        puts "arcs $cell: tuples ours $ours, shipped $theirs; differences [dict get $r count]"
+        foreach l [dict get $r lines] { puts $l }
+        incr total [dict get $r count]
+    }
     return $total
 }

@@ -4,6 +4,9 @@ namespace eval strand::bench {
     # Keep unseen points this share of their interval away from its ends and its midpoint, where
     # the grid and the refinement probes lie.
     variable keep_off 0.05
+
+    # The corner whose recognised sequential cells the function and arcs benches judge.
+    variable sequential_corner tt_025C_1v80
 }
 
 # The cells a simulating bench judges: all it is given, or the sample cells alone where
@@ -330,6 +333,28 @@ proc strand::bench::unseen {corner libfile netfile} {
     return $worst
 }
 
+# Judge the sequential cells recognised at the corner SEQUENTIAL_CORNER and written into none of
+# the libraries LIBS against that corner's shipped Liberty, for the bench NAME, function or
+# arcs. Returns the count of cells unproved or of arc differences.
+proc strand::bench::sequential {name libs} {
+    variable sequential_corner
+    set written {}
+    foreach f $libs { lappend written {*}[dict keys [strand::proof::read_ours $f]] }
+    set corner [strand::corner::load $sequential_corner]
+    set recs {}
+    foreach rec [strand::flow::sequential_records $corner] {
+        if {[dict get $rec cell] ni $written} { lappend recs $rec }
+    }
+    set names [lmap rec $recs {dict get $rec cell}]
+    puts "sequential cells, recognised and not yet written: [expr {[llength $names] ? [join $names {, }] : "none"}]"
+    if {[llength $recs] == 0} { return 0 }
+    switch -- $name {
+        function { return [strand::proof::sequential_cells $recs [dict get $corner shipped]] }
+        arcs { return [strand::arcdiff::sequential_cells $recs [dict get $corner shipped]] }
+    }
+    error "bench: no sequential judgement for the bench $name"
+}
+
 proc strand::bench::run {name o} {
     # signoff's corner unless -corner
     set cname [dict get $o -corner]
@@ -372,17 +397,26 @@ proc strand::bench::run {name o} {
                 }
                 if {[llength $pairs] == 0} { error "bench: no committed library under liberty/$kind" }
             }
+            # one total over the libraries and the sequential cells, as signoff reads one figure
+            set total 0
             foreach {f c} $pairs {
                 puts "library [file tail [file dirname $f]]: $f"
                 switch -- $name {
-                    function { strand::proof::bench [list $f] [dict get $c shipped] }
+                    function { incr total [strand::proof::libraries [list $f] [dict get $c shipped]] }
                     arcs {
-                        strand::arcdiff::bench $f [dict get $c shipped]
+                        incr total [strand::arcdiff::library $f [dict get $c shipped]]
                         # CharLib characterised the kit's plain netlists.
                         if {$kind eq "plain" && [dict get $c name] eq $strand::charlib::corner} { strand::charlib::bench $f [dict get $c shipped] }
                     }
                     mapping { strand::mapping::bench $f }
                 }
+            }
+            if {$name ne "mapping" && $kind eq "plain" && [dict get $o -all]} {
+                incr total [sequential $name [lmap {f c} $pairs {set f}]]
+            }
+            switch -- $name {
+                function { puts "unproved = $total" }
+                arcs { puts "shipped_differences = $total" }
             }
         }
         default { error "bench: no bench $name" }

@@ -797,6 +797,7 @@ proc strand::leakbench::report {args} {
         lappend L {*}[section $corner $m [dict get $o -signoff] [dict get $o -maxpct]]
         lappend pngdata $cname [dict get $m rows]
     }
+    lappend L {*}[section_sequential [dict get $o -corners]]
     file mkdir [file dirname [dict get $o -out]]
     set f [open [dict get $o -out] w]; puts -nonewline $f [join $L \n]; close $f
     if {[llength $pngdata] > 0} { plot $pngdata [dict get $o -png] }
@@ -825,4 +826,76 @@ proc strand::leakbench::plot {data png} {
     set f [open [file join $dir leakage.gp] w]; puts $f $gp; close $f
     exec gnuplot [file join $dir leakage.gp] 2>@1
     return $png
+}
+
+# Flip-flops
+
+# A flip-flop's written states against the shipped ones, matched as Boolean states over the
+# inputs and Q. Returns rows of when, ours and shipped in nW, and error_pct.
+proc strand::leakbench::sequential_rows {rec file} {
+    set cell [dict get $rec cell]
+    set vars [concat [dict get $rec inputs] [lindex [dict get $rec outputs] 0]]
+    set bodies [strand::proof::read_shipped $file [list $cell]]
+    if {![dict exists $bodies $cell]} { error "leakbench: $file has no cell $cell" }
+    set shipped [by_state [groups [dict get $bodies $cell] "$file, $cell"] $vars [file_unit $file] "$file, $cell" 0]
+    set rows {}
+    foreach l [dict get $rec leakage] {
+        set i [state_index [dict get $l when] $vars "$cell, written"]
+        if {![dict exists $shipped $i]} { error "leakbench: $cell \"[dict get $l when]\": the shipped library has no leakage_power for this state" }
+        set s [dict get $shipped $i value]
+        if {!($s > 0)} { error "leakbench: $cell \"[dict get $l when]\": the shipped value $s is not positive" }
+        lappend rows [dict create when [dict get $l when] ours [dict get $l value] shipped $s \
+            error_pct [expr {100.0 * abs([dict get $l value] - $s) / $s}]]
+    }
+    if {[llength $rows] != [dict size $shipped]} {
+        error "leakbench: $cell: [llength $rows] written states against [dict size $shipped] shipped"
+    }
+    return $rows
+}
+
+# Markdown of the flip-flops at every corner, from the first round of `bin/strand-scout sequential`.
+proc strand::leakbench::section_sequential {corners} {
+    set L [list "## Flip-flops" ""]
+    lappend L "sdfxtp_1 and dfxtp_1 are in no library yet, so the bench does not judge them. Their states are the inputs and the stored value, as the shipped library writes them, and each value comes from the first round of `bin/strand-scout sequential` at that corner: a `.op` with `.nodeset` on the nodes that hold the stored value, one deck per clock level and stored value. Values are in pW." ""
+    set byc [dict create]
+    foreach cname $corners {
+        set corner [strand::corner::load $cname]
+        set strand::flow::failed [dict create]
+        set recs [strand::flow::sequential_round $strand::flow::sequential $corner 0]
+        if {[dict size $strand::flow::failed] > 0} {
+            error "leakbench: the first round of the flip-flops failed at $cname: [join [dict values $strand::flow::failed] {; }]"
+        }
+        foreach rec $recs { dict set byc [dict get $rec cell] $cname [sequential_rows $rec [dict get $corner shipped]] }
+    }
+    lappend L "| cell | corner | states | median error | least error | worst error | worst state |" "|---|---|---|---|---|---|---|"
+    dict for {cell bycorner} $byc {
+        dict for {cname rows} $bycorner {
+            set errs [lmap r $rows {dict get $r error_pct}]
+            set worst [lindex [lsort -real -decreasing -index 1 [lmap r $rows {list [dict get $r when] [dict get $r error_pct]}]] 0]
+            lappend L [format "| %s | %s | %d | %.1f%% | %.1f%% | %.1f%% | `%s` |" [short $cell] $cname [llength $rows] \
+                [median $errs] [tcl::mathfunc::min {*}$errs] [tcl::mathfunc::max {*}$errs] [lindex $worst 0]]
+        }
+    }
+    lappend L ""
+    dict for {cell bycorner} $byc {
+        lappend L "### [short $cell]" ""
+        set head "| state |"
+        set rule "|---|"
+        foreach cname [dict keys $bycorner] {
+            append head " ours $cname | shipped $cname | error |"
+            append rule "---|---|---|"
+        }
+        lappend L $head $rule
+        set first [lindex [dict values $bycorner] 0]
+        for {set i 0} {$i < [llength $first]} {incr i} {
+            set line "| `[dict get [lindex $first $i] when]` |"
+            foreach cname [dict keys $bycorner] {
+                set r [lindex [dict get $bycorner $cname] $i]
+                append line [format " %s | %s | %.1f%% |" [pw [dict get $r ours]] [pw [dict get $r shipped]] [dict get $r error_pct]]
+            }
+            lappend L $line
+        }
+        lappend L ""
+    }
+    return $L
 }

@@ -269,23 +269,165 @@ proc strand::proof::cell {name ours shipped} {
                 continue
             }
             set r [prove [dict get $s $attr] [dict get $o $attr] $inputs "$name $p $attr"]
-            set pair "ours \"[dict get $o $attr]\", shipped \"[dict get $s $attr]\""
-            switch -- [dict get $r verdict] {
-                proved { lappend lines "$name $p $attr: proved equal ($pair)" }
-                differs {
-                    lappend lines "$name $p $attr: NOT equal ($pair), they differ at [dict get $r detail]"
-                    set ok 0
-                }
-                unreadable {
-                    lappend lines "$name $p $attr: NOT proved ($pair): [dict get $r detail]"
-                    set ok 0
-                }
-                default {
-                    lappend lines "$name $p $attr: undecided, Yosys gave no verdict ($pair): [dict get $r detail]"
-                    set ok 0
-                }
-            }
+            lappend lines [verdict_line "$name $p $attr" [dict get $o $attr] [dict get $s $attr] $r]
+            if {[dict get $r verdict] ne "proved"} { set ok 0 }
         }
+    }
+    lappend lines "$name: [expr {$ok ? {proved} : {UNPROVED}}]"
+    return [dict create proved $ok lines $lines]
+}
+
+# one line for the verdict R on the texts OURS and SHIPPED
+proc strand::proof::verdict_line {what ours shipped r} {
+    set pair "ours \"$ours\", shipped \"$shipped\""
+    switch -- [dict get $r verdict] {
+        proved { return "$what: proved equal ($pair)" }
+        differs { return "$what: NOT equal ($pair), they differ at [dict get $r detail]" }
+        unreadable { return "$what: NOT proved ($pair): [dict get $r detail]" }
+        default { return "$what: undecided, Yosys gave no verdict ($pair): [dict get $r detail]" }
+    }
+}
+
+# a sequential cell
+
+# TEXT with the state STATE written IQ and its inverse INVERSE written (!IQ), so that IQ is the
+# only state variable of a proof. Names are matched whole, as the expression parser reads them.
+proc strand::proof::state_text {text state inverse} {
+    set out ""
+    set at 0
+    foreach span [regexp -all -inline -indices {[A-Za-z_][A-Za-z0-9_\[\]\.]*} $text] {
+        lassign $span a b
+        set word [string range $text $a $b]
+        append out [string range $text $at [expr {$a - 1}]]
+        if {$word eq $state} {
+            append out IQ
+        } elseif {$word eq $inverse} {
+            append out (!IQ)
+        } else {
+            append out $word
+        }
+        set at [expr {$b + 1}]
+    }
+    return [append out [string range $text $at end]]
+}
+
+# The ff groups directly in a cell body. The one inside test_cell describes the cell without its
+# scan path and is not read.
+proc strand::proof::ff_groups {body} {
+    set out {}
+    foreach it $body {
+        if {[lindex $it 0] eq "group" && [lindex $it 1] eq "ff"} { lappend out $it }
+    }
+    return $out
+}
+
+proc strand::proof::unproved_cell {name lines} {
+    lappend lines "$name: UNPROVED"
+    return [dict create proved 0 lines $lines]
+}
+
+# judge one sequential cell
+# Prove the record's next_state over its data pins and IQ, its clocked_on over the input pins and
+# each output's function over IQ alone against the shipped cell's own ff group and pins.
+proc strand::proof::sequential {name rec shipped} {
+    if {$shipped eq ""} { return [unproved_cell $name [list "$name: the shipped library has no such cell"]] }
+    set lines {}
+    set ok 1
+
+    # the record's keys
+    foreach key {sequential inputs outputs clock edge clocked_on data next_state next_state_function function} {
+        if {![dict exists $rec $key]} { lappend lines "$name: the record has no $key"; set ok 0 }
+    }
+    if {$ok && [dict get $rec sequential] ne "1"} { lappend lines "$name: the record is not of a sequential cell"; set ok 0 }
+    if {!$ok} { return [unproved_cell $name $lines] }
+
+    # the shipped ff
+    set ffs [ff_groups $shipped]
+    if {[llength $ffs] != 1} {
+        return [unproved_cell $name [list "$name: the shipped cell has [expr {[llength $ffs] ? [llength $ffs] : "no"}] ff group[expr {[llength $ffs] == 0 ? "" : "s"}] of its own"]]
+    }
+    lassign [lindex $ffs 0] - - names ffbody
+    if {[llength $names] != 2} {
+        return [unproved_cell $name [list "$name: the shipped ff names ([join $names ,]), not a state and its inverse"]]
+    }
+    lassign $names state inverse
+    set ff [dict create]
+    foreach st $ffbody {
+        if {[lindex $st 0] eq "simple"} { dict set ff [lindex $st 1] [lindex $st 2] }
+    }
+    foreach attr {clear preset clear_preset_var1 clear_preset_var2} {
+        if {[dict exists $ff $attr]} {
+            lappend lines "$name ff $attr: the shipped ff has one (\"[dict get $ff $attr]\"), which the record does not model"
+            set ok 0
+        }
+    }
+
+    # pins
+    if {[catch {set sp [pins $shipped "shipped, cell $name"]} msg]} { return [unproved_cell $name [list "$name: [quiet $msg]"]] }
+    set rin [dict get $rec inputs]; set sin [pins_of $sp input]
+    if {[lsort $rin] ne [lsort $sin]} {
+        lappend lines "$name: input pins differ: ours {$rin}, shipped {$sin}"
+        set ok 0
+    }
+    set inputs $rin
+    foreach p $sin { if {$p ni $inputs} { lappend inputs $p } }
+    foreach p [list IQ IQ_N $state $inverse] {
+        if {$p in $inputs} { return [unproved_cell $name [concat $lines [list "$name: an input pin is named $p, as a state variable is"]]] }
+    }
+    set rout [dict get $rec outputs]; set sout [pins_of $sp output]
+    if {[lsort $rout] ne [lsort $sout]} {
+        lappend lines "$name: output pins differ: ours {$rout}, shipped {$sout}"
+        set ok 0
+    }
+
+    # the record against itself
+    set ours [dict get $rec next_state_function]
+    set vars [concat [dict get $rec data] IQ]
+    if {[catch {strand::function::table $ours $vars} table] || $table ne [dict get $rec next_state]} {
+        lappend lines "$name ff next_state: the record's next_state_function \"$ours\" is not its next_state table over {$vars}"
+        set ok 0
+    }
+    set clock [dict get $rec clock]
+    set edge [dict get $rec edge]
+    set expected [expr {$edge eq "falling" ? "!$clock" : $clock}]
+    if {$edge ni {rising falling} || [catch {expr {[strand::function::table $expected $inputs] eq [strand::function::table [dict get $rec clocked_on] $inputs]}} same] || !$same} {
+        lappend lines "$name ff clocked_on: the record's clocked_on \"[dict get $rec clocked_on]\" is not its clock $clock on the $edge edge"
+        set ok 0
+    }
+
+    # next_state and clocked_on
+    foreach {attr over} [list next_state $vars clocked_on $inputs] {
+        set ours [dict get $rec [expr {$attr eq "next_state" ? "next_state_function" : "clocked_on"}]]
+        if {![dict exists $ff $attr]} {
+            lappend lines "$name ff $attr: the shipped ff has none (ours \"$ours\")"
+            set ok 0
+            continue
+        }
+        set theirs [dict get $ff $attr]
+        set r [prove [state_text $theirs $state $inverse] [state_text $ours IQ IQ_N] $over "$name ff $attr"]
+        lappend lines [verdict_line "$name ff $attr" $ours $theirs $r]
+        if {[dict get $r verdict] ne "proved"} { set ok 0 }
+    }
+
+    # output functions
+    set functions [dict get $rec function]
+    foreach p $sout {
+        set s [dict get $sp $p]
+        if {[dict exists $s three_state]} {
+            lappend lines "$name $p three_state: the shipped pin has one (\"[dict get $s three_state]\"), which the record does not model"
+            set ok 0
+        }
+        if {![dict exists $s function] || ![dict exists $functions $p]} {
+            set side [expr {[dict exists $s function] ? "our record" : "the shipped pin"}]
+            lappend lines "$name $p function: $side has none"
+            set ok 0
+            continue
+        }
+        set ours [dict get $functions $p]
+        set theirs [dict get $s function]
+        set r [prove [state_text $theirs $state $inverse] [state_text $ours IQ IQ_N] {IQ} "$name $p function"]
+        lappend lines [verdict_line "$name $p function" $ours $theirs $r]
+        if {[dict get $r verdict] ne "proved"} { set ok 0 }
     }
     lappend lines "$name: [expr {$ok ? {proved} : {UNPROVED}}]"
     return [dict create proved $ok lines $lines]
@@ -293,8 +435,8 @@ proc strand::proof::cell {name ours shipped} {
 
 # the bench
 
-# judge every cell of each library
-proc strand::proof::bench {libfiles shipped} {
+# Judge every cell of each library and return the count of cells unproved, printing no total.
+proc strand::proof::libraries {libfiles shipped} {
     variable yosys
     if {![yosys_ok]} { error "proof: no Yosys ([lindex $yosys 0]) on this machine" }
     if {[llength $libfiles] == 0} { error "proof: no library to judge" }
@@ -315,6 +457,28 @@ proc strand::proof::bench {libfiles shipped} {
             if {![dict get $r proved]} { incr unproved }
         }
     }
+    return $unproved
+}
+
+# judge every cell of each library
+proc strand::proof::bench {libfiles shipped} {
+    set unproved [libraries $libfiles $shipped]
     puts "unproved = $unproved"
+    return $unproved
+}
+
+# Judge the sequential records RECS against the shipped Liberty SHIPPED and return the count of
+# cells unproved, printing no total.
+proc strand::proof::sequential_cells {recs shipped} {
+    variable yosys
+    if {![yosys_ok]} { error "proof: no Yosys ([lindex $yosys 0]) on this machine" }
+    set sc [read_shipped $shipped [lsort -unique [lmap rec $recs {dict get $rec cell}]]]
+    set unproved 0
+    foreach rec $recs {
+        set name [dict get $rec cell]
+        set r [sequential $name $rec [expr {[dict exists $sc $name] ? [dict get $sc $name] : ""}]]
+        foreach l [dict get $r lines] { puts $l }
+        if {![dict get $r proved]} { incr unproved }
+    }
     return $unproved
 }

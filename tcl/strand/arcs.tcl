@@ -16,8 +16,9 @@ proc strand::arcs::sdf_cond {state} {
     return [join $terms " & "]
 }
 
-# combinational and three-state arcs
+# combinational and three-state arcs, or a flip-flop's clock and constraint arcs
 proc strand::arcs::find {rec} {
+    if {[dict exists $rec sequential]} { return [sequential $rec] }
     foreach k {inputs outputs truth cccs} {
         if {![dict exists $rec $k]} { error "arcs: the record has no $k (run ccc and logic first)" }
     }
@@ -126,4 +127,83 @@ proc strand::arcs::groups {arcs} {
         dict set g $key $e
     }
     return [dict values $g]
+}
+
+# next_state at data vector V and stored value IQ
+proc strand::arcs::next {rec v iq} {
+    set i 0
+    foreach b [concat $v $iq] { set i [expr {($i << 1) | $b}] }
+    return [lindex [dict get $rec next_state] $i]
+}
+
+# Clock-to-output, setup, hold and pulse-width arcs of a flip-flop. Each arc keeps the side
+# states that the measurements take: for the clock edge, the data vectors that move the output
+# each way; for a data input, the vectors of the other data inputs under which next_state
+# depends on it; for the pulse width, every vector that moves the output.
+proc strand::arcs::sequential {rec} {
+    foreach k {clock edge data next_state function outputs} {
+        if {![dict exists $rec $k]} { error "arcs: the sequential record has no $k (run the logic stage first)" }
+    }
+    set cell [dict get $rec cell]
+    set clock [dict get $rec clock]
+    set data [dict get $rec data]
+    set nd [llength $data]
+    if {[llength [dict get $rec next_state]] != (1 << ($nd + 1))} {
+        error "arcs: $cell: next_state has [llength [dict get $rec next_state]] entries, not [expr {1 << ($nd + 1)}]"
+    }
+    set edge [dict get $rec edge]
+    if {$edge ni {rising falling}} { error "arcs: $cell: clock edge '$edge' is not rising or falling" }
+    set vectors [strand::logic::vectors $data]
+
+    # clock to output
+    set arcs {}
+    set moving {}
+    foreach state $vectors {
+        set v [dict values $state]
+        if {[next $rec $v 0] == 1} { lappend moving [dict create data $state stored 0] }
+        if {[next $rec $v 1] == 0} { lappend moving [dict create data $state stored 1] }
+    }
+    if {[llength $moving] == 0} { error "arcs: $cell: no data vector moves the stored value, so there is no clock-to-output arc" }
+    dict for {o f} [dict get $rec function] {
+        set rise {}
+        set fall {}
+        foreach m $moving {
+            # The output rises where the stored value rises, or falls for IQ_N.
+            set up [expr {[dict get $m stored] == 0}]
+            if {$f eq "IQ_N"} { set up [expr {!$up}] }
+            if {$up} { lappend rise $m } else { lappend fall $m }
+        }
+        lappend arcs [dict create type ${edge}_edge related $clock pin $o sense non_unate \
+            states $moving rise_states $rise fall_states $fall]
+    }
+
+    # setup and hold
+    foreach x $data {
+        set k [lsearch -exact $data $x]
+        set others [lreplace $data $k $k]
+        set states {}
+        foreach side [strand::logic::vectors $others] {
+            set depends 0
+            foreach iq {0 1} {
+                set v0 {}; set v1 {}
+                foreach name $data {
+                    if {$name eq $x} { lappend v0 0; lappend v1 1 } else { lappend v0 [dict get $side $name]; lappend v1 [dict get $side $name] }
+                }
+                if {[next $rec $v0 $iq] != [next $rec $v1 $iq]} { set depends 1 }
+            }
+            if {$depends} { lappend states $side }
+        }
+        if {[llength $states] == 0} { continue }
+        foreach type [list setup_$edge hold_$edge] {
+            lappend arcs [dict create type $type related $clock pin $x sense - states $states]
+        }
+    }
+
+    # pulse width
+    lappend arcs [dict create type min_pulse_width related $clock pin $clock sense - states $moving]
+
+    dict set rec arcs {}
+    dict set rec three_state_arcs {}
+    dict set rec seq_arcs $arcs
+    return $rec
 }

@@ -98,7 +98,53 @@ proc strand::ccc::build {rec} {
     dict set rec outputs $outputs
     dict set rec cccs $cccs
     dict set rec order [order $cccs]
+
+    # A cell without a loop keeps the record of Release 1, key for key.
+    set loop [loops $cccs]
+    if {[llength $loop] > 0} {
+        dict set rec sequential 1
+        dict set rec loop $loop
+    }
     return $rec
+}
+
+# components on a loop
+# A component is on a loop when one of its driven nodes reaches its own gates, directly or
+# through other components. Returns their indices, ascending.
+proc strand::ccc::loops {cccs} {
+    set n [llength $cccs]
+    set gateof [dict create]
+    for {set c 0} {$c < $n} {incr c} {
+        foreach g [dict get [lindex $cccs $c] gates] { dict lappend gateof $g $c }
+    }
+    set next [dict create]
+    for {set c 0} {$c < $n} {incr c} {
+        set to {}
+        foreach node [dict get [lindex $cccs $c] drives] {
+            if {![dict exists $gateof $node]} continue
+            foreach k [dict get $gateof $node] { if {$k ni $to} { lappend to $k } }
+        }
+        dict set next $c $to
+    }
+
+    # reach of each component
+    set out {}
+    for {set c 0} {$c < $n} {incr c} {
+        set seen [dict create]
+        set queue [dict get $next $c]
+        foreach k $queue { dict set seen $k 1 }
+        while {[llength $queue] > 0 && ![dict exists $seen $c]} {
+            set k [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            foreach m [dict get $next $k] {
+                if {[dict exists $seen $m]} continue
+                dict set seen $m 1
+                lappend queue $m
+            }
+        }
+        if {[dict exists $seen $c]} { lappend out $c }
+    }
+    return $out
 }
 
 # stage order, drivers first

@@ -5,6 +5,10 @@ namespace eval strand::flow {
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o2bb2ai_4
         sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__ebufn_4}
 
+    # Flip-flops, recognised from their storage loops. dfxtp_1 is the flip-flop that Yosys's
+    # dfflibmap takes, since next_state of sdfxtp_1 holds the scan multiplexer.
+    variable sequential {sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1}
+
     # The sample that CI rebuilds afresh. The sense faults rewrite mux2i_2 from its record.
     variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2}
 
@@ -197,4 +201,112 @@ proc strand::flow::lib {cells corner file {target "make lib"}} {
     if {[llength $recs] > 0} { write $corner $recs $file $target }
     return [dict create recs $recs failed $failed written [expr {[llength $recs] > 0}] \
         seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
+}
+
+# A flip-flop's netlist and CCCs. A cell without a storage loop is not one.
+proc strand::flow::sequential_netlist {cell} {
+    set rec [strand::ccc::build [strand::netlist::read $cell [netfile $cell]]]
+    if {![dict exists $rec sequential]} { error "flow: $cell has no loop of channel-connected components, so no storage" }
+    return $rec
+}
+
+# Recognition and arcs of every flip-flop at CORNER, for the benches that judge them before
+# their tables exist. Nothing is saved, and a cell that fails stops the caller.
+proc strand::flow::sequential_records {corner} {
+    variable sequential
+    set recs [lmap cell $sequential {sequential_netlist $cell}]
+    set res [strand::runner::run [lmap rec $recs {strand::logic::deck $rec $corner}] -label "sequential behaviour"]
+    set out {}
+    foreach rec $recs r $res {
+        lappend out [strand::arcs::find [strand::logic::apply $rec $corner $r]]
+    }
+    return $out
+}
+
+# The first round of the flip-flops: behaviour and arcs, then leakage and pin capacitance with
+# the stored value, whose decks need the storage nodes that the behaviour finds. A cell that
+# fails is left out with its error.
+proc strand::flow::sequential_round {cells corner {keep 1}} {
+    variable failed
+    set recs {}
+    foreach cell $cells {
+        if {[catch {sequential_netlist $cell} rec]} {
+            fail $cell $rec
+            continue
+        }
+        lappend recs $rec
+    }
+
+    # behaviour
+    set gdecks [lmap rec $recs {dict replace [strand::logic::deck $rec $corner] cell [dict get $rec cell]}]
+    set res [strand::runner::run $gdecks -tolerant 1 -label "sequential behaviour"]
+    set known {}
+    foreach rec $recs d $gdecks r $res {
+        set cell [dict get $rec cell]
+        if {[dict exists $r __error__]} { fail $cell [dict get $r __error__]; continue }
+        if {[catch {strand::arcs::find [strand::logic::apply $rec $corner $r]} out]} { fail $cell $out; continue }
+        lappend known $out
+    }
+
+    # leakage and pin capacitance
+    set ldecks {}
+    set lcount {}
+    foreach rec $known {
+        set ds [lmap d [strand::leakage::seq_decks $rec $corner] {dict replace $d cell [dict get $rec cell]}]
+        lappend lcount [llength $ds]
+        lappend ldecks {*}$ds
+    }
+    lassign [strand::timing::seq_pincap_decks $known $corner] pdecks pnames
+    set pdecks [lmap d $pdecks {expr {[dict exists $d cell] ? $d : [error "flow: a pin capacitance deck names no cell"]}}]
+    set res [strand::runner::run [concat $ldecks $pdecks] -tolerant 1 -label "sequential leakage and pin capacitance"]
+    foreach d [concat $ldecks $pdecks] r $res {
+        if {[dict exists $r __error__]} { fail [dict get $d cell] [dict get $r __error__] }
+    }
+    set nl [llength $ldecks]
+    set pres [lrange $res $nl end]
+    set out {}
+    set at 0
+    foreach rec $known n $lcount {
+        set cell [dict get $rec cell]
+        set ds [lrange $ldecks $at [expr {$at + $n - 1}]]
+        set rs [lrange $res $at [expr {$at + $n - 1}]]
+        incr at $n
+        if {[dict exists $failed $cell]} continue
+        set names [lmap item $pnames {expr {[lindex $item 0] eq $cell ? $item : [continue]}}]
+        if {[catch {
+            set rec [strand::leakage::seq_collect $rec $corner $ds $rs]
+            dict set rec pincap [dict get [strand::timing::seq_pincap_collect $corner [list $pdecks $names] $pres] $cell]
+        } msg]} {
+            fail $cell $msg
+            continue
+        }
+        if {$keep} { save $corner $rec }
+        lappend out $rec
+    }
+    return $out
+}
+
+# What the first round found in a flip-flop, a line each.
+proc strand::flow::sequential_summary {rec} {
+    set cell [dict get $rec cell]
+    set lines [list "$cell: clocked_on \"[dict get $rec clocked_on]\", next_state \"[dict get $rec next_state_function]\", [join [lmap {o f} [dict get $rec function] {format "%s \"%s\"" $o $f}] {, }]"]
+    dict for {level by} [dict get $rec storage] {
+        lappend lines "$cell: storage nodes with [dict get $rec clock] = $level: [join [dict keys [dict get $by 0]] {, }]"
+    }
+    foreach a [dict get $rec seq_arcs] {
+        set states {}
+        foreach s [dict get $a states] {
+            if {[dict exists $s data]} {
+                lappend states [join [concat [strand::arcs::when [dict get $s data]] [expr {[dict get $s stored] ? "IQ" : "!IQ"}]] &]
+            } else {
+                lappend states [strand::arcs::when $s]
+            }
+        }
+        lappend lines "$cell: [dict get $a type] [dict get $a related] -> [dict get $a pin], side states [join [lmap w $states {expr {$w eq "" ? "(none)" : $w}}] {, }]"
+    }
+    foreach l [dict get $rec leakage] { lappend lines [format "%s: leakage %s %.6g nW" $cell [dict get $l when] [dict get $l value]] }
+    dict for {pin c} [dict get $rec pincap] {
+        lappend lines [format "%s: pin %s capacitance %.6g pF (rise %.6g, fall %.6g)" $cell $pin [dict get $c capacitance] [dict get $c rise] [dict get $c fall]]
+    }
+    return [join $lines \n]
 }

@@ -86,9 +86,10 @@ proc strand::logic::vectors {inputs} {
     return $out
 }
 
-# states deck
+# states deck, or the sequences of a cell with storage
 proc strand::logic::deck {rec corner} {
     variable rpull
+    if {[dict exists $rec sequential]} { return [seq_deck $rec $corner] }
     foreach k {cell ports inputs outputs cccs text} {
         if {![dict exists $rec $k]} { error "logic: the record has no $k (run netlist and ccc first)" }
     }
@@ -230,6 +231,7 @@ proc strand::logic::paths {rec levels node railv vdd} {
 # truth tables from the levels
 # An X level is an error naming the node and its conducting paths, never a default.
 proc strand::logic::apply {rec corner result} {
+    if {[dict exists $rec sequential]} { return [seq_apply $rec $corner $result] }
     set cell [dict get $rec cell]
     set vdd [dict get $corner vdd]
     set inputs [dict get $rec inputs]
@@ -288,4 +290,384 @@ proc strand::logic::run {rec corner} {
     set d [deck $rec $corner]
     set res [lindex [strand::runner::run [list $d] -label "logic [dict get $rec cell]"] 0]
     return [apply $rec $corner $res]
+}
+
+# Sequential cells
+
+namespace eval strand::logic {
+    # Phases of a sequence, each as the candidate clock's level and the other inputs' vector:
+    # a, b or b inverted. Phase 0 is the DC operating point.
+    variable phases {{0 a} {1 a} {0 a} {0 b} {1 b} {1 nb} {0 nb}}
+    # phase length and input ramp, seconds
+    variable phase_time 2e-9
+    variable phase_ramp 50e-12
+    # Read each phase this long before its end.
+    variable read_early 10e-12
+}
+
+# the other inputs' levels in a phase
+proc strand::logic::phase_vector {which a b} {
+    switch -- $which {
+        a { return $a }
+        b { return $b }
+        nb { return [lmap x $b {expr {1 - $x}}] }
+    }
+    error "logic: unknown phase vector $which"
+}
+
+# every sequence of the deck
+# Returns a list of dicts: job, clock (the candidate), others, a, b.
+proc strand::logic::sequences {inputs} {
+    set out {}
+    set k 0
+    foreach c $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $c]
+        set m [llength $others]
+        for {set i 0} {$i < (1 << $m)} {incr i} {
+            for {set j 0} {$j < (1 << $m)} {incr j} {
+                lappend out [dict create job s$k clock $c others $others a [bits $i $m] b [bits $j $m]]
+                incr k
+            }
+        }
+    }
+    return $out
+}
+
+# piecewise-linear waveform of each input over one sequence
+proc strand::logic::waveforms {seq inputs vdd} {
+    variable phases
+    variable phase_time
+    variable phase_ramp
+    set levels [dict create]
+    foreach ph $phases {
+        lassign $ph cl which
+        dict lappend levels [dict get $seq clock] $cl
+        foreach x [dict get $seq others] v [phase_vector $which [dict get $seq a] [dict get $seq b]] {
+            dict lappend levels $x $v
+        }
+    }
+    set out [dict create]
+    foreach x $inputs {
+        set ls [dict get $levels $x]
+        set pts [list 0 [format %.6g [expr {[lindex $ls 0] * $vdd}]]]
+        for {set k 1} {$k < [llength $ls]} {incr k} {
+            if {[lindex $ls $k] == [lindex $ls [expr {$k - 1}]]} continue
+            set t0 [expr {$k * $phase_time}]
+            lappend pts [format %.6g $t0] [format %.6g [expr {[lindex $ls [expr {$k - 1}]] * $vdd}]] \
+                [format %.6g [expr {$t0 + $phase_ramp}]] [format %.6g [expr {[lindex $ls $k] * $vdd}]]
+        }
+        dict set out $x $pts
+    }
+    return $out
+}
+
+# behaviour deck of a sequential cell
+proc strand::logic::seq_deck {rec corner} {
+    variable phases
+    variable phase_time
+    variable read_early
+    foreach k {cell ports inputs outputs cccs text} {
+        if {![dict exists $rec $k]} { error "logic: the record has no $k (run netlist and ccc first)" }
+    }
+    set cell [dict get $rec cell]
+    set vdd [dict get $corner vdd]
+    set inputs [dict get $rec inputs]
+    if {[llength $inputs] < 2} { error "logic: sequential cell $cell has [llength $inputs] input(s); a clock and data need two" }
+    if {[llength $inputs] > 6} { error "logic: sequential cell $cell has [llength $inputs] inputs; the sequences stop at 6" }
+    set level [lindex [probes $rec] 0]
+
+    set src {}
+    dict for {port v} [rails $rec $corner] { lappend src "V_$port $port 0 DC $v" }
+    foreach in $inputs { lappend src "V_$in $in 0 PWL(0 0 1 0)" }
+
+    # probe labels
+    set vecs {}
+    set names {}
+    set k 0
+    foreach node $level {
+        if {$node in [dict get $rec ports]} {
+            lappend vecs [string tolower $node]
+        } else {
+            lappend vecs xdut.[string tolower $node]
+        }
+        lappend names n$k
+        incr k
+    }
+
+    set stop [expr {[llength $phases] * $phase_time}]
+    set jobs [dict create]
+    set ctl {}
+    foreach seq [sequences $inputs] {
+        set job [dict get $seq job]
+        dict for {x pts} [waveforms $seq $inputs $vdd] {
+            lappend ctl "alter @V_$x\[pwl\] = \[ $pts \]"
+        }
+        lappend ctl "tran 50p [format %.6g $stop]"
+        set jn {}
+        for {set p 0} {$p < [llength $phases]} {incr p} {
+            set t [format %.6g [expr {($p + 1) * $phase_time - $read_early}]]
+            foreach name $names vec $vecs {
+                lappend ctl "meas tran p${p}$name find v($vec) at=$t" "echo \"R $job p${p}$name = \$&p${p}$name\""
+                lappend jn p${p}$name
+            }
+        }
+        lappend ctl "destroy all"
+        dict set jobs $job $jn
+    }
+    set map [dict create \
+        CELL $cell \
+        LABEL "[dict get $corner name], [dict size $jobs] sequences" \
+        MODELCARD [strand::runner::modelcard $corner] \
+        TEMP [dict get $corner temp] \
+        SUBCKT [string trim [dict get $rec text]] \
+        PORTS [join [dict get $rec ports] " "] \
+        SOURCES [join $src \n] \
+        SAVES [join [lmap v $vecs {format "v(%s)" $v}] " "] \
+        JOBS [join $ctl \n]]
+    set text [strand::runner::template seq_tran.sp $map]
+    return [dict create name "seq_tran $cell [dict get $corner name]" text $text jobs $jobs]
+}
+
+# levels of every sequence and phase
+# Returns job -> phase -> node -> level. An X at a driven node stops the cell, named by its
+# sequence and phase.
+proc strand::logic::seq_levels {rec corner result} {
+    variable phases
+    set cell [dict get $rec cell]
+    set vdd [dict get $corner vdd]
+    set level [lindex [probes $rec] 0]
+    set out [dict create]
+    foreach seq [sequences [dict get $rec inputs]] {
+        set job [dict get $seq job]
+        if {![dict exists $result $job]} { error "logic: $cell: the result has no sequence $job" }
+        for {set p 0} {$p < [llength $phases]} {incr p} {
+            set k 0
+            foreach node $level {
+                if {![dict exists $result $job p${p}n$k]} { error "logic: $cell: sequence $job has no reading of $node in phase $p" }
+                set v [dict get $result $job p${p}n$k]
+                set l [level $v $vdd]
+                if {$l eq "X"} {
+                    error "logic: cell $cell: node $node is X ([format %.4g $v] V) in phase $p ([phase_text $seq $p]) of the sequence [seq_text $seq]"
+                }
+                dict set out $job $p $node $l
+                incr k
+            }
+        }
+    }
+    return $out
+}
+
+# Texts for messages: a sequence by its clock candidate and vectors, a phase by its levels.
+proc strand::logic::seq_text {seq} {
+    set others [dict get $seq others]
+    return "with [dict get $seq clock] as the clock, a = [vec_text $others [dict get $seq a]], b = [vec_text $others [dict get $seq b]]"
+}
+
+proc strand::logic::vec_text {names bits} {
+    return [join [lmap x $names b $bits {format %s=%s $x $b}] " "]
+}
+
+proc strand::logic::phase_text {seq p} {
+    variable phases
+    lassign [lindex $phases $p] cl which
+    set v [phase_vector $which [dict get $seq a] [dict get $seq b]]
+    return "[dict get $seq clock]=$cl [vec_text [dict get $seq others] $v]"
+}
+
+# the stored value's reference output
+# An output whose name ends in _N is the stored value's complement where another output is not.
+proc strand::logic::state_output {outputs} {
+    foreach o $outputs { if {![string match *_N $o]} { return $o } }
+    return [lindex $outputs 0]
+}
+
+# Clock, edge, next_state, output functions and storage nodes from the sequences. A cell that is
+# not an edge-triggered flip-flop with one clock stops with the sequence and phase that show it.
+proc strand::logic::seq_apply {rec corner result} {
+    variable phases
+    set cell [dict get $rec cell]
+    set inputs [dict get $rec inputs]
+    set outputs [dict get $rec outputs]
+    set levels [seq_levels $rec $corner $result]
+    set q [state_output $outputs]
+    set seqs [sequences $inputs]
+
+    # output moves by candidate
+    set moves [dict create]
+    foreach c $inputs { dict set moves $c {} }
+    foreach seq $seqs {
+        set job [dict get $seq job]
+        for {set p 1} {$p < [llength $phases]} {incr p} {
+            set moved {}
+            foreach o $outputs {
+                if {[dict get $levels $job $p $o] ne [dict get $levels $job [expr {$p - 1}] $o]} { lappend moved $o }
+            }
+            if {[llength $moved] > 0} { dict lappend moves [dict get $seq clock] [list $seq $p $moved] }
+        }
+    }
+
+    # clean clocks
+    set clocks {}
+    foreach c $inputs {
+        set kinds [lsort -unique [lmap m [dict get $moves $c] {phase_kind [lindex $m 1]}]]
+        if {$kinds in {rise fall}} { lappend clocks [list $c $kinds] }
+    }
+    if {[llength $clocks] > 1} {
+        error "logic: cell $cell: more than one input clocks the outputs alone: [join [lmap c $clocks {lindex $c 0}] {, }]"
+    }
+    if {[llength $clocks] == 0} { error "logic: cell $cell: [no_clock $rec $moves]" }
+    lassign [lindex $clocks 0] clock kind
+    set edge [expr {$kind eq "rise" ? "rising" : "falling"}]
+    set data [lsearch -all -inline -not -exact $inputs $clock]
+
+    # next_state and the outputs
+    set nd [llength $data]
+    set table [lrepeat [expr {1 << ($nd + 1)}] {}]
+    set capture [expr {$kind eq "rise" ? {1 4} : {2 6}}]
+    set function [dict create]
+    foreach o $outputs { dict set function $o "" }
+    foreach seq $seqs {
+        if {[dict get $seq clock] ne $clock} continue
+        set job [dict get $seq job]
+        for {set p 0} {$p < [llength $phases]} {incr p} {
+            set iq [dict get $levels $job $p $q]
+            foreach o $outputs {
+                set f [expr {[dict get $levels $job $p $o] eq $iq ? "IQ" : "IQ_N"}]
+                if {[dict get $function $o] eq ""} { dict set function $o $f }
+                if {[dict get $function $o] ne $f} {
+                    error "logic: cell $cell: output $o is neither the stored value nor its complement throughout, phase $p ([phase_text $seq $p]) of the sequence [seq_text $seq]"
+                }
+            }
+        }
+        foreach p $capture {
+            set v [phase_vector [lindex $phases $p 1] [dict get $seq a] [dict get $seq b]]
+            set i 0
+            foreach bit [concat $v [dict get $levels $job [expr {$p - 1}] $q]] { set i [expr {($i << 1) | $bit}] }
+            set next [dict get $levels $job $p $q]
+            set was [lindex $table $i]
+            if {$was ne "" && $was ne $next} {
+                error "logic: cell $cell: the captured value is not a function of [join $data {, }] and IQ: [vector_text_iq $i $data] gives $was and $next, the second in phase $p of the sequence [seq_text $seq]"
+            }
+            lset table $i $next
+        }
+    }
+    set vars [concat $data IQ]
+    for {set i 0} {$i < [llength $table]} {incr i} {
+        if {[lindex $table $i] eq ""} {
+            error "logic: cell $cell: no sequence captured at [vector_text_iq $i $data], so next_state is not known there"
+        }
+    }
+    set fn [strand::function::expr $table $vars]
+
+    # storage nodes by clock level
+    set seen [dict create]
+    foreach seq $seqs {
+        if {[dict get $seq clock] ne $clock} continue
+        set job [dict get $seq job]
+        for {set p 0} {$p < [llength $phases]} {incr p} {
+            set cl [lindex $phases $p 0]
+            set iq [dict get $levels $job $p $q]
+            dict for {node l} [dict get $levels $job $p] {
+                if {$node in $outputs} continue
+                dict set seen $cl $node $iq $l [list $seq $p]
+            }
+        }
+    }
+    set storage [dict create]
+    foreach cl {0 1} {
+        foreach s {0 1} { dict set storage $cl $s [dict create] }
+        if {![dict exists $seen $cl]} continue
+        dict for {node by} [dict get $seen $cl] {
+            if {![dict exists $by 0] || ![dict exists $by 1]} continue
+            if {[dict size [dict get $by 0]] != 1 || [dict size [dict get $by 1]] != 1} continue
+            set l0 [lindex [dict keys [dict get $by 0]] 0]
+            set l1 [lindex [dict keys [dict get $by 1]] 0]
+            if {$l0 eq $l1} continue
+            dict set storage $cl 0 $node $l0
+            dict set storage $cl 1 $node $l1
+        }
+        if {[dict size [dict get $storage $cl 0]] == 0} {
+            error "logic: cell $cell: no internal node holds the stored value with $clock at $cl"
+        }
+    }
+
+    dict set rec clock $clock
+    dict set rec edge $edge
+    dict set rec clocked_on [expr {$kind eq "rise" ? $clock : "!$clock"}]
+    dict set rec data $data
+    dict set rec next_state $table
+    dict set rec next_state_function $fn
+    dict set rec function $function
+    dict set rec three_state [dict map {o f} $function {string cat}]
+    dict set rec storage $storage
+    return $rec
+}
+
+# edge kind of a phase: rise or fall of the candidate, or still at low or high
+proc strand::logic::phase_kind {p} {
+    variable phases
+    set now [lindex $phases $p 0]
+    set was [lindex $phases [expr {$p - 1}] 0]
+    if {$now != $was} { return [expr {$now ? "rise" : "fall"}] }
+    return [expr {$now ? "high" : "low"}]
+}
+
+proc strand::logic::vector_text_iq {i data} {
+    return [strand::function::vector_text $i [concat $data IQ]]
+}
+
+# Why no input is a clock. An input that moves the outputs alone, while every other input is
+# still, under two or more candidate clocks, always to one level, is asynchronous. Else an input
+# whose outputs are still at one level and follow the others at the other is a latch's enable.
+proc strand::logic::no_clock {rec moves} {
+    set inputs [dict get $rec inputs]
+
+    # asynchronous pins
+    set alone [dict create]
+    dict for {c ms} $moves {
+        foreach m $ms {
+            lassign $m seq p moved
+            if {[phase_kind $p] ne "low" || [lindex [lindex $strand::logic::phases $p] 1] ne "b"} continue
+            set diff [lmap x [dict get $seq others] u [dict get $seq a] v [dict get $seq b] {expr {$u != $v ? $x : [continue]}}]
+            if {[llength $diff] != 1} continue
+            set x [lindex $diff 0]
+            set dir [expr {[lindex [dict get $seq b] [lsearch -exact [dict get $seq others] $x]] ? "rise" : "fall"}]
+            dict lappend alone $x [list $c $dir $seq $p]
+        }
+    }
+    dict for {x list} $alone {
+        set cands [lsort -unique [lmap e $list {lindex $e 0}]]
+        if {[llength $cands] < 2} continue
+        lassign [lindex $list 0] c dir seq p
+        return "$x is asynchronous: it moves the outputs alone while every other input is still ([expr {$dir eq "rise" ? "rising" : "falling"}], phase $p of the sequence [seq_text $seq]); asynchronous set and reset are not built"
+    }
+
+    # latch enables
+    foreach c $inputs {
+        set kinds [lsort -unique [lmap m [dict get $moves $c] {phase_kind [lindex $m 1]}]]
+        foreach {still level} {high 1 low 0} {
+            if {$still ni $kinds} continue
+            set other [expr {$still eq "high" ? "low" : "high"}]
+            if {$other in $kinds} continue
+            foreach m [dict get $moves $c] {
+                lassign $m seq p
+                if {[phase_kind $p] eq $still} {
+                    return "$c is transparent while $still (a latch): the outputs follow the other inputs with $c=$level, phase $p of the sequence [seq_text $seq]; latches are not built"
+                }
+            }
+        }
+    }
+
+    # nothing else
+    set lines {}
+    foreach c $inputs {
+        set first ""
+        foreach m [dict get $moves $c] {
+            lassign $m seq p
+            if {[phase_kind $p] in {high low}} { set first "the outputs move with $c still in phase $p of the sequence [seq_text $seq]"; break }
+        }
+        if {$first eq ""} { set first "the outputs move at both of its edges or never" }
+        lappend lines "$c: $first"
+    }
+    return "no input clocks the outputs alone ([join $lines {; }])"
 }

@@ -566,6 +566,128 @@ proc strand::timing::pincap_collect {corner built res} {
     return $out
 }
 
+# Charge over swing of each input of a flip-flop in every side state and stored value. A swing
+# starts at one clock level, the clock's own at the level it leaves, and the decks are grouped by
+# that level and the stored value, which .nodeset puts on the level's storage nodes. Returns the
+# decks and an item a swing: cell, input, edge, job, side state, stored value, output and the
+# output's level at the start.
+proc strand::timing::seq_pincap_decks {recs corner} {
+    variable pincap_slew
+    variable pincap_jobs
+    set vdd [dict get $corner vdd]
+    set decks {}; set names {}
+    set ci 0
+    foreach rec $recs {
+        incr ci
+        set cell [dict get $rec cell]
+        foreach key {clock storage function} {
+            if {![dict exists $rec $key]} { error "timing: $cell: the record has no $key" }
+        }
+        set clock [dict get $rec clock]
+        set ins [dict get $rec inputs]
+        lassign [strand::leakage::stored_output $rec] out inverted
+        set R [ramp $corner $pincap_slew]
+        lassign [edge_times $R $strand::timing::drive 0.0 0] h W
+        set t0 20e-12; set t1 [expr {$t0 + $R}]
+        set stop [expr {$t1 + $W}]
+
+        # swings by clock level and stored value
+        set groups [dict create]
+        foreach level {0 1} { foreach stored {0 1} { dict set groups "$level $stored" {} } }
+        set k 0
+        foreach x $ins {
+            set others [lsearch -all -inline -not -exact $ins $x]
+            set n [llength $others]
+            set xi [node $x]
+            for {set v 0} {$v < (1 << $n)} {incr v} {
+                set state [dict create]
+                for {set b 0} {$b < $n} {incr b} { dict set state [lindex $others $b] [expr {($v >> ($n - 1 - $b)) & 1}] }
+                set side [join [lmap p $others {expr {[dict get $state $p] ? $p : "!$p"}}] &]
+                foreach stored {0 1} {
+                    foreach {edge from to} [list rise 0 $vdd fall $vdd 0] {
+                        set level [expr {$x eq $clock ? ($edge eq "fall") : [dict get $state $clock]}]
+                        # Number jobs across all cells, since the results of every deck are merged.
+                        set job c${ci}p$k
+                        incr k
+                        set lines [side_alters $rec $corner $state $x]
+                        lappend lines "alter @vi_$xi\[pwl\] = \[ 0 $from [num $t0] $from [num $t1] $to \]" \
+                            "tran [num $h] [num $stop] 0 [num $h]" \
+                            "meas tran charge integ i(vi_$xi) from=0 to=[num $stop]" \
+                            "meas tran initial find v([node $out]) at=0" \
+                            "echo \"R $job charge = \$&charge\"" "echo \"R $job initial = \$&initial\"" "destroy all"
+                        dict lappend groups "$level $stored" [list $job $lines]
+                        lappend names [list $cell $x $edge $job $side $stored $out [expr {$stored ^ $inverted}]]
+                    }
+                }
+            }
+        }
+
+        # decks of one clock level and stored value
+        set saves [concat [lmap x $ins {format "v(%s)" [node $x]}] [lmap x $ins {format "i(vi_%s)" [node $x]}] v([node $out])]
+        set size [expr {2 * $pincap_jobs}]
+        dict for {group blocks} $groups {
+            lassign $group level stored
+            if {![dict exists $rec storage $level $stored] || [dict size [dict get $rec storage $level $stored]] == 0} {
+                error "timing: $cell: no storage node with $clock at $level"
+            }
+            set nodesets {}
+            dict for {sn l} [dict get $rec storage $level $stored] {
+                lappend nodesets ".nodeset v(xdut.[string tolower $sn])=[expr {$l ? $vdd : 0}]"
+            }
+            for {set i 0} {$i < [llength $blocks]} {incr i $size} {
+                set joblines {}; set jobs [dict create]
+                foreach bl [lrange $blocks $i [expr {$i + $size - 1}]] {
+                    lassign $bl job lines
+                    lappend joblines {*}$lines
+                    dict set jobs $job {charge initial}
+                }
+                set text [strand::runner::template pincap_seq_tran.sp [dict create \
+                    CELL $cell LABEL "$clock at $level, stored value $stored" MODELCARD [strand::runner::modelcard $corner] \
+                    NETLIST [string trim [dict get $rec text]] TEMP [dict get $corner temp] \
+                    SUPPLIES [supplies $rec $corner] INPUTS [input_sources $rec] PORTNODES [portnodes $rec] \
+                    NODESETS [join $nodesets \n] SAVES [join $saves] JOBS [join $joblines \n]]]
+                lappend decks [dict create name "$cell pin capacitance, $clock=$level IQ=$stored, jobs from $i" \
+                    text $text jobs $jobs cell $cell]
+            }
+        }
+    }
+    return [list $decks $names]
+}
+
+# Pin capacitance of flip-flops from seq_pincap_decks. A swing whose output did not start at the
+# stored value fails its cell, since the .nodeset then did not hold and another state was measured.
+proc strand::timing::seq_pincap_collect {corner built res} {
+    lassign $built decks names
+    set vdd [dict get $corner vdd]
+    set all [dict create]
+    foreach r $res { set all [dict merge $all [dict remove $r __error__]] }
+    set out [dict create]
+    foreach item $names {
+        lassign $item cell x edge job side stored output level
+        set what "$x $edge, side state [expr {$side eq "" ? "(none)" : $side}], stored value $stored"
+        foreach key {charge initial} {
+            if {![dict exists $all $job $key]} { cell_error $cell "timing: $cell $what: no result $key" }
+        }
+        set v [dict get $all $job initial]
+        if {[strand::logic::level $v $vdd] ne $level} {
+            cell_error $cell "timing: $cell $what: $output starts at [format %.4g $v] V, not at level $level, so the stored value was not held"
+        }
+        # Negate the rising edge's charge, since ngspice counts a source's current as flowing
+        # into its + node from the circuit.
+        set q [dict get $all $job charge]
+        if {$edge eq "rise"} { set q [expr {-$q}] }
+        if {$q <= 0} { cell_error $cell "timing: $cell $what: the input source delivers no charge ($q C)" }
+        set c [expr {$q / $vdd * 1e12}]
+        if {![dict exists $out $cell $x $edge] || [dict get $out $cell $x $edge] < $c} { dict set out $cell $x $edge $c }
+    }
+    dict for {cell pins} $out {
+        dict for {x d} $pins {
+            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
+        }
+    }
+    return $out
+}
+
 # Pin capacitance of an extraction from the first admittance moment y1 of each input's
 # driving-point view of the full extraction, over the side states of the charge measure. y1 is
 # the small-signal capacitance at one DC state, so each side state takes y1 with the input held

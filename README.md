@@ -64,7 +64,23 @@ sample, and signoff's `rebuilt` check holds the committed sample to the fresh on
 The rc libraries' kit medians are 12.19% at tt_025C_1v80 and 11.20% at tt_100C_1v80
 (`reports/release2.md`). The locked rc limits take 15% for this class, while signoff 1.6c judges
 an extraction at its 10% bar for extracted netlists, so signoff's `reference` items stand open
-under `tool:` rows and a `[[goal]]` a corner in `signoff/hd_rc.toml` holds each figure to 15%.
+under `tool:` rows, and the locked `[[goal]]` of each corner (`signoff/hd_rc.limits.toml` and
+`signoff/corners/hd_rc_tt_100C_1v80.toml`) holds each figure to 15% in their place.
+
+## Flip-flops
+
+sdfxtp_1, the scan flip-flop, and dfxtp_1, the flip-flop that Yosys's `dfflibmap` takes, are
+recognised from their transistors by `bin/strand-scout sequential`. A loop of channel-connected
+components marks a cell as sequential, and one deck of transient sequences finds its clock, the
+clock edge, `next_state` over the data inputs and `IQ`, each output as `IQ` or `IQ_N`, and the
+internal nodes that hold the stored value at each clock level. The arcs follow from `next_state`
+with the side states under which it depends on each data input. Leakage is measured in every
+state of the inputs and the stored value, each a `.op` with `.nodeset` on the storage nodes, and
+pin capacitance by charge in every side state and stored value. A latch, an asynchronous pin or
+a cell with no clock or two clocks stops with the sequence and phase that show it. The
+`function` and `arcs` benches of the plain configuration prove the recognised `ff` group equal to
+the shipped one and compare the arc sets. Their timing tables are not measured yet, so neither
+cell is in a library, and `signoff/pending` says what is missing.
 
 A cell whose measurement fails is left out of the library with its error printed. The run goes
 on, writes the other cells and exits non-zero naming every cell left out.
@@ -88,6 +104,7 @@ on, writes the other cells and exits non-zero naming every cell left out.
     bin/strand-scout liberty [-corner C] [-cells "..."] [-netlist plain|rc|c|reduced|chosen] [-out FILE]
     bin/strand-scout liberty -cells mux2i_2 -into FILE
     bin/strand-scout function|arcs|leakage|timing CELL [-corner C]
+    bin/strand-scout sequential [-cells "sdfxtp_1 dfxtp_1"] [-corner C]
     bin/strand-scout reduce [-k K] [-corner C] [-sample 1] [CELL ...]
     bin/strand-scout step [-cell CELL]
     bin/strand-scout bench unseen|paths|leakage|reduction|pincap|playback|function|arcs|mapping [-lib FILE] [-corner C] [-all 1] [-kind plain|rc]
@@ -101,7 +118,8 @@ on, writes the other cells and exits non-zero naming every cell left out.
 | `extract` | Magic's extraction of each cell into `build/rc` (`-mode c`: capacitance alone, into `build/rc_c`), checked against the kit's ports and devices |
 | `liberty` | writes a library from the records that `lib` left in `build/cells` |
 | `liberty -into FILE` | rewrites the named cells' groups inside an existing library from their records and leaves every other byte alone |
-| `function`, `arcs`, `leakage`, `timing` | one stage on one cell, printed |
+| `function`, `arcs`, `leakage`, `timing` | one stage on one cell, printed (`function` and `arcs` take a flip-flop too) |
+| `sequential` | the first round of the flip-flops (behaviour, arcs, leakage and pin capacitance by stored value), saved under `build/cells` and printed |
 | `reduce` | reduces every signal net of each cell that has an internal node by PRIMA at `q = k·p` columns, `k` chosen per net by playback against the full extraction (or `-k K` for all), checks each realisation by an AC run, and writes `build/reduced/<cell>.chosen.spice` with every net at its chosen order, `build/reduced/<cell>.spice` with a net reduced only where its realisation has fewer elements, and the choices in `build/reduced/<cell>.orders`. `-sample 1` takes the sample cells. |
 | `step` | the transient step's convergence test |
 | `bench` | a bench that signoff runs, printing its figures as `name = value`; `-kind rc` judges the rc library on the extractions |

@@ -135,6 +135,37 @@ decks marked `tagged` only. `strand::playback::reduce` writes, for each cell,
 | `arcs` | a list of dicts `related pin sense type state when sdf_cond`. `sense` is `positive_unate` or `negative_unate`, `type` is `combinational`, `state` is a dict of the side inputs' values in port order, and `sdf_cond` is written as the kit's Liberty files write it (`A2==1'b1 & B1==1'b0`). |
 | `three_state_arcs` | the same dicts for the enable input of a three-state output, one of each type per side state where the output is Z for one value of the input and driven for the other. `type` is `three_state_enable` (Z to driven, sense positive when the input rises to enable) or `three_state_disable` (driven to Z, positive when the input rises to disable). |
 
+## Flip-flops (`ccc.tcl`, `logic.tcl`, `arcs.tcl`)
+
+`ccc::build` adds `sequential` and `loop` only to a cell whose components form a loop, so a
+combinational cell's record is as before. The logic stage then runs the sequences of
+`decks/seq_tran.sp` in place of the states deck: for each input as the candidate clock and each
+ordered pair of vectors `a`, `b` of the other inputs, seven phases, with every driven node read
+at the end of each.
+
+| phase | candidate clock | other inputs |
+|---|---|---|
+| 0 | 0 | `a` (the DC operating point) |
+| 1 | 1 | `a` |
+| 2 | 0 | `a` |
+| 3 | 0 | `b` |
+| 4 | 1 | `b` |
+| 5 | 1 | `b` inverted |
+| 6 | 0 | `b` inverted |
+
+The clock is the one input for which every move of the outputs falls at one kind of its edges.
+
+| key | meaning |
+|---|---|
+| `sequential`, `loop` | 1, and the indices into `cccs` of the components on a loop |
+| `clock`, `edge`, `clocked_on` | the clock pin, `rising` or `falling`, and the Liberty expression (`CLK` or `!CLK`) |
+| `data` | the other inputs, in subckt order |
+| `next_state` | the value captured at the edge, a list over the vectors of `data` followed by `IQ`, the stored value before the edge, numbered as `vectors` are. `IQ` is the level of the first output whose name does not end in `_N`. |
+| `next_state_function` | `next_state` minimised as a Liberty expression over `data` and `IQ` |
+| `function` | a dict from output to `IQ` or `IQ_N`; `three_state` is empty for each |
+| `storage` | clock level, then stored value, then a dict from node to level: the internal driven nodes whose level at that clock level is set by the stored value alone |
+| `seq_arcs` | a list of dicts `type related pin sense states`. `type` is `rising_edge` (or `falling_edge`) from the clock to each output, `non_unate`, whose `states` are dicts `data stored` for each vector that moves the stored value (`rise_states` and `fall_states` split them by the output's edge); `setup_rising` and `hold_rising` on each data input, sense `-`, whose `states` are the vectors of the other data inputs under which `next_state` depends on it; and `min_pulse_width` on the clock, with the states of the clock edge. `arcs` and `three_state_arcs` are empty. |
+
 ## Leakage (`leakage.tcl`)
 
 | key | meaning |

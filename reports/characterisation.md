@@ -150,6 +150,47 @@ The one deck that the 25 C run simulated is a refinement deck of a2111oi_1 in wh
 transients end at their stop condition before their measurements trigger, which fails the deck. A failed deck is never cached, so every run simulates it
 again, and its 212 jobs then run with doubled windows, which the cache holds.
 
+## Flip-flops
+
+sdfxtp_1 and dfxtp_1 are recognised from the kit's plain netlists by `bin/strand-scout
+sequential` and are in no library yet. Their first round gives the figures below at
+tt_025C_1v80.
+
+| figure | sdfxtp_1 | dfxtp_1 |
+|---|---|---|
+| clock, edge | CLK, rising | CLK, rising |
+| `next_state` | `(D&!SCE) \| (SCD&SCE)` | `D` |
+| Q | `IQ` | `IQ` |
+| storage nodes, CLK low | a_1349_413#, a_1520_315# | a_891_413#, a_1059_315# |
+| storage nodes, CLK high | a_1092_183#, a_1349_413#, a_1520_315#, a_933_413# | a_466_413#, a_634_159#, a_891_413#, a_1059_315# |
+| leakage states | 32 | 8 |
+| CLK, D capacitance (pF) | 0.001332, 0.001331 | 0.001332, 0.001090 |
+| SCD, SCE capacitance (pF) | 0.001283, 0.002646 | |
+
+The shipped library writes 0.00178 pF for sdfxtp_1's CLK, 0.00170 for D, 0.00181 for SCD and
+0.00339 for SCE, and 0.00179 and 0.00168 for dfxtp_1's CLK and D. The values measured here are
+21% to 35% smaller. Each input of both cells drives an inverter first, so the charge differs
+little between states, and a window four times as long changed none of them in five digits.
+The leakage per state against the shipped values is in `reports/leakage.md`.
+
+The recognition of sdfxtp_1 is one deck of 256 transients, the seven phases of each ordered
+pair of vectors of the other three inputs for each of its four inputs as the candidate clock,
+with eight driven nodes read at the end of each phase. Run alone with an empty cache on one
+core (`STRAND_CACHE=<empty folder> STRAND_JOBS=1 taskset -c 7`, the tree of this change), it
+took 29.2 core-seconds and one model load, and the deck text is 1.19 MB. The first round of
+both cells with an empty cache on two workers (`bin/strand-scout sequential`, the same tree)
+took 119 s wall and 203 core-seconds in 18 decks: 41.7 core-seconds for the two behaviour decks
+and 161.2 for the 16 decks of leakage and pin capacitance.
+
+The transient step of the behaviour deck is 50 ps. With 10 ps it took 127 s for sdfxtp_1, and
+both steps read the same levels, since each phase is read 2 ns after its last input edge, when
+every node has settled.
+
+The plain tt_025C_1v80 library rebuilt with this change and an empty cache (`STRAND_JOBS=3
+bin/strand-scout lib -out <file>`, 167 decks, 4,358 core-seconds) is byte-identical to the
+committed one. The tt_100C_1v80 and rc libraries were not rebuilt whole; CI rebuilds their
+samples.
+
 ## CI on two cores
 
 The two-core run was `HOME=$(mktemp -d) STRAND_JOBS=2 /usr/bin/time -v taskset -c 2,3 bash
