@@ -430,7 +430,9 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - A search step decides pass or fail from Q's level at the end of its window before any
        measurement, prints a tagged ``F`` line that only constraint decks accept, and is never
        re-run with a longer stop.
-     - Not built yet (issue "Release 3, clock arcs and constraints").
+     - ``constraint-parse-1`` (step lines parse and survive the cache), ``constraint-deck-2``
+       (a deck's failing end and steps parse whole and are cached) and ``constraint-deck-3`` (a
+       capture whose delay measurement fails still fails the deck).
    * - R3-2
      - A fault patched into the Liberty writer needs a flip-flop's record, which CI's cold cache
        lacks since no sequential cell is in the sample, so the build crashes or characterises
@@ -439,8 +441,8 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - ``constraint_setup_hold_swap`` patches the committed plain tt_025C_1v80 library, swapping
        dfxtp_1's ``setup_rising`` and ``hold_rising`` groups on D, as ``leakage_swap`` patches a
        committed library.
-     - Not built yet (issue "Release 3, clock arcs and constraints"), then signoff's ``faults``
-       check in CI.
+     - Signoff's ``faults`` check on ``signoff/hd_plain.toml`` (``constraint_setup_hold_swap``)
+       in CI, and ``faults-constraint_setup_hold_swap-1`` and ``-2``.
    * - R3-3
      - With only the three hdll twins, ``abc`` stops with "Current library is not available",
        and the hdll kit has no flip-flop without an asynchronous pin, so the hdll ``mapping``
@@ -464,8 +466,43 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - Brackets start from the neighbouring point's result and stop at 0.25 ps, the grid starts
        at 4 by 4, and refinement probes the slowest side state alone with searches to 1 ps.
-     - Not built yet (issue "Release 3, clock arcs and constraints"), then the cold sdfxtp_1
-       time of each corner and netlist in ``reports/characterisation.md``.
+     - The cold constraint runs of dfxtp_1 at each corner in ``reports/characterisation.md``.
+       sdfxtp_1's runs with the stay check of DR-54 and the extractions are not built yet
+       (issues "Release 3, clock arcs and constraints" and "Release 3 on extractions").
+   * - DR-51
+     - Found while building: a refinement probe searched to 1 ps stands above the least passing
+       offset by up to 1 ps, while the probe's bar is 40% of max(5%, 2 ps), 0.8 ps near zero, so
+       the bias alone split intervals. dfxtp_1's setup and hold grew to 8 by 8 with every
+       midpoint probed each round, 854 probe searches and 2,308 of its 2,719 core-seconds.
+     - medium
+     - A probe stands for the middle of its last bracket and is never written, and each round
+       probes only the intervals beside the points just added.
+     - The cold flip-flop runs in ``reports/characterisation.md``.
+   * - DR-52
+     - Found while building: ngspice prints a control-block vector to six digits, so the two
+       top corners of a pulse narrower than its ramp, computed 1e-15 s apart, printed equal and
+       the deck failed on "non-increasing PWL time points".
+     - medium
+     - The top of such a triangular pulse is 0.1 ps wide.
+     - ``constraint-deck-5`` and the pulse-width searches of every library run.
+   * - DR-53
+     - Found while building: on the kit's plain netlist dfxtp_1's CLK-to-Q delays are 1.51 to
+       1.70 times shorter than the shipped tables at 2 fF and 1.18 to 1.47 times at 30 fF.
+     - medium
+     - None in the method: a second simulation agrees with the tables. The shipped tables were
+       characterised on the layout, and the flip-flops' extractions are not built yet.
+     - ``timing-clock-3``; ``timing-clock-2`` stands as a listed miss.
+   * - DR-54
+     - Found while building: a search step's stay check took the extreme of Q from the instant
+       Q first reached the band around its captured level, where Q stands exactly at the band's
+       edge, so the comparison fell either way on rounding. A probe of dfxtp_1's hold of D
+       falling at tt_100C_1v80 failed at 6.35 ps between passes at 5 and 8 ps and stopped at
+       +7.1 ps where a 3 ps sweep passes from -16 ps, and the refinement of dfxtp_1 and sdfxtp_1
+       ran to 8 by 8 on such misses.
+     - high
+     - The stay check starts 1 ps after Q first reaches the band. Every constraint deck changed,
+       so the libraries' flip-flop tables were measured afresh.
+     - ``constraint-deck-6``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

@@ -147,4 +147,113 @@ test leakbench-7.1 {inv_1: the committed values against fresh runs; the kit medi
         [expr {abs([dict get $r kit_median_error_pct] - ($e0 + $e1) / 2) < 1e-9}]
 } -cleanup { unset ::env(STRAND_QUIET) } -output {*fresh_worst_share = *kit_median_error_pct = *} -match glob -result {1 1}
 
+# flip-flops
+
+set dff sky130_fd_sc_hd__dfxtp_1
+set c100 [strand::corner::load tt_100C_1v80]
+
+# dfxtp_1's record from the first round of the flip-flops, the leakage stage's values in it
+proc flop_record {corner} {
+    set strand::flow::failed [dict create]
+    set recs [strand::flow::sequential_round [list $::dff] $corner 0]
+    if {[dict size $strand::flow::failed] > 0} { error "the first round of $::dff failed: [dict values $strand::flow::failed]" }
+    return [lindex $recs 0]
+}
+
+# when and value pairs of a record's leakage
+proc flop_groups {rec} {
+    set out {}
+    foreach l [dict get $rec leakage] { lappend out [dict get $l when] [format %.10g [dict get $l value]] }
+    return $out
+}
+
+# A library of dfxtp_1 alone holding GROUPS, in a temporary file.
+proc flop_library {groups} {
+    set L [list "library (\"leakbench_dfxtp_1\") \{" "    leakage_power_unit : \"1nW\";" \
+        "    nom_temperature : 25;" "    nom_voltage : 1.8;" "    cell (\"$::dff\") \{"]
+    foreach {when value} $groups {
+        lappend L "        leakage_power () \{" "            when : \"$when\";" "            value : $value;" "        \}"
+    }
+    lappend L "    \}" "\}"
+    set f [file tempfile path /tmp/strand_leakbench_flop.lib]
+    puts $f [join $L \n]
+    close $f
+    lappend ::flop_files $path
+    return $path
+}
+set flop_files {}
+set env(STRAND_QUIET) 1
+
+test leakbench-8.1 {dfxtp_1: 8 decks, each one .op of its own state with the .nodeset lines of its clock level and stored value} -body {
+    set rec [dict get [strand::leakbench::records [list $dff] [dict get $kit spice] $c25] $dff]
+    set decks [strand::leakbench::decks $rec $c25]
+    set bad {}
+    set i 0
+    foreach d $decks state [strand::leakage::seq_states $rec] {
+        set t [dict get $d text]
+        set storage [dict get $rec storage [dict get $state clock] [dict get $state stored]]
+        set want [dict values [dict map {node l} $storage {expr {$l ? 1.8 : 0}}]]
+        set got [lmap n [regexp -all -inline -line {^\.nodeset v\(xdut\.\S+\)=\S+$} $t] {lindex [split $n =] end}]
+        set alters [regexp -all -inline -line {^alter vs[0-9]+ dc = \S+$} $t]
+        if {[dict keys [dict get $d jobs]] ne "s$i" || [regexp -all -line {^op$} $t] != 1 \
+                || [regexp -all -line {^echo "R s[0-9]+ } $t] != [regexp -all -line "^echo \"R s$i " $t] \
+                || $got ne $want || [llength $alters] != 1 || [lindex $alters 0 end] != ([lindex [dict get $state bits] 1] ? 1.8 : 0) \
+                || ![string match "*state [dict get $state when] alone (s$i of 8 states)*" [lindex [split $t \n] 0]]} {
+            lappend bad $i
+        }
+        incr i
+    }
+    list [strand::leakbench::variables $rec] [llength $decks] $bad
+} -result {{CLK D Q} 8 {}}
+
+test leakbench-8.2 {dfxtp_1: the stage's 8 states against fresh runs of their own} -body {
+    set rec [flop_record $c25]
+    set m [strand::leakbench::measure $c25 [flop_library [flop_groups $rec]] ""]
+    set rows [dict get $m rows]
+    list [llength $rows] [expr {[lmap r $rows {dict get $r when}] eq [lmap l [dict get $rec leakage] {dict get $l when}]}] \
+        [lmap r $rows {dict get $r index}] [expr {[dict get $m fresh_worst_share] < 0.1}]
+} -result {8 1 {0 1 2 3 4 5 6 7} 1}
+
+test leakbench-8.3 {dfxtp_1: a when without Q's literal holds in two states and fails} -body {
+    set groups [flop_groups [flop_record $c25]]
+    lset groups 0 "!CLK&!D"
+    strand::leakbench::measure $c25 [flop_library $groups] ""
+} -returnCodes error -match glob -result "leakbench: /tmp/*, $dff: when \"!CLK&!D\" holds in 2 input states, not one"
+
+test leakbench-8.4 {dfxtp_1: a state the written library lacks fails} -body {
+    strand::leakbench::measure $c25 [flop_library [lrange [flop_groups [flop_record $c25]] 0 end-2]] ""
+} -returnCodes error -result "leakbench: $dff: the judged library has no leakage_power for input state 7 of 8"
+
+test leakbench-8.5 {dfxtp_1: a state the shipped library lacks fails} -body {
+    set groups [flop_groups [flop_record $c25]]
+    set shipped [flop_library [lreplace $groups 4 5]]
+    strand::leakbench::measure [dict replace $c25 shipped $shipped] [flop_library $groups] ""
+} -returnCodes error -result "leakbench: $dff \"!CLK&D&!Q\": the shipped library has no leakage_power for this state"
+
+test leakbench-8.6 {dfxtp_1 at 100 C: the two stored values of one input state swapped fail the share and name a swapped state} -body {
+    set groups [flop_groups [flop_record $c100]]
+    set pick 0
+    set most 0.0
+    for {set k 0} {$k < 16} {incr k 4} {
+        set d [expr {abs([lindex $groups $k+1] - [lindex $groups $k+3])}]
+        if {$d > $most} { set most $d; set pick $k }
+    }
+    set swapped [lreplace $groups $pick+1 $pick+1 [lindex $groups $pick+3]]
+    lset swapped $pick+3 [lindex $groups $pick+1]
+    set m [strand::leakbench::measure $c100 [flop_library $swapped] ""]
+    list [expr {[dict get $m fresh_worst_share] > 1}] \
+        [expr {[dict get $m worst when] in [list [lindex $groups $pick] [lindex $groups $pick+2]]}]
+} -result {1 1}
+
+test leakbench-8.7 {dfxtp_1: a fresh state whose stored value is lost fails} -body {
+    set rec [dict get [strand::leakbench::records [list $dff] [dict get $kit spice] $c25] $dff]
+    set zero [dict get $rec storage 0 0]
+    dict set rec storage 0 0 [dict get $rec storage 0 1]
+    dict set rec storage 0 1 $zero
+    strand::leakbench::fresh [dict create $dff $rec] $c25
+} -returnCodes error -match glob -result "leakage: $dff: state !CLK&*: * so the stored value was lost"
+
+unset env(STRAND_QUIET)
+foreach path $flop_files { file delete $path }
+
 cleanupTests

@@ -287,7 +287,8 @@ test paths-chain-4.7 {the chains of sta/ cross every cell of the library's list,
         lappend faults {*}$f
         lappend cells {*}$c
     }
-    set lib [toml_cells]
+    # The flip-flops start and end paths and are crossed by none.
+    set lib [lmap c [toml_cells] {expr {$c in $strand::flow::sequential ? [continue] : $c}}]
     foreach c $lib { if {$c ni $cells} { lappend faults "$c of the library not crossed" } }
     foreach c $cells { if {$c ni $lib} { lappend faults "$c not in the library" } }
     set faults

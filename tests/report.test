@@ -139,6 +139,16 @@ test report-worst-1 {the worst share per cell and type, of two unequal shares in
     set out
 } -result {{sky130_fd_sc_hd__nokit_1 {combinational 0.4 three_state_enable 0.1}} {sky130_fd_sc_hd__nokit_1 {combinational 0.4 three_state_enable 0.1}}}
 
+test report-worst-3 {the unseen reader keeps a flip-flop's clock-to-output worst apart and passes over the constraint lines} -body {
+    set log [write [file join [temporaryDirectory] unseen.log] [join [list \
+        "unseen: constraint table not judged yet: sky130_fd_sc_hd__nokit_1 D setup_rising" \
+        "unseen sky130_fd_sc_hd__nokit_1 CLK->Q rising_edge \"\" cell_rise at slew 0.1 ns, load 0.01 pF: table 0.2 ns, ngspice 0.21 ns, 0.3 of the bound" \
+        "unseen sky130_fd_sc_hd__nokit_1 CLK->Q rising_edge \"\" cell_fall at slew 0.2 ns, load 0.01 pF: table 0.2 ns, ngspice 0.2 ns, 0.5 of the bound" \
+        "unseen sky130_fd_sc_hd__nokit_2 A->Y \"\" cell_rise at slew 0.2 ns, load 0.01 pF: table 0.2 ns, ngspice 0.2 ns, 0.1 of the bound" \
+        "worst_share = 0.5"] \n]]
+    strand::report::unseen_worst $log
+} -result {sky130_fd_sc_hd__nokit_1 {rising_edge 0.5} sky130_fd_sc_hd__nokit_2 {combinational 0.1}}
+
 test report-worst-2 {a garbled line and a log with no point fail} -body {
     set garbled [write [file join [temporaryDirectory] playback.log] "playback sky130_fd_sc_hd__nokit_1 A->Y at nothing\n"]
     set out {}

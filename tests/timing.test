@@ -116,5 +116,133 @@ test timing-seqpincap-3 {a side state whose .nodeset is removed is caught when Q
     list $code [regexp {^\.nodeset } [dict get $bare text]] [lrange [dict get $opts -errorcode] 0 1] $msg
 } -result {1 0 {STRAND CELLS} {timing: sky130_fd_sc_hd__dfxtp_1 CLK rise, side state !D, stored value 0: Q starts at 1.8 V, not at level 0, so the stored value was not held}}
 
+# clock to output
+
+# a shipped CLK to output table of the cell, as index_1, index_2 and values
+proc shipped_clock_table {body pin kind} {
+    foreach it $body {
+        if {[lrange $it 0 1] ne {group pin} || [lindex $it 2] ne $pin} continue
+        foreach t [lindex $it 3] {
+            if {[lrange $t 0 1] ne {group timing}} continue
+            set simple [dict create]
+            foreach s [lindex $t 3] { if {[lindex $s 0] eq "simple"} { dict set simple [lindex $s 1] [lindex $s 2] } }
+            if {[dict get $simple timing_type] ne "rising_edge" || [dict get $simple related_pin] ne "CLK"} continue
+            foreach g [lindex $t 3] {
+                if {[lrange $g 0 1] ne [list group $kind]} continue
+                set out [dict create]
+                foreach c [lindex $g 3] {
+                    set rows [lmap r [lindex $c 2] {lmap v [split $r ,] {expr {double([string trim $v])}}}]
+                    dict set out [lindex $c 1] [expr {[lindex $c 1] eq "values" ? $rows : [lindex $rows 0]}]
+                }
+                return $out
+            }
+        }
+    }
+    error "the shipped cell has no $kind from CLK to $pin"
+}
+
+# the flip-flop on a 2 x 2 starting grid
+set ff [lindex [strand::flow::sequential_round {sky130_fd_sc_hd__dfxtp_1} $corner 0] 0]
+set saved_grid $strand::timing::grid
+set strand::timing::grid [dict create index_1 {0.02 0.3} index_2 {0.002 0.03}]
+set ffcode [catch {lindex [strand::timing::run [list $ff] $corner] 0} ffrun]
+set strand::timing::grid $saved_grid
+set fftable [expr {$ffcode ? {} : [lindex [dict get $ffrun tables] 0]}]
+
+test timing-clock-1 {dfxtp_1: one CLK to Q table, every entry positive and larger at the larger load} -body {
+    if {$ffcode} { error $ffrun }
+    set out [list [dict keys [dict get $ffrun max_capacitance]] [llength [dict get $ffrun tables]] \
+        [dict get $ffrun left_out] [llength [dict get $ffrun groups]] [llength [dict get $ffrun probes]]]
+    set head {}
+    foreach k {related pin sense type when sdf_cond} { lappend head $k [dict get $fftable $k] }
+    lappend out $head
+    set bad {}
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        foreach row [dict get $fftable $k] x1 [dict get $fftable index_1] {
+            set last 0.0
+            foreach v $row x2 [dict get $fftable index_2] {
+                if {!($v > $last)} { lappend bad "$k $v ns at $x1 ns, $x2 pF" }
+                set last $v
+            }
+        }
+    }
+    lappend out $bad
+} -result {Q 1 {} 1 1 {related CLK pin Q sense non_unate type rising_edge when {} sdf_cond {}} {}}
+
+test timing-clock-2 {dfxtp_1: cell_rise and cell_fall within a factor of 1.5 of the shipped tables at each index point} -body {
+    if {$ffcode} { error $ffrun }
+    set body [shipped_cell $corner sky130_fd_sc_hd__dfxtp_1]
+    set off {}
+    foreach k {cell_rise cell_fall} {
+        set ship [shipped_clock_table $body Q $k]
+        foreach row [dict get $fftable $k] x1 [dict get $fftable index_1] {
+            foreach v $row x2 [dict get $fftable index_2] {
+                set want [strand::grid::bilinear [dict get $ship index_1] [dict get $ship index_2] [dict get $ship values] $x1 $x2]
+                if {$v > 1.5 * $want || $v < $want / 1.5} { lappend off [format "%s at %g ns, %g pF: %.4f ns, shipped %.4f ns" $k $x1 $x2 $v $want] }
+            }
+        }
+    }
+    set off
+} -result {}
+
+# The state is written by a clock pulse with D at the old value, and D then moves 2 ns before
+# the measured edge, so that no .nodeset and none of the flow's decks take part.
+test timing-clock-3 {dfxtp_1: a hand-written transient agrees with the largest index point within 2% or 2 ps} -body {
+    if {$ffcode} { error $ffrun }
+    set x1 [lindex [dict get $fftable index_1] end]; set x2 [lindex [dict get $fftable index_2] end]
+    set h [dict get $corner header]
+    set R [expr {$x1 * 1e-9 * [dict get $h slew_derate_from_library] / (([dict get $h slew_upper_threshold_pct_rise] - [dict get $h slew_lower_threshold_pct_rise]) / 100.0)}]
+    set tc 3e-9; set te [expr {$tc + $R}]
+    set jobs ""
+    set names [dict create]
+    foreach {edge d0 d1} {rise 0 1.8 fall 1.8 0} {
+        append jobs "alter vd pwl = \[ 0 $d0 1e-9 $d0 1.02e-9 $d1 \]\ntran 1e-12 [expr {$te + 3e-9}] 0 1e-12\n"
+        append jobs "meas tran d trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 $edge=1\necho \"R hand $edge = \$&d\"\ndestroy all\n"
+        dict lappend names hand $edge
+    }
+    set deck "* clock to output after a written state, dfxtp_1\n[strand::runner::modelcard $corner]\n[dict get $ff text]\n.temp 25\n.option noinit\nVS_vpwr vpwr 0 1.8\nVS_vpb vpb 0 1.8\nVS_vgnd vgnd 0 0\nVS_vnb vnb 0 0\nVCLK clk 0 PWL(0 0 0.2e-9 0 0.22e-9 1.8 0.6e-9 1.8 0.62e-9 0 $tc 0 $te 1.8)\nVD d 0 PWL(0 0 1 0)\nXDUT clk d vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfxtp_1\nCLOAD q 0 [expr {$x2 * 1e-12}]\n.control\nset norefvalue\nsave v(clk) v(q)\n$jobs\nquit\n.endc\n.end\n"
+    set r [dict get [lindex [strand::runner::run [list [dict create name hand text $deck jobs $names]] -nocache 1 -label "clock to output by hand"] 0] hand]
+    set out {}
+    foreach edge {rise fall} {
+        set ours [lindex [dict get $fftable cell_$edge] end end]
+        set ref [expr {[dict get $r $edge] * 1e9}]
+        set ok [expr {abs($ours - $ref) <= max(0.02 * $ref, 0.002)}]
+        if {!$ok} { error [format "cell_%s %.4f ns, by hand %.4f ns" $edge $ours $ref] }
+        lappend out $edge $ok
+    }
+    set out
+} -result {rise 1 fall 1}
+
+# dfxtp_1 cannot show this, since without .nodeset its operating point with CLK low has Q = !D,
+# which is the stored value of both its moving states. sdfxtp_1's has Q high at !D&SCD&SCE.
+proc bare_clock_deck {corner rec which label joblines} {
+    set text [strand::timing::clock_deck $corner $rec $which $label $joblines]
+    lappend ::bare_removed [llength [regexp -all -inline -line {^\.nodeset .*$} $text]]
+    return [regsub -all -line {^\.nodeset .*\n} $text ""]
+}
+
+test timing-clock-4 {a clock edge whose Q does not start at the stored value fails its cell by name} -body {
+    set sff [lindex [strand::flow::sequential_round {sky130_fd_sc_hd__sdfxtp_1} $corner 0] 0]
+    set state [lindex [dict get [lindex [strand::timing::edge_arcs $sff] 0] rise_states] 0]
+    set it [dict create rec $sff pin Q edge rise state $state slew 0.02 load 0.002]
+    set ::bare_removed {}
+    set code [catch {strand::timing::run_jobs $corner [list $it] "clock to output, no nodeset" {timing c} \
+        strand::timing::clock_group [list strand::timing::clock_job $corner] [list bare_clock_deck $corner] \
+        [list strand::timing::clock_judge $corner] strand::timing::clock_describe [dict create tagged 1] {-nocache 1}} msg opts]
+    list $code $::bare_removed [lrange [dict get $opts -errorcode] 0 1] [dict keys [lindex [dict get $opts -errorcode] 2]] $msg
+} -result {1 2 {STRAND CELLS} sky130_fd_sc_hd__sdfxtp_1 {timing: sky130_fd_sc_hd__sdfxtp_1 CLK->Q rise at !D&SCD&SCE&!IQ, slew 0.02 ns, load 0.002 pF: Q starts at 1.8 V, not at level 0, so the stored value was not held}}
+
+test timing-clock-5 {dfxtp_1: at max_capacitance and the least slew the slower Q transition is default_max_transition within 2%} -body {
+    if {$ffcode} { error $ffrun }
+    set c [dict get $ffrun max_capacitance Q]
+    set pair [lindex [strand::timing::pairs $ffrun [lindex [strand::timing::edge_arcs $ffrun] 0]] 1]
+    set r [lindex [strand::timing::seq_simulate $corner [list [dict create rec $ffrun pin Q pair $pair slew $strand::timing::min_slew load $c]] check] 0]
+    set tr [expr {max([dict get $r rise_transition], [dict get $r fall_transition])}]
+    set want [dict get $corner header default_max_transition]
+    set err [expr {abs($tr - $want) / $want}]
+    if {$err > 0.02} { error "transition $tr ns at $c pF, want $want ns ([format %.2f [expr {100 * $err}]]%)" }
+    expr {$c > 0.01 && $c < 1.0}
+} -result 1
+
 unset -nocomplain env(STRAND_QUIET)
 cleanupTests

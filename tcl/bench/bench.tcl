@@ -7,6 +7,10 @@ namespace eval strand::bench {
 
     # The corner whose recognised sequential cells the function and arcs benches judge.
     variable sequential_corner tt_025C_1v80
+
+    # timing_types read as delay tables and as constraints
+    variable delay_types {combinational three_state_enable three_state_disable rising_edge}
+    variable constraint_types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
 }
 
 # The cells a simulating bench judges: all it is given, or the sample cells alone where
@@ -71,9 +75,16 @@ proc strand::bench::numbers {text} {
 }
 
 # Timing groups of a library, each with its cell, pin, related, sense, when, type, the kinds it
-# tables and their index. A combinational group holds all four kinds. A three-state group holds
-# the kinds of the directions it drives, and a disable group's scalar transitions are not read.
-proc strand::bench::timing_groups {lib} {
+# tables and their index. A combinational or rising_edge group holds all four kinds. A
+# three-state group holds the kinds of the directions it drives, and a disable group's scalar
+# transitions are not read. The constraint groups go apart into CONSTRAINTVAR, so that a reader
+# of delay tables never sees them. Any other timing_type, and any table that its group's type
+# does not hold, fails.
+proc strand::bench::timing_groups {lib {constraintvar ""}} {
+    variable delay_types
+    variable constraint_types
+    if {$constraintvar ne ""} { upvar 1 $constraintvar constraints }
+    set constraints {}
     set out {}
     foreach cell [items $lib group cell] {
         set cname [lindex $cell 2 0]
@@ -83,13 +94,21 @@ proc strand::bench::timing_groups {lib} {
                 set b [lindex $t 3]
                 set type [simple $b timing_type]
                 if {$type eq ""} { set type combinational }
+                if {$type in $constraint_types} {
+                    lappend constraints [constraint_group $cname $pname $type $b]
+                    continue
+                }
                 set where "bench: $cname $pname timing from [simple $b related_pin] \"[simple $b when]\""
-                if {$type ni {combinational three_state_enable three_state_disable}} { error "$where: timing_type $type is not read" }
+                if {$type ni $delay_types} { error "$where: timing_type $type is not read" }
+                set kinds {cell_rise cell_fall rise_transition fall_transition}
+                foreach it [items $b group] {
+                    if {[lindex $it 1] ni $kinds} { error "$where: table [lindex $it 1] of a $type group is not read" }
+                }
                 set g [dict create cell $cname pin $pname related [simple $b related_pin] \
                     sense [simple $b timing_sense] when [simple $b when] type $type kinds {}]
-                foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                foreach k $kinds {
                     set tab [items $b group $k]
-                    if {[llength $tab] == 0 && $type ne "combinational"} continue
+                    if {[llength $tab] == 0 && $type ni {combinational rising_edge}} continue
                     if {[llength $tab] != 1} { error "$where has [llength $tab] $k tables" }
                     set tb [lindex $tab 0 3]
                     if {[llength [items $tb complex index_1]] == 0} {
@@ -113,6 +132,46 @@ proc strand::bench::timing_groups {lib} {
         }
     }
     return $out
+}
+
+# One constraint group of timing_type TYPE on PIN of CELL, its body B read: a dict cell pin
+# related type kinds index_1 index_2 and a table a kind. A table over the related pin's
+# transition alone, as min_pulse_width's, has no index_2 and one entry a row.
+proc strand::bench::constraint_group {cell pin type b} {
+    set where "bench: $cell $pin $type from [simple $b related_pin]"
+    set kinds {rise_constraint fall_constraint}
+    foreach it [items $b group] {
+        if {[lindex $it 1] ni $kinds} { error "$where: table [lindex $it 1] of a constraint group is not read" }
+    }
+    set g [dict create cell $cell pin $pin related [simple $b related_pin] type $type kinds {}]
+    foreach k $kinds {
+        set tab [items $b group $k]
+        if {[llength $tab] == 0} continue
+        if {[llength $tab] != 1} { error "$where has [llength $tab] $k tables" }
+        set tb [lindex $tab 0 3]
+        if {[llength [items $tb complex index_1]] == 0} { error "$where: $k has no index" }
+        set i1 [numbers [lindex [items $tb complex index_1] 0 2 0]]
+        set i2 {}
+        set rows [lmap r [lindex [items $tb complex values] 0 2] {numbers $r}]
+        if {[llength [items $tb complex index_2]] > 0} {
+            set i2 [numbers [lindex [items $tb complex index_2] 0 2 0]]
+        } elseif {[llength $rows] == 1} {
+            set rows [lmap v [lindex $rows 0] {list $v}]
+        }
+        set width [expr {[llength $i2] ? [llength $i2] : 1}]
+        if {[llength $rows] != [llength $i1] || [llength [lsort -unique [concat $width [lmap r $rows {llength $r}]]]] != 1} {
+            error "$where: $k values are not [llength $i1] x $width"
+        }
+        if {[dict exists $g index_1] && ([dict get $g index_1] ne $i1 || [dict get $g index_2] ne $i2)} {
+            error "$where: $k is on another index than the group's other table"
+        }
+        dict set g index_1 $i1
+        dict set g index_2 $i2
+        dict set g $k $rows
+        dict lappend g kinds $k
+    }
+    if {[llength [dict get $g kinds]] == 0} { error "$where has no constraint table" }
+    return $g
 }
 
 # The timing groups of a library by their keys alone: dicts cell pin related sense when type.
@@ -204,21 +263,26 @@ proc strand::bench::records {cells corner netfile} {
     return $recs
 }
 
-# The arc groups of RECS that the library GROUPS lack, each as "cell related->pin type sense".
-proc strand::bench::absent {recs groups} {
+# The arcs of RECS that the library's delay GROUPS and CONSTRAINTS lack, each as "cell
+# related->pin type sense", a constraint without its sense.
+proc strand::bench::absent {recs groups {constraints {}}} {
     set have [dict create]
     foreach g $groups {
         dict set have [list [dict get $g cell] [dict get $g related] [dict get $g pin] [dict get $g type] [dict get $g sense]] 1
+    }
+    foreach c $constraints {
+        dict set have [list [dict get $c cell] [dict get $c related] [dict get $c pin] [dict get $c type] -] 1
     }
     set out {}
     dict for {cell rec} $recs {
         set arcs [dict get $rec arcs]
         if {[dict exists $rec three_state_arcs]} { lappend arcs {*}[dict get $rec three_state_arcs] }
+        if {[dict exists $rec seq_arcs]} { lappend arcs {*}[dict get $rec seq_arcs] }
         foreach a $arcs {
             set type [expr {[dict exists $a type] ? [dict get $a type] : "combinational"}]
             set key [list $cell [dict get $a related] [dict get $a pin] $type [dict get $a sense]]
             if {[dict exists $have $key]} continue
-            set name "$cell [dict get $a related]->[dict get $a pin] $type [dict get $a sense]"
+            set name "$cell [dict get $a related]->[dict get $a pin] $type[expr {[dict get $a sense] eq "-" ? "" : " [dict get $a sense]"}]"
             if {$name ni $out} { lappend out $name }
         }
     }
@@ -245,52 +309,89 @@ proc strand::bench::states_of {rec g} {
     return $out
 }
 
-# Judge every written table at three off-grid points against direct ngspice runs. The figure is
-# the worst error as a share of max(5%, 2 ps). Arcs of the cells that the library leaves out are
-# named and not judged.
-proc strand::bench::unseen {corner libfile netfile} {
+# The pairs of a rise and a fall state of flip-flop REC that the clock-to-output group G covers,
+# as the timing run pairs them. Every data vector that moves the output is in one, since the
+# table holds the slowest over them. A group with when is not of our form and fails.
+proc strand::bench::edge_pairs {rec g} {
+    set name "[dict get $g cell] [dict get $g related]->[dict get $g pin] [dict get $g type] \"[dict get $g when]\""
+    if {![dict exists $rec sequential]} { error "bench: $name: the cell's logic finds no storage" }
+    if {[dict get $g when] ne ""} { error "bench: $name: a clock-to-output table with when is not judged" }
+    foreach a [dict get $rec seq_arcs] {
+        if {[dict get $a type] ne [dict get $g type] || [dict get $a related] ne [dict get $g related] \
+                || [dict get $a pin] ne [dict get $g pin] || [dict get $a sense] ne [dict get $g sense]} continue
+        return [dict values [strand::timing::pairs $rec $a]]
+    }
+    error "bench: $name: no arc of the cell's logic has this edge and sense [dict get $g sense]"
+}
+
+# Judge every written delay table at three off-grid points, and at the points EXTRA ({slew
+# load} each) where given, against direct ngspice runs. The figure is the worst error as a share
+# of max(5%, 2 ps). Arcs of the cells that the library leaves out are named and not judged, and
+# so are its constraint tables.
+proc strand::bench::unseen {corner libfile netfile {extra {}}} {
     variable seed
     variable state $seed
     set lib [read_liberty $libfile]
-    set groups [timing_groups $lib]
+    set groups [timing_groups $lib constraints]
     if {[llength $groups] == 0} { error "bench: $libfile has no timing group" }
-    set cells [judged [lsort -unique [lmap g $groups {dict get $g cell}]]]
+    set cells [judged [lsort -unique [lmap g [concat $groups $constraints] {dict get $g cell}]]]
     set groups [lmap g $groups {expr {[dict get $g cell] in $cells ? $g : [continue]}}]
+    set constraints [lmap c $constraints {expr {[dict get $c cell] in $cells ? $c : [continue]}}]
     set recs [records $cells $corner $netfile]
 
     # A three-state output's own capacitance is part of the written loads and of its
     # max_capacitance, so the simulation's load is the written one less that capacitance. Its
-    # jobs take their pull and windows from that max_capacitance.
+    # jobs take their pull and windows from that max_capacitance, and so do a flip-flop's clock
+    # jobs from its output's, as in the timing run.
     set caps [output_caps $lib]
     set own [output_caps $lib capacitance]
     dict for {cell rec} $recs {
         foreach o [dict get $rec outputs] {
+            if {[dict exists $rec sequential]} {
+                if {![dict exists $caps $cell $o]} { error "bench: $cell $o has no max_capacitance, which sets the flip-flop's clock jobs" }
+                dict set recs $cell drive $o [dict get [strand::timing::drives $corner [dict create $o [dict get $caps $cell $o]]] $o]
+                continue
+            }
             if {[dict get $rec three_state $o] eq "" || ![dict exists $caps $cell $o]} continue
             set ext [expr {[dict get $caps $cell $o] - ([dict exists $own $cell $o] ? [dict get $own $cell $o] : 0.0)}]
             dict set recs $cell drive $o [dict get [strand::timing::drives $corner [dict create $o $ext]] $o]
         }
     }
-    foreach name [absent $recs $groups] { puts "unseen: not in the library, not judged: $name" }
+    foreach name [absent $recs $groups $constraints] { puts "unseen: not in the library, not judged: $name" }
+    foreach c $constraints { puts "unseen: constraint table not judged yet: [dict get $c cell] [dict get $c pin] [dict get $c type]" }
 
     # Simulate every state of a group without when, since its table is the largest over them.
     set pts {}; set owner {}; set drawn {}
     set tpts {}; set towner {}
+    set spts {}; set sowner {}
     for {set gi 0} {$gi < [llength $groups]} {incr gi} {
         set g [lindex $groups $gi]
         set rec [dict get $recs [dict get $g cell]]
-        set arcs [states_of $rec $g]
+        if {[dict get $g type] eq "rising_edge"} {
+            set arcs [edge_pairs $rec $g]
+        } else {
+            set arcs [states_of $rec $g]
+        }
         set k 0
         set cz [expr {[dict exists $own [dict get $g cell] [dict get $g pin]] ? [dict get $own [dict get $g cell] [dict get $g pin]] : 0.0}]
-        lappend drawn [unseen_points [dict get $g index_1] [dict get $g index_2]]
+        lappend drawn [concat [unseen_points [dict get $g index_1] [dict get $g index_2]] $extra]
         foreach p [lindex $drawn end] {
             foreach a $arcs {
-                set it [dict create rec $rec arc $a slew [lindex $p 0] load [expr {[lindex $p 1] - $cz}]]
-                if {[dict get $g type] eq "combinational"} {
-                    lappend pts $it
-                    lappend owner [list $gi $k]
-                } else {
-                    lappend tpts [dict replace $it kind [expr {[dict get $g type] eq "three_state_enable" ? "enable" : "disable"}]]
-                    lappend towner [list $gi $k]
+                set load [expr {[lindex $p 1] - $cz}]
+                switch -- [dict get $g type] {
+                    combinational {
+                        lappend pts [dict create rec $rec arc $a slew [lindex $p 0] load $load]
+                        lappend owner [list $gi $k]
+                    }
+                    rising_edge {
+                        lappend spts [dict create rec $rec pin [dict get $g pin] pair $a slew [lindex $p 0] load $load]
+                        lappend sowner [list $gi $k]
+                    }
+                    default {
+                        lappend tpts [dict create rec $rec arc $a slew [lindex $p 0] load $load \
+                            kind [expr {[dict get $g type] eq "three_state_enable" ? "enable" : "disable"}]]
+                        lappend towner [list $gi $k]
+                    }
                 }
             }
             incr k
@@ -302,6 +403,8 @@ proc strand::bench::unseen {corner libfile netfile} {
         lappend res [strand::tristate::values [dict get $it arc] $r $derate]
     }
     lappend owner {*}$towner
+    if {[llength $spts]} { lappend res {*}[strand::timing::seq_simulate $corner $spts "unseen clock to output"] }
+    lappend owner {*}$sowner
 
     # largest over states
     set sim [dict create]

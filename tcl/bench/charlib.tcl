@@ -363,6 +363,11 @@ proc strand::charlib::bench {libfile shipped {folder ""}} {
         set ours [lmap t [lsort -unique [dict get $res tuples $cell lib]] {
             lreplace $t 0 1 [string toupper [lindex $t 0]] [string toupper [lindex $t 1]]
         }]
+        set clocked [lsearch -all -inline -regexp -index 2 $ours {_edge$|^setup_|^hold_|^min_pulse_width$}]
+        if {[llength $clocked] > 0} {
+            puts "charlib $cell: a flip-flop, and `make peers` gives CharLib the combinational cells alone: [llength [arc_senses $ours]] arcs of ours not compared, not counted"
+            continue
+        }
         set three [lsearch -all -inline -regexp -index 2 $ours {^three_state_}]
         if {[llength $three] > 0} {
             puts "charlib $cell: three-state, which CharLib $version does not handle, so not given to it: [llength [arc_senses $ours]] arcs of ours not compared, not counted"

@@ -86,12 +86,65 @@ proc strand::leakbench::file_unit {file} {
 
 # fresh runs
 
-# Cut the leakage stage's deck into one deck a state, each with its alter lines, one op and its
-# echo lines.
+# The variables of a cell's states: its inputs, and for a flip-flop the output that shows the
+# stored value, as the least significant bit.
+proc strand::leakbench::variables {rec} {
+    set vars [dict get $rec inputs]
+    if {[dict exists $rec sequential]} { lappend vars [lindex [strand::leakage::stored_output $rec] 0] }
+    return $vars
+}
+
+# states in job order
+proc strand::leakbench::states {rec} {
+    if {[dict exists $rec sequential]} { return [strand::leakage::seq_states $rec] }
+    return [strand::leakage::states $rec]
+}
+
+# Records of CELLS from NETFILE. A flip-flop's clock, storage nodes and output functions come
+# from its behaviour deck, which the cache may serve, since it gives no value that is judged.
+proc strand::leakbench::records {cells netfile corner} {
+    set recs [dict create]
+    set flops {}
+    foreach cell $cells {
+        set rec [strand::ccc::build [strand::netlist::read $cell $netfile]]
+        dict set recs $cell $rec
+        if {[dict exists $rec sequential]} { lappend flops $cell }
+    }
+    if {[llength $flops] == 0} { return $recs }
+    set decks [lmap cell $flops {strand::logic::deck [dict get $recs $cell] $corner}]
+    set res [strand::runner::run $decks -label "leakage bench, flip-flop behaviour"]
+    foreach cell $flops r $res {
+        dict set recs $cell [strand::logic::apply [dict get $recs $cell] $corner $r]
+    }
+    return $recs
+}
+
+# Cut the leakage stage's decks into one deck a state, each with its alter lines, one op and its
+# echo lines. A flip-flop's deck keeps the .nodeset lines of its clock level and stored value.
 proc strand::leakbench::decks {rec corner} {
-    variable gmin_line
-    set full [strand::leakage::deck $rec $corner]
     set cell [dict get $rec cell]
+    set states [states $rec]
+    if {[dict exists $rec sequential]} {
+        set full [strand::leakage::seq_decks $rec $corner]
+    } else {
+        set full [list [strand::leakage::deck $rec $corner]]
+    }
+    set byjob [dict create]
+    foreach d $full {
+        foreach {i deck} [cut $d $cell $corner $states] {
+            if {[dict exists $byjob $i]} { error "leakbench: $cell: two leakage decks hold job s$i" }
+            dict set byjob $i $deck
+        }
+    }
+    if {[dict size $byjob] != [llength $states]} {
+        error "leakbench: $cell: the leakage deck's jobs do not split into one block a state"
+    }
+    return [lmap i [lsort -integer [dict keys $byjob]] {dict get $byjob $i}]
+}
+
+# One deck's blocks, as pairs of state index and deck.
+proc strand::leakbench::cut {full cell corner states} {
+    variable gmin_line
     set lines [split [dict get $full text] \n]
     if {$gmin_line ni $lines} { error "leakbench: $cell: the leakage deck has no line '$gmin_line'" }
     set a [lsearch -regexp $lines {^save }]
@@ -104,35 +157,33 @@ proc strand::leakbench::decks {rec corner} {
         if {$line eq "destroy all"} { lappend chunks $cur; set cur {} }
     }
     set jobs [dict get $full jobs]
-    set states [strand::leakage::states $rec]
-    if {[llength $cur] > 0 || [llength $chunks] != [dict size $jobs] || [llength $chunks] != [llength $states]} {
+    if {[llength $cur] > 0 || [llength $chunks] != [dict size $jobs]} {
         error "leakbench: $cell: the leakage deck's jobs do not split into one block a state"
     }
     set n [llength $states]
     set out {}
-    set i 0
-    foreach chunk $chunks state $states {
-        set job s$i
-        set when [dict get $state when]
-        if {[llength [lsearch -all -exact $chunk op]] != 1 || ![dict exists $jobs $job]} {
-            error "leakbench: $cell: block $i of the leakage deck is not one op of job $job"
+    set k 0
+    foreach chunk $chunks job [dict keys $jobs] {
+        if {![regexp {^s([0-9]+)$} $job -> i] || $i >= $n || [llength [lsearch -all -exact $chunk op]] != 1} {
+            error "leakbench: $cell: block $k of the leakage deck is not one op of job $job"
         }
         foreach line $chunk {
             if {[regexp {^echo "R (\S+) } $line -> j] && $j ne $job} {
-                error "leakbench: $cell: block $i of the leakage deck prints job $j"
+                error "leakbench: $cell: block $k of the leakage deck prints job $j"
             }
         }
+        set when [dict get [lindex $states $i] when]
         set title "* strand-scout leakage bench: $cell, [dict get $corner name], state $when alone ($job of $n states), a fresh run"
         set text [join [concat [list $title] [lrange $lines 1 $a] $chunk [lrange $lines $b end]] \n]
-        lappend out [dict create name "leakage bench [dict get $corner name] $cell $when" text $text \
+        lappend out $i [dict create name "leakage bench [dict get $corner name] $cell $when" text $text \
             jobs [dict create $job [dict get $jobs $job]]]
-        incr i
+        incr k
     }
     return $out
 }
 
 # Run every deck in its own ngspice session and without the cache, so that no value comes from
-# the stage's own runs.
+# the stage's own runs. A flip-flop's state that lost its stored value fails, as in the stage.
 proc strand::leakbench::fresh {recs corner} {
     set all {}
     set owner {}
@@ -144,13 +195,21 @@ proc strand::leakbench::fresh {recs corner} {
     }
     set res [strand::runner::run $all -nocache 1 -label "leakage bench, fresh"]
     set merged [dict create]
-    foreach cell $owner r $res {
+    set cdecks [dict create]
+    set cres [dict create]
+    foreach cell $owner d $all r $res {
         dict for {job vals} $r { dict set merged $cell $job $vals }
+        dict lappend cdecks $cell $d
+        dict lappend cres $cell $r
     }
     set out [dict create]
     dict for {cell rec} $recs {
         set raw [expr {[dict exists $merged $cell] ? [dict get $merged $cell] : {}}]
-        set done [strand::leakage::collect $rec $corner {} $raw]
+        if {[dict exists $rec sequential]} {
+            set done [strand::leakage::seq_collect $rec $corner [dict get $cdecks $cell] [dict get $cres $cell]]
+        } else {
+            set done [strand::leakage::collect $rec $corner {} $raw]
+        }
         dict set out $cell [fresh_values $rec $corner $done $raw]
     }
     return $out
@@ -162,7 +221,7 @@ proc strand::leakbench::fresh_values {rec corner done raw} {
     set rails [strand::leakage::rails $rec $corner]
     set out [dict create]
     set i 0
-    foreach state [strand::leakage::states $rec] x [dict get $done leakage] {
+    foreach state [states $rec] x [dict get $done leakage] {
         set volts $rails
         foreach p [dict get $rec inputs] b [dict get $state bits] {
             dict set volts $p [expr {$b ? double($vdd) : 0.0}]
@@ -263,24 +322,22 @@ proc strand::leakbench::measure {corner libfile netfile} {
     set shipfactor [file_unit $shipfile]
     set shipped [strand::proof::read_shipped $shipfile [dict keys $cells]]
     set vdd [dict get $corner vdd]
-    set recs [dict create]
+    set recs [records [dict keys $cells] $netfile $corner]
     set written [dict create]
     set ship [dict create]
     dict for {cell body} $cells {
-        set rec [strand::ccc::build [strand::netlist::read $cell $netfile]]
-        set inputs [dict get $rec inputs]
-        dict set recs $cell $rec
-        dict set written $cell [by_state [groups $body "$libfile, $cell"] $inputs $factor "$libfile, $cell" 1]
+        set vars [variables [dict get $recs $cell]]
+        dict set written $cell [by_state [groups $body "$libfile, $cell"] $vars $factor "$libfile, $cell" 1]
         if {![dict exists $shipped $cell]} { error "leakbench: the shipped library $shipfile has no cell $cell" }
-        dict set ship $cell [by_state [groups [dict get $shipped $cell] "$shipfile, $cell"] $inputs $shipfactor "$shipfile, $cell" 0]
-        check_states $cell [expr {1 << [llength $inputs]}] [dict get $written $cell] [dict get $ship $cell]
+        dict set ship $cell [by_state [groups [dict get $shipped $cell] "$shipfile, $cell"] $vars $shipfactor "$shipfile, $cell" 0]
+        check_states $cell [expr {1 << [llength $vars]}] [dict get $written $cell] [dict get $ship $cell]
     }
     set before [strand::runner::stats]
     set fresh [fresh $recs $corner]
     set after [strand::runner::stats]
     set rows {}
     dict for {cell rec} $recs {
-        set n [expr {1 << [llength [dict get $rec inputs]]}]
+        set n [expr {1 << [llength [variables $rec]]}]
         lappend rows {*}[rows $cell $n [dict get $written $cell] [dict get $fresh $cell] [dict get $ship $cell] $vdd]
     }
     lassign [worst $rows] wshare wrow
@@ -294,6 +351,7 @@ proc strand::leakbench::measure {corner libfile netfile} {
         date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] \
         libsha [strand::runner::sha256 [read_file $libfile]] \
         inputs [dict map {cell rec} $recs {dict get $rec inputs}] \
+        variables [dict map {cell rec} $recs {variables $rec}] \
         wall [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
@@ -366,23 +424,41 @@ proc strand::leakbench::result {corner libfile netfile} {
 proc strand::leakbench::study_values {recs corner {gmin ""}} {
     variable gmin_line
     set decks {}
+    set owner {}
     dict for {cell rec} $recs {
-        set d [strand::leakage::deck $rec $corner]
-        if {$gmin ne ""} {
-            set text [dict get $d text]
-            set lines [split $text \n]
-            set k [lsearch -exact $lines $gmin_line]
-            if {$k < 0} { error "leakbench: the leakage deck of $cell has no line '$gmin_line'" }
-            lset lines $k ".option gmin=$gmin"
-            lset lines 0 "[lindex $lines 0] (leakage bench study: gmin $gmin in place of the 1e-15 the comments name)"
-            dict set d text [join $lines \n]
+        if {[dict exists $rec sequential]} {
+            set ds [strand::leakage::seq_decks $rec $corner]
+        } else {
+            set ds [list [strand::leakage::deck $rec $corner]]
         }
-        lappend decks $d
+        foreach d $ds {
+            if {$gmin ne ""} {
+                set text [dict get $d text]
+                set lines [split $text \n]
+                set k [lsearch -exact $lines $gmin_line]
+                if {$k < 0} { error "leakbench: the leakage deck of $cell has no line '$gmin_line'" }
+                lset lines $k ".option gmin=$gmin"
+                lset lines 0 "[lindex $lines 0] (leakage bench study: gmin $gmin in place of the 1e-15 the comments name)"
+                dict set d text [join $lines \n]
+            }
+            lappend decks $d
+            lappend owner $cell
+        }
     }
     set res [strand::runner::run $decks -label "leakage bench, study"]
+    set cdecks [dict create]
+    set cres [dict create]
+    foreach cell $owner d $decks r $res {
+        dict lappend cdecks $cell $d
+        dict lappend cres $cell $r
+    }
     set out [dict create]
-    foreach cell [dict keys $recs] d $decks r $res {
-        set done [strand::leakage::collect [dict get $recs $cell] $corner $d $r]
+    dict for {cell rec} $recs {
+        if {[dict exists $rec sequential]} {
+            set done [strand::leakage::seq_collect $rec $corner [dict get $cdecks $cell] [dict get $cres $cell]]
+        } else {
+            set done [strand::leakage::collect $rec $corner [lindex [dict get $cdecks $cell] 0] [lindex [dict get $cres $cell] 0]]
+        }
         set i 0
         foreach x [dict get $done leakage] { dict set out $cell $i [dict get $x value]; incr i }
     }
@@ -584,7 +660,8 @@ proc strand::leakbench::section_signoff {corner m signoff} {
         lassign [split [dict get $it name] /] icell - - iwhen
         set mine "-"
         set k -1
-        if {[dict exists $m inputs $icell]} { set k [state_index $iwhen [dict get $m inputs $icell] "signoff item [dict get $it name]"] }
+        set vkey [expr {[dict exists $m variables] ? "variables" : "inputs"}]
+        if {[dict exists $m $vkey $icell]} { set k [state_index $iwhen [dict get $m $vkey $icell] "signoff item [dict get $it name]"] }
         foreach r $rows {
             if {[dict get $r cell] eq $icell && [dict get $r index] == $k} {
                 set mine "[pw [dict get $r written]], [pw [dict get $r fresh]]"
@@ -608,13 +685,7 @@ proc strand::leakbench::section_signoff {corner m signoff} {
 
 # studies of a high median
 proc strand::leakbench::studies {corner m maxpct sitems} {
-    set recs [dict create]
-    foreach r [dict get $m rows] {
-        set cell [dict get $r cell]
-        if {![dict exists $recs $cell]} {
-            dict set recs $cell [strand::ccc::build [strand::netlist::read $cell [dict get $m netfile]]]
-        }
-    }
+    set recs [records [cells_of [dict get $m rows]] [dict get $m netfile] $corner]
     set L [list "### Why the median misses $maxpct%" ""]
     lassign [study_variants $corner $m $recs $maxpct] lines g12 bytemp
     lappend L {*}$lines
@@ -762,7 +833,7 @@ proc strand::leakbench::read_shipped_states {file recs} {
     set out [dict create]
     dict for {cell rec} $recs {
         if {![dict exists $bodies $cell]} continue
-        dict for {i v} [by_state [groups [dict get $bodies $cell] "$file, $cell"] [dict get $rec inputs] $f "$file, $cell" 0] {
+        dict for {i v} [by_state [groups [dict get $bodies $cell] "$file, $cell"] [variables $rec] $f "$file, $cell" 0] {
             dict set out $cell $i [dict get $v value]
         }
     }
@@ -779,8 +850,9 @@ proc strand::leakbench::report {args} {
     lappend L "# Leakage per state" ""
     lappend L "Generated by `bin/strand-scout report leakage` at [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from the runs of the `leakage` bench that each section names. The plot of written against shipped values, `[file join build leakbench [file tail [dict get $o -png]]]`, is not committed." ""
     lappend L "## Method" ""
-    lappend L "The bench judges every input state of every cell of the library, 2^n states for a cell of n inputs. A `when` of either library is matched to the one input state in which it holds, as a Boolean expression over the cell's inputs, so the order of its literals does not matter. A state missing on either side fails the bench." ""
+    lappend L "The bench judges every input state of every cell of the library, 2^n states for a cell of n inputs. A `when` of either library is matched to the one input state in which it holds, as a Boolean expression over the cell's inputs, so the order of its literals does not matter. A flip-flop's states take the output that shows the stored value as one more variable, as the shipped library writes them, so a flip-flop of n inputs has 2^(n+1) states. A state missing on either side fails the bench." ""
     lappend L "Each state's fresh value comes from a deck of its own holding one `.op`, the leakage stage's deck cut down to that state, run in its own ngspice session and never served from or stored in the cache. The deck sets `.option gmin=1e-15` and the corner's temperature. The power is the sum over all sources of the V x I they deliver: the rails VPWR and VGND, the wells VPB and VNB, and every input. The source currents must sum to zero." ""
+    lappend L "A flip-flop's deck is the leakage stage's deck of the state's clock level and stored value, cut down to the state with its `.nodeset` lines on the storage nodes. A state whose output or storage nodes leave the levels of its stored value fails the bench, since the `.op` then measured another state." ""
     lappend L "| figure | definition | bound |" "|---|---|---|"
     lappend L "| `leakage.fresh_worst_share` | the worst over states of \\|written - fresh\\| / max(3% of fresh, 5 pA x VDD) | 1 |"
     lappend L "| `leakage.kit_median_error_pct` | the median over states of \\|written - shipped\\| / shipped, in percent, the mean of the two middle values for an even count | 40% |"
@@ -856,7 +928,7 @@ proc strand::leakbench::sequential_rows {rec file} {
 # Markdown of the flip-flops at every corner, from the first round of `bin/strand-scout sequential`.
 proc strand::leakbench::section_sequential {corners} {
     set L [list "## Flip-flops" ""]
-    lappend L "sdfxtp_1 and dfxtp_1 are in no library yet, so the bench does not judge them. Their states are the inputs and the stored value, as the shipped library writes them, and each value comes from the first round of `bin/strand-scout sequential` at that corner: a `.op` with `.nodeset` on the nodes that hold the stored value, one deck per clock level and stored value. Values are in pW." ""
+    lappend L "The states of sdfxtp_1 and dfxtp_1 are the inputs and the stored value, as the shipped library writes them. Each value below comes from the first round of `bin/strand-scout sequential` at that corner, a `.op` with `.nodeset` on the nodes that hold the stored value, one deck per clock level and stored value. Where a library holds the cells, the bench's sections above judge the written values too. Values are in pW." ""
     set byc [dict create]
     foreach cname $corners {
         set corner [strand::corner::load $cname]

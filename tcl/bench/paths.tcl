@@ -392,17 +392,31 @@ proc strand::paths::same_thresholds {libfile corner} {
 
 # the bench
 
-# the chains cross every library cell
+# The chains cross every combinational cell of the library. A cell with storage is on no chain,
+# so it is named and not timed.
 proc strand::paths::crosses_all {libfile chains} {
     set used {}
     foreach chain $chains { foreach i [dict get $chain instances] { lappend used [dict get $i cell] } }
+    set storing [storage_cells [strand::bench::read_liberty $libfile]]
+    foreach cell $storing { puts "paths: $cell holds storage, so no chain crosses it and it is not timed" }
     set missing {}
     foreach cell [strand::mapping::lib_cells $libfile] {
-        if {$cell ni $used} { lappend missing $cell }
+        if {$cell ni $used && $cell ni $storing} { lappend missing $cell }
     }
     if {[llength $missing]} {
         error "paths: the chains cross no [join $missing {, }] of the library $libfile"
     }
+}
+
+# the cells of the library LIB with an ff, latch or statetable group
+proc strand::paths::storage_cells {lib} {
+    set out {}
+    foreach cell [strand::bench::items $lib group cell] {
+        foreach it [strand::bench::items [lindex $cell 3] group] {
+            if {[lindex $it 1] in {ff latch ff_bank latch_bank statetable}} { lappend out [lindex $cell 2 0]; break }
+        }
+    }
+    return $out
 }
 
 # Direction and three_state of every pin of the library LIB: dict cell -> pin -> dict.

@@ -229,6 +229,10 @@ proc strand::proof::cell {name ours shipped} {
     if {$shipped eq ""} {
         return [dict create proved 0 lines [list "$name: the shipped library has no such cell"]]
     }
+    if {[llength [ff_groups $ours]] > 0} {
+        if {[catch {written_record $name $ours} rec]} { return [unproved_cell $name [list "$name: [quiet $rec]"]] }
+        return [sequential $name $rec $shipped]
+    }
     if {[catch {
         set op [pins $ours "ours, cell $name"]
         set sp [pins $shipped "shipped, cell $name"]
@@ -324,6 +328,40 @@ proc strand::proof::ff_groups {body} {
 proc strand::proof::unproved_cell {name lines} {
     lappend lines "$name: UNPROVED"
     return [dict create proved 0 lines $lines]
+}
+
+# The record that a written flip-flop's group stands for: its pins, the clock pin and edge, and
+# its ff group, as the proof of a recognised cell reads them.
+proc strand::proof::written_record {name body} {
+    set ffs [ff_groups $body]
+    if {[llength $ffs] != 1} { error "our cell has [llength $ffs] ff groups" }
+    lassign [lindex $ffs 0] - - names ffbody
+    if {$names ne {IQ IQ_N}} { error "our ff names ([join $names ,]), not IQ and IQ_N" }
+    set ff [dict create]
+    foreach st $ffbody { if {[lindex $st 0] eq "simple"} { dict set ff [lindex $st 1] [lindex $st 2] } }
+    foreach key {clocked_on next_state} { if {![dict exists $ff $key]} { error "our ff has no $key" } }
+    set pins [pins $body "ours, cell $name"]
+    set clocks {}
+    foreach it $body {
+        if {[lindex $it 0] ne "group" || [lindex $it 1] ne "pin"} continue
+        foreach st [lindex $it 3] {
+            if {[lindex $st 0] eq "simple" && [lindex $st 1] eq "clock" && [lindex $st 2] eq "true"} { lappend clocks {*}[lindex $it 2] }
+        }
+    }
+    if {[llength $clocks] != 1} { error "our cell marks [llength $clocks] pins as the clock" }
+    set clock [lindex $clocks 0]
+    set inputs [pins_of $pins input]
+    set data [lsearch -all -inline -not -exact $inputs $clock]
+    set function [dict create]
+    foreach o [pins_of $pins output] {
+        if {![dict exists $pins $o function]} { error "our output $o has no function" }
+        dict set function $o [dict get $pins $o function]
+    }
+    set clocked [dict get $ff clocked_on]
+    set edge [expr {[string map {" " ""} $clocked] eq $clock ? "rising" : "falling"}]
+    return [dict create sequential 1 cell $name inputs $inputs outputs [pins_of $pins output] clock $clock \
+        edge $edge clocked_on $clocked data $data next_state_function [dict get $ff next_state] \
+        next_state [strand::function::table [dict get $ff next_state] [concat $data IQ]] function $function]
 }
 
 # judge one sequential cell

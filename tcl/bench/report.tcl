@@ -41,7 +41,7 @@ proc strand::report::worst_by_type {log bench pattern} {
 }
 
 proc strand::report::unseen_worst {log} {
-    return [worst_by_type $log unseen {^unseen (\S+) \S+->\S+(?: (three_state_\w+))? "[^"]*" \S+ at .* ([0-9.]+) of the bound$}]
+    return [worst_by_type $log unseen {^unseen (\S+) \S+->\S+(?: (three_state_\w+|rising_edge|falling_edge))? "[^"]*" \S+ at .* ([0-9.]+) of the bound$}]
 }
 
 # paths worst error by chain
@@ -586,4 +586,67 @@ proc strand::report::release2 {args} {
     }
     set f [open [dict get $o -out] w]; puts -nonewline $f "[join $L \n]\n"; close $f
     return [dict get $o -out]
+}
+
+# A library's flip-flop tables against the shipped library's: at each point of ours, the
+# shipped table interpolated bilinearly (linearly for a one-axis table), the shipped index
+# extended as OpenSTA extends it. Delays give the median ratio shipped / ours, constraints the
+# median and the largest difference shipped - ours in ps. Returns rows of cell pin type kind
+# points median largest unit.
+proc strand::report::flop_tables {ourlib shippedlib cells} {
+    set ours [strand::bench::read_liberty $ourlib]
+    set mine [strand::bench::timing_groups $ours myconstraints]
+    set bodies [strand::proof::read_shipped $shippedlib $cells]
+    set rows {}
+    foreach cell $cells {
+        if {![dict exists $bodies $cell]} { error "report: $shippedlib has no cell $cell" }
+        set lib [list [list group cell [list $cell] [dict get $bodies $cell]]]
+        set theirs [strand::bench::timing_groups $lib theirconstraints]
+        foreach g $mine {
+            if {[dict get $g cell] ne $cell} continue
+            set match ""
+            foreach t $theirs { if {[dict get $t pin] eq [dict get $g pin] && [dict get $t related] eq [dict get $g related] && [dict get $t type] eq [dict get $g type]} { set match $t } }
+            if {$match eq ""} { error "report: shipped $cell has no [dict get $g type] group [dict get $g related]->[dict get $g pin]" }
+            foreach k {cell_rise cell_fall} {
+                set ratios {}
+                foreach x1 [dict get $g index_1] row [dict get $g $k] {
+                    foreach x2 [dict get $g index_2] v $row {
+                        set w [strand::grid::bilinear [dict get $match index_1] [dict get $match index_2] [dict get $match $k] $x1 $x2]
+                        lappend ratios [expr {$w / $v}]
+                    }
+                }
+                lappend rows [list $cell [dict get $g pin] [dict get $g type] $k [llength $ratios] [median $ratios] [tcl::mathfunc::max {*}$ratios] ratio]
+            }
+        }
+        foreach g $myconstraints {
+            if {[dict get $g cell] ne $cell} continue
+            set match ""
+            foreach t $theirconstraints { if {[dict get $t pin] eq [dict get $g pin] && [dict get $t type] eq [dict get $g type]} { set match $t } }
+            if {$match eq ""} { error "report: shipped $cell has no [dict get $g type] group on [dict get $g pin]" }
+            foreach k [dict get $g kinds] {
+                set diffs {}
+                foreach x1 [dict get $g index_1] row [dict get $g $k] {
+                    foreach x2 [expr {[llength [dict get $g index_2]] ? [dict get $g index_2] : {{}}}] v $row {
+                        if {[llength [dict get $match index_2]]} {
+                            set w [strand::grid::bilinear [dict get $match index_1] [dict get $match index_2] [dict get $match $k] $x1 $x2]
+                        } else {
+                            set w [strand::constraint::interpolate [dict get $match index_1] {} [dict get $match $k] $x1 {}]
+                        }
+                        lappend diffs [expr {1e3 * ($w - $v)}]
+                    }
+                }
+                set largest [lindex [lsort -real -decreasing [lmap d $diffs {expr {abs($d)}}]] 0]
+                lappend rows [list $cell [dict get $g pin] [dict get $g type] $k [llength $diffs] [median $diffs] $largest ps]
+            }
+        }
+    }
+    return $rows
+}
+
+proc strand::report::median {values} {
+    set s [lsort -real $values]
+    set n [llength $s]
+    if {$n == 0} { error "report: the median of no values" }
+    if {$n % 2} { return [lindex $s [expr {$n / 2}]] }
+    return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
 }

@@ -205,5 +205,25 @@ proc strand::arcs::sequential {rec} {
     dict set rec arcs {}
     dict set rec three_state_arcs {}
     dict set rec seq_arcs $arcs
+    set scan [scan $rec]
+    if {[dict size $scan] > 0} { dict set rec scan $scan }
     return $rec
+}
+
+# A scan multiplexer in next_state: the data inputs that make it (data&!enable) | (in&enable).
+# Returns dict enable in data, or an empty dict.
+proc strand::arcs::scan {rec} {
+    set data [dict get $rec data]
+    if {[llength $data] != 3} { return {} }
+    set vars [concat $data IQ]
+    foreach e $data {
+        foreach i $data {
+            if {$i eq $e} continue
+            set d [lindex [lmap x $data {expr {$x in [list $e $i] ? [continue] : $x}}] 0]
+            if {[strand::function::table "($d&!$e) | ($i&$e)" $vars] eq [dict get $rec next_state]} {
+                return [dict create enable $e in $i data $d]
+            }
+        }
+    }
+    return {}
 }

@@ -9,6 +9,10 @@ namespace eval strand::flow {
     # dfflibmap takes, since next_state of sdfxtp_1 holds the scan multiplexer.
     variable sequential {sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1}
 
+    # The flip-flops that the plain libraries hold. sdfxtp_1 joins them once its constraint
+    # searches have run to the end at both corners.
+    variable library_flops {sky130_fd_sc_hd__dfxtp_1}
+
     # The sample that CI rebuilds afresh. The sense faults rewrite mux2i_2 from its record.
     variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2}
 
@@ -128,6 +132,20 @@ proc strand::flow::tristate {recs corner} {
     return $recs
 }
 
+# setup, hold and pulse width of the flip-flops
+proc strand::flow::constraints {recs corner} {
+    return [lmap rec $recs {expr {[dict exists $rec sequential] ? [strand::constraint::run $rec $corner] : $rec}}]
+}
+
+# The cells of a library of netlist KIND. The flip-flops are characterised on the kit's
+# netlists alone until their extractions exist.
+proc strand::flow::library_cells {kind} {
+    variable cells
+    variable library_flops
+    if {$kind eq "plain"} { return [concat $cells $library_flops] }
+    return $cells
+}
+
 # Whether pin capacitance comes from y1 of the full extraction's driving-point views, as on an
 # extraction with R, or from the charge over a swing.
 proc strand::flow::from_views {} {
@@ -193,10 +211,15 @@ proc strand::flow::first_round {cells corner {keep 1}} {
 # cell left out to its error.
 proc strand::flow::lib {cells corner file {target "make lib"}} {
     variable failed [dict create]
+    variable sequential
     set t0 [clock milliseconds]
-    set recs [first_round $cells $corner]
+    set flops [lmap c $cells {expr {$c in $sequential ? $c : [continue]}}]
+    set others [lmap c $cells {expr {$c in $sequential ? [continue] : $c}}]
+    set recs [first_round $others $corner]
+    if {[llength $flops] > 0} { lappend recs {*}[sequential_round $flops $corner] }
     set recs [isolated strand::flow::timing $recs $corner]
     set recs [isolated strand::flow::tristate $recs $corner]
+    set recs [isolated strand::flow::constraints $recs $corner]
     foreach rec $recs { save $corner $rec }
     if {[llength $recs] > 0} { write $corner $recs $file $target }
     return [dict create recs $recs failed $failed written [expr {[llength $recs] > 0}] \

@@ -130,10 +130,11 @@ proc strand::grid::judge {index1 index2 tables probes measured} {
 # split the worst intervals first
 # Returns the new index, the intervals either side of each added point, and 1 where some split
 # did not fit.
-proc strand::grid::split {index split} {
+proc strand::grid::split {index split {most ""}} {
     variable max_points
+    if {$most eq ""} { set most $max_points }
     set order [lsort -stride 2 -index 1 -real -decreasing $split]
-    set room [expr {$max_points - [llength $index]}]
+    set room [expr {$most - [llength $index]}]
     set take {}
     set full 0
     foreach {i share} $order {

@@ -78,13 +78,16 @@ proc strand::liberty::merge {corner recs file} {
     set last -1
     for {set i 0} {$i < [llength $lines]} {incr i} {
         if {![regexp {^    lu_table_template \((\S+)\) \{$} [lindex $lines $i] -> tname]} continue
-        set i1 ""; set i2 ""
+        set i1 ""; set i2 ""; set constraint 0
         for {set j [expr {$i + 1}]} {$j < [llength $lines] && [lindex $lines $j] ne "    \}"} {incr j} {
             regexp {^        index_1 \((.*)\);$} [lindex $lines $j] -> i1
             regexp {^        index_2 \((.*)\);$} [lindex $lines $j] -> i2
+            if {[lindex $lines $j] eq "        variable_1 : related_pin_transition;"} { set constraint 1 }
         }
-        if {$j >= [llength $lines] || $i1 eq "" || $i2 eq ""} { error "liberty: $file: template $tname is not complete" }
-        dict set known [list $i1 $i2] $tname
+        if {$j >= [llength $lines] || $i1 eq "" || ($i2 eq "" && !$constraint)} { error "liberty: $file: template $tname is not complete" }
+
+        # A flip-flop's constraint templates serve no group that merge writes.
+        if {!$constraint} { dict set known [list $i1 $i2] $tname }
         set last $j
         set i $j
     }
@@ -92,6 +95,7 @@ proc strand::liberty::merge {corner recs file} {
 
     foreach rec $recs {
         set name [dict get $rec cell]
+        if {[dict exists $rec sequential]} { error "liberty: $name: a flip-flop's group is written whole, never merged" }
         if {![dict exists $rec left_out]} { error "liberty: $name: record has no left_out" }
         if {[cell_left_out $rec]} { error "liberty: $name: the record leaves the cell out, so there is no group to merge" }
 
@@ -168,7 +172,11 @@ proc strand::liberty::library {corner recs generator {target "make lib"}} {
         lappend names $name
         if {![dict exists $rec left_out]} { error "liberty: $name: record has no left_out" }
         if {[cell_left_out $rec]} continue
-        lappend cells [cell $rec $leffile templates]
+        if {[dict exists $rec sequential]} {
+            lappend cells [flop $rec $leffile templates]
+        } else {
+            lappend cells [cell $rec $leffile templates]
+        }
     }
     if {[llength $cells] == 0} { error "liberty: $lib: no cell left to write" }
 
@@ -213,12 +221,17 @@ proc strand::liberty::library {corner recs generator {target "make lib"}} {
         lappend out "    voltage_map ($name, [num $v]);"
     }
     dict for {key tname} $templates {
-        lassign $key i1 i2
+        lassign $key i1 i2 what
         lappend out "    lu_table_template ($tname) \{"
-        lappend out "        variable_1 : input_net_transition;"
-        lappend out "        variable_2 : total_output_net_capacitance;"
+        if {$what eq "constraint"} {
+            lappend out "        variable_1 : related_pin_transition;"
+            if {[llength $i2]} { lappend out "        variable_2 : constrained_pin_transition;" }
+        } else {
+            lappend out "        variable_1 : input_net_transition;"
+            lappend out "        variable_2 : total_output_net_capacitance;"
+        }
         lappend out "        index_1 ([numlist $i1]);"
-        lappend out "        index_2 ([numlist $i2]);"
+        if {[llength $i2]} { lappend out "        index_2 ([numlist $i2]);" }
         lappend out "    \}"
     }
     foreach c $cells { lappend out $c }
@@ -314,7 +327,6 @@ proc strand::liberty::area {leffile cell} {
 # One cell group. Adds the cell's index pairs to the template dict named by TVAR.
 proc strand::liberty::cell {rec leffile tvar} {
     upvar 1 $tvar templates
-    variable pg_types
     variable rec_needed
     variable table_kinds
     set name [dict get $rec cell]
@@ -332,48 +344,9 @@ proc strand::liberty::cell {rec leffile tvar} {
         error "$where: a pin is named twice among inputs and outputs"
     }
 
-    # pg pins
-    set power ""
-    set ground ""
-    set pglines {}
-    dict for {port vname} [dict get $rec pg] {
-        if {![dict exists $pg_types $vname]} {
-            error "$where: pg pin $port: no pg_type for voltage_map name $vname"
-        }
-        set type [dict get $pg_types $vname]
-        if {$type eq "primary_power"} { set power $port }
-        if {$type eq "primary_ground"} { set ground $port }
-        lappend pglines "        pg_pin ([quote $port]) \{" \
-            "            pg_type : $type;" \
-            "            voltage_name : [quote $vname];" \
-            "        \}"
-    }
-    if {$power eq "" || $ground eq ""} { error "$where: no primary power or ground pg pin" }
-    set related [list "related_power_pin : [quote $power];" "related_ground_pin : [quote $ground];"]
+    lassign [pg_pins $rec $where] pglines related
 
-    set out {}
-    lappend out "    cell ([quote $name]) \{"
-    lappend out "        area : [num [area $leffile $name]];"
-
-    # leakage
-    set clp [dict get $rec cell_leakage_power]
-    check_number $clp "$where: cell_leakage_power" nonnegative
-    lappend out "        cell_leakage_power : [num $clp];"
-    set leakage [dict get $rec leakage]
-    if {[llength $leakage] == 0} { error "$where: no leakage states" }
-    set whens {}
-    foreach l $leakage {
-        foreach key {when value} {
-            if {![dict exists $l $key]} { error "$where: a leakage state has no $key" }
-        }
-        if {[dict get $l when] in $whens} { error "$where: leakage state [dict get $l when] given twice" }
-        lappend whens [dict get $l when]
-        check_number [dict get $l value] "$where: leakage of [dict get $l when]" nonnegative
-        lappend out "        leakage_power () \{" \
-            "            when : [quote [dict get $l when]];" \
-            "            value : [num [dict get $l value]];" \
-            "        \}"
-    }
+    set out [head $rec $leffile $where]
     lappend out {*}$pglines
 
     # input pins
@@ -436,6 +409,57 @@ proc strand::liberty::cell {rec leffile tvar} {
     }
     lappend out "    \}"
     return [join $out \n]
+}
+
+# The opening lines of a cell group: its area and its leakage in every state.
+proc strand::liberty::head {rec leffile where} {
+    set name [dict get $rec cell]
+    set out {}
+    lappend out "    cell ([quote $name]) \{"
+    lappend out "        area : [num [area $leffile $name]];"
+
+    # leakage
+    set clp [dict get $rec cell_leakage_power]
+    check_number $clp "$where: cell_leakage_power" nonnegative
+    lappend out "        cell_leakage_power : [num $clp];"
+    set leakage [dict get $rec leakage]
+    if {[llength $leakage] == 0} { error "$where: no leakage states" }
+    set whens {}
+    foreach l $leakage {
+        foreach key {when value} {
+            if {![dict exists $l $key]} { error "$where: a leakage state has no $key" }
+        }
+        if {[dict get $l when] in $whens} { error "$where: leakage state [dict get $l when] given twice" }
+        lappend whens [dict get $l when]
+        check_number [dict get $l value] "$where: leakage of [dict get $l when]" nonnegative
+        lappend out "        leakage_power () \{" \
+            "            when : [quote [dict get $l when]];" \
+            "            value : [num [dict get $l value]];" \
+            "        \}"
+    }
+    return $out
+}
+
+# The pg pin groups of a cell and a pin's related power and ground lines.
+proc strand::liberty::pg_pins {rec where} {
+    variable pg_types
+    set power ""
+    set ground ""
+    set pglines {}
+    dict for {port vname} [dict get $rec pg] {
+        if {![dict exists $pg_types $vname]} {
+            error "$where: pg pin $port: no pg_type for voltage_map name $vname"
+        }
+        set type [dict get $pg_types $vname]
+        if {$type eq "primary_power"} { set power $port }
+        if {$type eq "primary_ground"} { set ground $port }
+        lappend pglines "        pg_pin ([quote $port]) \{" \
+            "            pg_type : $type;" \
+            "            voltage_name : [quote $vname];" \
+            "        \}"
+    }
+    if {$power eq "" || $ground eq ""} { error "$where: no primary power or ground pg pin" }
+    return [list $pglines [list "related_power_pin : [quote $power];" "related_ground_pin : [quote $ground];"]]
 }
 
 # table T with SHIFT added to its load index
@@ -673,4 +697,152 @@ proc strand::liberty::quote {s} {
         error "liberty: cannot quote '$s'"
     }
     return "\"$s\""
+}
+
+# flip-flops
+
+# One flip-flop's cell group: its ff group, CLK-to-Q tables on the output, setup and hold on
+# each data input and the pulse widths on the clock, and the test_cell of a scan flip-flop.
+proc strand::liberty::flop {rec leffile tvar} {
+    upvar 1 $tvar templates
+    set name [dict get $rec cell]
+    set where "liberty: $name"
+    foreach key {pg inputs outputs function clock clocked_on next_state_function pincap max_capacitance
+            tables constraint_tables leakage cell_leakage_power left_out} {
+        if {![dict exists $rec $key]} { error "$where: record has no $key" }
+    }
+    if {[llength [dict get $rec left_out]] > 0} {
+        error "$where: a flip-flop is written whole or left out whole, and the record leaves out part of it"
+    }
+    set clock [dict get $rec clock]
+    set inputs [dict get $rec inputs]
+    set outputs [dict get $rec outputs]
+
+    lassign [pg_pins $rec $where] pglines related
+
+    set out [head $rec $leffile $where]
+
+    # storage
+    lappend out "        ff (\"IQ\",\"IQ_N\") \{" "            clocked_on : [quote [dict get $rec clocked_on]];" \
+        "            next_state : [quote [dict get $rec next_state_function]];" "        \}"
+    lappend out {*}$pglines
+
+    # constraints by pin, less those left out
+    set dropped [lmap l [expr {[dict exists $rec constraint_left_out] ? [dict get $rec constraint_left_out] : {}}] {dict get $l what}]
+    set constraints [dict create]
+    foreach t [dict get $rec constraint_tables] {
+        if {"constraint [dict get $t type] [dict get $t pin]" in $dropped} continue
+        foreach key {type pin related index_1 index_2 rise_constraint fall_constraint} {
+            if {![dict exists $t $key]} { error "$where: a constraint table has no $key" }
+        }
+        if {[dict get $t pin] ni $inputs} { error "$where: constraint [dict get $t type] on [dict get $t pin], which is not an input" }
+        dict lappend constraints [dict get $t pin] $t
+    }
+
+    # input pins
+    foreach p $inputs {
+        if {![dict exists [dict get $rec pincap] $p]} { error "$where: input $p has no pincap" }
+        set pc [dict get $rec pincap $p]
+        lappend out "        pin ([quote $p]) \{"
+        lappend out "            direction : input;"
+        if {$p eq $clock} { lappend out "            clock : true;" }
+        foreach key {capacitance rise_capacitance fall_capacitance} src {capacitance rise fall} {
+            check_number [dict get $pc $src] "$where: input $p: $src capacitance" positive
+            lappend out "            $key : [num [dict get $pc $src]];"
+        }
+        foreach r $related { lappend out "            $r" }
+        if {[dict exists $constraints $p]} {
+            foreach t [dict get $constraints $p] { lappend out {*}[constraint_group $t templates $where] }
+        }
+        lappend out "        \}"
+    }
+    foreach p [dict keys $constraints] {
+        if {$p ni $inputs} { error "$where: constraints on $p, which is not an input" }
+    }
+
+    # outputs and CLK to Q
+    foreach o $outputs {
+        set fn [dict get $rec function $o]
+        if {$fn ni {IQ IQ_N}} { error "$where: output $o has function \"$fn\", not IQ or IQ_N" }
+        set mc [dict get $rec max_capacitance $o]
+        check_number $mc "$where: output $o: max_capacitance" positive
+        lappend out "        pin ([quote $o]) \{" "            direction : output;" "            function : [quote $fn];" \
+            "            max_capacitance : [num $mc];"
+        foreach r $related { lappend out "            $r" }
+        set n 0
+        foreach t [dict get $rec tables] {
+            if {[dict get $t pin] ne $o} continue
+            if {[dict get $t related] ne $clock || [dict get $t sense] ne "non_unate" || [dict get $t when] ne ""} {
+                error "$where: a table of $o is not the clock's non_unate group without when"
+            }
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                check_rows [dict get $t $kind] [llength [dict get $t index_1]] [llength [dict get $t index_2]] "$where: $o $kind" [expr {[string match *_transition $kind] ? "positive" : "any"}]
+            }
+            lappend out {*}[timing_group $t [dict get $rec edge]_edge templates]
+            incr n
+        }
+        if {$n != 1} { error "$where: output $o has $n clock-to-output tables, not one" }
+        lappend out "        \}"
+    }
+
+    # scan
+    if {[dict exists $rec scan]} { lappend out {*}[test_cell $rec] }
+    lappend out "    \}"
+    return [join $out \n]
+}
+
+# One constraint group. Constraints carry no timing_sense and no when, as in the kit's library.
+proc strand::liberty::constraint_group {t tvar where} {
+    upvar 1 $tvar templates
+    set i1 [dict get $t index_1]
+    set i2 [dict get $t index_2]
+    check_index $i1 "$where: [dict get $t type] [dict get $t pin]: index_1"
+    if {[llength $i2]} { check_index $i2 "$where: [dict get $t type] [dict get $t pin]: index_2" }
+    set key [list $i1 $i2 constraint]
+    if {![dict exists $templates $key]} {
+        dict set templates $key strand_constraint_[llength $i1][expr {[llength $i2] ? "x[llength $i2]" : ""}]_[dict size $templates]
+    }
+    set tname [dict get $templates $key]
+    set out {}
+    lappend out "            timing () \{" "                related_pin : [quote [dict get $t related]];" \
+        "                timing_type : [dict get $t type];"
+    foreach kind {rise_constraint fall_constraint} {
+        set rows [dict get $t $kind]
+        check_rows $rows [llength $i1] [expr {[llength $i2] ? [llength $i2] : 1}] "$where: [dict get $t type] [dict get $t pin] $kind" any
+        lappend out "                $kind ($tname) \{" "                    index_1 ([numlist $i1]);"
+        if {[llength $i2]} {
+            lappend out "                    index_2 ([numlist $i2]);"
+            set text [lmap row $rows {numlist $row}]
+            lappend out "                    values ([join $text ", \\\n                        "]);"
+        } else {
+            lappend out "                    values ([numlist [lmap row $rows {lindex $row 0}]]);"
+        }
+        lappend out "                \}"
+    }
+    lappend out "            \}"
+    return $out
+}
+
+# The scan flip-flop seen without its scan path, with each pin's role in scan insertion.
+proc strand::liberty::test_cell {rec} {
+    set scan [dict get $rec scan]
+    foreach key {enable in data} { if {![dict exists $scan $key]} { error "liberty: [dict get $rec cell]: scan has no $key" } }
+    set out {}
+    lappend out "        test_cell () \{" "            ff (\"IQ\",\"IQ_N\") \{" \
+        "                clocked_on : [quote [dict get $rec clocked_on]];" \
+        "                next_state : [quote [dict get $scan data]];" "            \}"
+    foreach p [dict get $rec inputs] {
+        lappend out "            pin ([quote $p]) \{" "                direction : input;"
+        if {$p eq [dict get $scan in]} { lappend out "                signal_type : test_scan_in;" }
+        if {$p eq [dict get $scan enable]} { lappend out "                signal_type : test_scan_enable;" }
+        lappend out "            \}"
+    }
+    foreach o [dict get $rec outputs] {
+        lappend out "            pin ([quote $o]) \{" "                direction : output;" \
+            "                function : [quote [dict get $rec function $o]];" \
+            "                signal_type : [expr {[dict get $rec function $o] eq "IQ" ? "test_scan_out" : "test_scan_out_inverted"}];" \
+            "            \}"
+    }
+    lappend out "        \}"
+    return $out
 }

@@ -155,7 +155,10 @@ proc strand::runner::keyed {text} {
 # Parse one deck's output. In a tagged deck a job may print `R JOB notrigger = NAME` where its
 # measurement NAME did not trigger, after ngspice's own lines saying why. That job's result is
 # then {notrigger {NAME REASON ...}} with whatever else it measured, and the deck parses whole.
-proc strand::runner::parse {output jobs {status 0} {tagged 0}} {
+# In a constraint deck each search step prints `P JOB STEP = OFFSET DELAY` where the flop
+# captured within the pushout, or `F JOB STEP = OFFSET ?DELAY?` where it did not, and the job's
+# result holds them under `steps` as {STEP pass OFFSET DELAY} in the order printed.
+proc strand::runner::parse {output jobs {status 0} {tagged 0} {constraint 0}} {
     variable known
     set res [dict create]
     set n 0
@@ -163,6 +166,18 @@ proc strand::runner::parse {output jobs {status 0} {tagged 0}} {
     foreach line [split $output \n] {
         incr n
         set line [string trimright $line \r]
+        if {$constraint && [regexp {^([PF]) (\S+) (\d+) = (\S+)(?: (\S+))?$} $line -> kind job step offset delay]} {
+            if {![dict exists $jobs $job]} { error "line $n: step of unknown job $job" }
+            if {![string is double -strict $offset] || ($delay ne "" && ![string is double -strict $delay])} {
+                error "line $n: job $job: step $step has no number: $line"
+            }
+            if {$kind eq "P" && $delay eq ""} { error "line $n: job $job: passing step $step has no delay" }
+            set steps [expr {[dict exists $res $job steps] ? [dict get $res $job steps] : {}}]
+            if {[llength $steps] != $step} { error "line $n: job $job: step $step follows [llength $steps] steps" }
+            lappend steps [list $step [expr {$kind eq "P"}] [expr {double($offset)}] [expr {$delay eq "" ? "" : double($delay)}]]
+            dict set res $job steps $steps
+            continue
+        }
         if {$tagged && [regexp {^R (\S+) notrigger = (\S+)$} $line -> job name]} {
             if {![dict exists $jobs $job]} { error "line $n: result for unknown job $job" }
             if {$name ni [dict get $jobs $job]} { error "line $n: job $job: unknown measurement $name did not trigger" }
@@ -200,6 +215,7 @@ proc strand::runner::parse {output jobs {status 0} {tagged 0}} {
         foreach name $names {
             if {![dict exists $res $job $name]} { error "job $job: no result $name" }
         }
+        if {$constraint && ![dict exists $res $job steps]} { error "job $job: no search step" }
     }
     return $res
 }
@@ -262,7 +278,15 @@ proc strand::runner::cache_put {key res} {
     set p [cache_path $key]
     file mkdir [file dirname $p]
     set lines {}
-    dict for {job names} $res { dict for {name v} $names { lappend lines "R $job $name = $v" } }
+    dict for {job names} $res {
+        dict for {name v} $names {
+            if {$name ne "steps"} { lappend lines "R $job $name = $v"; continue }
+            foreach st $v {
+                lassign $st k pass offset delay
+                lappend lines [string trimright "[expr {$pass ? "P" : "F"}] $job $k = $offset $delay"]
+            }
+        }
+    }
     set tmp $p.[pid].tmp
     set f [open $tmp w]; puts $f [join $lines \n]; close $f
     file rename -force $tmp $p
@@ -309,7 +333,7 @@ proc strand::runner::run {decks args} {
         lappend keyedtexts [list $text $key]
         set hit [expr {[dict get $opts -nocache] ? "" : [cache_get $key]}]
         if {$hit ne ""} {
-            if {[catch {parse $hit [dict get $d jobs] 0 [dict exists $d tagged]} res]} {
+            if {[catch {parse $hit [dict get $d jobs] 0 [dict exists $d tagged] [dict exists $d constraint]} res]} {
                 error "runner: cached result of deck [dict get $d name] ($key) does not parse: $res"
             }
             lset results $i $res
@@ -377,7 +401,7 @@ proc strand::runner::run {decks args} {
             set out [dict get $outputs $ch]
             dict unset outputs $ch
             set f [open [file join $rundir w$w stderr.txt]]; append out \n [read $f]; close $f
-            if {[catch {parse $out [dict get $d jobs] $status [dict exists $d tagged]} res]} {
+            if {[catch {parse $out [dict get $d jobs] $status [dict exists $d tagged] [dict exists $d constraint]} res]} {
                 dict incr pool failed
                 dict incr stats failed
                 # keep failed deck and output

@@ -1,0 +1,221 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require strand
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set corner [strand::corner::load tt_025C_1v80]
+
+# a job's result from steps {pass offset ?delay?}, offsets in ps
+proc result {steps {bracket 1}} {
+    set list {}
+    set k 0
+    foreach st $steps {
+        lassign $st pass t d
+        lappend list [list $k $pass [expr {$t * 1e-12}] [expr {$d eq "" ? "" : $d}]]
+        incr k
+    }
+    set pass [lmap st $list {expr {[lindex $st 1] ? [lindex $st 2] : [continue]}}]
+    set fail [lmap st $list {expr {[lindex $st 1] ? [continue] : [lindex $st 2]}}]
+    set value [expr {[llength $pass] ? [tcl::mathfunc::min {*}$pass] : 0}]
+    set lo [expr {[llength $fail] ? [tcl::mathfunc::max {*}$fail] : 0}]
+    return [dict create ref 1e-10 bracket $bracket value $value lo $lo steps $list]
+}
+
+# A stand-in pass function: by default the criterion passes from 37.3 ps up. The bisection
+# below follows the deck's own, the ends first, widened once to 1.5 ns either side where they do
+# not pass and fail, so its steps are what a deck with that outcome prints.
+proc bisect {lo hi res {pass {$t >= 37.3}}} {
+    set steps {}
+    foreach t [list $hi $lo] { lappend steps [list [expr $pass] $t 1e-10] }
+    if {![lindex $steps 0 0] || [lindex $steps 1 0]} {
+        set hi 1500; set lo -1500
+        foreach t [list $hi $lo] { lappend steps [list [expr $pass] $t 1e-10] }
+    }
+    while {$hi - $lo > $res} {
+        set t [expr {($lo + $hi) / 2.0}]
+        set p [expr $pass]
+        lappend steps [list $p $t 1e-10]
+        if {$p} { set hi $t } else { set lo $t }
+    }
+    return $steps
+}
+
+test constraint-judge-1 {a bracket stopped within 0.25 ps gives the least passing offset} -body {
+    set v [strand::constraint::judge stand-in [result [bisect -1500 1500 0.25]] 0.25e-12]
+    list [expr {$v * 1e3 >= 37.3}] [expr {$v * 1e3 - 37.3 <= 0.25}]
+} -result {1 1}
+
+test constraint-judge-2 {a bracket 0.3 ps wide fails the 0.25 ps search} -body {
+    strand::constraint::judge stand-in [result {{1 37.6} {0 -1500} {0 37.3}}] 0.25e-12
+} -returnCodes error -match glob -result {*bracket stopped 0.3 ps wide*}
+
+test constraint-judge-3 {ends that do not bracket fail, naming both ends} -body {
+    strand::constraint::judge stand-in [result {{1 200} {1 -200} {1 1500} {1 -1500}} 0] 0.25e-12
+} -returnCodes error -match glob -result {*do not pass and fail (pass at 200 ps, pass at -200 ps, pass at 1500 ps, pass at -1500 ps)*}
+
+test constraint-judge-4 {a pass below a failure is reported, not hidden} -body {
+    # Passes from 37.3 ps but fails again from 500 to 700 ps, so the near bracket's upper end
+    # fails, the widened bracket passes at 1.5 ns, and the bisection converges near 37.3 ps.
+    strand::constraint::judge stand-in [result [bisect -200 600 0.25 {$t >= 37.3 && ($t < 500 || $t >= 700)}]] 0.25e-12
+} -returnCodes error -match glob -result {*not monotone*}
+
+test constraint-judge-5 {a written value with no passing step at it fails} -body {
+    set r [result [bisect -1500 1500 0.25]]
+    dict set r value [expr {[dict get $r value] + 0.05e-12}]
+    strand::constraint::judge stand-in $r 0.25e-12
+} -returnCodes error -match glob -result {*no step passed at the written value*}
+
+test constraint-judge-6 {a missing result key fails} -body {
+    strand::constraint::judge stand-in [dict remove [result [bisect -1500 1500 0.25]] lo] 0.25e-12
+} -returnCodes error -match glob -result {*has no lo*}
+
+# step lines
+
+test constraint-parse-1 {P and F lines parse into steps, F with or without a delay, and survive the cache} -body {
+    set out "R j0 ref = 1.6e-10\nP j0 0 = 1.5e-9 1.68e-10\nF j0 1 = -1.5e-9\nF j0 2 = 3.5e-11 1.9e-10\nR j0 bracket = 1\nR j0 value = 1.5e-9\nR j0 lo = 3.5e-11"
+    set r [strand::runner::parse $out [dict create j0 {ref bracket value lo}] 0 0 1]
+    set key [string repeat 0 63]1
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] strand_constraint_cache_[pid]]
+    set ::env(STRAND_CACHE) $dir
+    strand::runner::cache_put $key $r
+    set again [strand::runner::parse [strand::runner::cache_get $key] [dict create j0 {ref bracket value lo}] 0 0 1]
+    unset ::env(STRAND_CACHE)
+    file delete -force $dir
+    list [dict get $r j0 steps] [expr {$again eq $r}]
+} -result {{{0 1 1.5e-9 1.68e-10} {1 0 -1.5e-9 {}} {2 0 3.5e-11 1.9e-10}} 1}
+
+test constraint-parse-2 {a step line outside a constraint deck fails} -body {
+    strand::runner::parse "P j0 0 = 1e-9 1e-10\nR j0 ref = 1" [dict create j0 ref] 0 0 0
+} -returnCodes error -match glob -result {*unexpected output: P j0*}
+
+test constraint-parse-3 {a passing step without its delay, a step out of order and a job without steps fail} -body {
+    set jobs [dict create j0 ref]
+    list [catch {strand::runner::parse "P j0 0 = 1e-9\nR j0 ref = 1" $jobs 0 0 1} a] $a \
+        [catch {strand::runner::parse "F j0 1 = 1e-9\nR j0 ref = 1" $jobs 0 0 1} b] $b \
+        [catch {strand::runner::parse "R j0 ref = 1" $jobs 0 0 1} c] $c
+} -result {1 {line 1: job j0: passing step 0 has no delay} 1 {line 1: job j0: step 1 follows 0 steps} 1 {job j0: no search step}}
+
+# interpolation
+
+test constraint-interp-1 {a constraint table interpolates bilinearly off the grid and in the last interval} -body {
+    set i1 {0.01 0.1 0.5}; set i2 {0.01 0.2 1.0}
+    set t {{1 2 4} {3 5 9} {6 10 17}}
+    # off the grid in both axes, first intervals: u = 0.5, v = 0.5
+    set a [strand::constraint::interpolate $i1 $i2 $t 0.055 0.105]
+    # last interval of both: u = 0.25, v = 0.75
+    set b [strand::constraint::interpolate $i1 $i2 $t 0.2 0.8]
+    list $a $b
+} -result {2.75 9.8125}
+
+test constraint-interp-2 {a one-axis table interpolates linearly, in the last interval too} -body {
+    set i1 {0.01 0.1 0.5 1.5}
+    set t {{0.1} {0.2} {0.5} {0.9}}
+    list [strand::constraint::interpolate $i1 {} $t 0.055 {}] [strand::constraint::interpolate $i1 {} $t 1.25 {}]
+} -result {0.15 0.8}
+
+# chains
+
+proc flop {cell} {
+    global corner
+    return [lindex [strand::flow::sequential_records $corner] [expr {$cell eq "sdfxtp_1" ? 0 : 1}]]
+}
+
+test constraint-chains-1 {dfxtp_1: setup and hold of D each edge, and the pulse widths of each Q edge at both clock levels} -body {
+    set rec [flop dfxtp_1]
+    lmap c [strand::constraint::chains $rec] {
+        list [dict get $c type] [dict get $c pin] [dict get $c kind] [dict get $c captured] [dict get $c level] [dict get $c stored]
+    }
+} -result {{setup_rising D rise_constraint 1 0 0} {setup_rising D fall_constraint 0 0 1} {hold_rising D rise_constraint 0 0 1} {hold_rising D fall_constraint 1 0 0} {min_pulse_width CLK rise_constraint 1 0 0} {min_pulse_width CLK rise_constraint 0 0 1} {min_pulse_width CLK fall_constraint 1 1 0} {min_pulse_width CLK fall_constraint 0 1 1}}
+
+test constraint-chains-2 {sdfxtp_1: SCE's chains take the states with D and SCD apart} -body {
+    set rec [flop sdfxtp_1]
+    lmap c [strand::constraint::chains $rec] {
+        if {[dict get $c pin] ne "SCE" || [dict get $c type] ne "setup_rising"} continue
+        list [dict get $c kind] [dict get $c side] [dict get $c captured]
+    }
+} -result {{rise_constraint {D 0 SCD 1} 1} {rise_constraint {D 1 SCD 0} 0} {fall_constraint {D 0 SCD 1} 0} {fall_constraint {D 1 SCD 0} 1}}
+
+# the deck on dfxtp_1 at one point
+
+proc setup_chain {} {
+    set rec [flop dfxtp_1]
+    return [list $rec [lindex [strand::constraint::chains $rec] 0]]
+}
+
+proc setup_value {} {
+    global corner
+    lassign [setup_chain] rec chain
+    set d [strand::constraint::deck $rec $corner $chain [list [dict create point {0.05 0.1} centre "" res 0.25e-12]] "test setup"]
+    set r [lindex [strand::runner::run [list $d] -label test] 0]
+    return [list $d $r [strand::constraint::judge "test setup" [dict get $r j0] 0.25e-12]]
+}
+
+test constraint-deck-1 {dfxtp_1 setup of D rising: the written value captures within the pushout, 1 ps short fails} -body {
+    lassign [setup_chain] rec chain
+    lassign [setup_value] d r v
+    set sw [strand::constraint::sweep_deck $rec $corner $chain {0.05 0.1} [list [expr {$v * 1e-9}] [expr {$v * 1e-9 - 1e-12}]] "test check"]
+    set s [lindex [strand::runner::run [list $sw] -label test] 0]
+    set st [dict get $s s steps]
+    list [lindex $st 0 1] [expr {[lindex $st 0 3] <= 1.10 * [dict get $s s ref]}] [lindex $st 1 1]
+} -result {1 1 0}
+
+test constraint-deck-2 {the failing end and failing steps parse whole and are cached} -body {
+    lassign [setup_value] d r v
+    set key [strand::runner::sha256 [strand::runner::keyed [dict get $d text]]]
+    set cached [strand::runner::parse [strand::runner::cache_get $key] [dict get $d jobs] 0 0 1]
+    set fails [llength [lmap st [dict get $r j0 steps] {expr {[lindex $st 1] ? [continue] : $st}}]]
+    list [expr {$fails >= 2}] [expr {[lindex [dict get $r j0 steps] 1 1] == 0}] [expr {$cached eq $r}]
+} -result {1 1 1}
+
+test constraint-deck-3 {a step that captures but whose delay measurement fails still fails the deck} -body {
+    lassign [setup_value] d r v
+    # The delay's target is put above VDD, so the measurement fails on a capture.
+    set text [string map {"targ v(q) val=0.9 rise=1" "targ v(q) val=2.5 rise=1"} [dict get $d text]]
+    strand::runner::run [list [dict replace $d text $text]] -label test -nocache 1
+} -returnCodes error -match glob -result {*failed*}
+
+# A plain sweep of the data offset in 2 ps steps in a deck of its own, 20 ps either side of the
+# search's value. A swapped edge or a factor of 2 puts its first pass far from the value.
+test constraint-deck-4 {a sweep in 2 ps steps first passes within 2 ps of the search's setup} -body {
+    lassign [setup_chain] rec chain
+    lassign [setup_value] d r v
+    set offsets {}
+    for {set k -10} {$k <= 10} {incr k} { lappend offsets [expr {$v * 1e-9 + $k * 2e-12}] }
+    set sw [strand::constraint::sweep_deck $rec $corner $chain {0.05 0.1} $offsets "test sweep"]
+    set s [lindex [strand::runner::run [list $sw] -label test] 0]
+    set first ""
+    foreach st [dict get $s s steps] { if {[lindex $st 1]} { set first [lindex $st 2]; break } }
+    list [expr {$first ne ""}] [expr {abs($first - $v * 1e-9) <= 2e-12}] [expr {abs([dict get $s s ref] - [dict get $r j0 ref]) < 1e-15}]
+} -result {1 1 1}
+
+test constraint-deck-5 {a clock pulse narrower than its ramp runs as a triangle, and fails at 20 ps} -body {
+    set rec [flop dfxtp_1]
+    set chain [lindex [strand::constraint::chains $rec] 4]
+    set sw [strand::constraint::sweep_deck $rec $corner $chain {0.3 {}} {20e-12} "test narrow pulse"]
+    set s [lindex [strand::runner::run [list $sw] -label test] 0]
+    list [dict get $chain type] [lindex [dict get $s s steps] 0 1]
+} -result {min_pulse_width 0}
+
+# At tt_100C_1v80 a probe of dfxtp_1's hold of D falling, at a CLK transition of 0.196 ns and a
+# D transition of 0.053 ns, stopped 25 ps high when its stay check started where Q first reached
+# the band and so read the band's edge itself.
+test constraint-deck-6 {a probe search agrees with a 2 ps sweep where the stay check once misread the band's edge} -body {
+    set c100 [strand::corner::load tt_100C_1v80]
+    set rec [lindex [strand::flow::sequential_records $c100] 1]
+    set chain [lindex [strand::constraint::chains $rec] 3]
+    set x1 [expr {(0.16772186856171953 + 0.22501641004750262) / 2}]
+    set x2 0.05313292845913055
+    set d [strand::constraint::deck $rec $c100 $chain [list [dict create point [list $x1 $x2] centre -1.865e-11 res 1e-12]] "test probe"]
+    set r [lindex [strand::runner::run [list $d] -label test] 0]
+    set v [strand::constraint::judge "test probe" [dict get $r j0] 1e-12]
+    set offsets {}
+    for {set k -12} {$k <= 12} {incr k} { lappend offsets [expr {$v * 1e-9 + $k * 2e-12}] }
+    set sw [strand::constraint::sweep_deck $rec $c100 $chain [list $x1 $x2] $offsets "test probe sweep"]
+    set s [lindex [strand::runner::run [list $sw] -label test] 0]
+    set first ""
+    foreach st [dict get $s s steps] { if {[lindex $st 1]} { set first [lindex $st 2]; break } }
+    set late [lmap st [dict get $s s steps] {expr {[lindex $st 1] || [lindex $st 2] < $first ? [continue] : [lindex $st 2]}}]
+    list [dict get $chain type] [dict get $chain kind] [expr {abs($first - $v * 1e-9) <= 2e-12}] $late
+} -result {hold_rising fall_constraint 1 {}}
+
+cleanupTests

@@ -41,8 +41,8 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 
 | file | cells | made by |
 |---|---|---|
-| `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells | `make lib` |
-| `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells | `make lib CORNER=tt_100C_1v80` |
+| `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells and dfxtp_1 | `make lib` |
+| `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells and dfxtp_1 | `make lib CORNER=tt_100C_1v80` |
 | `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
 | `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make reduce`, then `make lib NETLIST=reduced` |
 | `liberty/rc/tt_100C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make lib NETLIST=reduced CORNER=tt_100C_1v80` |
@@ -70,17 +70,26 @@ under `tool:` rows, and the locked `[[goal]]` of each corner (`signoff/hd_rc.lim
 ## Flip-flops
 
 sdfxtp_1, the scan flip-flop, and dfxtp_1, the flip-flop that Yosys's `dfflibmap` takes, are
-recognised from their transistors by `bin/strand-scout sequential`. A loop of channel-connected
-components marks a cell as sequential, and one deck of transient sequences finds its clock, the
-clock edge, `next_state` over the data inputs and `IQ`, each output as `IQ` or `IQ_N`, and the
-internal nodes that hold the stored value at each clock level. The arcs follow from `next_state`
-with the side states under which it depends on each data input. Leakage is measured in every
-state of the inputs and the stored value, each a `.op` with `.nodeset` on the storage nodes, and
-pin capacitance by charge in every side state and stored value. A latch, an asynchronous pin or
-a cell with no clock or two clocks stops with the sequence and phase that show it. The
-`function` and `arcs` benches of the plain configuration prove the recognised `ff` group equal to
-the shipped one and compare the arc sets. Their timing tables are not measured yet, so neither
-cell is in a library, and `signoff/pending` says what is missing.
+recognised from their transistors, and dfxtp_1 is in both plain libraries. A loop of
+channel-connected components marks a cell as sequential, and one deck of transient sequences
+finds its clock, the clock edge, `next_state` over the data inputs and `IQ`, each output as `IQ`
+or `IQ_N`, and the internal nodes that hold the stored value at each clock level. The arcs
+follow from `next_state` with the side states under which it depends on each data input. Leakage
+is measured in every state of the inputs and the stored value, each a `.op` with `.nodeset` on
+the storage nodes, and pin capacitance by charge in every side state and stored value. A latch,
+an asynchronous pin or a cell with no clock or two clocks stops with the sequence and phase that
+show it. `bin/strand-scout sequential` runs this first round alone.
+
+The library run then measures CLK to Q as a delay arc (`rising_edge`, `non_unate`), each entry the
+slowest over the data vectors that give that Q edge, and searches setup, hold and the clock's
+minimum pulse width by bisection inside ngspice. A search step passes when Q captures the
+next state with at most 10% more delay than with the data settled long before, and stays there
+to the end of its window. Each written constraint is the largest over the input's side states,
+on a grid of clock transition by data transition that starts at 4 by 4 and grows to at most 8
+a side where a probe between the points misses. A table that still misses at 8 points is left
+out and listed with its error. The writer gives a scan flip-flop a `test_cell` that names its
+scan-in and scan-enable pins. sdfxtp_1's constraint searches have not run to the end, so it is in
+no library yet, and `signoff/pending` says what is missing.
 
 A cell whose measurement fails is left out of the library with its error printed. The run goes
 on, writes the other cells and exits non-zero naming every cell left out.

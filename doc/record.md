@@ -166,6 +166,26 @@ The clock is the one input for which every move of the outputs falls at one kind
 | `storage` | clock level, then stored value, then a dict from node to level: the internal driven nodes whose level at that clock level is set by the stored value alone |
 | `seq_arcs` | a list of dicts `type related pin sense states`. `type` is `rising_edge` (or `falling_edge`) from the clock to each output, `non_unate`, whose `states` are dicts `data stored` for each vector that moves the stored value (`rise_states` and `fall_states` split them by the output's edge); `setup_rising` and `hold_rising` on each data input, sense `-`, whose `states` are the vectors of the other data inputs under which `next_state` depends on it; and `min_pulse_width` on the clock, with the states of the clock edge. `arcs` and `three_state_arcs` are empty. |
 
+## Clock arcs and constraints of a flip-flop (`timing.tcl`, `constraint.tcl`)
+
+The timing stage gives a flip-flop the keys of a combinational cell (`max_capacitance`, `drive`,
+`groups`, `tables`, `probes`, `left_out`). Its one table a group has `type` `rising_edge` and no
+`when`, each entry the largest over the data vectors that give that output edge, each measured
+by one transient from the operating point with the stored value held by `.nodeset`.
+
+The constraint stage adds these keys.
+
+| key | meaning |
+|---|---|
+| `constraint_tables` | a list of dicts `type pin related index_1 index_2 rise_constraint fall_constraint`, one per data input and `setup_rising` or `hold_rising`, and one `min_pulse_width` on the clock. `index_1` is the clock's transition and `index_2` the data input's (ns), empty for the pulse width, whose tables are columns of one value a row. Each entry is the largest over the side states of the arc, in ns. `rise_constraint` is the data input rising, or the high pulse; `fall_constraint` the data input falling, or the low pulse. |
+| `constraint_groups` | per table: the final indices, `refine_worst_share` and `worst_at` of the last probes, `full`, the slowest side state per kind and the probe points |
+| `constraint_left_out` | dicts `what reason` for each table whose axes reached 8 points while a probe still missed by more than the bound; the writer leaves that group out |
+
+A search is one job of `decks/constraint_tran.sp`. Its step lines are `P JOB STEP = OFFSET DELAY`
+where the flip-flop captured within the pushout and `F JOB STEP = OFFSET ?DELAY?` where it did
+not, and its results `ref` (the delay with the data settled), `bracket` (1 where the ends passed
+and failed), `value` (the least passing offset) and `lo` (the greatest failing one below it).
+
 ## Leakage (`leakage.tcl`)
 
 | key | meaning |

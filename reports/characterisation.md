@@ -1,7 +1,7 @@
 # Characterisation of the plain libraries
 
-The plain libraries hold a2111oi_1, mux2i_2, fa_1, o2bb2ai_4, ebufn_4 and the support cells
-inv_1, nand2_1 and buf_1, characterised from the kit's plain SPICE netlists with the models of
+The plain libraries hold a2111oi_1, mux2i_2, fa_1, o2bb2ai_4, ebufn_4, the support cells
+inv_1, nand2_1 and buf_1, and the flip-flop dfxtp_1, characterised from the kit's plain SPICE netlists with the models of
 `libs.tech/combined/sky130.lib.spice`, section `tt`, in ngspice 45 at 1.8 V.
 
 | library | corner | command |
@@ -153,8 +153,7 @@ again, and its 212 jobs then run with doubled windows, which the cache holds.
 ## Flip-flops
 
 sdfxtp_1 and dfxtp_1 are recognised from the kit's plain netlists by `bin/strand-scout
-sequential` and are in no library yet. Their first round gives the figures below at
-tt_025C_1v80.
+sequential`. Their first round gives the figures below at tt_025C_1v80.
 
 | figure | sdfxtp_1 | dfxtp_1 |
 |---|---|---|
@@ -190,6 +189,61 @@ The plain tt_025C_1v80 library rebuilt with this change and an empty cache (`STR
 bin/strand-scout lib -out <file>`, 167 decks, 4,358 core-seconds) is byte-identical to the
 committed one. The tt_100C_1v80 and rc libraries were not rebuilt whole; CI rebuilds their
 samples.
+
+## Clock arcs and constraints of dfxtp_1
+
+dfxtp_1 is in both plain libraries. Its tables come from these runs, each `STRAND_JOBS=3
+tclsh bin/strand-scout lib -corner C -cells "<the default cells> dfxtp_1" -out <file>` on the
+tree of the commit that adds them, with the combinational cells and dfxtp_1's first round and
+CLK-to-Q served from the cache of earlier runs and its constraint searches run afresh. Two
+such runs, one a corner, shared the 8-core machine.
+
+| figure | tt_025C_1v80 | tt_100C_1v80 |
+|---|---|---|
+| CLK to Q grid (CLK transition by Q load) | 8 x 7, worst probe 0.30 of the bound | 7 x 7, worst probe 0.39 of the bound |
+| Q max_capacitance (pF) | 0.1424 | 0.1531 |
+| setup and hold of D, grid (CLK by D transition) | 8 x 8 each, worst probe 0.98 of the bound | 8 x 8 each, worst probe 0.98 of the bound |
+| min_pulse_width of CLK, grid | 6 points, worst probe 0.11 of the bound | 7 points, worst probe 0.04 of the bound |
+| constraint searches: decks, searches | 42, 1,130 | 42, 1,138 |
+| constraint core-seconds, wall | 3,162, 1,462 s | 3,120, 1,466 s |
+
+Every search stopped with its bracket at most 0.25 ps wide (1 ps for a probe), a step
+passing at the written value and one failing below it, as the stage checks. Nothing was left
+out. The budget of section 10 of the architecture names sdfxtp_1 alone, 12 minutes at one
+corner on 8 cores; dfxtp_1, with one data input, took 3,162 core-seconds at 25 C, 6.6 minutes
+of 8 cores.
+
+Against the shipped tables, each of our index points with the shipped table interpolated there
+(`strand::report::flop_tables`, run on the committed libraries):
+
+| corner | pin | table | points | median | largest |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | Q | rising_edge cell_rise, shipped over ours | 56 | 1.44 | 1.82 |
+| tt_025C_1v80 | Q | rising_edge cell_fall, shipped over ours | 56 | 1.63 | 1.98 |
+| tt_025C_1v80 | D | setup_rising rise_constraint, shipped less ours | 64 | +11.9 ps | 109.3 ps |
+| tt_025C_1v80 | D | setup_rising fall_constraint, shipped less ours | 64 | +19.3 ps | 106.5 ps |
+| tt_025C_1v80 | D | hold_rising rise_constraint, shipped less ours | 64 | -2.0 ps | 107.0 ps |
+| tt_025C_1v80 | D | hold_rising fall_constraint, shipped less ours | 64 | -0.8 ps | 116.5 ps |
+| tt_025C_1v80 | CLK | min_pulse_width rise_constraint, shipped less ours | 6 | +256.5 ps | 2,284.5 ps |
+| tt_025C_1v80 | CLK | min_pulse_width fall_constraint, shipped less ours | 6 | +214.6 ps | 1,843.2 ps |
+| tt_100C_1v80 | Q | rising_edge cell_rise, shipped over ours | 49 | 1.44 | 1.84 |
+| tt_100C_1v80 | Q | rising_edge cell_fall, shipped over ours | 49 | 1.62 | 1.99 |
+| tt_100C_1v80 | D | setup_rising rise_constraint, shipped less ours | 64 | +12.5 ps | 108.1 ps |
+| tt_100C_1v80 | D | setup_rising fall_constraint, shipped less ours | 64 | +14.6 ps | 105.6 ps |
+| tt_100C_1v80 | D | hold_rising rise_constraint, shipped less ours | 64 | -2.9 ps | 99.0 ps |
+| tt_100C_1v80 | D | hold_rising fall_constraint, shipped less ours | 64 | +3.4 ps | 114.4 ps |
+| tt_100C_1v80 | CLK | min_pulse_width rise_constraint, shipped less ours | 7 | +321.7 ps | 2,295.3 ps |
+| tt_100C_1v80 | CLK | min_pulse_width fall_constraint, shipped less ours | 7 | +280.1 ps | 1,981.9 ps |
+
+The shipped CLK-to-Q delays are 1.4 to 2.0 times ours on the kit's plain netlist, which holds
+no wiring capacitance; the test that bounds them at 1.5 times stands as a listed miss
+(`timing-clock-2`). Setup and hold agree with the shipped tables within about 20 ps at the
+median. The shipped pulse widths are far longer than ours, up to 2.3 ns at the slowest clock,
+where ours is the least width at which Q still captures within the pushout.
+
+sdfxtp_1 is in no library. Its first runs of this change measured its searches with a stay
+check that misread Q at the band's edge (DR-54), and their tables were not written; the searches
+with the fix have not run at either corner.
 
 ## CI on two cores
 
