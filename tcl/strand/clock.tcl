@@ -85,42 +85,12 @@ proc strand::timing::clock_deck {corner rec which label joblines} {
 # STATE reaches default_max_transition at the least slew. Each state bisects alone, since the
 # two directions need different stored values and so different decks.
 proc strand::timing::seq_maxcap_job {rec corner job pin state} {
-    variable step_share; variable delay_floor; variable settle_floor; variable drive; variable window; variable gain
-    variable cap_lo; variable cap_hi; variable cap_steps; variable min_slew
-    set th [thresholds $corner]
-    set vdd [dict get $corner vdd]
     set clock [dict get $rec clock]
-    set ci [node $clock]; set on [node $pin]
     lassign [clock_edge $rec $corner] before from to
-    set R [ramp $corner $min_slew]
-    set target [expr {[dict get $corner header default_max_transition] * 1e-9 * [dict get $th derate]}]
-    if {[lindex [levels $rec $pin $state] 1]} {
-        set m "trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
-    } else {
-        set m "trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
-    }
+    set edges [list $from $to [expr {[lindex [levels $rec $pin $state] 1] ? "rise" : "fall"}]]
     set lines [side_alters $rec $corner [dict get $state data] $clock]
-    lappend lines "let lo = ln([num [expr {$cap_lo * 1e-12}]])" "let hi = ln([num [expr {$cap_hi * 1e-12}]])" \
-        "let tlo = 0" "let thi = 0" "let k = 0" \
-        "while k < $cap_steps" \
-        "  let cm = exp((lo + hi) / 2)" \
-        "  let w = [num $window] * ([num $settle_floor] + [num $drive] * cm)" \
-        "  let t1 = 20e-12 + [num $R]" "  let tstop = t1 + w" \
-        "  let h = [num $step_share] * ([num $delay_floor] + [num $drive] * cm + [num [expr {$R / $gain}]])" \
-        "  alter cload = \$&cm" \
-        "  alter @vi_$ci\[pwl\] = \[ 0 $from 20e-12 $from \$&t1 $to \]" \
-        "  tran \$&h \$&tstop 0 \$&h" \
-        "  meas tran s1 $m" \
-        "  set s1 = \"\$&s1\"" \
-        "  destroy all" \
-        "  let s = \$s1" \
-        "  if s > [num $target]" "    let hi = (lo + hi) / 2" "    let thi = s" \
-        "  else" "    let lo = (lo + hi) / 2" "    let tlo = s" "  end" \
-        "  let k = k + 1" \
-        "end" \
-        "let clo = exp(lo)" "let chi = exp(hi)"
-    set names {clo chi tlo thi}
-    foreach n $names { lappend lines "echo \"R $job $n = \$&$n\"" }
+    lassign [bisection $corner $job [node $clock] [node $pin] $edges] bisect names
+    lappend lines {*}$bisect
     return [list $lines $names]
 }
 
@@ -169,13 +139,7 @@ proc strand::timing::seq_maxcap_collect {corner built res} {
         foreach i $chunk {
             lassign [lindex $specs $i] cell pin state
             set what "$cell $pin after the clock edge at [state_when $state]"
-            set m [dict get $r s$i]
-            set tlo [dict get $m tlo]; set thi [dict get $m thi]
-            if {$thi == 0} { cell_error $cell "timing: $what: the transition stays below default_max_transition up to the bracket's top load" }
-            if {$tlo == 0} { cell_error $cell "timing: $what: the transition exceeds default_max_transition at the bracket's least load" }
-            set clo [dict get $m clo]; set chi [dict get $m chi]
-            set c [expr {$clo + ($chi - $clo) * ($target - $tlo) / ($thi - $tlo)}]
-            dict set out $cell $pin $state [expr {$c * 1e12}]
+            dict set out $cell $pin $state [bracket_load $cell $what $target [dict get $r s$i]]
         }
     }
     return $out

@@ -369,46 +369,75 @@ proc strand::timing::arc_judge {corner p m} {
 
 # max_capacitance
 
-# Bisect inside ngspice for the load at which the slower output transition reaches
-# default_max_transition at the least slew. The job prints the last bracket and the transitions
-# at its ends.
-proc strand::timing::maxcap_job {rec corner job arc} {
+# Control lines that bisect inside ngspice for the load at which the slowest of EDGES reaches
+# default_max_transition at the least slew. EDGES holds {from to dir} triples, each a ramp of
+# the input node INPUT from FROM to TO volts that moves the output node OUTPUT in DIR, rise or
+# fall. The job prints the last bracket and the transitions at its ends. Returns {lines names}.
+proc strand::timing::bisection {corner job input output edges} {
     variable step_share; variable delay_floor; variable settle_floor; variable drive; variable window; variable gain
     variable cap_lo; variable cap_hi; variable cap_steps; variable min_slew
     set th [thresholds $corner]
     set vdd [dict get $corner vdd]
-    set x [dict get $arc related]; set o [dict get $arc pin]
-    set xi [node $x]; set on [node $o]
     set R [ramp $corner $min_slew]
     set target [expr {[dict get $corner header default_max_transition] * 1e-9 * [dict get $th derate]}]
-    set first [outval $rec $o [dict get $arc state] $x 1]
-    set fall "trig v($on) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($on) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"
-    set rise "trig v($on) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($on) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1"
-    set lines [side_alters $rec $corner [dict get $arc state] $x]
-    lappend lines "let lo = ln([num [expr {$cap_lo * 1e-12}]])" "let hi = ln([num [expr {$cap_hi * 1e-12}]])" \
+    set measure [dict create \
+        rise "trig v($output) val=[num [expr {[dict get $th lo_rise] * $vdd}]] rise=1 targ v($output) val=[num [expr {[dict get $th hi_rise] * $vdd}]] rise=1" \
+        fall "trig v($output) val=[num [expr {[dict get $th hi_fall] * $vdd}]] fall=1 targ v($output) val=[num [expr {[dict get $th lo_fall] * $vdd}]] fall=1"]
+    set lines [list "let lo = ln([num [expr {$cap_lo * 1e-12}]])" "let hi = ln([num [expr {$cap_hi * 1e-12}]])" \
         "let tlo = 0" "let thi = 0" "let k = 0" \
         "while k < $cap_steps" \
         "  let cm = exp((lo + hi) / 2)" \
         "  let w = [num $window] * ([num $settle_floor] + [num $drive] * cm)" \
         "  let t1 = 20e-12 + [num $R]" "  let tstop = t1 + w" \
         "  let h = [num $step_share] * ([num $delay_floor] + [num $drive] * cm + [num [expr {$R / $gain}]])" \
-        "  alter cload = \$&cm"
-    foreach {from to m} [list 0 $vdd [expr {$first ? $rise : $fall}] $vdd 0 [expr {$first ? $fall : $rise}]] {
-        lappend lines "  alter @vi_$xi\[pwl\] = \[ 0 $from 20e-12 $from \$&t1 $to \]" \
+        "  alter cload = \$&cm"]
+
+    # one transient an edge
+    set count 0
+    foreach {from to dir} $edges {
+        incr count
+        lappend lines "  alter @vi_$input\[pwl\] = \[ 0 $from 20e-12 $from \$&t1 $to \]" \
             "  tran \$&h \$&tstop 0 \$&h" \
-            "  meas tran s1 $m" \
-            "  set s[expr {$from == 0 ? 1 : 2}] = \"\$&s1\"" \
+            "  meas tran s1 [dict get $measure $dir]" \
+            "  set s$count = \"\$&s1\"" \
             "  destroy all"
     }
+
+    # halve the bracket at the slowest edge
+    lappend lines "  let s = \$s1"
+    for {set i 2} {$i <= $count} {incr i} { lappend lines "  if \$s$i > s" "    let s = \$s$i" "  end" }
     lappend lines \
-        "  let s = \$s1" "  if \$s2 > s" "    let s = \$s2" "  end" \
         "  if s > [num $target]" "    let hi = (lo + hi) / 2" "    let thi = s" \
         "  else" "    let lo = (lo + hi) / 2" "    let tlo = s" "  end" \
         "  let k = k + 1" \
         "end" \
         "let clo = exp(lo)" "let chi = exp(hi)"
     set names {clo chi tlo thi}
-    foreach n $names { lappend lines "echo \"R $job $n = \$&$n\"" }
+    foreach name $names { lappend lines "echo \"R $job $name = \$&$name\"" }
+    return [list $lines $names]
+}
+
+# The load (pF) at which the transition reaches TARGET (s), interpolated in the last bracket M
+# of a bisection. WHAT names the output where the bracket does not hold that transition.
+proc strand::timing::bracket_load {cell what target m} {
+    set tlo [dict get $m tlo]; set thi [dict get $m thi]
+    if {$thi == 0} { cell_error $cell "timing: $what: the output transition stays below default_max_transition up to the bracket's top load" }
+    if {$tlo == 0} { cell_error $cell "timing: $what: the output transition exceeds default_max_transition at the bracket's least load" }
+    set clo [dict get $m clo]; set chi [dict get $m chi]
+    set c [expr {$clo + ($chi - $clo) * ($target - $tlo) / ($thi - $tlo)}]
+    return [expr {$c * 1e12}]
+}
+
+# Bisect for the load at which the slower output transition of an arc, over both edges of its
+# related pin, reaches default_max_transition.
+proc strand::timing::maxcap_job {rec corner job arc} {
+    set vdd [dict get $corner vdd]
+    set x [dict get $arc related]; set o [dict get $arc pin]
+    set first [outval $rec $o [dict get $arc state] $x 1]
+    set edges [list 0 $vdd [expr {$first ? "rise" : "fall"}] $vdd 0 [expr {$first ? "fall" : "rise"}]]
+    set lines [side_alters $rec $corner [dict get $arc state] $x]
+    lassign [bisection $corner $job [node $x] [node $o] $edges] bisect names
+    lappend lines {*}$bisect
     return [list $lines $names]
 }
 
@@ -420,7 +449,6 @@ proc strand::timing::max_capacitance {recs corner} {
 
 proc strand::timing::maxcap_decks {recs corner} {
     set decks {}; set items {}
-    set target [expr {[dict get $corner header default_max_transition] * [dict get [thresholds $corner] derate] * 1e-9}]
     set byout [dict create]
     set recof [dict create]
     set weights [dict create]
@@ -458,13 +486,7 @@ proc strand::timing::maxcap_collect {corner built res} {
     foreach item $items r $res {
         lassign $item cell chunk
         foreach a $chunk {
-            set m [dict get $r a$a]
-            set tlo [dict get $m tlo]; set thi [dict get $m thi]
-            if {$thi == 0} { cell_error $cell "timing: $cell arc $a: the output transition stays below default_max_transition up to the bracket's top load" }
-            if {$tlo == 0} { cell_error $cell "timing: $cell arc $a: the output transition exceeds default_max_transition at the bracket's least load" }
-            set clo [dict get $m clo]; set chi [dict get $m chi]
-            set c [expr {$clo + ($chi - $clo) * ($target - $tlo) / ($thi - $tlo)}]
-            dict set out $cell $a [expr {$c * 1e12}]
+            dict set out $cell $a [bracket_load $cell "$cell arc $a" $target [dict get $r a$a]]
         }
     }
     return $out
