@@ -166,7 +166,7 @@ The clock is the one input for which every move of the outputs falls at one kind
 | `storage` | clock level, then stored value, then a dict from node to level: the internal driven nodes whose level at that clock level is set by the stored value alone |
 | `seq_arcs` | a list of dicts `type related pin sense states`. `type` is `rising_edge` (or `falling_edge`) from the clock to each output, `non_unate`, whose `states` are dicts `data stored` for each vector that moves the stored value (`rise_states` and `fall_states` split them by the output's edge); `setup_rising` and `hold_rising` on each data input, sense `-`, whose `states` are the vectors of the other data inputs under which `next_state` depends on it; and `min_pulse_width` on the clock, with the states of the clock edge. `arcs` and `three_state_arcs` are empty. |
 
-## Clock arcs and constraints of a flip-flop (`timing.tcl`, `constraint.tcl`)
+## Clock arcs and constraints of a flip-flop (`clock.tcl`, `constraint.tcl`)
 
 The timing stage gives a flip-flop the keys of a combinational cell (`max_capacitance`, `drive`,
 `groups`, `tables`, `probes`, `left_out`). Its one table a group has `type` `rising_edge` and no
@@ -193,7 +193,16 @@ and failed), `value` (the least passing offset) and `lo` (the greatest failing o
 | `leakage` | a list of dicts `when value`, with the value in nW |
 | `cell_leakage_power` | the mean over the states, in nW |
 
-## Timing (`timing.tcl`)
+## Timing (`timing.tcl`, `pincap.tcl`, `clock.tcl`)
+
+`strand::timing::run RECS CORNER` adds the keys below to each record. The stage's procedures are
+all in the namespace `strand::timing`, in three files.
+
+| file | content |
+|---|---|
+| `timing.tcl` | the stage's run, the delay arcs of combinational cells and their `max_capacitance`, index refinement and the tables, and the deck and job helpers, the job runner and the `max_capacitance` bisection that the other two files also call |
+| `pincap.tcl` | pin capacitance, as the charge over a full swing of each input of a combinational cell or a flip-flop, or on an extraction from the first admittance moment `y1` of each input, and of each three-state output with its driver off |
+| `clock.tcl` | the clock-to-output arcs of a flip-flop, with the `max_capacitance` of its outputs after the clock edge, its groups, the clock-edge transients and the one table a group |
 
 | key | meaning |
 |---|---|
