@@ -238,7 +238,7 @@ proc arcdiff_stub {recs} {
     foreach name {::strand::flow::sequential_records ::strand::charlib::bench} {
         if {[info commands $name] ne "" && [info commands ${name}_saved] eq ""} { rename $name ${name}_saved }
     }
-    proc ::strand::flow::sequential_records {corner} [list return $recs]
+    proc ::strand::flow::sequential_records {cells corner} "return \[lmap rec [list $recs] {expr {\[dict get \$rec cell\] in \$cells ? \$rec : \[continue\]}}\]"
     proc ::strand::charlib::bench {args} {}
 }
 proc arcdiff_restore {} {

@@ -117,7 +117,7 @@ test constraint-interp-2 {a one-axis table interpolates linearly, in the last in
 
 proc flop {cell} {
     global corner
-    return [lindex [strand::flow::sequential_records $corner] [expr {$cell eq "sdfxtp_1" ? 0 : 1}]]
+    return [lindex [strand::flow::sequential_records [list sky130_fd_sc_hd__$cell] $corner] 0]
 }
 
 test constraint-chains-1 {dfxtp_1: setup and hold of D each edge, and the pulse widths of each Q edge at both clock levels} -body {
@@ -201,7 +201,7 @@ test constraint-deck-5 {a clock pulse narrower than its ramp runs as a triangle,
 # the band and so read the band's edge itself.
 test constraint-deck-6 {a probe search agrees with a 2 ps sweep where the stay check once misread the band's edge} -body {
     set c100 [strand::corner::load tt_100C_1v80]
-    set rec [lindex [strand::flow::sequential_records $c100] 1]
+    set rec [lindex [strand::flow::sequential_records {sky130_fd_sc_hd__dfxtp_1} $c100] 0]
     set chain [lindex [strand::constraint::chains $rec] 3]
     set x1 [expr {(0.16772186856171953 + 0.22501641004750262) / 2}]
     set x2 0.05313292845913055

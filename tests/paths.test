@@ -287,8 +287,9 @@ test paths-chain-4.7 {the chains of sta/ cross every cell of the library's list,
         lappend faults {*}$f
         lappend cells {*}$c
     }
-    # The flip-flops start and end paths and are crossed by none.
-    set lib [lmap c [toml_cells] {expr {$c in $strand::flow::sequential ? [continue] : $c}}]
+    # The sequential cells start and end paths and are crossed by none.
+    set spice [dict get [strand::corner::kit] spice]
+    set lib [lmap c [toml_cells] {expr {[dict exists [strand::ccc::build [strand::netlist::read $c $spice]] sequential] ? [continue] : $c}}]
     foreach c $lib { if {$c ni $cells} { lappend faults "$c of the library not crossed" } }
     foreach c $cells { if {$c ni $lib} { lappend faults "$c not in the library" } }
     set faults

@@ -173,12 +173,14 @@ proc printed {script} {
     return [list $r [split [string trimright $::captured \n] \n]]
 }
 
-# Stand in for the recognition with RECS, keeping any real sequential_records aside.
+# Stand in for the recognition with those of RECS that the caller asks for, keeping any real
+# sequential_records aside.
 proc seq_records_stub {recs} {
     if {[info commands ::strand::flow::sequential_records] ne "" && [info commands ::seq_saved_records] eq ""} {
         rename ::strand::flow::sequential_records ::seq_saved_records
     }
-    proc ::strand::flow::sequential_records {corner} "set ::seq_asked \[dict get \$corner name\]; return [list $recs]"
+    proc ::strand::flow::sequential_records {cells corner} "set ::seq_asked \[dict get \$corner name\]
+        return \[lmap rec [list $recs] {expr {\[dict get \$rec cell\] in \$cells ? \$rec : \[continue\]}}\]"
 }
 proc seq_records_restore {} {
     rename ::strand::flow::sequential_records {}

@@ -444,10 +444,7 @@ proc strand::bench::sequential {name libs} {
     set written {}
     foreach f $libs { lappend written {*}[dict keys [strand::proof::read_ours $f]] }
     set corner [strand::corner::load $sequential_corner]
-    set recs {}
-    foreach rec [strand::flow::sequential_records $corner] {
-        if {[dict get $rec cell] ni $written} { lappend recs $rec }
-    }
+    set recs [strand::flow::sequential_records [lmap c $strand::flow::brief {expr {$c in $written ? [continue] : $c}}] $corner]
     set names [lmap rec $recs {dict get $rec cell}]
     puts "sequential cells, recognised and not yet written: [expr {[llength $names] ? [join $names {, }] : "none"}]"
     if {[llength $recs] == 0} { return 0 }

@@ -933,7 +933,7 @@ proc strand::leakbench::section_sequential {corners} {
     foreach cname $corners {
         set corner [strand::corner::load $cname]
         set strand::flow::failed [dict create]
-        set recs [strand::flow::sequential_round $strand::flow::sequential $corner 0]
+        set recs [strand::flow::sequential_round [strand::flow::sequential_cells $strand::flow::brief] $corner 0]
         if {[dict size $strand::flow::failed] > 0} {
             error "leakbench: the first round of the flip-flops failed at $cname: [join [dict values $strand::flow::failed] {; }]"
         }

@@ -1,17 +1,18 @@
 namespace eval strand::flow {
-    # Yosys's abc maps nothing to a library without an inverter, and its mapper crashes on one
-    # without a buffer, so inv_1, nand2_1 and buf_1 go with the cells of the brief.
+    # The cells the libraries hold by default. Yosys's abc maps nothing to a library without an
+    # inverter, and its mapper crashes on one without a buffer, so inv_1, nand2_1 and buf_1 go
+    # with the cells of the brief.
     variable cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o2bb2ai_4
         sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__ebufn_4}
 
-    # Flip-flops, recognised from their storage loops. dfxtp_1 is the flip-flop that Yosys's
-    # dfflibmap takes, since next_state of sdfxtp_1 holds the scan multiplexer.
-    variable sequential {sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1}
+    # The plain libraries hold dfxtp_1 besides, the flip-flop that Yosys's dfflibmap takes.
+    # sdfxtp_1 joins them once its constraint searches have run to the end at both corners.
+    variable plain_extra {sky130_fd_sc_hd__dfxtp_1}
 
-    # The flip-flops that the plain libraries hold. sdfxtp_1 joins them once its constraint
-    # searches have run to the end at both corners.
-    variable library_flops {sky130_fd_sc_hd__dfxtp_1}
+    # Every cell of the brief. The benches judge those that no library holds yet from their
+    # records.
+    variable brief [concat $cells {sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1}]
 
     # The sample that CI rebuilds afresh. The sense faults rewrite mux2i_2 from its record.
     variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2}
@@ -72,22 +73,93 @@ proc strand::flow::fail {cell msg} {
     if {![dict exists $failed $cell]} { dict set failed $cell $msg }
 }
 
+# whether an error belongs to no cell
+proc strand::flow::setup {opts} {
+    return [expr {[lrange [dict get $opts -errorcode] 0 1] eq {STRAND SETUP}}]
+}
+
+# Evaluates BODY in the caller's loop over cells. An error leaves CELL out with its message and
+# goes on to the loop's next cell, but an error that belongs to no cell (a missing model file,
+# no ngspice) stops the run.
+proc strand::flow::guard {cell body} {
+    set code [catch {uplevel 1 $body} out opts]
+    if {$code == 1 && ![setup $opts]} {
+        fail $cell $out
+        return -code continue
+    }
+    dict incr opts -level
+    return -options $opts $out
+}
+
 # Runs STAGE on RECS and returns its records. A stage error that names cells (error code STRAND
-# CELLS) leaves those cells out and runs the stage again on the others; any other error stops
-# the flow. The rerun misses the cache wherever decks mix cells, since their split depends on
-# the set of cells.
+# CELLS) leaves those cells out and runs the stage again on the others. Any other error, but one
+# that belongs to no cell, runs the stage on each cell alone, so that it stays with its cell.
+# A rerun misses the cache wherever decks mix cells, since their split depends on the set of
+# cells.
 proc strand::flow::isolated {stage recs corner} {
     while {[llength $recs] > 0} {
         if {![catch {{*}$stage $recs $corner} out opts]} { return $out }
+        if {[setup $opts]} { return -options $opts $out }
         set code [dict get $opts -errorcode]
-        if {[lrange $code 0 1] ne {STRAND CELLS}} { return -options $opts $out }
-        set cells [lindex $code 2]
-        set kept [lmap rec $recs {expr {[dict exists $cells [dict get $rec cell]] ? [continue] : $rec}}]
-        if {[llength $kept] == [llength $recs]} { return -options $opts $out }
-        dict for {cell msg} $cells { fail $cell $msg }
-        set recs $kept
+        set kept $recs
+        if {[lrange $code 0 1] eq {STRAND CELLS}} {
+            set cells [lindex $code 2]
+            set kept [lmap rec $recs {expr {[dict exists $cells [dict get $rec cell]] ? [continue] : $rec}}]
+        }
+        if {[llength $kept] < [llength $recs]} {
+            foreach rec $recs {
+                set cell [dict get $rec cell]
+                if {[dict exists $cells $cell]} { fail $cell [dict get $cells $cell] }
+            }
+            set recs $kept
+            continue
+        }
+        if {[llength $recs] == 1} {
+            fail [dict get [lindex $recs 0] cell] $out
+            return {}
+        }
+        set out {}
+        foreach rec $recs { lappend out {*}[isolated $stage [list $rec] $corner] }
+        return $out
     }
     return {}
+}
+
+# Runs the deck builder BUILD on RECS and returns {recs built}. Where it fails on the whole list,
+# each record is tried alone, those that fail are left out with their error, and BUILD runs
+# again on the rest.
+proc strand::flow::sift {build recs corner} {
+    if {![catch {{*}$build $recs $corner} built opts]} { return [list $recs $built] }
+    if {[setup $opts]} { return -options $opts $built }
+    set kept {}
+    foreach rec $recs {
+        guard [dict get $rec cell] {
+            {*}$build [list $rec] $corner
+            lappend kept $rec
+        }
+    }
+    if {[llength $kept] == [llength $recs]} { error "flow: $build fails on [llength $recs] cells together and on none alone: $built" }
+    return [sift $build $kept $corner]
+}
+
+# Each cell's netlist and channel-connected components. A storage loop among the components
+# marks a sequential cell. A cell whose netlist cannot be read is left out.
+proc strand::flow::graphs {cells} {
+    set recs {}
+    foreach cell $cells {
+        guard $cell { lappend recs [strand::ccc::build [strand::netlist::read $cell [netfile $cell]]] }
+    }
+    return $recs
+}
+
+# the cells with a storage loop
+proc strand::flow::sequential_cells {cells} {
+    set out {}
+    foreach cell $cells {
+        set rec [strand::ccc::build [strand::netlist::read $cell [netfile $cell]]]
+        if {[dict exists $rec sequential]} { lappend out $cell }
+    }
+    return $out
 }
 
 # Netlist, CCC, logic and arcs of each cell, the logic decks of all cells at once. Only the
@@ -132,17 +204,26 @@ proc strand::flow::tristate {recs corner} {
     return $recs
 }
 
-# setup, hold and pulse width of the flip-flops
+# Setup, hold and pulse width of the sequential cells, each cell's searches in decks of their
+# own, so that a cell that fails leaves the others' results in place.
 proc strand::flow::constraints {recs corner} {
-    return [lmap rec $recs {expr {[dict exists $rec sequential] ? [strand::constraint::run $rec $corner] : $rec}}]
+    set out {}
+    foreach rec $recs {
+        if {![dict exists $rec sequential]} {
+            lappend out $rec
+            continue
+        }
+        guard [dict get $rec cell] { lappend out [strand::constraint::run $rec $corner] }
+    }
+    return $out
 }
 
-# The cells of a library of netlist KIND. The flip-flops are characterised on the kit's
-# netlists alone until their extractions exist.
+# The cells of a library of netlist KIND. dfxtp_1 is characterised on the kit's netlist alone
+# until its extraction exists.
 proc strand::flow::library_cells {kind} {
     variable cells
-    variable library_flops
-    if {$kind eq "plain"} { return [concat $cells $library_flops] }
+    variable plain_extra
+    if {$kind eq "plain"} { return [concat $cells $plain_extra] }
     return $cells
 }
 
@@ -159,22 +240,36 @@ proc strand::flow::write {corner recs file {target "make lib"}} {
         -generator "bin/strand-scout [lindex $target 1][expr {$strand::flow::netlist eq "plain" ? "" : " -netlist $strand::flow::netlist"}] ($target), corner [dict get $corner name]"
 }
 
-# The first round: logic, leakage and pin capacitance need only the netlist and its CCCs, so
-# their decks run together. A cell whose deck or figures fail is left out. With KEEP 0 the
-# records are not saved, for a caller that needs them without a library run.
+# The first round of CELLS, each by its kind: a cell with a storage loop takes the sequential
+# round, any other the combinational one. Returns the combinational records, then the
+# sequential. With KEEP 0 the records are not saved, for a caller that needs them without a
+# library run.
 proc strand::flow::first_round {cells corner {keep 1}} {
-    set recs {}
-    foreach cell $cells {
-        if {[catch {strand::ccc::build [strand::netlist::read $cell [netfile $cell]]} rec]} {
-            fail $cell $rec
-            continue
+    set recs [graphs $cells]
+    set combinational [lmap rec $recs {expr {[dict exists $rec sequential] ? [continue] : $rec}}]
+    set sequential [lmap rec $recs {expr {[dict exists $rec sequential] ? $rec : [continue]}}]
+    return [concat [combinational_round $combinational $corner $keep] [storage_round $sequential $corner $keep]]
+}
+
+# Logic, leakage and pin capacitance of combinational cells, which need only the netlist and
+# its CCCs, so their decks run together. A cell whose deck or figures fail is left out.
+proc strand::flow::combinational_round {recs corner keep} {
+    variable failed
+    if {[llength $recs] == 0} { return {} }
+    set built {}
+    foreach rec $recs {
+        guard [dict get $rec cell] {
+            lappend built [list $rec \
+                [dict replace [strand::logic::deck $rec $corner] cell [dict get $rec cell]] \
+                [dict replace [strand::leakage::deck $rec $corner] cell [dict get $rec cell]]]
         }
-        lappend recs $rec
     }
-    set gdecks [lmap rec $recs {dict replace [strand::logic::deck $rec $corner] cell [dict get $rec cell]}]
-    set ldecks [lmap rec $recs {dict replace [strand::leakage::deck $rec $corner] cell [dict get $rec cell]}]
     set pincap [expr {[from_views] ? "pincap_view" : "pincap"}]
-    set pbuilt [strand::timing::${pincap}_decks $recs $corner]
+    lassign [sift strand::timing::${pincap}_decks [lmap b $built {lindex $b 0}] $corner] recs pbuilt
+    set kept [lmap rec $recs {dict get $rec cell}]
+    set built [lmap b $built {expr {[dict get [lindex $b 0] cell] in $kept ? $b : [continue]}}]
+    set gdecks [lmap b $built {lindex $b 1}]
+    set ldecks [lmap b $built {lindex $b 2}]
     set pdecks [lindex $pbuilt 0]
     set res [strand::runner::run [concat $gdecks $ldecks $pdecks] -tolerant 1 -label "logic, leakage and pin capacitance"]
 
@@ -184,21 +279,17 @@ proc strand::flow::first_round {cells corner {keep 1}} {
     }
 
     # each cell's figures
-    variable failed
     set n [llength $recs]
     set out {}
     foreach rec $recs r [lrange $res 0 [expr {$n - 1}]] d $ldecks l [lrange $res $n [expr {2 * $n - 1}]] {
         set cell [dict get $rec cell]
         if {[dict exists $failed $cell]} continue
         set names [lmap item [lindex $pbuilt 1] {expr {[lindex $item 0] eq $cell ? $item : [continue]}}]
-        if {[catch {
+        guard $cell {
             set rec [strand::logic::apply $rec $corner $r]
             set rec [strand::arcs::find $rec]
             dict set rec pincap [dict get [strand::timing::${pincap}_collect $corner [list $pdecks $names] [lrange $res [expr {2 * $n}] end]] $cell]
             set rec [strand::leakage::collect $rec $corner $d $l]
-        } msg]} {
-            fail $cell $msg
-            continue
         }
         if {$keep} { save $corner $rec }
         lappend out $rec
@@ -211,12 +302,8 @@ proc strand::flow::first_round {cells corner {keep 1}} {
 # cell left out to its error.
 proc strand::flow::lib {cells corner file {target "make lib"}} {
     variable failed [dict create]
-    variable sequential
     set t0 [clock milliseconds]
-    set flops [lmap c $cells {expr {$c in $sequential ? $c : [continue]}}]
-    set others [lmap c $cells {expr {$c in $sequential ? [continue] : $c}}]
-    set recs [first_round $others $corner]
-    if {[llength $flops] > 0} { lappend recs {*}[sequential_round $flops $corner] }
+    set recs [first_round $cells $corner]
     set recs [isolated strand::flow::timing $recs $corner]
     set recs [isolated strand::flow::tristate $recs $corner]
     set recs [isolated strand::flow::constraints $recs $corner]
@@ -226,18 +313,14 @@ proc strand::flow::lib {cells corner file {target "make lib"}} {
         seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
 }
 
-# A flip-flop's netlist and CCCs. A cell without a storage loop is not one.
-proc strand::flow::sequential_netlist {cell} {
-    set rec [strand::ccc::build [strand::netlist::read $cell [netfile $cell]]]
-    if {![dict exists $rec sequential]} { error "flow: $cell has no loop of channel-connected components, so no storage" }
-    return $rec
-}
-
-# Recognition and arcs of every flip-flop at CORNER, for the benches that judge them before
-# their tables exist. Nothing is saved, and a cell that fails stops the caller.
-proc strand::flow::sequential_records {corner} {
-    variable sequential
-    set recs [lmap cell $sequential {sequential_netlist $cell}]
+# Recognition and arcs of the sequential cells among CELLS at CORNER, for the benches that judge
+# them before their tables exist. Nothing is saved, and a cell that fails stops the caller.
+proc strand::flow::sequential_records {cells corner} {
+    set recs {}
+    foreach cell $cells {
+        set rec [strand::ccc::build [strand::netlist::read $cell [netfile $cell]]]
+        if {[dict exists $rec sequential]} { lappend recs $rec }
+    }
     set res [strand::runner::run [lmap rec $recs {strand::logic::deck $rec $corner}] -label "sequential behaviour"]
     set out {}
     foreach rec $recs r $res {
@@ -246,19 +329,24 @@ proc strand::flow::sequential_records {corner} {
     return $out
 }
 
-# The first round of the flip-flops: behaviour and arcs, then leakage and pin capacitance with
-# the stored value, whose decks need the storage nodes that the behaviour finds. A cell that
-# fails is left out with its error.
+# The first round of sequential cells. A cell without a storage loop is left out.
 proc strand::flow::sequential_round {cells corner {keep 1}} {
-    variable failed
     set recs {}
-    foreach cell $cells {
-        if {[catch {sequential_netlist $cell} rec]} {
-            fail $cell $rec
-            continue
+    foreach rec [graphs $cells] {
+        guard [dict get $rec cell] {
+            if {![dict exists $rec sequential]} { error "flow: [dict get $rec cell] has no loop of channel-connected components, so no storage" }
+            lappend recs $rec
         }
-        lappend recs $rec
     }
+    return [storage_round $recs $corner $keep]
+}
+
+# Behaviour and arcs of sequential cells, then leakage and pin capacitance with the stored value,
+# whose decks need the storage nodes that the behaviour finds. A cell that fails is left out with
+# its error.
+proc strand::flow::storage_round {recs corner keep} {
+    variable failed
+    if {[llength $recs] == 0} { return {} }
 
     # behaviour
     set gdecks [lmap rec $recs {dict replace [strand::logic::deck $rec $corner] cell [dict get $rec cell]}]
@@ -267,19 +355,22 @@ proc strand::flow::sequential_round {cells corner {keep 1}} {
     foreach rec $recs d $gdecks r $res {
         set cell [dict get $rec cell]
         if {[dict exists $r __error__]} { fail $cell [dict get $r __error__]; continue }
-        if {[catch {strand::arcs::find [strand::logic::apply $rec $corner $r]} out]} { fail $cell $out; continue }
-        lappend known $out
+        guard $cell { lappend known [strand::arcs::find [strand::logic::apply $rec $corner $r]] }
     }
 
     # leakage and pin capacitance
-    set ldecks {}
-    set lcount {}
+    set built {}
     foreach rec $known {
-        set ds [lmap d [strand::leakage::seq_decks $rec $corner] {dict replace $d cell [dict get $rec cell]}]
-        lappend lcount [llength $ds]
-        lappend ldecks {*}$ds
+        guard [dict get $rec cell] {
+            lappend built [list $rec [lmap d [strand::leakage::seq_decks $rec $corner] {dict replace $d cell [dict get $rec cell]}]]
+        }
     }
-    lassign [strand::timing::seq_pincap_decks $known $corner] pdecks pnames
+    lassign [sift strand::timing::seq_pincap_decks [lmap b $built {lindex $b 0}] $corner] known pbuilt
+    set kept [lmap rec $known {dict get $rec cell}]
+    set built [lmap b $built {expr {[dict get [lindex $b 0] cell] in $kept ? $b : [continue]}}]
+    set ldecks [concat {*}[lmap b $built {lindex $b 1}]]
+    set lcount [lmap b $built {llength [lindex $b 1]}]
+    lassign $pbuilt pdecks pnames
     set pdecks [lmap d $pdecks {expr {[dict exists $d cell] ? $d : [error "flow: a pin capacitance deck names no cell"]}}]
     set res [strand::runner::run [concat $ldecks $pdecks] -tolerant 1 -label "sequential leakage and pin capacitance"]
     foreach d [concat $ldecks $pdecks] r $res {
@@ -296,12 +387,9 @@ proc strand::flow::sequential_round {cells corner {keep 1}} {
         incr at $n
         if {[dict exists $failed $cell]} continue
         set names [lmap item $pnames {expr {[lindex $item 0] eq $cell ? $item : [continue]}}]
-        if {[catch {
+        guard $cell {
             set rec [strand::leakage::seq_collect $rec $corner $ds $rs]
             dict set rec pincap [dict get [strand::timing::seq_pincap_collect $corner [list $pdecks $names] $pres] $cell]
-        } msg]} {
-            fail $cell $msg
-            continue
         }
         if {$keep} { save $corner $rec }
         lappend out $rec

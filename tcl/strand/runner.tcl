@@ -32,12 +32,18 @@ namespace eval strand::runner {
     variable pool
 }
 
+# An error that belongs to no cell, such as a missing model file or no ngspice, carries the
+# error code STRAND SETUP, so that a flow stops on it instead of leaving a cell out.
+proc strand::runner::setup_error {msg} {
+    return -code error -errorcode {STRAND SETUP} $msg
+}
+
 # templates
 
 # fill a project template
 proc strand::runner::fill {who folder name map} {
     set path [file join [strand::root] $folder $name]
-    if {![file readable $path]} { error "$who: no template $path" }
+    if {![file readable $path]} { setup_error "$who: no template $path" }
     set f [open $path]; set text [read $f]; close $f
     set pairs {}
     dict for {k v} $map { lappend pairs @$k@ $v }
@@ -79,9 +85,9 @@ proc strand::runner::ngspice_version {} {
     if {$version eq ""} {
         if {[catch {exec ngspice --version} out]} {
             # ngspice --version exits 0, so a failure without a version means there is no ngspice.
-            if {![string match *ngspice-* $out]} { error "runner: ngspice does not run: $out" }
+            if {![string match *ngspice-* $out]} { setup_error "runner: ngspice does not run: $out" }
         }
-        if {![regexp {ngspice-[0-9][^\n]*} $out line]} { error "runner: no ngspice version in: $out" }
+        if {![regexp {ngspice-[0-9][^\n]*} $out line]} { setup_error "runner: no ngspice version in: $out" }
         set version [string trim $line]
     }
     return $version
@@ -104,7 +110,7 @@ proc strand::runner::model_files {text dir {seen {}}} {
     variable fileincludes
     foreach path [includes $text $dir] {
         if {$path in $seen} continue
-        if {![file readable $path]} { error "runner: model file $path cannot be read" }
+        if {![file readable $path]} { setup_error "runner: model file $path cannot be read" }
         lappend seen $path
         file stat $path st
         set stamp [list $st(mtime) $st(size)]
@@ -297,7 +303,7 @@ proc strand::runner::cache_put {key res} {
 proc strand::runner::jobs {} {
     if {[info exists ::env(STRAND_JOBS)] && $::env(STRAND_JOBS) ne ""} {
         set n $::env(STRAND_JOBS)
-        if {![string is integer -strict $n] || $n < 1} { error "runner: STRAND_JOBS must be a whole number >= 1, not '$n'" }
+        if {![string is integer -strict $n] || $n < 1} { setup_error "runner: STRAND_JOBS must be a whole number >= 1, not '$n'" }
         return $n
     }
     if {[catch {exec nproc} n]} { return 1 }
