@@ -208,14 +208,11 @@ test bench-flop-3 {a table that its group's type does not hold fails, in a delay
 # dfxtp_1's CLK to Q tables from the 2 x 2 starting grid, on the hand record with its made-up
 # constraint tables and the measured max_capacitance
 set strand::flow::failed [dict create]
-set saved_grid $strand::timing::grid
-set strand::timing::grid [dict create index_1 {0.02 0.3} index_2 {0.002 0.03}]
+source [file join $cases flop_clock.tcl]
 set flop_code [catch {
-    set ff [lindex [strand::flow::sequential_round {sky130_fd_sc_hd__dfxtp_1} $flop_corner 0] 0]
-    set run [lindex [strand::timing::run [list $ff] $flop_corner] 0]
+    set run [lindex [flop_clock_run $flop_corner] 1]
     dict merge [flop_record] [dict create tables [dict get $run tables] max_capacitance [dict get $run max_capacitance]]
 } flop_real]
-set strand::timing::grid $saved_grid
 
 test bench-flop-4 {unseen names each constraint table and judges the CLK to Q tables of dfxtp_1 within the bound} -body {
     if {$flop_code} { error $flop_real }

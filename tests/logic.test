@@ -110,8 +110,6 @@ test logic-9 {input vectors in the order of their numbers, the first input most 
     list [strand::logic::vectors {A B}] [strand::logic::vectors {}]
 } -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{}}}
 
-cleanupTests
-
 # flip-flops and the cells that are not built
 
 proc seq_record {cell file} {
@@ -201,3 +199,5 @@ test seq-10 {seven phases a sequence, every ordered pair of vectors for each can
     list [llength $seqs] [dict get $first clock] [dict get $first others] [dict get [lindex $seqs 9] a] [dict get [lindex $seqs 9] b] \
         [dict get $w CLK] [dict get $w SCE]
 } -result {256 CLK {D SCD SCE} {0 0 1} {0 0 1} {0 0 2e-09 0 2.05e-09 1.8 4e-09 1.8 4.05e-09 0 8e-09 0 8.05e-09 1.8 1.2e-08 1.8 1.205e-08 0} {0 1.8 1e-08 1.8 1.005e-08 0}}
+
+cleanupTests

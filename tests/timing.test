@@ -142,11 +142,9 @@ proc shipped_clock_table {body pin kind} {
 }
 
 # the flip-flop on a 2 x 2 starting grid
-set ff [lindex [strand::flow::sequential_round {sky130_fd_sc_hd__dfxtp_1} $corner 0] 0]
-set saved_grid $strand::timing::grid
-set strand::timing::grid [dict create index_1 {0.02 0.3} index_2 {0.002 0.03}]
-set ffcode [catch {lindex [strand::timing::run [list $ff] $corner] 0} ffrun]
-set strand::timing::grid $saved_grid
+source [file join [file dirname [file normalize [info script]]] cases flop_clock.tcl]
+set ffcode [catch {flop_clock_run $corner} ffboth]
+lassign [expr {$ffcode ? [list {} $ffboth] : $ffboth}] ff ffrun
 set fftable [expr {$ffcode ? {} : [lindex [dict get $ffrun tables] 0]}]
 
 test timing-clock-1 {dfxtp_1: one CLK to Q table, every entry positive and larger at the larger load} -body {
