@@ -503,6 +503,33 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The stay check starts 1 ps after Q first reaches the band. Every constraint deck changed,
        so the libraries' flip-flop tables were measured afresh.
      - ``constraint-deck-6``.
+   * - R4-1
+     - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
+       from a list of names, sent the storage cell down the combinational path. Its leakage
+       stage raised, and nothing was written.
+     - high
+     - Every command reads a cell's kind from the storage loop of its channel-connected
+       components. The lists of cells say only what the libraries hold by default.
+     - ``flow-kind-4`` (dfxtp_2, which the project names nowhere, goes to the sequential round
+       and inv_1 to the combinational one), ``flow-kind-1`` and ``flow-kind-2``.
+   * - R4-2
+     - Only errors tagged with the cells they belong to were isolated. A flip-flop whose
+       ``next_state`` depends on ``IQ`` stopped the constraint stage after 19 minutes on four
+       cores, and the other flip-flop of the run, whose searches had finished, was not written.
+     - high
+     - Any error raised while a stage works on one cell leaves that cell out with its message,
+       and the other cells' results are written in the same run. A stage error that names no
+       cell runs the stage on each cell alone. An error that belongs to no cell carries the
+       code ``STRAND SETUP`` and stops the run.
+     - ``flow-kind-1`` (a latch), ``flow-kind-2`` (an asynchronous reset), ``flow-kind-3``
+       (edfxtp_1, whose ``next_state`` holds ``IQ``, is left out at the constraint stage while
+       inv_1 is written), ``flow-kind-5`` (a missing model file stops the run), ``flow-guard-1``,
+       ``flow-isolated-1`` and ``flow-sift-1``.
+   * - R4-3
+     - The flip-flop tests simulate from a cold cache, and the two-core CI run took 70.4 minutes.
+     - high
+     - The test files run side by side on the two cores, the costliest first.
+     - The two-core CI run in ``reports/characterisation.md``.
    * - RP-1
      - No sign-off check read the committed tt_100C_1v80 libraries.
      - high

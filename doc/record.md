@@ -209,7 +209,7 @@ all in the namespace `strand::timing`, in three files.
 | `pincap` | a dict from input to a dict `rise fall capacitance` (pF) |
 | `max_capacitance` | a dict from output to pF |
 | `drive` | a dict from output to its drive in ohm: the time constant per load at `max_capacitance`, where the transition between the slew thresholds equals `default_max_transition`. It sets the window of each job. |
-| `groups` | a list of dicts `related pin sense index_1 index_2 refine`, one per related pin, output and sense |
+| `groups` | a list of dicts `related pin sense index_1 index_2 slowest refine_worst_share full`, one per related pin, output and sense: the final indices, the `when` of the slowest state (a flip-flop's group names its slowest rise and fall states and adds `type`), the worst probe of the last round as a share of the bound, and whether an axis reached its 13 points |
 | `tables` | a list of dicts `related pin sense when sdf_cond index_1 index_2 cell_rise cell_fall rise_transition fall_transition`. `index_1` is the input transition (ns) and `index_2` the load (pF). Each table is a list of rows over `index_1`, each row a list over `index_2`, in ns. A table whose `when` is empty is the group without `when`, holding entry by entry the largest over the states of that sense. |
 | `probes` | the (slew, load) points that refinement used, per group. They are never reused as unseen points. |
 | `left_out` | what is left out of the library: a list of dicts `what reason`, whose reason gives the measured error where there is one. `what` is `cell`, `arc R->P SENSE` (every table of that related pin, pin and sense, the group without `when` included), `arc R->P SENSE when W` (the table of that state) or `arc R->P TYPE SENSE` (a three-state group). |
@@ -226,6 +226,11 @@ and passes the others unchanged. It needs the timing stage's `max_capacitance` a
 | `tristate_pull` | a dict from output to its disable pull in ohm, 20 times its `drive` |
 | `zcap` | a dict from output to a dict `rise fall capacitance` (pF). With the output's driver off, `rise` and `fall` are each the charge that a source on the output pin delivers over a full swing, divided by VDD, the largest over the input vectors where the output is Z. `capacitance` is their mean, and the Liberty writer writes it as the output's `capacitance`. |
 | `zcap_states` | the same figures per input vector, a list of dicts `pin vector rise fall` |
+
+On an extraction with R (`rc`, `reduced` and `chosen` netlists) `zcap` comes from `y1` instead, as
+the inputs' capacitance does: in each input vector where the output is Z, the mean of `y1` with
+the output held at 0 and at 1. Each row of `zcap_states` then also carries those two values as
+`y1_low` and `y1_high` (pF).
 
 `tristate_tables` holds one dict per arc of `three_state_arcs`, with its `when` and `sdf_cond`
 and the kinds of the level its state drives. It also holds one dict per related pin, output,
@@ -251,3 +256,27 @@ since OpenSTA counts that capacitance into the net the output drives.
 
 A group whose refinement ends with full axes and a probe past the bound is left out by a
 `left_out` entry `arc R->P TYPE SENSE`, and the cell is written without it.
+
+## Flow (`flow.tcl`)
+
+`strand::flow::lib CELLS CORNER FILE` runs the stages on CELLS and writes their library. It first
+reads each cell's netlist and builds its channel-connected components. A cell with a storage loop
+among them (`sequential`) takes the sequential round of behaviour, leakage and pin capacitance by
+stored value, and any other cell the combinational round of logic, leakage and pin capacitance.
+No list of cell names decides a cell's kind. The lists in the namespace `strand::flow` say only
+what the libraries hold by default (`cells`, with `plain_extra` in the plain libraries), which
+cells CI rebuilds (`sample`) and the cells of the brief (`brief`). The timing, three-state and
+constraint stages follow, each on the records of both kinds.
+
+A cell is left out of the run with its message, and the others go on, for any error raised while
+a stage works on that cell.
+
+| where the error is raised | what the flow does |
+|---|---|
+| in the loop over one cell's deck building or collection | leaves that cell out (`strand::flow::guard`) |
+| in a failed deck that names its cell, or with the error code `STRAND CELLS` | leaves the named cells out and runs the stage again on the others |
+| in a deck builder or stage on many cells, naming none | tries each cell alone, leaves out those that fail, and keeps the others' results (`sift`, `isolated`) |
+| with the error code `STRAND SETUP` (no ngspice, a model file or deck template that cannot be read, a garbled `STRAND_JOBS`) | stops the run, since the error belongs to no cell |
+
+`lib` returns `failed`, a dict from each cell left out to its message. `bin/strand-scout lib`
+writes the others, prints each cell left out with its message and exits non-zero naming them.
