@@ -22,8 +22,9 @@ namespace eval ::strand_alltests {
 
 # One test file in this process, when called as `all.tcl -child FILE TMPDIR ?OPTIONS?`. Its
 # tcltest summary and failure lines go to stdout for the parent to read.
+# The file's name is kept in the namespace, since test bodies run at the global level.
 if {[lindex $argv 0] eq "-child"} {
-    lassign $argv - file tmp
+    lassign $argv - ::strand_alltests::file tmp
     set options [lrange $argv 3 end]
     set argv {}
     package require tcltest 2.5
@@ -35,8 +36,8 @@ if {[lindex $argv 0] eq "-child"} {
     # of a file hides none of the tests after it.
     rename ::tcltest::cleanupTests ::tcltest::cleanupAtEnd
     proc ::tcltest::cleanupTests {args} {}
-    source $file
-    info script $file
+    source $::strand_alltests::file
+    info script $::strand_alltests::file
     ::tcltest::cleanupAtEnd
     exit 0
 }
