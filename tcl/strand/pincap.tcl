@@ -4,6 +4,16 @@ namespace eval strand::timing {
     variable pincap_jobs 24
 }
 
+# OUT, a dict cell -> pin -> rise and fall, with each pin's capacitance set to the mean of the two
+proc strand::timing::with_mean {out} {
+    dict for {cell pins} $out {
+        dict for {x d} $pins {
+            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
+        }
+    }
+    return $out
+}
+
 # Charge over swing of each input in every side state. Returns dict cell -> input -> rise, fall
 # and capacitance (pF).
 proc strand::timing::pincap {recs corner} {
@@ -87,12 +97,7 @@ proc strand::timing::pincap_collect {corner built res} {
             if {![dict exists $out $cell $x $k] || [dict get $out $cell $x $k] < $v} { dict set out $cell $x $k $v }
         }
     }
-    dict for {cell pins} $out {
-        dict for {x d} $pins {
-            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
-        }
-    }
-    return $out
+    return [with_mean $out]
 }
 
 # Charge over swing of each input of a flip-flop in every side state and stored value. A swing
@@ -209,12 +214,7 @@ proc strand::timing::seq_pincap_collect {corner built res} {
         set c [expr {$q / $vdd * 1e12}]
         if {![dict exists $out $cell $x $edge] || [dict get $out $cell $x $edge] < $c} { dict set out $cell $x $edge $c }
     }
-    dict for {cell pins} $out {
-        dict for {x d} $pins {
-            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
-        }
-    }
-    return $out
+    return [with_mean $out]
 }
 
 # Pin capacitance of an extraction from the first admittance moment y1 of each input's
@@ -271,12 +271,7 @@ proc strand::timing::pincap_view_collect {corner built res} {
             if {![dict exists $out $cell $x $k] || [dict get $out $cell $x $k] < $c} { dict set out $cell $x $k $c }
         }
     }
-    dict for {cell pins} $out {
-        dict for {x d} $pins {
-            dict set out $cell $x capacitance [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]
-        }
-    }
-    return $out
+    return [with_mean $out]
 }
 
 # An extraction's three-state output capacitance from y1 as for its inputs: in each input state
