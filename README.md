@@ -17,8 +17,9 @@ table is `doc/design_review.rst`, and the reports are in `reports/`.
     make check    # the extension and the tests, the samples rebuilt afresh, the peer, then signoff
 
 `make check` is the test command. It builds the numerical extension `strandnum` into
-`build/ext` and runs its ctest tests (`make ext-test`), runs the tcltest files of `tests/`,
-extracts the default cells with Magic (`make extract`), rebuilds the plain sample library, reduces
+`build/ext` and runs its ctest tests (`make ext-test`), runs the tcltest files of `tests/`
+(two files at once, each in a process of its own, or `STRAND_TEST_FILES` at once, after the
+flip-flop records that several files read have been simulated once into the cache), extracts the default cells with Magic (`make extract`), rebuilds the plain sample library, reduces
 the sample cells and rebuilds the reduced sample library on their reduced netlists (`make
 sample`), runs CharLib 1.0.0 as a peer on the combinational cells (`make peers`) and runs
 `signoff run` on `signoff/hd_plain.toml` and `signoff/hd_rc.toml`. `.ci/run` installs the Debian
@@ -90,6 +91,16 @@ a side where a probe between the points misses. A table that still misses at 8 p
 out and listed with its error. The writer gives a scan flip-flop a `test_cell` that names its
 scan-in and scan-enable pins. sdfxtp_1's constraint searches have not run to the end, so it is in
 no library yet, and `signoff/pending` says what is missing.
+
+dfxtp_1 is the cell of the plain libraries furthest from the kit's tables. Signoff's `reference`
+check passes both plain libraries, at a kit median of 18.51% at tt_025C_1v80 and 18.99% at
+tt_100C_1v80 against its bar of 25%, and names dfxtp_1 as the furthest cell, at 25.2% and 25.4%
+(signoff run on a clean clone of b0e6ddf). At the median of its index points dfxtp_1's CLK-to-Q
+delay on the kit's plain netlist is 1.44 times shorter than the shipped tables for Q rising and
+1.63 times shorter for Q falling (`reports/characterisation.md`). A design timed on the plain
+libraries therefore sees its registers launch that much sooner than on the shipped tables. The
+plain netlist holds no wiring capacitance on the cell's internal clock nets, and the rc
+libraries will carry the layout's capacitance once the flip-flops' extractions are built.
 
 A cell whose measurement fails is left out of the library with its error printed. The run goes
 on, writes the other cells and exits non-zero naming every cell left out.
