@@ -210,7 +210,7 @@ test bench-flop-3 {a table that its group's type does not hold fails, in a delay
 set strand::flow::failed [dict create]
 source [file join $cases flop_clock.tcl]
 set flop_code [catch {
-    set run [lindex [flop_clock_run $flop_corner] 1]
+    lassign [flop_clock_run $flop_corner] ff run
     dict merge [flop_record] [dict create tables [dict get $run tables] max_capacitance [dict get $run max_capacitance]]
 } flop_real]
 
