@@ -150,6 +150,54 @@ proc setup_value {} {
     return [list $d $r [strand::constraint::judge "test setup" [dict get $r j0] 0.25e-12]]
 }
 
+# A stand-in runner that fails each deck whose text matches PATTERN with the message MSG and
+# answers every other deck with one passing search of 5 ps. It keeps each call's deck texts.
+proc retry_runner {pattern msg} {
+    set ::retry_calls {}
+    rename ::strand::runner::run ::retry_saved_run
+    proc ::strand::runner::run {decks args} [string map [list @PATTERN@ $pattern @MSG@ $msg] {
+        lappend ::retry_calls [lmap d $decks {dict get $d text}]
+        lmap d $decks {
+            if {[regexp {@PATTERN@} [dict get $d text]]} { dict create __error__ {@MSG@} } else {
+                dict create j0 [dict create ref 3e-10 bracket 1 value 5e-12 lo 4.75e-12 \
+                    steps {{0 1 2e-10 3e-10} {1 0 -2e-10 {}} {2 0 4.75e-12 3e-10} {3 1 5e-12 3e-10}}]
+            }
+        }
+    }]
+}
+proc retry_restore {} {
+    rename ::strand::runner::run {}
+    rename ::retry_saved_run ::strand::runner::run
+}
+
+test constraint-retry-1 {a deck that ngspice gave up on runs once more with every stop 1 ps later, and its result is used} -setup {
+    lassign [setup_chain] rec chain
+    retry_runner {3 \* \$refv\n} "deck x failed: line 9: doAnalyses: TRAN:  Timestep too small; time = 7.14013e-09"
+} -body {
+    set values [dict create]
+    strand::constraint::measure $rec $corner [list $chain] [list [list 0 [list [dict create point {0.05 0.1} centre "" res 0.25e-12]] "test"]] test values
+    list [llength $::retry_calls] [regexp {let stop = \S+ \+ 3 \* \$refv\n} [lindex $::retry_calls 0 0]] \
+        [regexp {let stop = \S+ \+ 3 \* \$refv \+ 1e-12\n} [lindex $::retry_calls 1 0]] [dict get $values 0]
+} -cleanup { retry_restore } -result {2 1 1 {{0.05 0.1} 0.005}}
+
+test constraint-retry-2 {any other deck failure leaves the cell out at once, and nothing runs again} -setup {
+    lassign [setup_chain] rec chain
+    retry_runner {refv} "deck x failed: line 9: unexpected output: stand-in fault"
+} -body {
+    set values [dict create]
+    set code [catch {strand::constraint::measure $rec $corner [list $chain] [list [list 0 [list [dict create point {0.05 0.1} centre "" res 0.25e-12]] "test"]] test values} msg opts]
+    list $code [lrange [dict get $opts -errorcode] 0 1] [dict keys [lindex [dict get $opts -errorcode] 2]] $msg [llength $::retry_calls]
+} -cleanup { retry_restore } -result {1 {STRAND CELLS} sky130_fd_sc_hd__dfxtp_1 {deck x failed: line 9: unexpected output: stand-in fault} 1}
+
+test constraint-retry-3 {the retried deck failing again leaves the cell out} -setup {
+    lassign [setup_chain] rec chain
+    retry_runner {refv} "deck x failed: line 9: doAnalyses: TRAN:  Timestep too small; time = 7.14013e-09"
+} -body {
+    set values [dict create]
+    set code [catch {strand::constraint::measure $rec $corner [list $chain] [list [list 0 [list [dict create point {0.05 0.1} centre "" res 0.25e-12]] "test"]] test values} msg opts]
+    list $code [llength $::retry_calls]
+} -cleanup { retry_restore } -result {1 2}
+
 test constraint-deck-1 {dfxtp_1 setup of D rising: the written value captures within the pushout, 1 ps short fails} -body {
     lassign [setup_chain] rec chain
     lassign [setup_value] d r v

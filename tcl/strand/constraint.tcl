@@ -21,6 +21,9 @@ namespace eval strand::constraint {
     variable step 5e-12
     variable load 0.0005
 
+    # the later stop of a deck run again after ngspice gave up at a stop time
+    variable later 1e-12
+
     # A pulse is searched between these widths, and its reference is the widest.
     variable pulse_least 1e-12
     variable pulse_widest 3e-9
@@ -208,8 +211,9 @@ proc strand::constraint::point {corner chain slew1 slew2} {
 
 # Control lines of one job: the reference where NEWREF, the bracket's ends, widened once where
 # they do not pass and fail, and the bisection. CENTRE is the bracket's middle, empty for the
-# widest bracket, or `prev` for the result of the job before in the deck.
-proc strand::constraint::job_lines {rec corner chain job centre newref res} {
+# widest bracket, or `prev` for the result of the job before in the deck. LATER (s) moves the
+# stop of every step.
+proc strand::constraint::job_lines {rec corner chain job centre newref res {later 0}} {
     variable near
     variable margin
     variable pushout
@@ -238,7 +242,7 @@ proc strand::constraint::job_lines {rec corner chain job centre newref res} {
             "let lim = [num $pushout] * \$refv"
     }
     lappend lines "echo \"R $job ref = \$refv\"" \
-        "let stop = [num [dict get $chain window]] + 3 * \$refv" \
+        "let stop = [num [dict get $chain window]] + 3 * \$refv[expr {$later == 0 ? "" : " + [num $later]"}]" \
         "let k = 0"
     if {$centre eq ""} {
         lappend lines "let lo = [num $least]" "let hi = [num $most]"
@@ -280,8 +284,8 @@ proc strand::constraint::job_lines {rec corner chain job centre newref res} {
 }
 
 # One deck of a chain's points, in order. JOBS is a list of dicts: point (slew1 slew2), centre
-# (a number, or empty to chain from the job before), res.
-proc strand::constraint::deck {rec corner chain jobs label} {
+# (a number, or empty to chain from the job before), res. LATER (s) moves the stop of every step.
+proc strand::constraint::deck {rec corner chain jobs label {later 0}} {
     set lines [list "let prev = 0"]
     set names [dict create]
     set last ""
@@ -292,7 +296,7 @@ proc strand::constraint::deck {rec corner chain jobs label} {
         set job j$n
         set centre [dict get $j centre]
         if {$centre eq "prev"} { set centre prev } elseif {$centre ne ""} { set centre [num $centre] }
-        lappend lines {*}[job_lines $rec $corner $c $job $centre [expr {$s1 ne $last || $centre ne "prev"}] [dict get $j res]]
+        lappend lines {*}[job_lines $rec $corner $c $job $centre [expr {$s1 ne $last || $centre ne "prev"}] [dict get $j res] $later]
         set last $s1
         dict set names $job {ref bracket value lo}
         incr n
@@ -388,7 +392,27 @@ proc strand::constraint::measure {rec corner chains specs label valuesvar} {
         lassign $s c jobs what
         lappend decks [deck $rec $corner [lindex $chains $c] $jobs $what]
     }
-    set res [strand::runner::run $decks -label $label]
+    set res [strand::runner::run $decks -label $label -tolerant 1]
+
+    # ngspice can give up on the last step before a transient's stop time, when the step before
+    # it ends a few units in the last place short of it: sdfxtp_1's hold of D falling at 100 C
+    # failed so at 7.14013 ns, and passed with the stop 10 fs earlier or later. Such a deck runs
+    # once more with every stop 1 ps later, and any other failure leaves the cell out.
+    set again {}
+    for {set i 0} {$i < [llength $res]} {incr i} {
+        if {![dict exists [lindex $res $i] __error__]} continue
+        set msg [dict get [lindex $res $i] __error__]
+        if {![string match "*Timestep too small*" $msg]} { strand::timing::cell_error [dict get $rec cell] $msg }
+        lappend again $i
+    }
+    if {[llength $again] > 0} {
+        set redecks {}
+        foreach i $again {
+            lassign [lindex $specs $i] c jobs what
+            lappend redecks [deck $rec $corner [lindex $chains $c] $jobs $what $strand::constraint::later]
+        }
+        foreach i $again r [strand::runner::run $redecks -label "$label, stops 1 ps later"] { lset res $i $r }
+    }
     foreach s $specs r $res {
         lassign $s c jobs
         set n 0
