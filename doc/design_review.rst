@@ -504,16 +504,20 @@ review of the plan has one row below, with the test or run that covers it. Tests
        so the libraries' flip-flop tables were measured afresh.
      - ``constraint-deck-6``.
    * - DR-55
-     - Found while building: at tt_100C_1v80 three probe decks of sdfxtp_1's holds of D, SCD
-       and SCE falling failed on "Timestep too small" at 7.14013 ns, on the node of SCE's source.
-       That time is one step's stop, and the same step passes with its stop 10 fs earlier or
-       later, so ngspice gave up on a last step a few units in the last place long.
+     - Found while building: at tt_100C_1v80 probe decks of sdfxtp_1's holds of D, SCD and SCE
+       falling failed on "Timestep too small" on the node of SCE's source, at a time that is one
+       step's stop (7.14013 ns). That step passes with its stop 10 fs earlier or later, so
+       ngspice gave up on a last step a few units in the last place long, where the step before
+       fell that close to the stop. A deck run again with every stop 1 ps later failed so at
+       another step's stop.
      - medium
-     - A constraint deck that fails so runs once more with every stop of its steps 1 ps later.
-       Any other failure, or a second one, leaves the cell out. A deck that passes keeps its text,
-       so its cached result stands.
-     - ``constraint-retry-1`` to ``-3``, and sdfxtp_1's searches at tt_100C_1v80 in
-       ``reports/characterisation.md``.
+     - A constraint deck that fails so runs once more with each step printing the time its
+       transient ended where that is short of the stop by more than 1 fs. The parser takes
+       ngspice's message in such a deck only where no step printed it, so the pass or failure of
+       every step stands on a whole window. Any other failure, or a second one, leaves the cell
+       out. A deck that passes keeps its text, so its cached result stands.
+     - ``constraint-retry-1`` to ``-3``, ``constraint-parse-3``, and sdfxtp_1's searches at
+       tt_100C_1v80 in ``reports/characterisation.md``.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage

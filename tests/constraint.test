@@ -170,15 +170,18 @@ proc retry_restore {} {
     rename ::retry_saved_run ::strand::runner::run
 }
 
-test constraint-retry-1 {a deck that ngspice gave up on runs once more with every stop 1 ps later, and its result is used} -setup {
+test constraint-retry-1 {a deck that ngspice gave up on runs once more with each step checked to its stop, and its result is used} -setup {
     lassign [setup_chain] rec chain
-    retry_runner {3 \* \$refv\n} "deck x failed: line 9: doAnalyses: TRAN:  Timestep too small; time = 7.14013e-09"
+    retry_runner {3 \* \$refv\nlet k = 0\n(?!.*let tend)} "deck x failed: line 9: doAnalyses: TRAN:  Timestep too small; time = 7.14013e-09"
 } -body {
     set values [dict create]
     strand::constraint::measure $rec $corner [list $chain] [list [list 0 [list [dict create point {0.05 0.1} centre "" res 0.25e-12]] "test"]] test values
-    list [llength $::retry_calls] [regexp {let stop = \S+ \+ 3 \* \$refv\n} [lindex $::retry_calls 0 0]] \
-        [regexp {let stop = \S+ \+ 3 \* \$refv \+ 1e-12\n} [lindex $::retry_calls 1 0]] [dict get $values 0]
-} -cleanup { retry_restore } -result {2 1 1 {{0.05 0.1} 0.005}}
+    set first [lindex $::retry_calls 0 0]
+    set again [lindex $::retry_calls 1 0]
+    set check {( *)tran 5e-12 \$&stop\n\1let tend = time\[length\(time\) - 1\]\n\1if tend < \$&stop - 1e-15\n\1  echo "X j0 \$&k = \$&tend"\n\1end\n}
+    list [llength $::retry_calls] [regexp {let tend} $first] [regexp -all $check $again] [regexp -all {tran 5e-12 \$&stop\n} $again] \
+        [string equal [regsub -all {( *)let tend[^\n]*\n *if tend[^\n]*\n *echo "X[^\n]*\n *end\n} $again ""] $first] [dict get $values 0]
+} -cleanup { retry_restore } -result {2 0 5 5 1 {{0.05 0.1} 0.005}}
 
 test constraint-retry-2 {any other deck failure leaves the cell out at once, and nothing runs again} -setup {
     lassign [setup_chain] rec chain
@@ -197,6 +200,17 @@ test constraint-retry-3 {the retried deck failing again leaves the cell out} -se
     set code [catch {strand::constraint::measure $rec $corner [list $chain] [list [list 0 [list [dict create point {0.05 0.1} centre "" res 0.25e-12]] "test"]] test values} msg opts]
     list $code [llength $::retry_calls]
 } -cleanup { retry_restore } -result {1 2}
+
+test constraint-parse-3 {a checked deck takes ngspice giving up on a last step, fails on a step that ended short, and an unchecked deck takes neither} -body {
+    set out "P j0 0 = 1e-10 2.9e-10\nF j0 1 = -1e-10\nR j0 ref = 2.9e-10\nR j0 bracket = 1\nR j0 value = 1e-10\nR j0 lo = -1e-10\n"
+    set gave "doAnalyses: TRAN:  Timestep too small; time = 7.14013e-09, timestep = 6.25e-24: trouble with node \"vi_sce#branch\"\ntran simulation(s) aborted\n"
+    set jobs {j0 {ref bracket value lo}}
+    set a [dict get [strand::runner::parse "$out$gave" $jobs 0 0 1 1] j0 value]
+    set b [catch {strand::runner::parse "${out}X j0 1 = 3.1e-09\n$gave" $jobs 0 0 1 1} m1]
+    set c [catch {strand::runner::parse "$out$gave" $jobs 0 0 1 0} m2]
+    set d [catch {strand::runner::parse "${out}X j0 1 = 3.1e-09\n" $jobs 0 0 1 0} m3]
+    list $a $b $m1 $c [string match "*Timestep too small*" $m2] $d
+} -result {1e-10 1 {line 7: job j0: step 1 ended at 3.1e-09 s, short of its stop} 1 1 1}
 
 test constraint-deck-1 {dfxtp_1 setup of D rising: the written value captures within the pushout, 1 ps short fails} -body {
     lassign [setup_chain] rec chain

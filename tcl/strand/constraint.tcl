@@ -21,9 +21,6 @@ namespace eval strand::constraint {
     variable step 5e-12
     variable load 0.0005
 
-    # the later stop of a deck run again after ngspice gave up at a stop time
-    variable later 1e-12
-
     # A pulse is searched between these widths, and its reference is the widest.
     variable pulse_least 1e-12
     variable pulse_widest 3e-9
@@ -96,7 +93,7 @@ proc strand::constraint::num {x} { return [format %.6g $x] }
 
 # Control lines of one step at the offset or width held in the vector `t`. They leave `pass` at
 # 1 or 0 and print the step's P or F line.
-proc strand::constraint::step_lines {rec corner chain job} {
+proc strand::constraint::step_lines {rec corner chain job {checked 0}} {
     variable step
     variable settle_band
     set vdd [dict get $corner vdd]
@@ -110,8 +107,12 @@ proc strand::constraint::step_lines {rec corner chain job} {
     set band [expr {$settle_band * $vdd}]
     set near [num [expr {$up ? $vdd - $band : $band}]]
     set lines [waveform_lines $rec $corner $chain t]
-    lappend lines "tran [num $step] \$&stop" \
-        "let qend = v($q)\[length(v($q)) - 1\]" \
+    lappend lines "tran [num $step] \$&stop"
+    if {$checked} {
+        lappend lines "let tend = time\[length(time) - 1\]" \
+            "if tend < \$&stop - 1e-15" "  echo \"X $job \$&k = \$&tend\"" "end"
+    }
+    lappend lines "let qend = v($q)\[length(v($q)) - 1\]" \
         "set cap = 0"
     if {$up} { lappend lines "if qend > $near" } else { lappend lines "if qend < $near" }
     # Q stands exactly at the band's edge where it first reaches it, so the stay check starts 1 ps
@@ -211,9 +212,9 @@ proc strand::constraint::point {corner chain slew1 slew2} {
 
 # Control lines of one job: the reference where NEWREF, the bracket's ends, widened once where
 # they do not pass and fail, and the bisection. CENTRE is the bracket's middle, empty for the
-# widest bracket, or `prev` for the result of the job before in the deck. LATER (s) moves the
-# stop of every step.
-proc strand::constraint::job_lines {rec corner chain job centre newref res {later 0}} {
+# widest bracket, or `prev` for the result of the job before in the deck. With CHECKED each step
+# prints where its transient ended short of its stop.
+proc strand::constraint::job_lines {rec corner chain job centre newref res {checked 0}} {
     variable near
     variable margin
     variable pushout
@@ -242,7 +243,7 @@ proc strand::constraint::job_lines {rec corner chain job centre newref res {late
             "let lim = [num $pushout] * \$refv"
     }
     lappend lines "echo \"R $job ref = \$refv\"" \
-        "let stop = [num [dict get $chain window]] + 3 * \$refv[expr {$later == 0 ? "" : " + [num $later]"}]" \
+        "let stop = [num [dict get $chain window]] + 3 * \$refv" \
         "let k = 0"
     if {$centre eq ""} {
         lappend lines "let lo = [num $least]" "let hi = [num $most]"
@@ -254,8 +255,8 @@ proc strand::constraint::job_lines {rec corner chain job centre newref res {late
 
     # ends
     set ends {}
-    lappend ends "let t = hi" {*}[step_lines $rec $corner $chain $job] "let hipass = pass" \
-        "let t = lo" {*}[step_lines $rec $corner $chain $job] "let lopass = pass"
+    lappend ends "let t = hi" {*}[step_lines $rec $corner $chain $job $checked] "let hipass = pass" \
+        "let t = lo" {*}[step_lines $rec $corner $chain $job $checked] "let lopass = pass"
     lappend lines {*}$ends "let ok = 0" \
         "if hipass = 1" "  if lopass = 0" "    let ok = 1" "  end" "end" \
         "if ok = 0" \
@@ -272,7 +273,7 @@ proc strand::constraint::job_lines {rec corner chain job centre newref res {late
     lappend lines "if ok = 1" \
         "  while hi - lo > [num $res]" \
         "    let t = (lo + hi) / 2"
-    foreach l [step_lines $rec $corner $chain $job] { lappend lines "    $l" }
+    foreach l [step_lines $rec $corner $chain $job $checked] { lappend lines "    $l" }
     lappend lines "    if pass = 1" "      let hi = t" "    else" "      let lo = t" "    end" \
         "  end" \
         "  let prev = hi" \
@@ -284,8 +285,9 @@ proc strand::constraint::job_lines {rec corner chain job centre newref res {late
 }
 
 # One deck of a chain's points, in order. JOBS is a list of dicts: point (slew1 slew2), centre
-# (a number, or empty to chain from the job before), res. LATER (s) moves the stop of every step.
-proc strand::constraint::deck {rec corner chain jobs label {later 0}} {
+# (a number, or empty to chain from the job before), res. With CHECKED each step prints where its
+# transient ended short of its stop, and the parser then takes ngspice's giving up on a last step.
+proc strand::constraint::deck {rec corner chain jobs label {checked 0}} {
     set lines [list "let prev = 0"]
     set names [dict create]
     set last ""
@@ -296,12 +298,14 @@ proc strand::constraint::deck {rec corner chain jobs label {later 0}} {
         set job j$n
         set centre [dict get $j centre]
         if {$centre eq "prev"} { set centre prev } elseif {$centre ne ""} { set centre [num $centre] }
-        lappend lines {*}[job_lines $rec $corner $c $job $centre [expr {$s1 ne $last || $centre ne "prev"}] [dict get $j res] $later]
+        lappend lines {*}[job_lines $rec $corner $c $job $centre [expr {$s1 ne $last || $centre ne "prev"}] [dict get $j res] $checked]
         set last $s1
         dict set names $job {ref bracket value lo}
         incr n
     }
-    return [deck_text $rec $corner $chain $lines $names $label]
+    set d [deck_text $rec $corner $chain $lines $names $label]
+    if {$checked} { dict set d checked 1 }
+    return $d
 }
 
 # The deck around control LINES: the stored value's .nodeset, the side inputs held, Q loaded.
@@ -394,10 +398,10 @@ proc strand::constraint::measure {rec corner chains specs label valuesvar} {
     }
     set res [strand::runner::run $decks -label $label -tolerant 1]
 
-    # ngspice can give up on the last step before a transient's stop time, when the step before
-    # it ends a few units in the last place short of it: sdfxtp_1's hold of D falling at 100 C
-    # failed so at 7.14013 ns, and passed with the stop 10 fs earlier or later. Such a deck runs
-    # once more with every stop 1 ps later, and any other failure leaves the cell out.
+    # ngspice gives up with "Timestep too small" where a step's last time point falls a few units
+    # in the last place short of its stop, which sdfxtp_1's hold decks at 100 C meet about once
+    # a deck. Such a deck runs once more with each step printing where its transient ended, and
+    # is taken whole where every step reached its stop. Any other failure leaves the cell out.
     set again {}
     for {set i 0} {$i < [llength $res]} {incr i} {
         if {![dict exists [lindex $res $i] __error__]} continue
@@ -409,9 +413,9 @@ proc strand::constraint::measure {rec corner chains specs label valuesvar} {
         set redecks {}
         foreach i $again {
             lassign [lindex $specs $i] c jobs what
-            lappend redecks [deck $rec $corner [lindex $chains $c] $jobs $what $strand::constraint::later]
+            lappend redecks [deck $rec $corner [lindex $chains $c] $jobs $what 1]
         }
-        foreach i $again r [strand::runner::run $redecks -label "$label, stops 1 ps later"] { lset res $i $r }
+        foreach i $again r [strand::runner::run $redecks -label "$label, steps checked to their stop"] { lset res $i $r }
     }
     foreach s $specs r $res {
         lassign $s c jobs

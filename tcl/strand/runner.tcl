@@ -163,8 +163,11 @@ proc strand::runner::keyed {text} {
 # then {notrigger {NAME REASON ...}} with whatever else it measured, and the deck parses whole.
 # In a constraint deck each search step prints `P JOB STEP = OFFSET DELAY` where the flop
 # captured within the pushout, or `F JOB STEP = OFFSET ?DELAY?` where it did not, and the job's
-# result holds them under `steps` as {STEP pass OFFSET DELAY} in the order printed.
-proc strand::runner::parse {output jobs {status 0} {tagged 0} {constraint 0}} {
+# result holds them under `steps` as {STEP pass OFFSET DELAY} in the order printed. In a checked
+# constraint deck each step prints `X JOB STEP = TIME` where its transient ended short of its
+# stop, which fails the deck, so ngspice's giving up on a last step (`Timestep too small`) is
+# taken there where no step printed it.
+proc strand::runner::parse {output jobs {status 0} {tagged 0} {constraint 0} {checked 0}} {
     variable known
     set res [dict create]
     set n 0
@@ -172,6 +175,10 @@ proc strand::runner::parse {output jobs {status 0} {tagged 0} {constraint 0}} {
     foreach line [split $output \n] {
         incr n
         set line [string trimright $line \r]
+        if {$checked && [regexp {^X (\S+) (\d+) = (\S+)$} $line -> job step time]} {
+            error "line $n: job $job: step $step ended at $time s, short of its stop"
+        }
+        if {$checked && ([string match -nocase "*timestep too small*" $line] || $line eq "tran simulation(s) aborted")} continue
         if {$constraint && [regexp {^([PF]) (\S+) (\d+) = (\S+)(?: (\S+))?$} $line -> kind job step offset delay]} {
             if {![dict exists $jobs $job]} { error "line $n: step of unknown job $job" }
             if {![string is double -strict $offset] || ($delay ne "" && ![string is double -strict $delay])} {
@@ -339,7 +346,7 @@ proc strand::runner::run {decks args} {
         lappend keyedtexts [list $text $key]
         set hit [expr {[dict get $opts -nocache] ? "" : [cache_get $key]}]
         if {$hit ne ""} {
-            if {[catch {parse $hit [dict get $d jobs] 0 [dict exists $d tagged] [dict exists $d constraint]} res]} {
+            if {[catch {parse $hit [dict get $d jobs] 0 [dict exists $d tagged] [dict exists $d constraint] [dict exists $d checked]} res]} {
                 error "runner: cached result of deck [dict get $d name] ($key) does not parse: $res"
             }
             lset results $i $res
@@ -407,7 +414,7 @@ proc strand::runner::run {decks args} {
             set out [dict get $outputs $ch]
             dict unset outputs $ch
             set f [open [file join $rundir w$w stderr.txt]]; append out \n [read $f]; close $f
-            if {[catch {parse $out [dict get $d jobs] $status [dict exists $d tagged] [dict exists $d constraint]} res]} {
+            if {[catch {parse $out [dict get $d jobs] $status [dict exists $d tagged] [dict exists $d constraint] [dict exists $d checked]} res]} {
                 dict incr pool failed
                 dict incr stats failed
                 # keep failed deck and output
