@@ -257,11 +257,14 @@ namespace eval arcdiff_capture {
     proc write {h data} { append ::arcdiff_captured $data; return "" }
 }
 
+# sdfxtp_2, which no library holds, stands for a cell of the brief not written yet.
 test arcdiff-4.7 {bench arcs -all prints one shipped_differences line, last, that adds the unwritten sequential cells' differences} -constraints sta -setup {
     set arcs [lmap a [arcdiff_seq_arcs] {
         expr {[dict get $a pin] eq "SCE" && [dict get $a type] eq "hold_rising" ? [continue] : $a}
     }]
-    arcdiff_stub [list [arcdiff_seq_record $arcs]]
+    set saved_brief $strand::flow::brief
+    lappend strand::flow::brief sky130_fd_sc_hd__sdfxtp_2
+    arcdiff_stub [list [dict replace [arcdiff_seq_record $arcs] cell sky130_fd_sc_hd__sdfxtp_2]]
 } -body {
     set ::arcdiff_captured ""
     chan push stdout arcdiff_capture
@@ -278,7 +281,8 @@ test arcdiff-4.7 {bench arcs -all prints one shipped_differences line, last, tha
         [expr {$at > [lindex [lsearch -all -glob $lines "library *"] end]}] [lrange $lines $at end-1]
 } -cleanup {
     arcdiff_restore
-} -result {1 1 1 {{sequential cells, recognised and not yet written: sky130_fd_sc_hd__sdfxtp_1} {arcs sky130_fd_sc_hd__sdfxtp_1: tuples ours 7, shipped 8; differences 1} {arcs sky130_fd_sc_hd__sdfxtp_1 CLK->SCE hold_rising -: only in shipped}}}
+    set strand::flow::brief $saved_brief
+} -result {1 1 1 {{sequential cells, recognised and not yet written: sky130_fd_sc_hd__sdfxtp_2} {arcs sky130_fd_sc_hd__sdfxtp_2: tuples ours 7, shipped 8; differences 1} {arcs sky130_fd_sc_hd__sdfxtp_2 CLK->SCE hold_rising -: only in shipped}}}
 
 foreach f $arcdiff_tmps { file delete $f }
 cleanupTests

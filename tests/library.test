@@ -52,8 +52,8 @@ test library-2 {a non-unate pin's groups without when differ: each holds only it
     set out
 } -result {1 positive_unate negative_unate 1 positive_unate negative_unate}
 
-test library-3 {the library holds the nine cells of the configuration} -body {
+test library-3 {the library holds the ten cells of the configuration} -body {
     lsort -unique [lmap g $library_groups {dict get $g cell}]
-} -result {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_4}
+} -result {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_4 sky130_fd_sc_hd__sdfxtp_1}
 
 cleanupTests

@@ -269,17 +269,21 @@ test proof-17 {the bench judges the recognised sequential cells that no library 
     seq_records_restore
 } -result {1 tt_025C_1v80 {sequential cells, recognised and not yet written: sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__dfxtp_1} {{sky130_fd_sc_hd__sdfxtp_1: proved} {sky130_fd_sc_hd__dfxtp_1: UNPROVED}} {}}
 
+# sdfxtp_2, which no library holds, stands for a cell of the brief not written yet.
 test proof-18 {bench function -all prints one unproved line, after the sequential cells, counting them} -setup {
-    seq_records_stub [list [dict replace [seq_record sdfxtp_1] function {Q IQ_N}]]
+    set saved_brief $strand::flow::brief
+    lappend strand::flow::brief sky130_fd_sc_hd__sdfxtp_2
+    seq_records_stub [list [dict replace [seq_record sdfxtp_1] function {Q IQ_N} cell sky130_fd_sc_hd__sdfxtp_2]]
 } -body {
     lassign [printed {strand::bench::run function [dict create -corner "" -lib "" -netlist "" -all 1 -kind plain]}] - lines
     set totals [lsearch -all -inline -glob $lines "*unproved = *"]
     list [llength $totals] [expr {[lindex $lines end] eq [lindex $totals 0]}] \
         [expr {[lsearch -glob $lines "sequential cells, *"] > [lindex [lsearch -all -glob $lines "library *"] end]}] \
         [expr {[lindex $totals 0] eq "unproved = [llength [lsearch -all -glob $lines *UNPROVED]]"}] \
-        [lsearch -inline -glob $lines "*sdfxtp_1: *"]
+        [lsearch -all -inline -glob $lines "*sdfxtp_?: *"]
 } -cleanup {
     seq_records_restore
-} -result {1 1 1 1 {sky130_fd_sc_hd__sdfxtp_1: UNPROVED}}
+    set strand::flow::brief $saved_brief
+} -result {1 1 1 1 {{sky130_fd_sc_hd__sdfxtp_1: proved} {sky130_fd_sc_hd__sdfxtp_1: proved} {sky130_fd_sc_hd__sdfxtp_2: UNPROVED}}}
 
 cleanupTests

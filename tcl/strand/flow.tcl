@@ -6,9 +6,9 @@ namespace eval strand::flow {
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o2bb2ai_4
         sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__ebufn_4}
 
-    # The plain libraries hold dfxtp_1 besides, the flip-flop that Yosys's dfflibmap takes.
-    # sdfxtp_1 joins them once its constraint searches have run to the end at both corners.
-    variable plain_extra {sky130_fd_sc_hd__dfxtp_1}
+    # The plain libraries hold sdfxtp_1 and dfxtp_1 besides. dfxtp_1 is the flip-flop that
+    # Yosys's dfflibmap takes, since next_state of sdfxtp_1 holds the scan multiplexer.
+    variable plain_extra {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1}
 
     # Every cell of the brief. The benches judge those that no library holds yet from their
     # records.
@@ -218,8 +218,8 @@ proc strand::flow::constraints {recs corner} {
     return $out
 }
 
-# The cells of a library of netlist KIND. dfxtp_1 is characterised on the kit's netlist alone
-# until its extraction exists.
+# The cells of a library of netlist KIND. The flip-flops are characterised on the kit's netlists
+# alone until their extractions exist.
 proc strand::flow::library_cells {kind} {
     variable cells
     variable plain_extra

@@ -42,8 +42,8 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 
 | file | cells | made by |
 |---|---|---|
-| `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells and dfxtp_1 | `make lib` |
-| `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells and dfxtp_1 | `make lib CORNER=tt_100C_1v80` |
+| `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells, dfxtp_1 and sdfxtp_1 | `make lib` |
+| `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells, dfxtp_1 and sdfxtp_1 | `make lib CORNER=tt_100C_1v80` |
 | `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
 | `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make reduce`, then `make lib NETLIST=reduced` |
 | `liberty/rc/tt_100C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make lib NETLIST=reduced CORNER=tt_100C_1v80` |
@@ -71,7 +71,7 @@ under `tool:` rows, and the locked `[[goal]]` of each corner (`signoff/hd_rc.lim
 ## Flip-flops
 
 sdfxtp_1, the scan flip-flop, and dfxtp_1, the flip-flop that Yosys's `dfflibmap` takes, are
-recognised from their transistors, and dfxtp_1 is in both plain libraries. A loop of
+recognised from their transistors, and both are in both plain libraries. A loop of
 channel-connected components marks a cell as sequential, and one deck of transient sequences
 finds its clock, the clock edge, `next_state` over the data inputs and `IQ`, each output as `IQ`
 or `IQ_N`, and the internal nodes that hold the stored value at each clock level. The arcs
@@ -89,18 +89,25 @@ to the end of its window. Each written constraint is the largest over the input'
 on a grid of clock transition by data transition that starts at 4 by 4 and grows to at most 8
 a side where a probe between the points misses. A table that still misses at 8 points is left
 out and listed with its error. The writer gives a scan flip-flop a `test_cell` that names its
-scan-in and scan-enable pins. sdfxtp_1's constraint searches have not run to the end, so it is in
-no library yet, and `signoff/pending` says what is missing.
+scan-in and scan-enable pins.
 
-dfxtp_1 is the cell of the plain libraries furthest from the kit's tables. Signoff's `reference`
-check passes both plain libraries, at a kit median of 18.51% at tt_025C_1v80 and 18.99% at
-tt_100C_1v80 against its bar of 25%, and names dfxtp_1 as the furthest cell, at 25.2% and 25.4%
-(signoff run on a clean clone of b0e6ddf). At the median of its index points dfxtp_1's CLK-to-Q
-delay on the kit's plain netlist is 1.44 times shorter than the shipped tables for Q rising and
-1.63 times shorter for Q falling (`reports/characterisation.md`). A design timed on the plain
-libraries therefore sees its registers launch that much sooner than on the shipped tables. The
-plain netlist holds no wiring capacitance on the cell's internal clock nets, and the rc
-libraries will carry the layout's capacitance once the flip-flops' extractions are built.
+ngspice sometimes gives up with "Timestep too small" on the last step of a transient, exactly at
+its stop time, where the step before fell a few units in the last place short of it. A
+constraint deck that fails so runs once more with each step printing where its transient ended,
+and is taken whole where every step reached its stop. In the run that wrote the tt_100C_1v80
+library, nine of sdfxtp_1's constraint decks failed so, and each passed when run again.
+
+The flip-flops are the cells of the plain libraries furthest from the kit's tables. Signoff's
+`reference` check passes both plain libraries, at a kit median of 18.54% at tt_025C_1v80 and
+19.00% at tt_100C_1v80 against its bar of 25%, and names sdfxtp_1 as the furthest cell, at 26.2%
+and 25.6% (signoff run on the plain libraries with every cell judged). Without sdfxtp_1 the
+furthest was dfxtp_1, at 25.2% and 25.4% (signoff run on a clean clone of b0e6ddf). At the median
+of its index points the CLK-to-Q delay of either cell on the kit's plain netlist is 1.44 times
+shorter than the shipped tables for Q rising and 1.63 times shorter for Q falling
+(`reports/characterisation.md`). A design timed on the plain libraries therefore sees its
+registers launch that much sooner than on the shipped tables. The plain netlist holds no wiring
+capacitance on the cells' internal clock nets, and the rc libraries will carry the layout's
+capacitance once the flip-flops' extractions are built.
 
 A cell whose measurement fails is left out of the library with its error printed. The run goes
 on, writes the other cells and exits non-zero naming every cell left out.

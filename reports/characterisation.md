@@ -1,7 +1,7 @@
 # Characterisation of the plain libraries
 
 The plain libraries hold a2111oi_1, mux2i_2, fa_1, o2bb2ai_4, ebufn_4, the support cells
-inv_1, nand2_1 and buf_1, and the flip-flop dfxtp_1, characterised from the kit's plain SPICE netlists with the models of
+inv_1, nand2_1 and buf_1, and the flip-flops sdfxtp_1 and dfxtp_1, characterised from the kit's plain SPICE netlists with the models of
 `libs.tech/combined/sky130.lib.spice`, section `tt`, in ngspice 45 at 1.8 V.
 
 | library | corner | command |
@@ -190,9 +190,9 @@ bin/strand-scout lib -out <file>`, 167 decks, 4,358 core-seconds) is byte-identi
 committed one. The tt_100C_1v80 and rc libraries were not rebuilt whole; CI rebuilds their
 samples.
 
-## Clock arcs and constraints of dfxtp_1
+## Clock arcs and constraints of the flip-flops
 
-dfxtp_1 is in both plain libraries. Its tables come from these runs, each `STRAND_JOBS=3
+Both flip-flops are in both plain libraries. dfxtp_1's tables came first from these runs, each `STRAND_JOBS=3
 tclsh bin/strand-scout lib -corner C -cells "<the default cells> dfxtp_1" -out <file>` on the
 tree of the commit that adds them, with the combinational cells and dfxtp_1's first round and
 CLK-to-Q served from the cache of earlier runs and its constraint searches run afresh. Two
@@ -241,9 +241,84 @@ no wiring capacitance; the test that bounds them at 1.5 times stands as a listed
 median. The shipped pulse widths are far longer than ours, up to 2.3 ns at the slowest clock,
 where ours is the least width at which Q still captures within the pushout.
 
-sdfxtp_1 is in no library. Its first runs of this change measured its searches with a stay
-check that misread Q at the band's edge (DR-54), and their tables were not written; the searches
-with the fix have not run at either corner.
+### sdfxtp_1
+
+Both plain libraries were then characterised whole with an empty cache, one run a corner, each
+`STRAND_JOBS=3 taskset -c 2-7 tclsh bin/strand-scout lib -corner C -cells "<the default cells>
+dfxtp_1 sdfxtp_1"`. The two runs shared cores 2 to 7, and two-core CI runs took cores 0 and 1
+for part of the time. Each library's nine earlier cells came out byte-identical to the committed
+groups, so the libraries gained sdfxtp_1 and its templates and nothing else changed.
+
+| run | tree | decks run | failed | ngspice core-seconds | wall |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 94f6608 | 379 | 0 | 25,188 | 9,111 s |
+| tt_100C_1v80, first | 94f6608 | 280 | 3, sdfxtp_1 left out (DR-55) | 12,755 | 4,686 s |
+| tt_100C_1v80, second, from the first's cache | b18e842 | 6 | 4, sdfxtp_1 left out | 682 | 261 s |
+| tt_100C_1v80, third, from the same cache | 0f59735 | 108 | 9, each passed when run again checked to its stops | 12,800 | 4,683 s |
+
+At tt_025C_1v80 the constraint stage of both flip-flops took 17,986 core-seconds: 1,879 for
+the 4 x 4 grids, 10,529 for the probes and 5,578 for the refined grids. The earlier runs above
+measured dfxtp_1's searches alone at 3,162 core-seconds, which leaves about 14,800 for
+sdfxtp_1's, 31 minutes of 8 cores. The budget of section 10 of the architecture is 12 minutes
+on 8 cores for sdfxtp_1 at one corner, so sdfxtp_1 takes about 2.6 times its budget.
+
+| figure | tt_025C_1v80 | tt_100C_1v80 |
+|---|---|---|
+| CLK to Q grid (CLK transition by Q load) | 8 x 7, worst probe 0.30 of the bound | 7 x 7, worst probe 0.39 of the bound |
+| Q max_capacitance (pF) | 0.1424 | 0.1531 |
+| setup of D, SCD and SCE, grid | 8 x 8, 8 x 7 and 8 x 7; worst probes 0.74, 0.41 and 0.59 | 8 x 8, 8 x 7 and 8 x 7; worst probes 0.73, 0.35 and 0.54 |
+| hold of D, SCD and SCE, grid | 8 x 8 each; worst probes 0.98, 0.19 and 0.98 | 8 x 8, 7 x 8 and 8 x 8; worst probes 0.98, 0.18 and 0.98 |
+| min_pulse_width of CLK, grid | 6 points, worst probe 0.09 of the bound | 7 points, worst probe 0.06 of the bound |
+
+sdfxtp_1's CLK to Q and Q's `max_capacitance` equal dfxtp_1's to every digit written. In the
+kit's netlists 23 of dfxtp_1's 24 devices stand in sdfxtp_1 with the same model and size, beside
+nine more. Nothing was left out. Signoff's `arcs` check ran each of sdfxtp_1's 28 setup, hold and pulse-width tables at
+one grid point and its CLK to Q, and every item passed: at 25 C, for example, the table gives
+-137.6 ps for the hold of D falling at CLK 10 ps and D 167.7 ps, the cell works at -130.7 ps
+and is disturbed at -178.9 ps (`signoff run signoff/hd_plain.toml` with every cell judged, on
+the working tree of the commit that adds sdfxtp_1).
+
+Against the shipped tables, each of our index points with the shipped table interpolated there:
+
+| corner | pin | table | points | median | largest |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | Q | rising_edge cell_rise, shipped over ours | 56 | 1.44 | 1.82 |
+| tt_025C_1v80 | Q | rising_edge cell_fall, shipped over ours | 56 | 1.63 | 1.98 |
+| tt_025C_1v80 | D | setup_rising rise_constraint, shipped less ours | 64 | +30.2 ps | 114.8 ps |
+| tt_025C_1v80 | D | setup_rising fall_constraint, shipped less ours | 64 | +75.2 ps | 171.4 ps |
+| tt_025C_1v80 | D | hold_rising rise_constraint, shipped less ours | 64 | -19.2 ps | 102.2 ps |
+| tt_025C_1v80 | D | hold_rising fall_constraint, shipped less ours | 64 | -47.4 ps | 149.5 ps |
+| tt_025C_1v80 | SCD | setup_rising rise_constraint, shipped less ours | 56 | +45.5 ps | 133.6 ps |
+| tt_025C_1v80 | SCD | setup_rising fall_constraint, shipped less ours | 56 | +72.2 ps | 110.2 ps |
+| tt_025C_1v80 | SCD | hold_rising rise_constraint, shipped less ours | 64 | -33.1 ps | 122.6 ps |
+| tt_025C_1v80 | SCD | hold_rising fall_constraint, shipped less ours | 64 | -41.4 ps | 95.5 ps |
+| tt_025C_1v80 | SCE | setup_rising rise_constraint, shipped less ours | 56 | +69.6 ps | 143.0 ps |
+| tt_025C_1v80 | SCE | setup_rising fall_constraint, shipped less ours | 56 | +69.2 ps | 170.7 ps |
+| tt_025C_1v80 | SCE | hold_rising rise_constraint, shipped less ours | 64 | -25.1 ps | 164.8 ps |
+| tt_025C_1v80 | SCE | hold_rising fall_constraint, shipped less ours | 64 | -41.5 ps | 188.3 ps |
+| tt_025C_1v80 | CLK | min_pulse_width rise_constraint, shipped less ours | 6 | +255.8 ps | 2,284.4 ps |
+| tt_025C_1v80 | CLK | min_pulse_width fall_constraint, shipped less ours | 6 | +226.3 ps | 1,833.5 ps |
+| tt_100C_1v80 | Q | rising_edge cell_rise, shipped over ours | 49 | 1.45 | 1.83 |
+| tt_100C_1v80 | Q | rising_edge cell_fall, shipped over ours | 49 | 1.62 | 1.99 |
+| tt_100C_1v80 | D | setup_rising rise_constraint, shipped less ours | 64 | +27.8 ps | 110.3 ps |
+| tt_100C_1v80 | D | setup_rising fall_constraint, shipped less ours | 64 | +58.4 ps | 172.3 ps |
+| tt_100C_1v80 | D | hold_rising rise_constraint, shipped less ours | 64 | -22.1 ps | 98.8 ps |
+| tt_100C_1v80 | D | hold_rising fall_constraint, shipped less ours | 64 | -45.3 ps | 143.0 ps |
+| tt_100C_1v80 | SCD | setup_rising rise_constraint, shipped less ours | 56 | +51.7 ps | 134.4 ps |
+| tt_100C_1v80 | SCD | setup_rising fall_constraint, shipped less ours | 56 | +72.8 ps | 110.0 ps |
+| tt_100C_1v80 | SCD | hold_rising rise_constraint, shipped less ours | 56 | -32.8 ps | 121.5 ps |
+| tt_100C_1v80 | SCD | hold_rising fall_constraint, shipped less ours | 56 | -35.8 ps | 96.0 ps |
+| tt_100C_1v80 | SCE | setup_rising rise_constraint, shipped less ours | 56 | +63.3 ps | 138.4 ps |
+| tt_100C_1v80 | SCE | setup_rising fall_constraint, shipped less ours | 56 | +49.4 ps | 72.7 ps |
+| tt_100C_1v80 | SCE | hold_rising rise_constraint, shipped less ours | 64 | -68.5 ps | 159.0 ps |
+| tt_100C_1v80 | SCE | hold_rising fall_constraint, shipped less ours | 64 | -40.8 ps | 153.9 ps |
+| tt_100C_1v80 | CLK | min_pulse_width rise_constraint, shipped less ours | 7 | +321.1 ps | 2,295.3 ps |
+| tt_100C_1v80 | CLK | min_pulse_width fall_constraint, shipped less ours | 7 | +291.1 ps | 1,970.4 ps |
+
+The shipped setups of sdfxtp_1 are longer than ours by 28 to 75 ps at the median, and its
+holds shorter by 19 to 69 ps, against about 20 ps for dfxtp_1. Wiring on the scan multiplexer,
+which the plain netlist lacks, would explain it, but no extraction of the flip-flops exists yet
+to show it. CLK to Q and the pulse widths stand as for dfxtp_1.
 
 ## CI on two cores
 
