@@ -99,4 +99,75 @@ test extract-9 {an extraction writes nothing into the kit} -body {
     expr {[lsort [glob -nocomplain -directory $folder *]] eq $before}
 } -result 1
 
+# The hand netlists of inv_1: A holds 2 fF, so its bound is 1%, and Y 0.29 fF, so its bound is
+# the 0.01 fF floor.
+proc extract_case {name} {
+    set f [open [file join [file dirname [file normalize [info script]]] cases $name]]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc extract_capacitance {rctext} {
+    set rc [extract_tmp $rctext]
+    set conly [extract_tmp [extract_case extract_conly.spice]]
+    try {
+        return [strand::extract::capacitance sky130_fd_sc_hd__inv_1 $rc $conly]
+    } finally {
+        file delete $rc $conly
+    }
+}
+
+test extract-10 {every default cell's RC extraction holds the C-only extraction's capacitance once} -body {
+    strand::extract::run $strand::flow::cells
+    strand::extract::run $strand::flow::cells -mode c
+    set out {}
+    foreach cell $strand::flow::cells {
+        set rc [file join [strand::root] build rc $cell.spice]
+        set conly [file join [strand::root] build rc_c $cell.spice]
+        if {[catch {strand::extract::capacitance $cell $rc $conly} msg]} { lappend out $msg }
+    }
+    join $out \n
+} -result {}
+
+test extract-11 {the hand RC netlist holds its C-only capacitance: two nets, one coupling} -body {
+    extract_capacitance [extract_case extract_rc.spice]
+} -result {nets 2 pairs 1}
+
+test extract-11.1 {a net of 2 fF 1.015% high fails, naming it} -body {
+    extract_capacitance [string map {"C0 A VNB 0.9f" "C0 A VNB 0.9203f"} [extract_case extract_rc.spice]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: net A: 2.0203 fF in the RC extraction against 2.0000 fF in the C-only one}
+
+test extract-11.2 {a net of 2 fF 0.99% low passes} -body {
+    extract_capacitance [string map {"C0 A VNB 0.9f" "C0 A VNB 0.8802f"} [extract_case extract_rc.spice]]
+} -result {nets 2 pairs 1}
+
+test extract-11.3 {a net of 0.29 fF 0.0101 fF high fails on the floor} -body {
+    extract_capacitance [string map {"C5 Y VNB 0.1f" "C5 Y VNB 0.1101f"} [extract_case extract_rc.spice]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: net Y: 0.3001 fF in the RC extraction against 0.2900 fF in the C-only one}
+
+test extract-11.4 {a net of 0.29 fF 0.0099 fF low passes on the floor} -body {
+    extract_capacitance [string map {"C5 Y VNB 0.1f" "C5 Y VNB 0.0901f"} [extract_case extract_rc.spice]]
+} -result {nets 2 pairs 1}
+
+test extract-11.5 {a coupling written as capacitance to the substrate at both ends fails, though each net's total holds} -body {
+    extract_capacitance [string map {"C4 A Y 0.05f" "C4 A VNB 0.05f\nC10 Y VNB 0.05f"} [extract_case extract_rc.spice]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: coupling A to Y: 0.0000 fF in the RC extraction against 0.0500 fF in the C-only one}
+
+test extract-11.6 {a coupling counted twice, once as coupling and once to the substrate, fails on both nets} -body {
+    extract_capacitance [string map {"C5 Y VNB 0.1f" "C5 Y VNB 0.15f" "C0 A VNB 0.9f" "C0 A VNB 0.95f"} [extract_case extract_rc.spice]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: net A: 2.0500 fF in the RC extraction against 2.0000 fF in the C-only one; net Y: 0.3400 fF in the RC extraction against 0.2900 fF in the C-only one}
+
+test extract-11.7 {a coupling that the C-only extraction lacks fails} -body {
+    extract_capacitance [string map {"C5 Y VNB 0.1f" "C5 Y VNB 0.05f" "C0 A VNB 0.9f" "C0 A VNB 0.85f" "C9 VGND VNB 0.3f" "C9 VGND VNB 0.3f\nC10 A Y.t0 0.05f"} [extract_case extract_rc.spice]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: coupling A to Y: 0.1000 fF in the RC extraction against 0.0500 fF in the C-only one}
+
+test extract-11.8 {a missing C-only netlist fails} -body {
+    strand::extract::capacitance sky130_fd_sc_hd__inv_1 [file join [file dirname [file normalize [info script]]] cases extract_rc.spice] /nonexistent/inv_1.spice
+} -returnCodes error -result {rc: /nonexistent/inv_1.spice cannot be read}
+
+test extract-11.9 {a garbled RC netlist fails on its line} -body {
+    extract_capacitance [string map {"C4 A Y 0.05f" "C4 A Y"} [extract_case extract_rc.spice]]
+} -returnCodes error -match glob -result {rc: *:13: cannot read 'C4 A Y': a C card is name, two nodes and a value}
+
 cleanupTests

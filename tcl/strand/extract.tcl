@@ -3,6 +3,11 @@ package require Tcl 8.6
 namespace eval strand::extract {
     # output folder under build by mode
     variable folders {rc rc c rc_c}
+
+    # A signal net's capacitance, and each coupling between two signal nets, must lie within
+    # this share or this floor of the C-only extraction's, whichever is larger.
+    variable share 0.01
+    variable floor 0.01e-15
 }
 
 # Extract each cell of CELLS from the kit's layout with Magic, one run folder a cell, and write
@@ -270,4 +275,62 @@ proc strand::extract::compare {cell extracted kit} {
             error "$cell: the kit's device [lindex $names 0] ([describe $k]) has no match in the extraction"
         }
     }
+}
+
+# add VALUE to KEY of the caller's dict NAME
+proc strand::extract::add {name key value} {
+    upvar 1 $name d
+    if {[dict exists $d $key]} { set value [expr {[dict get $d $key] + $value}] }
+    dict set d $key $value
+}
+
+# Each signal net's capacitance (coupling and to rails, summed) and each coupling between two
+# signal nets, from a parsed netlist. Capacitors of zero value are left out, since ext2spice
+# writes them at cthresh 0.
+proc strand::extract::capacitance_totals {parsed rails} {
+    set nets [dict create]
+    set pairs [dict create]
+    foreach c [dict get $parsed capacitors] {
+        lassign $c name a b value
+        if {$value == 0} continue
+        set ends [list [net $a] [net $b]]
+        set signals [lmap e $ends {expr {$e in $rails ? [continue] : $e}}]
+        foreach e $signals { add nets $e $value }
+        if {[llength $signals] == 2 && [lindex $signals 0] ne [lindex $signals 1]} {
+            add pairs [lsort $signals] $value
+        }
+    }
+    return [dict create nets $nets pairs $pairs]
+}
+
+# Compare the capacitance of an RC extraction with the C-only extraction of the same layout:
+# each signal net's total and each coupling between two signal nets, present as coupling, within
+# the share or the floor. Fails naming every net and pair that misses. Returns the counts.
+proc strand::extract::capacitance {cell rcfile cfile} {
+    variable share
+    variable floor
+    set paths [strand::corner::kit]
+    set cell [fullname $cell [dict get $paths name]]
+    set rails [dict keys [dict get [strand::netlist::read $cell [dict get $paths spice]] pg]]
+    set rc [capacitance_totals [strand::rc::read $rcfile] $rails]
+    set conly [capacitance_totals [strand::rc::read $cfile] $rails]
+
+    set misses {}
+    foreach {kind label} {nets "net" pairs "coupling"} {
+        set want [dict get $conly $kind]
+        set have [dict get $rc $kind]
+        foreach key [lsort -unique [concat [dict keys $want] [dict keys $have]]] {
+            set c [expr {[dict exists $want $key] ? [dict get $want $key] : 0.0}]
+            set r [expr {[dict exists $have $key] ? [dict get $have $key] : 0.0}]
+            set bound [expr {max($share * $c, $floor)}]
+            if {abs($r - $c) > $bound} {
+                lappend misses [format "%s %s: %.4f fF in the RC extraction against %.4f fF in the C-only one" \
+                    $label [join $key " to "] [expr {$r * 1e15}] [expr {$c * 1e15}]]
+            }
+        }
+    }
+    if {[llength $misses] > 0} {
+        error "$cell: [join $misses "; "]" "" [list STRAND CAPACITANCE $misses]
+    }
+    return [dict create nets [dict size [dict get $conly nets]] pairs [dict size [dict get $conly pairs]]]
 }

@@ -74,7 +74,7 @@ proc strand::rc::parse {text {source text}} {
         switch -- $letter {
             R - C {
                 if {[llength $tok] != 4} {
-                    error "$where: cannot read '$t': an $letter card is name, two nodes and a value"
+                    error "$where: cannot read '$t': [expr {$letter eq "R" ? "an R" : "a C"}] card is name, two nodes and a value"
                 }
                 lassign $tok name n1 n2 value
                 if {[catch {strand::netlist::number $value} v]} {
