@@ -68,10 +68,10 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - Signoff's RC extraction runs a median 10.3% slower than the shipped tables against a 10%
        bar, and a right rc library sits near 12% from them.
      - high
-     - The locked rc limits take 15% for delays and transitions of RC-extracted netlists, with
-       the measured reason beside the figure.
-     - Signoff's run on ``signoff/hd_rc.toml`` and ``reports/extraction.md``, where the rc
-       library's median lies at 12.19%. DR-37 gives how signoff 1.6c judges it.
+     - None. The locked rc limits hold the class to the specification's 10%, and the rc
+       library's median at 25 C misses it, since the extracted resistance makes its tables slower
+       than those of the C-only extractions.
+     - Signoff's run on ``signoff/hd_rc.toml`` and ``reports/extraction.md``.
    * - DR-8
      - o2bb2ai_4's B1 net has 9 ports and Y 13. An order of 2 matches no block moment, drops DC
        paths to some gates and gives a playback that cannot switch.
@@ -279,13 +279,11 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The recipe starts with ``extract do local``, and each cell extracts in its own run folder.
      - ``extract-9``.
    * - DR-35
-     - Found while building: the RC recipe's ``extresist`` adds each coupling capacitor to its
-       net's network nodes while ``ext2spice`` keeps the coupling capacitor too, Magic's issue
-       550, so the RC netlists carry 1.3 to 2 times the C-only netlists' signal capacitance.
+     - Magic's RC netlists count each coupling twice, as coupling and to VNB, and lose
+       coupling to renamed nets (issue 550).
      - high
-     - None. The recipe is the specification's, and signoff simulates the same netlists, so the
-       rc library holds them. The report gives the size beside the C-only figures.
-     - ``reports/extraction.md``.
+     - The RC netlist takes the C-only capacitors of the same Magic run.
+     - ``extract-10`` and ``extract-11`` to ``extract-11.9``.
    * - DR-36
      - Found while building: Magic writes an extraction's capacitors in an order that changes
        from run to run, so the deck cache missed for the same layout.
@@ -298,8 +296,8 @@ review of the plan has one row below, with the test or run that covers it. Tests
        15% as ``reference_plain_pct`` on the ground that signoff counts such a library as plain.
        The rc library's median of 12.19% fails signoff's ``reference`` item.
      - medium
-     - The item stands open under a ``tool:`` row, and a ``[[goal]]`` in ``signoff/hd_rc.toml``
-       holds signoff's own figure to the locked 15%. No bound is changed.
+     - The locked limits now hold the class to 10% as well, so signoff's ``reference`` item is
+       the gate and no ``tool:`` row stands for it.
      - Signoff's run on ``signoff/hd_rc.toml``, in ``reports/extraction.md``.
    * - DR-38
      - Found while building: sparse LU leaves ``y0`` of a net with no path to a rail near 1e-13

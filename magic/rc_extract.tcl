@@ -10,18 +10,17 @@ extract all
 ext2sim labels on
 ext2sim
 
+# netlist with every capacitor, C only
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {@CAPACITANCE@}
+
 # resistance networks, RC recipe only
 if {@RESIST@} {
     extresist tolerance 10
     extresist all
-}
-
-# netlist with every capacitor
-ext2spice lvs
-ext2spice cthresh 0
-if {@RESIST@} {
     ext2spice extresist on
+    ext2spice -o {@OUT@}
 }
-ext2spice -o {@OUT@}
 
 quit -noprompt

@@ -30,7 +30,7 @@ proc extract_counts {r} {
 test extract-1 {a2111oi_1 with R and C: devices, resistors, capacitors and their classes} -body {
     set r [dict get [strand::extract::run $a2111] $a2111]
     list [extract_counts $r] [file tail [file dirname [dict get $r file]]] [file exists [dict get $r file]]
-} -result {{10 76 106 65 14 27} rc 1}
+} -result {{10 76 222 174 21 27} rc 1}
 
 test extract-2 {a2111oi_1 with C only: the same devices and no resistor} -body {
     set r [dict get [strand::extract::run $a2111 -mode c] $a2111]
@@ -67,7 +67,7 @@ test extract-6 {the unchanged extraction passes the same check} -setup {
     extract_counts [strand::extract::check $a2111 $path]
 } -cleanup {
     file delete $path
-} -result {10 76 106 65 14 27}
+} -result {10 76 222 174 21 27}
 
 test extract-7 {every cell of the flow extracts in both modes with the kit's devices} -body {
     set kit [dict get [strand::corner::kit] spice]
@@ -169,5 +169,44 @@ test extract-11.8 {a missing C-only netlist fails} -body {
 test extract-11.9 {a garbled RC netlist fails on its line} -body {
     extract_capacitance [string map {"C4 A Y 0.05f" "C4 A Y"} [extract_case extract_rc.spice]]
 } -returnCodes error -match glob -result {rc: *:13: cannot read 'C4 A Y': a C card is name, two nodes and a value}
+
+# The placement on a hand buf_1: A's nodes hold 2/3 and 1/3 of its capacitance to VNB, the
+# renamed a_27_47 0.2, 0.5 and 0.3 of its own, and X has one node.
+proc extract_place {rctext} {
+    set lines [split [strand::extract::place sky130_fd_sc_hd__buf_1 $rctext [extract_case extract_place_conly.spice] {VGND VNB VPB VPWR}] \n]
+    lsort [lmap l [lsearch -all -inline -regexp $lines {^C}] { lrange $l 1 end }]
+}
+
+test extract-12 {each C-only capacitor lands once: to VNB and to a rail spread by share, couplings on the named node or the largest share} -body {
+    extract_place [extract_case extract_place_rc.spice]
+} -result {{A VNB 0.266667f} {A VPWR 0.133333f} {A a_27_47.n0 0.3f} {A.t0 VNB 0.133333f} {A.t0 VPWR 0.0666667f} {VGND VNB 0.5f} {X a_27_47.n0 0.1f} {a_27_47.n0 VNB 0.3f} {a_27_47.t0 VNB 0.12f} {a_27_47.t1 VNB 0.18f}}
+
+test extract-12.1 {the renamed net's couplings follow its largest share to another node} -body {
+    extract_place [string map {"C3 a_27_47.n0 VNB 0.5f" "C3 a_27_47.n0 VNB 0.3f" "C4 a_27_47.t1 VNB 0.3f" "C4 a_27_47.t1 VNB 0.5f"} [extract_case extract_place_rc.spice]]
+} -result {{A VNB 0.266667f} {A VPWR 0.133333f} {A a_27_47.t1 0.3f} {A.t0 VNB 0.133333f} {A.t0 VPWR 0.0666667f} {VGND VNB 0.5f} {X a_27_47.t1 0.1f} {a_27_47.n0 VNB 0.18f} {a_27_47.t0 VNB 0.12f} {a_27_47.t1 VNB 0.3f}}
+
+test extract-12.2 {two equal largest shares: the node first by name holds the couplings} -body {
+    lsearch -all -inline [extract_place [string map {"C2 a_27_47.t0 VNB 0.2f" "C2 a_27_47.t0 VNB 0.5f"} [extract_case extract_place_rc.spice]]] {[AX] *}
+} -result {{A VNB 0.266667f} {A VPWR 0.133333f} {A a_27_47.n0 0.3f} {X a_27_47.n0 0.1f}}
+
+test extract-12.3 {the placed netlist passes the capacitance comparison with its C-only netlist} -body {
+    set rc [extract_tmp [strand::extract::place sky130_fd_sc_hd__buf_1 [extract_case extract_place_rc.spice] [extract_case extract_place_conly.spice] {VGND VNB VPB VPWR}]]
+    set conly [extract_tmp [extract_case extract_place_conly.spice]]
+    try {
+        strand::extract::capacitance sky130_fd_sc_hd__buf_1 $rc $conly
+    } finally {
+        file delete $rc $conly
+    }
+} -result {nets 3 pairs 2}
+
+test extract-12.4 {a C-only net that the RC netlist lacks fails, naming it} -body {
+    strand::extract::place sky130_fd_sc_hd__buf_1 [extract_case extract_place_rc.spice] \
+        [string map {"C3 X a_27_47# 0.1f" "C3 X a_40_9# 0.1f"} [extract_case extract_place_conly.spice]] {VGND VNB VPB VPWR}
+} -returnCodes error -result {sky130_fd_sc_hd__buf_1: net a_40_9 of the C-only netlist has no node in the RC netlist to hold capacitor C3}
+
+test extract-12.5 {a garbled C-only netlist fails on its line} -body {
+    strand::extract::place sky130_fd_sc_hd__buf_1 [extract_case extract_place_rc.spice] \
+        [string map {"C4 a_27_47# VNB 0.6f" "C4 a_27_47# VNB six"} [extract_case extract_place_conly.spice]] {VGND VNB VPB VPWR}
+} -returnCodes error -match glob -result {rc: sky130_fd_sc_hd__buf_1 C-only netlist:9: cannot read 'C4 a_27_47# VNB six': *}
 
 cleanupTests

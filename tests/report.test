@@ -23,6 +23,59 @@ test report-kit-1 {the kit median per cell and table kind, by hand} -body {
         [format %.1f [dict get $k kinds cell_rise]] [format %.1f [dict get $k kinds cell_fall]] [format %.2f [dict get $k faster]]
 } -result {10.0 3 15.0 7.5 20.0 4.76}
 
+test report-kit-1.1 {a constraint table is left out of the kit median, as signoff leaves it out} -body {
+    set dir [makeDirectory strand_report]
+    set csv [write $dir/reference.csv [string cat $header \
+        "a,X-Y,combinational,cell_rise,0 0,110,100\n" \
+        "f,D-CLK,setup_rising,rise_constraint,0 0,300,100\n"]]
+    set k [strand::report::kit_by_kind $csv]
+    removeDirectory strand_report
+    list [format %.1f [dict get $k all]] [dict get $k count] [dict keys [dict get $k kinds]]
+} -result {10.0 1 cell_rise}
+
+# Three entries in both tables, 10% slower, 20% slower and 5% faster, one in the first alone
+# and a constraint in both.
+proc report_slower_pair {dir} {
+    global header
+    set a [write $dir/a.csv [string cat $header \
+        "a,X-Y,combinational,cell_rise,0 0,110,1\n" \
+        "a,X-Y,combinational,cell_fall,0 1,120,1\n" \
+        "b,X-Y,combinational,cell_rise,1 0,95,1\n" \
+        "b,X-Y,combinational,cell_rise,2 2,400,1\n" \
+        "f,D-CLK,setup_rising,rise_constraint,0 0,300,1\n"]]
+    set b [write $dir/b.csv [string cat $header \
+        "a,X-Y,combinational,cell_rise,0 0,100,1\n" \
+        "a,X-Y,combinational,cell_fall,0 1,100,1\n" \
+        "b,X-Y,combinational,cell_rise,1 0,100,1\n" \
+        "f,D-CLK,setup_rising,rise_constraint,0 0,100,1\n"]]
+    return [list $a $b]
+}
+
+test report-slower-1 {the median of one table over another at the entries both hold, in both orders} -body {
+    set dir [makeDirectory strand_report]
+    lassign [report_slower_pair $dir] a b
+    set out [list [strand::report::slower $a $b] [strand::report::slower $b $a]]
+    removeDirectory strand_report
+    lmap pair $out { list [format %.3f [lindex $pair 0]] [lindex $pair 1] }
+} -result {{10.000 3} {-9.091 3}}
+
+test report-slower-2 {two tables with no entry in common fail} -body {
+    set dir [makeDirectory strand_report]
+    set a [write $dir/a.csv [string cat $header "a,X-Y,combinational,cell_rise,0 0,110,1\n"]]
+    set b [write $dir/b.csv [string cat $header "a,X-Y,combinational,cell_rise,0 1,110,1\n"]]
+    set code [catch {strand::report::slower $a $b} m]
+    removeDirectory strand_report
+    list $code $m
+} -match glob -result {1 {report: */a.csv and */b.csv share no entry}}
+
+test report-slower-3 {a garbled line fails} -body {
+    set dir [makeDirectory strand_report]
+    set a [write $dir/a.csv [string cat $header "a,X-Y,combinational,cell_rise,0 0,,1\n"]]
+    set code [catch {strand::report::slower $a $a} m]
+    removeDirectory strand_report
+    list $code $m
+} -match glob -result {1 {report: */a.csv: cannot read a,X-Y,combinational,cell_rise,0 0,,1}}
+
 test report-kit-2 {a garbled line fails} -body {
     set dir [makeDirectory strand_report]
     set csv [write $dir/reference.csv [string cat $header "a,X-Y,combinational,cell_rise,0 0,110,\n"]]

@@ -8,6 +8,9 @@ namespace eval strand::extract {
     # this share or this floor of the C-only extraction's, whichever is larger.
     variable share 0.01
     variable floor 0.01e-15
+
+    # Magic's substrate net, to which extresist moves each net's capacitance
+    variable substrate VNB
 }
 
 # Extract each cell of CELLS from the kit's layout with Magic, one run folder a cell, and write
@@ -69,8 +72,9 @@ proc strand::extract::one {cell mode paths out} {
     file delete -force $dir
     file mkdir $dir
     set resist [expr {$mode eq "rc" ? 1 : 0}]
-    write [file join $dir extract.tcl] \
-        [strand::runner::fill extract magic rc_extract.tcl [dict create MAG $mag OUT $cell.spice RESIST $resist]]
+    set capacitance [expr {$resist ? "$cell.c.spice" : "$cell.spice"}]
+    write [file join $dir extract.tcl] [strand::runner::fill extract magic rc_extract.tcl \
+        [dict create MAG $mag OUT $cell.spice CAPACITANCE $capacitance RESIST $resist]]
 
     # Magic reads commands from stdin once its script ends or stops on an error, so stdin is
     # empty to make it exit rather than wait.
@@ -95,20 +99,32 @@ proc strand::extract::one {cell mode paths out} {
     # A script error stops the script but not Magic, which then exits 0.
     set f [open $log]; set logtext [::read $f]; close $f
     if {[regexp -line {^Error parsing .*$} $logtext line]} { error "$cell: Magic: $line (log $log)" }
-    set spice [file join $dir $cell.spice]
-    if {![file isfile $spice]} { error "$cell: Magic wrote no netlist (log $log)" }
-    set f [open $spice]; set text [::read $f]; close $f
-    if {![regexp -line -nocase {^\.subckt\s+(\S+)} $text -> name] || $name ne $cell} {
-        error "$cell: Magic wrote no subckt $cell (log $log)"
+    set texts [dict create]
+    foreach name [lsort -unique [list $cell.spice $capacitance]] {
+        set spice [file join $dir $name]
+        if {![file isfile $spice]} { error "$cell: Magic wrote no netlist $name (log $log)" }
+        set f [open $spice]; set text [::read $f]; close $f
+        if {![regexp -line -nocase {^\.subckt\s+(\S+)} $text -> subckt] || $subckt ne $cell} {
+            error "$cell: Magic wrote no subckt $cell in $name (log $log)"
+        }
+        dict set texts $name $text
+    }
+    set text [dict get $texts $cell.spice]
+    if {$resist} {
+        set rails [dict keys [dict get [strand::netlist::read $cell [dict get $paths spice]] pg]]
+        set text [place $cell $text [dict get $texts $capacitance] $rails]
     }
 
     # check, then write and rename
     set final [file join $out $cell.spice]
     set temporary $final.[pid].tmp
     write $temporary [canonical $text]
-    if {[catch {check $cell $temporary [dict get $paths spice]} counts]} {
+    if {[catch {
+        set counts [check $cell $temporary [dict get $paths spice]]
+        if {$resist} { capacitance $cell $temporary [file join $dir $capacitance] }
+    } msg]} {
         file delete $temporary
-        error $counts
+        error $msg
     }
     file rename -force $temporary $final
     return [dict merge [dict create cell $cell mode $mode file $final seconds $seconds] $counts]
@@ -136,6 +152,126 @@ proc strand::extract::canonical {text} {
         incr n
     }
     return [join [linsert $kept $at {*}$numbered] \n]
+}
+
+# extresist adds each coupling capacitor to the capacitance of both nets' resistor-network nodes,
+# as capacitance to the substrate, and ext2spice still writes the coupling capacitor where a net
+# keeps its name, so the RC netlist counts it twice. A coupling to a net that extresist renames
+# survives only as capacitance to the substrate (Magic's issue 550). The RC netlist's capacitors
+# are therefore replaced by those of the C-only netlist of the same run. A net's capacitance to
+# the substrate, and a signal net's to any rail, is spread over its nodes in the shares that
+# extresist gave them. Every other capacitor joins the node that carries each net's name or, for
+# a renamed net, its node with the largest share.
+proc strand::extract::place {cell rctext ctext rails} {
+    variable substrate
+    set rc [strand::rc::parse $rctext "$cell RC netlist"]
+    set conly [strand::rc::parse $ctext "$cell C-only netlist"]
+    if {$substrate ni [dict get $rc ports]} { error "$cell: the substrate $substrate is not a port" }
+
+    # nodes of each net
+    set nodes [dict create]
+    foreach p [dict get $rc ports] { dict set nodes [net $p] $p 1 }
+    foreach d [dict get $rc devices] {
+        foreach node [lindex $d 1] { dict set nodes [net $node] $node 1 }
+    }
+    foreach element [concat [dict get $rc resistors] [dict get $rc capacitors]] {
+        foreach node [lrange $element 1 2] { dict set nodes [net $node] $node 1 }
+    }
+
+    # each node's share of its net
+    set shares [dict create]
+    foreach c [dict get $rc capacitors] {
+        lassign $c name a b value
+        if {[net $b] eq $substrate} {
+            set node $a
+        } elseif {[net $a] eq $substrate} {
+            set node $b
+        } else continue
+        if {[net $node] eq $substrate} continue
+        set key [list [net $node] $node]
+        add shares $key $value
+    }
+    set spread [dict create]
+    dict for {key value} $shares {
+        lassign $key n node
+        dict lappend spread $n $node $value
+    }
+
+    # the node that holds a net's capacitors
+    set anchors [dict create]
+    dict for {n members} $nodes {
+        set members [dict keys $members]
+        foreach name [list $n $n#] {
+            if {$name in $members} { dict set anchors $n $name; break }
+        }
+        if {[dict exists $anchors $n]} continue
+        if {[dict exists $spread $n]} {
+            set best ""
+            foreach {node value} [dict get $spread $n] {
+                if {$best eq "" || $value > $most || ($value == $most && [string compare $node $best] < 0)} {
+                    set best $node
+                    set most $value
+                }
+            }
+            dict set anchors $n $best
+        } elseif {[llength $members] == 1} {
+            dict set anchors $n [lindex $members 0]
+        }
+    }
+
+    # the C-only capacitors on those nodes
+    set caps {}
+    foreach c [dict get $conly capacitors] {
+        lassign $c name a b value
+        if {$value == 0} continue
+        set ends [list [net $a] [net $b]]
+        foreach n $ends {
+            if {![dict exists $anchors $n]} {
+                error "$cell: net $n of the C-only netlist has no node in the RC netlist to hold capacitor $name"
+            }
+        }
+        lassign $ends na nb
+        if {$na eq $nb} { error "$cell: capacitor $name of the C-only netlist joins net $na to itself" }
+        if {$na eq $substrate} {
+            set other $nb
+        } elseif {$nb eq $substrate} {
+            set other $na
+        } elseif {($na in $rails) != ($nb in $rails)} {
+            set other [expr {$na in $rails ? $nb : $na}]
+        } else {
+            set other ""
+        }
+        if {$other ne "" && [dict exists $spread $other]} {
+            set total [tcl::mathop::+ {*}[dict values [dict get $spread $other]]]
+            set end [dict get $anchors [expr {$other eq $na ? $nb : $na}]]
+            foreach {node share} [dict get $spread $other] {
+                lappend caps [list $node $end [farads [expr {$value * $share / $total}]]]
+            }
+        } else {
+            lappend caps [list [dict get $anchors $na] [dict get $anchors $nb] [farads $value]]
+        }
+    }
+
+    # the RC netlist with its capacitors replaced
+    set kept {}
+    set at -1
+    foreach line [split $rctext \n] {
+        if {[regexp {^C\S*\s} $line]} {
+            if {$at < 0} { set at [llength $kept] }
+            continue
+        }
+        lappend kept $line
+    }
+    if {$at < 0} { set at [lsearch -regexp $kept {^\.ends}] }
+    set numbered {}
+    set n 0
+    foreach c $caps { lappend numbered "C$n [join $c { }]" ; incr n }
+    return [join [linsert $kept $at {*}$numbered] \n]
+}
+
+# a capacitance in farads as ext2spice writes it, in fF
+proc strand::extract::farads {value} {
+    return [format %.6gf [expr {$value * 1e15}]]
 }
 
 # Magic names the nodes of a net's resistance network NET.t1, NET.n7, and the C-only extraction

@@ -51,7 +51,8 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 
 The plain libraries are characterised on the kit's SPICE netlists. The rc libraries are
 characterised on the reduced netlists under `build/reduced`, which `make reduce` makes from the
-cells' own Magic 8.3 extractions with R and C (`make extract`, into `build/rc`), and signoff
+cells' own Magic 8.3 extractions with R and C (`make extract`, into `build/rc`), each holding the
+capacitors of Magic's C-only extraction of the same run on its resistor networks' nodes, and signoff
 simulates the full extractions, so that it judges the reduced model against the layout. A
 reduced netlist keeps a net as extracted where the net's realisation would hold more elements,
 which on the default cells is every net (`reports/reduction.md`).
@@ -62,11 +63,14 @@ committed by copying the file that its command writes under `build/lib/`, and it
 that command. signoff judges the full libraries whole on every run. CI rebuilds only the
 sample, and signoff's `rebuilt` check holds the committed sample to the fresh one.
 
-The rc libraries' kit medians are 12.19% at tt_025C_1v80 and 11.20% at tt_100C_1v80
-(`reports/release2.md`). The locked rc limits take 15% for this class, while signoff 1.6c judges
-an extraction at its 10% bar for extracted netlists, so signoff's `reference` items stand open
-under `tool:` rows, and the locked `[[goal]]` of each corner (`signoff/hd_rc.limits.toml` and
-`signoff/corners/hd_rc_tt_100C_1v80.toml`) holds each figure to 15% in their place.
+The rc libraries' kit medians are 10.62% at tt_025C_1v80 and 9.90% at tt_100C_1v80
+(`reports/release2.md`). signoff's `reference` check and the locked `[[goal]]` of each corner
+(`signoff/hd_rc.limits.toml` and `signoff/corners/hd_rc_tt_100C_1v80.toml`) hold them to the
+specification's 10% for extracted netlists, so the 25 C library fails both and
+`signoff run signoff/hd_rc.toml` ends in `SIGNOFF FAIL`. The RC and C-only extractions hold the
+same capacitance, and the C-only library's median is 8.17%. At the points that both tables hold,
+the rc tables run a median 5.41% slower than the C-only ones, which is the extracted resistance
+(`reports/extraction.md`).
 
 ## Flip-flops
 

@@ -53,9 +53,13 @@ net before the first dot, as `Y.t1`. Its devices name the nets, and the record g
 
 `strand::extract::run CELLS ?-mode rc|c?` runs Magic on each cell's layout in its own run folder
 (`build/rc/run/<cell>/`) and writes `build/rc/<cell>.spice`, or `build/rc_c/<cell>.spice` for the
-C-only recipe. The port order and the devices, their resistor networks collapsed, must equal the
-kit netlist's. It returns per cell the file and the counts of devices, resistors and capacitors
-by class.
+C-only recipe. An RC run writes Magic's C-only netlist too (`<cell>.c.spice` in the run
+folder), and `strand::extract::place` keeps the devices and resistors of Magic's RC netlist with
+the C-only capacitors put on its nodes, so that each coupling capacitor is counted once. The port
+order and the devices, their resistor networks collapsed, must equal the kit netlist's, and
+`strand::extract::capacitance CELL RCFILE CFILE` must find each signal net's capacitance and each
+coupling between two signal nets within 1% or 0.01 fF of the C-only netlist. It returns per cell
+the file and the counts of devices, resistors and capacitors by class.
 
 `strand::rc::read FILE` parses an extraction. `strand::rc::nets PARSED ?RAILS?` groups it into
 nets and returns a dict with four keys.
