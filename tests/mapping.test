@@ -164,5 +164,17 @@ test mapping-4.2 {abc's wait status: a signal below 80 (hex) is named, others ar
         [strand::mapping::yosys_error 1 "ERROR: ABC failed with status 100"]
 } -result {{ERROR: ABC failed with status B (abc ended on signal 11)} {ERROR: ABC failed with status 100}}
 
+# The libraries that CI writes are the two samples, and signoff's rebuilt check holds each
+# committed copy to the one that CI writes.
+test mapping-5.1 {each sample library that CI writes maps and proves the bench's designs} -body {
+    set out {}
+    foreach kind {plain reduced} {
+        set lib [file join [strand::root] liberty sample $kind tt_025C_1v80 strand_hd.lib]
+        lassign [quiet_bench $lib ""] n lines
+        lappend out $kind $n
+    }
+    set out
+} -result {plain 0 reduced 0}
+
 file delete -force $work
 cleanupTests

@@ -490,12 +490,20 @@ proc strand::bench::run {name o} {
             if {![dict get $o -all]} {
                 lappend pairs $lib $corner
             } else {
-                foreach dir [lsort [glob -nocomplain -type d -directory [file join [strand::root] liberty $kind] *]] {
-                    set f [file join $dir strand_hd.lib]
-                    if {![file exists $f]} { error "bench: $dir holds no strand_hd.lib" }
-                    lappend pairs $f [strand::corner::load [file tail $dir]]
+                set folders [list [file join liberty $kind]]
+                # Yosys maps with every library that CI writes, so the mapping takes the sample of
+                # the same netlists too.
+                if {$name eq "mapping"} { lappend folders [file join liberty sample [dict get {plain plain rc reduced} $kind]] }
+                foreach folder $folders {
+                    set found 0
+                    foreach dir [lsort [glob -nocomplain -type d -directory [file join [strand::root] $folder] *]] {
+                        set f [file join $dir strand_hd.lib]
+                        if {![file exists $f]} { error "bench: $dir holds no strand_hd.lib" }
+                        lappend pairs $f [strand::corner::load [file tail $dir]]
+                        incr found
+                    }
+                    if {$found == 0} { error "bench: no committed library under $folder" }
                 }
-                if {[llength $pairs] == 0} { error "bench: no committed library under liberty/$kind" }
             }
             # one total over the libraries and the sequential cells, as signoff reads one figure
             set total 0
