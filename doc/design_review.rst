@@ -197,8 +197,8 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - The eight-cell rebuild costs about 34 minutes on two cores, and a sample without mux2i_2
        leaves the sense faults no record to rewrite.
      - high
-     - CI rebuilds ``liberty/sample/plain/tt_025C_1v80/strand_hd.lib`` of a2111oi_1, inv_1 and
-       mux2i_2 (``make sample``), held by signoff's ``rebuilt`` check. Both sense faults rewrite
+     - CI rebuilds ``liberty/sample/plain/tt_025C_1v80/strand_hd.lib`` of a2111oi_1, inv_1,
+       mux2i_2, nand2_1 and buf_1 (``make sample``), held by signoff's ``rebuilt`` check. Both sense faults rewrite
        mux2i_2's group in the committed full library with ``strand-scout liberty -cells mux2i_2
        -into FILE``.
      - ``liberty-merge-1`` to ``liberty-merge-5``, and the two-core CI run in
@@ -516,6 +516,12 @@ review of the plan has one row below, with the test or run that covers it. Tests
        out. A deck that passes keeps its text, so its cached result stands.
      - ``constraint-retry-1`` to ``-3``, ``constraint-parse-3``, and sdfxtp_1's searches at
        tt_100C_1v80 in ``reports/characterisation.md``.
+   * - DR-56
+     - Yosys mapped no design with either sample library, which lacked a 2-input gate and a
+       buffer, and the mapping bench mapped no sample.
+     - high
+     - The samples hold nand2_1 and buf_1, and the bench maps them.
+     - ``mapping-5.1`` and signoff's ``mapping`` row.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage

@@ -14,8 +14,10 @@ namespace eval strand::flow {
     # records.
     variable brief [concat $cells {sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1}]
 
-    # The sample that CI rebuilds afresh. The sense faults rewrite mux2i_2 from its record.
-    variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2}
+    # The sample that CI rebuilds afresh. nand2_1 and buf_1 are the 2-input gate and the buffer
+    # without which abc maps no design. The sense faults rewrite mux2i_2 from its record.
+    variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2
+        sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
 
     variable corner tt_025C_1v80
 

@@ -44,10 +44,10 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 |---|---|---|
 | `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells, dfxtp_1 and sdfxtp_1 | `make lib` |
 | `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells, dfxtp_1 and sdfxtp_1 | `make lib CORNER=tt_100C_1v80` |
-| `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2 | `make sample` |
+| `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, nand2_1, buf_1 | `make sample` |
 | `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make reduce`, then `make lib NETLIST=reduced` |
 | `liberty/rc/tt_100C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make lib NETLIST=reduced CORNER=tt_100C_1v80` |
-| `liberty/sample/reduced/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, on their reduced netlists | `make sample` |
+| `liberty/sample/reduced/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, nand2_1, buf_1, on their reduced netlists | `make sample` |
 
 The plain libraries are characterised on the kit's SPICE netlists. The rc libraries are
 characterised on the reduced netlists under `build/reduced`, which `make reduce` makes from the
@@ -61,7 +61,9 @@ The default cells are a2111oi_1, mux2i_2, fa_1, o2bb2ai_4 and ebufn_4, and the s
 inv_1, nand2_1 and buf_1, which Yosys's `abc -liberty` needs to map any design. Each library is
 committed by copying the file that its command writes under `build/lib/`, and its header names
 that command. signoff judges the full libraries whole on every run. CI rebuilds only the
-sample, and signoff's `rebuilt` check holds the committed sample to the fresh one.
+samples, and signoff's `rebuilt` check holds each committed sample to the fresh one. Each sample
+holds nand2_1 and buf_1 so that Yosys maps designs with it, and the `mapping` bench maps every
+committed library, the samples too.
 
 The rc libraries' kit medians are 10.62% at tt_025C_1v80 and 9.90% at tt_100C_1v80
 (`reports/release2.md`). signoff's `reference` check and the locked `[[goal]]` of each corner
