@@ -209,4 +209,8 @@ test extract-12.5 {a garbled C-only netlist fails on its line} -body {
         [string map {"C4 a_27_47# VNB 0.6f" "C4 a_27_47# VNB six"} [extract_case extract_place_conly.spice]] {VGND VNB VPB VPWR}
 } -returnCodes error -match glob -result {rc: sky130_fd_sc_hd__buf_1 C-only netlist:9: cannot read 'C4 a_27_47# VNB six': *}
 
+test extract-13 {conb_1, whose kit netlist holds two poly resistors and no transistor, extracts with the kit's devices} -body {
+    dict keys [strand::extract::run sky130_fd_sc_hd__conb_1]
+} -result sky130_fd_sc_hd__conb_1
+
 cleanupTests

@@ -132,6 +132,6 @@ test playback-bench-1 {a judged cell with no reduced netlist fails the bench by 
     rename saved_reduced_file strand::playbench::reduced_file
     set ::env(STRAND_BENCH_CELLS) $saved
     removeDirectory playbench
-} -result {1 {playback: no reduced netlist build/reduced/<cell>.chosen.spice of sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__mux2i_2 (bin/strand-scout reduce)}}
+} -result {1 {playback: no reduced netlist build/reduced/<cell>.chosen.spice of sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__nand2_1 (bin/strand-scout reduce)}}
 
 cleanupTests

@@ -116,39 +116,25 @@ only a bound. A model load takes about 10 s here.
 
 ## The libraries on extractions
 
-The rc library and the library on the C-only extractions were characterised side by side at
-25 C, each on four cores of the same machine, with `STRAND_JOBS=4 taskset -c 4-7 /usr/bin/time
--v tclsh bin/strand-scout lib -netlist rc` and the same with `-c 0-3` and `-netlist c`, in the
-working tree of the commit that adds the extraction. The rc run took 67 decks from an earlier rc
-run that had left out nand2_1, fa_1 and o2bb2ai_4 (DR-32), so its core-seconds count only the
-rest. The C-only run is cold.
+The committed rc libraries and the library on the C-only extractions were characterised cold on
+an eight-core machine, at once, in the working tree of the commit whose RC netlists take their
+capacitors from the C-only extraction of the same Magic run. The rc libraries are characterised
+on the reduced netlists of `make reduce`, which on these cells keep every net as extracted
+(`reports/reduction.md`), with pin capacitance from y1. Each command ran under `/usr/bin/time -v`
+with `STRAND_JOBS` set. The three runs and a run of the test files shared the machine.
 
-| figure | rc | C-only |
-|---|---|---|
-| wall time | 1,036 s | 1,021 s |
-| ngspice core-seconds | 3,941 | 3,897 |
-| decks run, one model load each | 79 | 154 |
-| decks served from the cache | 67 | 1 |
-| peak memory of the process tree's largest member (GNU time) | 81.1 MB | 81.0 MB |
+| figure | rc, tt_025C_1v80 | rc, tt_100C_1v80 | C-only, tt_025C_1v80 |
+|---|---|---|---|
+| command | `STRAND_JOBS=3 bin/strand-scout lib -netlist reduced` | `STRAND_JOBS=3 bin/strand-scout lib -netlist reduced -corner tt_100C_1v80` | `STRAND_JOBS=2 bin/strand-scout lib -netlist c` |
+| decks run, one model load each | 117 | 136 | 146 |
+| decks served from the cache | 20, from `make reduce` | 0 | 0 |
+| decks failed | 0 | 0 | 0 |
+| ngspice core-seconds | 7,266 | 7,347 | 3,108 |
+| wall time | 2,573 s | 2,566 s | 1,590 s |
+| peak memory of the process tree's largest member | 82.2 MB | 81.9 MB | 81.5 MB |
 
-Their kit medians and netlists are in `reports/extraction.md`.
-
-The committed rc libraries are characterised on the reduced netlists of `make reduce`, which on
-these cells equal the extractions (`reports/reduction.md`), with pin capacitance from y1. Both
-ran with `STRAND_JOBS` workers pinned by `taskset` in the working tree of the commit that adds
-`liberty/rc/tt_100C_1v80/strand_hd.lib`.
-
-| figure | tt_025C_1v80 | tt_100C_1v80 |
-|---|---|---|
-| command | `STRAND_JOBS=2 taskset -c 2,3 bin/strand-scout lib -netlist reduced` | `STRAND_JOBS=4 taskset -c 4-7 bin/strand-scout lib -netlist reduced -corner tt_100C_1v80` |
-| decks served from the cache | 134, whose text the rc runs had made | 46, from a run of the same command that stopped part way |
-| decks run | 1 | 92 |
-| ngspice core-seconds | 29.6 | 3,627.5 |
-| wall time | 41.5 s | 969.2 s |
-
-The one deck that the 25 C run simulated is a refinement deck of a2111oi_1 in which some
-transients end at their stop condition before their measurements trigger, which fails the deck. A failed deck is never cached, so every run simulates it
-again, and its 212 jobs then run with doubled windows, which the cache holds.
+Each rc run took about 2.3 times the core-seconds of the C-only run. The kit medians and the netlists are in
+`reports/extraction.md`.
 
 ## Flip-flops
 
