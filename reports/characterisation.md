@@ -308,27 +308,28 @@ to show it. CLK to Q and the pulse widths stand as for dfxtp_1.
 
 ## CI on two cores
 
-The two-core run was `HOME=$(mktemp -d) STRAND_JOBS=2 /usr/bin/time -v taskset -c 2,3 bash
-.ci/run` on a clean clone of commit 6b3977a, with the shared folder beside it. Another CI run
-took two of the machine's other cores for the first 20 minutes. The run ended green, `595
-passed, 0 failed`, with three listed misses and `SIGNOFF OPEN` on both configurations.
+The two-core run was `HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run` on a clean
+clone of commit 4c3812e, with the shared folder beside it and the machine's other six cores idle.
+It ended with `722 passed, 1 failed`: the five listed misses stood, `hd_plain` ended in
+`SIGNOFF OPEN`, and `hd_rc` in `SIGNOFF FAIL` on its kit median at tt_025C_1v80
+(`reports/extraction.md`).
 
 | stage | time |
 |---|---|
 | install | 3 s |
-| the extension and its ctest tests | 44 s |
-| tests, 595 tcltest cases with three listed misses | 389 s |
-| Magic's extractions | 9 s |
-| `make sample`: the plain sample, 42 decks run and 5 from the cache filled by the tests, 687 ngspice core-seconds | 360 s |
-| `make sample`: the order search on the sample cells, 66 decks, 390 core-seconds | 217 s |
-| `make sample`: the reduced sample, 29 decks run and 8 from the cache filled by the order search, 792 core-seconds | 418 s |
-| CharLib on the combinational cells | 370 s |
-| signoff on both configurations at both corners, the five fault copies included | 457 s |
-| in all | 2,268 s |
+| the extension and its ctest tests | 56 s |
+| tests, 725 tcltest cases with five listed misses | 854 s |
+| Magic's extractions | 16 s |
+| `make sample`: the plain sample of five cells, 55 decks run and 7 from the cache filled by the tests, 1,064 ngspice core-seconds | 547 s |
+| `make sample`: the order search on the sample cells, 91 decks, 733 core-seconds | 432 s |
+| `make sample`: the reduced sample, 37 decks run and 13 from the cache filled by the order search, 1,352 core-seconds | 701 s |
+| CharLib on the combinational cells | 488 s |
+| signoff on both configurations at both corners, the six fault copies included | 939 s |
+| in all | 4,035 s |
 
-The whole run used 181% of one core and at most 878 MB in one process. It takes 37.8 minutes of
-the hour that a two-core machine allows.
-
+The whole run used 190% of one core and at most 878 MB in one process, and took 67.3 minutes on
+this machine. The same machine ran `.ci/run` on commit 9db067a for more than 3,542 s before a
+restart cut the run short in its last stage, where the landing of that commit took 2,283 s.
 ## The transient step
 
 The step of a job is a share of the output's own edge time: 50 ps plus the output's drive times
