@@ -121,7 +121,7 @@ proc strand::extract::one {cell mode paths out} {
     write $temporary [canonical $text]
     if {[catch {
         set counts [check $cell $temporary [dict get $paths spice]]
-        if {$resist} { capacitance $cell $temporary [file join $dir $capacitance] }
+        if {$resist} { capacitance $cell $temporary [file join $dir $capacitance] $rails }
     } msg]} {
         file delete $temporary
         error $msg
@@ -441,13 +441,14 @@ proc strand::extract::capacitance_totals {parsed rails} {
 
 # Compare the capacitance of an RC extraction with the C-only extraction of the same layout:
 # each signal net's total and each coupling between two signal nets, present as coupling, within
-# the share or the floor. Fails naming every net and pair that misses. Returns the counts.
-proc strand::extract::capacitance {cell rcfile cfile} {
+# the share or the floor. RAILS defaults to the kit cell's pg pins. Fails naming every net and
+# pair that misses. Returns the counts.
+proc strand::extract::capacitance {cell rcfile cfile {rails ""}} {
     variable share
     variable floor
     set paths [strand::corner::kit]
     set cell [fullname $cell [dict get $paths name]]
-    set rails [dict keys [dict get [strand::netlist::read $cell [dict get $paths spice]] pg]]
+    if {$rails eq ""} { set rails [dict keys [dict get [strand::netlist::read $cell [dict get $paths spice]] pg]] }
     set rc [capacitance_totals [strand::rc::read $rcfile] $rails]
     set conly [capacitance_totals [strand::rc::read $cfile] $rails]
 
