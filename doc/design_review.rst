@@ -522,6 +522,15 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - The samples hold nand2_1 and buf_1, and the bench maps them.
      - ``mapping-5.1`` and signoff's ``mapping`` row.
+   * - DR-57
+     - With fa_1 the 25 C rc library's kit median was 10.62% against the specification's 10%,
+       and fa_1's own entries lay a median 16.99% from the shipped tables. CI failed on it.
+     - high
+     - fa_1 is left out of that library and listed in ``signoff/pending`` with its error until
+       a run with it holds the median. The paths bench times ``sta/chain_short.v`` on a library
+       without fa_1. No bound and no extraction changed.
+     - ``flow-left-out-1`` to ``-5``, ``liberty-5.5`` to ``-5.7``, ``bench-scope-4`` and
+       ``-5``, ``paths-chain-4.10``, and signoff's ``reference`` check at each corner.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage

@@ -116,6 +116,20 @@ test bench-scope-3 {the committed library keeps every chain} -body {
     lmap {file spec chain} $kept {file tail $file}
 } -result {chain.v chain_ebufn.v chain_enable.v}
 
+test bench-scope-4 {on the 25 C rc library, which leaves fa_1 out, chain_short.v is timed instead of chain.v and the chains cross every cell} -body {
+    set specs {}
+    foreach {file spec} $strand::paths::chains { lappend specs [file join [strand::root] sta $file] $spec }
+    set lib [file join [strand::root] liberty rc tt_025C_1v80 strand_hd.lib]
+    set kept [strand::paths::scope [strand::bench::read_liberty $lib] $specs]
+    strand::paths::crosses_all $lib [lmap {file spec chain} $kept {set chain}]
+    lmap {file spec chain} $kept {file tail $file}
+} -output "paths: chain chain.v left out, since the library has no cell sky130_fd_sc_hd__fa_1\n" -result {chain_short.v chain_ebufn.v chain_enable.v}
+test bench-scope-5 {a chain that stands in for one that no chain before it is fails} -body {
+    set specs [list [file join [strand::root] sta chain_short.v] {edges {rise fall} instead chain.v} \
+        [file join [strand::root] sta chain.v] {edges {rise fall}}]
+    strand::paths::scope [strand::bench::read_liberty [file join [strand::root] liberty plain tt_025C_1v80 strand_hd.lib]] $specs
+} -returnCodes error -result {paths: chain chain_short.v stands in for chain.v, which no chain before it is}
+
 test bench-judged-1 {STRAND_BENCH_CELLS=sample keeps the sample cells and names the rest; unset keeps all} -body {
     set cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1}
     set had [info exists ::env(STRAND_BENCH_CELLS)]

@@ -173,20 +173,58 @@ test flow-reduced-1 {a cell with no reduced netlist fails with its name and neve
 test flow-chosen-1 {the chosen kind reads the netlist with every net at its chosen order, and a missing one fails by name} -body {
     set saved $strand::flow::netlist
     set strand::flow::netlist chosen
-    set code [catch {strand::flow::netfile sky130_fd_sc_hd__nor2_1} m]
+    set code [catch {strand::flow::netfile sky130_fd_sc_hd__unreduced_1} m]
     set views [strand::flow::from_views]
     set strand::flow::netlist $saved
     list $code $m $views
-} -match glob -result {1 {flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__nor2_1.chosen.spice of sky130_fd_sc_hd__nor2_1 (run bin/strand-scout reduce first)} 1}
+} -match glob -result {1 {flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__unreduced_1.chosen.spice of sky130_fd_sc_hd__unreduced_1 (run bin/strand-scout reduce first)} 1}
 
 test flow-reduced-2 {the characterisation of a cell with no reduced netlist leaves it out by name and writes nothing} -body {
     set saved $strand::flow::netlist
     set strand::flow::netlist reduced
     set out [file join [makeDirectory flowreduced] strand_hd.lib]
-    set code [catch {strand::flow::lib {sky130_fd_sc_hd__nor2_1} [strand::corner::load tt_025C_1v80] $out} s]
+    set code [catch {strand::flow::lib {sky130_fd_sc_hd__unreduced_1} [strand::corner::load tt_025C_1v80] $out} s]
     set strand::flow::netlist $saved
     list $code [dict get $s written] [dict keys [dict get $s failed]] [file exists $out] \
-        [string match "flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__nor2_1.spice of sky130_fd_sc_hd__nor2_1 *" [dict get $s failed sky130_fd_sc_hd__nor2_1]]
-} -result {0 0 sky130_fd_sc_hd__nor2_1 0 1}
+        [string match "flow: no reduced netlist */build/reduced/sky130_fd_sc_hd__unreduced_1.spice of sky130_fd_sc_hd__unreduced_1 *" [dict get $s failed sky130_fd_sc_hd__unreduced_1]]
+} -result {0 0 sky130_fd_sc_hd__unreduced_1 0 1}
+
+# cells left out of a default library
+proc with_left_out {table script} {
+    set saved $strand::flow::left_out
+    set strand::flow::left_out $table
+    set code [catch {uplevel 1 $script} result]
+    set strand::flow::left_out $saved
+    return -code $code $result
+}
+test flow-left-out-1 {the rc library leaves fa_1 out at 25 C alone, and the others keep it} -body {
+    set fa sky130_fd_sc_hd__fa_1
+    list [expr {$fa in [strand::flow::library_cells reduced tt_025C_1v80]}] \
+        [expr {$fa in [strand::flow::library_cells reduced tt_100C_1v80]}] \
+        [expr {$fa in [strand::flow::library_cells reduced]}] \
+        [expr {$fa in [strand::flow::library_cells plain tt_025C_1v80]}] \
+        [llength [strand::flow::library_cells reduced tt_025C_1v80]] [llength [strand::flow::library_cells reduced tt_100C_1v80]] \
+        [dict keys [strand::flow::left_out_at reduced tt_025C_1v80]] [strand::flow::left_out_at reduced tt_100C_1v80]
+} -result {0 1 1 1 7 8 sky130_fd_sc_hd__fa_1 {}}
+test flow-left-out-2 {a cell left out of a library that does not hold it fails} -body {
+    with_left_out {reduced {tt_025C_1v80 {sky130_fd_sc_hd__dfxtp_1 {a reason}}}} {
+        strand::flow::library_cells reduced tt_025C_1v80
+    }
+} -returnCodes error -result {flow: sky130_fd_sc_hd__dfxtp_1 is left out of the reduced library at tt_025C_1v80, but the library does not hold it}
+test flow-left-out-3 {a cell left out with no reason fails} -body {
+    with_left_out {reduced {tt_025C_1v80 {sky130_fd_sc_hd__fa_1 { }}}} {
+        strand::flow::left_out_at reduced tt_025C_1v80
+    }
+} -returnCodes error -result {flow: sky130_fd_sc_hd__fa_1 is left out of the reduced library at tt_025C_1v80 with no reason}
+test flow-left-out-4 {a garbled list of cells left out fails} -body {
+    with_left_out {reduced {tt_025C_1v80 {sky130_fd_sc_hd__fa_1}}} {
+        strand::flow::left_out_at reduced tt_025C_1v80
+    }
+} -returnCodes error -result {flow: the cells left out of the reduced library at tt_025C_1v80 are not pairs of a cell and its reason}
+test flow-left-out-5 {the committed 25 C rc library holds the default cells less fa_1, and names fa_1 with its reason} -body {
+    set f [open [file join [strand::root] liberty rc tt_025C_1v80 strand_hd.lib]]; set text [read $f]; close $f
+    set written [regexp -all -inline -line {^    cell \("([^"]+)"\)} $text]
+    list [lsort [lmap {all c} $written {set c}]] [string match "* Left out: sky130_fd_sc_hd__fa_1, since its 6456 entries*" $text]
+} -result [list [lsort [lmap c $strand::flow::cells {expr {$c eq "sky130_fd_sc_hd__fa_1" ? [continue] : $c}}]] 1]
 
 cleanupTests

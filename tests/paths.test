@@ -304,6 +304,13 @@ test paths-chain-4.8 {sta/chain.v is unate end to end: OpenSTA on the kit's Libe
     list [dict get $sta {0 0 rise} oedge] [dict get $sta {0 0 fall} oedge]
 } -result {fall rise}
 
+test paths-chain-4.10 {sta/chain_short.v is unate end to end and negative, as chain.v is} -body {
+    set shipped [dict get [strand::corner::load tt_025C_1v80] shipped]
+    set short [file join [strand::root] sta chain_short.v]
+    set sta [strand::paths::sta_delays $shipped $short [strand::paths::read_chain $short] {0.15} {0.005}]
+    list [dict get $sta {0 0 rise} oedge] [dict get $sta {0 0 fall} oedge]
+} -result {fall rise}
+
 test paths-chain-4.9 {the test of the chain's stages finds an input left floating and a side input on a net} -body {
     set c [paths_tmp "module c (a, y);\ninput a;\noutput y;\nwire n1;\nsky130_fd_sc_hd__nand2_1 u1 (.A(a), .Y(n1));\nsky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(a), .Y(y));\nendmodule\n"]
     lindex [chain_faults [strand::paths::read_chain $c]] 0

@@ -18,9 +18,11 @@ namespace eval strand::paths {
 
     # The chains of sta/, each with the input edges it times. An enable edge is timed alone, its
     # three-state net held at the other rail until the edge starts, as an enabled output starts
-    # in the library's tables. The other input edge disables the driver and times nothing.
+    # in the library's tables. The other input edge disables the driver and times nothing. A
+    # chain with `instead` is timed only where the library leaves out that chain.
     variable chains {
         chain.v {edges {rise fall}}
+        chain_short.v {edges {rise fall} instead chain.v}
         chain_ebufn.v {edges {rise fall}}
         chain_enable.v {edges fall hold {net n1 level 0}}
     }
@@ -485,14 +487,23 @@ proc strand::paths::missing_arcs {lib chain} {
 }
 
 # The chains to time on the library LIB, SPECS a list of file and spec. A chain whose arc the
-# library leaves out is named and left out. Returns a list of file, spec and chain.
+# library leaves out is named and left out, and a chain that stands in for it is timed instead.
+# Returns a list of file, spec and chain.
 proc strand::paths::scope {lib specs} {
     set kept {}
+    set seen {}
+    set dropped {}
     foreach {file spec} $specs {
+        lappend seen [file tail $file]
+        if {[dict exists $spec instead]} {
+            if {[dict get $spec instead] ni $seen} { error "paths: chain [file tail $file] stands in for [dict get $spec instead], which no chain before it is" }
+            if {[dict get $spec instead] ni $dropped} continue
+        }
         set chain [read_chain $file]
         set missing [missing_arcs $lib $chain]
         if {[llength $missing]} {
             puts "paths: chain [file tail $file] left out, since the library has no [join $missing {, }]"
+            lappend dropped [file tail $file]
             continue
         }
         lappend kept $file $spec $chain

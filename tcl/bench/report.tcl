@@ -302,11 +302,26 @@ proc strand::report::extraction {args} {
         $rcfig [expr {$rcfig <= 10 ? "meets" : "misses"}] $cfig] ""
     lassign [slower [file join [dict get $runs rc] models reference.$corner.csv] [file join [dict get $runs c] models reference.$corner.csv]] slow count
     lappend L [format "Both extractions hold the same capacitance, so the resistance of the RC netlists is what sets their tables apart. At the %d entries that both reference tables hold, the rc table is a median %.2f%% slower than the C-only one." $count $slow] ""
+    set omitted [strand::flow::left_out_at reduced $corner]
     lappend L "| cell | plain | rc | C-only |" "|---|---|---|---|"
     foreach cell $strand::flow::cells {
-        lappend L "| [short $cell] | [join [lmap k {plain rc c} {expr {[dict exists $km $k cells $cell] ? [format %.1f%% [dict get $km $k cells $cell]] : "-"}}] { | }] |"
+        set row {}
+        foreach k {plain rc c} {
+            if {[dict exists $km $k cells $cell]} {
+                lappend row [format %.1f%% [dict get $km $k cells $cell]]
+            } elseif {$k eq "rc" && [dict exists $omitted $cell]} {
+                lappend row "left out"
+            } else {
+                lappend row "-"
+            }
+        }
+        lappend L "| [short $cell] | [join $row { | }] |"
     }
     lappend L ""
+    dict for {cell reason} $omitted {
+        if {[dict exists $km rc cells $cell]} { error "report: the rc reference table holds [short $cell], which the library leaves out at $corner" }
+        lappend L "The rc library leaves [short $cell] out at $corner, since $reason." ""
+    }
     lappend L "| table kind | plain | rc | C-only |" "|---|---|---|---|"
     foreach kind {cell_rise cell_fall rise_transition fall_transition} {
         lappend L "| `$kind` | [join [lmap k {plain rc c} {format %.1f%% [dict get $km $k kinds $kind]}] { | }] |"
@@ -517,6 +532,11 @@ proc strand::report::release2 {args} {
         }
     }
     lappend L ""
+    foreach c $corners {
+        dict for {cell reason} [strand::flow::left_out_at reduced $c] {
+            lappend L "The $c library leaves [short $cell] out, since $reason." ""
+        }
+    }
     set shares {}
     foreach c $corners {
         set log [file join $dir spec playback $c command.log]
@@ -532,11 +552,18 @@ proc strand::report::release2 {args} {
     lappend L "## Timed paths" "" "Worst error of OpenSTA on the rc library against ngspice on the same chain of full extractions:" ""
     lappend L "| chain | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
     set paths [dict create]
-    foreach c $corners { dict set paths $c [paths_worst [file join $dir spec paths $c command.log]] }
-    foreach chain [dict keys [dict get $paths [lindex $corners 0]]] {
-        lappend L "| `sta/$chain` | [join [lmap c $corners {format %.2f%% [dict get $paths $c $chain]}] { | }] |"
+    set chains {}
+    foreach c $corners {
+        dict set paths $c [paths_worst [file join $dir spec paths $c command.log]]
+        foreach chain [dict keys [dict get $paths $c]] { if {$chain ni $chains} { lappend chains $chain } }
+    }
+    foreach chain $chains {
+        lappend L "| `sta/$chain` | [join [lmap c $corners {expr {[dict exists $paths $c $chain] ? [format %.2f%% [dict get $paths $c $chain]] : "not timed"}}] { | }] |"
     }
     lappend L ""
+    if {[lsearch -exact $chains chain_short.v] >= 0} {
+        lappend L "`sta/chain_short.v` is `sta/chain.v` without fa_1, and the bench times it where the library leaves fa_1 out." ""
+    }
 
     # pin capacitance of the three libraries
     set caps [dict create]

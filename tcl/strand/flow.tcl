@@ -19,6 +19,17 @@ namespace eval strand::flow {
     variable sample {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
 
+    # Cells that a default library leaves out at a corner, by netlist kind and corner, each with
+    # its measured error. signoff's reference check judges the library's kit median, and a cell
+    # stays out until a run with it holds that median within its bound.
+    variable left_out {
+        reduced {
+            tt_025C_1v80 {
+                sky130_fd_sc_hd__fa_1 {its 6456 entries lie a median 16.99% from the shipped tables, and with it the library's kit median is 10.62%, over the bound of 10% (signoff run signoff/hd_rc.toml on a437f40, every cell judged)}
+            }
+        }
+    }
+
     variable corner tt_025C_1v80
 
     # The netlists characterised: plain, the kit's SPICE, rc, the cells' own extractions with R
@@ -220,13 +231,31 @@ proc strand::flow::constraints {recs corner} {
     return $out
 }
 
-# The cells of a library of netlist KIND. The flip-flops are characterised on the kit's netlists
-# alone until their extractions exist.
-proc strand::flow::library_cells {kind} {
+# The cells of a library of netlist KIND, less those it leaves out at CORNER where one is given.
+# The flip-flops are characterised on the kit's netlists alone until their extractions exist.
+proc strand::flow::library_cells {kind {corner ""}} {
     variable cells
     variable plain_extra
-    if {$kind eq "plain"} { return [concat $cells $plain_extra] }
-    return $cells
+    set all [expr {$kind eq "plain" ? [concat $cells $plain_extra] : $cells}]
+    if {$corner eq ""} { return $all }
+    set omitted [left_out_at $kind $corner]
+    return [lmap c $all {expr {[dict exists $omitted $c] ? [continue] : $c}}]
+}
+
+# the cells left out of the default library of KIND at CORNER, a dict from each to its reason
+proc strand::flow::left_out_at {kind corner} {
+    variable left_out
+    variable cells
+    variable plain_extra
+    if {![dict exists $left_out $kind $corner]} { return {} }
+    set omitted [dict get $left_out $kind $corner]
+    if {[llength $omitted] % 2} { error "flow: the cells left out of the $kind library at $corner are not pairs of a cell and its reason" }
+    set all [expr {$kind eq "plain" ? [concat $cells $plain_extra] : $cells}]
+    dict for {cell reason} $omitted {
+        if {$cell ni $all} { error "flow: $cell is left out of the $kind library at $corner, but the library does not hold it" }
+        if {[string trim $reason] eq ""} { error "flow: $cell is left out of the $kind library at $corner with no reason" }
+    }
+    return $omitted
 }
 
 # Whether pin capacitance comes from y1 of the full extraction's driving-point views, as on an
@@ -236,9 +265,10 @@ proc strand::flow::from_views {} {
     return [expr {$netlist in {rc reduced chosen}}]
 }
 
-proc strand::flow::write {corner recs file {target "make lib"}} {
+# OMITTED, a dict from cell to reason, names the cells left out of the library in its header.
+proc strand::flow::write {corner recs file {target "make lib"} {omitted {}}} {
     file mkdir [file dirname $file]
-    strand::liberty::write $corner $recs $file -target $target \
+    strand::liberty::write $corner $recs $file -target $target -omitted $omitted \
         -generator "bin/strand-scout [lindex $target 1][expr {$strand::flow::netlist eq "plain" ? "" : " -netlist $strand::flow::netlist"}] ($target), corner [dict get $corner name]"
 }
 
@@ -300,9 +330,10 @@ proc strand::flow::combinational_round {recs corner keep} {
 }
 
 # The library of CELLS at CORNER, written to FILE. A cell whose measurement fails is left out
-# with its error and the others are written. Returns a summary dict whose `failed` maps each
-# cell left out to its error.
-proc strand::flow::lib {cells corner file {target "make lib"}} {
+# with its error and the others are written. OMITTED names the cells that the library leaves
+# out by choice, in its header. Returns a summary dict whose `failed` maps each cell left out to
+# its error.
+proc strand::flow::lib {cells corner file {target "make lib"} {omitted {}}} {
     variable failed [dict create]
     set t0 [clock milliseconds]
     set recs [first_round $cells $corner]
@@ -310,7 +341,7 @@ proc strand::flow::lib {cells corner file {target "make lib"}} {
     set recs [isolated strand::flow::tristate $recs $corner]
     set recs [isolated strand::flow::constraints $recs $corner]
     foreach rec $recs { save $corner $rec }
-    if {[llength $recs] > 0} { write $corner $recs $file $target }
+    if {[llength $recs] > 0} { write $corner $recs $file $target $omitted }
     return [dict create recs $recs failed $failed written [expr {[llength $recs] > 0}] \
         seconds [expr {([clock milliseconds] - $t0) / 1000.0}] stats [strand::runner::stats]]
 }

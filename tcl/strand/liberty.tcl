@@ -41,18 +41,22 @@ proc strand::liberty::library_name {corner} {
 }
 
 # write one library file
+# -omitted is a dict from each cell that the library leaves out by choice to its reason.
 proc strand::liberty::write {corner recs file args} {
     set generator ""
     set target "make lib"
+    set omitted {}
     foreach {opt value} $args {
         switch -- $opt {
             -generator { set generator $value }
             -target { set target $value }
-            default { error "liberty: unknown option $opt (known: -generator, -target)" }
+            -omitted { set omitted $value }
+            default { error "liberty: unknown option $opt (known: -generator, -target, -omitted)" }
         }
     }
     if {[llength $args] % 2} { error "liberty: option [lindex $args end] has no value" }
-    set text [library $corner $recs $generator $target]
+    if {[llength $omitted] % 2} { error "liberty: -omitted is not pairs of a cell and its reason" }
+    set text [library $corner $recs $generator $target $omitted]
     file mkdir [file dirname [file normalize $file]]
     set tmp $file.[pid].tmp
     set f [open $tmp w]
@@ -145,7 +149,7 @@ proc strand::liberty::merge {corner recs file} {
 
 # Write no normalized_driver_waveform, since the input edges are straight ramps, Liberty's
 # default.
-proc strand::liberty::library {corner recs generator {target "make lib"}} {
+proc strand::liberty::library {corner recs generator {target "make lib"} {omitted {}}} {
     variable header_strings
     variable header_numbers
     variable header_needed
@@ -193,6 +197,18 @@ proc strand::liberty::library {corner recs generator {target "make lib"}} {
             lappend out " * [expr {$first ? {Generator: } : {  }}]$line"
             set first 0
         }
+    }
+    dict for {cell reason} $omitted {
+        if {$cell in $names} { error "liberty: $cell is left out of the library and given a record" }
+        set line " *"
+        foreach word [split "Left out: $cell, since [string map {*/ {* /}} $reason]." " "] {
+            if {[string length "$line $word"] > 96 && $line ne " *"} {
+                lappend out $line
+                set line " *  "
+            }
+            append line " $word"
+        }
+        lappend out $line
     }
     lappend out " */"
     lappend out "library (\"$lib\") \{"

@@ -269,7 +269,12 @@ among them (`sequential`) takes the sequential round of behaviour, leakage and p
 stored value, and any other cell the combinational round of logic, leakage and pin capacitance.
 No list of cell names decides a cell's kind. The lists in the namespace `strand::flow` say only
 what the libraries hold by default (`cells`, with `plain_extra` in the plain libraries), which
-cells CI rebuilds (`sample`) and the cells of the brief (`brief`). The timing, three-state and
+cells CI rebuilds (`sample`) and the cells of the brief (`brief`). `left_out` names, by netlist
+kind and corner, the cells that a default library leaves out, each with its measured error.
+`library_cells KIND CORNER` gives the default cells less those, and `left_out_at KIND CORNER`
+the cells left out with their reasons, which the Liberty header lists. A cell left out of a
+library that does not hold it, or with no reason, is an error. `bin/strand-scout lib` and
+`liberty` leave those cells out only when no `-cells` is given. The timing, three-state and
 constraint stages follow, each on the records of both kinds.
 
 A cell is left out of the run with its message, and the others go on, for any error raised while
