@@ -595,6 +595,12 @@ proc sub_library {cells} {
     }
     return [paths_tmp [join $out \n]]
 }
+test paths-cells-1 {a library of a2111oi_1 alone, which no chain of sta/ holds whole, is timed on a chain of its own cells} -body {
+    set corner [strand::corner::load tt_025C_1v80]
+    set lib [sub_library {sky130_fd_sc_hd__a2111oi_1}]
+    set w [strand::paths::run $lib $corner [dict get [strand::corner::kit] spice] -slews {0.15} -loads {0.005}]
+    expr {$w <= 10.0 ? "within" : [format "%.2f%%" $w]}
+} -result within
 test paths-enable-1 {a chain of inv_1 into ebufn_4's enable edge, 0.6 ns and 2 fF, is timed within 10%} -body {
     set corner [strand::corner::load tt_025C_1v80]
     set lib [sub_library {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_4}]
