@@ -194,6 +194,31 @@ test charlib-3.8 {a CharLib Liberty of another cell fails} -constraints sta -bod
     strand::charlib::bench $hand $ref $dir
 } -returnCodes error -match glob -result {*holds cell HAND_XOR3, not hand_xor2} -output *
 
+test charlib-3.9 {a cell that make peers does not give CharLib, with no CharLib folder, is named and not counted} -constraints sta -body {
+    set dir [charlib_folder {}]
+    file delete -force [file join $dir hand_xor2]
+    strand::charlib::bench $hand $ref $dir
+} -result 0 -match regexp -output {charlib hand_mux2i: arcs ours 3, CharLib's 3; disagreements 0
+charlib hand_xor2: not among the cells that `make peers` gives CharLib, and no CharLib run of it: 2 arcs of ours not compared, not counted
+charlib_disagreements = 0
+$}
+
+test charlib-3.11 {a library of which no cell is compared prints no figure} -constraints sta -body {
+    set dir [charlib_folder {}]
+    file delete -force [file join $dir hand_xor2] [file join $dir hand_mux2i]
+    strand::charlib::bench $hand $ref $dir
+} -result 0 -match regexp -output {hand_mux2i: not among.*hand_xor2: not among.*charlib: no cell of \S+ was compared with CharLib, so there is no charlib_disagreements figure\n$}
+
+test charlib-3.10 {a default cell with no CharLib folder fails} -constraints sta -body {
+    set dir [charlib_folder {}]
+    file delete -force [file join $dir hand_xor2]
+    set saved $strand::flow::cells
+    lappend strand::flow::cells hand_xor2
+    set code [catch {strand::charlib::bench $hand $ref $dir} m]
+    set strand::flow::cells $saved
+    list $code $m
+} -match glob -result {1 {charlib: no CharLib Liberty */hand_xor2/hand_xor2.lib (run make peers)}} -output *
+
 # PySpice's reader of ngspice 45 output, as shipped and patched
 
 # The venv as make peers builds it; the set-up installs it when missing and does nothing else.

@@ -359,6 +359,7 @@ proc strand::charlib::bench {libfile shipped {folder ""}} {
     set res [strand::arcdiff::parse [strand::arcdiff::run_sta $libfile $shipped]]
     puts "charlib: library [dict get $res lib] ($libfile) against CharLib $version ($folder)"
     set total 0
+    set compared 0
     foreach cell [dict get $res cells] {
         set ours [lmap t [lsort -unique [dict get $res tuples $cell lib]] {
             lreplace $t 0 1 [string toupper [lindex $t 0]] [string toupper [lindex $t 1]]
@@ -371,6 +372,11 @@ proc strand::charlib::bench {libfile shipped {folder ""}} {
         set three [lsearch -all -inline -regexp -index 2 $ours {^three_state_}]
         if {[llength $three] > 0} {
             puts "charlib $cell: three-state, which CharLib $version does not handle, so not given to it: [llength [arc_senses $ours]] arcs of ours not compared, not counted"
+            continue
+        }
+        # A cell outside the default cells has a CharLib run only where one was made for it.
+        if {$cell ni $strand::flow::cells && ![file isdirectory [file join $folder $cell]]} {
+            puts "charlib $cell: not among the cells that `make peers` gives CharLib, and no CharLib run of it: [llength [arc_senses $ours]] arcs of ours not compared, not counted"
             continue
         }
         lassign [read_arcs [file join $folder $cell $cell.lib]] name theirs
@@ -392,6 +398,13 @@ proc strand::charlib::bench {libfile shipped {folder ""}} {
         puts "charlib $cell: arcs ours [llength [arc_senses $kept]], CharLib's [llength [arc_senses $theirs]]; disagreements [llength $ds]"
         foreach l $lines { puts $l }
         incr total [llength $ds]
+        incr compared
+    }
+
+    # A count over no cell would read as agreement, so no figure is printed then.
+    if {$compared == 0} {
+        puts "charlib: no cell of $libfile was compared with CharLib, so there is no charlib_disagreements figure"
+        return 0
     }
     puts "charlib_disagreements = $total"
     return $total

@@ -32,7 +32,9 @@ bench fails on a judged cell with no reduced netlist.
 `peers/charlib/requirements.txt` and applies `peers/charlib/pyspice-ngspice45.patch` to its
 PySpice, a change to the peer's simulator interface that lets it run ngspice 45 in batch mode
 and read its output. CharLib's arc enumeration is not changed. The `arcs` bench compares its arc
-sets with the library's and prints `charlib_disagreements`.
+sets with the library's and prints `charlib_disagreements`. A cell outside the default cells is
+compared only where CharLib has been run on it, and a library of which no cell is compared
+prints no figure.
 
 `STRAND_JOBS` sets the number of ngspice workers and defaults to `nproc`. Results are cached
 under `build/cache` by the SHA-256 of each deck's text, which carries the ngspice version and
