@@ -531,6 +531,19 @@ review of the plan has one row below, with the test or run that covers it. Tests
        without fa_1. No bound and no extraction changed.
      - ``flow-left-out-1`` to ``-5``, ``liberty-5.5`` to ``-5.7``, ``bench-scope-4`` and
        ``-5``, ``paths-chain-4.10``, and signoff's ``reference`` check at each corner.
+   * - DR-58
+     - The arcs bench on a plain library of cells outside the default ones stopped for want of
+       CharLib runs that ``make peers`` never makes.
+     - medium
+     - Such a cell without a CharLib folder is named and not counted. A library of which no
+       cell is compared prints no figure.
+     - ``charlib-3.9`` to ``-3.11``.
+   * - DR-59
+     - The paths bench times only the fixed chains of ``sta/``, so a library that holds none of
+       them whole stops with "no chain left to time".
+     - medium
+     - None yet. A chain built from the library's own cells would time it.
+     - ``paths-cells-1``, a listed miss.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage
