@@ -544,6 +544,13 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - medium
      - None yet. A chain built from the library's own cells would time it.
      - ``paths-cells-1``, a listed miss.
+   * - DR-60
+     - The kit's transistor wrappers add source and drain resistance of rsh times 0.14/w, and
+       the RC netlists hold the same contacts and diffusion again.
+     - high
+     - None yet. The RC netlists' transistors need nrs=0 and nrd=0, and both rc libraries then
+       need characterising again.
+     - ``extract-14``, a listed miss.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage

@@ -130,6 +130,20 @@ test extract-10 {every default cell's RC extraction holds the C-only extraction'
     join $out \n
 } -result {}
 
+# The kit's nfet_01v8 and pfet_01v8_hvt wrappers set nrs and nrd to 0.14/w, so that the model
+# adds rsh times that on each side, while Magic's RC extraction already holds the resistance of
+# the contacts and diffusion between the port and the channel.
+test extract-14 {every transistor of each default cell's RC extraction carries nrs=0 and nrd=0, so that its terminals' resistance is counted once} -body {
+    set out {}
+    foreach cell $strand::flow::cells {
+        set f [open [file join [strand::root] build rc $cell.spice]]; set text [read $f]; close $f
+        set cards [regexp -all -inline -line {^X\S+ .*sky130_fd_pr__[np]fet\S* .*$} $text]
+        set twice [lsearch -all -inline -not -regexp $cards {\ynrs=0\y.*\ynrd=0\y|\ynrd=0\y.*\ynrs=0\y}]
+        if {[llength $twice]} { lappend out "$cell: [llength $twice] of [llength $cards] transistors take the model's own source and drain resistance" }
+    }
+    join $out \n
+} -result {}
+
 test extract-11 {the hand RC netlist holds its C-only capacitance: two nets, one coupling} -body {
     extract_capacitance [extract_case extract_rc.spice]
 } -result {nets 2 pairs 1}

@@ -77,7 +77,9 @@ and `strand::flow::left_out` keeps it out of `make lib NETLIST=reduced` at that 
 named with `-cells` is characterised all the same, so that the error can be measured again. The
 kit medians of the committed libraries are in `reports/release2.md`. The RC and C-only
 extractions hold the same capacitance, and the extracted resistance makes the difference between
-them (`reports/extraction.md`). On a library that leaves fa_1 out, the paths bench times
+them (`reports/extraction.md`). The kit's transistor models add their own source and drain
+resistance, which the RC netlists also hold, so that resistance is counted twice (`extract-14`,
+a listed miss). On a library that leaves fa_1 out, the paths bench times
 `sta/chain_short.v`, the chain of `sta/chain.v` without fa_1.
 
 ## Flip-flops
