@@ -72,15 +72,15 @@ signoff's `reference` check and the locked `[[goal]]` of each corner
 (`signoff/hd_rc.limits.toml` and `signoff/corners/hd_rc_tt_100C_1v80.toml`) hold the rc
 libraries' kit medians to the specification's 10% for extracted netlists. With fa_1 the 25 C
 median was 10.62%, fa_1's own entries lying a median 16.99% from the shipped tables. A missed
-median cannot stand as pending, so fa_1 is left out and listed. Its row in `signoff/pending` gives the measured error,
-and `strand::flow::left_out` keeps it out of `make lib NETLIST=reduced` at that corner. A cell
-named with `-cells` is characterised all the same, so that the error can be measured again. The
-kit medians of the committed libraries are in `reports/release2.md`. The RC and C-only
-extractions hold the same capacitance, and the extracted resistance makes the difference between
-them (`reports/extraction.md`). The kit's transistor models add their own source and drain
-resistance, which the RC netlists also hold, so that resistance is counted twice (`extract-14`,
-a listed miss). On a library that leaves fa_1 out, the paths bench times
-`sta/chain_short.v`, the chain of `sta/chain.v` without fa_1.
+median cannot stand as pending, so fa_1 is left out and listed. Its row in `signoff/pending`
+gives the measured error, and `strand::flow::left_out` keeps it out of `make lib
+NETLIST=reduced` at that corner. A cell named with `-cells` is characterised all the same, so
+that the error can be measured again. The kit medians of the committed libraries are in
+`reports/release2.md`. The RC and C-only extractions hold the same capacitance, and the
+extracted resistance makes the difference between them (`reports/extraction.md`). The kit's
+transistor models add their own source and drain resistance, which the RC netlists also hold,
+so that resistance is counted twice (`extract-14`, a listed miss). On a library that leaves
+fa_1 out, the paths bench times `sta/chain_short.v`, the chain of `sta/chain.v` without fa_1.
 
 ## Flip-flops
 
