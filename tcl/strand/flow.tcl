@@ -245,12 +245,10 @@ proc strand::flow::library_cells {kind {corner ""}} {
 # the cells left out of the default library of KIND at CORNER, a dict from each to its reason
 proc strand::flow::left_out_at {kind corner} {
     variable left_out
-    variable cells
-    variable plain_extra
     if {![dict exists $left_out $kind $corner]} { return {} }
     set omitted [dict get $left_out $kind $corner]
     if {[llength $omitted] % 2} { error "flow: the cells left out of the $kind library at $corner are not pairs of a cell and its reason" }
-    set all [expr {$kind eq "plain" ? [concat $cells $plain_extra] : $cells}]
+    set all [library_cells $kind]
     dict for {cell reason} $omitted {
         if {$cell ni $all} { error "flow: $cell is left out of the $kind library at $corner, but the library does not hold it" }
         if {[string trim $reason] eq ""} { error "flow: $cell is left out of the $kind library at $corner with no reason" }
