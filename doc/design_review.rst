@@ -524,12 +524,13 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - ``mapping-5.1`` and signoff's ``mapping`` row.
    * - DR-57
      - With fa_1 the 25 C rc library's kit median was 10.62% against the specification's 10%,
-       and fa_1's own entries lay a median 16.99% from the shipped tables. CI failed on it.
+       and a missed median cannot stand as pending. CI failed on it.
      - high
-     - fa_1 is left out of that library and listed in ``signoff/pending`` with its error until
-       a run with it holds the median. The paths bench times ``sta/chain_short.v`` on a library
-       without fa_1. No bound and no extraction changed.
-     - ``flow-left-out-1`` to ``-5``, ``liberty-5.5`` to ``-5.7``, ``bench-scope-4`` and
+     - A cell with which a library misses its median is left out of it by
+       ``strand::flow::left_out`` and listed in ``signoff/pending`` with its error, and the
+       paths bench times ``sta/chain_short.v`` on a library without fa_1. Since DR-60 no cell
+       is left out.
+     - ``flow-left-out-1`` to ``-5``, ``liberty-5.9`` to ``-5.11``, ``bench-scope-4`` to
        ``-5``, ``paths-chain-4.10``, and signoff's ``reference`` check at each corner.
    * - DR-58
      - The arcs bench on a plain library of cells outside the default ones stopped for want of
@@ -545,12 +546,11 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - None yet. A chain built from the library's own cells would time it.
      - ``paths-cells-1``, a listed miss.
    * - DR-60
-     - The kit's transistor wrappers add source and drain resistance of rsh times 0.14/w, and
-       the RC netlists hold the same contacts and diffusion again.
+     - The kit's transistor wrappers add source and drain resistance that Magic's RC netlists
+       already hold, so the rc libraries came out slow.
      - high
-     - None yet. The RC netlists' transistors need nrs=0 and nrd=0, and both rc libraries then
-       need characterising again.
-     - ``extract-14``, a listed miss.
+     - Every transistor of an RC netlist carries nrs=0 and nrd=0.
+     - ``extract-14`` to ``-14.4``.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage

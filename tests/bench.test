@@ -116,14 +116,40 @@ test bench-scope-3 {the committed library keeps every chain} -body {
     lmap {file spec chain} $kept {file tail $file}
 } -result {chain.v chain_ebufn.v chain_enable.v}
 
-test bench-scope-4 {on the 25 C rc library, which leaves fa_1 out, chain_short.v is timed instead of chain.v and the chains cross every cell} -body {
+# The committed 25 C rc library with fa_1's cell group cut out.
+proc without_fa {} {
+    set f [open [file join [strand::root] liberty rc tt_025C_1v80 strand_hd.lib]]; set text [read $f]; close $f
+    set out {}; set in 0
+    foreach line [split $text \n] {
+        if {$line eq "    cell (\"sky130_fd_sc_hd__fa_1\") \{"} { set in 1 }
+        if {$in} {
+            if {$line eq "    \}"} { set in 0 }
+            continue
+        }
+        lappend out $line
+    }
+    set f [file tempfile path /tmp/strand_bench_scope.lib]
+    puts -nonewline $f [join $out \n]
+    close $f
+    return $path
+}
+test bench-scope-4 {on an rc library without fa_1, chain_short.v is timed instead of chain.v and the chains cross every cell} -body {
     set specs {}
     foreach {file spec} $strand::paths::chains { lappend specs [file join [strand::root] sta $file] $spec }
-    set lib [file join [strand::root] liberty rc tt_025C_1v80 strand_hd.lib]
+    set lib [without_fa]
     set kept [strand::paths::scope [strand::bench::read_liberty $lib] $specs]
     strand::paths::crosses_all $lib [lmap {file spec chain} $kept {set chain}]
+    file delete $lib
     lmap {file spec chain} $kept {file tail $file}
 } -output "paths: chain chain.v left out, since the library has no cell sky130_fd_sc_hd__fa_1\n" -result {chain_short.v chain_ebufn.v chain_enable.v}
+test bench-scope-4.1 {the committed rc libraries keep chain.v} -body {
+    set specs {}
+    foreach {file spec} $strand::paths::chains { lappend specs [file join [strand::root] sta $file] $spec }
+    lmap corner {tt_025C_1v80 tt_100C_1v80} {
+        set kept [strand::paths::scope [strand::bench::read_liberty [file join [strand::root] liberty rc $corner strand_hd.lib]] $specs]
+        lmap {file spec chain} $kept {file tail $file}
+    }
+} -result {{chain.v chain_ebufn.v chain_enable.v} {chain.v chain_ebufn.v chain_enable.v}}
 test bench-scope-5 {a chain that stands in for one that no chain before it is fails} -body {
     set specs [list [file join [strand::root] sta chain_short.v] {edges {rise fall} instead chain.v} \
         [file join [strand::root] sta chain.v] {edges {rise fall}}]

@@ -144,6 +144,33 @@ test extract-14 {every transistor of each default cell's RC extraction carries n
     join $out \n
 } -result {}
 
+test extract-14.1 {each transistor card of the hand RC netlist gains nrs=0 and nrd=0, and nothing else changes} -body {
+    set text [extract_case extract_rc.spice]
+    set out [strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text]
+    list [regexp -all -inline -line {^X.*$} $out] \
+        [string equal [regexp -all -inline -line {^[^X].*$} $out] [regexp -all -inline -line {^[^X].*$} $text]]
+} -result {{{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0} {X1 Y.t1 A.t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrs=0 nrd=0}} 1}
+
+test extract-14.2 {a card that carries its own nrs and nrd keeps neither} -body {
+    set text [string map {"w=0.65 l=0.15" "NRD=0.3 w=0.65 nrs=0.2 l=0.15"} [extract_case extract_rc.spice]]
+    regexp -inline -line {^X0 .*$} [strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text]
+} -result {{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0}}
+
+test extract-14.3 {a transistor card continued on a + line fails, naming the line} -body {
+    set text [string map {"w=0.65 l=0.15" "w=0.65\n+ l=0.15"} [extract_case extract_rc.spice]]
+    strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: a transistor card goes on over a continuation line: '+ l=0.15'}
+
+test extract-14.4 {every default cell's C-only extraction keeps the models' own nrs and nrd} -body {
+    strand::extract::run $strand::flow::cells -mode c
+    set out {}
+    foreach cell $strand::flow::cells {
+        set f [open [file join [strand::root] build rc_c $cell.spice]]; set text [read $f]; close $f
+        if {[regexp -nocase {\ynr[sd]=} $text]} { lappend out $cell }
+    }
+    set out
+} -result {}
+
 test extract-11 {the hand RC netlist holds its C-only capacitance: two nets, one coupling} -body {
     extract_capacitance [extract_case extract_rc.spice]
 } -result {nets 2 pairs 1}

@@ -197,15 +197,23 @@ proc with_left_out {table script} {
     set strand::flow::left_out $saved
     return -code $code $result
 }
-test flow-left-out-1 {the rc library leaves fa_1 out at 25 C alone, and the others keep it} -body {
+test flow-left-out-1 {no default library leaves a cell out, so fa_1 is in both rc libraries} -body {
     set fa sky130_fd_sc_hd__fa_1
     list [expr {$fa in [strand::flow::library_cells reduced tt_025C_1v80]}] \
         [expr {$fa in [strand::flow::library_cells reduced tt_100C_1v80]}] \
-        [expr {$fa in [strand::flow::library_cells reduced]}] \
         [expr {$fa in [strand::flow::library_cells plain tt_025C_1v80]}] \
         [llength [strand::flow::library_cells reduced tt_025C_1v80]] [llength [strand::flow::library_cells reduced tt_100C_1v80]] \
-        [dict keys [strand::flow::left_out_at reduced tt_025C_1v80]] [strand::flow::left_out_at reduced tt_100C_1v80]
-} -result {0 1 1 1 7 8 sky130_fd_sc_hd__fa_1 {}}
+        [strand::flow::left_out_at reduced tt_025C_1v80] [strand::flow::left_out_at reduced tt_100C_1v80]
+} -result {1 1 1 8 8 {} {}}
+test flow-left-out-1.1 {a cell in the table leaves that corner's library alone, with its reason} -body {
+    set fa sky130_fd_sc_hd__fa_1
+    with_left_out [list reduced [list tt_025C_1v80 [list $fa {a reason}]]] {
+        list [expr {$fa in [strand::flow::library_cells reduced tt_025C_1v80]}] \
+            [expr {$fa in [strand::flow::library_cells reduced tt_100C_1v80]}] \
+            [expr {$fa in [strand::flow::library_cells reduced]}] \
+            [llength [strand::flow::library_cells reduced tt_025C_1v80]] [strand::flow::left_out_at reduced tt_025C_1v80]
+    }
+} -result {0 1 1 7 {sky130_fd_sc_hd__fa_1 {a reason}}}
 test flow-left-out-2 {a cell left out of a library that does not hold it fails} -body {
     with_left_out {reduced {tt_025C_1v80 {sky130_fd_sc_hd__dfxtp_1 {a reason}}}} {
         strand::flow::library_cells reduced tt_025C_1v80
@@ -221,10 +229,14 @@ test flow-left-out-4 {a garbled list of cells left out fails} -body {
         strand::flow::left_out_at reduced tt_025C_1v80
     }
 } -returnCodes error -result {flow: the cells left out of the reduced library at tt_025C_1v80 are not pairs of a cell and its reason}
-test flow-left-out-5 {the committed 25 C rc library holds the default cells less fa_1, and names fa_1 with its reason} -body {
-    set f [open [file join [strand::root] liberty rc tt_025C_1v80 strand_hd.lib]]; set text [read $f]; close $f
-    set written [regexp -all -inline -line {^    cell \("([^"]+)"\)} $text]
-    list [lsort [lmap {all c} $written {set c}]] [string match "* Left out: sky130_fd_sc_hd__fa_1, since its 6456 entries*" $text]
-} -result [list [lsort [lmap c $strand::flow::cells {expr {$c eq "sky130_fd_sc_hd__fa_1" ? [continue] : $c}}]] 1]
+test flow-left-out-5 {the committed rc libraries hold every default cell and name none left out} -body {
+    set out {}
+    foreach corner {tt_025C_1v80 tt_100C_1v80} {
+        set f [open [file join [strand::root] liberty rc $corner strand_hd.lib]]; set text [read $f]; close $f
+        set written [regexp -all -inline -line {^    cell \("([^"]+)"\)} $text]
+        lappend out [expr {[lsort [lmap {all c} $written {set c}]] eq [lsort $strand::flow::cells]}] [string match "* Left out: *" $text]
+    }
+    set out
+} -result {1 0 1 0}
 
 cleanupTests

@@ -113,6 +113,7 @@ proc strand::extract::one {cell mode paths out} {
     if {$resist} {
         set rails [dict keys [dict get [strand::netlist::read $cell [dict get $paths spice]] pg]]
         set text [place $cell $text [dict get $texts $capacitance] $rails]
+        set text [terminals_once $cell $text]
     }
 
     # check, then write and rename
@@ -267,6 +268,27 @@ proc strand::extract::place {cell rctext ctext rails} {
     set n 0
     foreach c $caps { lappend numbered "C$n [join $c { }]" ; incr n }
     return [join [linsert $kept $at {*}$numbered] \n]
+}
+
+# The kit's transistor wrappers default nrs and nrd to a share of a square, so that the model
+# adds the resistance of the source and drain diffusion and contacts. The RC extraction holds that
+# path already, so each transistor card of it gets nrs=0 and nrd=0 in place of any it carries.
+proc strand::extract::terminals_once {cell text} {
+    set out {}
+    set card 0
+    foreach line [split $text \n] {
+        if {[regexp {^\+} $line] && $card} {
+            error "$cell: a transistor card goes on over a continuation line: '$line'"
+        }
+        set card 0
+        if {[regexp -nocase {^X\S*\s.*\ysky130_fd_pr__[np]fet\S*\s} "$line "]} {
+            set tokens [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] {(?i)^nr[sd]=}]
+            set line [join [concat $tokens nrs=0 nrd=0]]
+            set card 1
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 # a capacitance in farads as ext2spice writes it, in fF

@@ -22,13 +22,7 @@ namespace eval strand::flow {
     # Cells that a default library leaves out at a corner, by netlist kind and corner, each with
     # its measured error. signoff's reference check judges the library's kit median, and a cell
     # stays out until a run with it holds that median within its bound.
-    variable left_out {
-        reduced {
-            tt_025C_1v80 {
-                sky130_fd_sc_hd__fa_1 {its 6456 entries lie a median 16.99% from the shipped tables, and with it the library's kit median is 10.62%, over the bound of 10% (signoff run signoff/hd_rc.toml on a437f40, every cell judged)}
-            }
-        }
-    }
+    variable left_out {}
 
     variable corner tt_025C_1v80
 

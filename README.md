@@ -47,7 +47,7 @@ SHA-256 sums of the model files and of the workers' `.spiceinit`.
 | `liberty/plain/tt_025C_1v80/strand_hd.lib` | the default cells, dfxtp_1 and sdfxtp_1 | `make lib` |
 | `liberty/plain/tt_100C_1v80/strand_hd.lib` | the default cells, dfxtp_1 and sdfxtp_1 | `make lib CORNER=tt_100C_1v80` |
 | `liberty/sample/plain/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, nand2_1, buf_1 | `make sample` |
-| `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells less fa_1, on their reduced netlists | `make reduce`, then `make lib NETLIST=reduced` |
+| `liberty/rc/tt_025C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make reduce`, then `make lib NETLIST=reduced` |
 | `liberty/rc/tt_100C_1v80/strand_hd.lib` | the default cells, on their reduced netlists | `make lib NETLIST=reduced CORNER=tt_100C_1v80` |
 | `liberty/sample/reduced/tt_025C_1v80/strand_hd.lib` | a2111oi_1, inv_1, mux2i_2, nand2_1, buf_1, on their reduced netlists | `make sample` |
 
@@ -67,20 +67,21 @@ samples, and signoff's `rebuilt` check holds each committed sample to the fresh 
 holds nand2_1 and buf_1 so that Yosys maps designs with it, and the `mapping` bench maps every
 committed library, the samples too.
 
-The tt_025C_1v80 rc library leaves fa_1 out, and the tt_100C_1v80 one holds all eight cells.
-signoff's `reference` check and the locked `[[goal]]` of each corner
-(`signoff/hd_rc.limits.toml` and `signoff/corners/hd_rc_tt_100C_1v80.toml`) hold the rc
-libraries' kit medians to the specification's 10% for extracted netlists. With fa_1 the 25 C
-median was 10.62%, fa_1's own entries lying a median 16.99% from the shipped tables. A missed
-median cannot stand as pending, so fa_1 is left out and listed. Its row in `signoff/pending`
-gives the measured error, and `strand::flow::left_out` keeps it out of `make lib
-NETLIST=reduced` at that corner. A cell named with `-cells` is characterised all the same, so
-that the error can be measured again. The kit medians of the committed libraries are in
-`reports/release2.md`. The RC and C-only extractions hold the same capacitance, and the
-extracted resistance makes the difference between them (`reports/extraction.md`). The kit's
-transistor models add their own source and drain resistance, which the RC netlists also hold,
-so that resistance is counted twice (`extract-14`, a listed miss). On a library that leaves
-fa_1 out, the paths bench times `sta/chain_short.v`, the chain of `sta/chain.v` without fa_1.
+Both rc libraries hold all eight cells. signoff's `reference` check and the locked `[[goal]]`
+of each corner (`signoff/hd_rc.limits.toml` and `signoff/corners/hd_rc_tt_100C_1v80.toml`) hold
+the rc libraries' kit medians to the specification's 10% for extracted netlists, and their
+figures are in `reports/release2.md`. A cell with which a library misses that median is left out
+of `make lib NETLIST=reduced` at that corner by `strand::flow::left_out` and listed in
+`signoff/pending` with its measured error. No cell is left out now. A cell named with `-cells`
+is characterised all the same, and on a library without fa_1 the paths bench times
+`sta/chain_short.v`, the chain of `sta/chain.v` without it.
+
+Magic's resistor networks hold each transistor's source and drain contacts and diffusion. The
+kit's transistor wrappers set nrs and nrd to 0.14/w squares, so that the model would add that
+resistance again, and every transistor of an RC netlist therefore carries nrs=0 and nrd=0. The
+C-only and kit netlists keep the models' defaults. The RC and C-only extractions hold the same
+capacitance, and the extracted resistance makes the difference between them
+(`reports/extraction.md`).
 
 ## Flip-flops
 

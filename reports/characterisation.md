@@ -116,25 +116,25 @@ only a bound. A model load takes about 10 s here.
 
 ## The libraries on extractions
 
-The committed rc libraries and the library on the C-only extractions were characterised cold on
-an eight-core machine, at once, in the working tree of the commit whose RC netlists take their
-capacitors from the C-only extraction of the same Magic run. The rc libraries are characterised
-on the reduced netlists of `make reduce`, which on these cells keep every net as extracted
-(`reports/reduction.md`), with pin capacitance from y1. Each command ran under `/usr/bin/time -v`
-with `STRAND_JOBS` set. The three runs and a run of the test files shared the machine.
+The committed rc libraries and the library on the C-only extractions were characterised on an
+eight-core machine, in the working tree of the commit whose RC netlists give every transistor
+nrs=0 and nrd=0. The rc libraries are characterised on the reduced netlists of `make reduce`,
+which on these cells keep every net as extracted (`reports/reduction.md`), with pin capacitance
+from y1. The three runs, runs of single cells and `make sample` shared the machine, so the
+core-seconds include time lost to that sharing.
 
 | figure | rc, tt_025C_1v80 | rc, tt_100C_1v80 | C-only, tt_025C_1v80 |
 |---|---|---|---|
-| command | `STRAND_JOBS=3 bin/strand-scout lib -netlist reduced` | `STRAND_JOBS=3 bin/strand-scout lib -netlist reduced -corner tt_100C_1v80` | `STRAND_JOBS=2 bin/strand-scout lib -netlist c` |
-| decks run, one model load each | 117 | 136 | 146 |
-| decks served from the cache | 20, from `make reduce` | 0 | 0 |
+| command | `make lib NETLIST=reduced` | `make lib NETLIST=reduced CORNER=tt_100C_1v80` | `STRAND_JOBS=2 bin/strand-scout lib -netlist c` |
+| decks run, one model load each | 118 | 116 | 146 |
+| decks served from the cache | 43 | 37 | 0 |
 | decks failed | 0 | 0 | 0 |
-| ngspice core-seconds | 7,266 | 7,347 | 3,108 |
-| wall time | 2,573 s | 2,566 s | 1,590 s |
-| peak memory of the process tree's largest member | 82.2 MB | 81.9 MB | 81.5 MB |
+| ngspice core-seconds | 9,962 | 10,254 | 2,213 |
+| wall time | 1,337 s | 1,411 s | 1,144 s |
 
-Each rc run took about 2.3 times the core-seconds of the C-only run. The kit medians and the netlists are in
-`reports/extraction.md`.
+The decks served from the cache had been run by `make reduce`, by runs of single cells on the
+same netlists and, at 25 C, by an earlier start of the same command. The kit medians and the
+netlists are in `reports/extraction.md`.
 
 ## Flip-flops
 
