@@ -137,7 +137,7 @@ test extract-14 {every transistor of each default cell's RC extraction carries n
     set out {}
     foreach cell $strand::flow::cells {
         set f [open [file join [strand::root] build rc $cell.spice]]; set text [read $f]; close $f
-        set cards [regexp -all -inline -line {^X\S+ .*sky130_fd_pr__[np]fet\S* .*$} $text]
+        set cards [regexp -all -inline -line {^X\S+ .*sky130_fd_pr__(?:special_)?[np]fet_\S* .*$} $text]
         set twice [lsearch -all -inline -not -regexp $cards {\ynrs=0\y.*\ynrd=0\y|\ynrd=0\y.*\ynrs=0\y}]
         if {[llength $twice]} { lappend out "$cell: [llength $twice] of [llength $cards] transistors take the model's own source and drain resistance" }
     }
@@ -170,6 +170,11 @@ test extract-14.4 {every default cell's C-only extraction keeps the models' own 
     }
     set out
 } -result {}
+
+test extract-14.5 {a special_nfet card, as sdlclkp_1 holds, gains them too} -body {
+    set text [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8} [extract_case extract_rc.spice]]
+    regexp -inline -line {^X0 .*$} [strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text]
+} -result {{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0}}
 
 test extract-11 {the hand RC netlist holds its C-only capacitance: two nets, one coupling} -body {
     extract_capacitance [extract_case extract_rc.spice]

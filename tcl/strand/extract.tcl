@@ -270,9 +270,10 @@ proc strand::extract::place {cell rctext ctext rails} {
     return [join [linsert $kept $at {*}$numbered] \n]
 }
 
-# The kit's transistor wrappers default nrs and nrd to a share of a square, so that the model
-# adds the resistance of the source and drain diffusion and contacts. The RC extraction holds that
-# path already, so each transistor card of it gets nrs=0 and nrd=0 in place of any it carries.
+# The kit's nfet_01v8 and pfet_01v8_hvt wrappers default nrs and nrd to 0.14/w squares, so that
+# the model adds the resistance of the source and drain diffusion and contacts. The RC extraction
+# holds that path already, so each transistor card of it gets nrs=0 and nrd=0 in place of any it
+# carries.
 proc strand::extract::terminals_once {cell text} {
     set out {}
     set card 0
@@ -281,7 +282,7 @@ proc strand::extract::terminals_once {cell text} {
             error "$cell: a transistor card goes on over a continuation line: '$line'"
         }
         set card 0
-        if {[regexp -nocase {^X\S*\s.*\ysky130_fd_pr__[np]fet\S*\s} "$line "]} {
+        if {[regexp -nocase {^X\S*\s.*\ysky130_fd_pr__(special_)?[np]fet_\S*\s} "$line "]} {
             set tokens [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] {(?i)^nr[sd]=}]
             set line [join [concat $tokens nrs=0 nrd=0]]
             set card 1
