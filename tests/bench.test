@@ -133,14 +133,16 @@ proc without_fa {} {
     close $f
     return $path
 }
-test bench-scope-4 {on an rc library without fa_1, chain_short.v is timed instead of chain.v and the chains cross every cell} -body {
+test bench-scope-4 {on an rc library without fa_1, chain_short.v is timed instead of chain.v and the chains cross every cell} -setup {
+    set lib [without_fa]
+} -body {
     set specs {}
     foreach {file spec} $strand::paths::chains { lappend specs [file join [strand::root] sta $file] $spec }
-    set lib [without_fa]
     set kept [strand::paths::scope [strand::bench::read_liberty $lib] $specs]
     strand::paths::crosses_all $lib [lmap {file spec chain} $kept {set chain}]
-    file delete $lib
     lmap {file spec chain} $kept {file tail $file}
+} -cleanup {
+    file delete $lib
 } -output "paths: chain chain.v left out, since the library has no cell sky130_fd_sc_hd__fa_1\n" -result {chain_short.v chain_ebufn.v chain_enable.v}
 test bench-scope-4.1 {the committed rc libraries keep chain.v} -body {
     set specs {}

@@ -77,9 +77,9 @@ is characterised all the same, and on a library without fa_1 the paths bench tim
 `sta/chain_short.v`, the chain of `sta/chain.v` without it.
 
 Magic's resistor networks hold each transistor's source and drain contacts and diffusion. The
-kit's transistor wrappers set nrs and nrd to 0.14/w squares, so that the model would add that
-resistance again, and every transistor of an RC netlist therefore carries nrs=0 and nrd=0. The
-C-only and kit netlists keep the models' defaults. The RC and C-only extractions hold the same
+kit's nfet_01v8 and pfet_01v8_hvt wrappers set nrs and nrd to 0.14/w squares, so that the model
+would add that resistance again, and every transistor of an RC netlist therefore carries nrs=0
+and nrd=0. The C-only and kit netlists keep the models' defaults. The RC and C-only extractions hold the same
 capacitance, and the extracted resistance makes the difference between them
 (`reports/extraction.md`).
 
