@@ -551,6 +551,13 @@ review of the plan has one row below, with the test or run that covers it. Tests
      - high
      - Every transistor of an RC netlist carries nrs=0 and nrd=0.
      - ``extract-14`` to ``-14.4``.
+   * - DR-61
+     - The release reports gave as each cell's kit median for an arc type the error of that
+       type's last entry, not the median of its entries.
+     - medium
+     - The errors are gathered by cell and arc type before each median is taken.
+     - ``report-kit-4``, and the per-cell kit medians of ``reports/release1.md`` and
+       ``reports/release2.md``.
    * - R4-1
      - ``lib -cells "inv_1 dlxtp_1"``, and the same with dfrtp_1 or with a flip-flop missing
        from a list of names, sent the storage cell down the combinational path. Its leakage

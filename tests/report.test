@@ -33,6 +33,21 @@ test report-kit-1.1 {a constraint table is left out of the kit median, as signof
     list [format %.1f [dict get $k all]] [dict get $k count] [dict keys [dict get $k kinds]]
 } -result {10.0 1 cell_rise}
 
+test report-kit-4 {the kit median per cell and arc type is the median of that type's entries, not its last} -body {
+    set dir [makeDirectory strand_report]
+    set csv [write $dir/reference.csv [string cat $header \
+        "a,X-Y,combinational,cell_rise,0 0,110,100\n" \
+        "a,X-Y,combinational,cell_fall,0 0,130,100\n" \
+        "a,E-Y,three_state_enable,cell_rise,0 0,104,100\n" \
+        "a,X-Y,combinational,cell_rise,1 0,120,100\n" \
+        "a,X-Y,combinational,cell_rise,2 0,125,100\n" \
+        "a,X-Y,combinational,cell_fall,1 0,101,100\n" \
+        "b,X-Y,combinational,cell_rise,0 0,150,100\n"]]
+    set k [strand::report::kit_medians $csv]
+    removeDirectory strand_report
+    lmap {cell type} {a combinational a three_state_enable b combinational} { format %.1f [dict get $k $cell $type] }
+} -result {20.0 4.0 50.0}
+
 # Three entries in both tables, 10% slower, 20% slower and 5% faster, one in the first alone
 # and a constraint in both.
 proc report_slower_pair {dir} {

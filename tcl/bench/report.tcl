@@ -21,9 +21,11 @@ proc strand::report::kit_medians {csv} {
         if {[llength $f] != 7} { error "report: $csv: cannot read $line" }
         lassign $f cell arc type table index own kit
         if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} { error "report: $csv: cannot read $line" }
-        dict lappend errs $cell $type [expr {100.0 * abs($own - $kit) / abs($kit)}]
+        dict lappend errs [list $cell $type] [expr {100.0 * abs($own - $kit) / abs($kit)}]
     }
-    return [dict map {cell types} $errs { dict map {type values} $types { strand::leakbench::median $values } }]
+    set out [dict create]
+    dict for {key values} $errs { dict set out {*}$key [strand::leakbench::median $values] }
+    return $out
 }
 
 # Worst share by cell and timing type over the lines of BENCH in its LOG, each read by PATTERN
