@@ -146,20 +146,21 @@ test extract-14 {every transistor of each default cell's RC extraction carries n
 
 test extract-14.1 {each transistor card of the hand RC netlist gains nrs=0 and nrd=0, and nothing else changes} -body {
     set text [extract_case extract_rc.spice]
-    set out [strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text]
+    set out [strand::extract::terminals_once $text]
     list [regexp -all -inline -line {^X.*$} $out] \
         [string equal [regexp -all -inline -line {^[^X].*$} $out] [regexp -all -inline -line {^[^X].*$} $text]]
 } -result {{{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0} {X1 Y.t1 A.t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrs=0 nrd=0}} 1}
 
 test extract-14.2 {a card that carries its own nrs and nrd keeps neither} -body {
     set text [string map {"w=0.65 l=0.15" "NRD=0.3 w=0.65 nrs=0.2 l=0.15"} [extract_case extract_rc.spice]]
-    regexp -inline -line {^X0 .*$} [strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text]
+    regexp -inline -line {^X0 .*$} [strand::extract::terminals_once $text]
 } -result {{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0}}
 
-test extract-14.3 {a transistor card continued on a + line fails, naming the line} -body {
-    set text [string map {"w=0.65 l=0.15" "w=0.65\n+ l=0.15"} [extract_case extract_rc.spice]]
-    strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text
-} -returnCodes error -result {sky130_fd_sc_hd__inv_1: a transistor card goes on over a continuation line: '+ l=0.15'}
+test extract-14.3 {a transistor card continued on a + line, with nrs there, comes out as one card with nrs=0 and nrd=0 alone} -body {
+    set text [string map {"w=0.65 l=0.15" "w=0.65\n+ nrs=0.2 l=0.15"} [extract_case extract_rc.spice]]
+    set out [strand::extract::terminals_once $text]
+    list [regexp -inline -line {^X0 .*$} $out] [regexp -all -line {^\+} $out]
+} -result {{{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0}} 0}
 
 test extract-14.4 {every default cell's C-only extraction keeps the models' own nrs and nrd} -body {
     strand::extract::run $strand::flow::cells -mode c
@@ -173,7 +174,7 @@ test extract-14.4 {every default cell's C-only extraction keeps the models' own 
 
 test extract-14.5 {a special_nfet card, as sdlclkp_1 holds, gains them too} -body {
     set text [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8} [extract_case extract_rc.spice]]
-    regexp -inline -line {^X0 .*$} [strand::extract::terminals_once sky130_fd_sc_hd__inv_1 $text]
+    regexp -inline -line {^X0 .*$} [strand::extract::terminals_once $text]
 } -result {{X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.65 l=0.15 nrs=0 nrd=0}}
 
 test extract-11 {the hand RC netlist holds its C-only capacitance: two nets, one coupling} -body {

@@ -113,7 +113,7 @@ proc strand::extract::one {cell mode paths out} {
     if {$resist} {
         set rails [dict keys [dict get [strand::netlist::read $cell [dict get $paths spice]] pg]]
         set text [place $cell $text [dict get $texts $capacitance] $rails]
-        set text [terminals_once $cell $text]
+        set text [terminals_once $text]
     }
 
     # check, then write and rename
@@ -273,19 +273,14 @@ proc strand::extract::place {cell rctext ctext rails} {
 # The kit's nfet_01v8 and pfet_01v8_hvt wrappers default nrs and nrd to 0.14/w squares, so that
 # the model adds the resistance of the source and drain diffusion and contacts. The RC extraction
 # holds that path already, so each transistor card of it gets nrs=0 and nrd=0 in place of any it
-# carries.
-proc strand::extract::terminals_once {cell text} {
+# carries, a continued card joined onto one line.
+proc strand::extract::terminals_once {text} {
     set out {}
-    set card 0
-    foreach line [split $text \n] {
-        if {[regexp {^\+} $line] && $card} {
-            error "$cell: a transistor card goes on over a continuation line: '$line'"
-        }
-        set card 0
-        if {[regexp -nocase {^X\S*\s.*\ysky130_fd_pr__(special_)?[np]fet_\S*\s} "$line "]} {
+    foreach pair [strand::netlist::logical_lines $text] {
+        set line [lindex $pair 1]
+        if {[regexp -nocase {^X\S*\s.*\ysky130_fd_pr__(special_)?[np]fet_\S*(\s|$)} $line]} {
             set tokens [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] {(?i)^nr[sd]=}]
             set line [join [concat $tokens nrs=0 nrd=0]]
-            set card 1
         }
         lappend out $line
     }
